@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Channel bench: loss at 8 GHz and the pulse response against one from an FFT of S21."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rxbench import channel_measure as measure
+from rxbench import spice, tx
+
+ROOT = spice.ROOT
+CHANNEL = ROOT / "benches" / "channel.sp"
+
+# 8000 samples of 1 ps: a 125 MHz grid to 500 GHz, with 8 GHz on it
+STEP = 1e-12
+SAMPLES = 8000
+LOSS_FREQUENCY = 8e9
+
+AC_DECK = """* channel S21 between 100 ohm ports
+.include {header}
+.include {netlist}
+.include {channel}
+Vsourcep sourcep 0 dc 0 ac 0.5
+Vsourcen sourcen 0 dc 0 ac 0.5 180
+Rsourcep sourcep inp 50
+Rsourcen sourcen inn 50
+Xchannel inp inn outp outn channel
+Rloadp outp 0 50
+Rloadn outn 0 50
+.control
+ac lin {points} 0 {stop}
+let output = v(outp) - v(outn)
+let source = v(sourcep) - v(sourcen)
+wrdata ac.dat output source
+.endc
+.end
+"""
+
+PULSE_DECK = """* channel pulse response between 100 ohm ports
+.include {header}
+.include {netlist}
+.include {channel}
+{transmitter}
+Xchannel txp txn outp outn channel
+Rloadp outp 0 50
+Rloadn outn 0 50
+.control
+tran {step} {stop} 0 {step}
+let output = v(outp) - v(outn)
+wrdata pulse.dat output
+let tran_end = time[length(time)-1]
+print tran_end
+.endc
+.end
+"""
+
+
+def transfer(folder, header, netlist):
+    """Frequency grid and V(out)/V(source) of the channel between matched ports."""
+    deck = AC_DECK.format(header=header, netlist=netlist, channel=CHANNEL,
+                          points=SAMPLES // 2 + 1, stop=1 / (2 * STEP))
+    spice.run(deck, folder, "ac")
+    frequency, (output, source) = measure.read_ac(folder / "ac.dat", 2)
+    return frequency, output, source
+
+
+def pulse(ui):
+    """The bench's one-UI pulse, open-circuit differential volts, as PWL corners."""
+    corners = tx.points([1.0, 0.0], ui)
+    return [(t, 2 * tx.LEG_AMPLITUDE * level) for t, level in corners], corners
+
+
+def main():
+    folder = spice.prepare(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "channel")
+    header = spice.header_path(folder, "tt")
+    netlist = spice.netlist_path(folder)
+
+    frequency, output, source = transfer(folder, header, netlist)
+    loss = -measure.value_at(frequency, measure.s21_db(output, source), LOSS_FREQUENCY)
+
+    ui = tx.unit_interval()
+    differential, corners = pulse(ui)
+    stop = SAMPLES * STEP
+    deck = PULSE_DECK.format(header=header, netlist=netlist, channel=CHANNEL,
+                             transmitter=tx.source(corners), step=f"{STEP * 1e12:g}p", stop=f"{stop * 1e12:g}p")
+    spice.run(deck, folder, "pulse", end_time=stop)
+    time, values = spice.read_wrdata(folder / "pulse.dat")
+
+    grid = np.arange(SAMPLES) * STEP
+    drive = np.interp(grid, *zip(*differential))
+    reference = measure.fft_pulse_response(frequency, output / source, drive, STEP)
+    simulated = np.interp(grid, time, values[:, 0])
+    error = measure.largest_error_pct(reference, simulated)
+
+    centre = tx.START + ui / 2
+    peak = np.argmax(simulated)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"channel: pulse peak {simulated[peak] * 1e3:.1f} mV, {(grid[peak] - centre) * 1e12:.1f} ps after the "
+          f"pulse centre; ngspice CPU {children.ru_utime + children.ru_stime:.1f} s", file=sys.stderr)
+
+    print(f"loss_db_8ghz = {loss:.4f}")
+    print(f"pulse_fft_error_pct = {error:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,481 @@
+"""Ring oscillator characterisation: frequency against band and vctrl, with its loads."""
+
+import resource
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+PHASES = 8
+BANDS = 8
+TARGET = 4.0e9
+VCTRL_POINTS = (0.2, 0.5, 0.8)
+VCTRL_LOW = 0.2
+VCTRL_HIGH = 0.8
+BIAS_CURRENT = 20e-6
+SAMPLER_INPUT = 0.5
+SAMPLER_DIFFERENCE = 20e-3
+SAMPLER_SOURCE = 100
+
+# Transient timing. A run starts from p = n, which the ring needs up to about
+# 1.2 ns to settle at some corners, so the first window opens later than those
+# after each band or vctrl step. Window lengths assume that band b runs at
+# 1.7 GHz * 1.07**b or faster; a slower ring fails the run rather than
+# giving a wrong figure.
+STEP = 1e-12
+START = 1.5e-9
+EDGE = 20e-12
+SETTLE = 0.2e-9
+FLOOR = 1.7e9
+FLOOR_STEP = 1.07
+WINDOW_PERIODS = 1.2
+
+SETTLED = 0.01
+SPREAD = 0.005
+
+
+class RingError(spice.SimError):
+    pass
+
+
+class RingStartError(RingError):
+    pass
+
+
+@dataclass
+class Point:
+    vctrl: float
+    frequency: float
+    power: float
+    spacing_error: float
+    rise: float = 0.0
+    fall: float = 0.0
+
+
+@dataclass
+class RingTable:
+    corner: str
+    vdd: float
+    points: dict = field(default_factory=dict)
+    startup: dict = field(default_factory=dict)
+    cpu_seconds: float = 0.0
+
+    def curve(self, band):
+        """vctrl (V) and frequency (Hz) of one band, in rising vctrl."""
+        ordered = sorted(self.points[band], key=lambda p: p.vctrl)
+        return np.array([p.vctrl for p in ordered]), np.array([p.frequency for p in ordered])
+
+    def frequency(self, band, vctrl):
+        return self._interpolate(band, vctrl, "frequency")
+
+    def power(self, band, vctrl):
+        """Ring and clock buffer supply power (W)."""
+        return self._interpolate(band, vctrl, "power")
+
+    def spacing_error(self, band):
+        """Worst phase spacing error (s) over the band's points."""
+        return max(p.spacing_error for p in self.points[band])
+
+    def _interpolate(self, band, vctrl, name):
+        ordered = sorted(self.points[band], key=lambda p: p.vctrl)
+        volts = np.array([p.vctrl for p in ordered])
+        if vctrl < volts[0] - 1e-9 or vctrl > volts[-1] + 1e-9:
+            raise RingError(f"vctrl {vctrl} V lies outside the points of band {band}")
+        return float(np.interp(vctrl, volts, [getattr(p, name) for p in ordered]))
+
+
+# Waveform measurements
+
+def _checked(time, wave):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.size < 2 or wave.shape != time.shape:
+        raise RingError("no waveform, or one that does not match its time axis")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise RingError("waveform is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise RingError("time does not increase")
+    return time, wave
+
+
+def rising_crossings(time, wave, level):
+    """Rising crossings of level, linearly interpolated."""
+    time, wave = _checked(time, wave)
+    above = wave > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, wave, level, start=None, stop=None):
+    """Frequency from the rising crossings inside [start, stop]; two or more are needed."""
+    edges = rising_crossings(time, wave, level)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 2:
+        raise RingStartError(f"{edges.size} rising crossing(s) of {level:.3f} V in the window: no oscillation")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def startup_time(time, waves, level, stop, tolerance=SETTLED):
+    """End of the last period, on any phase, that is off the final period by more than tolerance.
+
+    waves is one waveform or a list of them. The first crossing is returned when
+    no period is off. Raises RingStartError when a phase has not completed a
+    period by stop.
+    """
+    waves = [waves] if np.ndim(waves) == 1 else list(waves)
+    periods = []
+    for wave in waves:
+        edges = rising_crossings(time, wave, level)
+        edges = edges[edges <= stop]
+        if edges.size < 2:
+            raise RingStartError(f"{edges.size} rising crossing(s) before {stop:.3g} s: the ring did not start")
+        periods.append((edges[1:], np.diff(edges)))
+    final = np.mean([lengths[-1] for _ends, lengths in periods])
+    ends = np.concatenate([e for e, _lengths in periods])
+    lengths = np.concatenate([lengths for _ends, lengths in periods])
+    off = np.abs(lengths / final - 1) > tolerance
+    if not off.any():
+        return float(min(e[0] - l[0] for e, l in periods))
+    return float(ends[off].max())
+
+
+def edge_times(time, wave, low, high, start=None, stop=None):
+    """Mean 20-80 % style rise and fall times between the levels low and high, inside [start, stop]."""
+    time, wave = _checked(time, wave)
+    rising_low = rising_crossings(time, wave, low)
+    rising_high = rising_crossings(time, wave, high)
+    falling_high = rising_crossings(time, -wave, -high)
+    falling_low = rising_crossings(time, -wave, -low)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+
+    def spans(first, second):
+        first = first[(first >= start) & (first <= stop)]
+        found = []
+        for instant in first:
+            after = second[second > instant]
+            if after.size and after[0] <= stop:
+                found.append(after[0] - instant)
+        if not found:
+            raise RingStartError("no whole edge in the window")
+        return float(np.mean(found))
+
+    return spans(rising_low, rising_high), spans(falling_high, falling_low)
+
+
+def phase_errors(time, waves, level, start, period):
+    """Spacing from each phase's rising edge to the next phase's, less period/8, one cycle after start.
+
+    Element k is the spacing from ph(k) to ph(k+1). The cycle begins at the
+    earliest edge after start, so it ends within about a period and an eighth.
+    """
+    count = len(waves)
+    edges = [rising_crossings(time, wave, level) for wave in waves]
+    firsts = [e[e >= start] for e in edges]
+    if any(f.size == 0 for f in firsts):
+        raise RingStartError("a phase has no rising crossing in the window")
+    reference = int(np.argmin([f[0] for f in firsts]))
+    instants = [firsts[reference][0]]
+    for step in range(1, count + 1):
+        later = edges[(reference + step) % count]
+        after = later[later > instants[-1]]
+        if after.size == 0:
+            raise RingError("a phase has no rising crossing after the phase before it")
+        instants.append(after[0])
+    spacing = np.diff(instants) - period / count
+    return np.roll(spacing, reference)
+
+
+# Decks
+
+@dataclass
+class Segment:
+    band: int
+    fraction: float
+    start: float
+    stop: float
+
+
+def schedule(bands, vctrl_points):
+    """Segments in run order: bands rising, and vctrl rising within a band."""
+    segments = []
+    time = START
+    for band in sorted(bands):
+        if not 0 <= band < BANDS:
+            raise RingError(f"no band {band}")
+        fractions = sorted(vctrl_points[band] if isinstance(vctrl_points, dict) else vctrl_points)
+        length = WINDOW_PERIODS / (FLOOR * FLOOR_STEP ** band)
+        for fraction in fractions:
+            if segments:
+                time += EDGE + SETTLE
+            segments.append(Segment(band, fraction, time, time + length))
+            time += length
+    if not segments:
+        raise RingError("nothing to run")
+    return segments
+
+
+def _pwl(values):
+    """Each value held through its segment, with a real edge before the segment's settling time."""
+    points = [(0.0, values[0][1])]
+    for (start, value) in values[1:]:
+        if value != points[-1][1]:
+            begin = start - SETTLE - EDGE
+            points += [(begin, points[-1][1]), (begin + EDGE, value)]
+    # Breakpoints sit half a step off the time grid: one that lands a rounding
+    # error past a grid point made ngspice stop with "timestep too small".
+    return " ".join(f"{_off_grid(t):.5e} {v}" for t, v in points)
+
+
+def _off_grid(time):
+    return (np.floor(time / STEP) + 0.5) * STEP if time > 0 else 0.0
+
+
+def deck(header, netlist, segments, data_name, stop, solver="klu"):
+    """One transient through every segment, started from p = n."""
+    lines = [
+        f"* ring characterisation, bands {sorted({s.band for s in segments})}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supplies: ring and clock buffers, samplers, bias",
+        "Vring vring 0 {vdd}",
+        "Vsampler vsampler 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "",
+        "* bias",
+        f"Ibias vbench ibias {BIAS_CURRENT:g}",
+        "Xbias ibias vbench 0 nbias pbias vcm cdr_bias",
+        "Cw_nbias nbias 0 {0.15f*wire_scale}",
+        "",
+        "* band and vctrl",
+    ]
+    for bit in range(3):
+        values = [(s.start, "{vdd}" if (s.band >> bit) & 1 else "0") for s in segments]
+        lines.append(f"Vband{bit} band{bit} 0 pwl({_pwl(values)})")
+    values = [(s.start, f"{{{s.fraction:.4f}*vdd}}") for s in segments]
+    lines += [f"Vctrl vctrl 0 pwl({_pwl(values)})", ""]
+    lines += ["* ring, clock buffers and samplers",
+              "Xring vctrl band0 band1 band2 " + " ".join(f"ph{k}" for k in range(PHASES))
+              + " nbias vring 0 cdr_ring",
+              f"Vinp inp_source 0 {SAMPLER_INPUT + SAMPLER_DIFFERENCE / 2:g}",
+              f"Vinn inn_source 0 {SAMPLER_INPUT - SAMPLER_DIFFERENCE / 2:g}",
+              f"Rinp inp_source inp {SAMPLER_SOURCE:g}",
+              f"Rinn inn_source inn {SAMPLER_SOURCE:g}",
+              "Cw_inp inp 0 {0.15f*wire_scale}",
+              "Cw_inn inn 0 {0.15f*wire_scale}"]
+    for k in range(PHASES):
+        lines.append(f"Cw_ph{k} ph{k} 0 {{0.15f*wire_scale}}")
+        for tap in "ab":
+            clock = f"clk{k}{tap}"
+            lines += [
+                f"Xbuf{k}{tap} ph{k} {clock} vring 0 cdr_clkbuf",
+                f"Xsampler{k}{tap} inp inn {clock} outp{k}{tap} outn{k}{tap} vsampler 0 cdr_sampler",
+                f"Cw_{clock} {clock} 0 {{0.15f*wire_scale}}",
+                f"Cw_outp{k}{tap} outp{k}{tap} 0 {{0.15f*wire_scale}}",
+                f"Cw_outn{k}{tap} outn{k}{tap} 0 {{0.15f*wire_scale}}",
+            ]
+    lines += ["", "* p = n on every stage"]
+    lines += [f".ic v(ph{k})={{vdd/2}}" for k in range(PHASES)]
+    saved = " ".join(f"v(clk{k}a)" for k in range(PHASES))
+    lines += [
+        "",
+        f".option {solver}",
+        ".control",
+        f"tran {STEP:g} {stop:.6e}",
+        f"wrdata {data_name} {saved} i(vring)",
+        "let tran_end = time[length(time)-1]",
+        "print tran_end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _read(path, stop):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise RingError(f"{path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 2 * (PHASES + 1) or data.shape[0] < 10:
+        raise RingError(f"{path}: unexpected shape {data.shape}")
+    # ngspice can write a time point twice at a breakpoint; the later row stands.
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise RingError(f"{path}: time runs backwards")
+    data = data[np.append(step > 0, True)]
+    time = data[:, 0]
+    if time[-1] < stop * (1 - 1e-6):
+        raise RingError(f"{path}: ends at {time[-1]:.4g} s of {stop:.4g} s")
+    return time, data[:, 1::2]
+
+
+def measure_segment(time, waves, current, vdd, segment):
+    """Frequency, supply power and worst phase spacing error inside one segment."""
+    level = vdd / 2
+    # A window holds about 1.2 periods, so only some phases complete a whole one.
+    spans = []
+    for index, wave in enumerate(waves):
+        edges = rising_crossings(time, wave, level)
+        edges = edges[(edges >= segment.start) & (edges <= segment.stop)]
+        if edges.size >= 2:
+            spans.append((edges[0], edges[-1], edges.size - 1))
+            spans_phase = index
+    where = f"band {segment.band}, vctrl {segment.fraction} vdd"
+    if not spans:
+        raise RingStartError(f"{len(spans)} phases complete a period at {where}: too slow or stopped")
+    each = np.array([cycles / (last - first) for first, last, cycles in spans])
+    if each.max() / each.min() - 1 > SPREAD:
+        raise RingError(f"phases disagree on frequency at {where}: {each}")
+    hertz = float(each.mean())
+    errors = phase_errors(time, waves, level, segment.start, 1 / hertz)
+    if np.max(np.abs(errors)) > 1 / hertz / (2 * PHASES):
+        raise RingError(f"phases out of order at {where}: spacing errors {errors}")
+    first, last, _cycles = spans[0]
+    inside = (time >= first) & (time <= last)
+    power = -np.trapezoid(current[inside], time[inside]) / (last - first) * vdd
+    rise, fall = edge_times(time, waves[spans_phase], 0.2 * vdd, 0.8 * vdd, segment.start, segment.stop)
+    return Point(segment.fraction * vdd, hertz, float(power), float(np.max(np.abs(errors))), rise, fall)
+
+
+OP_FAILURES = ("Transient op failed", "initial timepoint")
+
+
+def _simulate(header, netlist, segments, folder, name, stop):
+    """Run the deck and return its waveforms.
+
+    The operating point at p = n is ill-conditioned, because every phase sits at
+    the clock buffers' switching threshold, and each of ngspice's two solvers has
+    failed it on a case that the other solved. A failed operating point is
+    therefore retried once with the other solver; any other failure is final.
+    """
+    for solver in ("klu", "sparse"):
+        try:
+            spice.run(deck(header, netlist, segments, f"{name}.txt", stop, solver), folder, name, end_time=stop)
+        except spice.SimError:
+            log = (folder / f"{name}.log").read_text(errors="replace")
+            if solver == "sparse" or not any(text in log for text in OP_FAILURES):
+                raise
+            continue
+        return _read(folder / f"{name}.txt", stop)
+
+
+def _setup(folder, corner, header, netlist):
+    folder = spice.prepare(folder)
+    header = Path(header) if header else spice.header_path(folder, corner)
+    netlist = Path(netlist) if netlist else spice.netlist_path(folder)
+    return folder, header, netlist, spice.corner_values(corner)["vdd"]
+
+
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def characterise(folder, corner="tt", header=None, netlist=None, bands=range(BANDS),
+                 vctrl_points=VCTRL_POINTS):
+    """f(band, vctrl) from one transient started from p = n; returns a RingTable.
+
+    vctrl_points are fractions of vdd, one sequence for every band or a mapping
+    from band to sequence.
+    """
+    folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
+    before = _cpu()
+    segments = schedule(bands, vctrl_points)
+    stop = np.ceil(segments[-1].stop / STEP) * STEP
+    time, values = _simulate(header, netlist, segments, folder, "ring", stop)
+    waves = [values[:, k] for k in range(PHASES)]
+    table = RingTable(corner, vdd)
+    first = segments[0]
+    table.startup[first.band] = startup_time(time, waves, vdd / 2, first.stop)
+    if table.startup[first.band] > first.start:
+        raise RingError(f"the ring settled at {table.startup[first.band]:.3g} s, after its first window opened")
+    for segment in segments:
+        point = measure_segment(time, waves, values[:, PHASES], vdd, segment)
+        table.points.setdefault(segment.band, []).append(point)
+    table.cpu_seconds = _cpu() - before
+    return table
+
+
+def startup(folder, corner="tt", header=None, netlist=None, band=0, fraction=0.5):
+    """Time for the ring to settle from p = n at one band and vctrl; RingStartError when it does not."""
+    folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
+    length = 2 * WINDOW_PERIODS / (FLOOR * FLOOR_STEP ** band)
+    segment = Segment(band, fraction, START, START + length)
+    stop = np.ceil(segment.stop / STEP) * STEP
+    time, values = _simulate(header, netlist, [segment], folder, f"startup{band}", stop)
+    settled = startup_time(time, [values[:, k] for k in range(PHASES)], vdd / 2, stop)
+    if settled > segment.start:
+        raise RingStartError(f"band {band} had not settled {segment.start:.3g} s after p = n")
+    measure_segment(time, [values[:, k] for k in range(PHASES)], values[:, PHASES], vdd, segment)
+    return settled
+
+
+# Band figures
+
+def band_ranges(table, low=VCTRL_LOW, high=VCTRL_HIGH):
+    """Each band's frequency range with vctrl inside [low, high] of vdd."""
+    ranges = {}
+    for band in table.points:
+        ends = (table.frequency(band, low * table.vdd), table.frequency(band, high * table.vdd))
+        ranges[band] = (min(ends), max(ends))
+    return ranges
+
+
+def band_error_pct(ranges, target=TARGET):
+    """Distance from target to the nearest band range, in percent of target; 0 inside a band."""
+    if isinstance(ranges, dict):
+        ranges = list(ranges.values())
+    if not ranges:
+        raise RingError("no band ranges")
+    distance = []
+    for pair in ranges:
+        low, high = sorted(float(x) for x in pair)
+        if not (np.isfinite(low) and np.isfinite(high) and low > 0):
+            raise RingError(f"bad band range {pair}")
+        distance.append(max(low - target, target - high, 0.0))
+    return 100 * min(distance) / target
+
+
+def vctrl_for(volts, hertz, target):
+    """vctrl that gives target on a monotonic curve, by linear interpolation; None outside it."""
+    volts = np.asarray(volts, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    if volts.size < 2 or hertz.shape != volts.shape:
+        raise RingError("a band curve needs two or more points")
+    if np.any(np.diff(hertz) <= 0):
+        raise RingError("frequency does not rise with vctrl")
+    if target < hertz[0] or target > hertz[-1]:
+        return None
+    return float(np.interp(target, hertz, volts))
+
+
+def choose(table, target=TARGET, low=VCTRL_LOW, high=VCTRL_HIGH):
+    """(band, vctrl) for target: the band whose vctrl lies nearest the middle of [low, high] vdd."""
+    middle = (low + high) / 2 * table.vdd
+    best = None
+    for band in sorted(table.points):
+        volts, _hertz = table.curve(band)
+        inner = volts[(volts > low * table.vdd + 1e-9) & (volts < high * table.vdd - 1e-9)]
+        volts = np.concatenate([[low * table.vdd], inner, [high * table.vdd]])
+        hertz = [table.frequency(band, v) for v in volts]
+        vctrl = vctrl_for(volts, hertz, target)
+        if vctrl is not None and (best is None or abs(vctrl - middle) < abs(best[1] - middle)):
+            best = (band, vctrl)
+    if best is None:
+        raise RingError(f"no band reaches {target / 1e9:.3f} GHz with vctrl in {low} to {high} vdd")
+    return best
+
+
+def kvco(table, band, vctrl):
+    """Slope df/dvctrl (Hz/V) of the band's curve at vctrl."""
+    volts, hertz = table.curve(band)
+    segment = int(np.clip(np.searchsorted(volts, vctrl) - 1, 0, volts.size - 2))
+    return float((hertz[segment + 1] - hertz[segment]) / (volts[segment + 1] - volts[segment]))

@@ -1,0 +1,128 @@
+"""Corner headers, run folders and ngspice runs."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "cdr.limits.toml"
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def corner_header(name, **overrides):
+    """Header text for a corner, in the form the sign-off command writes it."""
+    corner = corners()[name]
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice" / MODELS[corner["process"]]
+    params = {"vdd": corner["vdd"], **corner["params"], **overrides}
+    lines = [f"* {name}", f".include {models}", ".option seed=1", f".temp {corner['temp']}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def header_path(folder, corner="tt", **overrides):
+    """The sign-off header when the command runs us, else one written for the corner."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and not overrides:
+        return Path(given)
+    path = Path(folder).resolve() / "header.spice"
+    path.write_text(corner_header(corner, **overrides))
+    return path
+
+
+def netlist_path(folder):
+    """The sign-off cells when the command runs us, else every leaf cell under cells/."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    path = Path(folder).resolve() / "cells.spice"
+    cells = [p for p in sorted((ROOT / "cells").glob("cdr_*.sp")) if p.name != "cdr_lane.sp"]
+    path.write_text("".join(p.read_text() for p in cells))
+    return path
+
+
+def corner_values(corner="tt"):
+    """vdd, temperature and spreads of the corner in force."""
+    if os.environ.get("SIGNOFF_CORNER"):
+        env = os.environ
+        return {
+            "corner": env["SIGNOFF_CORNER"],
+            "vdd": float(env["SIGNOFF_VDD"]),
+            "temp": float(env["SIGNOFF_TEMP"]),
+            "rspread": float(env.get("SIGNOFF_RSPREAD", 1)),
+            "cspread": float(env.get("SIGNOFF_CSPREAD", 1)),
+            "wire_scale": float(env.get("SIGNOFF_WIRE_SCALE", 1)),
+        }
+    c = corners()[corner]
+    return {"corner": corner, "vdd": c["vdd"], "temp": c["temp"], **c["params"]}
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    return folder
+
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+
+
+def run(deck, folder, name="run", end_time=None, timeout=None):
+    """Run one deck in its folder and return its log.
+
+    ngspice can abort a transient and still exit 0, so a run that names its end
+    time must print `tran_end = <time>` from its control block to count as whole.
+    """
+    folder = prepare(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimError(f"{path}: ngspice exit {result.returncode}, see {log}")
+    for bad in ("Error:", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses:"):
+        if bad in text:
+            raise SimError(f"{path}: '{bad}' in {log}")
+    if end_time is not None:
+        reached = measures(text).get("tran_end")
+        if reached is None or reached < end_time * (1 - 1e-6):
+            raise SimError(f"{path}: transient stopped at {reached} s of {end_time} s, see {log}")
+    return text
+
+
+def measures(text):
+    """Every `name = value` line of a log; a later line overrides an earlier one."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def read_wrdata(path):
+    """Columns of a `wrdata` file: time then one value for each vector."""
+    import numpy as np
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise SimError(f"{path}: no waveform")
+    time = data[:, 0]
+    values = data[:, 1::2]
+    return time, values

@@ -1,0 +1,239 @@
+* Four-stage current-starved differential ring with eight bands and a vctrl trim
+.subckt cdr_ring vctrl band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 nbias vdd vss
+
+* control current: nbias mirror and vctrl trim
+* 35 fins: 140 uA from nbias, against which the one-fin trim devices give +-12 % at tt
+Ntrim pt nbias vss vss nmos_lvt l=21n nfin=35
+* NMOS adds current above mid-rail and PMOS removes it below, so the slope holds over the range
+Nvn pt vctrl vss vss nmos_lvt l=21n nfin=1
+Nvp pt vctrl vdd vdd pmos_lvt l=21n nfin=1
+Npt pt pt vdd vdd pmos_lvt l=21n nfin=35
+
+* band0 stage, x1.11
+* Each band bit scales the current of its own mirror stage, after the trim, so the bands are
+* geometric and the trim is the same fraction in every band. The extra fins are a fifth above
+* the wanted ratio because the switch and the drain voltages take that much of the increment
+* (operating point at every band).
+Nb0base na pt vdd vdd pmos_lvt l=21n nfin=14
+Nb0extra b0extra pt vdd vdd pmos_lvt l=21n nfin=2
+Nb0switch na band0_b b0extra vdd pmos_lvt l=21n nfin=4
+Nna na na vss vss nmos_lvt l=21n nfin=14
+
+* band1 stage, x1.24
+Nb1base pb na vss vss nmos_lvt l=21n nfin=14
+Nb1extra b1extra na vss vss nmos_lvt l=21n nfin=4
+Nb1switch pb band1 b1extra vss nmos_lvt l=21n nfin=8
+Npb pb pb vdd vdd pmos_lvt l=21n nfin=17
+
+* band2 stage, x1.52
+Nb2base ng pb vdd vdd pmos_lvt l=21n nfin=34
+Nb2extra b2extra pb vdd vdd pmos_lvt l=21n nfin=20
+Nb2switch ng band2_b b2extra vdd pmos_lvt l=21n nfin=40
+
+* band bit inverters for the pmos switches
+Nb0invn band0_b band0 vss vss nmos_lvt l=21n nfin=1
+Nb0invp band0_b band0 vdd vdd pmos_lvt l=21n nfin=1
+Nb2invn band2_b band2 vss vss nmos_lvt l=21n nfin=1
+Nb2invp band2_b band2 vdd vdd pmos_lvt l=21n nfin=1
+
+* starving gates
+* 48-fin diodes: ring devices run 2 times the diode current
+Nng ng ng vss vss nmos_lvt l=21n nfin=48
+Npgmirror pg ng vss vss nmos_lvt l=21n nfin=48
+Npg pg pg vdd vdd pmos_lvt l=21n nfin=48
+
+* ph0 main inverter from ph3
+* 96-fin starving devices: phase spacing sigma near 1.2 ps (mismatch sweep at tt)
+Nmainh0 mainu0 pg vdd vdd pmos_lvt l=21n nfin=96
+* 96-fin switches: low on-resistance against the starving devices
+Nmainp0 ph0 ph3 mainu0 vdd pmos_lvt l=21n nfin=96
+Nmainn0 ph0 ph3 maind0 vss nmos_lvt l=21n nfin=96
+Nmainf0 maind0 ng vss vss nmos_lvt l=21n nfin=96
+* ph0 skip inverter from ph2, leading by a stage
+* 72 fins, 3/4 of main: with the keeper it outweighs main in a p = n latch
+Nskiph0 skipu0 pg vdd vdd pmos_lvt l=21n nfin=72
+Nskipp0 ph0 ph2 skipu0 vdd pmos_lvt l=21n nfin=72
+Nskipn0 ph0 ph2 skipd0 vss nmos_lvt l=21n nfin=72
+Nskipf0 skipd0 ng vss vss nmos_lvt l=21n nfin=72
+* ph0 keeper from ph4
+* 48 fins, half of main
+Nkeeph0 keepu0 pg vdd vdd pmos_lvt l=21n nfin=48
+Nkeepp0 ph0 ph4 keepu0 vdd pmos_lvt l=21n nfin=36
+Nkeepn0 ph0 ph4 keepd0 vss nmos_lvt l=21n nfin=36
+Nkeepf0 keepd0 ng vss vss nmos_lvt l=21n nfin=48
+* 192-fin gate load: 4.0 GHz in band 3 at tt, band 2 at ss and band 4 at ff
+Nloadn0 vss ph0 vss vss nmos_lvt l=21n nfin=192
+Nloadp0 vdd ph0 vdd vdd pmos_lvt l=21n nfin=192
+
+* ph1, as ph0
+Nmainh1 mainu1 pg vdd vdd pmos_lvt l=21n nfin=96
+Nmainp1 ph1 ph4 mainu1 vdd pmos_lvt l=21n nfin=96
+Nmainn1 ph1 ph4 maind1 vss nmos_lvt l=21n nfin=96
+Nmainf1 maind1 ng vss vss nmos_lvt l=21n nfin=96
+Nskiph1 skipu1 pg vdd vdd pmos_lvt l=21n nfin=72
+Nskipp1 ph1 ph3 skipu1 vdd pmos_lvt l=21n nfin=72
+Nskipn1 ph1 ph3 skipd1 vss nmos_lvt l=21n nfin=72
+Nskipf1 skipd1 ng vss vss nmos_lvt l=21n nfin=72
+Nkeeph1 keepu1 pg vdd vdd pmos_lvt l=21n nfin=48
+Nkeepp1 ph1 ph5 keepu1 vdd pmos_lvt l=21n nfin=36
+Nkeepn1 ph1 ph5 keepd1 vss nmos_lvt l=21n nfin=36
+Nkeepf1 keepd1 ng vss vss nmos_lvt l=21n nfin=48
+Nloadn1 vss ph1 vss vss nmos_lvt l=21n nfin=192
+Nloadp1 vdd ph1 vdd vdd pmos_lvt l=21n nfin=192
+
+* ph2, as ph0
+Nmainh2 mainu2 pg vdd vdd pmos_lvt l=21n nfin=96
+Nmainp2 ph2 ph5 mainu2 vdd pmos_lvt l=21n nfin=96
+Nmainn2 ph2 ph5 maind2 vss nmos_lvt l=21n nfin=96
+Nmainf2 maind2 ng vss vss nmos_lvt l=21n nfin=96
+Nskiph2 skipu2 pg vdd vdd pmos_lvt l=21n nfin=72
+Nskipp2 ph2 ph4 skipu2 vdd pmos_lvt l=21n nfin=72
+Nskipn2 ph2 ph4 skipd2 vss nmos_lvt l=21n nfin=72
+Nskipf2 skipd2 ng vss vss nmos_lvt l=21n nfin=72
+Nkeeph2 keepu2 pg vdd vdd pmos_lvt l=21n nfin=48
+Nkeepp2 ph2 ph6 keepu2 vdd pmos_lvt l=21n nfin=36
+Nkeepn2 ph2 ph6 keepd2 vss nmos_lvt l=21n nfin=36
+Nkeepf2 keepd2 ng vss vss nmos_lvt l=21n nfin=48
+Nloadn2 vss ph2 vss vss nmos_lvt l=21n nfin=192
+Nloadp2 vdd ph2 vdd vdd pmos_lvt l=21n nfin=192
+
+* ph3, as ph0
+Nmainh3 mainu3 pg vdd vdd pmos_lvt l=21n nfin=96
+Nmainp3 ph3 ph6 mainu3 vdd pmos_lvt l=21n nfin=96
+Nmainn3 ph3 ph6 maind3 vss nmos_lvt l=21n nfin=96
+Nmainf3 maind3 ng vss vss nmos_lvt l=21n nfin=96
+Nskiph3 skipu3 pg vdd vdd pmos_lvt l=21n nfin=72
+Nskipp3 ph3 ph5 skipu3 vdd pmos_lvt l=21n nfin=72
+Nskipn3 ph3 ph5 skipd3 vss nmos_lvt l=21n nfin=72
+Nskipf3 skipd3 ng vss vss nmos_lvt l=21n nfin=72
+Nkeeph3 keepu3 pg vdd vdd pmos_lvt l=21n nfin=48
+Nkeepp3 ph3 ph7 keepu3 vdd pmos_lvt l=21n nfin=36
+Nkeepn3 ph3 ph7 keepd3 vss nmos_lvt l=21n nfin=36
+Nkeepf3 keepd3 ng vss vss nmos_lvt l=21n nfin=48
+Nloadn3 vss ph3 vss vss nmos_lvt l=21n nfin=192
+Nloadp3 vdd ph3 vdd vdd pmos_lvt l=21n nfin=192
+
+* ph4, as ph0
+Nmainh4 mainu4 pg vdd vdd pmos_lvt l=21n nfin=96
+Nmainp4 ph4 ph7 mainu4 vdd pmos_lvt l=21n nfin=96
+Nmainn4 ph4 ph7 maind4 vss nmos_lvt l=21n nfin=96
+Nmainf4 maind4 ng vss vss nmos_lvt l=21n nfin=96
+Nskiph4 skipu4 pg vdd vdd pmos_lvt l=21n nfin=72
+Nskipp4 ph4 ph6 skipu4 vdd pmos_lvt l=21n nfin=72
+Nskipn4 ph4 ph6 skipd4 vss nmos_lvt l=21n nfin=72
+Nskipf4 skipd4 ng vss vss nmos_lvt l=21n nfin=72
+Nkeeph4 keepu4 pg vdd vdd pmos_lvt l=21n nfin=48
+Nkeepp4 ph4 ph0 keepu4 vdd pmos_lvt l=21n nfin=36
+Nkeepn4 ph4 ph0 keepd4 vss nmos_lvt l=21n nfin=36
+Nkeepf4 keepd4 ng vss vss nmos_lvt l=21n nfin=48
+Nloadn4 vss ph4 vss vss nmos_lvt l=21n nfin=192
+Nloadp4 vdd ph4 vdd vdd pmos_lvt l=21n nfin=192
+
+* ph5, as ph0
+Nmainh5 mainu5 pg vdd vdd pmos_lvt l=21n nfin=96
+Nmainp5 ph5 ph0 mainu5 vdd pmos_lvt l=21n nfin=96
+Nmainn5 ph5 ph0 maind5 vss nmos_lvt l=21n nfin=96
+Nmainf5 maind5 ng vss vss nmos_lvt l=21n nfin=96
+Nskiph5 skipu5 pg vdd vdd pmos_lvt l=21n nfin=72
+Nskipp5 ph5 ph7 skipu5 vdd pmos_lvt l=21n nfin=72
+Nskipn5 ph5 ph7 skipd5 vss nmos_lvt l=21n nfin=72
+Nskipf5 skipd5 ng vss vss nmos_lvt l=21n nfin=72
+Nkeeph5 keepu5 pg vdd vdd pmos_lvt l=21n nfin=48
+Nkeepp5 ph5 ph1 keepu5 vdd pmos_lvt l=21n nfin=36
+Nkeepn5 ph5 ph1 keepd5 vss nmos_lvt l=21n nfin=36
+Nkeepf5 keepd5 ng vss vss nmos_lvt l=21n nfin=48
+Nloadn5 vss ph5 vss vss nmos_lvt l=21n nfin=192
+Nloadp5 vdd ph5 vdd vdd pmos_lvt l=21n nfin=192
+
+* ph6, as ph0
+Nmainh6 mainu6 pg vdd vdd pmos_lvt l=21n nfin=96
+Nmainp6 ph6 ph1 mainu6 vdd pmos_lvt l=21n nfin=96
+Nmainn6 ph6 ph1 maind6 vss nmos_lvt l=21n nfin=96
+Nmainf6 maind6 ng vss vss nmos_lvt l=21n nfin=96
+Nskiph6 skipu6 pg vdd vdd pmos_lvt l=21n nfin=72
+Nskipp6 ph6 ph0 skipu6 vdd pmos_lvt l=21n nfin=72
+Nskipn6 ph6 ph0 skipd6 vss nmos_lvt l=21n nfin=72
+Nskipf6 skipd6 ng vss vss nmos_lvt l=21n nfin=72
+Nkeeph6 keepu6 pg vdd vdd pmos_lvt l=21n nfin=48
+Nkeepp6 ph6 ph2 keepu6 vdd pmos_lvt l=21n nfin=36
+Nkeepn6 ph6 ph2 keepd6 vss nmos_lvt l=21n nfin=36
+Nkeepf6 keepd6 ng vss vss nmos_lvt l=21n nfin=48
+Nloadn6 vss ph6 vss vss nmos_lvt l=21n nfin=192
+Nloadp6 vdd ph6 vdd vdd pmos_lvt l=21n nfin=192
+
+* ph7, as ph0
+Nmainh7 mainu7 pg vdd vdd pmos_lvt l=21n nfin=96
+Nmainp7 ph7 ph2 mainu7 vdd pmos_lvt l=21n nfin=96
+Nmainn7 ph7 ph2 maind7 vss nmos_lvt l=21n nfin=96
+Nmainf7 maind7 ng vss vss nmos_lvt l=21n nfin=96
+Nskiph7 skipu7 pg vdd vdd pmos_lvt l=21n nfin=72
+Nskipp7 ph7 ph1 skipu7 vdd pmos_lvt l=21n nfin=72
+Nskipn7 ph7 ph1 skipd7 vss nmos_lvt l=21n nfin=72
+Nskipf7 skipd7 ng vss vss nmos_lvt l=21n nfin=72
+Nkeeph7 keepu7 pg vdd vdd pmos_lvt l=21n nfin=48
+Nkeepp7 ph7 ph3 keepu7 vdd pmos_lvt l=21n nfin=36
+Nkeepn7 ph7 ph3 keepd7 vss nmos_lvt l=21n nfin=36
+Nkeepf7 keepd7 ng vss vss nmos_lvt l=21n nfin=48
+Nloadn7 vss ph7 vss vss nmos_lvt l=21n nfin=192
+Nloadp7 vdd ph7 vdd vdd pmos_lvt l=21n nfin=192
+
+* wire loads
+Cw_pt pt vss {0.15f*wire_scale}
+Cw_na na vss {0.15f*wire_scale}
+Cw_pb pb vss {0.15f*wire_scale}
+Cw_b0extra b0extra vss {0.15f*wire_scale}
+Cw_b1extra b1extra vss {0.15f*wire_scale}
+Cw_b2extra b2extra vss {0.15f*wire_scale}
+Cw_band0_b band0_b vss {0.15f*wire_scale}
+Cw_band2_b band2_b vss {0.15f*wire_scale}
+Cw_pg pg vss {0.15f*wire_scale}
+Cw_ng ng vss {0.15f*wire_scale}
+Cw_mainu0 mainu0 vss {0.15f*wire_scale}
+Cw_maind0 maind0 vss {0.15f*wire_scale}
+Cw_skipu0 skipu0 vss {0.15f*wire_scale}
+Cw_skipd0 skipd0 vss {0.15f*wire_scale}
+Cw_keepu0 keepu0 vss {0.15f*wire_scale}
+Cw_keepd0 keepd0 vss {0.15f*wire_scale}
+Cw_mainu1 mainu1 vss {0.15f*wire_scale}
+Cw_maind1 maind1 vss {0.15f*wire_scale}
+Cw_skipu1 skipu1 vss {0.15f*wire_scale}
+Cw_skipd1 skipd1 vss {0.15f*wire_scale}
+Cw_keepu1 keepu1 vss {0.15f*wire_scale}
+Cw_keepd1 keepd1 vss {0.15f*wire_scale}
+Cw_mainu2 mainu2 vss {0.15f*wire_scale}
+Cw_maind2 maind2 vss {0.15f*wire_scale}
+Cw_skipu2 skipu2 vss {0.15f*wire_scale}
+Cw_skipd2 skipd2 vss {0.15f*wire_scale}
+Cw_keepu2 keepu2 vss {0.15f*wire_scale}
+Cw_keepd2 keepd2 vss {0.15f*wire_scale}
+Cw_mainu3 mainu3 vss {0.15f*wire_scale}
+Cw_maind3 maind3 vss {0.15f*wire_scale}
+Cw_skipu3 skipu3 vss {0.15f*wire_scale}
+Cw_skipd3 skipd3 vss {0.15f*wire_scale}
+Cw_keepu3 keepu3 vss {0.15f*wire_scale}
+Cw_keepd3 keepd3 vss {0.15f*wire_scale}
+Cw_mainu4 mainu4 vss {0.15f*wire_scale}
+Cw_maind4 maind4 vss {0.15f*wire_scale}
+Cw_skipu4 skipu4 vss {0.15f*wire_scale}
+Cw_skipd4 skipd4 vss {0.15f*wire_scale}
+Cw_keepu4 keepu4 vss {0.15f*wire_scale}
+Cw_keepd4 keepd4 vss {0.15f*wire_scale}
+Cw_mainu5 mainu5 vss {0.15f*wire_scale}
+Cw_maind5 maind5 vss {0.15f*wire_scale}
+Cw_skipu5 skipu5 vss {0.15f*wire_scale}
+Cw_skipd5 skipd5 vss {0.15f*wire_scale}
+Cw_keepu5 keepu5 vss {0.15f*wire_scale}
+Cw_keepd5 keepd5 vss {0.15f*wire_scale}
+Cw_mainu6 mainu6 vss {0.15f*wire_scale}
+Cw_maind6 maind6 vss {0.15f*wire_scale}
+Cw_skipu6 skipu6 vss {0.15f*wire_scale}
+Cw_skipd6 skipd6 vss {0.15f*wire_scale}
+Cw_keepu6 keepu6 vss {0.15f*wire_scale}
+Cw_keepd6 keepd6 vss {0.15f*wire_scale}
+Cw_mainu7 mainu7 vss {0.15f*wire_scale}
+Cw_maind7 maind7 vss {0.15f*wire_scale}
+Cw_skipu7 skipu7 vss {0.15f*wire_scale}
+Cw_skipd7 skipd7 vss {0.15f*wire_scale}
+Cw_keepu7 keepu7 vss {0.15f*wire_scale}
+Cw_keepd7 keepd7 vss {0.15f*wire_scale}
+.ends

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second review of the plan followed. Each row below is a fault that held for the plan, with the case that breaks it, how bad it is, what we changed, and the run or test that covers it. Rows whose run is not built yet stand in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The deserialiser had only a 1 GHz clock pair, 500 ps apart, for data that change every 250 ps, so it kept half the bits. A common ring edge for all four samplers left a 25 to 30 ps window at ss.
+     - Severe, every lane row
+     - d0 and d1 are re-latched on ring tap 5, so the four data share a window of about 190 ps, and a Johnson divider on tap 1 gives four 1 GHz phases that take one ring cycle each. Every phase drives two equal clock buffers, so taps load the ring like the samplers' phases.
+     - lane_prbs_tt with its bit-order compare (the first bit received is q0), and the deser design bench.
+   * - 2
+     - The proportional step was 23 MHz (0.58 % a decision), 2.9 times its budget. Dither reached 0.28 to 0.55 UIpp, four units on R at ss left compliance, and R·C/T_ring was 5.1 at ff.
+     - Severe
+     - I_unit is 4 µA and C is 3.2 pF.
+     - loop_blocks bench (V/I current, charge a pulse, filter step at each corner) and lane_prbs_tt. The model's print of Kvco·I_unit·R and R·C/T_ring is pending under ``model``.
+   * - 3
+     - A sign-only FLL stepping 0.4 % needed 21 to 25 windows at ss after band search, so cold lock took 23 to 27 µs against 20 µs.
+     - Severe, cold_lock at ss
+     - The FLL pumps for a time proportional to the count error and converges in two or three windows.
+     - cold_lock and the logic bench's band-end cases; pending under ``logic`` and ``model``.
+   * - 4
+     - A frequency counter on the 500 MHz enable resolved only 0.4 % a window, which needs a 0.84 % proportional step for pull-in.
+     - Serious
+     - The counter and its synchroniser count every clk1g cycle under a single-cycle constraint.
+     - flow slack rows at 2.2 GHz and the logic bench's FLL residual; pending under ``flow`` and ``logic``.
+   * - 5
+     - A 6 GHz cap on the top band could not hold with 4.0 GHz reachable at ss, given the kit's 1.8 times spread from ff cold to ss hot.
+     - Severe
+     - The top band at vctrl = vdd stays at or below 8.8 GHz, and the flow times clk1g at 2.2 GHz. The ring's band currents are mirrored from the bench's 20 µA, so its spread over corners is far below 1.8.
+     - ring_bands (band_reach, ring_fmax) at every corner.
+   * - 6
+     - A fixed tail and ideal loads made the CTLE's output common mode 0.455 V at ss and 0.595 V at ff, so a sampler bench held at 0.5 V passed a case the lane never sees.
+     - Serious
+     - The CTLE tail comes from a replica of its load resistor, and the sampler bench takes its input common mode from a CTLE in the same deck.
+     - sampler (sampler_resolve_ss) and the CTLE design bench, which gives 0.525 to 0.527 V at the three corners.
+   * - 7
+     - The model's margin carried offsets, noise and jitter while the transistor lane had none, so margin_agreement failed with a correct model.
+     - Serious
+     - The comparison runs the model with the lane's bits, ppm and start and with offsets, noise and random jitter off. The noisy margin is reported apart.
+     - margin_agreement; pending under ``cdr:spec:margin_agreement``.
+   * - 8
+     - Once the AC-coupled input decayed in idle, each sampler decided by its offset and the ungated PD pumped two units or more, taking vctrl to a rail in about 25 ns.
+     - Severe, relock
+     - Every decision is gated by the transition d(k) xor d(k+1). pd_en drops when two successive words are equal and rises after four words with transitions, and the FLL holds the ring in idle.
+     - The PD's transistor truth table (loop_blocks bench, both outputs low without a transition or with pd_en low). The relock row and the logic bench's idle case are pending under ``model`` and ``logic``.
+   * - 9
+     - A module powered before its host sends data failed TRACK three times and stuck in FAIL, LOCKED and IDLE had time-outs, every time-out counted the clock it supervises, and the eight-inverter ring has DC states with p = n.
+     - Severe
+     - Time-outs count reference ticks, a watchdog parks the loop when clk1g stops, LOCKED and IDLE are untimed, an attempt counts only while data toggle, clearing enable leaves FAIL. Every ring_bands run starts from p = n.
+     - ring_bands, started from p = n at every corner. The logic cases are pending under ``logic``.
+   * - 10
+     - With the host silent, a data sampler whose offset sits within the noise of zero toggles. Successive words then differ, pd_en rises, the PD pumps vctrl to a rail within about 250 ns while the FLL corrects once a microsecond, and TRACK failures latch FAIL. Data arriving later never lock.
+     - Severe, cold lock on a real module
+     - A transistor signal detector at the CTLE output, not word activity, enables pd_en and the counting of TRACK attempts. Idle cases run with noise on and one data sampler at zero offset.
+     - Not built yet; pending under ``review_signal_detect``.
+   * - 11
+     - HELD_BAND_ROW
+     - HELD_BAND_SEVERITY
+     - HELD_BAND_FIX
+     - HELD_BAND_COVER
+   * - 12
+     - A binary band search with vctrl parked ends on the highest band not above 4.0 GHz. With centres at 3.65 and 4.02 GHz it picks 3.65 GHz, which needs vctrl past the V/I's compliance, so the FLL fails, although the next band needed only -0.5 %.
+     - Severe, cold lock
+     - The band search keeps the count of every band it measures, band 0 included where it is a candidate, and chooses the band whose count lies nearest the target. The logic bench sweeps the model's ring speed through a whole band step.
+     - Not built yet; pending under ``review_band_choice``.

@@ -1,0 +1,190 @@
+import numpy as np
+import pytest
+
+from rxbench import ring
+
+
+def square(frequency, duration, step=1e-12, vdd=0.7, delay=0.0, edge=10e-12):
+    """Clock with linear 10 ps edges, so interpolated crossings are exact."""
+    time = np.arange(0, duration, step)
+    phase = ((time - delay) * frequency) % 1.0
+    width = edge * frequency
+    return time, vdd * np.clip(np.minimum(phase / width, (0.5 + width - phase) / width), 0.0, 1.0)
+
+
+def table(vdd, curves):
+    result = ring.RingTable("test", vdd)
+    for band, (volts, hertz) in curves.items():
+        result.points[band] = [ring.Point(v, f, 0.0, 0.0) for v, f in zip(volts, hertz)]
+    return result
+
+
+# frequency from crossings
+
+def test_frequency_of_square_wave():
+    time, wave = square(4.0e9, 3e-9)
+    assert ring.frequency(time, wave, 0.35) == pytest.approx(4.0e9, rel=1e-3)
+
+
+def test_frequency_is_not_doubled_by_falling_edges():
+    time, wave = square(2.5e9, 3e-9)
+    assert ring.frequency(time, wave, 0.35) == pytest.approx(2.5e9, rel=1e-3)
+
+
+def test_frequency_window():
+    time, slow = square(2.0e9, 4e-9)
+    _, fast = square(5.0e9, 4e-9)
+    wave = np.where(time < 2e-9, slow, fast)
+    assert ring.frequency(time, wave, 0.35, start=2.05e-9) == pytest.approx(5.0e9, rel=1e-3)
+    assert ring.frequency(time, wave, 0.35, stop=1.95e-9) == pytest.approx(2.0e9, rel=1e-3)
+
+
+def test_crossings_interpolate():
+    time = np.array([0.0, 1e-12, 2e-12, 3e-12])
+    wave = np.array([0.0, 0.2, 0.6, 0.7])
+    assert ring.rising_crossings(time, wave, 0.35) == pytest.approx([1.375e-12])
+
+
+def test_flat_wave_did_not_start():
+    time = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(ring.RingStartError):
+        ring.frequency(time, np.full(time.shape, 0.35), 0.35)
+    with pytest.raises(ring.RingStartError):
+        ring.startup_time(time, np.zeros(time.shape), 0.35, 2e-9)
+
+
+@pytest.mark.parametrize("time, wave", [
+    (np.array([]), np.array([])),
+    (np.arange(5.0), np.arange(4.0)),
+    (np.array([0.0, 2.0, 1.0, 3.0]), np.array([0.0, 1.0, 0.0, 1.0])),
+    (np.arange(4.0), np.array([0.0, np.nan, 0.0, 1.0])),
+])
+def test_garbled_waveform_raises(time, wave):
+    with pytest.raises(ring.RingError):
+        ring.frequency(time, wave, 0.35)
+
+
+def test_missing_waveform_file_raises(tmp_path):
+    with pytest.raises(ring.RingError):
+        ring._read(tmp_path / "absent.txt", 1e-9)
+    (tmp_path / "short.txt").write_text("0 0 0\n1e-12 0 0\n")
+    with pytest.raises(ring.RingError):
+        ring._read(tmp_path / "short.txt", 1e-9)
+
+
+def test_startup_time_finds_settled_edge():
+    time, wave = square(4.0e9, 4e-9, delay=0.1e-9)
+    wave = np.where(time < 0.6e-9, 0.0, wave)
+    start = ring.startup_time(time, wave, 0.35, 4e-9)
+    assert 0.59e-9 <= start <= 0.6e-9 + 250e-12
+
+
+@pytest.mark.parametrize("start", [0.5e-9, 0.56e-9, 0.7e-9])
+def test_phase_errors_catch_a_late_phase(start):
+    period = 250e-12
+    waves = []
+    for k in range(8):
+        time, wave = square(1 / period, 2e-9, delay=k * period / 8 + (3e-12 if k == 3 else 0.0))
+        waves.append(wave)
+    errors = ring.phase_errors(time, waves, 0.35, start, period)
+    assert errors[2] == pytest.approx(3e-12, abs=0.01e-12)
+    assert errors[3] == pytest.approx(-3e-12, abs=0.01e-12)
+    assert np.abs(np.delete(errors, [2, 3])).max() < 0.01e-12
+
+
+# band figures
+
+def test_band_error_inside_a_band():
+    assert ring.band_error_pct([(3.6e9, 4.4e9)]) == 0.0
+
+
+@pytest.mark.parametrize("ranges", [
+    [(3.0e9, 3.8e9), (4.3e9, 5.0e9)],
+    [(4.3e9, 5.0e9), (3.0e9, 3.8e9)],
+    [(3.8e9, 3.0e9), (5.0e9, 4.3e9)],
+])
+def test_band_error_between_unequal_bands(ranges):
+    assert ring.band_error_pct(ranges) == pytest.approx(5.0)
+
+
+def test_band_error_below_and_above_all_bands():
+    ranges = {0: (4.4e9, 4.8e9), 1: (4.6e9, 5.2e9)}
+    assert ring.band_error_pct(ranges) == pytest.approx(10.0)
+    ranges = {1: (3.0e9, 3.4e9), 0: (2.6e9, 3.1e9)}
+    assert ring.band_error_pct(ranges) == pytest.approx(15.0)
+
+
+def test_band_error_rejects_no_bands_and_bad_ranges():
+    with pytest.raises(ring.RingError):
+        ring.band_error_pct([])
+    with pytest.raises(ring.RingError):
+        ring.band_error_pct([(0.0, 4e9)])
+    with pytest.raises(ring.RingError):
+        ring.band_error_pct([(float("nan"), 4e9)])
+
+
+def test_band_ranges_use_the_middle_sixty_percent():
+    result = table(1.0, {0: ([0.0, 0.5, 1.0], [2e9, 3e9, 4e9]), 1: ([0.0, 1.0], [3e9, 5e9])})
+    ranges = ring.band_ranges(result)
+    assert ranges[0] == pytest.approx((2.4e9, 3.6e9))
+    assert ranges[1] == pytest.approx((3.4e9, 4.6e9))
+
+
+def test_choose_prefers_vctrl_near_the_middle():
+    vdd = 0.7
+    volts = [0.14, 0.35, 0.56]
+    result = table(vdd, {
+        2: (volts, [3.6e9, 4.2e9, 4.8e9]),
+        3: (volts, [3.9e9, 4.5e9, 5.1e9]),
+        1: (volts, [3.1e9, 3.6e9, 4.1e9]),
+    })
+    band, vctrl = ring.choose(result, 4.0e9)
+    assert band == 2
+    assert vctrl == pytest.approx(0.35 - 0.21 / 3, rel=1e-6)
+    assert ring.kvco(result, 2, vctrl) == pytest.approx(0.6e9 / 0.21)
+
+
+def test_choose_fails_when_no_band_holds_the_target():
+    result = table(0.7, {0: ([0.14, 0.56], [3.0e9, 3.5e9]), 1: ([0.14, 0.56], [4.2e9, 4.8e9])})
+    with pytest.raises(ring.RingError):
+        ring.choose(result, 4.0e9)
+
+
+def test_falling_curve_is_rejected():
+    with pytest.raises(ring.RingError):
+        ring.vctrl_for([0.1, 0.5], [5e9, 4e9], 4.5e9)
+
+
+def test_edge_times_of_unequal_edges():
+    corners = []
+    for cycle in range(8):
+        begin = cycle * 250e-12
+        corners += [(begin, 0.0), (begin + 10e-12, 0.7), (begin + 125e-12, 0.7), (begin + 145e-12, 0.0)]
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = np.interp(time, *zip(*corners))
+    rise, fall = ring.edge_times(time, wave, 0.14, 0.56)
+    assert rise == pytest.approx(6e-12, rel=1e-3)
+    assert fall == pytest.approx(12e-12, rel=1e-3)
+    with pytest.raises(ring.RingStartError):
+        ring.edge_times(time, np.zeros(time.shape), 0.14, 0.56)
+
+
+def test_choose_clips_to_the_middle_sixty_percent():
+    result = table(1.0, {0: ([0.1, 0.5, 0.9], [3.0e9, 4.0e9, 5.0e9]), 1: ([0.1, 0.5, 0.9], [3.7e9, 4.7e9, 5.7e9])})
+    band, vctrl = ring.choose(result, 3.3e9)
+    assert band == 0 and vctrl == pytest.approx(0.22)
+    with pytest.raises(ring.RingError):
+        ring.choose(result, 3.1e9)
+
+
+def test_read_drops_a_repeated_time_point(tmp_path):
+    rows = []
+    for t in [0.0, 1e-12, 2e-12, 2e-12, 3e-12] + [k * 1e-12 for k in range(4, 12)]:
+        rows.append(" ".join([f"{t:.6e} {0.1:.3f}"] * 9))
+    (tmp_path / "ok.txt").write_text("\n".join(rows) + "\n")
+    time, values = ring._read(tmp_path / "ok.txt", 11e-12)
+    assert np.all(np.diff(time) > 0) and values.shape == (12, 9)
+    rows[5], rows[6] = rows[6], rows[5]
+    (tmp_path / "back.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(ring.RingError):
+        ring._read(tmp_path / "back.txt", 11e-12)
