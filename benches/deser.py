@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rxbench import lane_measure, spice
+from rxbench import lane_measure, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -30,19 +30,6 @@ class WordError(ValueError):
 
 
 # measurement
-
-def prbs7(count, seed=0x7F):
-    """PRBS7 (x^7 + x^6 + 1) bits, first bit first."""
-    if not 0 < seed < 128:
-        raise WordError("a PRBS7 seed is a non-zero 7-bit value")
-    state = seed
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return np.array(bits, dtype=int)
-
 
 def sample_words(time, outputs, word_clock, vdd):
     """Words taken at the rising edges of the word clock, as the logic takes them.
@@ -162,9 +149,9 @@ def buffer_name(netlist):
     return "cdr_clkbuf" if ".subckt cdr_clkbuf" in Path(netlist).read_text().lower() else "bench_buffer"
 
 
-def phase_source(name, node, delay, period, vdd_param="{vdd}"):
+def phase_source(name, node, delay, period):
     high = period / 2 - EDGE
-    return (f"V{name} {node}_src 0 pulse(0 {vdd_param} {delay - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
+    return (f"V{name} {node}_src 0 pulse(0 {{vdd}} {delay - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
             f"{high:.4e} {period:.4e})\nR{name} {node}_src {node}_in 100\n")
 
 
@@ -185,7 +172,7 @@ def deser_deck(header, netlist, frequency, delays, words, folder, seed=0x7F):
     start = 300e-12
     cycles = SAMPLERS * words
     stop = float(f"{start + cycles * period:.4e}")
-    sent = prbs7(SAMPLERS * (cycles + 1), seed)
+    sent = np.array(prbs.prbs7(SAMPLERS * (cycles + 1), seed))
     buffer = buffer_name(netlist)
     lines = [f"* deserialiser at {frequency / 1e9:.3f} GHz", f".include {header}", f".include {netlist}",
              BENCH_BUFFER, INVERTER]
@@ -242,7 +229,7 @@ def deser_deck(header, netlist, frequency, delays, words, folder, seed=0x7F):
 
 
 def run_deser(header, netlist, folder, frequency, delays, words, vdd, skip_words=2):
-    """One transient; returns errors, words compared, bit offset, timing and powers."""
+    """One transient; returns errors, words compared, capture and output timing, and powers."""
     deck, sent, stop, start = deser_deck(header, netlist, frequency, delays, words, folder)
     text = spice.run(deck, folder, "deser", end_time=stop)
     found = spice.measures(text)

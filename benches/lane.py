@@ -19,7 +19,7 @@ LEAVES = ["cdr_bias", "cdr_term", "cdr_ctle", "cdr_sampler", "cdr_ring", "cdr_cl
           "cdr_pd", "cdr_vi", "cdr_filter", "cdr_div", "cdr_deser"]
 
 PPM = 200
-SETTLE_WORDS = 8
+SETTLE_WORDS = 6
 COMPARE_WORDS = 16
 BIAS_CURRENT = 20e-6
 
@@ -114,8 +114,7 @@ def main():
         band, vctrl = ring.choose(table, target=4.0e9)
 
     ui = tx.unit_interval(PPM)
-    stop_words = SETTLE_WORDS + args.words + 2
-    stop = stop_words * 1e-9 + 2e-9
+    stop = (SETTLE_WORDS + args.words + 1) * 1e-9 + 0.6e-9
     count = int(stop / ui) + 8
     sent = prbs.prbs7(count)
     words = " ".join(f"q{i}" for i in range(16))

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -36,11 +37,15 @@ def spans_in_steps(table, steps):
     return spans
 
 
-def report(table):
+def report(table, path):
+    """The table on stderr, and as CSV beside the decks."""
+    rows = ["band,vctrl_v,frequency_ghz,power_mw"]
     for band in sorted(table.points):
-        cells = "  ".join(f"{p.vctrl:.3f} V {p.frequency / 1e9:.3f} GHz {p.power * 1e3:.2f} mW"
-                          for p in sorted(table.points[band], key=lambda p: p.vctrl))
+        ordered = sorted(table.points[band], key=lambda p: p.vctrl)
+        cells = "  ".join(f"{p.vctrl:.3f} V {p.frequency / 1e9:.3f} GHz {p.power * 1e3:.2f} mW" for p in ordered)
         print(f"band {band}: {cells}", file=sys.stderr)
+        rows += [f"{band},{p.vctrl:.4f},{p.frequency / 1e9:.4f},{p.power * 1e3:.4f}" for p in ordered]
+    path.write_text("\n".join(rows) + "\n")
 
 
 def main():
@@ -60,7 +65,7 @@ def main():
     points = {band: ring.VCTRL_POINTS for band in range(ring.BANDS)}
     points[TOP] = ring.VCTRL_POINTS + (1.0,)
     table = ring.characterise(folder, corner, header, netlist, vctrl_points=points)
-    report(table)
+    report(table, folder / "ring_table.csv")
 
     # start-up from p = n at both ends of the control range
     startups = list(table.startup.values())
@@ -86,7 +91,9 @@ def main():
         figure("spacing_error_ps", table.spacing_error(band) * 1e12)
         figure("clock_rise_ps", sum(p.rise for p in table.points[band]) / len(table.points[band]) * 1e12)
         figure("clock_fall_ps", sum(p.fall for p in table.points[band]) / len(table.points[band]) * 1e12)
-    print(f"CPU {table.cpu_seconds:.0f} s in characterisation", file=sys.stderr)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU {table.cpu_seconds:.0f} s in characterisation, {used.ru_utime + used.ru_stime:.0f} s in all",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -18,6 +18,9 @@ Nrelatchclockn ph_ck ph_cb vss vss nmos_lvt l=21n nfin=2
 Nrelatchclockp ph_ck ph_cb vdd vdd pmos_lvt l=21n nfin=2
 
 * re-latch of d0 and d1; 1 fin, 2 on the slave inverter that drives four capture flops
+* Every flop is a static master-slave flop, so it keeps its state through a slow or stopped
+* clock during band search and with the leakage at 105 C. a0..a3 carry the bits inverted,
+* and every q output inverter restores them.
 Nr0mastern r0_m ph_cb d0b vss nmos_lvt l=21n nfin=1
 Nr0masterp r0_m ph_ck d0b vdd pmos_lvt l=21n nfin=1
 Nr0masterinvn r0_mb r0_m vss vss nmos_lvt l=21n nfin=1
@@ -70,6 +73,7 @@ Ngroup3clockn g3_ck g3_cb vss vss nmos_lvt l=21n nfin=3
 Ngroup3clockp g3_ck g3_cb vdd vdd pmos_lvt l=21n nfin=3
 
 * capture group 0; 1 fin: a whole 1 GHz cycle to the output register
+* Group j takes a0..a3 of ring cycle 4m + j into c(4j)..c(4j+3).
 Nc0mastern c0_m g0_cb a0 vss nmos_lvt l=21n nfin=1
 Nc0masterp c0_m g0_ck a0 vdd pmos_lvt l=21n nfin=1
 Nc0masterinvn c0_mb c0_m vss vss nmos_lvt l=21n nfin=1

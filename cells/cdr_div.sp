@@ -8,7 +8,7 @@ Nclockbp cb in vdd vdd pmos_lvt l=21n nfin=2
 Nclockn ck cb vss vss nmos_lvt l=21n nfin=2
 Nclockp ck cb vdd vdd pmos_lvt l=21n nfin=2
 
-* first flop, D = not Q2; 1 fin throughout: a 114 ps period at 8.8 GHz leaves ample slack
+* first flop, D = not Q2; 1 fin: a 114 ps period at 8.8 GHz leaves ample slack
 Nmaster1n m1 cb fb vss nmos_lvt l=21n nfin=1
 Nmaster1p m1 ck fb vdd pmos_lvt l=21n nfin=1
 Nmasterinv1n mb1 m1 vss vss nmos_lvt l=21n nfin=1
@@ -19,7 +19,7 @@ Nmasterkeep1p m1 cb mp1 vdd pmos_lvt l=21n nfin=1
 Nmasterkeep1pd mp1 mb1 vdd vdd pmos_lvt l=21n nfin=1
 Nslave1n s1 ck mb1 vss nmos_lvt l=21n nfin=1
 Nslave1p s1 cb mb1 vdd pmos_lvt l=21n nfin=1
-* 2 fins: sb1 drives an output, so c1g2 lags c1g0 by one fast stage only
+* 2 fins: sb1 also drives c1g2, which then trails the s1 side by one fast stage
 Nslaveinv1n sb1 s1 vss vss nmos_lvt l=21n nfin=2
 Nslaveinv1p sb1 s1 vdd vdd pmos_lvt l=21n nfin=2
 Nslavekeep1n s1 cb sn1 vss nmos_lvt l=21n nfin=1
@@ -27,7 +27,7 @@ Nslavekeep1nd sn1 sb1 vss vss nmos_lvt l=21n nfin=1
 Nslavekeep1p s1 ck sp1 vdd pmos_lvt l=21n nfin=1
 Nslavekeep1pd sp1 sb1 vdd vdd pmos_lvt l=21n nfin=1
 
-* second flop, D = Q1; 1 fin throughout
+* second flop, D = Q1; 1 fin
 Nmaster2n m2 cb sb1 vss nmos_lvt l=21n nfin=1
 Nmaster2p m2 ck sb1 vdd pmos_lvt l=21n nfin=1
 Nmasterinv2n mb2 m2 vss vss nmos_lvt l=21n nfin=1
@@ -38,7 +38,7 @@ Nmasterkeep2p m2 cb mp2 vdd pmos_lvt l=21n nfin=1
 Nmasterkeep2pd mp2 mb2 vdd vdd pmos_lvt l=21n nfin=1
 Nslave2n s2 ck mb2 vss nmos_lvt l=21n nfin=1
 Nslave2p s2 cb mb2 vdd pmos_lvt l=21n nfin=1
-* 2 fins: sb2 drives an output, so c1g3 lags c1g1 by one fast stage only
+* 2 fins: sb2 also drives c1g3, which then trails the s2 side by one fast stage
 Nslaveinv2n sb2 s2 vss vss nmos_lvt l=21n nfin=2
 Nslaveinv2p sb2 s2 vdd vdd pmos_lvt l=21n nfin=2
 Nslavekeep2n s2 cb sn2 vss nmos_lvt l=21n nfin=1
@@ -46,7 +46,9 @@ Nslavekeep2nd sn2 sb2 vss vss nmos_lvt l=21n nfin=1
 Nslavekeep2p s2 ck sp2 vdd pmos_lvt l=21n nfin=1
 Nslavekeep2pd sp2 sb2 vdd vdd pmos_lvt l=21n nfin=1
 
-* feedback, 1 fin: a master's input gate must see a driven node, never a keeper-held one
+* feedback, 1 fin
+* The first master's transmission gate takes not Q2 from this inverter rather than from s2,
+* because s2 is held by its keeper alone while the master is open, and charge sharing could flip it.
 Nfeedbackn fb sb2 vss vss nmos_lvt l=21n nfin=1
 Nfeedbackp fb sb2 vdd vdd pmos_lvt l=21n nfin=1
 

@@ -2,9 +2,15 @@ import numpy as np
 import pytest
 
 import deser
+from rxbench import prbs
 
 VDD = 0.7
 STEP = 1e-12
+
+
+def random_bits(count, seed=1):
+    # not PRBS7, whose period would let a wrong offset match a second time
+    return np.random.default_rng(seed).integers(0, 2, count)
 
 
 def word_waveforms(words, period=1e-9, start=0.25e-9, skew=None):
@@ -20,29 +26,20 @@ def word_waveforms(words, period=1e-9, start=0.25e-9, skew=None):
     return time, outputs, clock
 
 
-def test_prbs7_follows_its_polynomial():
-    bits = deser.prbs7(300)
-    # x^7 + x^6 + 1 from the all-ones seed: six zeros, then the recurrence
-    assert bits[:7].tolist() == [0, 0, 0, 0, 0, 0, 1]
-    assert all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, 300))
-    assert np.array_equal(bits[:127], bits[127:254])
-    assert np.count_nonzero(bits[:127]) == 64
-
-
-def test_prbs7_rejects_the_zero_seed():
-    with pytest.raises(deser.WordError):
-        deser.prbs7(10, seed=0)
-
-
 def test_words_give_the_stream_first_bit_from_q0():
     words = np.array([[1] + [0] * 15, [0] * 15 + [1]])
     bits = deser.words_to_bits(words)
     assert bits.tolist() == [1] + [0] * 30 + [1]
 
 
-def random_bits(count, seed=1):
-    # not PRBS7, whose period would let a wrong offset match a second time
-    return np.random.default_rng(seed).integers(0, 2, count)
+def test_words_built_by_the_capture_rule_give_the_sent_stream():
+    sent = np.array(prbs.prbs7(4 * 40))
+    samplers = [sent[k::4] for k in range(4)]
+    # word m: group j holds ring cycle 4m + j, sampler k goes to q(4j + k)
+    words = np.array([[samplers[k][4 * m + j] for j in range(4) for k in range(4)] for m in range(10)])
+    offset, errors = deser.align(deser.words_to_bits(words), sent)
+    assert (offset, errors) == (0, 0)
+    assert np.array_equal(deser.words_to_bits(words), sent)
 
 
 def test_align_finds_the_offset_of_received_words():
@@ -105,8 +102,7 @@ def test_align_rejects_short_or_garbled_streams():
 
 
 def test_words_are_sampled_at_rising_word_clock_edges():
-    sent = deser.prbs7(64)
-    words = sent.reshape(4, 16)
+    words = random_bits(64).reshape(4, 16)
     time, outputs, clock = word_waveforms(words)
     bits, edges, unsettled = deser.sample_words(time, outputs, clock, VDD)
     assert edges[0] == pytest.approx(0.5e-9, abs=2e-12)

@@ -20,12 +20,14 @@ SAMPLER_DIFFERENCE = 20e-3
 SAMPLER_SOURCE = 100
 
 # Transient timing. A run starts from p = n, which the ring needs up to about
-# 1.2 ns to settle at some corners, so the first window opens later than those
-# after each band or vctrl step. Window lengths assume that band b runs at
+# 1.2 ns to leave and settle at some corners, so the first window opens later
+# than those after each band or vctrl step, and later still in a start-up run
+# at the ends of the control range. Window lengths assume that band b runs at
 # 1.7 GHz * 1.07**b or faster; a slower ring fails the run rather than
 # giving a wrong figure.
 STEP = 1e-12
 START = 1.5e-9
+STARTUP_START = 2.0e-9
 EDGE = 20e-12
 SETTLE = 0.2e-9
 FLOOR = 1.7e9
@@ -282,8 +284,11 @@ def deck(header, netlist, segments, data_name, stop, solver="klu"):
                 f"Cw_outp{k}{tap} outp{k}{tap} 0 {{0.15f*wire_scale}}",
                 f"Cw_outn{k}{tap} outn{k}{tap} 0 {{0.15f*wire_scale}}",
             ]
-    lines += ["", "* p = n on every stage"]
-    lines += [f".ic v(ph{k})={{vdd/2}}" for k in range(PHASES)]
+    # Start from p = n with the stages alternately high and low, the DC state
+    # of the even loop that the skip inverters must break. It also keeps the
+    # buffers off their thresholds, where the operating point is ill-conditioned.
+    lines += ["", "* p = n on every stage, stages alternately high and low"]
+    lines += [f".ic v(ph{k})=" + ("{vdd}" if k % 2 == 0 else "0") for k in range(PHASES)]
     saved = " ".join(f"v(clk{k}a)" for k in range(PHASES))
     lines += [
         "",
@@ -351,10 +356,10 @@ OP_FAILURES = ("Transient op failed", "initial timepoint")
 def _simulate(header, netlist, segments, folder, name, stop):
     """Run the deck and return its waveforms.
 
-    The operating point at p = n is ill-conditioned, because every phase sits at
-    the clock buffers' switching threshold, and each of ngspice's two solvers has
-    failed it on a case that the other solved. A failed operating point is
-    therefore retried once with the other solver; any other failure is final.
+    With every phase at vdd/2 the operating point was ill-conditioned, and each of
+    ngspice's two solvers failed it on a case that the other solved. The start
+    state now avoids that, but a failed operating point is still retried once
+    with the other solver; any other failure is final.
     """
     for solver in ("klu", "sparse"):
         try:
@@ -408,7 +413,7 @@ def startup(folder, corner="tt", header=None, netlist=None, band=0, fraction=0.5
     """Time for the ring to settle from p = n at one band and vctrl; RingStartError when it does not."""
     folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
     length = 2 * WINDOW_PERIODS / (FLOOR * FLOOR_STEP ** band)
-    segment = Segment(band, fraction, START, START + length)
+    segment = Segment(band, fraction, STARTUP_START, STARTUP_START + length)
     stop = np.ceil(segment.stop / STEP) * STEP
     time, values = _simulate(header, netlist, [segment], folder, f"startup{band}", stop)
     settled = startup_time(time, [values[:, k] for k in range(PHASES)], vdd / 2, stop)
