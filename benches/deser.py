@@ -192,7 +192,9 @@ def deser_deck(header, netlist, frequency, delays, words, folder, seed=0x7F):
         lines.append(f"Cw_tap{k} tap{k} 0 {{0.15f*wire_scale}}")
         lines.append(f"Cw_ph{k}_in ph{k}_in 0 {{0.15f*wire_scale}}")
 
-    # samplers' outputs, through the same buffer as a sampler clock
+    # samplers' outputs
+    # Each passes through the same buffer as a sampler clock, so d(k) changes delays[k]
+    # after ph(2k) rises at a sampler's clock pin.
     for k in range(SAMPLERS):
         cycle_bits = [0] + list(sent[k::SAMPLERS][:cycles + 1])
         changes = [0.0] + [start + n * period + k * period / 4 + delays[k] for n in range(cycles + 1)]
@@ -383,14 +385,14 @@ def main():
                               frequency, vdd, s), states))
     divider_errors = sum(r[0] for r in results)
     divider_spacing = max(r[1] for r in results)
-    fmax = args.divider_ghz if divider_errors == 0 else 0.0
-    for scale in (1.25, 1.5, 1.75, 2.0):
-        if fmax < args.divider_ghz:
-            break
-        failures, _ = run_divider(header, netlist, base / f"div_x{scale}", frequency * scale, vdd)
-        if failures:
-            break
-        fmax = args.divider_ghz * scale
+    fmax = 0.0
+    if divider_errors == 0:
+        fmax = args.divider_ghz
+        for scale in (1.25, 1.5, 1.75, 2.0):
+            failures, _ = run_divider(header, netlist, base / f"div_x{scale}", frequency * scale, vdd)
+            if failures:
+                break
+            fmax = args.divider_ghz * scale
     text = Path(netlist).read_text()
     print(f"div_transistors = {transistors(text, 'cdr_div')}")
     print(f"div_errors = {divider_errors}")
@@ -415,7 +417,7 @@ def main():
               f"hold {result['q_hold_ps']:.0f} ps")
     nominal = runs[cases.index((NOMINAL_GHZ, 20))]
 
-    # margin: sampler delays that still give error-free words at 4 GHz
+    # margin: one sampler delay for all four, bisected on each side at 4 GHz
     period_ps = 1e3 / NOMINAL_GHZ
 
     def probe(delay):

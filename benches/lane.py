@@ -51,6 +51,10 @@ Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {wor
 * logic inputs as load
 {loads}
 .ic v(vctrl)={vctrl} v(xlane.xfilter.vcap)={vctrl}
+
+* The operating point at ff (-40 C) does not converge without a shunt on every node. At 1 GOhm
+* it draws under 0.4 nA from vctrl, a few microvolts over the run.
+.options rshunt=1e9
 .tran 0.5p {stop} 0 1p
 .control
 save time v(xlane.outp) v(xlane.outn) v(xlane.clk0) v(xlane.clk2) v(xlane.clk4) v(xlane.clk6) v(clk1g) v(vctrl) i(vsupply) i(vbias_supply) {saved}

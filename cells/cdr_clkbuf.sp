@@ -2,7 +2,7 @@
 .subckt cdr_clkbuf in out vdd vss
 
 * input stage
-* 6n/9p: about 0.6 ps of phase-spacing sigma (mismatch sweep), 0.8 fF on the ring phase
+* 6n/9p: the buffers' share of phase-spacing sigma falls with input fins (mismatch sweep); 0.8 fF on the phase
 Ninn mid in vss vss nmos_lvt l=21n nfin=6
 Ninp mid in vdd vdd pmos_lvt l=21n nfin=9
 

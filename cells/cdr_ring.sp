@@ -43,7 +43,7 @@ Npgmirror pg ng vss vss nmos_lvt l=21n nfin=48
 Npg pg pg vdd vdd pmos_lvt l=21n nfin=48
 
 * ph0 main inverter from ph3
-* 96-fin starving devices: phase spacing sigma near 1.2 ps (mismatch sweep at tt)
+* 96-fin starving devices: 1.0 ps phase-spacing sigma with the buffers (mismatch sweep at tt)
 Nmainh0 mainu0 pg vdd vdd pmos_lvt l=21n nfin=96
 * 96-fin switches: low on-resistance against the starving devices
 Nmainp0 ph0 ph3 mainu0 vdd pmos_lvt l=21n nfin=96

@@ -15,7 +15,7 @@ The plan was reviewed before design work began, and a second review of the plan 
    * - 1
      - The deserialiser had only a 1 GHz clock pair, 500 ps apart, for data that change every 250 ps, so it kept half the bits. A common ring edge for all four samplers left a 25 to 30 ps window at ss.
      - Severe, every lane row
-     - d0 and d1 are re-latched on ring tap 5, so the four data share a window of about 190 ps, and a Johnson divider on tap 1 gives four 1 GHz phases that take one ring cycle each. Every phase drives two equal clock buffers, so taps load the ring like the samplers' phases.
+     - d0 and d1 are re-latched on ring tap 5, so the four data share a common window, and a Johnson divider on tap 1 gives four 1 GHz phases that take one ring cycle each. Every phase drives two equal clock buffers, so taps load the ring like the samplers' phases.
      - lane_prbs_tt with its bit-order compare (the first bit received is q0), and the deser design bench.
    * - 2
      - The proportional step was 23 MHz (0.58 % a decision), 2.9 times its budget. Dither reached 0.28 to 0.55 UIpp, four units on R at ss left compliance, and R·C/T_ring was 5.1 at ff.
@@ -63,10 +63,10 @@ The plan was reviewed before design work began, and a second review of the plan 
      - A transistor signal detector at the CTLE output, not word activity, enables pd_en and the counting of TRACK attempts. Idle cases run with noise on and one data sampler at zero offset.
      - Not built yet; pending under ``review_signal_detect``.
    * - 11
-     - HELD_BAND_ROW
-     - HELD_BAND_SEVERITY
-     - HELD_BAND_FIX
-     - HELD_BAND_COVER
+     - A band trained at one end of the temperature range can't hold 4.0 GHz at the other. We ran the held-band sweep on the ring alone (transistors, ss and ff at 105 °C and -40 °C): at a fixed band and vctrl our ring runs 20 % (ss) to 27 % (ff) faster hot than cold, opposite to the kit's inverter ring, because its starving current is mirrored from the bench's fixed 20 µA. The band chosen hot at ff reaches only 3.78 GHz cold with vctrl at 0.647 V, and the band chosen cold at ss is already at 4.42 GHz hot with vctrl at 0.08 V.
+     - Severe, lock lost within the temperature range
+     - Not fixed yet. The ring's starving current needs a temperature coefficient that cancels the drift, or bands wide enough to cover it within 0.1 V to vdd - 0.1 V.
+     - Still open; pending under ``review_held_band``. The sweep is a design run in ``build/``, not yet part of ring_bands.
    * - 12
      - A binary band search with vctrl parked ends on the highest band not above 4.0 GHz. With centres at 3.65 and 4.02 GHz it picks 3.65 GHz, which needs vctrl past the V/I's compliance, so the FLL fails, although the next band needed only -0.5 %.
      - Severe, cold lock

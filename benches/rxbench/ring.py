@@ -231,8 +231,9 @@ def _pwl(values):
         if value != points[-1][1]:
             begin = start - SETTLE - EDGE
             points += [(begin, points[-1][1]), (begin + EDGE, value)]
-    # Breakpoints sit half a step off the time grid: one that lands a rounding
-    # error past a grid point made ngspice stop with "timestep too small".
+    # Breakpoints, and the stop time, sit half a step off the time grid: one that
+    # lands a rounding error past a grid point made ngspice stop with "timestep
+    # too small".
     return " ".join(f"{_off_grid(t):.5e} {v}" for t, v in points)
 
 
@@ -394,7 +395,7 @@ def characterise(folder, corner="tt", header=None, netlist=None, bands=range(BAN
     folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
     before = _cpu()
     segments = schedule(bands, vctrl_points)
-    stop = np.ceil(segments[-1].stop / STEP) * STEP
+    stop = _off_grid(segments[-1].stop + STEP)
     time, values = _simulate(header, netlist, segments, folder, "ring", stop)
     waves = [values[:, k] for k in range(PHASES)]
     table = RingTable(corner, vdd)
@@ -414,7 +415,7 @@ def startup(folder, corner="tt", header=None, netlist=None, band=0, fraction=0.5
     folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
     length = 2 * WINDOW_PERIODS / (FLOOR * FLOOR_STEP ** band)
     segment = Segment(band, fraction, STARTUP_START, STARTUP_START + length)
-    stop = np.ceil(segment.stop / STEP) * STEP
+    stop = _off_grid(segment.stop + STEP)
     time, values = _simulate(header, netlist, [segment], folder, f"startup{band}", stop)
     settled = startup_time(time, [values[:, k] for k in range(PHASES)], vdd / 2, stop)
     if settled > segment.start:
