@@ -15,7 +15,7 @@ lane:
 lane-behavioural:
 	$(PYTHON) benches/lane.py --corner $(CORNER) --behavioural all
 
-# longer sweeps, recorded in the datasheet
+# the lane at the two extreme corners
 lane-corners:
 	for corner in ss ff; do $(PYTHON) benches/lane.py --corner $$corner || exit 1; done
 

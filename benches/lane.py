@@ -55,6 +55,9 @@ Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {wor
 * The operating point at ff (-40 C) does not converge without a shunt on every node. At 1 GOhm
 * it draws under 0.4 nA from vctrl, a few microvolts over the run.
 .options rshunt=1e9
+
+* KLU: 15 % less CPU than the default solver on 0.4 ns of the lane at tt
+.options klu
 .tran 0.5p {stop} 0 1p
 .control
 save time v(xlane.outp) v(xlane.outn) v(xlane.clk0) v(xlane.clk2) v(xlane.clk4) v(xlane.clk6) v(clk1g) v(vctrl) i(vsupply) i(vbias_supply) {saved}

@@ -91,6 +91,26 @@ def main():
         figure("spacing_error_ps", table.spacing_error(band) * 1e12)
         figure("clock_rise_ps", sum(p.rise for p in table.points[band]) / len(table.points[band]) * 1e12)
         figure("clock_fall_ps", sum(p.fall for p in table.points[band]) / len(table.points[band]) * 1e12)
+
+    # held band: chosen at one end of the temperature range, run at the other
+    tables = {}
+    for temperature in spice.temperature_range():
+        place = spice.prepare(folder / f"held_{temperature:g}c")
+        fractions = (ring.COMPLIANCE / table.vdd, 0.5, 1 - ring.COMPLIANCE / table.vdd)
+        tables[temperature] = ring.characterise(
+            place, corner, spice.header_at_temperature(header, place, temperature), netlist,
+            vctrl_points=fractions)
+        report(tables[temperature], place / "ring_table.csv")
+    cold, hot = (tables[t] for t in sorted(tables))
+    try:
+        errors = ring.held_band_error_pct(cold, hot), ring.held_band_error_pct(hot, cold)
+    except ring.RingError as error:
+        print(f"held band: {error}", file=sys.stderr)
+    else:
+        figure("held_cold_to_hot_error_pct", errors[0])
+        figure("held_hot_to_cold_error_pct", errors[1])
+        figure("held_band_error_pct", max(errors))
+
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU {table.cpu_seconds:.0f} s in characterisation, {used.ru_utime + used.ru_stime:.0f} s in all",
           file=sys.stderr)

@@ -66,7 +66,7 @@ The plan was reviewed before design work began, and a second review of the plan 
      - A band trained at one end of the temperature range can't hold 4.0 GHz at the other. We ran the held-band sweep on the ring alone (transistors, ss and ff at 105 °C and -40 °C): at a fixed band and vctrl our ring runs 20 % (ss) to 27 % (ff) faster hot than cold, opposite to the kit's inverter ring, because its starving current is mirrored from the bench's fixed 20 µA. The band chosen hot at ff reaches only 3.78 GHz cold with vctrl at 0.647 V, and the band chosen cold at ss is already at 4.42 GHz hot with vctrl at 0.08 V.
      - Severe, lock lost within the temperature range
      - Not fixed yet. The ring's starving current needs a temperature coefficient that cancels the drift, or bands wide enough to cover it within 0.1 V to vdd - 0.1 V.
-     - Still open; pending under ``review_held_band``. The sweep is a design run in ``build/``, not yet part of ring_bands.
+     - Still open. ring_bands now characterises the ring at -40 °C and at 105 °C as well and prints ``held_band_error_pct``, the worse of the two directions, which the project's row held_band holds to 0 %. Chosen cold and run hot it gives 11.0, 11.0 and 6.4 % at tt, ss and ff, and chosen hot and run cold 7.4, 10.0 and 6.0 %; the row is pending under ``cdr:spec:held_band``.
    * - 12
      - A binary band search with vctrl parked ends on the highest band not above 4.0 GHz. With centres at 3.65 and 4.02 GHz it picks 3.65 GHz, which needs vctrl past the V/I's compliance, so the FLL fails, although the next band needed only -0.5 %.
      - Severe, cold lock

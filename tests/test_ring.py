@@ -188,3 +188,42 @@ def test_read_drops_a_repeated_time_point(tmp_path):
     (tmp_path / "back.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(ring.RingError):
         ring._read(tmp_path / "back.txt", 11e-12)
+
+
+# held band
+
+def test_held_band_inside_and_outside_compliance():
+    volts = [0.1, 0.35, 0.6]
+    cold = table(0.7, {0: (volts, [3.4e9, 3.8e9, 4.2e9]), 1: (volts, [3.7e9, 4.1e9, 4.5e9])})
+    hot = table(0.7, {0: (volts, [3.8e9, 4.3e9, 4.8e9]), 1: (volts, [4.2e9, 4.7e9, 5.2e9])})
+    assert ring.choose(cold)[0] == 1
+    assert ring.held_band_error_pct(cold, hot) == pytest.approx(5.0)
+    assert ring.choose(hot)[0] == 0
+    assert ring.held_band_error_pct(hot, cold) == pytest.approx(0.0)
+
+
+def test_held_band_reads_the_compliance_ends():
+    hot = table(0.7, {0: ([0.1, 0.35, 0.6], [3.8e9, 4.0e9, 4.2e9])})
+    cold = table(0.7, {0: ([0.1, 0.35, 0.6], [3.2e9, 3.5e9, 3.9e9])})
+    assert ring.held_band_error_pct(hot, cold) == pytest.approx(2.5)
+    assert ring.held_band_error_pct(hot, cold, compliance=0.2) == pytest.approx(6.5)
+
+
+def test_held_band_missing_from_the_held_table_raises():
+    volts = [0.1, 0.35, 0.6]
+    trained = table(0.7, {3: (volts, [3.6e9, 4.0e9, 4.4e9])})
+    held = table(0.7, {2: (volts, [3.6e9, 4.0e9, 4.4e9])})
+    with pytest.raises(ring.RingError):
+        ring.held_band_error_pct(trained, held)
+
+
+def test_header_at_temperature(tmp_path):
+    from rxbench import spice
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include models\n.temp 105\n.param vdd=0.665\n")
+    copy = spice.header_at_temperature(header, tmp_path, -40)
+    assert copy.read_text() == "* ss\n.include models\n.temp -40\n.param vdd=0.665\n"
+    header.write_text("* ss\n.include models\n")
+    with pytest.raises(spice.SimError):
+        spice.header_at_temperature(header, tmp_path, -40)
+    assert spice.temperature_range() == (-40, 105)

@@ -14,6 +14,7 @@ TARGET = 4.0e9
 VCTRL_POINTS = (0.2, 0.5, 0.8)
 VCTRL_LOW = 0.2
 VCTRL_HIGH = 0.8
+COMPLIANCE = 0.1
 BIAS_CURRENT = 20e-6
 SAMPLER_INPUT = 0.5
 SAMPLER_DIFFERENCE = 20e-3
@@ -478,6 +479,16 @@ def choose(table, target=TARGET, low=VCTRL_LOW, high=VCTRL_HIGH):
     if best is None:
         raise RingError(f"no band reaches {target / 1e9:.3f} GHz with vctrl in {low} to {high} vdd")
     return best
+
+
+def held_band_error_pct(trained, held, target=TARGET, compliance=COMPLIANCE):
+    """Distance from target, in percent, to the range that the band chosen on the trained table has
+    on the held table, with vctrl inside the V/I's compliance (compliance volts from each rail)."""
+    band, _vctrl = choose(trained, target)
+    if band not in held.points:
+        raise RingError(f"band {band} is not in the held table")
+    ends = held.frequency(band, compliance), held.frequency(band, held.vdd - compliance)
+    return band_error_pct([ends], target)
 
 
 def kvco(table, band, vctrl):

@@ -41,6 +41,24 @@ def header_path(folder, corner="tt", **overrides):
     return path
 
 
+def header_at_temperature(header, folder, temperature):
+    """A copy of a corner header in folder, with its .temp line set to temperature."""
+    lines = Path(header).read_text().splitlines()
+    found = [i for i, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise SimError(f"{header}: {len(found)} .temp lines, one expected")
+    lines[found[0]] = f".temp {temperature:g}"
+    path = Path(folder).resolve() / f"header_{temperature:g}c.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def temperature_range():
+    """Coldest and hottest corner temperatures of the limits."""
+    temperatures = [c["temp"] for c in corners().values()]
+    return min(temperatures), max(temperatures)
+
+
 def netlist_path(folder):
     """The sign-off cells when the command runs us, else every leaf cell under cells/."""
     given = os.environ.get("SIGNOFF_NETLIST")

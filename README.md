@@ -17,7 +17,27 @@ This is the receive lane of a retimer's host port: a 16 Gb/s NRZ quarter-rate ba
 
 Every figure is from transistors unless it says otherwise. The logic, the model and the flow are not built yet, so the rows that need them are open (see `signoff/pending`).
 
-RESULTS_TABLE
+The run column names the bench and corner. The lane and ring_bands figures come from `python3 benches/lane.py --corner C` and `python3 benches/ring_bands.py --corner C` in the work tree, and the block figures from `signoff sim signoff/cdr.toml BENCH --corner C`; every run uses fixed seeds, so the sign-off run of `make test` runs the same decks.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| channel_loss | 5.9 to 6.1 dB | 6.0008 dB | channel, tt (channel model) |
+| channel_pulse | at most 5 % | 0.0385 % | channel, tt (channel model) |
+| lane_prbs_tt | 0 errors | 0 errors | lane, tt |
+| lane_bits_tt | at least 254 bits | 256 bits | lane, tt |
+| lane_prbs | 0 errors | 0, 0, 0 errors | lane, tt, ss, ff |
+| lane_bits | at least 254 bits | 256, 256, 256 bits | lane, tt, ss, ff |
+| energy_tt | at most 1.2 pJ/bit | 0.188 pJ/bit | lane, tt |
+| ctle_eye_ss | at least 80 mV | 349.3 mV | ctle_eye, ss, 127 bits |
+| sampler_resolve_ss | at most 60 ps | 44.9 ps | sampler, ss |
+| sampler_offset | at most 20 mV | 15.7, 17.2, 14.7 mV | sampler_offset, tt, ss, ff, 30 seeds each, sigma 4.8, 5.2, 4.6 mV |
+| band_reach | at most 2 % | 0, 0, 0 % | ring_bands, tt, ss, ff |
+| ring_fmax | at most 8.8 GHz | 6.95, 6.89, 6.68 GHz | ring_bands, tt, ss, ff |
+| held_band (the project's row) | 0 % | 11.0, 11.0, 6.4 % (open) | ring_bands, tt, ss, ff |
+
+The smallest CTLE output at the data samplers' clock edges over the compared bits is 158.3, 128.1 and 94.3 mV at tt, ss and ff, and the lane's energy is 0.143 pJ/bit at ss and 0.256 pJ/bit at ff (lane). With every local wire load doubled, the ss eye is 351.1 mV and the ss resolve time 50.3 ps. A band chosen at one end of the temperature range does not reach 4.0 GHz at the other (held_band, see `doc/design.md`). The model, the logic and the flow are not built, so relock, cold_lock, margin_agreement, phase_spacing and the logic and flow rows are open.
+
+One lane run at tt took 1885 CPU seconds (lane, tt), of which about 5 minutes are the ring characterisation, with three other runs sharing the eight cores. The whole sign-off run runs the lane six times (three corners, and again with doubled wire loads), so CI takes longer than its 30-minute aim.
 
 ## Commands
 

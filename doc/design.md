@@ -24,6 +24,10 @@ An up decision sources 4 µA into vctrl and a down decision sinks it. Through th
 
 Until the logic exists, the lane bench holds pd_en high and the FLL pumps off, and starts vctrl and the band where the ring characterisation at the same corner gives 4.0 GHz.
 
+## Temperature
+
+At a fixed band and vctrl the ring runs 20 to 27 % faster at 105 °C than at -40 °C, because its starving current is mirrored from the bench's fixed 20 µA. A band chosen at one end of the temperature range then misses 4.0 GHz at the other, by up to 11.0 % at tt, 11.0 % at ss and 6.4 % at ff (ring_bands, held_band_error_pct, the worse of its two directions). The row held_band stays open until the starving current gets a temperature coefficient that cancels the drift, or the bands widen enough to cover it within the V/I's compliance.
+
 ## Logic, not built yet
 
 The logic runs on clk1g and the bench's 125 MHz reference. Two rules from the review of the plan bind it.
