@@ -8,7 +8,7 @@ The lane takes 16 Gb/s NRZ from the pads and gives a 16-bit word at 1 GHz. A fou
 |---|---|---|
 | cdr_bias | ibias vdd vss nbias pbias vcm | Mirrors the bench's 20 µA into 4 µA-a-fin NMOS and PMOS diodes, and gives vcm = 0.65 vdd from a divider |
 | cdr_term | padp padn vcm vss | 2 × 50 Ω to vcm, with 2 pF on vcm |
-| cdr_ctle | inp inn outp outn nbias vdd vss | One source-degenerated stage with 300 Ω loads. Its tail copies a replica of the load resistor, so the output common mode holds at 0.525 V over corners. nbias is not used |
+| cdr_ctle | inp inn outp outn nbias vdd vss | One source-degenerated stage with 300 Ω loads. Its tail copies a replica of the load resistor, so the output common mode holds at 0.525 to 0.527 V at tt, ss and ff (`benches/ctle/design.py`, transistors). nbias is not used |
 | cdr_sampler | inp inn clk outp outn vdd vss | StrongARM with a 40-fin input pair and a NAND SR latch |
 | cdr_ring | vctrl band0 band1 band2 ph0..ph7 nbias vdd vss | Current-starved pseudo-differential ring with skip and keeper inverters. The starving current is mirrored from nbias and scaled by three band stages, and vctrl trims it |
 | cdr_clkbuf | in out vdd vss | Two inverters from a ring phase to a sampler clock. Every phase drives two, so taps load the ring like sampler phases |
@@ -20,13 +20,13 @@ The lane takes 16 Gb/s NRZ from the pads and gives a 16-bit word at 1 GHz. A fou
 
 ## Loop
 
-An up decision sources 4 µA into vctrl and a down decision sinks it. Through the 1 kΩ resistor each unit moves vctrl by about 3.6 mV while it flows, which at the ring's 2.3 GHz/V is the proportional step of about 0.2 % a decision. The 3.2 pF integrates the same current. The PD has no clock, so for part of each ring cycle a slice sees inputs from two cycles. On random data the up and down parts of that window cancel when data and edge samplers resolve equally fast.
+An up decision sources 4 µA into vctrl and a down decision sinks it. Through the 1 kΩ resistor each unit moves vctrl by 4 µA × 1 kΩ = 4 mV while it flows, which at the ring's 2.25 GHz/V at tt (ring_bands, transistors) is a proportional step of about 9 MHz, 0.2 % a decision. The 3.2 pF integrates the same current. The PD has no clock, so for part of each ring cycle a slice sees inputs from two cycles. On random data the up and down parts of that window cancel when data and edge samplers resolve equally fast.
 
 Until the logic exists, the lane bench holds pd_en high and the FLL pumps off, and starts vctrl and the band where the ring characterisation at the same corner gives 4.0 GHz.
 
 ## Temperature
 
-At a fixed band and vctrl the ring runs 20 to 27 % faster at 105 °C than at -40 °C, because its starving current is mirrored from the bench's fixed 20 µA. A band chosen at one end of the temperature range then misses 4.0 GHz at the other, by up to 11.0 % at tt, 11.0 % at ss and 6.4 % at ff (ring_bands, held_band_error_pct, the worse of its two directions). The row held_band stays open until the starving current gets a temperature coefficient that cancels the drift, or the bands widen enough to cover it within the V/I's compliance.
+In a sweep of the ring alone at ss and ff (transistors, a design run not kept in the tree), at a fixed band and vctrl the ring ran 20 to 27 % faster at 105 °C than at -40 °C, because its starving current is mirrored from the bench's fixed 20 µA. A band chosen at one end of the temperature range then misses 4.0 GHz at the other, by up to 11.0 % at tt, 11.0 % at ss and 6.4 % at ff (ring_bands, transistors, held_band_error_pct, the worse of its two directions). The row held_band stays open until the starving current gets a temperature coefficient that cancels the drift, or the bands widen enough to cover it within the V/I's compliance.
 
 ## Logic, not built yet
 
