@@ -93,10 +93,10 @@ def main():
         figure("clock_fall_ps", sum(p.fall for p in table.points[band]) / len(table.points[band]) * 1e12)
 
     # held band: chosen at one end of the temperature range, run at the other
+    fractions = (ring.COMPLIANCE / table.vdd, 0.5, 1 - ring.COMPLIANCE / table.vdd)
     tables = {}
     for temperature in spice.temperature_range():
         place = spice.prepare(folder / f"held_{temperature:g}c")
-        fractions = (ring.COMPLIANCE / table.vdd, 0.5, 1 - ring.COMPLIANCE / table.vdd)
         tables[temperature] = ring.characterise(
             place, corner, spice.header_at_temperature(header, place, temperature), netlist,
             vctrl_points=fractions)
