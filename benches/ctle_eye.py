@@ -34,7 +34,7 @@ PULSE_TAIL_BITS = 12
 
 DELAY_STEP = 0.25e-12
 
-DECK = """* CTLE eye at {corner}
+FRONT = """* CTLE eye at {corner}
 .include {header}
 .include {netlist}
 {link}
@@ -58,7 +58,9 @@ Np y a vdd vdd pmos_lvt l=21n nfin=2
 {loads}
 * wire loads
 {wires}
-.tran 0.5p {stop} 0 1p
+"""
+
+TRANSIENT = """.tran 0.5p {stop} 0 1p
 .control
 save time v(outp) v(outn)
 run
@@ -155,6 +157,12 @@ def pulse_delay(waveform, center, search):
 
 def deck(name, corner, header, netlist, bits, stop, data_edge=None):
     """The bench deck; data_edge is the time of a d0 clock edge, or None for clocks held low."""
+    return (front(corner, header, netlist, tx.link(bits, UI, "padp", "padn"), data_edge)
+            + TRANSIENT.format(name=name, stop=stop))
+
+
+def front(corner, header, netlist, link, data_edge=None):
+    """Transmitter and channel lines given, pads, termination, CTLE and samplers; no analysis."""
     clocks = []
     for n in range(8):
         if data_edge is None:
@@ -166,12 +174,11 @@ def deck(name, corner, header, netlist, bits, stop, data_edge=None):
                                    period=RING_PERIOD * 1e12, ohms=CLOCK_OHMS))
     nets = ["padp", "padn", "outp", "outn", "vcm", "nbias", "pbias"]
     nets += [f"{kind}{n}" for n in range(8) for kind in ("clk", "q", "qb")]
-    return DECK.format(
-        corner=corner, header=header, netlist=netlist, name=name,
-        link=tx.link(bits, UI, "padp", "padn"), bias_current=BIAS_CURRENT,
+    return FRONT.format(
+        corner=corner, header=header, netlist=netlist, link=link, bias_current=BIAS_CURRENT,
         samplers="".join(clocks) + "".join(SAMPLER.format(n=n) for n in range(8)),
         loads="".join(LOAD.format(n=n) for n in range(8)),
-        wires="".join(WIRE.format(net=net) for net in nets), stop=stop)
+        wires="".join(WIRE.format(net=net) for net in nets))
 
 
 def measure(corner, folder, header, netlist):

@@ -95,7 +95,7 @@ def step_points(steps, first_edge):
     return " ".join(points)
 
 
-def sample_deck(header, netlist, cell, seed):
+def sample_deck(header, netlist, cell, seed, common_mode=COMMON_MODE):
     name = f"cdr_sampler_seed{seed}"
     copy = measure.mismatch_copy(cell, name, seed, SIGMA_ONE_FIN)
     clock_delay = 100e-12
@@ -109,7 +109,7 @@ def sample_deck(header, netlist, cell, seed):
         step_points=step_points(steps, first_edge),
         gate_delay=f"{first_edge + GATE_START * PERIOD:.6e}", gate_width=f"{GATE_WIDTH * PERIOD:.6e}",
         gate_area=f"{GATE_WIDTH * PERIOD + 5e-12:.6e}",
-        common_mode=COMMON_MODE, resistance=SOURCE_RESISTANCE, stop=f"{stop:.6e}")
+        common_mode=common_mode, resistance=SOURCE_RESISTANCE, stop=f"{stop:.6e}")
     return deck, stop
 
 

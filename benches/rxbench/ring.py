@@ -242,8 +242,27 @@ def _off_grid(time):
     return (np.floor(time / STEP) + 0.5) * STEP if time > 0 else 0.0
 
 
-def deck(header, netlist, segments, data_name, stop, solver="klu"):
-    """One transient through every segment, started from p = n."""
+def sampler_loads(phase):
+    """Two clock buffers on a phase, each into a sampler clock; clk{phase}a is the measured one."""
+    lines = []
+    for tap in "ab":
+        clock = f"clk{phase}{tap}"
+        lines += [
+            f"Xbuf{phase}{tap} ph{phase} {clock} vring 0 cdr_clkbuf",
+            f"Xsampler{phase}{tap} inp inn {clock} outp{phase}{tap} outn{phase}{tap} vsampler 0 cdr_sampler",
+            f"Cw_{clock} {clock} 0 {{0.15f*wire_scale}}",
+            f"Cw_outp{phase}{tap} outp{phase}{tap} 0 {{0.15f*wire_scale}}",
+            f"Cw_outn{phase}{tap} outn{phase}{tap} 0 {{0.15f*wire_scale}}",
+        ]
+    return lines
+
+
+def deck(header, netlist, segments, data_name, stop, solver="klu", loads=sampler_loads):
+    """One transient through every segment, started from p = n.
+
+    loads(phase) gives the lines that load one phase; they must drive node clk{phase}a,
+    on which the phase is measured.
+    """
     lines = [
         f"* ring characterisation, bands {sorted({s.band for s in segments})}",
         f".include {header}",
@@ -277,15 +296,7 @@ def deck(header, netlist, segments, data_name, stop, solver="klu"):
               "Cw_inn inn 0 {0.15f*wire_scale}"]
     for k in range(PHASES):
         lines.append(f"Cw_ph{k} ph{k} 0 {{0.15f*wire_scale}}")
-        for tap in "ab":
-            clock = f"clk{k}{tap}"
-            lines += [
-                f"Xbuf{k}{tap} ph{k} {clock} vring 0 cdr_clkbuf",
-                f"Xsampler{k}{tap} inp inn {clock} outp{k}{tap} outn{k}{tap} vsampler 0 cdr_sampler",
-                f"Cw_{clock} {clock} 0 {{0.15f*wire_scale}}",
-                f"Cw_outp{k}{tap} outp{k}{tap} 0 {{0.15f*wire_scale}}",
-                f"Cw_outn{k}{tap} outn{k}{tap} 0 {{0.15f*wire_scale}}",
-            ]
+        lines += loads(k)
     # Start from p = n with the stages alternately high and low, the DC state
     # of the even loop that the skip inverters must break. It also keeps the
     # buffers off their thresholds, where the operating point is ill-conditioned.
@@ -355,7 +366,7 @@ def measure_segment(time, waves, current, vdd, segment):
 OP_FAILURES = ("Transient op failed", "initial timepoint")
 
 
-def _simulate(header, netlist, segments, folder, name, stop):
+def _simulate(header, netlist, segments, folder, name, stop, loads=sampler_loads):
     """Run the deck and return its waveforms.
 
     With every phase at vdd/2 the operating point was ill-conditioned, and each of
@@ -365,7 +376,8 @@ def _simulate(header, netlist, segments, folder, name, stop):
     """
     for solver in ("klu", "sparse"):
         try:
-            spice.run(deck(header, netlist, segments, f"{name}.txt", stop, solver), folder, name, end_time=stop)
+            spice.run(deck(header, netlist, segments, f"{name}.txt", stop, solver, loads), folder, name,
+                      end_time=stop)
         except spice.SimError:
             log = (folder / f"{name}.log").read_text(errors="replace")
             if solver == "sparse" or not any(text in log for text in OP_FAILURES):
@@ -387,17 +399,17 @@ def _cpu():
 
 
 def characterise(folder, corner="tt", header=None, netlist=None, bands=range(BANDS),
-                 vctrl_points=VCTRL_POINTS):
+                 vctrl_points=VCTRL_POINTS, loads=sampler_loads):
     """f(band, vctrl) from one transient started from p = n; returns a RingTable.
 
     vctrl_points are fractions of vdd, one sequence for every band or a mapping
-    from band to sequence.
+    from band to sequence. loads is as for deck.
     """
     folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
     before = _cpu()
     segments = schedule(bands, vctrl_points)
     stop = _off_grid(segments[-1].stop + STEP)
-    time, values = _simulate(header, netlist, segments, folder, "ring", stop)
+    time, values = _simulate(header, netlist, segments, folder, "ring", stop, loads)
     waves = [values[:, k] for k in range(PHASES)]
     table = RingTable(corner, vdd)
     first = segments[0]

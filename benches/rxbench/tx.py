@@ -67,21 +67,28 @@ def bit_times(bits, ui, start=START):
     return [(start + (k + 0.5) * ui, bit) for k, bit in enumerate(_checked_bits(bits))]
 
 
-def _pwl(name, node, corners, sign, common_mode):
+def _pwl(name, node, corners, sign, common_mode, ac=0.0):
     values = [f"{t * 1e12:.4f}p {common_mode + sign * LEG_AMPLITUDE * level:.6f}" for t, level in corners]
-    lines = [f"V{name} {node} 0 PWL("]
+    small_signal = ""
+    if ac:
+        start = common_mode + sign * LEG_AMPLITUDE * corners[0][1]
+        small_signal = f"dc {start:.6f} ac {abs(ac):g} {0 if sign * ac > 0 else 180} "
+    lines = [f"V{name} {node} 0 {small_signal}PWL("]
     for i in range(0, len(values), 6):
         lines.append("+ " + " ".join(values[i:i + 6]))
     lines.append("+ )")
     return "\n".join(lines)
 
 
-def source(corners, positive="txp", negative="txn", common_mode=COMMON_MODE, name="tx"):
-    """ngspice lines of the two legs driving the given PWL corners onto two nodes."""
+def source(corners, positive="txp", negative="txn", common_mode=COMMON_MODE, name="tx", ac=0.0):
+    """ngspice lines of the two legs driving the given PWL corners onto two nodes.
+
+    A non-zero ac gives each leg that AC magnitude, in opposite phases, for an .ac or .noise run.
+    """
     lines = [
         "* bench transmitter",
-        _pwl(f"{name}p", f"{positive}_source", corners, +1, common_mode),
-        _pwl(f"{name}n", f"{negative}_source", corners, -1, common_mode),
+        _pwl(f"{name}p", f"{positive}_source", corners, +1, common_mode, ac),
+        _pwl(f"{name}n", f"{negative}_source", corners, -1, common_mode, ac),
         f"R{name}p {positive}_source {positive} {LEG_OHMS}",
         f"R{name}n {negative}_source {negative} {LEG_OHMS}",
     ]
@@ -101,7 +108,13 @@ def transmitter(bits, ui=None, positive="txp", negative="txn", start=START, comm
 
 def link(bits, ui=None, padp="padp", padn="padn", start=START):
     """Transmitter, channel and module pads up to the receiver's pads, with the channel included."""
+    return link_levels([1.0 if bit else -1.0 for bit in _checked_bits(bits)], ui, padp, padn, start)
+
+
+def link_levels(levels, ui=None, padp="padp", padn="padn", start=START, ac=0.0):
+    """As link, for normalised levels: 1 and -1 are the two bits, 0 the common mode (zero differential)."""
+    ui = unit_interval() if ui is None else ui
     return (f".include {CHANNEL}\n"
-            + transmitter(bits, ui, "txp", "txn", start)
+            + source(points(levels, ui, start), "txp", "txn", ac=ac)
             + "Xchannel txp txn farp farn channel\n"
             + f"Xpads farp farn {padp} {padn} module_pads\n")
