@@ -1,0 +1,437 @@
+// Frequency counter, band search and FLL. The counter runs on every clk1g cycle and counts the
+// cycles between reference ticks; the search and FLL decisions step at the word rate, and the
+// FLL pump is timed on every cycle because one count can be less than two cycles of pump.
+// The band search is a binary search on "count above target" that keeps every count it takes
+// and then picks the band nearest the target. The FLL sizes each pump from the count error and
+// the gain that its own earlier pumps showed (a secant step), starting from a nominal gain.
+module cdr_freq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       sync_rst_n,
+    input  logic       ref_toggle,
+    input  logic       step,
+    input  logic       search_run,
+    input  logic       fll_run,
+    input  logic       band_override,
+    input  logic [2:0] override_band,
+    output logic [2:0] band,
+    output logic       fll_up,
+    output logic       fll_dn,
+    output logic       ref_event,
+    output logic       alive,
+    output logic       search_done,
+    output logic       search_fail,
+    output logic       window_done,
+    output logic       in_range,
+    output logic       rail
+);
+
+  // band search: 32-tick windows, 8 cycles a tick at 1 GHz
+  localparam int          SEARCH_TICKS  = 32;
+  localparam logic [11:0] SEARCH_TARGET = 12'd256;
+  localparam logic [2:0]  SEARCH_SETTLE = 3'd4;
+  localparam logic [2:0]  DEFAULT_BAND  = 3'd4;
+
+  // The nearest band must come within 25 counts (9.8 %) of the target. Band centres are
+  // 9 to 12 % apart, so a reachable reference is never more than about 6.3 % from one,
+  // while 10 % off uses most of the control range before temperature drift.
+  localparam logic [9:0] SEARCH_BOUND = 10'd25;
+
+  // FLL: 128-tick windows, one count is 0.1 %
+  localparam int          FLL_TICKS  = 128;
+  localparam logic [12:0] FLL_TARGET = 13'd1024;
+  localparam logic [2:0]  FLL_SETTLE = 3'd1;
+
+  // Within one count the ring is within two counts (0.2 %) of the reference, because a count
+  // is off by less than one cycle.
+  localparam logic [7:0] IN_RANGE = 8'd1;
+
+  // A pump for an error this large that moves the count less than one count means vctrl is
+  // at a rail (or the pump has no effect).
+  localparam logic [7:0] RAIL_ERROR = 8'd8;
+
+  // Moves smaller than this don't replace the gain estimate.
+  localparam logic [7:0] GAIN_MIN_MOVE = 8'd4;
+
+  // Nominal gain 9/5 = 1.8 clk1g cycles of pump a count. Kvco/C over the corners gives
+  // 0.9 (ff) to 2.7 (ss) cycles a count, so the first pump moves 0.67 to 2 times the error,
+  // the range in which the gain it shows sets the second pump to land within a count.
+  localparam logic [9:0] NOMINAL_PUMP = 10'd9;
+  localparam logic [7:0] NOMINAL_MOVE = 8'd5;
+  localparam logic [9:0] PUMP_MAX     = 10'd1023;
+
+  typedef enum logic [3:0] {
+    F_IDLE,
+    F_SEARCH,
+    F_SEARCH_NEXT,
+    F_CHOOSE,
+    F_SEARCH_END,
+    F_WINDOW,
+    F_EVALUATE,
+    F_PRODUCT,
+    F_DIVIDE,
+    F_PUMP_START,
+    F_PUMP
+  } phase_t;
+
+  typedef enum logic [1:0] {
+    M_IDLE,
+    M_SETTLE,
+    M_COUNT
+  } measure_t;
+
+  // reference ticks
+  logic ref_meta;
+  logic ref_sync;
+  logic ref_last;
+  logic tick_last;
+
+  wire tick = ref_sync != ref_last;
+
+  always_ff @(posedge clk or negedge sync_rst_n)
+    if (!sync_rst_n) begin
+      ref_meta <= 1'b0;
+      ref_sync <= 1'b0;
+      ref_last <= 1'b0;
+    end else begin
+      ref_meta <= ref_toggle;
+      ref_sync <= ref_meta;
+      ref_last <= ref_sync;
+    end
+
+  assign alive = ref_last;
+
+  // Decisions step every other cycle, so they take a tick from either cycle of the pair.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) tick_last <= 1'b0;
+    else tick_last <= tick;
+
+  assign ref_event = tick || tick_last;
+
+  // window counter
+  measure_t    measure_state;
+  logic        measure_request;
+  logic        measure_long;
+  logic [2:0]  measure_settle;
+  logic        measure_done;
+  logic [2:0]  settle_left;
+  logic [6:0]  window_ticks;
+  logic [11:0] cycles;
+  logic [11:0] window_count;
+
+  wire [6:0] last_tick = measure_long ? 7'(FLL_TICKS - 1) : 7'(SEARCH_TICKS - 1);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      measure_state <= M_IDLE;
+      measure_done  <= 1'b0;
+      settle_left   <= '0;
+      window_ticks  <= '0;
+      cycles        <= '0;
+      window_count  <= '0;
+    end else begin
+      case (measure_state)
+        M_IDLE:
+          if (!measure_request) begin
+            measure_done <= 1'b0;
+          end else if (!measure_done) begin
+            settle_left   <= measure_settle;
+            measure_state <= M_SETTLE;
+          end
+        M_SETTLE:
+          if (!measure_request) begin
+            measure_state <= M_IDLE;
+          end else if (tick) begin
+            if (settle_left == '0) begin
+              cycles        <= 12'd1;
+              window_ticks  <= '0;
+              measure_state <= M_COUNT;
+            end else begin
+              settle_left <= settle_left - 3'd1;
+            end
+          end
+        M_COUNT:
+          if (!measure_request) begin
+            measure_state <= M_IDLE;
+          end else begin
+            if (cycles != '1) cycles <= cycles + 12'd1;
+            if (tick) begin
+              if (window_ticks == last_tick) begin
+                window_count  <= cycles;
+                measure_done  <= 1'b1;
+                measure_state <= M_IDLE;
+              end else begin
+                window_ticks <= window_ticks + 7'd1;
+              end
+            end
+          end
+        default:
+          measure_state <= M_IDLE;
+      endcase
+    end
+
+  // pump timer
+  logic       pump_load;
+  logic       pump_raise;
+  logic [9:0] pump_length;
+  logic [9:0] pump_left;
+  logic [9:0] pump_left_next;
+
+  always_comb begin
+    pump_left_next = pump_left == '0 ? '0 : pump_left - 10'd1;
+    if (step && pump_load) pump_left_next = pump_length;
+    if (!fll_run) pump_left_next = '0;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pump_left <= '0;
+      fll_up    <= 1'b0;
+      fll_dn    <= 1'b0;
+    end else begin
+      pump_left <= pump_left_next;
+      fll_up    <= pump_left_next != '0 && pump_raise;
+      fll_dn    <= pump_left_next != '0 && !pump_raise;
+    end
+
+  // search and FLL decisions
+  phase_t      phase;
+  logic [2:0]  chosen;
+  logic [3:0]  low;
+  logic [3:0]  high;
+  logic [7:0]  measured;
+  logic [9:0]  band_count [8];
+  logic [2:0]  scan;
+  logic [2:0]  best;
+  logic [9:0]  best_distance;
+  logic [11:0] count;
+  logic [11:0] last_count;
+  logic [7:0]  last_error;
+  logic [9:0]  last_pump;
+  logic        have_pump;
+  logic        gain_measured;
+  logic [9:0]  gain_pump;
+  logic [7:0]  gain_move;
+  logic [17:0] quotient;
+  logic [7:0]  remainder;
+  logic [4:0]  divide_left;
+
+  // window error
+  wire signed [12:0] error     = $signed({1'b0, count}) - $signed(FLL_TARGET);
+  wire        [12:0] error_abs = error < 0 ? 13'(-error) : 13'(error);
+  wire        [7:0]  magnitude = error_abs > 13'd255 ? 8'd255 : error_abs[7:0];
+
+  // count change in the direction of the last pump
+  wire signed [12:0] change = $signed({1'b0, count}) - $signed({1'b0, last_count});
+  wire signed [12:0] moved  = pump_raise ? change : -change;
+  wire        [7:0]  moved_clamped = moved > 13'sd255 ? 8'd255 : moved[7:0];
+
+  // nearest band
+  wire [9:0] scan_count = band_count[scan];
+  wire [9:0] scan_distance = scan_count > SEARCH_TARGET[9:0] ? scan_count - SEARCH_TARGET[9:0]
+                                                             : SEARCH_TARGET[9:0] - scan_count;
+  wire       scan_better = measured[scan] && scan_distance < best_distance;
+  wire [2:0] best_next = scan_better ? scan : best;
+  wire [9:0] best_distance_next = scan_better ? scan_distance : best_distance;
+
+  wire [2:0] middle = 3'((low + high) >> 1);
+  wire [8:0] trial  = {remainder, quotient[17]};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase           <= F_IDLE;
+      chosen          <= DEFAULT_BAND;
+      band            <= DEFAULT_BAND;
+      low             <= '0;
+      high            <= '0;
+      measured        <= '0;
+      for (int b = 0; b < 8; b++) band_count[b] <= '0;
+      scan            <= '0;
+      best            <= '0;
+      best_distance   <= '1;
+      count           <= '0;
+      last_count      <= '0;
+      last_error      <= '0;
+      last_pump       <= '0;
+      have_pump       <= 1'b0;
+      gain_measured   <= 1'b0;
+      gain_pump       <= NOMINAL_PUMP;
+      gain_move       <= NOMINAL_MOVE;
+      quotient        <= '0;
+      remainder       <= '0;
+      divide_left     <= '0;
+      measure_request <= 1'b0;
+      measure_long    <= 1'b0;
+      measure_settle  <= '0;
+      pump_load       <= 1'b0;
+      pump_raise      <= 1'b0;
+      pump_length     <= '0;
+      search_done     <= 1'b0;
+      search_fail     <= 1'b0;
+      window_done     <= 1'b0;
+      in_range        <= 1'b0;
+      rail            <= 1'b0;
+    end else begin
+      band <= band_override ? override_band : chosen;
+
+      if (step) begin
+        window_done <= 1'b0;
+        pump_load   <= 1'b0;
+
+        case (phase)
+          F_IDLE: begin
+            measure_request <= 1'b0;
+            if (search_run && band_override) begin
+              chosen      <= override_band;
+              search_done <= 1'b1;
+              search_fail <= 1'b0;
+              phase       <= F_SEARCH_END;
+            end else if (search_run) begin
+              low             <= 4'd0;
+              high            <= 4'd8;
+              measured        <= '0;
+              gain_measured   <= 1'b0;
+              gain_pump       <= NOMINAL_PUMP;
+              gain_move       <= NOMINAL_MOVE;
+              chosen          <= DEFAULT_BAND;
+              measure_long    <= 1'b0;
+              measure_settle  <= SEARCH_SETTLE;
+              measure_request <= 1'b1;
+              phase           <= F_SEARCH;
+            end else if (fll_run) begin
+              have_pump       <= 1'b0;
+              in_range        <= 1'b0;
+              rail            <= 1'b0;
+              measure_long    <= 1'b1;
+              measure_settle  <= FLL_SETTLE;
+              measure_request <= 1'b1;
+              phase           <= F_WINDOW;
+            end
+          end
+
+          // binary search
+          F_SEARCH:
+            if (!search_run) begin
+              phase <= F_IDLE;
+            end else if (measure_done) begin
+              measure_request      <= 1'b0;
+              band_count[chosen]   <= window_count > 12'd1023 ? 10'd1023 : window_count[9:0];
+              measured[chosen]     <= 1'b1;
+              if (window_count > SEARCH_TARGET) high <= {1'b0, chosen};
+              else low <= {1'b0, chosen} + 4'd1;
+              phase <= F_SEARCH_NEXT;
+            end
+          F_SEARCH_NEXT:
+            if (!search_run) begin
+              phase <= F_IDLE;
+            end else if (low < high) begin
+              chosen          <= middle;
+              measure_request <= 1'b1;
+              phase           <= F_SEARCH;
+            end else begin
+              scan          <= '0;
+              best          <= '0;
+              best_distance <= '1;
+              phase         <= F_CHOOSE;
+            end
+          F_CHOOSE: begin
+            best          <= best_next;
+            best_distance <= best_distance_next;
+            if (scan == 3'd7) begin
+              chosen      <= best_next;
+              search_done <= 1'b1;
+              search_fail <= best_distance_next > SEARCH_BOUND;
+              phase       <= F_SEARCH_END;
+            end else begin
+              scan <= scan + 3'd1;
+            end
+          end
+          F_SEARCH_END:
+            if (!search_run) begin
+              search_done <= 1'b0;
+              search_fail <= 1'b0;
+              phase       <= F_IDLE;
+            end
+
+          // FLL
+          F_WINDOW:
+            if (!fll_run) begin
+              measure_request <= 1'b0;
+              phase           <= F_IDLE;
+            end else if (measure_done) begin
+              measure_request <= 1'b0;
+              count           <= window_count;
+              phase           <= F_EVALUATE;
+            end
+          F_EVALUATE: begin
+            window_done <= 1'b1;
+            in_range    <= magnitude <= IN_RANGE;
+            last_count  <= count;
+            if (have_pump) begin
+              if (last_error >= RAIL_ERROR && moved < 13'sd1) rail <= 1'b1;
+              if (moved >= 13'sd0 && moved_clamped >= GAIN_MIN_MOVE
+                  && (!gain_measured || moved_clamped >= gain_move)) begin
+                gain_measured <= 1'b1;
+                gain_pump     <= last_pump;
+                gain_move     <= moved_clamped;
+              end
+            end
+            if (!fll_run) begin
+              phase <= F_IDLE;
+            end else if (magnitude <= IN_RANGE) begin
+              have_pump       <= 1'b0;
+              measure_request <= 1'b1;
+              phase           <= F_WINDOW;
+            end else begin
+              pump_raise <= error < 0;
+              last_error <= magnitude;
+              phase      <= F_PRODUCT;
+            end
+          end
+          F_PRODUCT: begin
+            // pump = (error * gain_pump + gain_move / 2) / gain_move
+            quotient    <= {10'd0, last_error} * {8'd0, gain_pump} + {11'd0, gain_move[7:1]};
+            remainder   <= '0;
+            divide_left <= 5'd18;
+            phase       <= F_DIVIDE;
+          end
+          F_DIVIDE:
+            if (divide_left == '0) begin
+              phase <= F_PUMP_START;
+            end else begin
+              divide_left <= divide_left - 5'd1;
+              if (trial >= {1'b0, gain_move}) begin
+                remainder <= 8'(trial - {1'b0, gain_move});
+                quotient  <= {quotient[16:0], 1'b1};
+              end else begin
+                remainder <= trial[7:0];
+                quotient  <= {quotient[16:0], 1'b0};
+              end
+            end
+          F_PUMP_START:
+            if (!fll_run) begin
+              phase <= F_IDLE;
+            end else begin
+              if (quotient > {8'd0, PUMP_MAX}) pump_length <= PUMP_MAX;
+              else if (quotient == '0) pump_length <= 10'd1;
+              else pump_length <= quotient[9:0];
+              pump_load <= 1'b1;
+              phase     <= F_PUMP;
+            end
+          F_PUMP:
+            if (!fll_run) begin
+              phase <= F_IDLE;
+            end else if (!pump_load && pump_left == '0) begin
+              last_pump       <= pump_length;
+              have_pump       <= 1'b1;
+              measure_request <= 1'b1;
+              phase           <= F_WINDOW;
+            end
+
+          default:
+            phase <= F_IDLE;
+        endcase
+      end
+    end
+
+endmodule

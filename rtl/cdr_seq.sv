@@ -1,0 +1,146 @@
+// Wake-up sequencer, stepped at the word rate. It parks vctrl while the bias settles and the
+// band search runs, hands over to the FLL, and enables the phase detector in TRACK until the
+// PRBS7 checker sees a clean run of words. Time-outs count reference ticks, so they hold
+// whatever the ring does. A silent input sends TRACK and LOCKED to IDLE, where the FLL keeps
+// the ring on the reference until the signal is back.
+module cdr_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       step,
+    input  logic       ref_event,
+    input  logic       enable,
+    input  logic       signal,
+    input  logic       search_done,
+    input  logic       search_fail,
+    input  logic       window_done,
+    input  logic       in_range,
+    input  logic       rail,
+    input  logic       word_error,
+    output logic [3:0] state,
+    output logic       search_run,
+    output logic       fll_run,
+    output logic       vctrl_rst,
+    output logic       pd_allowed,
+    output logic       lock,
+    output logic       cal_fail
+);
+
+  typedef enum logic [2:0] {
+    RESET       = 3'd0,
+    BIAS_WAIT   = 3'd1,
+    BAND_SEARCH = 3'd2,
+    FLL         = 3'd3,
+    TRACK       = 3'd4,
+    LOCKED      = 3'd5,
+    IDLE        = 3'd6,
+    FAIL        = 3'd7
+  } state_t;
+
+  // time-outs in reference ticks (8 ns)
+  localparam logic [10:0] BIAS_WAIT_TICKS     = 11'd25;
+  localparam logic [7:0]  BAND_SEARCH_TIMEOUT = 8'd200;
+  localparam logic [10:0] FLL_TIMEOUT         = 11'd1024;
+  localparam logic [10:0] TRACK_TIMEOUT       = 11'd256;
+
+  // 32 steps are 64 clk1g cycles
+  localparam logic [5:0] SIGNAL_STEPS = 6'd32;
+  localparam logic [6:0] LOCK_WORDS   = 7'd64;
+  localparam logic [1:0] ATTEMPTS     = 2'd3;
+
+  // Each errored word adds 16 and each clean word takes 1 off, so lock holds while fewer
+  // than one word in 16 has an error and falls after eight errored words in a row.
+  localparam logic [7:0] LOSS_ERROR = 8'd16;
+  localparam logic [7:0] LOSS_LIMIT = 8'd128;
+
+  state_t      current;
+  state_t      next;
+  logic [10:0] timer;
+  logic [1:0]  failures;
+  logic [5:0]  signal_steps;
+  logic [6:0]  clean_words;
+  logic [7:0]  loss;
+
+  wire signal_steady = signal_steps == SIGNAL_STEPS;
+
+  always_comb begin
+    next = current;
+    case (current)
+      RESET:
+        next = BIAS_WAIT;
+      BIAS_WAIT:
+        if (timer >= BIAS_WAIT_TICKS) next = BAND_SEARCH;
+      BAND_SEARCH:
+        if (search_done && search_fail) next = FAIL;
+        else if (search_done) next = FLL;
+        else if (timer >= {3'd0, BAND_SEARCH_TIMEOUT}) next = FAIL;
+      FLL:
+        if (rail) next = FAIL;
+        else if (window_done && in_range && signal_steady) next = TRACK;
+        else if (window_done && in_range) next = IDLE;
+        else if (timer >= FLL_TIMEOUT) next = FAIL;
+      TRACK:
+        if (!signal) next = IDLE;
+        else if (clean_words == LOCK_WORDS) next = LOCKED;
+        else if (timer >= TRACK_TIMEOUT && failures == ATTEMPTS - 2'd1) next = FAIL;
+        else if (timer >= TRACK_TIMEOUT) next = FLL;
+      LOCKED:
+        if (!signal) next = IDLE;
+        else if (loss >= LOSS_LIMIT) next = TRACK;
+      IDLE:
+        if (signal_steady && in_range) next = TRACK;
+      FAIL:
+        next = FAIL;
+      default:
+        next = RESET;
+    endcase
+    if (!enable) next = RESET;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      current      <= RESET;
+      timer        <= '0;
+      failures     <= '0;
+      signal_steps <= '0;
+      clean_words  <= '0;
+      loss         <= '0;
+      search_run   <= 1'b0;
+      fll_run      <= 1'b0;
+      vctrl_rst    <= 1'b1;
+      pd_allowed   <= 1'b0;
+      lock         <= 1'b0;
+      cal_fail     <= 1'b0;
+    end else if (step) begin
+      current <= next;
+
+      // A TRACK attempt only ages while there is a signal to lock to.
+      if (next != current) timer <= '0;
+      else if (ref_event && (current != TRACK || signal) && timer != '1) timer <= timer + 11'd1;
+
+      // attempts
+      if (current == RESET || next == LOCKED) failures <= '0;
+      else if (current == TRACK && next == FLL) failures <= failures + 2'd1;
+
+      if (!signal) signal_steps <= '0;
+      else if (!signal_steady) signal_steps <= signal_steps + 6'd1;
+
+      // clean run and loss of lock
+      if (current != TRACK || word_error) clean_words <= '0;
+      else if (clean_words != LOCK_WORDS) clean_words <= clean_words + 7'd1;
+
+      if (current != LOCKED) loss <= '0;
+      else if (word_error) loss <= loss >= LOSS_LIMIT ? loss : loss + LOSS_ERROR;
+      else if (loss != '0) loss <= loss - 8'd1;
+
+      // outputs
+      search_run <= next == BAND_SEARCH;
+      fll_run    <= next == FLL || next == IDLE;
+      vctrl_rst  <= next == RESET || next == BIAS_WAIT || next == BAND_SEARCH || next == FAIL;
+      pd_allowed <= next == TRACK || next == LOCKED;
+      lock       <= next == LOCKED;
+      cal_fail   <= next == FAIL;
+    end
+
+  assign state = {1'b0, current};
+
+endmodule
