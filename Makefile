@@ -38,6 +38,14 @@ plots:
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_eye.py
 
+# logic: Yosys latch check and Icarus reset test
+.PHONY: rtl-check reset-test
+rtl-check:
+	$(PYTHON) benches/rxbench/rtl_check.py build/rtl_check
+
+reset-test:
+	$(PYTHON) benches/rxbench/reset_test.py build/reset_test
+
 channel:
 	$(PYTHON) benches/channel.py
 
