@@ -42,7 +42,7 @@ def run(folder, design=None):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "reset_tb.vvp"
+    image = folder.resolve() / "reset_tb.vvp"
     build = subprocess.run(
         ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), str(BENCH), *map(str, design)],
         capture_output=True, text=True)

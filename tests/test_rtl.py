@@ -1,0 +1,65 @@
+from pathlib import Path
+
+import pytest
+
+from rxbench import reset_test, rtl_check
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_logic_synthesises_without_latches(tmp_path):
+    counts = rtl_check.check(tmp_path)
+    assert counts["flip_flops"] > 100
+    assert counts["cells"] > counts["flip_flops"]
+
+
+def test_latch_is_caught(tmp_path):
+    with pytest.raises(rtl_check.RtlCheckError, match="dlatch"):
+        rtl_check.check(tmp_path, [CASES / "rtl_latch.sv"], top="rtl_latch")
+
+
+def test_flip_flop_case_passes(tmp_path):
+    counts = rtl_check.check(tmp_path, [CASES / "rtl_no_latch.sv"], top="rtl_no_latch")
+    assert counts["flip_flops"] == 1
+
+
+def test_rtl_check_refuses_a_missing_source(tmp_path):
+    with pytest.raises(rtl_check.RtlCheckError, match="missing"):
+        rtl_check.check(tmp_path, [CASES / "no_such_file.sv"])
+
+
+def test_rtl_check_fails_without_yosys(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(rtl_check.RtlCheckError, match="yosys"):
+        rtl_check.check(tmp_path)
+
+
+def test_logic_outputs_are_known_after_reset(tmp_path):
+    assert reset_test.run(tmp_path) == 0
+
+
+def test_reset_bench_counts_unknown_bits(tmp_path):
+    # four bits without reset and one undriven
+    assert reset_test.run(tmp_path, [CASES / "reset_unknown" / "cdr_logic.sv"]) == 5
+
+
+def test_reset_bench_fails_on_a_broken_build(tmp_path):
+    with pytest.raises(reset_test.ResetTestError, match="iverilog failed"):
+        reset_test.run(tmp_path, [CASES / "rtl_latch.sv"])
+
+
+def test_reset_bench_fails_without_iverilog(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(reset_test.ResetTestError, match="iverilog"):
+        reset_test.run(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknown_outputs = \n", "reset_unknown_outputs = x\n",
+                                  "reset_unknown_outputs = 0\nreset_unknown_outputs = 0\n", None])
+def test_reset_result_line_must_be_there_once(text):
+    with pytest.raises(reset_test.ResetTestError):
+        reset_test.parse(text)
+
+
+def test_reset_result_line_is_read():
+    assert reset_test.parse("VCD info\nreset_unknown_outputs = 12\n$finish called\n") == 12
