@@ -206,15 +206,18 @@ class Segment:
     stop: float
 
 
-def schedule(bands, vctrl_points):
-    """Segments in run order: bands rising, and vctrl rising within a band."""
+def schedule(bands, vctrl_points, floor=FLOOR):
+    """Segments in run order: bands rising, and vctrl rising within a band.
+
+    Windows assume that band b runs at floor * FLOOR_STEP**b or faster.
+    """
     segments = []
     time = START
     for band in sorted(bands):
         if not 0 <= band < BANDS:
             raise RingError(f"no band {band}")
         fractions = sorted(vctrl_points[band] if isinstance(vctrl_points, dict) else vctrl_points)
-        length = WINDOW_PERIODS / (FLOOR * FLOOR_STEP ** band)
+        length = WINDOW_PERIODS / (floor * FLOOR_STEP ** band)
         for fraction in fractions:
             if segments:
                 time += EDGE + SETTLE
@@ -225,7 +228,7 @@ def schedule(bands, vctrl_points):
     return segments
 
 
-def _pwl(values):
+def _pwl(values, step=STEP):
     """Each value held through its segment, with a real edge before the segment's settling time."""
     points = [(0.0, values[0][1])]
     for (start, value) in values[1:]:
@@ -235,11 +238,11 @@ def _pwl(values):
     # Breakpoints, and the stop time, sit half a step off the time grid: one that
     # lands a rounding error past a grid point made ngspice stop with "timestep
     # too small".
-    return " ".join(f"{_off_grid(t):.5e} {v}" for t, v in points)
+    return " ".join(f"{_off_grid(t, step):.5e} {v}" for t, v in points)
 
 
-def _off_grid(time):
-    return (np.floor(time / STEP) + 0.5) * STEP if time > 0 else 0.0
+def _off_grid(time, step=STEP):
+    return (np.floor(time / step) + 0.5) * step if time > 0 else 0.0
 
 
 def sampler_loads(phase):
@@ -257,8 +260,8 @@ def sampler_loads(phase):
     return lines
 
 
-def deck(header, netlist, segments, data_name, stop, solver="klu", loads=sampler_loads):
-    """One transient through every segment, started from p = n.
+def deck(header, netlist, segments, data_name, stop, solver="klu", loads=sampler_loads, step=STEP):
+    """One transient through every segment, started from p = n, with time steps of at most step.
 
     loads(phase) gives the lines that load one phase; they must drive node clk{phase}a,
     on which the phase is measured.
@@ -282,9 +285,9 @@ def deck(header, netlist, segments, data_name, stop, solver="klu", loads=sampler
     ]
     for bit in range(3):
         values = [(s.start, "{vdd}" if (s.band >> bit) & 1 else "0") for s in segments]
-        lines.append(f"Vband{bit} band{bit} 0 pwl({_pwl(values)})")
+        lines.append(f"Vband{bit} band{bit} 0 pwl({_pwl(values, step)})")
     values = [(s.start, f"{{{s.fraction:.4f}*vdd}}") for s in segments]
-    lines += [f"Vctrl vctrl 0 pwl({_pwl(values)})", ""]
+    lines += [f"Vctrl vctrl 0 pwl({_pwl(values, step)})", ""]
     lines += ["* ring, clock buffers and samplers",
               "Xring vctrl band0 band1 band2 " + " ".join(f"ph{k}" for k in range(PHASES))
               + " nbias vring 0 cdr_ring",
@@ -307,7 +310,7 @@ def deck(header, netlist, segments, data_name, stop, solver="klu", loads=sampler
         "",
         f".option {solver}",
         ".control",
-        f"tran {STEP:g} {stop:.6e}",
+        f"tran {step:g} {stop:.6e}",
         f"wrdata {data_name} {saved} i(vring)",
         "let tran_end = time[length(time)-1]",
         "print tran_end",
@@ -366,7 +369,7 @@ def measure_segment(time, waves, current, vdd, segment):
 OP_FAILURES = ("Transient op failed", "initial timepoint")
 
 
-def _simulate(header, netlist, segments, folder, name, stop, loads=sampler_loads):
+def _simulate(header, netlist, segments, folder, name, stop, loads=sampler_loads, step=STEP):
     """Run the deck and return its waveforms.
 
     With every phase at vdd/2 the operating point was ill-conditioned, and each of
@@ -376,7 +379,7 @@ def _simulate(header, netlist, segments, folder, name, stop, loads=sampler_loads
     """
     for solver in ("klu", "sparse"):
         try:
-            spice.run(deck(header, netlist, segments, f"{name}.txt", stop, solver, loads), folder, name,
+            spice.run(deck(header, netlist, segments, f"{name}.txt", stop, solver, loads, step), folder, name,
                       end_time=stop)
         except spice.SimError:
             log = (folder / f"{name}.log").read_text(errors="replace")
@@ -399,17 +402,17 @@ def _cpu():
 
 
 def characterise(folder, corner="tt", header=None, netlist=None, bands=range(BANDS),
-                 vctrl_points=VCTRL_POINTS, loads=sampler_loads):
+                 vctrl_points=VCTRL_POINTS, loads=sampler_loads, step=STEP, floor=FLOOR):
     """f(band, vctrl) from one transient started from p = n; returns a RingTable.
 
     vctrl_points are fractions of vdd, one sequence for every band or a mapping
-    from band to sequence. loads is as for deck.
+    from band to sequence. loads and step are as for deck, floor as for schedule.
     """
     folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
     before = _cpu()
-    segments = schedule(bands, vctrl_points)
-    stop = _off_grid(segments[-1].stop + STEP)
-    time, values = _simulate(header, netlist, segments, folder, "ring", stop, loads)
+    segments = schedule(bands, vctrl_points, floor)
+    stop = _off_grid(segments[-1].stop + step, step)
+    time, values = _simulate(header, netlist, segments, folder, "ring", stop, loads, step)
     waves = [values[:, k] for k in range(PHASES)]
     table = RingTable(corner, vdd)
     first = segments[0]
