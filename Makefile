@@ -67,5 +67,33 @@ loop-blocks:
 deser:
 	$(PYTHON) benches/deser.py --corner $(CORNER)
 
+# bit-by-bit link model around the Verilated logic; MODEL_RTL names other logic sources
+VERILATOR ?= verilator
+MODEL_RTL ?= $(wildcard rtl/*.sv)
+MODEL_BUILD := build/model
+MODEL_OBJECTS := $(patsubst model/%.cpp,$(MODEL_BUILD)/obj/%.o,$(wildcard model/*.cpp))
+MODEL_CXXFLAGS := -std=c++17 -O2 -Wall
+MODEL_LOGIC := $(MODEL_BUILD)/logic/Vcdr_logic__ALL.a
+
+.PHONY: model
+model: $(MODEL_BUILD)/cdr_model
+
+$(MODEL_LOGIC): $(MODEL_RTL)
+	@test -n "$(MODEL_RTL)" || { echo "model: no logic sources under rtl/"; exit 1; }
+	@mkdir -p $(MODEL_BUILD)/logic
+	$(VERILATOR) --cc --build -j 2 -Wno-fatal --top-module cdr_logic --Mdir $(MODEL_BUILD)/logic \
+	    -CFLAGS "-std=c++17 -O2" $(MODEL_RTL)
+	touch $@
+
+$(MODEL_BUILD)/obj/%.o: model/%.cpp | $(MODEL_LOGIC)
+	@mkdir -p $(dir $@)
+	$(CXX) $(MODEL_CXXFLAGS) -MMD -MP -I$(MODEL_BUILD)/logic \
+	    -isystem $$($(VERILATOR) --getenv VERILATOR_ROOT)/include -c $< -o $@
+
+$(MODEL_BUILD)/cdr_model: $(MODEL_OBJECTS) $(MODEL_LOGIC)
+	$(CXX) $(MODEL_CXXFLAGS) $(MODEL_OBJECTS) $(MODEL_LOGIC) $(MODEL_BUILD)/logic/libverilated.a -pthread -o $@
+
+-include $(MODEL_OBJECTS:.o=.d)
+
 clean:
 	rm -rf build

@@ -1,0 +1,127 @@
+#include "channel.h"
+
+#include <algorithm>
+#include <cmath>
+
+namespace {
+
+double sample(const std::vector<double>& samples, double position)
+{
+    if (position < 0 || position > samples.size() - 1)
+        return 0;
+    size_t i = static_cast<size_t>(position);
+    if (i + 1 >= samples.size())
+        return samples.back();
+    double share = position - i;
+    return samples[i] + share * (samples[i + 1] - samples[i]);
+}
+
+}  // namespace
+
+Channel::Channel(const Params& params)
+    : pulse_start_(params.pulse_start),
+      pulse_dt_(params.pulse_dt),
+      per_dt_(1 / params.pulse_dt),
+      last_(static_cast<double>(params.pulse.size() - 1)),
+      ui_(params.ui),
+      dc_gain_(params.dc_gain),
+      decay_(std::exp(-params.ui / params.coupling_tau))
+{
+    // A transition is the step step(t) = sum over m >= 0 of pulse(t - m ui), so that bits
+    // without jitter give exactly the sum over bits of level * pulse(t - t_bit).
+    const std::vector<double>& pulse = params.pulse;
+    step_.resize(pulse.size());
+    double per_ui = ui_ / pulse_dt_;
+    for (size_t i = 0; i < pulse.size(); ++i) {
+        double sum = 0;
+        for (int m = 0; i - m * per_ui >= 0; ++m)
+            sum += sample(pulse, i - m * per_ui);
+        step_[i] = sum;
+    }
+    settle_ = pulse_start_ + (pulse.size() - 1) * pulse_dt_;
+
+    // Past the pulse, the step holds its mean over the last UI.
+    size_t last_ui = std::max<size_t>(1, static_cast<size_t>(std::lround(per_ui)));
+    size_t first = pulse.size() > last_ui ? pulse.size() - last_ui : 0;
+    double sum = 0;
+    for (size_t i = first; i < pulse.size(); ++i)
+        sum += step_[i];
+    step_final_ = sum / (pulse.size() - first);
+
+    size_t peak = std::max_element(pulse.begin(), pulse.end()) - pulse.begin();
+    cursor_ = pulse_start_ + peak * pulse_dt_;
+}
+
+void Channel::send(const Bit& bit)
+{
+    // coupling capacitors: db/dt = (x - b) / coupling_tau, one bit at a time
+    if (size()) {
+        double previous = bits_.back().bit.level;
+        baseline_ = previous + (baseline_ - previous) * decay_;
+    }
+    bits_.push_back({bit, baseline_});
+}
+
+// Queries come nearly in time order, so the search walks from the last answer.
+size_t Channel::first_after(double t) const
+{
+    size_t i = std::min(hint_, size());
+    while (i > 0 && held(i - 1).bit.edge > t)
+        --i;
+    while (i < size() && held(i).bit.edge <= t)
+        ++i;
+    hint_ = i;
+    return i;
+}
+
+double Channel::output(double t) const
+{
+    if (!size())
+        return 0;
+    size_t started = first_after(t - pulse_start_);
+    size_t settled = started;
+    const Sent* bits = &bits_[head_];
+    while (settled > 0 && bits[settled - 1].bit.edge > t - settle_)
+        --settled;
+
+    double previous = settled > 0 ? bits[settled - 1].bit.level : forgotten_level_;
+    double sum = previous * step_final_;
+    for (size_t i = settled; i < started; ++i) {
+        double change = bits[i].bit.level - previous;
+        if (change != 0)
+            sum += change * step(t - bits[i].bit.edge);
+        previous = bits[i].bit.level;
+    }
+
+    // The coupling capacitors' charge as the bits now arriving left the TX
+    double baseline = started > 0 ? bits[started - 1].baseline : bits[0].baseline;
+    return sum - dc_gain_ * baseline;
+}
+
+double Channel::slope(double t) const
+{
+    const double h = 0.5e-12;
+    return (output(t + h) - output(t - h)) / (2 * h);
+}
+
+const Bit* Channel::bit_at(double t) const
+{
+    size_t i = first_after(t - cursor_ + 0.5 * ui_);
+    if (i == 0 || i == size())
+        return nullptr;
+    return &held(i - 1).bit;
+}
+
+void Channel::forget_before(double t)
+{
+    while (size() > 2 && held(1).bit.edge < t) {
+        forgotten_level_ = held(0).bit.level;
+        ++head_;
+        if (hint_ > 0)
+            --hint_;
+    }
+    if (head_ > 4096) {
+        bits_.erase(bits_.begin(), bits_.begin() + head_);
+        head_ = 0;
+    }
+}

@@ -1,0 +1,264 @@
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "params.h"
+#include "runs.h"
+
+namespace {
+
+const char* usage = R"(usage: cdr_model RUN --params FILE [options]
+
+runs
+  lock      reset release to lock (logic knobs below apply)
+  loop      cold lock, then Kvco * I_unit * R and R * C / T_ring at the lock point
+  relock    lock, an idle at the TX's common mode and one held at a level, then PRBS7 again
+  jtol      largest sinusoidal jitter with a BER estimate at or below 1e-12, and the BER without it
+  replay    the transistor lane's start: no logic, offsets, noise and random jitter off
+  stages    known answers of the filter, the park switch and the coupling capacitors
+
+every run
+  --params FILE           model parameters (required)
+  --seed N                seed of every random stream (1)
+  --stop T                longest simulated time, s
+  --ppm P                 data rate against the reference, ppm (200)
+  --rj S                  TX random jitter, s rms (0.5e-12)
+  --sj UIPP               TX sinusoidal jitter, UI peak to peak (0)
+  --sj-hz F               its frequency, Hz (10e6)
+  --no-offsets --no-noise --no-rj   sampler offsets, sampler noise, TX and ring random jitter off
+  --hold T                error-free time with lock set that confirms a lock (10e-6)
+  --trace FILE            CSV of time, state, band, count error, vctrl, vcap, lock at reference edges
+  --trace-every N         every Nth reference cycle (1)
+
+logic cases
+  --ring-scale F          every ring frequency times F
+  --kvco-scale F          each band's slope about vdd/2 times F
+  --c-scale F             filter_c times F
+  --vcap V                vcap and vctrl at t = 0 (filter_park)
+  --silent-until T        TX at its common mode until T
+  --zero-offset NAME      sampler d0..d3 or e0..e3 at zero offset
+  --idle T D KIND         idle from T for D (0: to the end), KIND common or held
+  --stop-ring T D         ring stopped at T, restarted after D (0: never) or when the logic parks or changes band
+  --reset-at T W          reset pulse at T, W long
+  --disable-at T          enable bit cleared at T
+  --enable-at T           enable bit set at T
+
+relock
+  --idle-length T         idle between lock and PRBS7 (50e-6); --stop is the limit after it (50e-6)
+
+jtol
+  --jtol-step UIPP        resolution of the amplitude search (0.05)
+  --jtol-most UIPP        largest amplitude tried (16)
+  --ber-window T          window of the BER estimate without sinusoidal jitter (20e-6)
+  --settle-periods N      jitter periods before each measurement (5)
+  --dwell-periods N       jitter periods measured at each amplitude (20)
+
+replay
+  --band B --vcap V       band, and vcap = vctrl at t = 0
+  --tx-start T            first data bit's leading edge at the TX (100e-12)
+  --pd-enable-at T        pd_en low until T
+  --first-phase0 T        the ring's first phase-0 instant
+  --margin-bits FIRST N   data samples 4n + k (d(k) of ring cycle n) compared
+)";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+class Arguments {
+public:
+    Arguments(int argc, char** argv) : words_(argv + 1, argv + argc) {}
+
+    bool more() const { return at_ < words_.size(); }
+    std::string next() { return words_.at(at_++); }
+
+    std::string value(const std::string& option)
+    {
+        if (!more())
+            throw UsageError(option + " needs a value");
+        return next();
+    }
+
+    double number(const std::string& option)
+    {
+        std::string word = value(option);
+        char* end = nullptr;
+        double result = std::strtod(word.c_str(), &end);
+        if (end == word.c_str() || *end)
+            throw UsageError(option + ": '" + word + "' is not a number");
+        return result;
+    }
+
+    long whole(const std::string& option)
+    {
+        std::string word = value(option);
+        char* end = nullptr;
+        long result = std::strtol(word.c_str(), &end, 10);
+        if (end == word.c_str() || *end)
+            throw UsageError(option + ": '" + word + "' is not a whole number");
+        return result;
+    }
+
+private:
+    std::vector<std::string> words_;
+    size_t at_ = 0;
+};
+
+int sampler_index(const std::string& name)
+{
+    static const std::map<std::string, int> index = {{"d0", 0}, {"e0", 1}, {"d1", 2}, {"e1", 3},
+                                                     {"d2", 4}, {"e2", 5}, {"d3", 6}, {"e3", 7}};
+    auto it = index.find(name);
+    if (it == index.end())
+        throw UsageError("--zero-offset: no sampler " + name);
+    return it->second;
+}
+
+Options parse(int argc, char** argv)
+{
+    Arguments args(argc, argv);
+    Options o;
+    Scenario& s = o.scenario;
+    s.tx.start = 100e-12;
+    double sj = 0;
+    bool rj = true;
+    if (!args.more())
+        throw UsageError("no run named");
+    o.run = args.next();
+    while (args.more()) {
+        std::string option = args.next();
+        if (option == "--params")
+            o.params = args.value(option);
+        else if (option == "--seed")
+            s.seed = static_cast<uint64_t>(args.whole(option));
+        else if (option == "--stop")
+            o.stop = args.number(option);
+        else if (option == "--ppm")
+            s.tx.ppm = args.number(option);
+        else if (option == "--rj")
+            o.rj = args.number(option);
+        else if (option == "--sj")
+            sj = args.number(option);
+        else if (option == "--sj-hz")
+            s.tx.sj_hz = args.number(option);
+        else if (option == "--no-offsets")
+            s.offsets = false;
+        else if (option == "--no-noise")
+            s.noise = false;
+        else if (option == "--no-rj")
+            rj = false;
+        else if (option == "--hold")
+            o.hold = args.number(option);
+        else if (option == "--trace")
+            o.trace = args.value(option);
+        else if (option == "--trace-every")
+            o.trace_every = static_cast<int>(args.whole(option));
+        else if (option == "--ring-scale")
+            s.ring_scale = args.number(option);
+        else if (option == "--kvco-scale")
+            s.kvco_scale = args.number(option);
+        else if (option == "--c-scale")
+            s.c_scale = args.number(option);
+        else if (option == "--vcap")
+            s.vcap = args.number(option);
+        else if (option == "--silent-until")
+            s.tx.idles.push_back({-1, args.number(option), Silence::common_mode});
+        else if (option == "--zero-offset")
+            s.zero_offset = sampler_index(args.value(option));
+        else if (option == "--idle") {
+            o.idle_at = args.number(option);
+            o.idle_for = args.number(option);
+            std::string kind = args.value(option);
+            if (kind != "common" && kind != "held")
+                throw UsageError("--idle: KIND is common or held, not " + kind);
+            o.idle_kind = kind == "held" ? Silence::held : Silence::common_mode;
+        } else if (option == "--stop-ring") {
+            s.ring_stop = args.number(option);
+            s.ring_stop_for = args.number(option);
+        } else if (option == "--reset-at") {
+            double at = args.number(option);
+            s.reset_pulses.push_back({at, args.number(option)});
+        } else if (option == "--disable-at")
+            s.enable_writes.push_back({args.number(option), false});
+        else if (option == "--enable-at")
+            s.enable_writes.push_back({args.number(option), true});
+        else if (option == "--idle-length")
+            o.relock_idle = args.number(option);
+        else if (option == "--jtol-step")
+            o.jtol_step = args.number(option);
+        else if (option == "--jtol-most")
+            o.jtol_most = args.number(option);
+        else if (option == "--ber-window")
+            o.ber_window = args.number(option);
+        else if (option == "--settle-periods")
+            o.settle_periods = static_cast<int>(args.whole(option));
+        else if (option == "--dwell-periods")
+            o.dwell_periods = static_cast<int>(args.whole(option));
+        else if (option == "--band")
+            s.band = static_cast<int>(args.whole(option));
+        else if (option == "--tx-start")
+            s.tx.start = args.number(option);
+        else if (option == "--pd-enable-at")
+            s.pd_enable_at = args.number(option);
+        else if (option == "--first-phase0")
+            s.first_phase0 = args.number(option);
+        else if (option == "--margin-bits") {
+            o.margin_first = args.whole(option);
+            o.margin_count = args.whole(option);
+        } else
+            throw UsageError("unknown option " + option);
+    }
+    if (o.params.empty())
+        throw UsageError("--params FILE is required");
+    if (s.band < 0 || s.band > 7)
+        throw UsageError("--band is 0 to 7");
+    if (o.jtol_step <= 0 || s.tx.sj_hz <= 0 || o.hold <= 0)
+        throw UsageError("--jtol-step, --sj-hz and --hold must be positive");
+    if (sj > 0)
+        s.tx.sj.push_back({-1, sj});
+    s.tx.rj = rj ? o.rj : 0;
+    s.ring_jitter = rj;
+    std::sort(s.enable_writes.begin(), s.enable_writes.end());
+    return o;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    Options options;
+    try {
+        options = parse(argc, argv);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "cdr_model: %s\n\n%s", error.what(), usage);
+        return 2;
+    }
+
+    try {
+        Params params = read_params(options.params);
+        if (options.run == "lock")
+            run_lock(params, options);
+        else if (options.run == "loop")
+            run_loop(params, options);
+        else if (options.run == "relock")
+            run_relock(params, options);
+        else if (options.run == "jtol")
+            run_jtol(params, options);
+        else if (options.run == "replay")
+            run_replay(params, options);
+        else if (options.run == "stages")
+            run_stages(params, options);
+        else {
+            std::fprintf(stderr, "cdr_model: unknown run %s\n\n%s", options.run.c_str(), usage);
+            return 2;
+        }
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "cdr_model: %s\n", error.what());
+        return 1;
+    }
+    return 0;
+}

@@ -1,0 +1,616 @@
+#include "runs.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <fstream>
+#include <iostream>
+#include <limits>
+
+namespace {
+
+const double never = -1;
+
+void print(const char* name, double value, int decimals = 3)
+{
+    std::printf("%s = %.*f\n", name, decimals, value);
+}
+
+void print(const char* name, long value)
+{
+    std::printf("%s = %ld\n", name, value);
+}
+
+// Lock is the first time after which the logic's PRBS7 checker counts no error and the
+// lock flag stays set, confirmed over `hold` of run. The count is cleared when the watch
+// starts and whenever it saturates, so that later errors still show.
+class LockWatch {
+public:
+    LockWatch(Link& link, double hold) : link_(link), hold_(hold) {}
+
+    void start(double after)
+    {
+        link_.write_register(after + 50e-9, 2, 0);
+        after_ = after;
+        candidate_ = never;
+        margin_ = std::numeric_limits<double>::infinity();
+        fll_time_ = 0;
+        tracked_ = false;
+        last_ = after;
+    }
+
+    bool update(double t)
+    {
+        if (link_.state() == 3 && !tracked_)
+            fll_time_ += t - last_;
+        if (link_.state() >= 4 && link_.state() <= 5)
+            tracked_ = true;
+        last_ = t;
+
+        if (link_.errors_read() && (!known_ || link_.errors() != errors_)) {
+            errors_ = link_.errors();
+            known_ = true;
+            candidate_ = never;
+            if (errors_ == 0xffff)
+                link_.write_register(t, 2, 0);
+        }
+        if (!link_.lock() || t < after_)
+            candidate_ = never;
+        else if (candidate_ == never && known_) {
+            candidate_ = t;
+            band_ = link_.band();
+            vcap_ = link_.vcap();
+            margin_ = std::numeric_limits<double>::infinity();
+        }
+        return confirmed(t);
+    }
+
+    bool confirmed(double t) const { return candidate_ != never && t - candidate_ >= hold_; }
+
+    // noisy vertical margin: the decided input, signed by the bit sent, from the lock on
+    void sample(const DataSample& sample)
+    {
+        if (candidate_ == never)
+            return;
+        const Bit* bit = link_.channel().bit_at(sample.time);
+        if (!bit || bit->level == 0)
+            return;
+        margin_ = std::min(margin_, bit->level > 0 ? sample.input : -sample.input);
+    }
+
+    double candidate() const { return candidate_; }
+    int band() const { return band_; }
+    double vcap() const { return vcap_; }
+    double margin() const { return margin_; }
+    double fll_time() const { return fll_time_; }
+
+private:
+    Link& link_;
+    double hold_;
+    double after_ = 0;
+    double candidate_ = never;
+    bool known_ = false;
+    uint16_t errors_ = 0;
+    int band_ = 0;
+    double vcap_ = 0;
+    double margin_ = 0;
+    double fll_time_ = 0;
+    bool tracked_ = false;
+    double last_ = 0;
+};
+
+class Trace {
+public:
+    Trace(const std::string& path, int every, double ref_hz) : every_(std::max(1, every)), ref_hz_(ref_hz)
+    {
+        if (path.empty())
+            return;
+        file_.open(path);
+        if (!file_)
+            throw std::runtime_error("cannot write the trace " + path);
+        file_ << "time_us,state,band,count_error,vctrl,vcap,lock\n";
+    }
+
+    // count error of a 128-cycle FLL window, from the ring's present frequency
+    void row(const Link& link, double t)
+    {
+        if (!file_.is_open() || count_++ % every_)
+            return;
+        double count = link.ring_frequency() / 4 * 128 / ref_hz_;
+        char line[160];
+        std::snprintf(line, sizeof line, "%.4f,%d,%d,%.2f,%.5f,%.5f,%d\n", t * 1e6, link.state(), link.band(),
+                      count - 1024, link.vctrl(), link.vcap(), link.lock() ? 1 : 0);
+        file_ << line;
+    }
+
+private:
+    std::ofstream file_;
+    int every_;
+    double ref_hz_;
+    long count_ = 0;
+};
+
+class Excursion {
+public:
+    void watch(double from, double to)
+    {
+        from_ = from;
+        to_ = to;
+    }
+
+    void observe(double t, double vctrl)
+    {
+        if (from_ < 0 || t < from_ || (to_ > from_ && t > to_))
+            return;
+        if (!started_) {
+            entry_ = vctrl;
+            started_ = true;
+        }
+        largest_ = std::max(largest_, std::fabs(vctrl - entry_));
+        low_ = std::min(low_, vctrl);
+        high_ = std::max(high_, vctrl);
+    }
+
+    bool active() const { return from_ >= 0; }
+    double largest() const { return largest_; }
+    double low() const { return low_; }
+    double high() const { return high_; }
+
+private:
+    double from_ = -1;
+    double to_ = -1;
+    bool started_ = false;
+    double entry_ = 0;
+    double largest_ = 0;
+    double low_ = INFINITY;
+    double high_ = -INFINITY;
+};
+
+// natural log of the Gaussian tail Q(x)
+double log_q(double x)
+{
+    if (x < 30)
+        return std::log(0.5 * std::erfc(x / std::sqrt(2.0)));
+    double inverse = 1 / (x * x);
+    return -0.5 * x * x - std::log(x) - 0.5 * std::log(2 * M_PI) +
+           std::log1p(-inverse + 3 * inverse * inverse - 15 * inverse * inverse * inverse);
+}
+
+// Mean decision error probability over data samples, from Gaussian noise and timing
+// jitter around each sample's noiseless input.
+class BitErrorEstimate {
+public:
+    BitErrorEstimate(const Link& link, double noise, double jitter) : link_(link), noise_(noise), jitter_(jitter) {}
+
+    void reset()
+    {
+        log_sum_ = -INFINITY;
+        count_ = 0;
+        wrong_ = 0;
+        worst_ = INFINITY;
+    }
+
+    void sample(const DataSample& sample)
+    {
+        const Bit* bit = link_.channel().bit_at(sample.time);
+        if (!bit || bit->level == 0)
+            return;
+        double margin = bit->level > 0 ? sample.input : -sample.input;
+        if ((sample.value ? 1 : -1) != (bit->level > 0 ? 1 : -1))
+            ++wrong_;
+        double slope = link_.channel().slope(sample.time);
+        double sigma = std::sqrt(noise_ * noise_ + slope * slope * jitter_ * jitter_);
+        double log_p = sigma > 0 ? log_q(margin / sigma) : (margin > 0 ? -INFINITY : 0);
+        if (sigma > 0)
+            worst_ = std::min(worst_, margin / sigma);
+        double high = std::max(log_sum_, log_p);
+        if (high > -INFINITY)
+            log_sum_ = high + std::log(std::exp(log_sum_ - high) + std::exp(log_p - high));
+        ++count_;
+    }
+
+    double log10_ber() const { return count_ ? (log_sum_ - std::log(double(count_))) / std::log(10.0) : 0; }
+    long count() const { return count_; }
+    long wrong() const { return wrong_; }
+    double worst_sigmas() const { return worst_; }
+
+private:
+    const Link& link_;
+    double noise_;
+    double jitter_;
+    double log_sum_ = -INFINITY;
+    long count_ = 0;
+    long wrong_ = 0;
+    double worst_ = INFINITY;
+};
+
+double last_disturbance(const Options& options)
+{
+    const Scenario& s = options.scenario;
+    double last = s.reset_release;
+    for (auto [at, width] : s.reset_pulses)
+        last = std::max(last, at + width);
+    for (auto [at, enable] : s.enable_writes)
+        last = std::max(last, at);
+    for (const Idle& idle : s.tx.idles)
+        last = std::max(last, idle.to);
+    if (s.ring_stop >= 0)
+        last = std::max(last, s.ring_stop + s.ring_stop_for);
+    if (options.idle_at >= 0)
+        last = std::max(last, options.idle_at + options.idle_for);
+    return last;
+}
+
+Scenario with_idle(const Options& options)
+{
+    Scenario scenario = options.scenario;
+    if (options.idle_at >= 0) {
+        double to = options.idle_for > 0 ? options.idle_at + options.idle_for : INFINITY;
+        scenario.tx.idles.push_back({options.idle_at, to, options.idle_kind});
+    }
+    return scenario;
+}
+
+void report_speed(double bits, std::clock_t started)
+{
+    double cpu = double(std::clock() - started) / CLOCKS_PER_SEC;
+    std::fprintf(stderr, "model: %.0f bits in %.2f CPU s, %.3g bits per CPU second\n", bits, cpu,
+                 cpu > 0 ? bits / cpu : 0);
+}
+
+struct Locked {
+    bool locked;
+    double time;
+};
+
+// Runs until lock is confirmed after `after`, or to `stop`.
+Locked run_to_lock(Link& link, LockWatch& watch, Trace& trace, Excursion& excursion, double after, double stop)
+{
+    watch.start(after);
+    link.on_reference = [&](double t) {
+        trace.row(link, t);
+        excursion.observe(t, link.vctrl());
+        return watch.update(t);
+    };
+    link.on_data = [&](const DataSample& sample) {
+        watch.sample(sample);
+        excursion.observe(sample.time, link.vctrl());
+    };
+    link.run(stop);
+    bool locked = watch.confirmed(link.time());
+    return {locked, locked ? watch.candidate() : link.time()};
+}
+
+void print_loop(const Link& link, int band, double vcap)
+{
+    double kvco = link.kvco_at(band, vcap);
+    double unit = link.unit_current_at(vcap);
+    double period = 1 / link.ring_frequency_at(band, vcap);
+    print("ring_ghz", link.ring_frequency_at(band, vcap) * 1e-9, 4);
+    print("kvco_ghz_per_v", kvco * 1e-9, 4);
+    print("iunit_ua", unit * 1e6, 4);
+    print("kvco_iunit_r_mhz", kvco * unit * link.filter_r() * 1e-6, 3);
+    print("rc_over_tring", link.filter_r() * link.filter_c() / period, 3);
+}
+
+}  // namespace
+
+double run_lock(const Params& params, const Options& options)
+{
+    std::clock_t started = std::clock();
+    Link link(params, with_idle(options));
+    LockWatch watch(link, options.hold);
+    Trace trace(options.trace, options.trace_every, params.ref_hz);
+    Excursion excursion;
+    if (options.idle_at >= 0)
+        excursion.watch(options.idle_at, options.idle_for > 0 ? options.idle_at + options.idle_for : -1);
+
+    double after = last_disturbance(options);
+    double stop = options.stop > 0 ? options.stop : after + 100e-6;
+    Locked result = run_to_lock(link, watch, trace, excursion, after, stop);
+    double release = options.scenario.reset_release;
+    if (!result.locked)
+        std::fprintf(stderr, "model: no lock within the %.2f us run; its length stands as the lock time\n",
+                     link.time() * 1e6);
+
+    print("locked", long(result.locked));
+    print("cold_lock_us", (result.time - release) * 1e6);
+    print("lock_time_us", result.time * 1e6);
+    print("lock_after_us", (result.time - after) * 1e6);
+    int band = result.locked ? watch.band() : link.band();
+    double vcap = result.locked ? watch.vcap() : link.vcap();
+    print("band", long(band));
+    print("vcap_v", vcap, 5);
+    print("fll_windows", std::round(watch.fll_time() * params.ref_hz / 128), 0);
+    print("fll_pulses", long(link.fll_pulses()));
+    print("noisy_margin_mv", watch.margin() * 1e3, 2);
+    print_loop(link, band, vcap);
+    print("state", long(link.state()));
+    print("cal_fail", long(link.cal_fail()));
+    print("errors", long(link.errors()));
+    if (excursion.active()) {
+        print("vctrl_excursion_mv", excursion.largest() * 1e3, 2);
+        print("vctrl_idle_low_v", excursion.low(), 4);
+        print("vctrl_idle_high_v", excursion.high(), 4);
+    }
+    if (options.scenario.ring_stop >= 0) {
+        print("ring_restarted", long(link.ring_restarted_at() >= 0));
+        print("ring_restart_us", link.ring_restarted_at() * 1e6);
+    }
+    print("run_us", link.time() * 1e6);
+    report_speed(link.bits_sent(), started);
+    return link.bits_sent();
+}
+
+double run_loop(const Params& params, const Options& options)
+{
+    std::clock_t started = std::clock();
+    Link link(params, options.scenario);
+    LockWatch watch(link, options.hold);
+    Trace trace(options.trace, options.trace_every, params.ref_hz);
+    Excursion excursion;
+    double release = options.scenario.reset_release;
+    Locked result = run_to_lock(link, watch, trace, excursion, release,
+                                options.stop > 0 ? options.stop : release + 100e-6);
+    if (!result.locked)
+        std::fprintf(stderr, "model: no lock within the %.2f us run; loop figures are at the run's end\n",
+                     link.time() * 1e6);
+    print("locked", long(result.locked));
+    int band = result.locked ? watch.band() : link.band();
+    double vcap = result.locked ? watch.vcap() : link.vcap();
+    print("band", long(band));
+    print("vcap_v", vcap, 5);
+    print_loop(link, band, vcap);
+    report_speed(link.bits_sent(), started);
+    return link.bits_sent();
+}
+
+double run_relock(const Params& params, const Options& options)
+{
+    std::clock_t started = std::clock();
+    double bits = 0;
+    double worst = 0;
+    const char* names[2] = {"relock_common_us", "relock_held_us"};
+    const char* excursions[2] = {"vctrl_excursion_common_mv", "vctrl_excursion_held_mv"};
+    Silence kinds[2] = {Silence::common_mode, Silence::held};
+    double figures[2] = {0, 0};
+    double swings[2] = {0, 0};
+    bool kept = true;
+    for (int i = 0; i < 2; ++i) {
+        Link link(params, options.scenario);
+        LockWatch watch(link, options.hold);
+        Trace trace(i == 0 ? options.trace : std::string(), options.trace_every, params.ref_hz);
+        Excursion excursion;
+        double release = options.scenario.reset_release;
+        Locked cold = run_to_lock(link, watch, trace, excursion, release, release + 100e-6);
+        if (!cold.locked)
+            std::fprintf(stderr, "model: no cold lock before the idle (%s)\n", names[i]);
+        int band = link.band();
+
+        double idle = std::max(link.time(), link.sent_to()) + 1e-9;
+        double resume = idle + options.relock_idle;
+        link.add_idle({idle, resume, kinds[i]});
+        excursion.watch(idle, resume);
+        double limit = options.stop > 0 ? options.stop : 50e-6;
+        Locked again = run_to_lock(link, watch, trace, excursion, resume, resume + limit);
+        if (!again.locked)
+            std::fprintf(stderr, "model: no relock within %.2f us after the idle (%s); the run stands as the time\n",
+                         (link.time() - resume) * 1e6, names[i]);
+        figures[i] = again.time - resume;
+        swings[i] = excursion.largest();
+        kept = kept && link.band() == band;
+        worst = std::max(worst, figures[i]);
+        bits += link.bits_sent();
+    }
+    report_speed(bits, started);
+    for (int i = 0; i < 2; ++i)
+        print(names[i], figures[i] * 1e6);
+    print("relock_us", worst * 1e6);
+    for (int i = 0; i < 2; ++i)
+        print(excursions[i], swings[i] * 1e3, 2);
+    print("band_kept", long(kept));
+    print("idle_us", options.relock_idle * 1e6, 1);
+    return bits;
+}
+
+namespace {
+
+struct Trial {
+    bool locked = false;
+    bool pass = false;
+    double log10_ber = 0;
+    double worst_sigmas = 0;
+    long estimated = 0;
+    double bits = 0;
+};
+
+// Lock without sinusoidal jitter, then apply it from a zero crossing, let the loop settle
+// and estimate the BER over the window.
+Trial jitter_trial(const Params& params, const Options& options, double uipp, double hold, double window)
+{
+    Scenario scenario = options.scenario;
+    // Sampler noise and the TX's random jitter enter the estimate, not the decisions.
+    scenario.noise = false;
+    scenario.tx.rj = 0;
+    scenario.tx.sj.clear();
+    Link link(params, scenario);
+    LockWatch watch(link, hold);
+    Trace trace(std::string(), 1, params.ref_hz);
+    Excursion excursion;
+    double release = scenario.reset_release;
+    Trial trial;
+    trial.locked = run_to_lock(link, watch, trace, excursion, release, release + 100e-6).locked;
+    if (trial.locked) {
+        double period = 1 / scenario.tx.sj_hz;
+        link.on_data = nullptr;
+        link.on_reference = nullptr;
+        if (uipp > 0) {
+            double from = std::ceil((std::max(link.time(), link.sent_to()) + 5e-9) / period) * period;
+            link.add_sj_step({from, uipp});
+            link.run(from + options.settle_periods * period);
+        }
+        BitErrorEstimate estimate(link, options.scenario.noise ? params.sampler_noise : 0, options.scenario.tx.rj);
+        estimate.reset();
+        uint16_t before = link.errors();
+        link.on_data = [&](const DataSample& sample) { estimate.sample(sample); };
+        link.run(link.time() + window);
+        trial.log10_ber = estimate.log10_ber();
+        trial.worst_sigmas = estimate.worst_sigmas();
+        trial.estimated = estimate.count();
+        trial.pass = trial.log10_ber <= -12 && link.errors() == before && link.lock();
+    }
+    trial.bits = link.bits_sent();
+    return trial;
+}
+
+}  // namespace
+
+double run_jtol(const Params& params, const Options& options)
+{
+    std::clock_t started = std::clock();
+    double bits = 0;
+    int trials = 0;
+    auto trial = [&](double uipp, double hold, double window) {
+        Trial result = jitter_trial(params, options, uipp, hold, window);
+        bits += result.bits;
+        ++trials;
+        return result;
+    };
+
+    Trial quiet = trial(0, options.hold, options.ber_window);
+    if (!quiet.locked)
+        std::fprintf(stderr, "model: no lock, so no jitter tolerance or BER\n");
+    else if (!quiet.pass)
+        std::fprintf(stderr, "model: the BER estimate or the checker fails without sinusoidal jitter\n");
+
+    // Double the amplitude until a trial fails, then halve the bracket down to the step.
+    double period = 1 / options.scenario.tx.sj_hz;
+    double window = options.dwell_periods * period;
+    double hold = std::min(options.hold, 2e-6);
+    double passed = 0;
+    double failed = -1;
+    if (quiet.locked && quiet.pass) {
+        for (double uipp = 8 * options.jtol_step; uipp <= options.jtol_most + 1e-9; uipp *= 2) {
+            if (!trial(uipp, hold, window).pass) {
+                failed = uipp;
+                break;
+            }
+            passed = uipp;
+        }
+        if (failed < 0 && passed < options.jtol_most && trial(options.jtol_most, hold, window).pass)
+            passed = options.jtol_most;
+        else if (failed < 0 && passed < options.jtol_most)
+            failed = options.jtol_most;
+        while (failed > 0 && failed - passed > options.jtol_step + 1e-9) {
+            double middle = std::round((passed + failed) / 2 / options.jtol_step) * options.jtol_step;
+            if (middle <= passed || middle >= failed)
+                break;
+            if (trial(middle, hold, window).pass)
+                passed = middle;
+            else
+                failed = middle;
+        }
+        if (failed < 0)
+            std::fprintf(stderr, "model: the largest amplitude tried, %.2f UIpp, passed\n", options.jtol_most);
+    }
+
+    bool ten = std::fabs(options.scenario.tx.sj_hz - 10e6) < 1;
+    print(ten ? "jtol_10mhz_uipp" : "jtol_uipp", passed, 3);
+    print("jtol_failed_uipp", failed, 3);
+    print("ber_log10", quiet.log10_ber, 2);
+    print("ber_worst_sigmas", quiet.worst_sigmas, 2);
+    print("locked", long(quiet.locked));
+    print("sj_hz", options.scenario.tx.sj_hz, 0);
+    print("ppm", options.scenario.tx.ppm, 1);
+    print("rj_ps", options.scenario.tx.rj * 1e12, 3);
+    print("noise_mv", (options.scenario.noise ? params.sampler_noise : 0) * 1e3, 3);
+    print("ring_jitter_ps", options.scenario.ring_jitter ? params.ring_jitter * 1e12 : 0, 3);
+    print("bits_estimated", quiet.estimated);
+    print("trials", long(trials));
+    report_speed(bits, started);
+    return bits;
+}
+
+double run_replay(const Params& params, const Options& options)
+{
+    std::clock_t started = std::clock();
+    Scenario scenario = options.scenario;
+    scenario.logic = false;
+    scenario.offsets = false;
+    scenario.noise = false;
+    scenario.ring_jitter = false;
+    scenario.tx.rj = 0;
+    scenario.tx.sj.clear();
+    if (scenario.vcap < 0)
+        throw std::runtime_error("replay needs --vcap");
+    if (options.margin_count <= 0)
+        throw std::runtime_error("replay needs --margin-bits FIRST COUNT with COUNT > 0");
+    Link link(params, scenario);
+
+    long first = options.margin_first;
+    long last = first + options.margin_count;
+    double margin = INFINITY;
+    long compared = 0;
+    long wrong = 0;
+    link.on_data = [&](const DataSample& sample) {
+        if (sample.index < first || sample.index >= last)
+            return;
+        margin = std::min(margin, std::fabs(sample.output));
+        ++compared;
+        const Bit* bit = link.channel().bit_at(sample.time);
+        if (!bit || bit->level == 0 || (bit->level > 0) != sample.value)
+            ++wrong;
+    };
+    link.on_reference = [&](double) { return compared >= options.margin_count; };
+
+    double f = link.ring_frequency_at(scenario.band, scenario.vcap);
+    double stop = options.stop > 0 ? options.stop : scenario.first_phase0 + 4 * (last / 4.0 + 8) / f + 100e-9;
+    link.run(stop);
+    if (compared < options.margin_count)
+        throw std::runtime_error("the run ended after " + std::to_string(compared) + " of " +
+                                 std::to_string(options.margin_count) + " data samples");
+
+    double target = link.data_rate() / 4;
+    double at_enable = link.ring_frequency_at_pd_enable();
+    print("sampling_margin_mv", margin * 1e3, 2);
+    print("bits_compared", compared);
+    print("bit_errors", wrong);
+    print("ring_ghz_at_pd_en", at_enable * 1e-9, 5);
+    print("ring_error_pct", (at_enable / target - 1) * 100, 4);
+    print("band", long(scenario.band));
+    print("vcap_end_v", link.vcap(), 5);
+    print("vctrl_end_v", link.vctrl(), 5);
+    report_speed(link.bits_sent(), started);
+    return link.bits_sent();
+}
+
+// Known answers of single stages, from the parameters alone.
+double run_stages(const Params& params, const Options&)
+{
+    // 4 uA into vctrl for 1 ns from rest at vdd/2
+    LoopFilter filter(params, 1);
+    filter.set(params.vdd / 2, params.vdd / 2);
+    filter.advance(1e-9, 4e-6, false);
+    print("filter_step_mv", (filter.vctrl() - params.vdd / 2) * 1e3, 6);
+    print("filter_step_vcap_mv", (filter.vcap() - params.vdd / 2) * 1e3, 6);
+
+    // park from 0 V for one filter_park_tau
+    filter.set(0, 0);
+    filter.advance(params.filter_park_tau, 0, true);
+    print("park_vcap_v", filter.vcap(), 6);
+
+    // TX held at +1 for 50 us, then at its common mode for 10 us
+    Channel channel(params);
+    long bits = std::lround(50e-6 / params.ui);
+    for (long n = 0; n < bits; ++n)
+        channel.send({n, n * params.ui, 1});
+    double end = bits * params.ui;
+    print("baseline_held_v", channel.output(end + channel.settle()), 6);
+    long more = std::lround(10e-6 / params.ui);
+    for (long n = bits; n < bits + more; ++n)
+        channel.send({n, n * params.ui, 0});
+    print("baseline_released_v", channel.output((bits + more) * params.ui + channel.settle()), 6);
+    print("step_final_v", channel.step_final(), 6);
+    return 0;
+}

@@ -1,0 +1,55 @@
+// Piecewise-linear table against a rising axis
+#pragma once
+
+#include <algorithm>
+#include <vector>
+
+class Table {
+public:
+    Table() = default;
+    Table(const std::vector<double>& x, const std::vector<double>& y) : x_(x), y_(y) {}
+
+    // Held at the end values outside the axis.
+    double at(double v) const
+    {
+        if (v <= x_.front())
+            return y_.front();
+        if (v >= x_.back())
+            return y_.back();
+        auto upper = std::upper_bound(x_.begin(), x_.end(), v);
+        size_t i = static_cast<size_t>(upper - x_.begin()) - 1;
+        double share = (v - x_[i]) / (x_[i + 1] - x_[i]);
+        return y_[i] + share * (y_[i + 1] - y_[i]);
+    }
+
+    // Position on the axis, shared by every table that has the same axis.
+    struct Point {
+        size_t index;
+        double share;
+    };
+
+    Point point(double v) const
+    {
+        if (v <= x_.front())
+            return {0, 0};
+        if (v >= x_.back())
+            return {x_.size() - 2, 1};
+        size_t i = static_cast<size_t>(std::upper_bound(x_.begin(), x_.end(), v) - x_.begin()) - 1;
+        return {i, (v - x_[i]) / (x_[i + 1] - x_[i])};
+    }
+
+    double at(Point p) const { return y_[p.index] + p.share * (y_[p.index + 1] - y_[p.index]); }
+
+    double slope(double v) const
+    {
+        if (v < x_.front() || v > x_.back())
+            return 0;
+        auto upper = std::upper_bound(x_.begin(), x_.end(), v);
+        size_t i = std::min(static_cast<size_t>(upper - x_.begin()), x_.size() - 1) - 1;
+        return (y_[i + 1] - y_[i]) / (x_[i + 1] - x_[i]);
+    }
+
+private:
+    std::vector<double> x_;
+    std::vector<double> y_;
+};
