@@ -35,6 +35,7 @@ public:
         after_ = after;
         candidate_ = never;
         margin_ = std::numeric_limits<double>::infinity();
+        run_margin_ = std::numeric_limits<double>::infinity();
         fll_time_ = 0;
         tracked_ = false;
         last_ = after;
@@ -42,9 +43,9 @@ public:
 
     bool update(double t)
     {
-        if (link_.state() == 3 && !tracked_)
-            fll_time_ += t - last_;
-        if (link_.state() >= 4 && link_.state() <= 5)
+        if (t >= after_ && link_.state() == 3 && !tracked_)
+            fll_time_ += t - std::max(last_, after_);
+        if (t >= after_ && link_.state() >= 4 && link_.state() <= 5)
             tracked_ = true;
         last_ = t;
 
@@ -71,18 +72,20 @@ public:
     // noisy vertical margin: the decided input, signed by the bit sent, from the lock on
     void sample(const DataSample& sample)
     {
-        if (candidate_ == never)
-            return;
         const Bit* bit = link_.channel().bit_at(sample.time);
-        if (!bit || bit->level == 0)
+        if (!bit || bit->level == 0 || sample.time < after_)
             return;
-        margin_ = std::min(margin_, bit->level > 0 ? sample.input : -sample.input);
+        double margin = bit->level > 0 ? sample.input : -sample.input;
+        run_margin_ = std::min(run_margin_, margin);
+        if (candidate_ != never)
+            margin_ = std::min(margin_, margin);
     }
 
     double candidate() const { return candidate_; }
     int band() const { return band_; }
     double vcap() const { return vcap_; }
-    double margin() const { return margin_; }
+    // from the lock on, or over the whole watch when there was none
+    double margin() const { return candidate_ != never ? margin_ : run_margin_; }
     double fll_time() const { return fll_time_; }
 
 private:
@@ -95,6 +98,7 @@ private:
     int band_ = 0;
     double vcap_ = 0;
     double margin_ = 0;
+    double run_margin_ = 0;
     double fll_time_ = 0;
     bool tracked_ = false;
     double last_ = 0;
@@ -576,8 +580,12 @@ double run_replay(const Params& params, const Options& options)
     print("sampling_margin_mv", margin * 1e3, 2);
     print("bits_compared", compared);
     print("bit_errors", wrong);
-    print("ring_ghz_at_pd_en", at_enable * 1e-9, 5);
-    print("ring_error_pct", (at_enable / target - 1) * 100, 4);
+    if (link.pd_enabled_at() >= 0) {
+        print("ring_ghz_at_pd_en", at_enable * 1e-9, 5);
+        print("ring_error_pct", (at_enable / target - 1) * 100, 4);
+    } else {
+        std::fprintf(stderr, "model: pd_en stayed low, so there is no ring error at its rise\n");
+    }
     print("band", long(scenario.band));
     print("vcap_end_v", link.vcap(), 5);
     print("vctrl_end_v", link.vctrl(), 5);

@@ -5,9 +5,9 @@
 
 #include "random.h"
 
-// Inputs at or above this level resolve in sampler_delay; smaller ones take
-// sampler_tau * ln(full_swing_input / |input|) longer.
-constexpr double full_swing_input = 0.1;
+// Inputs at or above this level resolve in sampler_delay, which the characterisation takes
+// at 200 mV; smaller ones take sampler_tau * ln(full_swing_input / |input|) longer.
+constexpr double full_swing_input = 0.2;
 
 struct Decision {
     bool value = false;

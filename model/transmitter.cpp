@@ -35,7 +35,10 @@ Bit Transmitter::next()
     ++index_;
 
     const double pi = 3.14159265358979323846;
-    double jitter = 0.5 * sj_uipp(nominal) * ui_ * std::sin(2 * pi * settings_.sj_hz * nominal);
+    double jitter = 0;
+    double uipp = sj_uipp(nominal);
+    if (uipp > 0)
+        jitter = 0.5 * uipp * ui_ * std::sin(2 * pi * settings_.sj_hz * nominal);
     if (settings_.rj > 0)
         jitter += settings_.rj * random_.gaussian();
     bit.edge = nominal + jitter;

@@ -1,0 +1,44 @@
+# Link model
+
+The model runs the lane bit by bit around the Verilated `cdr_logic`. It moves from event to event: ring phase instants, sampler decisions reaching the PD, clk1g and reference edges, and the run's own knobs. Between two events every current is constant, so the loop filter is solved exactly and the ring's phase is the integral of f(band, vctrl) over the exact vctrl. `make model` builds `build/model/cdr_model` (Verilator `--cc --build` of `rtl/*.sv`, then these sources, g++ -O2). Its parameters are the file format of the characterisation (`make model-params`).
+
+## Stages
+
+| File | Stage | Equation |
+|---|---|---|
+| `transmitter.cpp` | TX | Bit n leaves at t_n = start + n·UI + (A/2)·UI·sin(2π f t) + rj·N(0,1), with UI = ui / (1 + ppm·10⁻⁶). Its level is ±1 from PRBS7 (seed 0x7F), 0 at the common mode, or the last data level when held |
+| `channel.cpp` | coupling capacitors | b(n+1) = x(n) + (b(n) − x(n))·exp(−ui / coupling_tau), one bit at a time |
+| `channel.cpp` | channel to CTLE | y(t) = Σ (x(n) − x(n−1))·s(t − t_n) − dc_gain·b, with s(τ) = Σ_{m≥0} pulse(τ − m·ui). Without jitter this is Σ x(n)·pulse(t − t_n); with it, each edge moves on its own. Past the pulse's end, s holds its mean over the last UI |
+| `sampler.h` | samplers | v = y + offset + noise·N(0,1) at each phase instant; the decision sign(v) appears sampler_delay + sampler_tau·ln(0.2 V / \|v\|) later (no extra time at 0.2 V or more, where the characterisation measures sampler_delay) |
+| `phase_detector.h` | PD | up(k) = t(k)·(d(k) ⊕ e(k)), dn(k) = t(k)·(e(k) ⊕ d(k+1)), t(k) = d(k) ⊕ d(k+1), on the latched sampler outputs pd_delay after they change; slice 3 takes d0 as it stands |
+| `charge_pump.h` | V/I | I = vi_leak(v) + Σ up(k)·vi_up_k(v) + dn(k)·vi_dn_k(v) + fll_up·vi_fll_up(v) + fll_dn·vi_fll_dn(v), at the present vctrl |
+| `loop_filter.cpp` | filter | filter_ripple·dv/dt = I − (v − c)/R, C·dc/dt = (v − c)/R − park·C·(c − filter_park)/filter_park_tau, solved exactly over each segment |
+| `ring.h` | ring | dθ/dt = f_band(vctrl), phase k of cycle n at θ = n + k/8; each cycle's last step also takes ring_jitter·N(0,1) |
+| `deserialiser.h` | divider, deserialiser | d0 and d1 re-latched at phase 5, captured with d2 and d3 at phase 1 of the next cycle; clk1g falls at phase 1 of cycle 4m + 4 with the word of cycles 4m..4m+3 on des_data, and rises at phase 1 of cycle 4m + 2 |
+| `signal_detector.h` | signal detector | present when half the peak-to-peak of y at the last 16 bits' cursors exceeds sigdet_threshold; sig_det follows after sigdet_assert or sigdet_release |
+| `logic.cpp` | logic | `cdr_logic` evaluated at every clk1g edge and every 4 ns reference edge, its outputs fed straight back |
+
+Tables are held at their end values outside their axis, and vctrl and vcap stay between the rails.
+
+Some behaviour is our choice where the cells leave it open. An input that has not resolved when the sampler's clock falls, half a ring period after sampling, gives a coin toss at that edge; the PD sees it then and the deserialiser keeps the earlier decision if it captures first. The deserialiser's latency is three phases from the sampling of a word's last bit to des_data, and the logic takes the word two ring cycles later on the rising clk1g. The signal detector works on the swing rather than the level, so that a TX held at one level reads as silent, as the plan asks of the transistor block. The TX's random jitter defaults to 0.5 ps rms; the ring's comes from the parameters.
+
+## Runs
+
+Each run prints `name = value` lines on stdout, and its simulated bits per CPU second on stderr. Runs are limited by simulated time (`--stop`), seeds are fixed (`--seed`, default 1), and a run that never locks prints its length as the lock time, says so on stderr and still exits 0. Parameter faults stop the model with the file and key named and exit 1; a bad command line exits 2.
+
+| Run | Command | Prints |
+|---|---|---|
+| cold lock | `cdr_model lock --params P [--ppm 200]` | locked, cold_lock_us (from reset release), lock_time_us, lock_after_us (from the last knob), band and vcap_v at lock, fll_windows, fll_pulses, noisy_margin_mv, the loop figures, final state, cal_fail, errors |
+| loop figures | `cdr_model loop --params P` | band, vcap_v, ring_ghz, kvco_ghz_per_v, iunit_ua, kvco_iunit_r_mhz (Kvco · I_unit · filter_r at the lock point), rc_over_tring |
+| relock | `cdr_model relock --params P` | relock_common_us, relock_held_us, relock_us (the worse), the vctrl excursion of each idle, band_kept |
+| jitter tolerance | `cdr_model jtol --params P [--sj-hz 10e6]` | jtol_10mhz_uipp, jtol_failed_uipp, ber_log10 and ber_worst_sigmas without sinusoidal jitter, with rj_ps, noise_mv and ring_jitter_ps assumed |
+| lane replay | `cdr_model replay --params P --band B --vcap V --tx-start T --pd-enable-at T --first-phase0 T --margin-bits FIRST N` | sampling_margin_mv (smallest \|y\| at the data samplers), bits_compared, bit_errors, ring_ghz_at_pd_en, ring_error_pct |
+| stage checks | `cdr_model stages --params P` | filter step, park and coupling-capacitor answers for the tests |
+
+Lock is the first time after which the logic's PRBS7 checker counts no error for the rest of the run, with the lock flag set, confirmed over `--hold` (10 µs). The model reads the error count and status through the register port, and clears the count when it starts to watch and whenever it saturates. The noisy margin is the smallest decided input (offset and noise included) signed by the bit sent, from lock to the end of the run.
+
+Relock locks, idles 50 µs with the band kept (`--idle-length`), and sends PRBS7 again, once with the TX at its common mode and once held at its last level. The jitter tolerance run takes sampler noise and the TX's random jitter out of the decisions and puts them into a Gaussian tail at each data sample instead: the error probability is Q(m / σ) with m the signed input and σ² = noise² + (slope · rj)². The ring's jitter stays in the decisions, because the loop tracks it as it accumulates. An amplitude passes when the mean estimate over 20 jitter periods is at or below 10⁻¹², the checker counts nothing and lock holds; the run doubles the amplitude until a trial fails and then bisects to `--jtol-step`, each trial from a fresh lock.
+
+The replay runs without the logic: offsets, noise and random jitter off, FLL pumps off, vcap = vctrl at t = 0, pd_en low until `--pd-enable-at`, and the ring's phase 0 at `--first-phase0`. Data sample 4n + k is d(k) of ring cycle n counted from that instant.
+
+The logic cases take these knobs on `lock`: `--ring-scale`, `--kvco-scale` (each band's slope about vdd/2), `--c-scale`, `--silent-until`, `--zero-offset d0..e3`, `--idle T D common|held` (prints the vctrl excursion), `--stop-ring T D` (the ring restarts after D, or when the logic parks vctrl or changes band), `--reset-at T W`, `--disable-at T`, `--enable-at T`, `--vcap`, and `--trace FILE` for a CSV of time, state, band, count error (of a 128-cycle window, from the ring's present frequency), vctrl, vcap and lock. `cdr_model` without arguments lists every option.
