@@ -95,5 +95,10 @@ $(MODEL_BUILD)/cdr_model: $(MODEL_OBJECTS) $(MODEL_LOGIC)
 
 -include $(MODEL_OBJECTS:.o=.d)
 
+# model parameters characterised at tt, committed for the benches that have no corner
+.PHONY: model-params
+model-params:
+	$(PYTHON) benches/link.py params --corner tt --out model/tt.params --origin "make model-params"
+
 clean:
 	rm -rf build
