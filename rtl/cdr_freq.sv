@@ -53,11 +53,13 @@ module cdr_freq (
   // Moves smaller than this don't replace the gain estimate.
   localparam logic [7:0] GAIN_MIN_MOVE = 8'd4;
 
-  // Nominal gain 9/5 = 1.8 clk1g cycles of pump a count. Kvco/C over the corners gives
-  // 0.9 (ff) to 2.7 (ss) cycles a count, so the first pump moves 0.67 to 2 times the error,
-  // the range in which the gain it shows sets the second pump to land within a count.
-  localparam logic [9:0] NOMINAL_PUMP = 10'd9;
+  // Nominal gain 6/5 = 1.2 clk1g cycles of pump a count. Kvco/C over the corners gives 0.9 (ff)
+  // to 2.7 (ss) cycles a count, so the first pump moves 0.45 to 1.33 times the error. In that
+  // range a count error of less than one in each window leaves less than 1.5 counts after the
+  // second pump, and the first pump never overshoots far enough to load vctrl near a rail.
+  localparam logic [9:0] NOMINAL_PUMP = 10'd6;
   localparam logic [7:0] NOMINAL_MOVE = 8'd5;
+  localparam logic [11:0] NOMINAL_COUNT = 12'd1024;
   localparam logic [9:0] PUMP_MAX     = 10'd1023;
 
   typedef enum logic [3:0] {
@@ -69,6 +71,7 @@ module cdr_freq (
     F_WINDOW,
     F_EVALUATE,
     F_PRODUCT,
+    F_MULTIPLY,
     F_DIVIDE,
     F_PUMP_START,
     F_PUMP
@@ -212,9 +215,15 @@ module cdr_freq (
   logic        gain_measured;
   logic [9:0]  gain_pump;
   logic [7:0]  gain_move;
-  logic [17:0] quotient;
-  logic [7:0]  remainder;
-  logic [4:0]  divide_left;
+  logic [11:0] gain_count;
+  logic [11:0] pump_count;
+  logic [17:0] product;
+  logic [11:0] scale_now;
+  logic [11:0] scale_gain;
+  logic [29:0] quotient;
+  logic [19:0] denominator;
+  logic [19:0] remainder;
+  logic [4:0]  steps_left;
 
   // window error
   wire signed [12:0] error     = $signed({1'b0, count}) - $signed(FLL_TARGET);
@@ -235,7 +244,11 @@ module cdr_freq (
   wire [9:0] best_distance_next = scan_better ? scan_distance : best_distance;
 
   wire [2:0] middle = 3'((low + high) >> 1);
-  wire [8:0] trial  = {remainder, quotient[17]};
+  wire [20:0] trial = {remainder, quotient[29]};
+
+  // mean counts over the last pump's ramp and over the next one's
+  wire [11:0] pump_middle   = 12'(({1'b0, pump_count} + {1'b0, count}) >> 1);
+  wire [11:0] target_middle = 12'(({1'b0, count} + FLL_TARGET) >> 1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -257,9 +270,15 @@ module cdr_freq (
       gain_measured   <= 1'b0;
       gain_pump       <= NOMINAL_PUMP;
       gain_move       <= NOMINAL_MOVE;
+      gain_count      <= NOMINAL_COUNT;
+      pump_count      <= '0;
+      product         <= '0;
+      scale_now       <= '0;
+      scale_gain      <= '0;
       quotient        <= '0;
+      denominator     <= '0;
       remainder       <= '0;
-      divide_left     <= '0;
+      steps_left      <= '0;
       measure_request <= 1'b0;
       measure_long    <= 1'b0;
       measure_settle  <= '0;
@@ -278,6 +297,12 @@ module cdr_freq (
         window_done <= 1'b0;
         pump_load   <= 1'b0;
 
+        // The sequencer reads these in its first FLL step, so they must not outlive a run.
+        if (!fll_run) begin
+          in_range <= 1'b0;
+          rail     <= 1'b0;
+        end
+
         case (phase)
           F_IDLE: begin
             measure_request <= 1'b0;
@@ -293,6 +318,7 @@ module cdr_freq (
               gain_measured   <= 1'b0;
               gain_pump       <= NOMINAL_PUMP;
               gain_move       <= NOMINAL_MOVE;
+              gain_count      <= NOMINAL_COUNT;
               chosen          <= DEFAULT_BAND;
               measure_long    <= 1'b0;
               measure_settle  <= SEARCH_SETTLE;
@@ -374,6 +400,7 @@ module cdr_freq (
                 gain_measured <= 1'b1;
                 gain_pump     <= last_pump;
                 gain_move     <= moved_clamped;
+                gain_count    <= pump_middle;
               end
             end
             if (!fll_run) begin
@@ -385,34 +412,53 @@ module cdr_freq (
             end else begin
               pump_raise <= error < 0;
               last_error <= magnitude;
+              pump_count <= count;
               phase      <= F_PRODUCT;
             end
           end
+          // Pump cycles for the error: error * gain_pump * target_middle / (gain_move * gain_count).
+          // A pump is timed in clk1g cycles, whose rate moves with the frequency it corrects,
+          // so we scale each pump by the mean count over its ramp.
           F_PRODUCT: begin
-            // pump = (error * gain_pump + gain_move / 2) / gain_move
-            quotient    <= {10'd0, last_error} * {8'd0, gain_pump} + {11'd0, gain_move[7:1]};
-            remainder   <= '0;
-            divide_left <= 5'd18;
-            phase       <= F_DIVIDE;
+            product     <= {10'd0, last_error} * {8'd0, gain_pump};
+            quotient    <= '0;
+            denominator <= '0;
+            scale_now   <= target_middle;
+            scale_gain  <= gain_count;
+            steps_left  <= 5'd12;
+            phase       <= F_MULTIPLY;
           end
+          F_MULTIPLY:
+            if (steps_left == '0) begin
+              quotient   <= quotient + {11'd0, denominator[19:1]};
+              remainder  <= '0;
+              steps_left <= 5'd30;
+              phase      <= F_DIVIDE;
+            end else begin
+              steps_left  <= steps_left - 5'd1;
+              quotient    <= {quotient[28:0], 1'b0} + (scale_now[11] ? {12'd0, product} : 30'd0);
+              denominator <= {denominator[18:0], 1'b0} + (scale_gain[11] ? {12'd0, gain_move} : 20'd0);
+              scale_now   <= {scale_now[10:0], 1'b0};
+              scale_gain  <= {scale_gain[10:0], 1'b0};
+            end
           F_DIVIDE:
-            if (divide_left == '0) begin
+            if (steps_left == '0) begin
               phase <= F_PUMP_START;
             end else begin
-              divide_left <= divide_left - 5'd1;
-              if (trial >= {1'b0, gain_move}) begin
-                remainder <= 8'(trial - {1'b0, gain_move});
-                quotient  <= {quotient[16:0], 1'b1};
+              steps_left <= steps_left - 5'd1;
+              if (trial >= {1'b0, denominator}) begin
+                remainder <= 20'(trial - {1'b0, denominator});
+                quotient  <= {quotient[28:0], 1'b1};
               end else begin
-                remainder <= trial[7:0];
-                quotient  <= {quotient[16:0], 1'b0};
+                remainder <= trial[19:0];
+                quotient  <= {quotient[28:0], 1'b0};
               end
             end
           F_PUMP_START:
             if (!fll_run) begin
               phase <= F_IDLE;
             end else begin
-              if (quotient > {8'd0, PUMP_MAX}) pump_length <= PUMP_MAX;
+              if (quotient > {20'd0, PUMP_MAX}) pump_length <= PUMP_MAX;
               else if (quotient == '0) pump_length <= 10'd1;
               else pump_length <= quotient[9:0];
               pump_load <= 1'b1;
