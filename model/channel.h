@@ -33,8 +33,6 @@ public:
 
     // The bit whose eye holds instant t, or nullptr if it is not sent or already forgotten.
     const Bit* bit_at(double t) const;
-    double last_edge() const { return size() ? bits_.back().bit.edge : -1e9; }
-    double baseline() const { return baseline_; }
 
     void forget_before(double t);
 

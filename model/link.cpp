@@ -115,6 +115,7 @@ void Link::run(double t_end)
                 continue;
             }
         }
+        next = std::max(next, t_);
         advance(next - t_, current);
         t_ = next;
 

@@ -79,11 +79,8 @@ public:
     double filter_r() const { return filter_.r(); }
     double filter_c() const { return filter_.c(); }
     double data_rate() const { return 1 / transmitter_.ui(); }
-    bool ring_running() const { return running_; }
     double ring_restarted_at() const { return restarted_at_; }
     const Channel& channel() const { return channel_; }
-    const Sampler& sampler(int j) const { return samplers_[j]; }
-    double sj_uipp(double t) const { return transmitter_.sj_uipp(t); }
 
     // A register write on the first falling reference edge at or after `at`.
     void write_register(double at, int address, uint16_t data);

@@ -55,7 +55,6 @@ public:
     // The latch output at t, holding the earlier decision until the new one resolves.
     bool output_at(double t) const { return t >= changed_at_ ? output_ : previous_; }
     double last_input() const { return last_input_; }
-    double offset() const { return offset_; }
 
 private:
     double offset_ = 0;

@@ -40,15 +40,6 @@ public:
 
     double at(Point p) const { return y_[p.index] + p.share * (y_[p.index + 1] - y_[p.index]); }
 
-    double slope(double v) const
-    {
-        if (v < x_.front() || v > x_.back())
-            return 0;
-        auto upper = std::upper_bound(x_.begin(), x_.end(), v);
-        size_t i = std::min(static_cast<size_t>(upper - x_.begin()), x_.size() - 1) - 1;
-        return (y_[i + 1] - y_[i]) / (x_[i + 1] - x_[i]);
-    }
-
 private:
     std::vector<double> x_;
     std::vector<double> y_;
