@@ -37,6 +37,9 @@ Link::Link(const Params& params, const Scenario& scenario)
             if (scenario.ring_stop_for > 0)
                 events_.push_back({scenario.ring_stop + scenario.ring_stop_for, Knob::ring_start});
         }
+        // enable, override and the band, once the register port is out of reset
+        if (scenario.band_override >= 0)
+            write_register(scenario.reset_release + 50e-9, 0, uint16_t(3 | scenario.band_override << 2));
         for (auto [at, enable] : scenario.enable_writes)
             write_register(at, 0, enable ? 1 : 0);
         apply_logic();

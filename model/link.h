@@ -39,6 +39,7 @@ struct Scenario {
     double reset_release = 100e-9;
     std::vector<std::pair<double, double>> reset_pulses;
     std::vector<std::pair<double, bool>> enable_writes;
+    int band_override = -1;
     double ring_stop = -1;
     double ring_stop_for = 0;
 

@@ -18,6 +18,7 @@ runs
   loop      cold lock, then Kvco * I_unit * R and R * C / T_ring at the lock point
   relock    lock, an idle at the TX's common mode and one held at a level, then PRBS7 again
   jtol      largest sinusoidal jitter with a BER estimate at or below 1e-12, and the BER without it
+  bathtub   BER estimate against the data samplers' phase offset from the loop's lock point
   replay    the transistor lane's start: no logic, offsets, noise and random jitter off
   stages    known answers of the filter, the park switch and the coupling capacitors
 
@@ -41,6 +42,7 @@ logic cases
   --vcap V                vcap and vctrl at t = 0 (filter_park)
   --silent-until T        TX at its common mode until T
   --zero-offset NAME      sampler d0..d3 or e0..e3 at zero offset
+  --band-override B       band override set to band B through the control register
   --idle T D KIND         idle from T for D (0: to the end), KIND common or held
   --stop-ring T D         ring stopped at T, restarted after D (0: never) or when the logic parks or changes band
   --reset-at T W          reset pulse at T, W long
@@ -56,6 +58,10 @@ jtol
   --ber-window T          window of the BER estimate without sinusoidal jitter (20e-6)
   --settle-periods N      jitter periods before each measurement (5)
   --dwell-periods N       jitter periods measured at each amplitude (20)
+
+bathtub
+  --bathtub-points N      odd number of phase offsets from -0.5 to 0.5 UI (41); --ber-window is the window
+  --curve FILE            CSV of phase offset (UI) and log10 BER estimate
 
 replay
   --band B --vcap V       band, and vcap = vctrl at t = 0
@@ -169,6 +175,8 @@ Options parse(int argc, char** argv)
             s.tx.idles.push_back({-1, args.number(option), Silence::common_mode});
         else if (option == "--zero-offset")
             s.zero_offset = sampler_index(args.value(option));
+        else if (option == "--band-override")
+            s.band_override = static_cast<int>(args.whole(option));
         else if (option == "--idle") {
             o.idle_at = args.number(option);
             o.idle_for = args.number(option);
@@ -198,6 +206,10 @@ Options parse(int argc, char** argv)
             o.settle_periods = static_cast<int>(args.whole(option));
         else if (option == "--dwell-periods")
             o.dwell_periods = static_cast<int>(args.whole(option));
+        else if (option == "--bathtub-points")
+            o.bathtub_points = static_cast<int>(args.whole(option));
+        else if (option == "--curve")
+            o.curve = args.value(option);
         else if (option == "--band")
             s.band = static_cast<int>(args.whole(option));
         else if (option == "--tx-start")
@@ -216,6 +228,8 @@ Options parse(int argc, char** argv)
         throw UsageError("--params FILE is required");
     if (s.band < 0 || s.band > 7)
         throw UsageError("--band is 0 to 7");
+    if (s.band_override < -1 || s.band_override > 7)
+        throw UsageError("--band-override is 0 to 7");
     if (o.jtol_step <= 0 || s.tx.sj_hz <= 0 || o.hold <= 0)
         throw UsageError("--jtol-step, --sj-hz and --hold must be positive");
     if (sj > 0)
@@ -248,6 +262,8 @@ int main(int argc, char** argv)
             run_relock(params, options);
         else if (options.run == "jtol")
             run_jtol(params, options);
+        else if (options.run == "bathtub")
+            run_bathtub(params, options);
         else if (options.run == "replay")
             run_replay(params, options);
         else if (options.run == "stages")

@@ -113,7 +113,7 @@ public:
         file_.open(path);
         if (!file_)
             throw std::runtime_error("cannot write the trace " + path);
-        file_ << "time_us,state,band,count_error,vctrl,vcap,lock\n";
+        file_ << "time_us,state,band,count_error,vctrl,vcap,lock,pd_en,fll_pulses\n";
     }
 
     // count error of a 128-cycle FLL window, from the ring's present frequency
@@ -123,8 +123,9 @@ public:
             return;
         double count = link.ring_frequency() / 4 * 128 / ref_hz_;
         char line[160];
-        std::snprintf(line, sizeof line, "%.4f,%d,%d,%.2f,%.5f,%.5f,%d\n", t * 1e6, link.state(), link.band(),
-                      count - 1024, link.vctrl(), link.vcap(), link.lock() ? 1 : 0);
+        std::snprintf(line, sizeof line, "%.4f,%d,%d,%.2f,%.5f,%.5f,%d,%d,%d\n", t * 1e6, link.state(),
+                      link.band(), count - 1024, link.vctrl(), link.vcap(), link.lock() ? 1 : 0,
+                      link.pd_en() ? 1 : 0, link.fll_pulses());
         file_ << line;
     }
 
@@ -143,10 +144,12 @@ public:
         to_ = to;
     }
 
-    void observe(double t, double vctrl)
+    void observe(double t, double vctrl, bool pd_en)
     {
         if (from_ < 0 || t < from_ || (to_ > from_ && t > to_))
             return;
+        if (pd_off_ < 0 && !pd_en)
+            pd_off_ = t;
         if (!started_) {
             entry_ = vctrl;
             started_ = true;
@@ -160,9 +163,12 @@ public:
     double largest() const { return largest_; }
     double low() const { return low_; }
     double high() const { return high_; }
+    // from the start to pd_en seen low, or to `end` if it never was
+    double pd_en_off(double end) const { return (pd_off_ >= 0 ? pd_off_ : end) - from_; }
 
 private:
     double from_ = -1;
+    double pd_off_ = -1;
     double to_ = -1;
     bool started_ = false;
     double entry_ = 0;
@@ -274,12 +280,12 @@ Locked run_to_lock(Link& link, LockWatch& watch, Trace& trace, Excursion& excurs
     watch.start(after);
     link.on_reference = [&](double t) {
         trace.row(link, t);
-        excursion.observe(t, link.vctrl());
+        excursion.observe(t, link.vctrl(), link.pd_en());
         return watch.update(t);
     };
     link.on_data = [&](const DataSample& sample) {
         watch.sample(sample);
-        excursion.observe(sample.time, link.vctrl());
+        excursion.observe(sample.time, link.vctrl(), link.pd_en());
     };
     link.run(stop);
     bool locked = watch.confirmed(link.time());
@@ -337,6 +343,7 @@ double run_lock(const Params& params, const Options& options)
         print("vctrl_excursion_mv", excursion.largest() * 1e3, 2);
         print("vctrl_idle_low_v", excursion.low(), 4);
         print("vctrl_idle_high_v", excursion.high(), 4);
+        print("pd_en_off_ns", excursion.pd_en_off(link.time()) * 1e9, 2);
     }
     if (options.scenario.ring_stop >= 0) {
         print("ring_restarted", long(link.ring_restarted_at() >= 0));
@@ -534,6 +541,103 @@ double run_jtol(const Params& params, const Options& options)
     print("trials", long(trials));
     report_speed(bits, started);
     return bits;
+}
+
+// The loop keeps its own lock point; each data sample's BER estimate is also taken at instants
+// shifted from it by a fraction of a UI, with the sampler's offset and the bit it holds.
+double run_bathtub(const Params& params, const Options& options)
+{
+    std::clock_t started = std::clock();
+    if (options.bathtub_points < 3 || options.bathtub_points % 2 == 0)
+        throw std::runtime_error("--bathtub-points must be odd and at least 3");
+    Scenario scenario = options.scenario;
+    // Sampler noise and the TX's random jitter enter the estimate, not the decisions.
+    scenario.noise = false;
+    scenario.tx.rj = 0;
+    Link link(params, scenario);
+    LockWatch watch(link, options.hold);
+    Trace trace(std::string(), 1, params.ref_hz);
+    Excursion excursion;
+    double release = scenario.reset_release;
+    if (!run_to_lock(link, watch, trace, excursion, release, release + 100e-6).locked)
+        throw std::runtime_error("no lock, so no bathtub");
+
+    int points = options.bathtub_points;
+    double noise = options.scenario.noise ? params.sampler_noise : 0;
+    double rj = options.scenario.tx.rj;
+    double ui = 1 / link.data_rate();
+    std::vector<double> phase(points);
+    std::vector<double> log_sum(points, -INFINITY);
+    for (int i = 0; i < points; ++i)
+        phase[i] = -0.5 + double(i) / (points - 1);
+    long count = 0;
+
+    link.on_reference = nullptr;
+    link.on_data = [&](const DataSample& sample) {
+        const Bit* bit = link.channel().bit_at(sample.time);
+        if (!bit || bit->level == 0)
+            return;
+        double sign = bit->level > 0 ? 1 : -1;
+        double offset = sample.input - sample.output;
+        for (int i = 0; i < points; ++i) {
+            double t = sample.time + phase[i] * ui;
+            double margin = sign * (link.channel().output(t) + offset);
+            double slope = link.channel().slope(t);
+            double sigma = std::sqrt(noise * noise + slope * slope * rj * rj);
+            double log_p = sigma > 0 ? log_q(margin / sigma) : (margin > 0 ? -INFINITY : 0);
+            double high = std::max(log_sum[i], log_p);
+            if (high > -INFINITY)
+                log_sum[i] = high + std::log(std::exp(log_sum[i] - high) + std::exp(log_p - high));
+        }
+        ++count;
+    };
+    link.run(link.time() + options.ber_window);
+    if (count == 0)
+        throw std::runtime_error("no data sample in the bathtub window");
+
+    std::vector<double> ber(points);
+    for (int i = 0; i < points; ++i)
+        ber[i] = (log_sum[i] - std::log(double(count))) / std::log(10.0);
+
+    // opening at 1e-12 about the best point, interpolated in log10 BER
+    int best = int(std::min_element(ber.begin(), ber.end()) - ber.begin());
+    double open = 0;
+    if (ber[best] <= -12) {
+        auto edge = [&](int step) {
+            int i = best;
+            while (i + step >= 0 && i + step < points && ber[i + step] <= -12)
+                i += step;
+            if (i + step < 0 || i + step >= points)
+                return phase[i];
+            double share = (-12 - ber[i]) / (ber[i + step] - ber[i]);
+            return phase[i] + share * (phase[i + step] - phase[i]);
+        };
+        open = edge(1) - edge(-1);
+    }
+
+    if (!options.curve.empty()) {
+        std::ofstream file(options.curve);
+        if (!file)
+            throw std::runtime_error("cannot write the bathtub curve " + options.curve);
+        file << "phase_ui,ber_log10\n";
+        char line[80];
+        for (int i = 0; i < points; ++i) {
+            std::snprintf(line, sizeof line, "%.4f,%.3f\n", phase[i], std::max(ber[i], -999.0));
+            file << line;
+        }
+    }
+
+    print("bathtub_open_ui", open, 3);
+    print("ber_log10_centre", std::max(ber[points / 2], -999.0), 2);
+    print("ber_log10_best", std::max(ber[best], -999.0), 2);
+    print("best_phase_ui", phase[best], 4);
+    print("bits_estimated", count);
+    print("bathtub_points", long(points));
+    print("rj_ps", rj * 1e12, 3);
+    print("noise_mv", noise * 1e3, 3);
+    print("ring_jitter_ps", options.scenario.ring_jitter ? params.ring_jitter * 1e12 : 0, 3);
+    report_speed(link.bits_sent(), started);
+    return link.bits_sent();
 }
 
 double run_replay(const Params& params, const Options& options)

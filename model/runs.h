@@ -31,6 +31,9 @@ struct Options {
     double ber_window = 20e-6;
     int settle_periods = 5;
     int dwell_periods = 20;
+
+    int bathtub_points = 41;
+    std::string curve;
 };
 
 // Each returns the number of TX bits simulated.
@@ -38,5 +41,6 @@ double run_lock(const Params& params, const Options& options);
 double run_loop(const Params& params, const Options& options);
 double run_relock(const Params& params, const Options& options);
 double run_jtol(const Params& params, const Options& options);
+double run_bathtub(const Params& params, const Options& options);
 double run_replay(const Params& params, const Options& options);
 double run_stages(const Params& params, const Options& options);

@@ -32,6 +32,7 @@ Each run prints `name = value` lines on stdout, and its simulated bits per CPU s
 | loop figures | `cdr_model loop --params P` | band, vcap_v, ring_ghz, kvco_ghz_per_v, iunit_ua, kvco_iunit_r_mhz (Kvco · I_unit · filter_r at the lock point), rc_over_tring |
 | relock | `cdr_model relock --params P` | relock_common_us, relock_held_us, relock_us (the worse), the vctrl excursion of each idle, band_kept |
 | jitter tolerance | `cdr_model jtol --params P [--sj-hz 10e6]` | jtol_10mhz_uipp, jtol_failed_uipp, ber_log10 and ber_worst_sigmas without sinusoidal jitter, with rj_ps, noise_mv and ring_jitter_ps assumed |
+| bathtub | `cdr_model bathtub --params P [--curve FILE]` | the BER estimate of the jitter run's kind against the data samplers' phase offset from the loop's lock point (-0.5 to 0.5 UI): bathtub_open_ui at 10⁻¹², ber_log10_centre, and the curve as CSV |
 | lane replay | `cdr_model replay --params P --band B --vcap V --tx-start T --pd-enable-at T --first-phase0 T --margin-bits FIRST N` | sampling_margin_mv (smallest \|y\| at the data samplers), bits_compared, bit_errors, ring_ghz_at_pd_en, ring_error_pct |
 | stage checks | `cdr_model stages --params P` | filter step, park and coupling-capacitor answers for the tests |
 
@@ -41,4 +42,4 @@ Relock locks, idles 50 µs with the band kept (`--idle-length`), and sends PRBS7
 
 The replay runs without the logic: offsets, noise and random jitter off, FLL pumps off, vcap = vctrl at t = 0, pd_en low until `--pd-enable-at`, and the ring's phase 0 at `--first-phase0`. Data sample 4n + k is d(k) of ring cycle n counted from that instant.
 
-The logic cases take these knobs on `lock`: `--ring-scale`, `--kvco-scale` (each band's slope about vdd/2), `--c-scale`, `--silent-until`, `--zero-offset d0..e3`, `--idle T D common|held` (prints the vctrl excursion), `--stop-ring T D` (the ring restarts after D, or when the logic parks vctrl or changes band), `--reset-at T W`, `--disable-at T`, `--enable-at T`, `--vcap`, and `--trace FILE` for a CSV of time, state, band, count error (of a 128-cycle window, from the ring's present frequency), vctrl, vcap and lock. `cdr_model` without arguments lists every option.
+The logic cases take these knobs on `lock`: `--ring-scale`, `--kvco-scale` (each band's slope about vdd/2), `--c-scale`, `--silent-until`, `--zero-offset d0..e3`, `--band-override B`, `--idle T D common|held` (prints the vctrl excursion and pd_en_off_ns, the time from the idle's start to pd_en low), `--stop-ring T D` (the ring restarts after D, or when the logic parks vctrl or changes band), `--reset-at T W`, `--disable-at T`, `--enable-at T`, `--vcap`, and `--trace FILE` for a CSV of time, state, band, count error (of a 128-cycle window, from the ring's present frequency), vctrl, vcap, lock, pd_en and the FLL pulses so far. `cdr_model` without arguments lists every option.
