@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Link model at a corner: the blocks characterised on transistors, then the C++ model on them."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rxbench import link_params, spice
+
+MODEL = spice.ROOT / "build" / "model" / "cdr_model"
+PARAMETER_FILE = "model.params"
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def characterise(folder, corner_name):
+    """Every block at the corner; returns the parameters, the ring table and each part's CPU seconds."""
+    corner = link_params.Corner(folder, corner_name)
+    values = {"corner": corner.name, "vdd": corner.vdd, "ui": link_params.UI, "ref_hz": link_params.REFERENCE_HZ}
+    values.update(link_params.stated())
+    cpu = {}
+
+    def part(name, run, *args):
+        before = cpu_seconds()
+        result = run(*args)
+        cpu[name] = cpu_seconds() - before
+        return result
+
+    pulse, common_mode = part("pulse", link_params.run_pulse, corner)
+    values.update(pulse)
+    values.update(part("offsets", link_params.run_offsets, corner, common_mode))
+    timing, window = part("sampler", link_params.run_sampler, corner, common_mode)
+    values.update(timing)
+    ring_values, table = part("ring", link_params.run_ring, corner)
+    values.update(ring_values)
+    values.update(part("vi", link_params.run_vi, corner))
+    values.update(part("filter", link_params.run_filter, corner))
+    values.update(part("pd", link_params.run_pd, corner))
+    print(f"corner {corner.name}: CTLE output common mode {common_mode:.4f} V, sampler aperture "
+          f"{window * 1e12:.2f} ps", file=sys.stderr)
+    return values, table, cpu
+
+
+def report(values, table, cpu):
+    """The loop's figures that come straight from the characterisation, and the CPU spent."""
+    loop = link_params.loop_figures(table, values)
+    print(f"4.0 GHz in band {loop['band']} at vctrl {loop['vctrl_v']:.4f} V, I_unit {loop['i_unit_ua']:.3f} uA",
+          file=sys.stderr)
+    for name in ("kvco_ghz_per_v", "kvco_iunit_r_mhz", "rc_over_tring"):
+        figure(name, loop[name])
+    for name, seconds in cpu.items():
+        print(f"CPU {seconds:.0f} s in {name}", file=sys.stderr)
+    figure("characterisation_cpu_s", sum(cpu.values()))
+
+
+def run_folder(corner):
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return spice.ROOT / "build" / "link" / corner
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("command", choices=["model", "params"],
+                        help="model: characterise, write the parameters into the run folder and run the model; "
+                             "params: characterise and write the parameters to --out")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", type=Path, help="parameter file of the params command")
+    parser.add_argument("--origin", help="what the parameter file's first line names as its generator")
+    args = parser.parse_args()
+
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = spice.prepare(run_folder(corner))
+    if args.command == "params":
+        if args.out is None:
+            parser.error("params needs --out")
+        path = args.out.resolve()
+    else:
+        path = folder / PARAMETER_FILE
+    origin = args.origin or f"benches/link.py {args.command} --corner {corner}"
+
+    values, table, cpu = characterise(folder, corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(link_params.parameter_text(values, origin))
+    print(f"parameters written to {path}", file=sys.stderr)
+    report(values, table, cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
+        print(f"link: {error}", file=sys.stderr)
+        sys.exit(1)
