@@ -1,9 +1,9 @@
-// Frequency counter, band search and FLL. The counter runs on every clk1g cycle and counts the
-// cycles between reference ticks; the search and FLL decisions step at the word rate, and the
-// FLL pump is timed on every cycle because one count can be less than two cycles of pump.
-// The band search is a binary search on "count above target" that keeps every count it takes
-// and then picks the band nearest the target. The FLL sizes each pump from the count error and
-// the gain that its own earlier pumps showed (a secant step), starting from a nominal gain.
+// Frequency counter, band search and FLL. The counter runs on every clk1g cycle and times each
+// reference tick to half a cycle, with a second synchroniser on the falling edge, so a window
+// count is in half counts and off by less than one of them. The band search is a binary search
+// on "count above target" that keeps every count it takes and then picks the band nearest the
+// target. The FLL sizes each pump from the count error and the gain that its own earlier pumps
+// showed (a secant step), starting from a nominal gain; the pump is timed on every cycle.
 module cdr_freq (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,41 +26,44 @@ module cdr_freq (
     output logic       rail
 );
 
+  // Counts below are in half counts: the FLL target of 1024 counts is 2048.
+
   // band search: 32-tick windows, 8 cycles a tick at 1 GHz
   localparam int          SEARCH_TICKS  = 32;
-  localparam logic [11:0] SEARCH_TARGET = 12'd256;
+  localparam logic [12:0] SEARCH_TARGET = 13'd512;
   localparam logic [2:0]  SEARCH_SETTLE = 3'd4;
   localparam logic [2:0]  DEFAULT_BAND  = 3'd4;
 
   // The nearest band must come within 25 counts (9.8 %) of the target. Band centres are
   // 9 to 12 % apart, so a reachable reference is never more than about 6.3 % from one,
   // while 10 % off uses most of the control range before temperature drift.
-  localparam logic [9:0] SEARCH_BOUND = 10'd25;
+  localparam logic [10:0] SEARCH_BOUND = 11'd50;
 
   // FLL: 128-tick windows, one count is 0.1 %
   localparam int          FLL_TICKS  = 128;
-  localparam logic [12:0] FLL_TARGET = 13'd1024;
+  localparam logic [12:0] FLL_TARGET = 13'd2048;
   localparam logic [2:0]  FLL_SETTLE = 3'd1;
 
-  // Within one count the ring is within two counts (0.2 %) of the reference, because a count
-  // is off by less than one cycle.
-  localparam logic [7:0] IN_RANGE = 8'd1;
+  // Within one count of the target the ring is within 1.5 counts (0.15 %) of the reference,
+  // because a window is off by less than half a count.
+  localparam logic [8:0] IN_RANGE = 9'd2;
 
-  // A pump for an error this large that moves the count less than one count means vctrl is
-  // at a rail (or the pump has no effect).
-  localparam logic [7:0] RAIL_ERROR = 8'd8;
+  // A pump for an error of 8 counts or more that moves the count by less than one means vctrl
+  // is at a rail: the smallest first pump moves 0.45 of the error, 3.6 counts.
+  localparam logic [8:0]  RAIL_ERROR = 9'd16;
+  localparam logic [13:0] RAIL_MOVE  = 14'sd2;
 
-  // Moves smaller than this don't replace the gain estimate.
-  localparam logic [7:0] GAIN_MIN_MOVE = 8'd4;
+  // Moves under 2 counts leave the gain estimate alone.
+  localparam logic [8:0] GAIN_MIN_MOVE = 9'd4;
 
-  // Nominal gain 6/5 = 1.2 clk1g cycles of pump a count. Kvco/C over the corners gives 0.9 (ff)
-  // to 2.7 (ss) cycles a count, so the first pump moves 0.45 to 1.33 times the error. In that
-  // range a count error of less than one in each window leaves less than 1.5 counts after the
-  // second pump, and the first pump never overshoots far enough to load vctrl near a rail.
-  localparam logic [9:0] NOMINAL_PUMP = 10'd6;
-  localparam logic [7:0] NOMINAL_MOVE = 8'd5;
-  localparam logic [11:0] NOMINAL_COUNT = 12'd1024;
-  localparam logic [9:0] PUMP_MAX     = 10'd1023;
+  // Nominal gain 1.2 clk1g cycles of pump a count. Kvco/C over the corners gives 0.9 (ff) to
+  // 2.7 (ss) cycles a count, so the first pump moves 0.45 to 1.33 times the error. In that
+  // range a window error under half a count leaves less than 0.75 counts after the second pump,
+  // and the first pump never overshoots far enough to take vctrl near a rail.
+  localparam logic [9:0]  NOMINAL_PUMP  = 10'd6;
+  localparam logic [8:0]  NOMINAL_MOVE  = 9'd10;
+  localparam logic [12:0] NOMINAL_COUNT = 13'd2048;
+  localparam logic [9:0]  PUMP_MAX      = 10'd1023;
 
   typedef enum logic [3:0] {
     F_IDLE,
@@ -87,6 +90,9 @@ module cdr_freq (
   logic ref_meta;
   logic ref_sync;
   logic ref_last;
+  logic ref_meta_fall;
+  logic ref_sync_fall;
+  logic fall_sample;
   logic tick_last;
 
   wire tick = ref_sync != ref_last;
@@ -102,13 +108,31 @@ module cdr_freq (
       ref_last <= ref_sync;
     end
 
+  // The falling-edge chain has seen the new level one rising edge before the tick when the
+  // reference edge fell in the first half of its cycle.
+  always_ff @(negedge clk or negedge sync_rst_n)
+    if (!sync_rst_n) begin
+      ref_meta_fall <= 1'b0;
+      ref_sync_fall <= 1'b0;
+    end else begin
+      ref_meta_fall <= ref_toggle;
+      ref_sync_fall <= ref_meta_fall;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fall_sample <= 1'b0;
+      tick_last   <= 1'b0;
+    end else begin
+      fall_sample <= ref_sync_fall;
+      tick_last   <= tick;
+    end
+
+  wire early = fall_sample == ref_sync;
+
   assign alive = ref_last;
 
   // Decisions step every other cycle, so they take a tick from either cycle of the pair.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) tick_last <= 1'b0;
-    else tick_last <= tick;
-
   assign ref_event = tick || tick_last;
 
   // window counter
@@ -119,8 +143,9 @@ module cdr_freq (
   logic        measure_done;
   logic [2:0]  settle_left;
   logic [6:0]  window_ticks;
+  logic        start_early;
   logic [11:0] cycles;
-  logic [11:0] window_count;
+  logic [12:0] window_count;
 
   wire [6:0] last_tick = measure_long ? 7'(FLL_TICKS - 1) : 7'(SEARCH_TICKS - 1);
 
@@ -130,6 +155,7 @@ module cdr_freq (
       measure_done  <= 1'b0;
       settle_left   <= '0;
       window_ticks  <= '0;
+      start_early   <= 1'b0;
       cycles        <= '0;
       window_count  <= '0;
     end else begin
@@ -148,6 +174,7 @@ module cdr_freq (
             if (settle_left == '0) begin
               cycles        <= 12'd1;
               window_ticks  <= '0;
+              start_early   <= early;
               measure_state <= M_COUNT;
             end else begin
               settle_left <= settle_left - 3'd1;
@@ -160,7 +187,7 @@ module cdr_freq (
             if (cycles != '1) cycles <= cycles + 12'd1;
             if (tick) begin
               if (window_ticks == last_tick) begin
-                window_count  <= cycles;
+                window_count  <= {cycles, 1'b0} + {12'd0, start_early} - {12'd0, early};
                 measure_done  <= 1'b1;
                 measure_state <= M_IDLE;
               end else begin
@@ -203,52 +230,53 @@ module cdr_freq (
   logic [3:0]  low;
   logic [3:0]  high;
   logic [7:0]  measured;
-  logic [9:0]  band_count [8];
+  logic [10:0] band_count [8];
   logic [2:0]  scan;
   logic [2:0]  best;
-  logic [9:0]  best_distance;
-  logic [11:0] count;
-  logic [11:0] last_count;
-  logic [7:0]  last_error;
+  logic [10:0] best_distance;
+  logic [12:0] count;
+  logic [12:0] last_count;
+  logic [8:0]  last_error;
   logic [9:0]  last_pump;
   logic        have_pump;
   logic        gain_measured;
   logic [9:0]  gain_pump;
-  logic [7:0]  gain_move;
-  logic [11:0] gain_count;
-  logic [11:0] pump_count;
-  logic [17:0] product;
-  logic [11:0] scale_now;
-  logic [11:0] scale_gain;
-  logic [29:0] quotient;
-  logic [19:0] denominator;
-  logic [19:0] remainder;
-  logic [4:0]  steps_left;
+  logic [8:0]  gain_move;
+  logic [12:0] gain_count;
+  logic [12:0] pump_count;
+  logic [18:0] product;
+  logic [12:0] scale_now;
+  logic [12:0] scale_gain;
+  logic [31:0] quotient;
+  logic [21:0] denominator;
+  logic [21:0] remainder;
+  logic [5:0]  steps_left;
 
   // window error
-  wire signed [12:0] error     = $signed({1'b0, count}) - $signed(FLL_TARGET);
-  wire        [12:0] error_abs = error < 0 ? 13'(-error) : 13'(error);
-  wire        [7:0]  magnitude = error_abs > 13'd255 ? 8'd255 : error_abs[7:0];
+  wire signed [13:0] error     = $signed({1'b0, count}) - $signed({1'b0, FLL_TARGET});
+  wire        [13:0] error_abs = error < 0 ? 14'(-error) : 14'(error);
+  wire        [8:0]  magnitude = error_abs > 14'd511 ? 9'd511 : error_abs[8:0];
 
   // count change in the direction of the last pump
-  wire signed [12:0] change = $signed({1'b0, count}) - $signed({1'b0, last_count});
-  wire signed [12:0] moved  = pump_raise ? change : -change;
-  wire        [7:0]  moved_clamped = moved > 13'sd255 ? 8'd255 : moved[7:0];
-
-  // nearest band
-  wire [9:0] scan_count = band_count[scan];
-  wire [9:0] scan_distance = scan_count > SEARCH_TARGET[9:0] ? scan_count - SEARCH_TARGET[9:0]
-                                                             : SEARCH_TARGET[9:0] - scan_count;
-  wire       scan_better = measured[scan] && scan_distance < best_distance;
-  wire [2:0] best_next = scan_better ? scan : best;
-  wire [9:0] best_distance_next = scan_better ? scan_distance : best_distance;
-
-  wire [2:0] middle = 3'((low + high) >> 1);
-  wire [20:0] trial = {remainder, quotient[29]};
+  wire signed [13:0] change = $signed({1'b0, count}) - $signed({1'b0, last_count});
+  wire signed [13:0] moved  = pump_raise ? change : -change;
+  wire        [8:0]  moved_clamped = moved > 14'sd511 ? 9'd511 : moved[8:0];
 
   // mean counts over the last pump's ramp and over the next one's
-  wire [11:0] pump_middle   = 12'(({1'b0, pump_count} + {1'b0, count}) >> 1);
-  wire [11:0] target_middle = 12'(({1'b0, count} + FLL_TARGET) >> 1);
+  wire [12:0] pump_middle   = 13'(({1'b0, pump_count} + {1'b0, count}) >> 1);
+  wire [12:0] target_middle = 13'(({1'b0, count} + {1'b0, FLL_TARGET}) >> 1);
+
+  // nearest band
+  wire [10:0] scan_count    = band_count[scan];
+  wire [10:0] search_target = SEARCH_TARGET[10:0];
+  wire [10:0] scan_distance = scan_count > search_target ? scan_count - search_target
+                                                         : search_target - scan_count;
+  wire        scan_better   = measured[scan] && scan_distance < best_distance;
+  wire [2:0]  best_next     = scan_better ? scan : best;
+  wire [10:0] best_distance_next = scan_better ? scan_distance : best_distance;
+
+  wire [2:0]  middle = 3'((low + high) >> 1);
+  wire [22:0] trial  = {remainder, quotient[31]};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -326,8 +354,6 @@ module cdr_freq (
               phase           <= F_SEARCH;
             end else if (fll_run) begin
               have_pump       <= 1'b0;
-              in_range        <= 1'b0;
-              rail            <= 1'b0;
               measure_long    <= 1'b1;
               measure_settle  <= FLL_SETTLE;
               measure_request <= 1'b1;
@@ -340,9 +366,9 @@ module cdr_freq (
             if (!search_run) begin
               phase <= F_IDLE;
             end else if (measure_done) begin
-              measure_request      <= 1'b0;
-              band_count[chosen]   <= window_count > 12'd1023 ? 10'd1023 : window_count[9:0];
-              measured[chosen]     <= 1'b1;
+              measure_request    <= 1'b0;
+              band_count[chosen] <= window_count > 13'd2047 ? 11'd2047 : window_count[10:0];
+              measured[chosen]   <= 1'b1;
               if (window_count > SEARCH_TARGET) high <= {1'b0, chosen};
               else low <= {1'b0, chosen} + 4'd1;
               phase <= F_SEARCH_NEXT;
@@ -394,8 +420,8 @@ module cdr_freq (
             in_range    <= magnitude <= IN_RANGE;
             last_count  <= count;
             if (have_pump) begin
-              if (last_error >= RAIL_ERROR && moved < 13'sd1) rail <= 1'b1;
-              if (moved >= 13'sd0 && moved_clamped >= GAIN_MIN_MOVE
+              if (last_error >= RAIL_ERROR && moved < RAIL_MOVE) rail <= 1'b1;
+              if (moved >= 14'sd0 && moved_clamped >= GAIN_MIN_MOVE
                   && (!gain_measured || moved_clamped >= gain_move)) begin
                 gain_measured <= 1'b1;
                 gain_pump     <= last_pump;
@@ -416,49 +442,50 @@ module cdr_freq (
               phase      <= F_PRODUCT;
             end
           end
-          // Pump cycles for the error: error * gain_pump * target_middle / (gain_move * gain_count).
+
+          // Pump cycles: error * gain_pump * target_middle / (gain_move * gain_count), rounded.
           // A pump is timed in clk1g cycles, whose rate moves with the frequency it corrects,
           // so we scale each pump by the mean count over its ramp.
           F_PRODUCT: begin
-            product     <= {10'd0, last_error} * {8'd0, gain_pump};
+            product     <= {10'd0, last_error} * {9'd0, gain_pump};
             quotient    <= '0;
             denominator <= '0;
             scale_now   <= target_middle;
             scale_gain  <= gain_count;
-            steps_left  <= 5'd12;
+            steps_left  <= 6'd13;
             phase       <= F_MULTIPLY;
           end
           F_MULTIPLY:
             if (steps_left == '0) begin
-              quotient   <= quotient + {11'd0, denominator[19:1]};
+              quotient   <= quotient + {11'd0, denominator[21:1]};
               remainder  <= '0;
-              steps_left <= 5'd30;
+              steps_left <= 6'd32;
               phase      <= F_DIVIDE;
             end else begin
-              steps_left  <= steps_left - 5'd1;
-              quotient    <= {quotient[28:0], 1'b0} + (scale_now[11] ? {12'd0, product} : 30'd0);
-              denominator <= {denominator[18:0], 1'b0} + (scale_gain[11] ? {12'd0, gain_move} : 20'd0);
-              scale_now   <= {scale_now[10:0], 1'b0};
-              scale_gain  <= {scale_gain[10:0], 1'b0};
+              steps_left  <= steps_left - 6'd1;
+              quotient    <= {quotient[30:0], 1'b0} + (scale_now[12] ? {13'd0, product} : 32'd0);
+              denominator <= {denominator[20:0], 1'b0} + (scale_gain[12] ? {13'd0, gain_move} : 22'd0);
+              scale_now   <= {scale_now[11:0], 1'b0};
+              scale_gain  <= {scale_gain[11:0], 1'b0};
             end
           F_DIVIDE:
             if (steps_left == '0) begin
               phase <= F_PUMP_START;
             end else begin
-              steps_left <= steps_left - 5'd1;
+              steps_left <= steps_left - 6'd1;
               if (trial >= {1'b0, denominator}) begin
-                remainder <= 20'(trial - {1'b0, denominator});
-                quotient  <= {quotient[28:0], 1'b1};
+                remainder <= 22'(trial - {1'b0, denominator});
+                quotient  <= {quotient[30:0], 1'b1};
               end else begin
-                remainder <= trial[19:0];
-                quotient  <= {quotient[28:0], 1'b0};
+                remainder <= trial[21:0];
+                quotient  <= {quotient[30:0], 1'b0};
               end
             end
           F_PUMP_START:
             if (!fll_run) begin
               phase <= F_IDLE;
             end else begin
-              if (quotient > {20'd0, PUMP_MAX}) pump_length <= PUMP_MAX;
+              if (quotient > {22'd0, PUMP_MAX}) pump_length <= PUMP_MAX;
               else if (quotient == '0) pump_length <= 10'd1;
               else pump_length <= quotient[9:0];
               pump_load <= 1'b1;

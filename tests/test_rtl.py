@@ -1,10 +1,13 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from rxbench import reset_test, rtl_check
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def test_logic_synthesises_without_latches(tmp_path):
@@ -63,3 +66,26 @@ def test_reset_result_line_must_be_there_once(text):
 
 def test_reset_result_line_is_read():
     assert reset_test.parse("VCD info\nreset_unknown_outputs = 12\n$finish called\n") == 12
+
+
+def test_logic_is_verilator_clean():
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "cdr_logic",
+                             *map(str, rtl_check.design_sources())], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "%Warning" not in result.stderr
+
+
+def test_timeout_fault_applies_to_a_copy(tmp_path):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    fault = ROOT / "tests" / "faults" / "logic_timeout.patch"
+    assert fault.read_text().lower().startswith("deliberate test bug")
+    result = subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    patched = (tmp_path / "rtl" / "cdr_seq.sv").read_text()
+    assert "timer[6:0] >= BAND_SEARCH_TIMEOUT[6:0]" in patched
+    counts = rtl_check.check(tmp_path / "check", sorted((tmp_path / "rtl").glob("*.sv")))
+    assert counts["flip_flops"] > 100

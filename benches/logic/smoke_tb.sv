@@ -246,6 +246,33 @@ module smoke_tb;
            $sformatf("band %0d status %h", band, reg_rdata));
     write(3'd0, 16'h0001);
 
+    // FLL windows over pump gains and start errors (band 4 nearest, neighbours 14 % away)
+    begin
+      real gains[5] = '{0.9, 1.2, 1.51, 2.0, 2.67};
+      real starts[14] = '{-0.063, -0.05, -0.035, -0.02, -0.01, -0.005, -0.003, 0.003, 0.005, 0.01,
+                          0.02, 0.035, 0.05, 0.063};
+      int  histogram[6] = '{0, 0, 0, 0, 0, 0};
+      int  worst = 0;
+      data_mode = DATA_PRBS;
+      sig_det = 1'b1;
+      foreach (gains[g])
+        foreach (starts[k]) begin
+          bands(4.0e9 * (1.0 + starts[k]) / 1.14 ** 4, 1.14);
+          pump_gain = 1.0e-3 / gains[g];
+          restart();
+          wait_state(4'd4, 20000.0, taken);
+          if (taken < 0.0 || fll_windows > 5) histogram[5]++;
+          else histogram[fll_windows]++;
+          if (taken < 0.0 || fll_windows > 3)
+            $display("  sweep: %.2f ns a count, start %.1f %%: %0d windows", gains[g], starts[k] * 100.0,
+                     fll_windows);
+          if (fll_windows > worst) worst = fll_windows;
+        end
+      verdict("sweep", worst <= 3 && histogram[5] == 0,
+              $sformatf("runs with 1..4 windows: %0d %0d %0d %0d, more or none %0d", histogram[1],
+                        histogram[2], histogram[3], histogram[4], histogram[5]));
+    end
+
     $display("smoke_failures = %0d", failures);
     $finish;
   end
