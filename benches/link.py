@@ -14,6 +14,19 @@ from rxbench import link_params, spice
 MODEL = spice.ROOT / "build" / "model" / "cdr_model"
 PARAMETER_FILE = "model.params"
 
+# model runs, and the figures we print from each under our own names
+MODEL_RUNS = (
+    ("lock", {"cold_lock_us": "cold_lock_us", "band": "lock_band", "vcap_v": "lock_vcap_v",
+              "noisy_margin_mv": "noisy_margin_mv"}),
+    ("relock", {"relock_common_us": "relock_common_us", "relock_held_us": "relock_held_us",
+                "relock_us": "relock_us"}),
+    ("jtol", {"jtol_10mhz_uipp": "jtol_10mhz_uipp", "ber_log10": "ber_log10"}),
+)
+
+
+class ModelError(RuntimeError):
+    pass
+
 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -64,6 +77,23 @@ def report(values, table, cpu):
     figure("characterisation_cpu_s", sum(cpu.values()))
 
 
+def run_model(parameters, folder):
+    """The model's cold lock, relock and jitter tolerance runs on the parameters; prints their figures."""
+    if not MODEL.is_file():
+        raise ModelError(f"{MODEL} is missing; `make model` builds it")
+    for run, wanted in MODEL_RUNS:
+        result = subprocess.run([str(MODEL), run, "--params", str(parameters)], capture_output=True, text=True)
+        (folder / f"model_{run}.log").write_text(result.stdout + result.stderr)
+        sys.stderr.write(result.stderr)
+        if result.returncode != 0:
+            raise ModelError(f"the model's {run} run exited {result.returncode}, see {folder / f'model_{run}.log'}")
+        found = spice.measures(result.stdout)
+        for name, shown in wanted.items():
+            if name not in found:
+                raise ModelError(f"the model's {run} run printed no {name}")
+            figure(shown, found[name])
+
+
 def run_folder(corner):
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"])
@@ -95,12 +125,14 @@ def main():
     path.write_text(link_params.parameter_text(values, origin))
     print(f"parameters written to {path}", file=sys.stderr)
     report(values, table, cpu)
+    if args.command == "model":
+        run_model(path, folder)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
+    except (spice.SimError, ModelError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
         print(f"link: {error}", file=sys.stderr)
         sys.exit(1)
