@@ -39,12 +39,19 @@ plots:
 	$(PYTHON) benches/plot_eye.py
 
 # logic: Yosys latch check and Icarus reset test
-.PHONY: rtl-check reset-test
+.PHONY: rtl-check reset-test logic-smoke
 rtl-check:
 	$(PYTHON) benches/rxbench/rtl_check.py build/rtl_check
 
 reset-test:
 	$(PYTHON) benches/rxbench/reset_test.py build/reset_test
+
+# design aid: the logic around a behavioural ring in Icarus
+logic-smoke:
+	@mkdir -p build/logic_smoke
+	iverilog -g2012 -s smoke_tb -o build/logic_smoke/smoke.vvp benches/logic/smoke_tb.sv $(wildcard rtl/*.sv)
+	vvp -n build/logic_smoke/smoke.vvp | tee build/logic_smoke/smoke.log
+	@grep -q "^smoke_failures = 0$$" build/logic_smoke/smoke.log
 
 channel:
 	$(PYTHON) benches/channel.py

@@ -145,6 +145,13 @@ module smoke_tb;
   real start;
   real delay;
 
+  // sweep points: ns of pump a count, and start errors
+  real gains[5] = '{0.9, 1.2, 1.51, 2.0, 2.67};
+  real starts[14] = '{-0.063, -0.05, -0.035, -0.02, -0.01, -0.005, -0.003, 0.003, 0.005, 0.01,
+                      0.02, 0.035, 0.05, 0.063};
+  int  histogram[6] = '{0, 0, 0, 0, 0, 0};
+  int  worst = 0;
+
   initial begin
     bands(3.2e9, 1.105);
 
@@ -248,11 +255,6 @@ module smoke_tb;
 
     // FLL windows over pump gains and start errors (band 4 nearest, neighbours 14 % away)
     begin
-      real gains[5] = '{0.9, 1.2, 1.51, 2.0, 2.67};
-      real starts[14] = '{-0.063, -0.05, -0.035, -0.02, -0.01, -0.005, -0.003, 0.003, 0.005, 0.01,
-                          0.02, 0.035, 0.05, 0.063};
-      int  histogram[6] = '{0, 0, 0, 0, 0, 0};
-      int  worst = 0;
       data_mode = DATA_PRBS;
       sig_det = 1'b1;
       foreach (gains[g])
