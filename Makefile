@@ -35,8 +35,11 @@ tables:
 	$(PYTHON) benches/tables.py --corner tt
 
 plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install matplotlib
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_eye.py
+	$(PYTHON) benches/plot_training.py
+	$(PYTHON) benches/plot_bathtub.py
 
 # logic: Yosys latch check and Icarus reset test
 .PHONY: rtl-check reset-test logic-smoke
@@ -45,6 +48,11 @@ rtl-check:
 
 reset-test:
 	$(PYTHON) benches/rxbench/reset_test.py build/reset_test
+
+# logic bench: reset test and the logic's cases on the link model with model/tt.params
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
 
 # design aid: the logic around a behavioural ring in Icarus
 logic-smoke:

@@ -1,0 +1,452 @@
+#!/usr/bin/env python3
+"""Logic bench: the Icarus reset test and the logic's cases closed around the link model at tt."""
+
+import argparse
+import resource
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rxbench import logic_measure as measure
+from rxbench import reset_test
+from rxbench.logic_measure import BAND_SEARCH, FAIL, FLL, IDLE, LOCKED, RESET, LogicMeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMETERS = ROOT / "model" / "tt.params"
+SEQUENCER = ROOT / "rtl" / "cdr_seq.sv"
+COUNTER = ROOT / "rtl" / "cdr_freq.sv"
+WATCHDOG = ROOT / "rtl" / "cdr_watchdog.sv"
+TOP = ROOT / "rtl" / "cdr_logic.sv"
+
+COLD_LOCK_LIMIT = 20e-6
+CLEAN_AFTER_LOCK = 10e-6
+SWEEP_POINTS = 6
+
+# Kvco and C at ss and ff against tt (design review, finding 12)
+KVCO_TT, C_TT = 2.23, 3.36
+GAINS = {"ss": (1.51 / KVCO_TT, 4.03 / C_TT), "ff": (2.99 / KVCO_TT, 2.69 / C_TT)}
+FLL_START_OFF = 0.063
+
+# no band within this of the target, either way
+NO_BAND_OFF = 0.15
+
+# idle timing
+IDLE_AT = 12e-6
+ENTRY_IDLE = 2e-6
+LONG_IDLE = 50e-6
+PD_EN_DROP = 20e-9
+ENTRY_WINDOW = 100e-9
+
+# vctrl parked: within this of filter_park, a quarter of one unit on R, after this many park time constants
+PARK_TOLERANCE = 1e-3
+PARK_SETTLE = 8
+
+SILENT_UNTIL = 15e-6
+STOP_AT = 12e-6
+RESET_AT = 12e-6
+RESET_WIDTH = 100e-9
+DISABLE_AT = 14e-6
+ENABLE_AT = 15e-6
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.figures = []
+        self.misses = []
+
+    def show(self, name, value):
+        self.figures.append(f"{name}={value}")
+
+    def check(self, ok, what):
+        if not ok:
+            self.misses.append(what)
+        return ok
+
+    def line(self):
+        verdict = "pass" if not self.misses else "MISS"
+        text = f"{self.name:<22} {verdict:<5} " + " ".join(self.figures)
+        if self.misses:
+            text += "  missed: " + "; ".join(self.misses)
+        return text
+
+
+class Bench:
+    def __init__(self, model, parameters, folder):
+        self.model = model
+        self.parameters_path = parameters
+        self.parameters = measure.read_parameters(parameters)
+        self.folder = folder
+        self.ticks = 1 / self.parameters["ref_hz"]
+        self.park_settle = PARK_SETTLE * self.parameters["filter_park_tau"]
+
+    def run(self, tag, *options):
+        """The model's lock run: its figures and its trace, which fail the case when they can't be had."""
+        path = self.folder / f"{tag}.csv"
+        command = [str(self.model), "lock", "--params", str(self.parameters_path), *map(str, options),
+                   "--trace", str(path)]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+        (self.folder / f"{tag}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise LogicMeasureError(f"model exited with {result.returncode}: {result.stderr.strip()[-300:]}")
+        values = measure.figures(result.stdout)
+        return values, measure.load_trace(path)
+
+    # lock checks shared by the cases
+    def locked(self, case, values, trace, label, limit=COLD_LOCK_LIMIT):
+        locked, after, at, state, cal_fail = measure.need(values, "locked", "lock_after_us", "lock_time_us",
+                                                          "state", "cal_fail")
+        case.check(locked == 1, f"{label}: no lock")
+        case.check(after * 1e-6 <= limit, f"{label}: lock {after:.2f} us after the start, limit {limit * 1e6:.0f}")
+        case.check(state == LOCKED and cal_fail == 0, f"{label}: ends in state {state:.0f}, cal_fail {cal_fail:.0f}")
+        case.check(measure.lock_held(trace, at * 1e-6), f"{label}: lock flag drops after the lock")
+        return after
+
+
+def cold_lock(bench, case, ppm, seed):
+    values, trace = bench.run(case.name, "--ppm", ppm, "--seed", seed)
+    after = bench.locked(case, values, trace, "lock")
+    band, vcap, at, end = measure.need(values, "band", "vcap_v", "lock_time_us", "run_us")
+    # the model ends the run once the checker has counted nothing for its hold time
+    clean = end - at
+    case.check(clean >= CLEAN_AFTER_LOCK * 1e6 - 0.01, f"PRBS7 clean for {clean:.2f} us after the lock")
+    case.show("lock_us", f"{after:.2f}")
+    case.show("prbs_clean_us", f"{clean:.2f}")
+    case.show("band", int(band))
+    case.show("vcap_v", f"{vcap:.4f}")
+    case.show("fll_windows", measure.fll_windows(trace))
+    case.check(not np.any(trace["state"] == FAIL), "FAIL visited")
+    start, end, following = measure.band_search(trace)
+    case.check(following == FLL, f"band search ends in state {following}")
+
+
+def band_sweep(bench, case):
+    p = bench.parameters
+    target = measure.target_frequency(p)
+    park = p["filter_park"]
+    parked = [measure.ring_frequency(p, band, park) for band in range(8)]
+    nearest = measure.nearest_bands(p)[0]
+    low, high = (nearest - 1, nearest) if nearest > 0 else (0, 1)
+
+    # from the upper band on the target to the lower band on it, evenly in log
+    first, last = target / parked[high], target / parked[low]
+    scales = first * (last / first) ** (np.arange(SWEEP_POINTS) / (SWEEP_POINTS - 1))
+    chosen, expected, locks = [], [], []
+    for k, scale in enumerate(scales):
+        values, trace = bench.run(f"band_sweep_{k}", "--ring-scale", f"{scale:.6f}", "--seed", 20 + k)
+        allowed = measure.nearest_bands(p, scale)
+        start, end, following = measure.band_search(trace)
+        band = int(trace["band"][np.flatnonzero(trace.time >= end)[0]])
+        chosen.append(band)
+        expected.append("/".join(map(str, allowed)))
+        case.check(following == FLL, f"scale {scale:.4f}: band search ends in state {following}")
+        case.check(band in allowed, f"scale {scale:.4f}: band {band}, nearest {allowed}")
+        locks.append(bench.locked(case, values, trace, f"scale {scale:.4f}"))
+        case.check(int(values["band"]) == band, f"scale {scale:.4f}: band {values['band']:.0f} at lock")
+    case.show("scales", ",".join(f"{s:.4f}" for s in scales))
+    case.show("bands", ",".join(map(str, chosen)))
+    case.show("nearest", ",".join(expected))
+    case.show("worst_lock_us", f"{max(locks):.2f}")
+
+
+def fll_gain(bench, case, corner):
+    p = bench.parameters
+    kvco_scale, c_scale = GAINS[corner]
+    band = measure.nearest_bands(p)[0]
+    parked = measure.ring_frequency(p, band, p["filter_park"], kvco_scale=kvco_scale)
+    shown = []
+    for sign, seed in ((+1, 31), (-1, 32)):
+        label = f"{'+' if sign > 0 else '-'}{FLL_START_OFF * 100:.1f}%"
+        scale = measure.target_frequency(p) * (1 + sign * FLL_START_OFF) / parked
+        values, trace = bench.run(f"fll_{corner}_{'up' if sign > 0 else 'down'}", "--band-override", band,
+                                  "--ring-scale", f"{scale:.6f}", "--kvco-scale", f"{kvco_scale:.4f}",
+                                  "--c-scale", f"{c_scale:.4f}", "--seed", seed)
+        start = measure.first_time(trace, trace["state"] == FLL)
+        case.check(start is not None, f"{label}: no FLL run")
+        error = float(trace["count_error"][np.flatnonzero(trace.time >= start)[0]]) if start else np.nan
+        windows = measure.fll_windows(trace)
+        case.check(abs(error / 1024 - sign * FLL_START_OFF) < 0.005,
+                   f"{label}: FLL starts {error:.1f} counts off")
+        case.check(2 <= windows <= 3, f"{label}: {windows} windows")
+        after = bench.locked(case, values, trace, label)
+        case.check(np.all(trace["band"][trace.time >= start] == band), f"{label}: band left {band}")
+        shown.append(f"{label}:{windows}w/{error:+.0f}counts/{after:.2f}us")
+    case.show("kvco_x", f"{kvco_scale:.3f}")
+    case.show("c_x", f"{c_scale:.3f}")
+    case.show("band", band)
+    case.show("runs", ",".join(shown))
+
+
+def no_band(bench, case):
+    p = bench.parameters
+    timeout_ticks = measure.rtl_constant(SEQUENCER, "BAND_SEARCH_TIMEOUT")
+    window_ticks = measure.rtl_constant(COUNTER, "SEARCH_TICKS") + measure.rtl_constant(COUNTER, "SEARCH_SETTLE")
+    timeout = timeout_ticks * bench.ticks
+    # three windows at least: a binary search over eight bands
+    shortest = 3 * window_ticks * bench.ticks
+    target = measure.target_frequency(p)
+    park = p["filter_park"]
+    slow = target * (1 - NO_BAND_OFF) / measure.ring_frequency(p, 7, park)
+    fast = target * (1 + NO_BAND_OFF) / measure.ring_frequency(p, 0, park)
+    times = []
+    for label, scale, seed in (("slow", slow, 41), ("fast", fast, 42)):
+        values, trace = bench.run(f"no_band_{label}", "--ring-scale", f"{scale:.6f}", "--seed", seed,
+                                  "--stop", 6e-6)
+        state, cal_fail, pulses = measure.need(values, "state", "cal_fail", "fll_pulses")
+        case.check(state == FAIL and cal_fail == 1, f"{label}: ends in state {state:.0f}, cal_fail {cal_fail:.0f}")
+        start, end, following = measure.band_search(trace)
+        case.check(following == FAIL, f"{label}: band search ends in state {following}")
+        failed = end - start
+        times.append(failed)
+        case.check(shortest <= failed <= timeout,
+                   f"{label}: FAIL {failed * 1e9:.0f} ns after the search starts, "
+                   f"not within {shortest * 1e9:.0f} to {timeout * 1e9:.0f} ns")
+        held = trace.between(end + bench.park_settle)
+        case.check(held.any(), f"{label}: no trace in FAIL")
+        case.check(np.all(trace["state"][held] == FAIL), f"{label}: leaves FAIL")
+        case.check(pulses == 0 and np.all(trace["pd_en"][held] == 0), f"{label}: pumps run")
+        parked = np.max(np.abs(trace["vctrl"][held] - park))
+        case.check(parked <= PARK_TOLERANCE, f"{label}: vctrl {parked * 1e3:.1f} mV from park in FAIL")
+
+    # a normal band search fits the time-out, and a time-out half as long would cut it short
+    values, trace = bench.run("no_band_normal", "--seed", 43)
+    start, end, following = measure.band_search(trace)
+    normal = end - start
+    case.check(following == FLL, f"normal: band search ends in state {following}")
+    case.check(timeout / 2 < normal < timeout, f"normal: search {normal * 1e9:.0f} ns against {timeout * 1e9:.0f} ns")
+    bench.locked(case, values, trace, "normal")
+    case.show("timeout_ticks", timeout_ticks)
+    case.show("fail_after_ns", ",".join(f"{t * 1e9:.0f}" for t in times))
+    case.show("normal_search_ns", f"{normal * 1e9:.0f}")
+    case.show("timeout_ns", f"{timeout * 1e9:.0f}")
+
+
+def silent_start(bench, case):
+    values, trace = bench.run("silent_power_up", "--silent-until", SILENT_UNTIL, "--zero-offset", "d0",
+                              "--seed", 51)
+    state = trace["state"]
+    idle = measure.first_time(trace, state == IDLE)
+    case.check(idle is not None and idle < SILENT_UNTIL, "never waits in IDLE")
+    if idle is not None:
+        waiting = trace.between(idle + 50e-9, SILENT_UNTIL)
+        case.check(np.all(state[waiting] == IDLE), "leaves IDLE while silent")
+        case.show("idle_from_us", f"{idle * 1e6:.2f}")
+    case.check(not np.any(state == FAIL), "FAIL visited")
+    case.check(measure.count_rows(trace, trace["pd_en"] == 1, 0, SILENT_UNTIL) == 0, "pd_en high while silent")
+    case.check(measure.count_rows(trace, state == BAND_SEARCH, SILENT_UNTIL) == 0, "band search after the data come")
+    after = bench.locked(case, values, trace, "lock")
+    case.show("lock_after_data_us", f"{after:.2f}")
+    case.show("band", int(values["band"]))
+
+
+def idle_entry(bench, case):
+    p = bench.parameters
+    # the data sampler at zero offset that leaves the largest net static pump
+    pumps = [measure.static_pumps(p["sampler_offset"], k) for k in range(4)]
+    net = [max(abs(up - down) for up, down in units) for units in pumps]
+    toggling = int(np.argmax(net))
+    values, trace = bench.run("idle_entry", "--idle", IDLE_AT, ENTRY_IDLE, "common", "--zero-offset",
+                              f"d{toggling}", "--seed", 61)
+    off, whole = measure.need(values, "pd_en_off_ns", "vctrl_excursion_mv")
+    case.check(measure.need(values, "locked")[0] == 1, "no lock after the idle")
+    before = trace.between(IDLE_AT - 1e-6, IDLE_AT - 10e-9)
+    case.check(np.all(trace["state"][before] == LOCKED), "not locked at idle entry")
+    case.check(off * 1e-9 <= PD_EN_DROP, f"pd_en low {off:.1f} ns after the idle starts")
+    in_idle = trace.between(IDLE_AT + PD_EN_DROP, IDLE_AT + ENTRY_IDLE)
+    case.check(np.all(trace["pd_en"][in_idle] == 0), "pd_en high in the idle")
+    case.check(not np.any(trace["state"] == FAIL), "FAIL visited")
+    entry = measure.excursion(trace, "vctrl", IDLE_AT, IDLE_AT + ENTRY_WINDOW)
+    # four units for the 20 ns the rule allows
+    unit = 4e-6
+    bound = 4 * unit * (PD_EN_DROP / p["filter_c"] + p["filter_r"])
+    case.check(entry <= bound, f"vctrl moves {entry * 1e3:.1f} mV in the first 100 ns, bound {bound * 1e3:.0f}")
+    case.show("zero_offset", f"d{toggling}")
+    case.show("static_up_down", "/".join(f"{up}u{down}d" for up, down in pumps[toggling]))
+    case.show("pd_en_off_ns", f"{off:.2f}")
+    case.show("entry_excursion_mv", f"{entry * 1e3:.1f}")
+    case.show("idle_excursion_mv", f"{whole:.1f}")
+
+
+def long_idle(bench, case):
+    shown = []
+    for kind, seed in (("common", 71), ("held", 72)):
+        values, trace = bench.run(f"idle_{kind}", "--idle", IDLE_AT, LONG_IDLE, kind, "--seed", seed)
+        rows = np.flatnonzero(trace.time < IDLE_AT)
+        case.check(rows.size and trace["state"][rows[-1]] == LOCKED, f"{kind}: not locked at idle entry")
+        band_before = int(trace["band"][rows[-1]])
+        after = bench.locked(case, values, trace, kind, limit=LONG_IDLE)
+        band_after = int(values["band"])
+        case.check(band_after == band_before, f"{kind}: band {band_before} before, {band_after} after")
+        rest = trace.between(IDLE_AT)
+        case.check(not np.any(trace["state"][rest] == BAND_SEARCH), f"{kind}: band search after the idle")
+        case.check(not np.any(trace["state"] == FAIL), f"{kind}: FAIL visited")
+        case.check(np.all(trace["band"][rest] == band_before), f"{kind}: band changes")
+        shown.append(f"{kind}:band{band_before}->{band_after}/relock{after:.2f}us/"
+                     f"excursion{values.get('vctrl_excursion_mv', float('nan')):.0f}mV")
+    case.show("runs", ",".join(shown))
+
+
+def ring_stop(bench, case):
+    p = bench.parameters
+    park = p["filter_park"]
+    watchdog_band = measure.rtl_constant(TOP, "WATCHDOG_BAND")
+    # silent ticks, then the echo's synchroniser and the edge that raises stopped
+    limit = (measure.rtl_constant(WATCHDOG, "SILENT_TICKS") + 5) * bench.ticks
+
+    # a pump running when the ring stops: the first trace row of the first FLL pump
+    values, trace = bench.run("clk1g_reference", "--seed", 81)
+    pulses = trace["fll_pulses"]
+    vcap = trace["vcap"]
+    moving = np.flatnonzero((pulses[:-1] >= 1) & (np.abs(np.diff(vcap)) > 0.3e-3))
+    case.check(moving.size > 0, "no FLL pump seen in the reference run")
+    during_pump = float(trace.time[moving[0]]) + 1e-9 if moving.size else 3e-6
+    shown = []
+    for label, at, seed in (("locked", STOP_AT, 82), ("pumping", during_pump, 81)):
+        values, trace = bench.run(f"clk1g_{label}", "--stop-ring", f"{at:.10g}", 0, "--seed", seed)
+        restarted, restart = measure.need(values, "ring_restarted", "ring_restart_us")
+        case.check(restarted == 1, f"{label}: the ring never restarts")
+        acted = restart * 1e-6
+        case.check(at <= acted <= at + limit,
+                   f"{label}: watchdog {(acted - at) * 1e9:.0f} ns after the stop, limit {limit * 1e9:.0f}")
+        start, end, following = measure.band_search(trace, acted)
+        held = trace.between(acted + 1e-9, start)
+        case.check(held.any(), f"{label}: no trace between the watchdog and the band search")
+        case.check(np.all(trace["band"][held] == watchdog_band), f"{label}: band not {watchdog_band}")
+        # vctrl stays parked from the watchdog to the band search's end
+        settled = trace.between(acted + bench.park_settle, end)
+        parked = np.max(np.abs(trace["vctrl"][settled] - park)) if settled.any() else np.inf
+        case.check(parked <= PARK_TOLERANCE, f"{label}: vctrl {parked * 1e3:.1f} mV from park")
+        quiet = trace.between(acted + 1e-9, end)
+        case.check(np.all(trace["pd_en"][quiet] == 0), f"{label}: pd_en high")
+        case.check(np.ptp(trace["fll_pulses"][quiet]) == 0 if quiet.any() else False, f"{label}: FLL pumps")
+        after = bench.locked(case, values, trace, label)
+        shown.append(f"{label}:stop{at * 1e6:.3f}us/watchdog{(acted - at) * 1e9:.0f}ns/"
+                     f"park{parked * 1e3:.2f}mV/relock{after:.2f}us")
+    case.show("runs", ",".join(shown))
+
+
+def reset_pulse(bench, case):
+    values, trace = bench.run("reset_mid_run", "--reset-at", RESET_AT, RESET_WIDTH, "--seed", 91)
+    before = trace.between(RESET_AT - 1e-6, RESET_AT - 10e-9)
+    case.check(np.all(trace["state"][before] == LOCKED), "not locked before the reset")
+    low = measure.first_time(trace, trace["lock"] == 0, RESET_AT)
+    case.check(low is not None and low <= RESET_AT + RESET_WIDTH, "lock flag stays up through reset")
+    reset = measure.first_time(trace, trace["state"] == RESET, RESET_AT)
+    case.check(reset is not None, "no RESET state after the pulse")
+    start, end, following = measure.band_search(trace, RESET_AT)
+    case.check(following == FLL, f"band search ends in state {following}")
+    after = bench.locked(case, values, trace, "relock")
+    case.show("relock_us", f"{after:.2f}")
+    case.show("band", int(values["band"]))
+
+
+def enable_in_fail(bench, case):
+    p = bench.parameters
+    target = measure.target_frequency(p)
+    top = [measure.ring_frequency(p, band, p["vdd"]) for band in range(8)]
+    bottom = [measure.ring_frequency(p, band, 0.0) for band in range(8)]
+    # the band whose whole range is farthest from the target
+    reach = [max(target / top[band] - 1, bottom[band] / target - 1) for band in range(8)]
+    band = int(np.argmax(reach))
+    case.check(reach[band] > 0.05, "every band reaches within 5 % of the target")
+    values, trace = bench.run("enable_in_fail", "--band-override", band, "--disable-at", DISABLE_AT,
+                              "--enable-at", ENABLE_AT, "--seed", 101)
+    failed = measure.first_time(trace, trace["state"] == FAIL)
+    case.check(failed is not None and failed < DISABLE_AT, "no FAIL before the enable bit clears")
+    if failed is not None:
+        stay = trace.between(failed + bench.park_settle, DISABLE_AT)
+        parked = np.max(np.abs(trace["vctrl"][stay] - p["filter_park"])) if stay.any() else np.inf
+        case.check(parked <= PARK_TOLERANCE, f"vctrl {parked * 1e3:.1f} mV from park in FAIL")
+        case.check(np.all(trace["pd_en"][stay] == 0), "pd_en high in FAIL")
+        case.check(np.ptp(trace["fll_pulses"][stay]) == 0 if stay.any() else False, "FLL pumps in FAIL")
+        case.show("fail_at_us", f"{failed * 1e6:.2f}")
+    disabled = trace.between(DISABLE_AT + 100e-9, ENABLE_AT)
+    case.check(np.any(trace["state"][disabled] == RESET) and not np.any(trace["state"][disabled] == FAIL),
+               "FAIL kept with the enable bit clear")
+    start, end, following = measure.band_search(trace, ENABLE_AT)
+    case.check(following == FLL, f"band search after enable ends in state {following}")
+    after = bench.locked(case, values, trace, "lock after enable")
+    case.show("override_band", band)
+    case.show("lock_after_enable_us", f"{after:.2f}")
+    case.show("band", int(values["band"]))
+
+
+CASES = [
+    ("cold_lock_+200ppm", cold_lock, (+200, 1)),
+    ("cold_lock_-200ppm", cold_lock, (-200, 2)),
+    ("band_sweep", band_sweep, ()),
+    ("fll_ss_gain", fll_gain, ("ss",)),
+    ("fll_ff_gain", fll_gain, ("ff",)),
+    ("no_band_fail", no_band, ()),
+    ("silent_power_up", silent_start, ()),
+    ("idle_entry", idle_entry, ()),
+    ("idle_50us_relock", long_idle, ()),
+    ("clk1g_stopped", ring_stop, ()),
+    ("reset_mid_run", reset_pulse, ()),
+    ("enable_in_fail", enable_in_fail, ()),
+]
+
+
+def build_model(build):
+    command = ["make", "--no-print-directory", "model"]
+    if build:
+        command.append(f"MODEL_BUILD={build}")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise LogicMeasureError(f"make model failed:\n{(result.stdout + result.stderr)[-3000:]}")
+    return ROOT / (build or "build/model") / "cdr_model"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", default=str(PARAMETERS), help="model parameters (model/tt.params)")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "logic" / "run"))
+    parser.add_argument("--model-build", default="", help="the model's build folder (build/model)")
+    args = parser.parse_args()
+    started = clock.time()
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        model = build_model(args.model_build)
+        bench = Bench(model, Path(args.params), folder)
+    except LogicMeasureError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 2
+
+    complete = True
+    try:
+        unknown = reset_test.run(folder / "reset_test")
+        print(f"reset_unknown_outputs = {unknown}")
+    except reset_test.ResetTestError as error:
+        print(f"logic: reset test: {error}", file=sys.stderr)
+        complete = False
+
+    finished = 0
+    failures = 0
+    for name, run_case, arguments in CASES:
+        case = Case(name)
+        try:
+            run_case(bench, case, *arguments)
+        except (LogicMeasureError, subprocess.TimeoutExpired, OSError) as error:
+            failures += 1
+            print(f"{name:<22} MISS  could not run: {error}", file=sys.stderr)
+            continue
+        finished += 1
+        failures += bool(case.misses)
+        print(case.line(), file=sys.stderr)
+
+    print(f"cases = {finished}")
+    print(f"failures = {failures}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic: {used.ru_utime + used.ru_stime:.1f} CPU s in the model and tools, "
+          f"{clock.time() - started:.1f} s wall", file=sys.stderr)
+    return 0 if complete else 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
