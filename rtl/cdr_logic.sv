@@ -79,6 +79,7 @@ module cdr_logic (
   logic        word_error;
   logic [15:0] errors;
   logic [3:0]  state;
+  logic        signal_steady;
   logic [2:0]  band_chosen;
   logic        pump_up;
   logic        pump_dn;
@@ -119,25 +120,26 @@ module cdr_logic (
   );
 
   cdr_seq seq (
-      .clk        (clk1g),
-      .rst_n      (logic_rst_n),
-      .step       (word_valid),
-      .ref_event  (ref_event),
-      .enable     (enable),
-      .signal     (signal),
-      .search_done(search_done),
-      .search_fail(search_fail),
-      .window_done(window_done),
-      .in_range   (in_range),
-      .rail       (rail),
-      .word_error (word_error),
-      .state      (state),
-      .search_run (search_run),
-      .fll_run    (fll_run),
-      .vctrl_rst  (park),
-      .pd_allowed (pd_allowed),
-      .lock       (locked),
-      .cal_fail   (failed)
+      .clk          (clk1g),
+      .rst_n        (logic_rst_n),
+      .step         (word_valid),
+      .ref_event    (ref_event),
+      .enable       (enable),
+      .signal       (signal),
+      .search_done  (search_done),
+      .search_fail  (search_fail),
+      .window_done  (window_done),
+      .in_range     (in_range),
+      .rail         (rail),
+      .word_error   (word_error),
+      .state        (state),
+      .signal_steady(signal_steady),
+      .search_run   (search_run),
+      .fll_run      (fll_run),
+      .vctrl_rst    (park),
+      .pd_allowed   (pd_allowed),
+      .lock         (locked),
+      .cal_fail     (failed)
   );
 
   cdr_prbs7 prbs7 (
@@ -185,8 +187,9 @@ module cdr_logic (
   assign fll_dn    = pump_dn && !stopped;
   assign vctrl_rst = park || stopped;
 
-  // Ungated by any further flop, so pd_en falls within two cycles of sig_det or a repeated word.
-  assign pd_en = pd_allowed && signal && !quiet && !stopped;
+  // No flop after the synchroniser, so pd_en falls within two cycles of sig_det or a repeated
+  // word. It rises 64 cycles after sig_det does.
+  assign pd_en = pd_allowed && signal && signal_steady && !quiet && !stopped;
 
   assign lock     = locked;
   assign cal_fail = failed;

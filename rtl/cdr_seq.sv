@@ -17,6 +17,7 @@ module cdr_seq (
     input  logic       rail,
     input  logic       word_error,
     output logic [3:0] state,
+    output logic       signal_steady,
     output logic       search_run,
     output logic       fll_run,
     output logic       vctrl_rst,
@@ -42,8 +43,7 @@ module cdr_seq (
   localparam logic [10:0] FLL_TIMEOUT         = 11'd1024;
   localparam logic [10:0] TRACK_TIMEOUT       = 11'd256;
 
-  // 32 steps are 64 clk1g cycles
-  localparam logic [5:0] SIGNAL_STEPS = 6'd32;
+  localparam logic [6:0] SIGNAL_CYCLES = 7'd64;
   localparam logic [6:0] LOCK_WORDS   = 7'd64;
   localparam logic [1:0] ATTEMPTS     = 2'd3;
 
@@ -56,11 +56,20 @@ module cdr_seq (
   state_t      next;
   logic [10:0] timer;
   logic [1:0]  failures;
-  logic [5:0]  signal_steps;
+  logic [6:0]  signal_cycles;
   logic [6:0]  clean_words;
   logic [7:0]  loss;
 
-  wire signal_steady = signal_steps == SIGNAL_STEPS;
+  // Signal steadiness counts every cycle, so that a drop shorter than a step still restarts it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      signal_cycles <= '0;
+      signal_steady <= 1'b0;
+    end else begin
+      if (!signal) signal_cycles <= '0;
+      else if (signal_cycles != SIGNAL_CYCLES) signal_cycles <= signal_cycles + 7'd1;
+      signal_steady <= signal && signal_cycles >= SIGNAL_CYCLES - 7'd1;
+    end
 
   always_comb begin
     next = current;
@@ -101,7 +110,6 @@ module cdr_seq (
       current      <= RESET;
       timer        <= '0;
       failures     <= '0;
-      signal_steps <= '0;
       clean_words  <= '0;
       loss         <= '0;
       search_run   <= 1'b0;
@@ -120,9 +128,6 @@ module cdr_seq (
       // attempts
       if (current == RESET || next == LOCKED) failures <= '0;
       else if (current == TRACK && next == FLL) failures <= failures + 2'd1;
-
-      if (!signal) signal_steps <= '0;
-      else if (!signal_steady) signal_steps <= signal_steps + 6'd1;
 
       // clean run and loss of lock
       if (current != TRACK || word_error) clean_words <= '0;

@@ -211,6 +211,16 @@ module smoke_tb;
     wait_state(4'd5, 5000.0, taken);
     verdict("relock", taken > 0.0, $sformatf("locked %.2f us after sig_det", taken / 1000.0));
 
+    // a sig_det drop shorter than a word still holds pd_en off for 64 cycles
+    #100ns sig_det = 1'b0;
+    #1.2ns sig_det = 1'b1;
+    wait (!pd_en);
+    start = $realtime;
+    wait (pd_en);
+    delay = ($realtime - start) / (2.0 * half);
+    verdict("sigdet_glitch", delay >= 64.0 && delay < 70.0, $sformatf("pd_en off for %.1f cycles", delay));
+    wait_state(4'd5, 5000.0, taken);
+
     // equal words with sig_det still high
     @(posedge clk1g);
     data_mode = DATA_STATIC;
