@@ -40,6 +40,7 @@ ENTRY_IDLE = 2e-6
 LONG_IDLE = 50e-6
 PD_EN_DROP = 20e-9
 ENTRY_WINDOW = 100e-9
+UNIT_CURRENT = 4e-6
 
 # vctrl parked: within this of filter_park, a quarter of one unit on R, after this many park time constants
 PARK_TOLERANCE = 1e-3
@@ -66,6 +67,14 @@ class Case:
         if not ok:
             self.misses.append(what)
         return ok
+
+    def measured(self, measurement, *arguments):
+        """A measurement of a run that went wrong is a miss of this case, not a case that could not run."""
+        try:
+            return measurement(*arguments)
+        except LogicMeasureError as error:
+            self.misses.append(str(error))
+            return None
 
     def line(self):
         verdict = "pass" if not self.misses else "MISS"
@@ -118,7 +127,7 @@ def cold_lock(bench, case, ppm, seed):
     case.show("prbs_clean_us", f"{clean:.2f}")
     case.show("band", int(band))
     case.show("vcap_v", f"{vcap:.4f}")
-    case.show("fll_windows", measure.fll_windows(trace))
+    case.show("fll_windows", case.measured(measure.fll_windows, trace))
     case.check(not np.any(trace["state"] == FAIL), "FAIL visited")
     start, end, following = measure.band_search(trace)
     case.check(following == FLL, f"band search ends in state {following}")
@@ -168,12 +177,13 @@ def fll_gain(bench, case, corner):
         start = measure.first_time(trace, trace["state"] == FLL)
         case.check(start is not None, f"{label}: no FLL run")
         error = float(trace["count_error"][np.flatnonzero(trace.time >= start)[0]]) if start else np.nan
-        windows = measure.fll_windows(trace)
+        windows = case.measured(measure.fll_windows, trace)
         case.check(abs(error / 1024 - sign * FLL_START_OFF) < 0.005,
                    f"{label}: FLL starts {error:.1f} counts off")
-        case.check(2 <= windows <= 3, f"{label}: {windows} windows")
+        case.check(windows is not None and 2 <= windows <= 3, f"{label}: {windows} windows")
         after = bench.locked(case, values, trace, label)
-        case.check(np.all(trace["band"][trace.time >= start] == band), f"{label}: band left {band}")
+        kept = start is not None and np.all(trace["band"][trace.time >= start] == band)
+        case.check(kept, f"{label}: band left {band}")
         shown.append(f"{label}:{windows}w/{error:+.0f}counts/{after:.2f}us")
     case.show("kvco_x", f"{kvco_scale:.3f}")
     case.show("c_x", f"{c_scale:.3f}")
@@ -261,8 +271,7 @@ def idle_entry(bench, case):
     case.check(not np.any(trace["state"] == FAIL), "FAIL visited")
     entry = measure.excursion(trace, "vctrl", IDLE_AT, IDLE_AT + ENTRY_WINDOW)
     # four units for the 20 ns the rule allows
-    unit = 4e-6
-    bound = 4 * unit * (PD_EN_DROP / p["filter_c"] + p["filter_r"])
+    bound = 4 * UNIT_CURRENT * (PD_EN_DROP / p["filter_c"] + p["filter_r"])
     case.check(entry <= bound, f"vctrl moves {entry * 1e3:.1f} mV in the first 100 ns, bound {bound * 1e3:.0f}")
     case.show("zero_offset", f"d{toggling}")
     case.show("static_up_down", "/".join(f"{up}u{down}d" for up, down in pumps[toggling]))
@@ -275,9 +284,9 @@ def long_idle(bench, case):
     shown = []
     for kind, seed in (("common", 71), ("held", 72)):
         values, trace = bench.run(f"idle_{kind}", "--idle", IDLE_AT, LONG_IDLE, kind, "--seed", seed)
-        rows = np.flatnonzero(trace.time < IDLE_AT)
-        case.check(rows.size and trace["state"][rows[-1]] == LOCKED, f"{kind}: not locked at idle entry")
-        band_before = int(trace["band"][rows[-1]])
+        last = np.flatnonzero(trace.time < IDLE_AT)[-1]
+        case.check(trace["state"][last] == LOCKED, f"{kind}: not locked at idle entry")
+        band_before = int(trace["band"][last])
         after = bench.locked(case, values, trace, kind, limit=LONG_IDLE)
         band_after = int(values["band"])
         case.check(band_after == band_before, f"{kind}: band {band_before} before, {band_after} after")

@@ -1,4 +1,4 @@
-"""Measurements of the logic bench: model figures, the model's trace, and the constants and parameters they are held to."""
+"""Logic bench measurements: the model's figures and trace, and the parameters and RTL constants they meet."""
 
 import re
 from pathlib import Path
