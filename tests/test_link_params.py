@@ -399,3 +399,93 @@ def test_reading_a_garbled_parameter_file_raises(tmp_path, line):
         lp.read_parameters(path)
     with pytest.raises(MeasureError):
         lp.read_parameters(tmp_path / "missing.params")
+
+
+# ring runs
+
+class StubCorner:
+    name = "tt"
+    header = "header.spice"
+    netlist = "cells.spice"
+    vdd = 0.7
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def place(self, name):
+        path = self.folder / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+
+def stub_characterise(failure, steps):
+    def characterise(place, corner, header, netlist, bands, vctrl_points, loads, step, floor):
+        steps.append(step)
+        if step > ring.STEP:
+            (place / "ring.log").write_text(failure)
+            raise spice.SimError("ngspice stopped")
+        table = ring.RingTable(corner, 0.7)
+        curves = linear_bands(tuple(f * 0.7 for f in vctrl_points))
+        table.points = {band: table_of(curves).points[band] for band in bands}
+        return table
+    return characterise
+
+
+def test_ring_half_that_stops_is_run_again_at_one_picosecond(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(ring, "characterise", stub_characterise("doAnalyses: TRAN:  Timestep too small", steps))
+    params, table = lp.run_ring(StubCorner(tmp_path))
+    assert sorted(steps) == [ring.STEP, ring.STEP, 2e-12, 2e-12]
+    assert params["ring_vctrl"] == pytest.approx([0.1, 0.225, 0.35, 0.475, 0.6])
+    assert sorted(table.points) == list(range(ring.BANDS))
+
+
+def test_ring_half_with_another_failure_raises(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(ring, "characterise", stub_characterise("Error: unknown subckt", steps))
+    with pytest.raises(spice.SimError):
+        lp.run_ring(StubCorner(tmp_path))
+    assert ring.STEP not in steps
+
+
+# model runs
+
+def fake_model(tmp_path, monkeypatch, body):
+    import link
+    script = tmp_path / "cdr_model"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setattr(link, "MODEL", script)
+    return link
+
+
+FIGURES = """case "$1" in
+lock) echo "cold_lock_us = 3.5"; echo "band = 3"; echo "vcap_v = 0.378"; echo "noisy_margin_mv = 150" ;;
+relock) echo "relock_common_us = 0.2"; echo "relock_held_us = 0.3"; echo "relock_us = 0.3" ;;
+jtol) echo "jtol_10mhz_uipp = 1.5"; echo "ber_log10 = -20" ;;
+esac
+"""
+
+
+def test_model_figures_are_printed(tmp_path, monkeypatch, capsys):
+    link = fake_model(tmp_path, monkeypatch, FIGURES)
+    link.run_model(tmp_path / "model.params", tmp_path)
+    printed = spice.measures(capsys.readouterr().out)
+    assert printed["cold_lock_us"] == 3.5 and printed["lock_band"] == 3 and printed["relock_us"] == 0.3
+    assert printed["jtol_10mhz_uipp"] == 1.5 and printed["ber_log10"] == -20
+
+
+@pytest.mark.parametrize("body", [FIGURES.replace('echo "relock_us = 0.3"', "true"),
+                                  FIGURES.replace('echo "ber_log10 = -20"', 'echo "ber_log10 = garbled"'),
+                                  FIGURES + "exit 3\n"])
+def test_model_run_that_fails_or_prints_too_little_raises(tmp_path, monkeypatch, body):
+    link = fake_model(tmp_path, monkeypatch, body)
+    with pytest.raises(link.ModelError):
+        link.run_model(tmp_path / "model.params", tmp_path)
+
+
+def test_missing_model_raises(tmp_path, monkeypatch):
+    import link
+    monkeypatch.setattr(link, "MODEL", tmp_path / "nothing")
+    with pytest.raises(link.ModelError):
+        link.run_model(tmp_path / "model.params", tmp_path)

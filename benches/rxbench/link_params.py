@@ -39,6 +39,8 @@ AFTER_CURSOR = 30 * UI
 # The peak is searched for in this span after the bit starts; it comes 0.52 ns after it at tt.
 CURSOR_SEARCH = 12 * UI
 DC_FREQUENCY = 1e6
+# 0.5 V on each TX leg in opposite phases is 0.5 V differential into a matched load,
+# the TX level that dc_gain is taken per.
 AC_LEG = 0.5
 
 # samplers
@@ -47,6 +49,13 @@ SMALL_INPUTS = (4e-3, 16e-3)
 LARGE_INPUT = sampler.LARGE
 # First guess of the drive per volt at the sampler: 1.77 at tt for 4 mV
 DRIVE_PER_INPUT = 1.8
+# Sampler noise: a StrongARM decides on what its input pair integrates between the clock
+# edge and the moment its latch takes over, so its own noise and the CTLE's reach the
+# decision through the same window. We take the input-referred density from .noise with the
+# pair held in its integrating state behind the CTLE (noise_deck), weight it with the
+# window's sinc^2 and integrate (aperture_rms). The window runs from the clock's mid-swing
+# to the latch nodes' common mode at WINDOW_END of vdd, measured in a transient; ending it
+# that early errs high.
 NOISE_POINTS_PER_DECADE = 50
 NOISE_START = 1e6
 NOISE_STOP = 1e12
@@ -55,12 +64,13 @@ WINDOW_END = 0.9
 # ring
 RING_POINTS = 5
 RING_MARGIN = 0.1
-# A 2 ps step moved no frequency of band 3 by more than 0.013 % against 1 ps at tt, and
-# halves the run.
-RING_STEP = 2e-12
-# Window lengths assume band b at 2.0 GHz * 1.07**b or faster: band 0 runs at 2.45 GHz
-# at 0.1 V at tt and some 10 % slower at ss. A slower ring fails the run.
-RING_FLOOR = 2.0e9
+# A 2 ps step moved no frequency of band 3 by more than 0.013 % against 1 ps at tt and
+# took 0.6 of the CPU. At ff (-40 C) both halves stopped with "timestep too small" on the
+# bias nodes at 2 ps and ran at 1 ps, so a half that stops so is run again at 1 ps.
+RING_STEPS = (2e-12, ring.STEP)
+# Window lengths assume band b at 1.8 GHz * 1.07**b or faster: band 0 at 0.1 V runs at
+# 2.46, 2.93 and 2.01 GHz at tt, ss and ff. A slower ring fails the run.
+RING_FLOOR = 1.8e9
 RING_HALVES = ((0, 1, 2, 3), (4, 5, 6, 7))
 
 # V/I
@@ -660,9 +670,15 @@ def run_ring(corner):
     fractions = ring_fractions(corner.vdd)
 
     def half(bands):
-        return ring.characterise(corner.place(f"ring/bands{bands[0]}to{bands[-1]}"), corner.name, corner.header,
-                                 corner.netlist, bands=bands, vctrl_points=fractions, loads=lane_loads,
-                                 step=RING_STEP, floor=RING_FLOOR)
+        place = corner.place(f"ring/bands{bands[0]}to{bands[-1]}")
+        for step in RING_STEPS:
+            try:
+                return ring.characterise(place, corner.name, corner.header, corner.netlist, bands=bands,
+                                         vctrl_points=fractions, loads=lane_loads, step=step, floor=RING_FLOOR)
+            except spice.SimError:
+                log = place / "ring.log"
+                if step == RING_STEPS[-1] or not log.is_file() or "Timestep too small" not in log.read_text():
+                    raise
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         halves = list(pool.map(half, RING_HALVES))
