@@ -3,7 +3,8 @@
 // count is in half counts and off by less than one of them. The band search is a binary search
 // on "count above target" that keeps every count it takes and then picks the band nearest the
 // target. The FLL sizes each pump from the count error and the gain that its own earlier pumps
-// showed (a secant step), starting from a nominal gain; the pump is timed on every cycle.
+// showed (a secant step), starting from a nominal gain, and corrects the secant for the ring's
+// curve; the pump is timed on every cycle.
 module cdr_freq (
     input  logic       clk,
     input  logic       rst_n,
@@ -65,6 +66,18 @@ module cdr_freq (
   localparam logic [12:0] NOMINAL_COUNT = 13'd2048;
   localparam logic [9:0]  PUMP_MAX      = 10'd1023;
 
+  // The first pump measures the gain in the steep middle of the ring's curve. Past 125 mV from
+  // vdd/2 the tt table's slope drops by 26 % (down) and 22 % (up) and the pump current sags, so
+  // we stretch the part of a later outward pump beyond that kink by 3/8 (down) or 5/16 (up);
+  // without it the ss gain, which needs 150 to 170 mV, would miss by 2 to 4 counts. The kink is
+  // Kvco times 81 (down) or 74 (up) counts from the parked count, and Kvco and C move together
+  // over the corners, so we place it from the measured gain: KINK_OFFSET + KINK_SLOPE / gain
+  // half counts, with gain in cycles a half count. The constants are fitted to the tt table.
+  localparam logic [5:0]  KINK_OFFSET_DOWN = 6'd42;
+  localparam logic [6:0]  KINK_SLOPE_DOWN  = 7'd79;
+  localparam logic [5:0]  KINK_OFFSET_UP   = 6'd36;
+  localparam logic [6:0]  KINK_SLOPE_UP    = 7'd74;
+
   typedef enum logic [3:0] {
     F_IDLE,
     F_SEARCH,
@@ -74,6 +87,7 @@ module cdr_freq (
     F_WINDOW,
     F_EVALUATE,
     F_PRODUCT,
+    F_CURVE,
     F_MULTIPLY,
     F_DIVIDE,
     F_PUMP_START,
@@ -237,6 +251,8 @@ module cdr_freq (
   logic [12:0] count;
   logic [12:0] last_count;
   logic [8:0]  last_error;
+  logic [8:0]  start_error;
+  logic        start_raise;
   logic [9:0]  last_pump;
   logic        have_pump;
   logic        gain_measured;
@@ -244,7 +260,8 @@ module cdr_freq (
   logic [8:0]  gain_move;
   logic [12:0] gain_count;
   logic [12:0] pump_count;
-  logic [18:0] product;
+  logic [19:0] product;
+  logic signed [20:0] outward_product;
   logic [12:0] scale_now;
   logic [12:0] scale_gain;
   logic [31:0] quotient;
@@ -265,6 +282,17 @@ module cdr_freq (
   // mean counts over the last pump's ramp and over the next one's
   wire [12:0] pump_middle   = 13'(({1'b0, pump_count} + {1'b0, count}) >> 1);
   wire [12:0] target_middle = 13'(({1'b0, count} + {1'b0, FLL_TARGET}) >> 1);
+
+  // part of this pump past the kink, times gain_pump
+  wire [5:0] kink_offset = start_raise ? KINK_OFFSET_UP : KINK_OFFSET_DOWN;
+  wire [6:0] kink_slope  = start_raise ? KINK_SLOPE_UP : KINK_SLOPE_DOWN;
+  wire signed [9:0]  outward_error = $signed({1'b0, start_error}) - $signed({4'd0, kink_offset});
+  wire        [15:0] kink_product  = {9'd0, kink_slope} * {7'd0, gain_move};
+  wire signed [20:0] outward_next  = outward_error * $signed({1'b0, gain_pump})
+                                   - $signed({5'd0, kink_product});
+  wire [19:0] beyond = outward_product < 0 ? 20'd0
+                     : outward_product > $signed({1'b0, product}) ? product : outward_product[19:0];
+  wire [19:0] stretch = start_raise ? (beyond >> 2) + (beyond >> 4) : (beyond >> 2) + (beyond >> 3);
 
   // nearest band
   wire [10:0] scan_count    = band_count[scan];
@@ -293,6 +321,8 @@ module cdr_freq (
       count           <= '0;
       last_count      <= '0;
       last_error      <= '0;
+      start_error     <= '0;
+      start_raise     <= 1'b0;
       last_pump       <= '0;
       have_pump       <= 1'b0;
       gain_measured   <= 1'b0;
@@ -301,6 +331,7 @@ module cdr_freq (
       gain_count      <= NOMINAL_COUNT;
       pump_count      <= '0;
       product         <= '0;
+      outward_product <= '0;
       scale_now       <= '0;
       scale_gain      <= '0;
       quotient        <= '0;
@@ -439,21 +470,37 @@ module cdr_freq (
               pump_raise <= error < 0;
               last_error <= magnitude;
               pump_count <= count;
-              phase      <= F_PRODUCT;
+              if (!have_pump) begin
+                start_error <= magnitude;
+                start_raise <= error < 0;
+              end
+              phase <= F_PRODUCT;
             end
           end
 
-          // Pump cycles: error * gain_pump * target_middle / (gain_move * gain_count), rounded.
-          // A pump is timed in clk1g cycles, whose rate moves with the frequency it corrects,
-          // so we scale each pump by the mean count over its ramp.
+          // Pump cycles: error * gain_pump * target_middle / (gain_move * gain_count), rounded,
+          // with the error corrected for the curve. A pump is timed in clk1g cycles, whose rate
+          // moves with the frequency it corrects, so we scale each pump by the mean count over
+          // its ramp. The product stays under 1.375 * 511 * 1023 and target_middle under 5120,
+          // so the multiply fits 32 bits.
           F_PRODUCT: begin
-            product     <= {10'd0, last_error} * {9'd0, gain_pump};
-            quotient    <= '0;
-            denominator <= '0;
-            scale_now   <= target_middle;
-            scale_gain  <= gain_count;
-            steps_left  <= 6'd13;
-            phase       <= F_MULTIPLY;
+            product         <= {11'd0, last_error} * {10'd0, gain_pump};
+            outward_product <= outward_next;
+            quotient        <= '0;
+            denominator     <= '0;
+            scale_now       <= target_middle;
+            scale_gain      <= gain_count;
+            steps_left      <= 6'd13;
+            phase           <= F_CURVE;
+          end
+
+          // Curve correction, once the gain is measured. A pump back toward the run's start
+          // crosses ground that the secant measured, but the pump current toward the middle is
+          // about 2 % stronger than on the way out, so we shorten it by 1/64.
+          F_CURVE: begin
+            if (gain_measured && pump_raise != start_raise) product <= product - (product >> 6);
+            else if (gain_measured) product <= product + stretch;
+            phase <= F_MULTIPLY;
           end
           F_MULTIPLY:
             if (steps_left == '0) begin
@@ -463,7 +510,7 @@ module cdr_freq (
               phase      <= F_DIVIDE;
             end else begin
               steps_left  <= steps_left - 6'd1;
-              quotient    <= {quotient[30:0], 1'b0} + (scale_now[12] ? {13'd0, product} : 32'd0);
+              quotient    <= {quotient[30:0], 1'b0} + (scale_now[12] ? {12'd0, product} : 32'd0);
               denominator <= {denominator[20:0], 1'b0} + (scale_gain[12] ? {13'd0, gain_move} : 22'd0);
               scale_now   <= {scale_now[11:0], 1'b0};
               scale_gain  <= {scale_gain[11:0], 1'b0};

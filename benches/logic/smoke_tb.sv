@@ -30,11 +30,23 @@ module smoke_tb;
 
   cdr_logic dut (.*);
 
-  // ring: band frequency at the park level, times (1 + offset) from the integrated pump
+  // ring: band frequency at the park level, scaled by band 3's curve from model/tt.params with
+  // its slope about vdd/2 times kvco; vctrl integrates the pump at pump_rate
+  localparam real PARK = 0.352;
+  localparam real CENTRE = 0.35;
+  real curve_v[5] = '{0.1, 0.225, 0.35, 0.475, 0.6};
+  real curve_hz[5] = '{3.424035e9, 3.639539e9, 3.929888e9, 4.233859e9, 4.471717e9};
+
+  // FLL pump current and filter capacitors at tt (model/tt.params)
+  localparam real PUMP_AMPS = 4.14e-6;
+  localparam real FILTER_C = 3.2e-12;
+  localparam real RIPPLE_C = 0.16e-12;
+
   real   band_hz[8];
-  real   pump_gain = 1.0e-3 / 1.51;  // fractional frequency a ns of pump
-  real   rail = 0.12;
-  real   offset = 0.0;
+  real   kvco = 1.0;
+  real   pump_rate = PUMP_AMPS / (FILTER_C + RIPPLE_C) * 1.0e-9;
+  real   rail = 0.25;  // largest vctrl excursion from PARK, V
+  real   vctrl = PARK;
   real   ring_hz = 4.0e9;
   real   half;
   bit    running = 1'b1;
@@ -42,15 +54,34 @@ module smoke_tb;
   logic [15:0] static_word = 16'h0f0f;
   logic [6:0]  prbs_state = 7'h7f;
 
+  function automatic real curve(input real v);
+    if (v <= curve_v[0]) return curve_hz[0];
+    for (int i = 0; i < 4; i++)
+      if (v <= curve_v[i + 1])
+        return curve_hz[i] + (v - curve_v[i]) / (curve_v[i + 1] - curve_v[i]) * (curve_hz[i + 1] - curve_hz[i]);
+    return curve_hz[4];
+  endfunction
+
+  function automatic real shape(input real v);
+    real centre = curve(CENTRE);
+    return (centre + kvco * (curve(v) - centre)) / (centre + kvco * (curve(PARK) - centre));
+  endfunction
+
+  // one corner: Kvco and C against tt
+  task automatic corner(input real kvco_scale, input real c_scale);
+    kvco = kvco_scale;
+    pump_rate = PUMP_AMPS / (FILTER_C * c_scale + RIPPLE_C) * 1.0e-9;
+  endtask
+
   initial forever begin
     if (!running) wait (running);
-    ring_hz = $isunknown(band) || band_hz[band] <= 0.0 ? TARGET_HZ : band_hz[band] * (1.0 + offset);
+    ring_hz = $isunknown(band) || band_hz[band] <= 0.0 ? TARGET_HZ : band_hz[band] * shape(vctrl);
     half = 2.0e12 / ring_hz;
     #(half) clk1g = !clk1g;
-    if (vctrl_rst) offset = 0.0;
-    else offset += (real'(fll_up) - real'(fll_dn)) * pump_gain * half / 1000.0;
-    if (offset > rail) offset = rail;
-    if (offset < -rail) offset = -rail;
+    if (vctrl_rst) vctrl = PARK;
+    else vctrl += (real'(fll_up) - real'(fll_dn)) * pump_rate * half / 1000.0;
+    if (vctrl > PARK + rail) vctrl = PARK + rail;
+    if (vctrl < PARK - rail) vctrl = PARK - rail;
   end
 
   always #(REFERENCE_HALF) ref_clk = !ref_clk;
@@ -81,6 +112,10 @@ module smoke_tb;
   always @(posedge clk1g)
     if (dut.word_valid && dut.window_done && state == 4'd3) fll_windows++;
 
+  bit idle_seen;
+  always @(posedge clk1g)
+    if (state == 4'd6) idle_seen = 1'b1;
+
   always @(posedge clk1g)
     if (dut.word_valid && state == 4'd3 && dut.seq.next == 3'd4) track_error = ring_hz / TARGET_HZ - 1.0;
 
@@ -90,7 +125,7 @@ module smoke_tb;
 
   task automatic restart();
     rst_n = 1'b0;
-    offset = 0.0;
+    vctrl = PARK;
     fll_windows = 0;
     track_error = 1.0;
     #20ns rst_n = 1'b1;
@@ -126,12 +161,12 @@ module smoke_tb;
     end
   endtask
 
-  // cold lock with the pump gain of one corner, from the band nearest 4 GHz
-  task automatic cold(input string name, input real lowest, input real ratio, input real gain,
-                      input int expect_band);
+  // cold lock at one corner, from the band nearest 4 GHz
+  task automatic cold(input string name, input real lowest, input real ratio, input real kvco_scale,
+                      input real c_scale, input int expect_band);
     real taken;
     bands(lowest, ratio);
-    pump_gain = gain;
+    corner(kvco_scale, c_scale);
     data_mode = DATA_PRBS;
     sig_det = 1'b1;
     restart();
@@ -145,8 +180,9 @@ module smoke_tb;
   real start;
   real delay;
 
-  // sweep points: ns of pump a count, and start errors
-  real gains[5] = '{0.9, 1.2, 1.51, 2.0, 2.67};
+  // sweep points: Kvco and C from ff through tt to ss (design review, finding 12), and start errors
+  real kvcos[5] = '{1.341, 1.158, 1.0, 0.823, 0.677};
+  real caps[5] = '{0.801, 0.895, 1.0, 1.095, 1.199};
   real starts[14] = '{-0.063, -0.05, -0.035, -0.02, -0.01, -0.005, -0.003, 0.003, 0.005, 0.01,
                       0.02, 0.035, 0.05, 0.063};
   int  histogram[6] = '{0, 0, 0, 0, 0, 0};
@@ -156,13 +192,13 @@ module smoke_tb;
     bands(3.2e9, 1.105);
 
     // band choice and FLL at each corner's gain, from both ends of a band
-    cold("tt", 3.2e9, 1.105, 1.0e-3 / 1.51, 2);
-    cold("ss_low", 4.0e9 * 0.937 / 1.14 ** 3, 1.14, 1.0e-3 / 2.67, 3);
-    cold("ss_high", 4.0e9 * 1.063 / 1.14 ** 4, 1.14, 1.0e-3 / 2.67, 4);
-    cold("ff_low", 4.0e9 * 0.937 / 1.14 ** 5, 1.14, 1.0e-3 / 0.9, 5);
-    cold("ff_high", 4.0e9 * 1.063 / 1.14 ** 2, 1.14, 1.0e-3 / 0.9, 2);
-    cold("band0", 4.0e9 * 1.03, 1.1, 1.0e-3 / 1.51, 0);
-    cold("band7", 4.0e9 * 0.97 / 1.1 ** 7, 1.1, 1.0e-3 / 1.51, 7);
+    cold("tt", 3.2e9, 1.105, 1.0, 1.0, 2);
+    cold("ss_low", 4.0e9 * 0.937 / 1.14 ** 3, 1.14, 0.677, 1.199, 3);
+    cold("ss_high", 4.0e9 * 1.063 / 1.14 ** 4, 1.14, 0.677, 1.199, 4);
+    cold("ff_low", 4.0e9 * 0.937 / 1.14 ** 5, 1.14, 1.341, 0.801, 5);
+    cold("ff_high", 4.0e9 * 1.063 / 1.14 ** 2, 1.14, 1.341, 0.801, 2);
+    cold("band0", 4.0e9 * 1.03, 1.1, 1.0, 1.0, 0);
+    cold("band7", 4.0e9 * 0.97 / 1.1 ** 7, 1.1, 1.0, 1.0, 7);
 
     // no band reaches the reference
     bands(2.0e9, 1.07);
@@ -178,7 +214,7 @@ module smoke_tb;
     restart();
     wait_state(4'd7, 10000.0, taken);
     verdict("rail", taken > 0.0 && cal_fail, $sformatf("FAIL after %.2f us", taken / 1000.0));
-    rail = 0.12;
+    rail = 0.25;
 
     // enable cleared and set leaves FAIL
     bands(3.2e9, 1.105);
@@ -211,14 +247,17 @@ module smoke_tb;
     wait_state(4'd5, 5000.0, taken);
     verdict("relock", taken > 0.0, $sformatf("locked %.2f us after sig_det", taken / 1000.0));
 
-    // a sig_det drop shorter than a word still holds pd_en off for 64 cycles
+    // A sig_det drop shorter than a word still holds pd_en off for 64 cycles. When the drop falls
+    // on a step, the sequencer goes to IDLE and pd_en waits for an FLL window in range as well.
     #100ns sig_det = 1'b0;
     #1.2ns sig_det = 1'b1;
     wait (!pd_en);
     start = $realtime;
+    idle_seen = 1'b0;
     wait (pd_en);
     delay = ($realtime - start) / (2.0 * half);
-    verdict("sigdet_glitch", delay >= 64.0 && delay < 70.0, $sformatf("pd_en off for %.1f cycles", delay));
+    verdict("sigdet_glitch", delay >= 64.0 && delay < (idle_seen ? 1200.0 : 70.0),
+            $sformatf("pd_en off for %.1f cycles, IDLE %b", delay, idle_seen));
     wait_state(4'd5, 5000.0, taken);
 
     // equal words with sig_det still high
@@ -263,21 +302,21 @@ module smoke_tb;
            $sformatf("band %0d status %h", band, reg_rdata));
     write(3'd0, 16'h0001);
 
-    // FLL windows over pump gains and start errors (band 4 nearest, neighbours 14 % away)
+    // FLL windows over corners and start errors (band 4 nearest, neighbours 14 % away)
     begin
       data_mode = DATA_PRBS;
       sig_det = 1'b1;
-      foreach (gains[g])
+      foreach (kvcos[g])
         foreach (starts[k]) begin
           bands(4.0e9 * (1.0 + starts[k]) / 1.14 ** 4, 1.14);
-          pump_gain = 1.0e-3 / gains[g];
+          corner(kvcos[g], caps[g]);
           restart();
           wait_state(4'd4, 20000.0, taken);
           if (taken < 0.0 || fll_windows > 5) histogram[5]++;
           else histogram[fll_windows]++;
           if (taken < 0.0 || fll_windows > 3)
-            $display("  sweep: %.2f ns a count, start %.1f %%: %0d windows", gains[g], starts[k] * 100.0,
-                     fll_windows);
+            $display("  sweep: Kvco x %.3f, C x %.3f, start %.1f %%: %0d windows", kvcos[g], caps[g],
+                     starts[k] * 100.0, fll_windows);
           if (fll_windows > worst) worst = fll_windows;
         end
       verdict("sweep", worst <= 3 && histogram[5] == 0,
