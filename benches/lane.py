@@ -2,6 +2,7 @@
 """Whole-lane run: PRBS7 from the bench transmitter through channel and pads to the deserialised word."""
 
 import argparse
+import json
 import os
 import resource
 import sys
@@ -21,7 +22,24 @@ LEAVES = ["cdr_bias", "cdr_term", "cdr_ctle", "cdr_sampler", "cdr_ring", "cdr_cl
 PPM = 200
 SETTLE_WORDS = 6
 COMPARE_WORDS = 16
+WORD = 1e-9
+TAIL = 0.6e-9
 BIAS_CURRENT = 20e-6
+SLICE = 3e-9
+
+# pd_en stays low until the ring runs, as the sequencer holds it. From p = n the ring settles within
+# 1.04 ns at tt (ring_bands, startup_max_ns, slowest and fastest band), and ring.py allows up to about
+# 1.2 ns at other corners, so we release at 1.5 ns, where the ring characterisation's first window opens.
+RELEASE = 1.5e-9
+RELEASE_EDGE = 20e-12
+
+# ring_error_at_enable_pct: ring cycles timed from the first clk0 rise after pd_en. The PD's
+# proportional steps act on them at once, so we also time as many cycles just before pd_en.
+ENABLE_CYCLES = 3
+
+SAVED = ["xlane.outp", "xlane.outn", "xlane.clk0", "xlane.clk2", "xlane.clk4", "xlane.clk6", "clk1g", "vctrl"]
+COLUMNS = ["outp", "outn", "clk0", "clk2", "clk4", "clk6", "clk1g", "vctrl", "i_supply", "i_bias"] + [
+    f"q{i}" for i in range(16)]
 
 LANE_DECK = """* lane at {corner}
 .include {header}
@@ -33,11 +51,11 @@ Vsupply vdd 0 {{vdd}}
 Vbias_supply vbias 0 {{vdd}}
 Ibias vbias ibias {bias_current}
 
-* controls held by the bench until the logic exists
+* band and FLL pumps held by the bench; pd_en released once the ring runs
 Vband0 band0 0 {band0}
 Vband1 band1 0 {band1}
 Vband2 band2 0 {band2}
-Vpd_en pd_en 0 {{vdd}}
+Vpd_en pd_en 0 pwl(0 0 {release_begin:.6e} 0 {release_end:.6e} {{vdd}})
 Vfll_up fll_up 0 0
 Vfll_dn fll_dn 0 0
 Vrst vctrl_rst 0 0
@@ -50,19 +68,26 @@ Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {wor
 
 * logic inputs as load
 {loads}
-.ic v(vctrl)={vctrl} v(xlane.xfilter.vcap)={vctrl}
+* vctrl starts equal to vcap, with no proportional step on the resistor
+.ic v(vctrl)={vcap} v(xlane.xfilter.vcap)={vcap}
 
 * The operating point at ff (-40 C) does not converge without a shunt on every node. At 1 GOhm
 * it draws under 0.4 nA from vctrl, a few microvolts over the run.
 .options rshunt=1e9
 
-* KLU: 15 % less CPU than the default solver on 0.4 ns of the lane at tt
+* KLU: 15 % less CPU than the default solver on 0.4 ns of the lane at tt. Steps above 1 ps end
+* in "timestep too small" (doc/failures/lane-step-above-1ps.md).
 .options klu
-.tran 0.5p {stop} 0 1p
+.tran 0.5p {stop:.6e} 0 1p
+
+* no node table or progress lines in the log, and one time column in the data
+.options noinit
 .control
-save time v(xlane.outp) v(xlane.outn) v(xlane.clk0) v(xlane.clk2) v(xlane.clk4) v(xlane.clk6) v(clk1g) v(vctrl) i(vsupply) i(vbias_supply) {saved}
+set norefvalue
+set wr_singlescale
+save {saved}
 run
-wrdata lane.dat v(xlane.outp) v(xlane.outn) v(xlane.clk0) v(xlane.clk2) v(xlane.clk4) v(xlane.clk6) v(clk1g) v(vctrl) i(vsupply) i(vbias_supply) {saved}
+wrdata lane.dat {saved}
 let tran_end = time[length(time)-1]
 print tran_end
 .endc
@@ -91,13 +116,169 @@ def netlist_for(folder, behavioural):
     return path
 
 
+def transmitter(bits, ui):
+    """tx.link with each leg a B source of the same PWL corners.
+
+    Every corner of a PWL source is a breakpoint, and after each one ngspice cuts the step to a
+    tenth of the way to the next, so the 1 ps corners of the TX edges more than doubled the lane's
+    time points. A B source of the same corners sets no breakpoints. The new time grid moves the
+    margin only as much as a 10 fs shift of the data does (doc/failures/lane-margin-time-grid.md).
+    """
+    levels = [1.0 if bit else -1.0 for bit in bits]
+    corners = tx.points(levels, ui)
+    lines = [f".include {tx.CHANNEL}", "* bench transmitter"]
+    for leg, sign in (("p", 1), ("n", -1)):
+        values = [f"{t * 1e12:.4f}p, {tx.COMMON_MODE + sign * tx.LEG_AMPLITUDE * level:.6f}" for t, level in corners]
+        lines.append(f"Btx{leg} tx{leg}_source 0 V = pwl(time,")
+        lines += ["+ " + ", ".join(values[i:i + 6]) + ("," if i + 6 < len(values) else ")")
+                  for i in range(0, len(values), 6)]
+        lines.append(f"Rtx{leg} tx{leg}_source tx{leg} {tx.LEG_OHMS}")
+    lines += ["Xchannel txp txn farp farn channel", "Xpads farp farn padp padn module_pads"]
+    return "\n".join(lines) + "\n"
+
+
+def lane_stop(words):
+    """End of a run that compares words after settling."""
+    return RELEASE + (SETTLE_WORDS + words + 1) * WORD + TAIL
+
+
+def lane_deck(values, header, netlist, band, vcap, sent, ui, stop):
+    if not 0 <= band < ring.BANDS:
+        raise ValueError(f"no band {band}")
+    vdd = values["vdd"]
+    if not 0 < vcap < vdd:
+        raise ValueError(f"vcap {vcap} V lies outside the supply")
+    saved = " ".join([f"v({node})" for node in SAVED] + ["i(vsupply)", "i(vbias_supply)"]
+                     + [f"v(q{i})" for i in range(16)])
+    return LANE_DECK.format(
+        corner=values["corner"], header=header, netlist=netlist, lane=ROOT / "cells" / "cdr_lane.sp",
+        bias_current=BIAS_CURRENT,
+        band0=vdd * (band & 1), band1=vdd * (band >> 1 & 1), band2=vdd * (band >> 2 & 1),
+        release_begin=RELEASE - RELEASE_EDGE / 2, release_end=RELEASE + RELEASE_EDGE / 2,
+        link=transmitter(sent, ui), words=" ".join(f"q{i}" for i in range(16)),
+        loads=LOGIC_INPUT + "".join(LOAD.format(i=i) for i in range(16)),
+        vcap=vcap, stop=stop, saved=saved)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, values, header, netlist, band, vcap, ppm=PPM, stop=None, words=COMPARE_WORDS):
+    """Run the lane deck to stop; returns the bits sent, the UI, the stop time and the CPU seconds taken."""
+    ui = tx.unit_interval(ppm)
+    stop = lane_stop(words) if stop is None else stop
+    sent = prbs.prbs7(int(stop / ui) + 8)
+    before = children_cpu()
+    spice.run(lane_deck(values, header, netlist, band, vcap, sent, ui, stop), folder, "lane", end_time=stop)
+    return sent, ui, stop, children_cpu() - before
+
+
+def read_lane(path):
+    """Time and named columns of the lane's wrdata file; a time point written twice keeps its later row."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) + 1 or data.shape[0] < 2:
+        raise spice.SimError(f"{path}: unexpected shape {np.shape(data)}")
+    data = data[np.append(np.diff(data[:, 0]) != 0, True)]
+    return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(COLUMNS)}
+
+
+def measure(time, column, vdd, sent, ui, words=COMPARE_WORDS):
+    """Figures of a lane run, and where its compared bits and its ring lie for a replay."""
+    half = vdd / 2
+
+    # words after settling
+    outputs = np.column_stack([column[f"q{i}"] for i in range(16)])
+    bits, edges = lane_measure.recovered_words(time, outputs, column["clk1g"], half)
+    first = int(np.count_nonzero(edges <= RELEASE)) + SETTLE_WORDS
+    if len(edges) < first + words:
+        raise lane_measure.MeasureError(f"only {len(edges)} words recovered, {first + words} needed")
+    compared = bits[first:first + words].reshape(-1)
+    errors, _phase = prbs.count_errors(compared.tolist())
+    start, stop = edges[first - 1], edges[first + words - 1]
+    first_bit, last_bit = lane_measure.sent_window(compared, sent, ui, tx.START, stop)
+
+    # margin, energy and the ring at enable
+    clocks = [column[f"clk{k}"] for k in (0, 2, 4, 6)]
+    margin = lane_measure.sampling_margin(time, column["outp"] - column["outn"], clocks, half, start, stop)
+    power = -vdd * (column["i_supply"] + column["i_bias"])
+    energy = lane_measure.energy_per_bit(time, power, start, stop, compared.size)
+    data_rate = 1 / (4 * ui)
+    at_enable = lane_measure.frequency_error_pct(time, column["clk0"], half, RELEASE, ENABLE_CYCLES, data_rate)
+    before_enable = lane_measure.frequency_error_pct(time, column["clk0"], half, RELEASE - RELEASE_EDGE / 2,
+                                                     ENABLE_CYCLES, data_rate, before=True)
+    settled = ring.startup_time(time, clocks, half, RELEASE - RELEASE_EDGE / 2)
+    rises = lane_measure.crossings(time, column["clk0"], half)
+
+    figures = {
+        "prbs_errors": errors,
+        "bits_compared": int(compared.size),
+        "energy_pj_per_bit": energy * 1e12,
+        "sampling_margin_mv": margin * 1e3,
+        "final_vctrl_v": float(column["vctrl"][-1]),
+        "ring_error_at_enable_pct": at_enable,
+        "ring_error_before_enable_pct": before_enable,
+        "ring_settled_ns": settled * 1e9,
+    }
+    margin_first, margin_count = lane_measure.sample_window(time, clocks, half, rises[0], start, stop)
+    window = {
+        "margin_first_sample": margin_first,
+        "margin_samples": margin_count,
+        "clk0_first_rise_s": float(rises[0]),
+        "clk0_rise_after_release_s": float(rises[rises >= RELEASE][0]),
+        "compared_first_bit": first_bit,
+        "compared_last_bit": last_bit,
+    }
+    return figures, window
+
+
+def run_lane(folder, values, header, netlist, band, vcap, words=COMPARE_WORDS, ppm=PPM):
+    """The lane from band and vcap (vctrl equal to it), with pd_en held low until RELEASE.
+
+    values are the corner's, as spice.corner_values gives them. Returns the figures and the
+    record that a model replay needs, both as dicts; a run that fails or can't be measured raises.
+    """
+    folder = spice.prepare(folder)
+    sent, ui, stop, cpu = simulate(folder, values, header, netlist, band, vcap, ppm, words=words)
+    time, column = read_lane(folder / "lane.dat")
+    figures, window = measure(time, column, values["vdd"], sent, ui, words)
+    figures = {"start_band": band, "start_vcap_v": vcap, **figures,
+               "lane_cpu_s": cpu, "cpu_s_per_bit": cpu * ui / stop}
+    record = {
+        "corner": values["corner"],
+        "band": band,
+        "vcap_v": vcap,
+        "ppm": ppm,
+        "ui_s": ui,
+        "bits": [int(bit) for bit in sent],
+        "tx_start_s": tx.START,
+        "pd_en_release_s": RELEASE,
+        "pd_en_edge_s": RELEASE_EDGE,
+        **window,
+        "stop_s": stop,
+    }
+    return figures, record
+
+
+FORMATS = {
+    "start_band": "{:d}", "start_vcap_v": "{:.4f}", "prbs_errors": "{:d}", "bits_compared": "{:d}",
+    "energy_pj_per_bit": "{:.4f}", "sampling_margin_mv": "{:.2f}", "final_vctrl_v": "{:.4f}",
+    "ring_error_at_enable_pct": "{:.3f}", "ring_error_before_enable_pct": "{:.3f}",
+    "ring_settled_ns": "{:.3f}", "lane_cpu_s": "{:.0f}",
+    "cpu_s_per_bit": "{:.2f}",
+}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
     parser.add_argument("--words", type=int, default=COMPARE_WORDS, help="words compared after settling")
-    parser.add_argument("--start", nargs=2, type=float, metavar=("BAND", "VCTRL"),
-                        help="start band and vctrl instead of the ring characterisation")
+    parser.add_argument("--start", nargs=2, type=float, metavar=("BAND", "VCAP"),
+                        help="start band and vcap instead of the ring characterisation")
+    parser.add_argument("--slice", action="store_true",
+                        help=f"run only the first {SLICE * 1e9:g} ns and print its CPU cost")
     args = parser.parse_args()
 
     behavioural = [b for b in args.behavioural.split(",") if b]
@@ -113,56 +294,29 @@ def main():
     netlist = netlist_for(folder, behavioural)
     started = clock.process_time()
 
-    # band and control voltage for 4.0 GHz, from the ring alone
+    # band and vcap for 4.0 GHz, from the ring alone when not given
     if args.start:
-        band, vctrl = int(args.start[0]), args.start[1]
+        band, vcap = int(args.start[0]), args.start[1]
+        if band != args.start[0]:
+            sys.exit(f"lane: band {args.start[0]} is not a whole number")
     else:
         table = ring.characterise(folder / "ring", corner=values["corner"], header=header, netlist=netlist)
-        band, vctrl = ring.choose(table, target=4.0e9)
+        band, vcap = ring.choose(table, target=4.0e9)
 
-    ui = tx.unit_interval(PPM)
-    stop = (SETTLE_WORDS + args.words + 1) * 1e-9 + 0.6e-9
-    count = int(stop / ui) + 8
-    sent = prbs.prbs7(count)
-    words = " ".join(f"q{i}" for i in range(16))
-    lane_deck = LANE_DECK.format(
-        corner=values["corner"], header=header, netlist=netlist, lane=ROOT / "cells" / "cdr_lane.sp",
-        bias_current=BIAS_CURRENT,
-        band0=values["vdd"] * (band & 1), band1=values["vdd"] * (band >> 1 & 1), band2=values["vdd"] * (band >> 2 & 1),
-        link=tx.link(sent, ui), words=words,
-        loads=LOGIC_INPUT + "".join(LOAD.format(i=i) for i in range(16)),
-        vctrl=vctrl, stop=stop, saved=" ".join(f"v(q{i})" for i in range(16)))
-    spice.run(lane_deck, folder, "lane", end_time=stop)
+    if args.slice:
+        _sent, ui, stop, cpu = simulate(folder, values, header, netlist, band, vcap, stop=SLICE)
+        print(f"slice_ns = {stop * 1e9:g}")
+        print(f"lane_cpu_s = {cpu:.1f}")
+        print(f"cpu_s_per_bit = {cpu * ui / stop:.2f}")
+        return
 
-    data = np.loadtxt(folder / "lane.dat")
-    time = data[:, 0]
-    column = {name: data[:, 2 * i + 1] for i, name in enumerate(
-        ["outp", "outn", "clk0", "clk2", "clk4", "clk6", "clk1g", "vctrl", "i_supply", "i_bias"]
-        + [f"q{i}" for i in range(16)])}
-    half = values["vdd"] / 2
-    outputs = np.column_stack([column[f"q{i}"] for i in range(16)])
-    bits, edges = lane_measure.recovered_words(time, outputs, column["clk1g"], half)
-    if len(edges) < SETTLE_WORDS + args.words:
-        raise SystemExit(f"lane: only {len(edges)} words recovered")
-    compared = bits[SETTLE_WORDS:SETTLE_WORDS + args.words].reshape(-1)
-    errors, offset = prbs.count_errors(compared.tolist())
-
-    start, stop_window = edges[SETTLE_WORDS - 1], edges[SETTLE_WORDS + args.words - 1]
-    instants = np.concatenate([lane_measure.crossings(time, column[f"clk{k}"], half) for k in (0, 2, 4, 6)])
-    instants = instants[(instants > start - 1e-9) & (instants <= stop_window - 1e-9)]
-    margin = lane_measure.smallest_margin(time, column["outp"] - column["outn"], instants)
-    power = -values["vdd"] * (column["i_supply"] + column["i_bias"])
-    energy = lane_measure.energy_per_bit(time, power, start, stop_window, compared.size)
-
-    print(f"start_band = {band}")
-    print(f"start_vctrl_v = {vctrl:.4f}")
-    print(f"prbs_errors = {errors}")
-    print(f"bits_compared = {compared.size}")
-    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"sampling_margin_mv = {margin * 1e3:.2f}")
-    print(f"final_vctrl_v = {column['vctrl'][-1]:.4f}")
+    figures, record = run_lane(folder, values, header, netlist, band, vcap, words=args.words)
+    print(f"start_vctrl_v = {vcap:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {FORMATS[name].format(value)}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {clock.process_time() - started + children.ru_utime + children.ru_stime:.0f}")
+    (folder / "lane_replay.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":

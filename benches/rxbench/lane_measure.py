@@ -1,8 +1,14 @@
-"""Measurements of the lane run: recovered words, sampling margin and energy."""
+"""Measurements of the lane run: words, sampling margin, energy, the ring at enable and the bits compared."""
 
 import numpy as np
 
 from .waveform import MeasureError, checked, crossings, sample_at
+
+# A word is taken about a word clock after its bits were sampled.
+WORD_LATENCY = 1e-9
+
+# A received stream that misses its best stretch of the bits sent on more than this share is garbled.
+GARBLED_SHARE = 0.25
 
 
 def recovered_words(time, outputs, clock, level):
@@ -27,6 +33,89 @@ def smallest_margin(time, difference, instants):
     if instants.size == 0:
         raise MeasureError("no sampling instants")
     return float(np.min(np.abs(sample_at(time, difference, instants))))
+
+
+# sampling_margin_mv: the smallest |outp - outn| at the data samplers' clock instants over the compared bits.
+# The instants are the rising crossings of clk0, clk2, clk4 and clk6 at the samplers' clock pins, from one
+# word latency before the edge ahead of the first compared word to one word latency before the last one's.
+def sampling_margin(time, difference, clocks, level, first_edge, last_edge, latency=WORD_LATENCY):
+    """Smallest |difference| at the data clock instants of the words taken after first_edge up to last_edge."""
+    if not first_edge < last_edge:
+        raise MeasureError("empty word window")
+    instants = np.concatenate([crossings(time, clock, level) for clock in clocks])
+    inside = (instants > first_edge - latency) & (instants <= last_edge - latency)
+    return smallest_margin(time, difference, instants[inside])
+
+
+def sample_window(time, clocks, level, first_rise, first_edge, last_edge, latency=WORD_LATENCY):
+    """The margin window of sampling_margin as data-sample indices: the first one and the count.
+
+    The data samplers' clock instants are counted in time order from first_rise, the ring's first
+    phase-0 instant, so index 4n + k is d(k) of ring cycle n, as the model's replay counts them.
+    """
+    if not first_edge < last_edge:
+        raise MeasureError("empty word window")
+    instants = np.sort(np.concatenate([crossings(time, clock, level) for clock in clocks]))
+    instants = instants[instants >= first_rise]
+    if instants.size == 0 or instants[0] != first_rise:
+        raise MeasureError("the first phase-0 instant is not a data sampler's clock instant")
+    inside = np.nonzero((instants > first_edge - latency) & (instants <= last_edge - latency))[0]
+    if inside.size == 0:
+        raise MeasureError("no sampling instants in the word window")
+    return int(inside[0]), int(inside.size)
+
+
+def frequency_error_pct(time, clock, level, instant, cycles, target, before=False):
+    """Error in percent against target of the clock's mean frequency over whole cycles next to instant.
+
+    The cycles run from the first rising crossing at or after instant, or with before, up to the
+    last one at or before it.
+    """
+    if cycles < 1 or not target > 0:
+        raise MeasureError("cycles and target must be positive")
+    edges = crossings(time, clock, level)
+    edges = edges[edges <= instant][-cycles - 1:] if before else edges[edges >= instant][:cycles + 1]
+    if edges.size < cycles + 1:
+        side = "before" if before else "after"
+        raise MeasureError(f"{max(edges.size - 1, 0)} whole cycles {side} {instant:.4g} s, {cycles} needed")
+    frequency = cycles / (edges[-1] - edges[0])
+    return float(100 * (frequency / target - 1))
+
+
+def _bit_array(bits, name):
+    values = np.asarray(bits)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError(f"no {name} bits")
+    if not np.all((values == 0) | (values == 1)):
+        raise MeasureError(f"the {name} bits hold a value other than 0 or 1")
+    return values.astype(int)
+
+
+def sent_window(received, sent, ui, start, taken):
+    """Indices into sent of the first and last received bit, the last having been taken at time taken.
+
+    Bit k of sent occupies [start + k ui, start + (k + 1) ui] at the transmitter. PRBS7 repeats every
+    127 bits, so stretches a period apart fit equally well. We take the latest one whose last bit had
+    been wholly sent by the time it was taken, which is the right one while the lane's latency is
+    under a period (7.9 ns at 16 Gb/s).
+    """
+    received = _bit_array(received, "received")
+    sent = _bit_array(sent, "sent")
+    if not ui > 0:
+        raise MeasureError("the unit interval must be positive")
+    count = received.size
+    if sent.size < count:
+        raise MeasureError("fewer bits sent than received")
+    offsets = np.arange(sent.size - count + 1)
+    errors = np.array([np.count_nonzero(sent[k:k + count] != received) for k in offsets])
+    best = errors.min()
+    if best > GARBLED_SHARE * count:
+        raise MeasureError(f"no stretch of the bits sent fits: the best misses {best} of {count} bits")
+    fits = offsets[(errors == best) & (start + (offsets + count) * ui <= taken)]
+    if fits.size == 0:
+        raise MeasureError("every fitting stretch of the bits sent ends after its last bit was taken")
+    first = int(fits.max())
+    return first, first + count - 1
 
 
 def energy_per_bit(time, power, start, stop, bits):
