@@ -4,22 +4,29 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: lane lane-behavioural lane-corners test unit signoff pending tables plots \
+.PHONY: lane link-model lane-behavioural lane-corners test unit signoff pending tables plots \
         channel ring-bands ctle-eye sampler sampler-offset loop-blocks deser clean
 
-# main job: the lane on transistors at the typical corner
-lane:
-	$(PYTHON) benches/lane.py --corner $(CORNER)
+# main job: the blocks characterised, the logic trained on the model, then the lane on transistors
+# from the logic's band and vcap, at the typical corner
+lane: model
+	$(PYTHON) benches/link.py lane --corner $(CORNER)
+
+# the model bench alone: characterisation, cold lock, relock, jitter tolerance and BER
+link-model: model
+	$(PYTHON) benches/link.py model --corner $(CORNER)
 
 # the same lane with every block behavioural
 lane-behavioural:
 	$(PYTHON) benches/lane.py --corner $(CORNER) --behavioural all
 
 # the lane at the two extreme corners
-lane-corners:
-	for corner in ss ff; do $(PYTHON) benches/lane.py --corner $$corner || exit 1; done
+lane-corners: model
+	for corner in ss ff; do $(PYTHON) benches/link.py lane --corner $$corner || exit 1; done
 
-test: unit signoff
+# The model is built before the sign-off run, whose benches each call `make model` and must
+# find it up to date rather than build it at once.
+test: unit model signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

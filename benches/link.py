@@ -2,6 +2,7 @@
 """Link model at a corner: the blocks characterised on transistors, then the C++ model on them."""
 
 import argparse
+import json
 import os
 import resource
 import subprocess
@@ -9,7 +10,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rxbench import link_params, spice
+import lane
+from rxbench import link_params, model_build, spice
 
 MODEL = spice.ROOT / "build" / "model" / "cdr_model"
 PARAMETER_FILE = "model.params"
@@ -20,7 +22,8 @@ MODEL_RUNS = (
               "noisy_margin_mv": "noisy_margin_mv"}),
     ("relock", {"relock_common_us": "relock_common_us", "relock_held_us": "relock_held_us",
                 "relock_us": "relock_us"}),
-    ("jtol", {"jtol_10mhz_uipp": "jtol_10mhz_uipp", "ber_log10": "ber_log10"}),
+    ("jtol", {"jtol_10mhz_uipp": "jtol_10mhz_uipp", "ber_log10": "ber_log10", "rj_ps": "assumed_tx_rj_ps",
+              "ring_jitter_ps": "assumed_ring_jitter_ps", "noise_mv": "assumed_sampler_noise_mv"}),
 )
 
 
@@ -79,19 +82,71 @@ def report(values, table, cpu):
 
 def run_model(parameters, folder):
     """The model's cold lock, relock and jitter tolerance runs on the parameters; prints their figures."""
+    for run, names in MODEL_RUNS:
+        found = model_figures(parameters, folder, run)
+        for name, shown in names.items():
+            figure(shown, wanted(found, run, name)[0])
+
+
+def build_model():
+    try:
+        model_build.make_model()
+    except model_build.ModelBuildError as error:
+        raise ModelError(str(error)) from error
+
+
+def model_figures(parameters, folder, run, *options):
+    """One model run on the parameters; its printed figures, with its log kept in the folder."""
     if not MODEL.is_file():
         raise ModelError(f"{MODEL} is missing; `make model` builds it")
-    for run, wanted in MODEL_RUNS:
-        result = subprocess.run([str(MODEL), run, "--params", str(parameters)], capture_output=True, text=True)
-        (folder / f"model_{run}.log").write_text(result.stdout + result.stderr)
-        sys.stderr.write(result.stderr)
-        if result.returncode != 0:
-            raise ModelError(f"the model's {run} run exited {result.returncode}, see {folder / f'model_{run}.log'}")
-        found = spice.measures(result.stdout)
-        for name, shown in wanted.items():
-            if name not in found:
-                raise ModelError(f"the model's {run} run printed no {name}")
-            figure(shown, found[name])
+    command = [str(MODEL), run, "--params", str(parameters), *[str(option) for option in options]]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"model_{run}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"the model's {run} run exited {result.returncode}, see {folder / f'model_{run}.log'}")
+    return spice.measures(result.stdout)
+
+
+def wanted(found, run, *names):
+    for name in names:
+        if name not in found:
+            raise ModelError(f"the model's {run} run printed no {name}")
+    return [found[name] for name in names]
+
+
+def run_lane(parameters, folder, corner):
+    """The transistor lane from the band and vcap that the logic left on the model, and the model's
+    replay of the same bits for the margin comparison."""
+    found = model_figures(parameters, folder, "lock", "--ppm", lane.PPM)
+    locked, band, vcap = wanted(found, "lock", "locked", "band", "vcap_v")
+    if not locked:
+        raise ModelError("the logic did not lock on the model, so there are no codes to start the lane from")
+    band = int(band)
+    figure("start_band", band)
+    figure("start_vcap_v", vcap)
+
+    values = spice.corner_values(corner)
+    header = spice.header_path(folder, corner)
+    netlist = spice.netlist_path(folder)
+    figures, record = lane.run_lane(folder / "lane", values, header, netlist, band, vcap)
+    (folder / "lane_replay.json").write_text(json.dumps(record, indent=1) + "\n")
+    for name, value in figures.items():
+        if name not in ("start_band", "start_vcap_v"):
+            figure(name, value)
+
+    # same bits, ppm and start, with offsets, noise and random jitter off
+    found = model_figures(
+        parameters, folder, "replay", "--ppm", record["ppm"], "--band", band, "--vcap", vcap,
+        "--tx-start", record["tx_start_s"], "--pd-enable-at", record["pd_en_release_s"],
+        "--first-phase0", record["clk0_first_rise_s"],
+        "--margin-bits", record["margin_first_sample"], record["margin_samples"],
+        "--stop", record["stop_s"])
+    model_margin, = wanted(found, "replay", "sampling_margin_mv")
+    lane_margin = figures["sampling_margin_mv"]
+    if not lane_margin > 0:
+        raise ModelError(f"the lane's sampling margin is {lane_margin} mV, so no agreement can be taken")
+    figure("model_sampling_margin_mv", model_margin)
+    figure("margin_agreement_pct", 100 * abs(model_margin - lane_margin) / lane_margin)
 
 
 def run_folder(corner):
@@ -102,8 +157,9 @@ def run_folder(corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", choices=["model", "params"],
+    parser.add_argument("command", choices=["model", "lane", "params"],
                         help="model: characterise, write the parameters into the run folder and run the model; "
+                             "lane: the same parameters, then the transistor lane from the logic's codes; "
                              "params: characterise and write the parameters to --out")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, help="parameter file of the params command")
@@ -120,6 +176,8 @@ def main():
         path = folder / PARAMETER_FILE
     origin = args.origin or f"benches/link.py {args.command} --corner {corner}"
 
+    if args.command != "params":
+        build_model()
     values, table, cpu = characterise(folder, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(link_params.parameter_text(values, origin))
@@ -127,6 +185,8 @@ def main():
     report(values, table, cpu)
     if args.command == "model":
         run_model(path, folder)
+    elif args.command == "lane":
+        run_lane(path, folder, corner)
     return 0
 
 

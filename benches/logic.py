@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import logic_measure as measure
-from rxbench import reset_test
+from rxbench import model_build, reset_test
 from rxbench.logic_measure import BAND_SEARCH, FAIL, FLL, IDLE, LOCKED, RESET, LogicMeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -401,13 +401,10 @@ CASES = [
 
 
 def build_model(build):
-    command = ["make", "--no-print-directory", "model"]
-    if build:
-        command.append(f"MODEL_BUILD={build}")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise LogicMeasureError(f"make model failed:\n{(result.stdout + result.stderr)[-3000:]}")
-    return ROOT / (build or "build/model") / "cdr_model"
+    try:
+        return model_build.make_model(build)
+    except model_build.ModelBuildError as error:
+        raise LogicMeasureError(str(error)) from error
 
 
 def main():

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second review of the plan followed. Each row below is a fault that held for the plan, with the case that breaks it, how bad it is, what we changed, and the run or test that covers it. Rows whose run is not built yet stand in ``signoff/pending`` under the key given.
+The plan was reviewed before design work began, a second review of the plan followed, and a third read the plan as the first lane changed it (signal detector, held band, nearest-count band choice, the PD's window and the hand-off to the transistor lane). Each row below is a fault that held for the plan, with the case that breaks it, how bad it is, what we changed, and the run or test that covers it. Rows whose run is not built yet stand in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before design work began, and a second review of the plan 
      - With the host silent, a data sampler whose offset sits within the noise of zero toggles. Successive words then differ, pd_en rises, the PD pumps vctrl to a rail within about 250 ns while the FLL corrects once a microsecond, and TRACK failures latch FAIL. Data arriving later never lock.
      - Severe, cold lock on a real module
      - A transistor signal detector at the CTLE output, not word activity, enables pd_en and the counting of TRACK attempts. Idle cases run with noise on and one data sampler at zero offset.
-     - Not built yet; pending under ``review_signal_detect``.
+     - The logic is built: pd_en and the counting of TRACK attempts rest on sig_det, and the logic bench's case silent_power_up (host silent, noise on, one data sampler at zero offset) waits in IDLE, never FAIL, and locks once data come. The transistor signal detector is not built yet, so the model's detector is an ideal threshold with stated delays, and the row stays pending under ``review_signal_detect``.
    * - 11
      - A band trained at one end of the temperature range can't hold 4.0 GHz at the other. We ran the held-band sweep on the ring alone (transistors, ss and ff at 105 °C and -40 °C): at a fixed band and vctrl our ring runs 20 % (ss) to 27 % (ff) faster hot than cold, opposite to the kit's inverter ring, because its starving current is mirrored from the bench's fixed 20 µA. The band chosen hot at ff reaches only 3.78 GHz cold with vctrl at 0.647 V, and the band chosen cold at ss is already at 4.42 GHz hot with vctrl at 0.08 V.
      - Severe, lock lost within the temperature range
@@ -71,4 +71,24 @@ The plan was reviewed before design work began, and a second review of the plan 
      - A binary band search with vctrl parked ends on the highest band not above 4.0 GHz. With centres at 3.65 and 4.02 GHz it picks 3.65 GHz, which needs vctrl past the V/I's compliance, so the FLL fails, although the next band needed only -0.5 %.
      - Severe, cold lock
      - The band search keeps the count of every band it measures, band 0 included where it is a candidate, and chooses the band whose count lies nearest the target. The logic bench sweeps the model's ring speed through a whole band step.
-     - Not built yet; pending under ``review_band_choice``.
+     - The band search in ``rtl/cdr_freq.sv`` keeps every count it measures and measures band 0 where it is a candidate. The logic bench's case band_sweep scales the model's ring through a whole band step and checks that the band chosen is the one whose parked count lies nearest the target.
+   * - 13
+     - Relock after a static idle. After 50 µs with the host held at one level the module's coupling capacitors hold the whole level, the data resume shifted by about 0.2 V, and the samplers decide wrongly for microseconds against the 2 µs relock limit.
+     - Severe, relock
+     - The model carries the coupling capacitors as a state ahead of the pulse response and runs relock after both kinds of idle. The CTLE's offset loop that cancels the shift is not built yet.
+     - The relock row (model bench) prints both idles: after an idle at the TX's common mode it is met, after a held idle it is not, and the row stays pending under ``cdr:spec:relock`` until the offset loop exists.
+   * - 14
+     - Idle entry. With the host silent each sampler settles at its offset sign, and a static disagreement between them pumps two to four units for as long as pd_en stays high, which can reach the compliance limit before sig_det falls.
+     - Severe, relock and FAIL
+     - pd_en drops within two clk1g cycles of sig_det falling or of two equal successive words, and a rail reached in IDLE is no failure.
+     - The logic bench's case idle_entry (offset-decided samplers, one data sampler at zero offset) prints the vctrl excursion after idle entry and checks how soon pd_en drops; its case idle_50us_relock relocks with the band kept after both idles.
+   * - 15
+     - A proportional FLL set for one corner needs five windows at ss and nine at ff, because its gain Kvco/C spreads by 2.96 over the corners.
+     - Serious, cold_lock
+     - The FLL's first pump is a known time, and the count change it causes sets the pump time of the next windows (a secant step).
+     - The logic bench's cases fll_ss_gain and fll_ff_gain start 6.3 % off with the ss and ff gains and print the windows taken, and the model bench's cold_lock runs at every corner.
+   * - 16
+     - The hand-off put the model's vctrl, which carries the proportional steps, on the lane's integrating capacitor, and enabled the PD from t = 0 while the ring started.
+     - Serious, lane rows and margin_agreement
+     - The model hands over vcap, the lane starts vctrl equal to it, and pd_en is held low until the ring runs.
+     - The lane bench at every corner, started from the band and vcap of the model's cold lock, prints the ring's frequency error when pd_en rises and margin_agreement_pct against the model's replay of the same bits.

@@ -462,7 +462,8 @@ def fake_model(tmp_path, monkeypatch, body):
 FIGURES = """case "$1" in
 lock) echo "cold_lock_us = 3.5"; echo "band = 3"; echo "vcap_v = 0.378"; echo "noisy_margin_mv = 150" ;;
 relock) echo "relock_common_us = 0.2"; echo "relock_held_us = 0.3"; echo "relock_us = 0.3" ;;
-jtol) echo "jtol_10mhz_uipp = 1.5"; echo "ber_log10 = -20" ;;
+jtol) echo "jtol_10mhz_uipp = 1.5"; echo "ber_log10 = -20"; echo "rj_ps = 0.5"; echo "ring_jitter_ps = 0.2"
+      echo "noise_mv = 1.5" ;;
 esac
 """
 
@@ -473,6 +474,7 @@ def test_model_figures_are_printed(tmp_path, monkeypatch, capsys):
     printed = spice.measures(capsys.readouterr().out)
     assert printed["cold_lock_us"] == 3.5 and printed["lock_band"] == 3 and printed["relock_us"] == 0.3
     assert printed["jtol_10mhz_uipp"] == 1.5 and printed["ber_log10"] == -20
+    assert printed["assumed_tx_rj_ps"] == 0.5 and printed["assumed_sampler_noise_mv"] == 1.5
 
 
 @pytest.mark.parametrize("body", [FIGURES.replace('echo "relock_us = 0.3"', "true"),

@@ -1,62 +1,92 @@
 # 16 Gb/s quarter-rate CDR receiver on ASAP7
 
-This is the receive lane of a retimer's host port: a 16 Gb/s NRZ quarter-rate bang-bang clock and data recovery from the pads to a 16-bit word at 1 GHz, on ASAP7 LVT FinFETs at 0.7 V. A four-stage differential ring at 4 GHz gives eight phases half a UI apart, and each phase clocks a StrongARM sampler directly, so the oscillator itself retimes and demultiplexes the data. There is no full-rate clock anywhere. Four samplers take data and four take edges. Their Alexander decisions, gated by transitions, drive a V/I converter into a series-RC filter on the ring's control line. Every block is hand-written SPICE on the kit's devices. The technique follows the quarter-rate CDR of "A 40-Gb/s CMOS transceiver for SONET OC-768" (research project report, section 3, Design and fabrication methods).
+This is the receive lane of a retimer's host port: a 16 Gb/s NRZ quarter-rate bang-bang clock and data recovery from the pads to a 32-bit word at 500 MHz, on ASAP7 LVT FinFETs at 0.7 V. A four-stage differential ring at 4 GHz gives eight phases half a UI apart, and each phase clocks a StrongARM sampler directly, so the oscillator itself retimes and demultiplexes the data. There is no full-rate clock anywhere. Four samplers take data and four take edges. Their Alexander decisions, gated by transitions, drive a V/I converter into a series-RC filter on the ring's control line. A 4:16 transistor deserialiser hands 16-bit words at 1 GHz to the logic, which makes the 32-bit word, picks the ring's band, runs the FLL and the wake-up sequence, and checks PRBS7. Every analog block is hand-written SPICE on the kit's devices, and the logic is SystemVerilog. The technique follows the quarter-rate CDR of "A 40-Gb/s CMOS transceiver for SONET OC-768" (research project report, section 3, Design and fabrication methods).
 
 ```
- bench TX --- channel ---+ pads    +------+   +------+   8 x StrongARM   d0..3 --> deser 4:16 --> q0..q15, clk1g
- 400 mVppd   RLGC 6 dB   | 200 fF  | term |-->| CTLE |--> sampler ------> e0..3 --+      ^ tap 5, c1g0..3
- 50 ohm legs @ 8 GHz     | per leg +------+   +------+        ^ clk0..7           |      |
-                                                              |                   v      |
-           ibias 20 uA -> bias   +--------------+  vctrl  +-------+   +-----+   +----+
-                                 | ring 4 GHz   |<--------| R + C |<--| V/I |<--| PD |
+ bench TX --- channel ---+ pads    +------+   +------+   8 x StrongARM   d0..3 --> deser 4:16 --> logic 16:32 --> word[31:0] @ 500 MHz
+ 400 mVppd   RLGC 6 dB   | 200 fF  | term |-->| CTLE |--> sampler ------> e0..3 --+      ^ tap 5    ^  |  ^
+ 50 ohm legs @ 8 GHz     | per leg +------+   +------+        ^ clk0..7           |      | c1g0..3 |  |  +-- ref_clk 125 MHz, sig_det
+                                                              |                   v      |         |  |
+           ibias 20 uA -> bias   +--------------+  vctrl  +-------+   +-----+   +----+   |  clk1g  |  +--> band, fll_up/dn,
+                                 | ring 4 GHz   |<--------| R + C |<--| V/I |<--| PD |<--+---------+      pd_en, vctrl_rst
                                  | 8 bands      |--> 16 clock buffers, divider /4 (tap 1)
                                  +--------------+
 ```
 
 ## Results
 
-Every figure is from transistors unless it says otherwise. The logic, the model and the flow are not built yet, so the rows that need them are open (see `signoff/pending`).
-
-The run column names the bench and corner. The lane and ring_bands figures come from `python3 benches/lane.py --corner C` and `python3 benches/ring_bands.py --corner C` in the work tree, and the block figures from `signoff sim signoff/cdr.toml BENCH --corner C`; every run uses fixed seeds, so the sign-off run of `make test` runs the same decks.
+The run column names the bench and corner, and whether the figure comes from transistors or from the C++ link model. The lane figures come from `python3 benches/link.py lane --corner C` and the model figures from `build/model/cdr_model` runs on the parameters that the same characterisation wrote at that corner (at tt, `model/tt.params`, made by `make model-params`), all in the work tree. The other block figures come from `signoff sim signoff/cdr.toml BENCH --corner C`. Every run uses fixed seeds, so the sign-off run of `make test` runs the same decks and model runs.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | channel_loss | 5.9 to 6.1 dB | 6.0008 dB | channel, tt (channel model) |
 | channel_pulse | at most 5 % | 0.0385 % | channel, tt (channel model) |
-| lane_prbs_tt | 0 errors | 0 errors | lane, tt |
-| lane_bits_tt | at least 254 bits | 256 bits | lane, tt |
-| lane_prbs | 0 errors | 0, 0, 0 errors | lane, tt, ss, ff |
-| lane_bits | at least 254 bits | 256, 256, 256 bits | lane, tt, ss, ff |
-| energy_tt | at most 1.2 pJ/bit | 0.188 pJ/bit | lane, tt |
-| ctle_eye_ss | at least 80 mV | 349.3 mV | ctle_eye, ss, 127 bits |
-| sampler_resolve_ss | at most 60 ps | 44.9 ps | sampler, ss |
-| sampler_offset | at most 20 mV | 15.7, 17.2, 14.7 mV | sampler_offset, tt, ss, ff, 30 seeds each, sigma 4.8, 5.2, 4.6 mV |
-| band_reach | at most 2 % | 0, 0, 0 % | ring_bands, tt, ss, ff |
-| ring_fmax | at most 8.8 GHz | 6.95, 6.89, 6.68 GHz | ring_bands, tt, ss, ff |
-| held_band (the project's row) | 0 % | 11.0, 11.0, 6.4 % (open) | ring_bands, tt, ss, ff |
+| lane_prbs_tt | 0 errors | 0 errors | lane, tt, transistors |
+| lane_bits_tt | at least 254 bits | 256 bits | lane, tt, transistors |
+| lane_prbs | 0 errors | 0, 0, 0 errors | lane, tt, ss, ff, transistors |
+| lane_bits | at least 254 bits | 256, 256, 256 bits | lane, tt, ss, ff, transistors |
+| energy_tt | at most 1.2 pJ/bit | 0.188 pJ/bit | lane, tt, transistors |
+| margin_agreement | at most 20 % | 3.69, 1.40, 3.21 % | lane, tt, ss, ff, model against transistors |
+| ctle_eye_ss | at least 80 mV | 349.3 mV | ctle_eye, ss, 127 bits, transistors |
+| sampler_resolve_ss | at most 60 ps | 44.9 ps | sampler, ss, transistors |
+| sampler_offset | at most 20 mV | 15.7, 17.2, 14.7 mV | sampler_offset, tt, ss, ff, 30 seeds each, sigma 4.8, 5.2, 4.6 mV, transistors |
+| band_reach | at most 2 % | 0, 0, 0 % | ring_bands, tt, ss, ff, transistors |
+| ring_fmax | at most 8.8 GHz | 6.95, 6.89, 6.68 GHz | ring_bands, tt, ss, ff, transistors |
+| cold_lock | at most 20 µs | 3.47, 4.64, 4.65 µs | model lock, tt, ss, ff, model |
+| relock | at most 2 µs | 50, 50, 0.21 µs (open) | model relock, tt, ss, ff, model |
+| logic_bench | 0 failures | 0 failures | logic, tt, model |
+| logic_cases | at least 6 cases | 12 cases | logic, tt, model |
+| logic_reset | 0 outputs | 0 outputs | logic, Icarus |
+| cold_lock_stretch (stretch) | at most 5 µs | 3.47, 4.64, 4.65 µs | model lock, tt, ss, ff, model |
+| jtol_stretch (stretch) | at least 0.3 UIpp | 11.15, 6.40, 16.0 UIpp | model jtol, tt, ss, ff, model estimate |
+| ber_estimate (stretch) | at most -12 | -275, -112, -772 | model jtol, tt, ss, ff, model estimate |
+| held_band (the project's row) | 0 % | 11.0, 11.0, 6.4 % (open) | ring_bands, tt, ss, ff, transistors |
 
-The smallest CTLE output at the data samplers' clock edges over the compared bits is 158.3, 128.1 and 94.3 mV at tt, ss and ff, and the lane's energy is 0.143 pJ/bit at ss and 0.256 pJ/bit at ff (lane). With every local wire load doubled, the ss eye is 351.1 mV and the ss resolve time 50.3 ps. A band chosen at one end of the temperature range does not reach 4.0 GHz at the other (held_band, see `doc/design.md`). The model, the logic and the flow are not built, so relock, cold_lock, margin_agreement, phase_spacing and the logic and flow rows are open.
+Relock is the worse of two idles of 50 µs. After an idle with the TX at its common mode the model relocks in 0.21 µs at every corner. After one with the TX held at one level, the module's coupling capacitors hold the whole level and the data resume shifted by about 0.22 V at the CTLE output, and at tt and ss the model does not relock within the 50 µs it runs after the idle. The CTLE's offset loop that cancels that shift is not built yet, so relock stays in `signoff/pending`.
 
-One lane run at tt took 1885 CPU seconds (lane, tt), of which about 5 minutes are the ring characterisation, with three other runs sharing the eight cores. The whole sign-off run runs the lane six times (three corners, and again with doubled wire loads), so CI takes longer than its 30-minute aim.
+The BER estimates and the jitter tolerance assume 0.5 ps rms of random jitter at the TX, 0.2 ps rms a period in the ring, and the samplers' noise from `.noise` (1.53, 2.06 and 1.32 mV rms at tt, ss and ff). The model decides without the TX's jitter and the samplers' noise and takes a Gaussian tail of both at each data sample, so the BER is an estimate and not a count. Jitter tolerance is the largest sinusoidal jitter at 10 MHz whose estimate stays at or below 1e-12. The lane on transistors is noiseless and compares 256 bits, which proves no low error rate.
+
+The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.379 V at tt, band 2 at 0.382 V at ss and band 4 at 0.407 V at ff. Its smallest sampling margin is 172.3, 147.7 and 142.1 mV at tt, ss and ff, against 165.9, 149.8 and 146.7 mV in the model's replay of the same bits. The lane's energy is 0.143 pJ/bit at ss and 0.256 pJ/bit at ff. With every local wire load doubled, the ss eye is 351.1 mV and the ss resolve time 50.3 ps. A band chosen at one end of the temperature range does not reach 4.0 GHz at the other (held_band, see `doc/design.md`). The flow, the signal detector on transistors, the CTLE's offset loop and the phase-spacing bench are not built, so relock, phase_spacing and the flow rows are open.
+
+The loop's proportional step Kvco · I_unit · R is 10.0, 7.8 and 11.4 MHz at tt, ss and ff, and R·C / T_ring is 12.8, 18.4 and 8.2 (model lock at the lock point, parameters from transistors). In the logic bench, the FLL takes two windows at tt and three with the ss and ff gains from 6.3 % off.
+
+## Plots
+
+| Plot | What it shows |
+|---|---|
+| `doc/plots/channel_loss.png` | the channel's differential loss |
+| `doc/plots/ctle_eye_tt.png` | the CTLE output eye at tt, transistors |
+| `doc/plots/training_trace.png` | a cold lock at tt on the model: band, count error, vctrl and vcap, lock and pd_en against time |
+| `doc/plots/bathtub.png` | the model's BER estimate at tt against the data samplers' phase offset from the lock point |
+
+`make plots` makes them all and installs matplotlib when it is missing.
+
+## Speed
+
+The link model simulates about 3.3e5 to 5.0e5 bits a CPU second (`cdr_model` lock, relock and jtol at tt, each printing its own rate), so a 100 µs run takes a few CPU seconds. The model bench spends most of its time in the characterisation, 370 to 680 CPU seconds a corner, of which the ring table takes two thirds.
+
+The transistor lane cost 5.45 CPU seconds a simulated bit at tt before this change and 2.21 after (a whole lane at tt from band 3, `python3 benches/lane.py --corner tt --start 3 0.3811`, 402 bits simulated, with other runs sharing the eight cores, so these CPU times can be off by 20 to 40 %). Each corner of the TX's PWL edges was a breakpoint, which more than doubled the lane's time points, and B sources with the same corners set none. `.options noinit` and `set norefvalue` took the log from 358 kB to 1 kB, and `set wr_singlescale` halved the data file. Steps above 1 ps stop with "timestep too small" (`doc/failures/lane-step-above-1ps.md`), and looser tolerances saved 5 % at most, so the lane misses its aim of 1 CPU second a bit. The change moved the tt margin by 3.7 mV because the bang-bang loop dithers differently on a different time grid (`doc/failures/lane-margin-time-grid.md`). A lane bench run, characterisation included, took 1400, 1180 and 1690 CPU seconds at tt, ss and ff (`link.py lane`).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane on transistors at the typical corner; prints its figures |
-| `make test` | the unit tests and the whole sign-off run, `signoff run signoff/cdr.toml` |
+| `make lane` | the main job at the typical corner: characterises every block, trains the logic on the model, then runs the lane on transistors from the logic's band and vcap, and prints its figures |
+| `make test` | the unit tests, the model's build and the whole sign-off run, `signoff run signoff/cdr.toml` |
 
-`.ci/run` installs what the tests use and calls `make test`. The project needs the `signoff` command on the machine, with ngspice 45 and the ASAP7 kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+`.ci/run` installs what the tests use and calls `make test`. The project needs the `signoff` command on the machine, with ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verilator 5.046, Icarus Verilog 13 and Yosys with `read_slang`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Other targets: `make lane-behavioural` (every block behavioural, from `benches/behavioural/`), `make lane-corners` (ss and ff), one target for each block bench (`channel`, `ring-bands`, `ctle-eye`, `sampler`, `sampler-offset`, `loop-blocks`, `deser`, each with `CORNER=`), `make tables` (the gm/ID and delay tables in `doc/tables/`) and `make plots` (the PNGs in `doc/plots/`).
+Other targets: `make model` (the link model), `make link-model` (the model bench alone), `make logic` (the logic bench), `make model-params` (regenerates `model/tt.params`, about 8 CPU minutes), `make rtl-check` (Yosys, no latch), `make reset-test` (Icarus), `make logic-smoke` (the logic around a behavioural ring in Icarus, a design aid), `make lane-behavioural` (every block behavioural, from `benches/behavioural/`), `make lane-corners` (ss and ff), one target for each block bench (`channel`, `ring-bands`, `ctle-eye`, `sampler`, `sampler-offset`, `loop-blocks`, `deser`, each with `CORNER=`), `make tables` (the gm/ID and delay tables in `doc/tables/`) and `make plots`.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one leaf block a file, and the lane top `cdr_lane.sp` |
-| `benches/` | the sign-off command benches, block design benches, and `rxbench/` with the measurement code |
+| `rtl/` | the logic, one SystemVerilog module a file |
+| `model/` | the C++ link model around the Verilated logic, and `tt.params` |
+| `benches/` | the sign-off command benches, block design benches, `logic/` with the Icarus benches, and `rxbench/` with the measurement code |
 | `benches/behavioural/` | behavioural versions of every block, used to close the lane before the transistor blocks |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code |
-| `doc/` | the design review, design failures, tables and plots |
+| `tests/` | unit tests of the measurement code, the model's parameter reading and the logic checks; `cases/` with their inputs and `faults/` with the deliberate test bugs |
+| `doc/` | the design notes, the design review, design failures, tables and plots |

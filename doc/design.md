@@ -1,6 +1,6 @@
 # Design of the receive lane
 
-The lane takes 16 Gb/s NRZ from the pads and gives a 16-bit word at 1 GHz. A four-stage differential ring at 4 GHz gives eight phases 31.25 ps apart, and each phase clocks one StrongARM sampler through its own buffer. Samplers at ph0, ph2, ph4 and ph6 take data (d0..d3) and those at ph1, ph3, ph5 and ph7 take edges (e0..e3), so one ring cycle carries four bits and the ring both retimes and demultiplexes the data. Bit 4n + k is d(k) of ring cycle n.
+The lane takes 16 Gb/s NRZ from the pads and gives a 16-bit word at 1 GHz, which the logic turns into a 32-bit word at 500 MHz. A four-stage differential ring at 4 GHz gives eight phases 31.25 ps apart, and each phase clocks one StrongARM sampler through its own buffer. Samplers at ph0, ph2, ph4 and ph6 take data (d0..d3) and those at ph1, ph3, ph5 and ph7 take edges (e0..e3), so one ring cycle carries four bits and the ring both retimes and demultiplexes the data. Bit 4n + k is d(k) of ring cycle n.
 
 ## Blocks
 
@@ -22,15 +22,42 @@ The lane takes 16 Gb/s NRZ from the pads and gives a 16-bit word at 1 GHz. A fou
 
 An up decision sources 4 µA into vctrl and a down decision sinks it. Through the 1 kΩ resistor each unit moves vctrl by 4 µA × 1 kΩ = 4 mV while it flows, which at the ring's 2.25 GHz/V at tt (ring_bands, transistors) is a proportional step of about 9 MHz, 0.2 % a decision. The 3.2 pF integrates the same current. The PD has no clock, so for part of each ring cycle a slice sees inputs from two cycles. On random data the up and down parts of that window cancel when data and edge samplers resolve equally fast.
 
-Until the logic exists, the lane bench holds pd_en high and the FLL pumps off, and starts vctrl and the band where the ring characterisation at the same corner gives 4.0 GHz.
+The lane bench holds the FLL pumps off and vctrl_rst low, and starts from the logic's codes on the model (below).
 
 ## Temperature
 
 In a sweep of the ring alone at ss and ff (transistors, a design run not kept in the tree), at a fixed band and vctrl the ring ran 20 to 27 % faster at 105 °C than at -40 °C, because its starving current is mirrored from the bench's fixed 20 µA. A band chosen at one end of the temperature range then misses 4.0 GHz at the other, by up to 11.0 % at tt, 11.0 % at ss and 6.4 % at ff (ring_bands, transistors, held_band_error_pct, the worse of its two directions). The row held_band stays open until the starving current gets a temperature coefficient that cancels the drift, or the bands widen enough to cover it within the V/I's compliance.
 
-## Logic, not built yet
+## Logic
 
-The logic runs on clk1g and the bench's 125 MHz reference. Two rules from the review of the plan bind it.
+The logic in `rtl/` runs on clk1g and the bench's 125 MHz reference, and nothing else. The 16:32 gearbox and the frequency counter run every clk1g cycle, and the sequencer, the band search's decisions and the PRBS7 checker step on alternate cycles (`word_valid`). The reference crosses into the clk1g domain as a toggle through two flops, and every time-out counts its ticks (8 ns), so a ring in the wrong band can't stretch them.
 
-- A transistor signal detector at the CTLE output, not word activity, enables pd_en and the counting of TRACK attempts. Otherwise a silent input, with one data sampler whose offset sits within the noise, toggles the words and the PD pumps vctrl to a rail.
-- The band search keeps the count of every band it measures, band 0 included where it is a candidate, and chooses the band whose count lies nearest the target. A binary search that keeps the highest band below the target can end on a band that needs vctrl past the V/I's compliance while its neighbour needed almost nothing.
+| Module | What it does |
+|---|---|
+| cdr_logic | Top: wires the blocks below and the watchdog's overrides onto band, fll_up, fll_dn, pd_en and vctrl_rst |
+| cdr_gearbox | 16:32, first bit received in word bit 0 |
+| cdr_freq | Band search with vctrl parked on 32-tick windows (target 256 counts), then the FLL on 128-tick windows (target 1024, one count is 0.1 %) |
+| cdr_seq | RESET, BIAS_WAIT, BAND_SEARCH, FLL, TRACK, LOCKED, IDLE, FAIL |
+| cdr_watchdog | On ref_clk: when clk1g stops for 8 ticks it forces the pumps and pd_en off, vctrl parked and band 4 |
+| cdr_prbs7 | Self-synchronising PRBS7 checker on the 32-bit word, with a saturating error count |
+| cdr_regs | Control and status registers on ref_clk |
+
+The registers sit on ref_clk, because that clock runs whatever the ring does.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | control | [0] enable (reset 1), [1] band override, [4:2] override band |
+| 1 | status | [0] lock, [1] cal_fail, [5:2] sequencer state, [8:6] band |
+| 2 | errors | PRBS7 error count; a write clears it |
+
+The band search is a binary search on whether a band's count lies above the target, which keeps every count it takes. Its three probes end on the two bands beside the target, both measured, and a fourth window measures band 0 where it is a candidate. It then chooses the band whose count lies nearest 256. A binary search that kept the highest band below the target could end on a band that needs vctrl past the V/I's compliance while its neighbour needed almost nothing. When the nearest count is more than 25 counts (9.8 %) off, no band reaches the reference: the sequencer goes to FAIL with cal_fail set, the pumps off and vctrl parked. The band search times out after 200 ticks (1.6 µs), against about 152 for the longest search.
+
+The FLL pumps fll_up or fll_dn between windows for a time proportional to the count error. Its gain, Kvco over C, spreads by about three over the corners, so the first pump is a fixed 1.2 clk1g cycles a count and the count change it causes gives the gain for the next pump (a secant step). Because the ring's f(vctrl) flattens away from mid-range, a pump that carries on outwards is stretched for the part past the curve's bend, whose place follows from the measured gain, and a pump that comes back is shortened by 1/64 (`doc/failures/fll-secant-curve.md`). A window within ±1 count is in range. A pump that moves the count by less than one count while the error is eight or more means vctrl sits at a rail, which ends in FAIL outside IDLE.
+
+In TRACK pd_en is high while the synchronised sig_det is high and no two successive words are equal. It drops within two clk1g cycles of either and comes back after four words with transitions. LOCKED follows 64 error-free words, and each errored word then adds 16 to a score that each clean word takes 1 off; at 128 the lane goes back to TRACK. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det is high, and the third failed attempt ends in FAIL. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure, and it goes back to TRACK once sig_det has been high for 64 cycles and a window was in range. Clearing and setting the enable bit leaves FAIL.
+
+## Link model
+
+The model in `model/` runs the lane bit by bit around the Verilated `cdr_logic`, from event to event (ring phases, sampler decisions, clk1g and reference edges). Its stages follow the signal path, and `model/README.md` gives the equation of each. Every parameter comes from the transistor blocks at the same corner (`benches/link.py`, which writes `model.params`): the pulse response of channel, pads, termination and CTLE with the samplers as load, the low-frequency gain and the coupling capacitors' time constant, eight seeded sampler offsets, the samplers' noise, regeneration time constant and delay, the ring's f(band, vctrl) from a p = n start with the lane's loads, the V/I's currents against vctrl with their signs, the filter and the PD's delay. Three are stated rather than measured: the ring's random jitter (0.2 ps rms a period), the TX's random jitter (0.5 ps rms) and, until its transistor block exists, the signal detector (60 mV threshold, 10 ns to assert and release).
+
+The transistor lane starts from the band and the integrator's voltage (vcap, with vctrl equal to it) that the logic left at lock on the model at the same corner, holds pd_en low for 1.5 ns while the ring starts, and compares its sampling margin with the model's replay of the same bits, ppm and start with offsets, noise and random jitter off.
