@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -86,10 +87,23 @@ def corner_values(corner="tt"):
     return {"corner": corner, "vdd": c["vdd"], "temp": c["temp"], **c["params"]}
 
 
+SPICEINIT = f"osdi {OSDI}\nset num_threads=1\n"
+
+
 def prepare(folder):
+    """The folder, with a .spiceinit that loads the kit's devices.
+
+    Benches run two decks at once in one folder, so we never rewrite a .spiceinit that is right,
+    and write a new one by rename: an ngspice that read it half-written ran without the devices.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    init = folder / ".spiceinit"
+    if init.is_file() and init.read_text() == SPICEINIT:
+        return folder
+    partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    partial.write_text(SPICEINIT)
+    os.replace(partial, init)
     return folder
 
 
