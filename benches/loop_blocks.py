@@ -394,9 +394,10 @@ def run_vi_pulse(paths, folder, vdd, bias, pin, target, level):
     return charge, measured
 
 
-def filter_deck_park(paths, start_level, stop):
+def filter_deck_park(paths, start_level, stop, method=None):
     return "\n".join([
         "* filter park from a rail", header(paths),
+        *([f".options method={method}"] if method else []),
         "Vdd_f vdd_f 0 {vdd}",
         "Vrst src 0 pulse(0 {vdd} 1n 20p 20p 1u 2u)",
         driver("src", "rst", "vdd_f"),
@@ -431,13 +432,24 @@ def filter_deck_step(paths, stop):
         "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end"]) + "\n"
 
 
+def park(paths, folder, level, stop, name):
+    """The park transient's log. At ff with doubled wire loads the trapezoidal run stopped with
+    "Timestep too small" on the reset edge, so a run that stops that way is run again with Gear."""
+    try:
+        return spice.run(filter_deck_park(paths, level, stop), folder, name, end_time=stop)
+    except spice.SimError:
+        if "Timestep too small" not in (Path(folder) / f"{name}.log").read_text(errors="replace"):
+            raise
+    return spice.run(filter_deck_park(paths, level, stop, method="gear"), folder, name, end_time=stop)
+
+
 def run_filter(paths, folder, vdd):
     figures = {}
     stop = 250e-9
     settle = []
     finals = []
     for name, level in (("low", 0.1), ("high", vdd - 0.1)):
-        log = spice.run(filter_deck_park(paths, level, stop), folder, f"filter_park_{name}", end_time=stop)
+        log = park(paths, folder, level, stop, f"filter_park_{name}")
         time_axis, values = spice.read_wrdata(folder / "filter_park")
         keep = np.concatenate(([True], np.diff(time_axis) > 0))
         time_axis, values = time_axis[keep], values[keep]

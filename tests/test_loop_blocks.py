@@ -183,3 +183,34 @@ def test_rows_read_and_reject_garbage():
         lb.parse_rows("row idle 0 1.5e-9\n", 2)
     with pytest.raises(lb.MeasureError):
         lb.parse_rows("row dc 0 2.69618E+18 -6.47444E+19\n", 2)
+
+
+def test_park_runs_again_with_gear_only_after_a_step_failure(tmp_path, monkeypatch):
+    import loop_blocks
+    decks = []
+
+    def run(deck, folder, name, end_time=None):
+        decks.append(deck)
+        if len(decks) == 1:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09")
+            raise loop_blocks.spice.SimError("stopped")
+        return "tran_end = 2.5e-07"
+
+    monkeypatch.setattr(loop_blocks.spice, "run", run)
+    paths = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    assert loop_blocks.park(paths, tmp_path, 0.1, 250e-9, "park") == "tran_end = 2.5e-07"
+    assert len(decks) == 2
+    assert ".options method=gear" not in decks[0] and ".options method=gear" in decks[1]
+
+
+def test_park_keeps_any_other_failure(tmp_path, monkeypatch):
+    import loop_blocks
+
+    def run(deck, folder, name, end_time=None):
+        (tmp_path / f"{name}.log").write_text("Error: unknown model")
+        raise loop_blocks.spice.SimError("stopped")
+
+    monkeypatch.setattr(loop_blocks.spice, "run", run)
+    paths = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    with pytest.raises(loop_blocks.spice.SimError):
+        loop_blocks.park(paths, tmp_path, 0.1, 250e-9, "park")

@@ -712,8 +712,7 @@ def run_filter(corner):
                                                        0.1e-9, 2e-9, 3e-9)
     levels, taus = [], []
     for name, start in (("low", FILTER_PARK_FROM), ("high", corner.vdd - FILTER_PARK_FROM)):
-        spice.run(loop_blocks.filter_deck_park(corner.paths, start, FILTER_PARK_STOP), folder, f"filter_park_{name}",
-                  end_time=FILTER_PARK_STOP)
+        loop_blocks.park(corner.paths, folder, start, FILTER_PARK_STOP, f"filter_park_{name}")
         time, values = spice.read_wrdata(folder / "filter_park")
         level, tau = park_time_constant(time, values[:, 1], FILTER_PARK_TIME)
         levels.append(level)
