@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import logic_measure as measure
+from rxbench import model_build
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = ROOT / "model" / "tt.params"
@@ -24,9 +25,10 @@ STATES = ["RESET", "BIAS", "SEARCH", "FLL", "TRACK", "LOCKED", "IDLE", "FAIL"]
 
 
 def main():
-    built = subprocess.run(["make", "--no-print-directory", "model"], cwd=ROOT, capture_output=True, text=True)
-    if built.returncode != 0:
-        sys.exit(f"plot_training: make model failed:\n{built.stderr[-2000:]}")
+    try:
+        model_build.make_model()
+    except model_build.ModelBuildError as error:
+        sys.exit(f"plot_training: {error}")
     if not PARAMETERS.is_file():
         sys.exit(f"plot_training: {PARAMETERS} is missing; run `make model-params` first")
     RUN.mkdir(parents=True, exist_ok=True)
