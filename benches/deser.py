@@ -367,13 +367,15 @@ def main():
     parser.add_argument("--divider-ghz", type=float, default=8.8, help="divider-alone input frequency")
     parser.add_argument("--divider-only", action="store_true")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    spice.add_crossing_options(parser)
     args = parser.parse_args()
+    given, tag = spice.crossing(args)
 
-    base = ROOT / "build" / "deser" / args.corner
+    base = ROOT / "build" / "deser" / tag
     spice.prepare(base)
-    header = spice.header_path(base, args.corner)
+    header = spice.crossed_header(base, args.corner, given)
     netlist = spice.netlist_path(base)
-    vdd = spice.corner_values(args.corner)["vdd"]
+    vdd = given.get("vdd", spice.corner_values(args.corner)["vdd"])
     started = clock.process_time()
     pool = ThreadPoolExecutor(max_workers=args.jobs)
 

@@ -488,10 +488,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--only", choices=["pd", "vi", "filter"])
+    spice.add_crossing_options(parser)
     args = parser.parse_args()
-    folder = spice.prepare(spice.ROOT / "build" / "loop_blocks" / args.corner)
-    paths = {"header": spice.header_path(folder, args.corner), "netlist": spice.netlist_path(folder)}
-    vdd = spice.corner_values(args.corner)["vdd"]
+    given, tag = spice.crossing(args)
+    folder = spice.prepare(spice.ROOT / "build" / "loop_blocks" / tag)
+    paths = {"header": spice.crossed_header(folder, args.corner, given), "netlist": spice.netlist_path(folder)}
+    vdd = given.get("vdd", spice.corner_values(args.corner)["vdd"])
     bias, from_cell = bias_lines(paths["netlist"])
     started = cpu_seconds()
     figures = {"vi_bias_from_cell": int(from_cell)}

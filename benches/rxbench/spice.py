@@ -22,12 +22,13 @@ def corners():
         return {c["name"]: c for c in tomllib.load(handle)["corner"]}
 
 
-def corner_header(name, **overrides):
+def corner_header(name, temp=None, **overrides):
     """Header text for a corner, in the form the sign-off command writes it."""
     corner = corners()[name]
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice" / MODELS[corner["process"]]
     params = {"vdd": corner["vdd"], **corner["params"], **overrides}
-    lines = [f"* {name}", f".include {models}", ".option seed=1", f".temp {corner['temp']}"]
+    temp = corner["temp"] if temp is None else temp
+    lines = [f"* {name}", f".include {models}", ".option seed=1", f".temp {temp}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -85,6 +86,35 @@ def corner_values(corner="tt"):
         }
     c = corners()[corner]
     return {"corner": corner, "vdd": c["vdd"], "temp": c["temp"], **c["params"]}
+
+
+# crossed corners, outside sign-off
+
+CROSSINGS = ("temp", "vdd", "rspread", "cspread")
+
+
+def add_crossing_options(parser):
+    """--temp, --vdd, --rspread and --cspread, which move a bench run alone off its corner."""
+    for name in CROSSINGS:
+        parser.add_argument(f"--{name}", type=float)
+
+
+def crossing(args):
+    """The overrides that add_crossing_options read, and a folder name for them."""
+    given = {name: getattr(args, name) for name in CROSSINGS if getattr(args, name) is not None}
+    if given and os.environ.get("SIGNOFF_HEADER"):
+        raise SimError("a crossed corner is for a bench run alone, not under the sign-off command")
+    tag = args.corner + "".join(f"_{name}{value:g}" for name, value in given.items())
+    return given, tag
+
+
+def crossed_header(folder, corner, given):
+    """header_path with the crossing's temperature, supply and spreads."""
+    if not given:
+        return header_path(folder, corner)
+    path = Path(folder).resolve() / "header.spice"
+    path.write_text(corner_header(corner, **given))
+    return path
 
 
 SPICEINIT = f"osdi {OSDI}\nset num_threads=1\n"
