@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: lane link-model lane-behavioural lane-corners test unit signoff pending tables plots \
+.PHONY: lane link-model lane-behavioural lane-corners crossed-corners test unit signoff pending tables plots \
         channel ring-bands ctle-eye sampler sampler-offset loop-blocks deser clean
 
 # main job: the blocks characterised, the logic trained on the model, then the lane on transistors
@@ -19,6 +19,10 @@ link-model: model
 # the same lane with every block behavioural
 lane-behavioural:
 	$(PYTHON) benches/lane.py --corner $(CORNER) --behavioural all
+
+# each block's shortest bench at the crossed corners, outside CI; doc/corners.md records the results
+crossed-corners:
+	$(PYTHON) benches/crossed_corners.py
 
 # the lane at the two extreme corners
 lane-corners: model
