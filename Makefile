@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: lane link-model lane-behavioural lane-corners crossed-corners test unit signoff pending tables plots \
+.PHONY: lane link-model lane-behavioural lane-corners crossed-corners wire-loads test unit signoff pending tables plots \
         channel ring-bands ctle-eye sampler sampler-offset loop-blocks deser clean
 
 # main job: the blocks characterised, the logic trained on the model, then the lane on transistors
@@ -20,9 +20,13 @@ link-model: model
 lane-behavioural:
 	$(PYTHON) benches/lane.py --corner $(CORNER) --behavioural all
 
-# each block's shortest bench at the crossed corners, outside CI; doc/corners.md records the results
+# sweeps outside CI: each block's shortest bench at the crossed corners (doc/corners.md), and every
+# margin at wire_scale 1 and 2 at tt, ss and ff (doc/wire_loads.md)
 crossed-corners:
-	$(PYTHON) benches/crossed_corners.py
+	$(PYTHON) benches/sweeps.py crossed
+
+wire-loads:
+	$(PYTHON) benches/sweeps.py wires --jobs 3
 
 # the lane at the two extreme corners
 lane-corners: model

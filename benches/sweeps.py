@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench at the corners that the specification's ranges allow beyond the locked three."""
+"""Sweeps outside CI: the crossed corners, and every margin with the wire loads doubled."""
 
 import argparse
 import subprocess
@@ -50,25 +50,53 @@ def run(job):
     return name, bench, result.returncode, log
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--only", nargs="*", help="crossings to run, by name")
-    parser.add_argument("--bench", nargs="*", help="benches to run, by name")
-    args = parser.parse_args()
-
-    base = ROOT / "build" / "crossed_corners"
+def crossed_jobs(base, crossings, benches):
+    """Each block's shortest bench at the crossings that the specification's ranges allow."""
     jobs = []
     for name, corner, changes in CROSSINGS:
-        if args.only and name not in args.only:
+        if crossings and name not in crossings:
             continue
         for bench in SIGNOFF_BENCHES:
-            if not args.bench or bench in args.bench:
+            if not benches or bench in benches:
                 folder = base / name / bench
                 jobs.append((name, bench, signoff_command(bench, corner, changes, folder), base / name / f"{bench}.log"))
         for bench, script in DESIGN_BENCHES.items():
-            if not args.bench or bench in args.bench:
+            if not benches or bench in benches:
                 jobs.append((name, bench, design_command(script, corner, changes), base / name / f"{bench}.log"))
+    return jobs
+
+
+def wire_jobs(base, corners, benches):
+    """Every bench that holds a margin, at wire_scale 1 and 2, one corner a run."""
+    jobs = []
+    for corner in corners or ["tt", "ss", "ff"]:
+        for bench in SIGNOFF_BENCHES + ["lane"]:
+            if benches and bench not in benches:
+                continue
+            folder = base / corner / bench
+            command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", corner, "--out", str(folder),
+                       "--at", "wire_scale=1,2"]
+            jobs.append((corner, bench, command, base / corner / f"{bench}.log"))
+    return jobs
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sweep", choices=["crossed", "wires"])
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", nargs="*", help="crossings (crossed) or corners (wires) to run, by name")
+    parser.add_argument("--bench", nargs="*", help="benches to run, by name")
+    args = parser.parse_args()
+
+    if args.sweep == "crossed":
+        base = ROOT / "build" / "crossed_corners"
+        jobs = crossed_jobs(base, args.only, args.bench)
+    else:
+        base = ROOT / "build" / "wire_loads"
+        jobs = wire_jobs(base, args.only, args.bench)
+    if not jobs:
+        print("sweeps: no run matches the names given", file=sys.stderr)
+        return 1
 
     # Every run goes to the end and is listed, failures too, so one bench that stops costs no other.
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -77,8 +105,8 @@ def main():
     for name, bench, code, log in results:
         print(f"{name} {bench}: exit {code}, {log.relative_to(ROOT)}")
         failed += code != 0
-    print(f"crossed_corner_runs = {len(results)}")
-    print(f"crossed_corner_runs_failed = {failed}")
+    print(f"sweep_runs = {len(results)}")
+    print(f"sweep_runs_failed = {failed}")
     return 1 if failed else 0
 
 
