@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+"""Clock phase spacing at the sampler clock pins over seeded delvtrand samples."""
+
+import argparse
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rxbench import phases_measure as measure
+from rxbench import spice
+from rxbench.sampler_measure import subcircuit
+
+SEEDS = 12
+FIRST_SEED = 1
+SIGMA_ONE_FIN = 15e-3
+PHASES = measure.PHASES
+TARGET = 4.0e9
+BIAS_CURRENT = 20e-6
+SAMPLER_INPUT = 0.5
+SAMPLER_DIFFERENCE = 20e-3
+SAMPLER_SOURCE = 100
+PARALLEL_RUNS = 2
+
+# transient timing
+STEP = 1e-12
+EDGE = 20e-12
+# Every run starts from a travelling wave rather than from p = n, so the ring runs at its
+# final period from its first cycle and we save the 1.2 ns of a start from p = n, which
+# ring_bands checks. Spacing from 0.2 ns on matched that from 1.4 ns on within 0.003 ps.
+START = 0.2e-9
+CYCLES = 2
+# A retuned seed lands within about 10 % of TARGET, so runs are long enough for one 15 % slow.
+SLOWEST = 1.15
+
+# band and vctrl search
+FIRST_BAND = 3
+BANDS = 8
+PROBE_FRACTIONS = (0.35, 0.65)
+PROBE_WINDOW = 0.45e-9
+VCTRL_LOW = 0.2
+VCTRL_HIGH = 0.8
+TOLERANCE = 0.005
+REFINEMENTS = 2
+
+OP_FAILURES = ("Transient op failed", "initial timepoint")
+WIRE = "{0.15f*wire_scale}"
+
+
+def off_grid(time):
+    """Half a step off the time grid: a breakpoint a rounding error past a grid point stops ngspice."""
+    return (np.floor(time / STEP) + 0.5) * STEP
+
+
+def ring_lines(ring_cell, clock_cells, tap_cells, sampler_cells):
+    """Ring, clock and tap buffers and, unless sampler_cells is None, samplers, as in cells/cdr_lane.sp."""
+    lines = ["* ring, clock and tap buffers",
+             "Xring vctrl band0 band1 band2 " + " ".join(f"ph{k}" for k in range(PHASES))
+             + f" nbias vdd 0 {ring_cell}"]
+    for k in range(PHASES):
+        lines += [f"Xclock{k} ph{k} clk{k} vdd 0 {clock_cells[k]}",
+                  f"Xtap{k} ph{k} tap{k} vdd 0 {tap_cells[k]}"]
+    nets = ["nbias"] + [f"{net}{k}" for k in range(PHASES) for net in ("ph", "clk", "tap")]
+    if sampler_cells is not None:
+        lines += ["", "* samplers on a held input",
+                  f"Vinp inp_source 0 {SAMPLER_INPUT + SAMPLER_DIFFERENCE / 2:g}",
+                  f"Vinn inn_source 0 {SAMPLER_INPUT - SAMPLER_DIFFERENCE / 2:g}",
+                  f"Rinp inp_source inp {{{SAMPLER_SOURCE:g}*rspread}}",
+                  f"Rinn inn_source inn {{{SAMPLER_SOURCE:g}*rspread}}"]
+        lines += [f"Xsampler{k} inp inn clk{k} out{k} outb{k} vdd 0 {sampler_cells[k]}" for k in range(PHASES)]
+        nets += ["inp", "inn"] + [f"{net}{k}" for k in range(PHASES) for net in ("out", "outb")]
+    lines += ["", "* wire loads"] + [f"Cw_{net} {net} 0 {WIRE}" for net in nets]
+    return lines
+
+
+def mismatch_cells(netlist_text, seed):
+    """Copies of the ring, each buffer and each sampler with their own draws, and their names.
+
+    We draw in a fixed order from one generator a seed: the ring, the eight clock buffers,
+    the eight tap buffers, then the clock devices of the eight samplers.
+    """
+    generator = np.random.default_rng(seed)
+    ring_cell = subcircuit(netlist_text, "cdr_ring")
+    buffer_cell = subcircuit(netlist_text, "cdr_clkbuf")
+    sampler_cell = subcircuit(netlist_text, "cdr_sampler")
+    names = {"ring": f"cdr_ring_seed{seed}"}
+    text = [measure.mismatch_copy(ring_cell, names["ring"], generator, SIGMA_ONE_FIN)]
+    for role in ("clock", "tap"):
+        names[role] = [f"cdr_clkbuf_seed{seed}_{role}{k}" for k in range(PHASES)]
+        text += [measure.mismatch_copy(buffer_cell, name, generator, SIGMA_ONE_FIN) for name in names[role]]
+    names["sampler"] = [f"cdr_sampler_seed{seed}_{k}" for k in range(PHASES)]
+    text += [measure.mismatch_copy(sampler_cell, name, generator, SIGMA_ONE_FIN, gates=("clk",))
+             for name in names["sampler"]]
+    return "".join(text), names
+
+
+def vctrl_source(levels):
+    """A DC vctrl, or steps given as (time, volts) with a ramp of EDGE ending at each time."""
+    if np.isscalar(levels):
+        return f"Vctrl vctrl 0 {levels:.6f}"
+    points = [(0.0, levels[0][1])]
+    for time, volts in levels[1:]:
+        points += [(off_grid(time - EDGE), points[-1][1]), (off_grid(time), volts)]
+    return "Vctrl vctrl 0 pwl(" + " ".join(f"{t:.5e} {v:.6f}" for t, v in points) + ")"
+
+
+def deck(header, netlist, band, vctrl, stop, data_name, seed=None, samplers=True):
+    """One transient of the loaded ring at a band and vctrl; nominal devices without a seed."""
+    if seed is None:
+        copies = ""
+        names = {"ring": "cdr_ring", "clock": ["cdr_clkbuf"] * PHASES, "tap": ["cdr_clkbuf"] * PHASES,
+                 "sampler": ["cdr_sampler"] * PHASES}
+    else:
+        copies, names = mismatch_cells(Path(netlist).read_text(), seed)
+    title = "nominal" if seed is None else f"seed {seed}"
+    lines = [f"* clock phases, {title}, band {band}",
+             f".include {header}",
+             f".include {netlist}",
+             copies,
+             "* supply and bias",
+             "Vdd vdd 0 {vdd}",
+             f"Ibias vdd ibias {BIAS_CURRENT:g}",
+             "Xbias ibias vdd 0 nbias pbias vcm cdr_bias",
+             "",
+             "* band and vctrl"]
+    lines += [f"Vband{bit} band{bit} 0 " + ("{vdd}" if (band >> bit) & 1 else "0") for bit in range(3)]
+    lines += [vctrl_source(vctrl), ""]
+    lines += ring_lines(names["ring"], names["clock"], names["tap"], names["sampler"] if samplers else None)
+    lines += ["", "* travelling wave, ph0 just risen"]
+    lines += [f".ic v(ph{k})=" + ("{vdd}" if k in (0, 5, 6, 7) else "0") for k in range(PHASES)]
+    saved = " ".join(f"v(clk{k})" for k in range(PHASES))
+    lines += ["",
+              ".option klu",
+              ".control",
+              f"tran {STEP:g} {stop:.6e}",
+              f"wrdata {data_name} {saved}",
+              "let tran_end = time[length(time)-1]",
+              "print tran_end",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, stop):
+    """Clock pin waveforms of one deck.
+
+    An operating point that fails with KLU is tried once with Sparse, as the ring
+    characterisation does; each solver has failed cases that the other solved.
+    """
+    for solver in ("klu", "sparse"):
+        try:
+            spice.run(text.replace(".option klu", f".option {solver}"), folder, name, end_time=stop)
+        except spice.SimError:
+            log = folder / f"{name}.log"
+            if solver == "sparse" or not log.is_file() or not any(s in log.read_text() for s in OP_FAILURES):
+                raise
+            continue
+        time, values = spice.read_wrdata(folder / f"{name}.dat")
+        if values.shape[1] != PHASES:
+            raise measure.MeasureError(f"{name}.dat has {values.shape[1]} waveforms, {PHASES} expected")
+        # ngspice can write a time point twice at a breakpoint; the later row stands
+        keep = np.append(np.diff(time) > 0, True)
+        return time[keep], [values[keep, k] for k in range(PHASES)]
+
+
+# Band and vctrl
+
+def probe(folder, header, netlist, band, vdd):
+    """Frequency at the two probe levels of vctrl in one band, samplers left off: ((volts, hertz), ...)."""
+    low, high = (fraction * vdd for fraction in PROBE_FRACTIONS)
+    second = START + PROBE_WINDOW + START
+    stop = off_grid(second + PROBE_WINDOW + STEP)
+    text = deck(header, netlist, band, [(0.0, low), (second - START + EDGE, high)], stop,
+                f"probe{band}.dat", samplers=False)
+    time, waves = simulate(folder, f"probe{band}", text, stop)
+    edges = measure.rising_edges(time, waves, vdd / 2)
+    return ((low, measure.frequency(edges, START, START + PROBE_WINDOW)),
+            (high, measure.frequency(edges, second, second + PROBE_WINDOW)))
+
+
+def frequency_at(folder, header, netlist, band, vctrl, vdd, seed=None):
+    """Ring frequency at one band and vctrl, with the buffers but without the samplers."""
+    name = "nominal_probe" if seed is None else f"seed{seed}_probe"
+    stop = off_grid(START + PROBE_WINDOW + STEP)
+    text = deck(header, netlist, band, vctrl, stop, f"{name}.dat", seed, samplers=False)
+    time, waves = simulate(folder, name, text, stop)
+    return measure.frequency(measure.rising_edges(time, waves, vdd / 2), START, START + PROBE_WINDOW)
+
+
+def vctrl_for(points, target):
+    """vctrl for target on the line through two (volts, hertz) points."""
+    (v0, f0), (v1, f1) = points
+    if not f1 > f0 > 0:
+        raise measure.MeasureError(f"frequency does not rise with vctrl: {f0:.4g} Hz, then {f1:.4g} Hz")
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
+def band_line(lines, band):
+    """Probe points of a band; one not probed is scaled from the nearest probed band by the mean band step."""
+    if band in lines:
+        return lines[band]
+    probed = sorted(lines)
+    if len(probed) < 2:
+        raise measure.MeasureError("one probed band gives no band step")
+    first, last = probed[0], probed[-1]
+    step = np.mean([(b / a) ** (1 / (last - first)) for (_v, a), (_w, b) in zip(lines[first], lines[last])])
+    nearest = min(probed, key=lambda b: abs(b - band))
+    return tuple((volts, hertz * step ** (band - nearest)) for volts, hertz in lines[nearest])
+
+
+def settings_for(lines, target, vdd):
+    """Band and vctrl for target on the probe lines: the band whose vctrl lies nearest mid-range, as
+    ring.choose picks, with vctrl inside VCTRL_LOW to VCTRL_HIGH of vdd."""
+    middle = (VCTRL_LOW + VCTRL_HIGH) / 2 * vdd
+    best = None
+    for band in range(BANDS):
+        vctrl = vctrl_for(band_line(lines, band), target)
+        inside = VCTRL_LOW * vdd <= vctrl <= VCTRL_HIGH * vdd
+        if inside and (best is None or abs(vctrl - middle) < abs(best[1] - middle)):
+            best = (band, vctrl)
+    if best is None:
+        raise measure.MeasureError(f"no band reaches {target / 1e9:.3f} GHz with vctrl in "
+                                   f"{VCTRL_LOW} to {VCTRL_HIGH} vdd")
+    return best
+
+
+def choose(folder, header, netlist, vdd):
+    """Probe lines of the bands that we walked through, and the band and vctrl for TARGET.
+
+    We probe FIRST_BAND and its neighbour towards mid-range, then each band that the lines
+    choose until they choose a probed one.
+    """
+    middle = (VCTRL_LOW + VCTRL_HIGH) / 2 * vdd
+    lines = {}
+
+    def add(band):
+        lines[band] = probe(folder, header, netlist, band, vdd)
+        (v0, f0), (v1, f1) = lines[band]
+        print(f"band {band}: {f0 / 1e9:.4f} GHz at {v0:.4f} V, {f1 / 1e9:.4f} GHz at {v1:.4f} V", file=sys.stderr)
+
+    add(FIRST_BAND)
+    add(FIRST_BAND + (1 if vctrl_for(lines[FIRST_BAND], TARGET) > middle else -1))
+    for _attempt in range(BANDS):
+        band, vctrl = settings_for(lines, TARGET, vdd)
+        if band in lines:
+            return lines, band, vctrl
+        add(band)
+    raise measure.MeasureError(f"the band search did not settle on a probed band: {sorted(lines)}")
+
+
+# Spacing runs
+
+def stop_time(period):
+    """ph0 starts high, so its first rising edge comes about a period in, after START."""
+    return off_grid((CYCLES + 1.1) * SLOWEST * period)
+
+
+def run_phases(folder, header, netlist, band, vctrl, vdd, period, seed=None):
+    """Spacing errors (s) and period (s) at the sampler clock pins for one run."""
+    name = "nominal" if seed is None else f"seed{seed}"
+    stop = stop_time(period)
+    time, waves = simulate(folder, name, deck(header, netlist, band, vctrl, stop, f"{name}.dat", seed), stop)
+    return measure.spacing_errors(measure.rising_edges(time, waves, vdd / 2), START, CYCLES)
+
+
+def nominal(folder, header, netlist, band, points, vctrl, vdd):
+    """Nominal run, with vctrl moved along the probe line until the ring is within TOLERANCE of TARGET."""
+    slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+    for attempt in range(REFINEMENTS + 1):
+        errors, period = run_phases(folder, header, netlist, band, vctrl, vdd, 1 / TARGET)
+        if abs(1 / period / TARGET - 1) <= TOLERANCE:
+            return vctrl, errors, period
+        print(f"nominal at {vctrl:.4f} V runs at {1 / period / 1e9:.4f} GHz", file=sys.stderr)
+        if attempt < REFINEMENTS:
+            vctrl += (TARGET - 1 / period) / slope
+    raise measure.MeasureError(f"band {band} is not within {TOLERANCE:.1%} of {TARGET / 1e9:.1f} GHz "
+                               f"after {REFINEMENTS} steps of vctrl")
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--netlist", type=Path, help="cells to use instead of every cell under cells/")
+    parser.add_argument("--wire-scale", type=float, help="wire_scale in the corner header, when run alone")
+    parser.add_argument("--out", type=Path, help="run folder instead of build/clock_phases/<corner>/")
+    args = parser.parse_args()
+    if args.seeds < 2:
+        parser.error("at least two seeds are needed for a sigma")
+
+    if os.environ.get("SIGNOFF_DIR"):
+        if args.wire_scale is not None:
+            parser.error("--wire-scale is for runs outside signoff, whose header sets wire_scale")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    else:
+        corner = args.corner
+        suffix = "" if args.wire_scale is None else f"_wire{args.wire_scale:g}x"
+        folder = args.out.resolve() if args.out else spice.ROOT / "build" / "clock_phases" / f"{corner}{suffix}"
+    folder = spice.prepare(folder)
+    overrides = {} if args.wire_scale is None else {"wire_scale": args.wire_scale}
+    header = spice.header_path(folder, corner, **overrides)
+    netlist = args.netlist.resolve() if args.netlist and not os.environ.get("SIGNOFF_NETLIST") \
+        else spice.netlist_path(folder)
+    vdd = spice.corner_values(corner)["vdd"]
+
+    lines, band, vctrl = choose(folder, header, netlist, vdd)
+    vctrl, errors, period = nominal(folder, header, netlist, band, lines[band], vctrl, vdd)
+    reference = frequency_at(folder, header, netlist, band, vctrl, vdd)
+    print(f"nominal: band {band}, {vctrl:.4f} V, {1 / period / 1e9:.4f} GHz, errors (ps) "
+          f"{' '.join(f'{e * 1e12:+.3f}' for e in errors)}", file=sys.stderr)
+    searched = cpu_seconds()
+
+    # We retune each seed before its spacing run, because the mismatch of the ring's control
+    # mirrors moves its frequency by up to 26 % at the nominal band and vctrl, which the lane's
+    # loop would take out. A short run without the samplers gives the seed's frequency, and the
+    # probe lines scaled by it give the band and vctrl.
+    def one(seed):
+        hertz = frequency_at(folder, header, netlist, band, vctrl, vdd, seed)
+        seed_band, seed_vctrl = settings_for(lines, TARGET * reference / hertz, vdd)
+        seed_errors, seed_period = run_phases(folder, header, netlist, seed_band, seed_vctrl, vdd, 1 / TARGET,
+                                              seed)
+        return hertz, seed_band, seed_vctrl, seed_errors, seed_period
+
+    seeds = range(FIRST_SEED, FIRST_SEED + args.seeds)
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        results = list(pool.map(one, seeds))
+    worst = []
+    for seed, (hertz, seed_band, seed_vctrl, seed_errors, seed_period) in zip(seeds, results):
+        worst.append(measure.worst(seed_errors))
+        print(f"seed {seed}: {hertz / 1e9:.4f} GHz at the nominal setting, band {seed_band} at {seed_vctrl:.4f} V "
+              f"runs at {1 / seed_period / 1e9:.4f} GHz, errors (ps) "
+              f"{' '.join(f'{e * 1e12:+.3f}' for e in seed_errors)}, worst {worst[-1] * 1e12:.3f} ps",
+              file=sys.stderr)
+
+    mean, sigma, spread = measure.statistics(worst)
+    figure("spacing_error_3sigma_ps", spread * 1e12)
+    figure("spacing_error_sigma_ps", sigma * 1e12)
+    figure("spacing_error_mean_ps", mean * 1e12)
+    figure("seeds", len(worst))
+    figure("nominal_spacing_error_ps", measure.worst(errors) * 1e12)
+    figure("band", band)
+    figure("vctrl_v", vctrl)
+    figure("frequency_ghz", 1 / period / 1e9)
+    figure("seed_frequency_min_ghz", min(1 / r[4] for r in results) / 1e9)
+    figure("seed_frequency_max_ghz", max(1 / r[4] for r in results) / 1e9)
+    figure("untuned_frequency_min_ghz", min(r[0] for r in results) / 1e9)
+    figure("untuned_frequency_max_ghz", max(r[0] for r in results) / 1e9)
+    total = cpu_seconds()
+    print(f"CPU {searched:.0f} s for band, vctrl and nominal, {total:.0f} s in all", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, measure.MeasureError, OSError) as error:
+        print(f"clock_phases: {error}", file=sys.stderr)
+        sys.exit(1)

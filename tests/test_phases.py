@@ -1,0 +1,326 @@
+import numpy as np
+import pytest
+
+import clock_phases
+from rxbench import phases_measure as pm
+
+VDD = 0.7
+PERIOD = 250e-12
+STEP = 0.25e-12
+
+
+def square(duration, delay, period=PERIOD, edge=10e-12):
+    """Clock with linear 10 ps edges, crossing VDD/2 at delay + 5 ps and a period later."""
+    time = np.arange(0, duration, STEP)
+    phase = ((time - delay) / period) % 1.0
+    width = edge / period
+    return time, VDD * np.clip(np.minimum(phase / width, (0.5 + width - phase) / width), 0.0, 1.0)
+
+
+def phases(offsets=(0.0,) * 8, duration=2e-9, period=PERIOD):
+    """Eight phases k * period / 8 apart, each moved by its offset."""
+    waves = []
+    for k, offset in enumerate(offsets):
+        time, wave = square(duration, 20e-12 + k * period / 8 + offset, period)
+        waves.append(wave)
+    return time, waves
+
+
+def edges(time, waves):
+    return pm.rising_edges(time, waves, VDD / 2)
+
+
+# spacing
+
+def test_even_phases_have_no_error():
+    time, waves = phases()
+    errors, period = pm.spacing_errors(edges(time, waves), 0.3e-9, 4)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert np.abs(errors).max() < 1e-15
+
+
+def test_late_phase_known_answer():
+    offsets = [0.0, 0.0, 0.0, 2e-12, 0.0, 0.0, 0.0, 0.0]
+    time, waves = phases(offsets)
+    errors, period = pm.spacing_errors(edges(time, waves), 0.3e-9, 4)
+    assert errors == pytest.approx([0, 0, 2e-12, -2e-12, 0, 0, 0, 0], abs=1e-15)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert pm.worst(errors) == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_last_pair_closes_on_phase_zero():
+    offsets = [0.0] * 7 + [-3e-12]
+    time, waves = phases(offsets)
+    errors, _period = pm.spacing_errors(edges(time, waves), 0.3e-9, 3)
+    assert errors[6] == pytest.approx(-3e-12, abs=1e-15)
+    assert errors[7] == pytest.approx(3e-12, abs=1e-15)
+
+
+def test_period_of_a_faster_ring():
+    time, waves = phases(period=200e-12)
+    errors, period = pm.spacing_errors(edges(time, waves), 0.3e-9, 4)
+    assert period == pytest.approx(200e-12, rel=1e-9)
+    assert np.abs(errors).max() < 1e-15
+
+
+def test_swapped_phases_are_caught():
+    time, waves = phases()
+    waves[2], waves[3] = waves[3], waves[2]
+    with pytest.raises(pm.MeasureError, match="out of order"):
+        pm.spacing_errors(edges(time, waves), 0.3e-9, 4)
+
+
+def test_phase_late_by_a_quarter_period_is_caught():
+    offsets = [0.0, 0.0, 0.0, 0.0, 40e-12, 0.0, 0.0, 0.0]
+    time, waves = phases(offsets)
+    with pytest.raises(pm.MeasureError):
+        pm.spacing_errors(edges(time, waves), 0.3e-9, 4)
+
+
+def test_missing_edge_fails():
+    time, waves = phases()
+    gap = (time > 0.8e-9) & (time < 1.05e-9)
+    waves[5] = np.where(gap, 0.0, waves[5])
+    with pytest.raises(pm.MeasureError):
+        pm.spacing_errors(edges(time, waves), 0.3e-9, 4)
+
+
+def test_stopped_phase_fails():
+    time, waves = phases()
+    waves[6] = np.where(time > 1.0e-9, 0.0, waves[6])
+    with pytest.raises(pm.MeasureError, match="phase 6"):
+        pm.spacing_errors(edges(time, waves), 0.3e-9, 4)
+
+
+def test_too_few_cycles_fail():
+    time, waves = phases(duration=1.0e-9)
+    with pytest.raises(pm.MeasureError, match="phase 0"):
+        pm.spacing_errors(edges(time, waves), 0.3e-9, 4)
+
+
+def test_period_that_moves_fails():
+    time, slow = phases(period=260e-12)
+    _time, fast = phases(period=240e-12)
+    waves = [np.where(time < 0.9e-9, s, f) for s, f in zip(slow, fast)]
+    with pytest.raises(pm.MeasureError):
+        pm.spacing_errors(edges(time, waves), 0.3e-9, 4)
+
+
+def test_garbled_wave_fails():
+    time, waves = phases()
+    waves[1] = waves[1].copy()
+    waves[1][100] = np.nan
+    with pytest.raises(pm.MeasureError):
+        edges(time, waves)
+
+
+def test_seven_phases_fail():
+    time, waves = phases()
+    with pytest.raises(pm.MeasureError):
+        pm.rising_edges(time, waves[:7], VDD / 2)
+
+
+# frequency
+
+def test_frequency_known_answer():
+    time, waves = phases(period=200e-12)
+    assert pm.frequency(edges(time, waves), 0.2e-9, 1.2e-9) == pytest.approx(5e9, rel=1e-9)
+
+
+def test_frequency_from_the_phases_with_two_edges():
+    time, waves = phases()
+    assert pm.frequency(edges(time, waves), 0.3e-9, 0.56e-9) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_frequency_window_without_two_edges_fails():
+    time, waves = phases()
+    with pytest.raises(pm.MeasureError):
+        pm.frequency(edges(time, waves), 0.3e-9, 0.54e-9)
+
+
+def test_phases_that_disagree_on_frequency_fail():
+    time, waves = phases()
+    _time, fast = phases(period=240e-12)
+    waves[3] = fast[3]
+    with pytest.raises(pm.MeasureError, match="disagree"):
+        pm.frequency(edges(time, waves), 0.3e-9, 1.3e-9)
+
+
+# worst and statistics
+
+@pytest.mark.parametrize("errors", [[1e-12, -3e-12, 0.5e-12], [-3e-12, 1e-12, 0.5e-12], [0.5e-12, 1e-12, -3e-12]])
+def test_worst_takes_the_largest_magnitude_in_any_order(errors):
+    assert pm.worst(errors) == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("errors", [[3e-12, -1e-12], [-1e-12, 3e-12]])
+def test_worst_of_a_positive_error(errors):
+    assert pm.worst(errors) == pytest.approx(3e-12)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(pm.MeasureError):
+        pm.worst([])
+    with pytest.raises(pm.MeasureError):
+        pm.worst([1e-12, np.nan])
+
+
+def test_statistics_known_answer():
+    mean, sigma, spread = pm.statistics([1.0, 2.0, 3.0])
+    assert (mean, sigma, spread) == pytest.approx((2.0, 1.0, 5.0))
+
+
+def test_statistics_use_the_magnitude_of_the_mean():
+    mean, sigma, spread = pm.statistics([-1.0, -2.0, -3.0])
+    assert (mean, spread) == pytest.approx((-2.0, 5.0))
+
+
+def test_statistics_need_two_finite_values():
+    with pytest.raises(pm.MeasureError):
+        pm.statistics([1.0])
+    with pytest.raises(pm.MeasureError):
+        pm.statistics([1.0, np.inf])
+
+
+# mismatch draw
+
+CELL = """.subckt cell a clk y vdd vss
+* input
+Nn y a vss vss nmos_lvt l=21n nfin=1
+Nclock y clk vss vss nmos_lvt l=21n nfin=4
+Cw y vss 1f
+.ends
+"""
+
+
+def drawn(text):
+    lines = [line for line in text.splitlines() if "delvtrand" in line]
+    return {line.split()[0]: float(line.split("delvtrand=")[1]) for line in lines}
+
+
+def test_copy_renames_and_draws_every_device():
+    text = pm.mismatch_copy(CELL, "cell_seed1", np.random.default_rng(1), 15e-3)
+    assert text.splitlines()[0] == ".subckt cell_seed1 a clk y vdd vss"
+    assert set(drawn(text)) == {"Nn", "Nclock"}
+    assert "Cw y vss 1f" in text
+
+
+def test_copy_with_gates_draws_only_those_devices():
+    text = pm.mismatch_copy(CELL, "cell_seed1", np.random.default_rng(1), 15e-3, gates=("clk",))
+    assert set(drawn(text)) == {"Nclock"}
+    assert "Nn y a vss vss nmos_lvt l=21n nfin=1\n" in text
+
+
+def test_draw_sigma_falls_with_root_of_fins():
+    devices = "".join(f"N{k} y a vss vss nmos_lvt l=21n nfin={1 if k % 2 else 4}\n" for k in range(4000))
+    text = pm.mismatch_copy(f".subckt big a y vss\n{devices}.ends\n", "big_seed", np.random.default_rng(7), 15e-3)
+    values = drawn(text)
+    one = np.array([v for name, v in values.items() if int(name[1:]) % 2])
+    four = np.array([v for name, v in values.items() if not int(name[1:]) % 2])
+    assert one.std() == pytest.approx(15e-3, rel=0.06)
+    assert four.std() == pytest.approx(7.5e-3, rel=0.06)
+
+
+def test_same_seed_same_draw_and_copies_differ():
+    first = pm.mismatch_copy(CELL, "x", np.random.default_rng(3), 15e-3)
+    again = pm.mismatch_copy(CELL, "x", np.random.default_rng(3), 15e-3)
+    assert first == again
+    generator = np.random.default_rng(3)
+    one = drawn(pm.mismatch_copy(CELL, "x", generator, 15e-3))
+    two = drawn(pm.mismatch_copy(CELL, "y", generator, 15e-3))
+    assert one["Nn"] != two["Nn"]
+
+
+@pytest.mark.parametrize("cell", [
+    CELL.replace("Cw y vss 1f", "Xinner y vss inner"),
+    CELL.replace("nfin=1", "nfin=1 delvtrand=0.01"),
+    CELL.replace("nfin=4", "l=21n"),
+])
+def test_copy_refuses_what_would_escape_the_draw(cell):
+    with pytest.raises(pm.MeasureError):
+        pm.mismatch_copy(cell, "x", np.random.default_rng(1), 15e-3)
+
+
+def test_copy_without_the_gate_net_fails():
+    with pytest.raises(pm.MeasureError):
+        pm.mismatch_copy(CELL, "x", np.random.default_rng(1), 15e-3, gates=("ck",))
+
+
+# bench deck and search
+
+def cells_text():
+    root = clock_phases.spice.ROOT / "cells"
+    names = ("cdr_bias", "cdr_ring", "cdr_clkbuf", "cdr_sampler")
+    return "".join((root / f"{name}.sp").read_text() for name in names)
+
+
+def test_deck_draws_ring_buffers_and_sampler_clock_devices(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text())
+    text = clock_phases.deck("header.spice", netlist, 3, 0.38, 1.3e-9, "seed1.dat", seed=1)
+    devices = {}
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            block = line.split()[1]
+        elif "delvtrand" in line:
+            devices.setdefault(block, []).append(line.split()[0])
+    ring_devices = sum(1 for line in clock_phases.subcircuit(netlist.read_text(), "cdr_ring").splitlines()
+                       if line.startswith("N"))
+    assert len(devices["cdr_ring_seed1"]) == ring_devices
+    assert sum(1 for name in devices if "clkbuf" in name) == 16
+    assert sorted(devices["cdr_sampler_seed1_0"]) == ["Nprelatn", "Nprelatp", "Nprexn", "Nprexp", "Ntail"]
+    for k in range(8):
+        assert f"Xclock{k} ph{k} clk{k} vdd 0 cdr_clkbuf_seed1_clock{k}" in text
+        assert f"Xsampler{k} inp inn clk{k} out{k} outb{k} vdd 0 cdr_sampler_seed1_{k}" in text
+        assert f"Cw_clk{k} clk{k} 0 {{0.15f*wire_scale}}" in text
+    assert "Vdd vdd 0 {vdd}" in text
+
+
+def test_vctrl_for_known_answer():
+    assert clock_phases.vctrl_for(((0.2, 3.5e9), (0.4, 4.5e9)), 4.0e9) == pytest.approx(0.3)
+    with pytest.raises(pm.MeasureError):
+        clock_phases.vctrl_for(((0.2, 4.5e9), (0.4, 3.5e9)), 4.0e9)
+
+
+@pytest.mark.parametrize("base, expected", [(3.0e9, 3), (2.2e9, 6), (3.9e9, 0)])
+def test_search_ends_on_the_band_nearest_mid_range(monkeypatch, base, expected):
+    vdd = 0.7
+
+    def fake(folder, header, netlist, band, vdd):
+        return tuple((v, base * 1.1 ** band * (0.8 + 0.4 * v / vdd)) for v in (0.35 * vdd, 0.65 * vdd))
+
+    monkeypatch.setattr(clock_phases, "probe", fake)
+    lines, band, vctrl = clock_phases.choose(None, None, None, vdd)
+    assert band in lines
+    every = {b: clock_phases.vctrl_for(fake(None, None, None, b, vdd), 4.0e9) for b in range(8)}
+    assert band == min(every, key=lambda b: abs(every[b] - vdd / 2)) == expected
+    assert vctrl == pytest.approx(every[band])
+
+
+def test_search_fails_when_no_band_reaches_the_target(monkeypatch):
+    def fake(folder, header, netlist, band, vdd):
+        return tuple((v, 6e9 * 1.1 ** band * (0.8 + 0.4 * v / vdd)) for v in (0.35 * vdd, 0.65 * vdd))
+
+    monkeypatch.setattr(clock_phases, "probe", fake)
+    with pytest.raises(pm.MeasureError, match="no band"):
+        clock_phases.choose(None, None, None, 0.7)
+
+
+def test_band_line_scales_by_the_probed_step():
+    lines = {2: ((0.2, 3.0e9), (0.4, 3.3e9)), 4: ((0.2, 3.63e9), (0.4, 3.993e9))}
+    (_v0, f0), (_v1, f1) = clock_phases.band_line(lines, 6)
+    assert (f0, f1) == pytest.approx((3.63e9 * 1.21, 3.993e9 * 1.21), rel=1e-9)
+    (_v0, f0), _high = clock_phases.band_line(lines, 1)
+    assert f0 == pytest.approx(3.0e9 / 1.1, rel=1e-9)
+    assert clock_phases.band_line(lines, 2) == lines[2]
+    with pytest.raises(pm.MeasureError):
+        clock_phases.band_line({2: lines[2]}, 3)
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.0, 3), (1.1 ** 2, 1), (1.1 ** -3, 6)])
+def test_a_slow_or_fast_seed_moves_band(ratio, expected):
+    vdd = 0.7
+    lines = {b: tuple((v, 3.0e9 * 1.1 ** b * (0.8 + 0.4 * v / vdd)) for v in (0.245, 0.455)) for b in (3, 4)}
+    band, vctrl = clock_phases.settings_for(lines, 4.0e9 / ratio, vdd)
+    assert band == expected
+    assert 0.2 * vdd <= vctrl <= 0.8 * vdd
