@@ -1,0 +1,383 @@
+#!/usr/bin/env python3
+"""Signal detector on the CTLE output: assert and release delays, threshold and hysteresis."""
+
+import argparse
+import os
+import resource
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ctle_eye
+from rxbench import prbs, spice, tx
+from rxbench import sigdet_measure as measure
+from rxbench.waveform import MeasureError
+
+ROOT = spice.ROOT
+UI = tx.UI
+PARALLEL_RUNS = 2
+
+# real path
+LEAD_BITS = 32
+DATA_BITS = prbs.PERIOD
+# The release window is the 20 ns requirement and 2 ns more, so a late release is measured.
+TAIL = 22e-9
+# A data edge at the CTLE input is where the pad differential passes half the TX's level
+# into a matched load.
+EDGE_LEVEL = tx.LEG_AMPLITUDE / 2
+# 3 ps took 0.56 of the CPU of 2 ps at ff, and 5 ps moved no figure against 2 ps at tt. At ff
+# 4 and 5 ps stopped with "timestep too small" at the channel's far end within 40 ps, and with
+# clocked samplers 2 and 3 ps did, so a run that stops so runs again with a shorter step.
+STEPS = (3e-12, 2e-12, 1e-12)
+NOISE_SEED = 7
+NOISE_SPACING = 10e-12
+# The density is flat at 5 nV/sqrt(Hz) to 20 GHz at tt and has fallen 15 times by 1 THz;
+# the total to 1 THz is 10 % above that to 200 GHz.
+NOISE_POINTS_PER_DECADE = 10
+NOISE_START = 1e6
+NOISE_STOP = 1e12
+
+# threshold search
+# CTLE output common mode at every corner; the detector's input is AC coupled
+COMMON_MODE = 0.525
+SOURCE_OHMS = 300
+# 1100: the transition density of PRBS7, with linear edges of the TX's 20-80 % time
+CLOCK_HALF_PERIOD = 2 * UI
+CLOCK_EDGE = tx.EDGE_20_80 / 0.6
+THRESHOLD_LEAD = 2e-9
+WINDOW = 20e-9
+# The release runs assert at the top of the range first.
+ASSERT_TIME = 4e-9
+SEARCH_LOW = 0.0
+SEARCH_HIGH = 0.128
+RESOLUTION = 1e-3
+THRESHOLD_STEP = 5e-12
+
+# input capacitance, a leg of a differential drive, at the top of the data's band
+CAP_FREQUENCY = 8e9
+
+LOGIC_INPUT = """.subckt logic_input a y vdd vss
+Nn y a vss vss nmos_lvt l=21n nfin=2
+Np y a vdd vdd pmos_lvt l=21n nfin=2
+.ends logic_input
+"""
+
+CTLE = "Xctle padp padn outp outn nbias vdd 0 cdr_ctle\n"
+WIRE = "Cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
+
+
+def pwl_lines(name, nodes, points):
+    """A B source holding a PWL of time; unlike a PWL V source it sets no breakpoints."""
+    values = [f"{t * 1e12:.4f}p, {v:.6f}" for t, v in points]
+    lines = [f"B{name} {nodes} V = pwl(time,"]
+    lines += ["+ " + ", ".join(values[i:i + 6]) + ("," if i + 6 < len(values) else ")")
+              for i in range(0, len(values), 6)]
+    return lines
+
+
+def transmitter(levels, stop):
+    """tx.link_levels with each leg a B source of the same corners, held to stop.
+
+    A B source's pwl carries its last segment on past its last corner, so we end it with a flat one.
+    """
+    corners = tx.points(levels, UI)
+    corners.append((stop, corners[-1][1]))
+    lines = [f".include {tx.CHANNEL}", "* bench transmitter"]
+    for leg, sign in (("p", 1), ("n", -1)):
+        points = [(t, tx.COMMON_MODE + sign * tx.LEG_AMPLITUDE * level) for t, level in corners]
+        lines += pwl_lines(f"tx{leg}", f"tx{leg}_source 0", points)
+        lines.append(f"Rtx{leg} tx{leg}_source tx{leg} {tx.LEG_OHMS}")
+    lines += ["Xchannel txp txn farp farn channel", "Xpads farp farn padp padn module_pads"]
+    return "\n".join(lines) + "\n"
+
+
+def front(corner, header, netlist, link, clocked=False):
+    """Pads, termination, CTLE and eight samplers as in ctle_eye, the CTLE driving ctlep/ctlen.
+
+    The samplers' clocks are held low, as in ctle_eye's pulse runs, because clocked samplers force
+    steps of 1 to 2 ps through the silent tails; clocked runs them at the lane's eight phases.
+    """
+    text = ctle_eye.front(corner, header, netlist, link, tx.START + UI / 2 if clocked else None)
+    if text.count(CTLE) != 1:
+        raise MeasureError("the CTLE eye front end no longer has the CTLE instance this bench expects")
+    return (text.replace(CTLE, "Xctle padp padn ctlep ctlen nbias vdd 0 cdr_ctle\n")
+            + "".join(WIRE.format(net=net) for net in ("ctlep", "ctlen", "sd", "sd_load")))
+
+
+def detector():
+    return ("* detector on its own supply, into a logic input\n"
+            "Vsigdet vdd_sigdet 0 {vdd}\n"
+            "Xsigdet outp outn nbias vdd_sigdet 0 sd cdr_sigdet\n"
+            "Xsd_load sd sd_load vdd 0 logic_input\n")
+
+
+# Real path
+
+def path_levels(case):
+    """TX levels of a run: silent, PRBS7, then silent at the common mode or held at the last bit."""
+    bits = prbs.prbs7(DATA_BITS)
+    data = [1.0 if bit else -1.0 for bit in bits]
+    tail_bits = int(np.ceil(TAIL / UI))
+    if case == "common_mode":
+        tail = [0.0] * tail_bits
+    elif case == "held":
+        tail = [data[-1]] * tail_bits
+    else:
+        raise ValueError(f"no run case {case!r}")
+    return [0.0] * LEAD_BITS + data + tail
+
+
+def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=False):
+    levels = path_levels(case)
+    stop = tx.START + len(levels) * UI
+    count = int(np.ceil(stop / NOISE_SPACING)) + 1
+    noise = measure.noise_points(noise_rms, count, NOISE_SEED)
+    noise_time = np.arange(count) * NOISE_SPACING
+    lines = ["* CTLE output noise, seeded"]
+    lines += pwl_lines("noisep", "outp ctlep", zip(noise_time, noise / 2))
+    lines += pwl_lines("noisen", "outn ctlen", zip(noise_time, -noise / 2))
+    deck = (front(corner, header, netlist, transmitter(levels, stop), clocked) + "\n".join(lines) + "\n" + detector()
+            + f"""* The operating point at ff (-40 C) does not converge without a shunt on every node, as in
+* the lane. 1 Gohm on the detector's 1 Mohm gate nodes moves them 0.2 mV, alike on both.
+.options rshunt=1e9
+.options klu
+.tran 1p {stop:.4e} 0 {step:.1e}
+.control
+save time v(sd) v(padp) v(padn) i(Vsigdet)
+run
+wrdata {name}.dat v(sd) v(padp) v(padn) i(Vsigdet)
+let tran_end = time[length(time)-1]
+print tran_end
+.endc
+.end
+""")
+    return deck, stop
+
+
+def noise_deck(corner, header, netlist):
+    """The silent path for .noise, the detector as load; KLU breaks .noise, and ff needs the shunts."""
+    link = tx.link_levels([0.0], UI, "padp", "padn", ac=1.0)
+    text = ctle_eye.front(corner, header, netlist, link)
+    return text + WIRE.format(net="sd") + WIRE.format(net="sd_load") + detector() + f""".options sparse
+.options rshunt=1e9
+.control
+op
+noise v(outp, outn) Vtxp dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+
+
+def read_path(path):
+    data = load(path)
+    if data.shape[1] != 8 or data.shape[0] < 2:
+        raise MeasureError(f"{path}: expected time and four vectors, found shape {data.shape}")
+    if not all(np.array_equal(data[:, 0], data[:, k]) for k in (2, 4, 6)):
+        raise MeasureError(f"{path}: the vectors have different time axes")
+    time = data[:, 0]
+    return time, data[:, 1], data[:, 3] - data[:, 5], -data[:, 7]
+
+
+def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=False):
+    for step in STEPS:
+        deck, stop = path_deck(corner, header, netlist, case, noise_rms, case, step, clocked)
+        try:
+            spice.run(deck, folder, case, end_time=stop)
+            break
+        except spice.SimError:
+            log = folder / f"{case}.log"
+            if step == STEPS[-1] or not log.is_file() or "Timestep too small" not in log.read_text():
+                raise
+    time, sd, pads, current = read_path(folder / f"{case}.dat")
+    first = measure.first_edge(time, pads, EDGE_LEVEL)
+    last = measure.last_edge(time, pads, EDGE_LEVEL)
+    return {
+        "assert": measure.assert_delay(time, sd, vdd, first, last),
+        "release": measure.release_delay(time, sd, vdd, last),
+        "power_data": measure.mean_power(time, current, vdd, first, last),
+        "power_idle": measure.mean_power(time, current, vdd, time[0], first),
+    }
+
+
+# Input capacitance
+
+def capacitance_deck(header, netlist):
+    """Detector and one sampler in precharge, each driven differentially at CAP_FREQUENCY."""
+    lines = ["* signal detector and sampler input capacitance", f".include {header}", f".include {netlist}",
+             LOGIC_INPUT, "Vsupply vdd 0 {vdd}", "Vbias_supply vbias 0 {vdd}",
+             f"Ibias vbias ibias {ctle_eye.BIAS_CURRENT}", "Xbias ibias vdd 0 nbias pbias vcm cdr_bias"]
+    for name in ("detector", "sampler"):
+        lines += [f"V{name}p {name}p 0 dc {COMMON_MODE} ac 0.5", f"V{name}n {name}n 0 dc {COMMON_MODE} ac 0.5 180"]
+    lines += ["Xsigdet detectorp detectorn nbias vdd 0 sd cdr_sigdet", "Xsd_load sd sd_load vdd 0 logic_input",
+              "Vclock clock 0 0", "Xsampler samplerp samplern clock q qb vdd 0 cdr_sampler"]
+    lines += [WIRE.format(net=net).strip() for net in ("nbias", "pbias", "vcm", "sd", "sd_load", "q", "qb")]
+    lines += [".options rshunt=1e9", f".ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}", ".control", "run"]
+    lines += [f"let {name}_cap = imag(-i(V{name}p)) / (2 * pi * {CAP_FREQUENCY:g} * 0.5)"
+              for name in ("detector", "sampler")]
+    lines += ["print detector_cap sampler_cap", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitances(folder, header, netlist):
+    found = spice.measures(spice.run(capacitance_deck(header, netlist), folder, "capacitance"))
+    values = [found.get(f"{name}_cap") for name in ("detector", "sampler")]
+    if any(value is None or not value > 0 for value in values):
+        raise MeasureError(f"the capacitance run gave {values}")
+    return values
+
+
+# Threshold search at the detector's input
+
+def clock_points(segments, common_mode, sign):
+    """PWL corners of one leg of a 1100 clock; segments are (peak differential, half periods)."""
+    points = [(0.0, common_mode)]
+    t = THRESHOLD_LEAD
+    polarity = 1
+    for amplitude, count in segments:
+        for _ in range(count):
+            points += [(t - CLOCK_EDGE / 2, points[-1][1]),
+                       (t + CLOCK_EDGE / 2, common_mode + sign * polarity * amplitude / 2)]
+            polarity = -polarity
+            t += CLOCK_HALF_PERIOD
+    return points, t
+
+
+def threshold_deck(header, netlist, segments, name):
+    lines = [f"* signal detector threshold, {name}", f".include {header}", f".include {netlist}", LOGIC_INPUT,
+             "Vsupply vdd 0 {vdd}", "Vbias_supply vbias 0 {vdd}", f"Ibias vbias ibias {ctle_eye.BIAS_CURRENT}",
+             "Xbias ibias vdd 0 nbias pbias vcm cdr_bias"]
+    for leg, sign in (("p", 1), ("n", -1)):
+        points, stop = clock_points(segments, COMMON_MODE, sign)
+        values = " ".join(f"{t * 1e12:.3f}p {v:.6f}" for t, v in points)
+        lines += [f"Vclock{leg} source{leg} 0 PWL({values})",
+                  f"Rsource{leg} source{leg} in{leg} {{{SOURCE_OHMS}*rspread}}"]
+    lines += ["Xsigdet inp inn nbias vdd 0 sd cdr_sigdet", "Xsd_load sd sd_load vdd 0 logic_input"]
+    lines += [WIRE.format(net=net).strip() for net in ("inp", "inn", "nbias", "pbias", "vcm", "sd", "sd_load")]
+    # At ff a run stopped on ibias, where the bench current meets its diode, until every node had a shunt.
+    lines += [".options rshunt=1e9", f".tran 1p {stop:.4e} 0 {THRESHOLD_STEP:.1e}", ".control", "run",
+              f"wrdata {name}.dat v(sd)", "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def half_periods(duration):
+    """Half periods that cover duration, and one more so the window ends inside the run."""
+    return int(np.ceil(duration / CLOCK_HALF_PERIOD)) + 1
+
+
+def read_sd(path):
+    data = load(path)
+    if data.shape[1] != 2 or data.shape[0] < 2:
+        raise MeasureError(f"{path}: expected time and sd, found shape {data.shape}")
+    return data[:, 0], data[:, 1]
+
+
+def asserts(folder, header, netlist, vdd, amplitude):
+    """Whether a clock of this peak differential asserts sd within the window."""
+    name = f"assert_{amplitude * 1e6:.0f}uv"
+    deck, stop = threshold_deck(header, netlist, [(amplitude, half_periods(WINDOW))], name)
+    spice.run(deck, folder, name, end_time=stop)
+    time, sd = read_sd(folder / f"{name}.dat")
+    return measure.crossed_within(time, sd, vdd, THRESHOLD_LEAD, WINDOW, rising=True)
+
+
+def holds(folder, header, netlist, vdd, amplitude):
+    """Whether sd, asserted at the top of the range, stays up for the window once the clock drops to this."""
+    name = f"hold_{amplitude * 1e6:.0f}uv"
+    first = half_periods(ASSERT_TIME)
+    deck, stop = threshold_deck(header, netlist, [(SEARCH_HIGH, first), (amplitude, half_periods(WINDOW))], name)
+    spice.run(deck, folder, name, end_time=stop)
+    time, sd = read_sd(folder / f"{name}.dat")
+    step = THRESHOLD_LEAD + first * CLOCK_HALF_PERIOD - CLOCK_EDGE / 2
+    return not measure.crossed_within(time, sd, vdd, step, WINDOW, rising=False)
+
+
+def thresholds(folder, header, netlist, vdd, pool):
+    def search(test):
+        return measure.bisect(lambda a: test(folder, header, netlist, vdd, a), SEARCH_LOW, SEARCH_HIGH, RESOLUTION)
+
+    assert_bracket, hold_bracket = pool.map(search, (asserts, holds))
+    return float(np.mean(assert_bracket)), float(np.mean(hold_bracket))
+
+
+# Bench
+
+def measure_corner(folder, corner, header, netlist, clocked=False):
+    vdd = spice.corner_values(corner)["vdd"]
+    folder = spice.prepare(folder)
+    log = spice.run(noise_deck(corner, header, netlist), folder, "noise")
+    noise_rms = measure.noise_total(spice.measures(log))
+    detector_cap, sampler_cap = capacitances(folder, header, netlist)
+
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        common_mode, held = pool.map(
+            lambda case: path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked),
+            ("common_mode", "held"))
+        assert_threshold, release_threshold = thresholds(folder, header, netlist, vdd, pool)
+
+    return {
+        "assert_ns": measure.worse(common_mode["assert"], held["assert"]) * 1e9,
+        "release_ns": measure.worse(common_mode["release"], held["release"]) * 1e9,
+        "release_common_mode_ns": common_mode["release"] * 1e9,
+        "release_held_ns": held["release"] * 1e9,
+        "threshold_mv": assert_threshold * 1e3,
+        "release_threshold_mv": release_threshold * 1e3,
+        "hysteresis_mv": (assert_threshold - release_threshold) * 1e3,
+        "power_uw": common_mode["power_data"] * 1e6,
+        "power_idle_uw": common_mode["power_idle"] * 1e6,
+        "noise_rms_mv": noise_rms * 1e3,
+        "input_cap_ff": detector_cap * 1e15,
+        "sampler_cap_ff": sampler_cap * 1e15,
+    }
+
+
+def characterise(folder, corner, header, netlist):
+    """The model's sigdet_threshold (V, the assert threshold), sigdet_assert and sigdet_release (s)."""
+    figures = measure_corner(folder, corner, header, netlist)
+    return {
+        "sigdet_threshold": figures["threshold_mv"] * 1e-3,
+        "sigdet_assert": figures["assert_ns"] * 1e-9,
+        "sigdet_release": figures["release_ns"] * 1e-9,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--clocked-samplers", action="store_true",
+                        help="outside sign-off: clock the samplers in the path runs, at several times the CPU")
+    args = parser.parse_args()
+
+    values = spice.corner_values(args.corner)
+    corner = values["corner"]
+    run_name = f"{corner}_clocked" if args.clocked_samplers else corner
+    folder = spice.prepare(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sigdet" / run_name)
+    header = spice.header_path(folder, corner)
+    netlist = spice.netlist_path(folder)
+    started = clock.process_time()
+
+    figures = measure_corner(folder, corner, header, netlist, args.clocked_samplers)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = clock.process_time() - started + children.ru_utime + children.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+
+
+if __name__ == "__main__":
+    main()

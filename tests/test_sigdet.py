@@ -1,0 +1,258 @@
+import numpy as np
+import pytest
+
+import sigdet
+from rxbench import sigdet_measure as measure
+from rxbench.waveform import MeasureError
+
+VDD = 0.7
+STEP = 1e-12
+
+
+def square(time, start, stop, amplitude, half_period=125e-12, edge=30e-12, after=0.0):
+    """Silent, then a clock of peak amplitude from start to stop with linear edges, then `after`."""
+    corners, values = [0.0, start - edge / 2], [0.0, 0.0]
+    level, t = amplitude, start
+    for _ in range(round((stop - start) / half_period)):
+        corners += [t + edge / 2, t + half_period - edge / 2]
+        values += [level, level]
+        level = -level
+        t += half_period
+    corners += [t + edge / 2, time[-1]]
+    values += [after, after]
+    return np.interp(time, corners, values)
+
+
+def logic(time, changes, initial=0.0, edge=20e-12):
+    """sd that starts at initial and toggles at each change time with linear edges (times at mid-swing)."""
+    corners, values = [time[0]], [initial]
+    level = initial
+    for change in changes:
+        corners += [change - edge / 2, change + edge / 2]
+        values += [level, VDD - level]
+        level = VDD - level
+    corners.append(time[-1])
+    values.append(level)
+    return np.interp(time, corners, values)
+
+
+@pytest.fixture
+def time():
+    return np.arange(0, 40e-9, STEP)
+
+
+# data edges at the CTLE input
+
+def test_first_and_last_edges_of_a_burst_to_common_mode(time):
+    pads = square(time, 2e-9, 10e-9, 0.2)
+    # A 30 ps edge from 0 to 0.2 passes 0.1 half way, at its centre.
+    assert measure.first_edge(time, pads, 0.1) == pytest.approx(2e-9, abs=0.5e-12)
+    assert measure.last_edge(time, pads, 0.1) == pytest.approx(10e-9, abs=0.5e-12)
+
+
+def test_last_edge_before_a_held_level(time):
+    pads = square(time, 2e-9, 10e-9, 0.2, after=0.2)
+    # the clock's last level is -0.2, so the final edge runs to the held +0.2 and passes +0.1 at 7.5 ps
+    assert measure.last_edge(time, pads, 0.1) == pytest.approx(10e-9 + 7.5e-12, abs=0.5e-12)
+
+
+def test_edges_of_a_negative_first_bit(time):
+    pads = square(time, 2e-9, 10e-9, -0.2)
+    assert measure.first_edge(time, pads, 0.1) == pytest.approx(2e-9, abs=0.5e-12)
+
+
+def test_no_edge_fails(time):
+    with pytest.raises(MeasureError):
+        measure.first_edge(time, 0.05 * np.sin(time * 1e10), 0.1)
+    with pytest.raises(MeasureError):
+        measure.last_edge(time, np.zeros_like(time), 0.1)
+
+
+# assert and release
+
+def test_assert_delay_known_answer(time):
+    sd = logic(time, [3.5e-9, 25e-9])
+    assert measure.assert_delay(time, sd, VDD, 2e-9, 10e-9) == pytest.approx(1.5e-9, abs=0.5e-12)
+
+
+def test_assert_delay_is_the_last_rise_when_sd_drops_out(time):
+    sd = logic(time, [2.5e-9, 4e-9, 6e-9, 25e-9])
+    assert measure.assert_delay(time, sd, VDD, 2e-9, 10e-9) == pytest.approx(4e-9, abs=0.5e-12)
+
+
+def test_assert_fails_when_sd_is_high_during_the_silent_lead(time):
+    sd = logic(time, [1e-9, 1.5e-9, 3e-9, 25e-9])
+    with pytest.raises(MeasureError, match="before the first data edge"):
+        measure.assert_delay(time, sd, VDD, 2e-9, 10e-9)
+
+
+def test_assert_fails_on_an_inverted_sd(time):
+    sd = logic(time, [3.5e-9, 25e-9], initial=VDD)
+    with pytest.raises(MeasureError):
+        measure.assert_delay(time, sd, VDD, 2e-9, 10e-9)
+
+
+def test_assert_fails_without_a_rise(time):
+    with pytest.raises(MeasureError):
+        measure.assert_delay(time, np.zeros_like(time), VDD, 2e-9, 10e-9)
+
+
+def test_release_delay_known_answer(time):
+    sd = logic(time, [3e-9, 18e-9])
+    assert measure.release_delay(time, sd, VDD, 10e-9) == pytest.approx(8e-9, abs=0.5e-12)
+
+
+def test_release_delay_is_the_last_fall_when_sd_chatters(time):
+    sd = logic(time, [3e-9, 12e-9, 14e-9, 21e-9])
+    assert measure.release_delay(time, sd, VDD, 10e-9) == pytest.approx(11e-9, abs=0.5e-12)
+
+
+def test_release_fails_without_a_fall(time):
+    sd = logic(time, [3e-9])
+    with pytest.raises(MeasureError, match="still high"):
+        measure.release_delay(time, sd, VDD, 10e-9)
+
+
+def test_release_fails_when_sd_fell_before_the_data_stopped(time):
+    sd = logic(time, [3e-9, 9e-9])
+    with pytest.raises(MeasureError, match="low at the last data edge"):
+        measure.release_delay(time, sd, VDD, 10e-9)
+
+
+def test_garbled_waveforms_fail(time):
+    sd = logic(time, [3e-9, 18e-9])
+    sd[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.release_delay(time, sd, VDD, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.assert_delay(time[::-1], logic(time, [3e-9]), VDD, 2e-9, 10e-9)
+
+
+@pytest.mark.parametrize("first, second", [(3e-9, 8e-9), (8e-9, 3e-9)])
+def test_worse_release_in_either_order(first, second):
+    assert measure.worse(first, second) == 8e-9
+
+
+# threshold runs
+
+def test_crossed_within_the_window(time):
+    sd = logic(time, [12e-9])
+    assert measure.crossed_within(time, sd, VDD, 2e-9, 20e-9, rising=True)
+    assert not measure.crossed_within(time, sd, VDD, 2e-9, 5e-9, rising=True)
+
+
+def test_a_fall_is_not_a_rise(time):
+    sd = logic(time, [5e-9, 12e-9])
+    assert measure.crossed_within(time, sd, VDD, 6e-9, 10e-9, rising=False)
+    with pytest.raises(MeasureError, match="already high"):
+        measure.crossed_within(time, sd, VDD, 6e-9, 10e-9, rising=True)
+
+
+def test_window_past_the_run_fails(time):
+    with pytest.raises(MeasureError, match="outside"):
+        measure.crossed_within(time, logic(time, [5e-9]), VDD, 30e-9, 20e-9, rising=True)
+
+
+def test_bisection_finds_a_known_boundary():
+    tried = []
+
+    def passes(amplitude):
+        tried.append(amplitude)
+        return amplitude >= 0.0423
+
+    low, high = measure.bisect(passes, 0.0, 0.128, 1e-3)
+    assert low < 0.0423 <= high
+    assert high - low <= 1e-3 + 1e-12
+    assert len(tried) == 2 + 7
+
+
+def test_bisection_fails_on_a_bracket_on_one_side():
+    with pytest.raises(MeasureError, match="low end"):
+        measure.bisect(lambda a: True, 0.0, 0.128, 1e-3)
+    with pytest.raises(MeasureError, match="high end"):
+        measure.bisect(lambda a: a > 0.2, 0.0, 0.128, 1e-3)
+
+
+# noise and power
+
+def test_pwl_rms_known_answers():
+    assert measure.pwl_rms([0.3, 0.3, 0.3]) == pytest.approx(0.3)
+    assert measure.pwl_rms([0.0, 1.0]) == pytest.approx(np.sqrt(1 / 3))
+    assert measure.pwl_rms([-1.0, 1.0]) == pytest.approx(np.sqrt(1 / 3))
+
+
+def test_noise_points_have_the_rms_and_follow_the_seed():
+    points = measure.noise_points(1.6e-3, 4000, 7)
+    fine = np.interp(np.arange(0, 3999, 0.01), np.arange(4000), points)
+    assert np.sqrt(np.mean(fine ** 2)) == pytest.approx(1.6e-3, rel=1e-3)
+    assert np.array_equal(points, measure.noise_points(1.6e-3, 4000, 7))
+    assert not np.array_equal(points, measure.noise_points(1.6e-3, 4000, 8))
+    assert abs(np.mean(points)) < 1e-4
+
+
+def test_noise_needs_a_positive_rms_and_points():
+    for rms, count in ((0.0, 100), (-1e-3, 100), (float("nan"), 100), (1e-3, 1)):
+        with pytest.raises(MeasureError):
+            measure.noise_points(rms, count, 7)
+    with pytest.raises(MeasureError):
+        measure.pwl_rms([0.1])
+
+
+def test_noise_total_from_the_log():
+    assert measure.noise_total({"onoise_total": 1.46e-3}) == 1.46e-3
+    for found in ({}, {"onoise_total": 0.0}, {"onoise_total": float("nan")}):
+        with pytest.raises(MeasureError):
+            measure.noise_total(found)
+
+
+def test_mean_power_known_answer(time):
+    current = np.where(time < 10e-9, 10e-6, 20e-6)
+    assert measure.mean_power(time, current, VDD, 0.0, 10e-9 - STEP) == pytest.approx(7e-6)
+    assert measure.mean_power(time, current, VDD, 0.0, 20e-9) == pytest.approx(10.5e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, current, VDD, 30e-9, 50e-9)
+
+
+# bench pieces
+
+def test_held_run_holds_the_last_bit_and_common_mode_run_goes_to_zero():
+    held = sigdet.path_levels("held")
+    common_mode = sigdet.path_levels("common_mode")
+    data_end = sigdet.LEAD_BITS + sigdet.DATA_BITS
+    assert held[:data_end] == common_mode[:data_end]
+    assert set(held[data_end:]) == {held[data_end - 1]}
+    assert set(common_mode[data_end:]) == {0.0}
+    assert set(common_mode[:sigdet.LEAD_BITS]) == {0.0}
+    assert (len(held) - data_end) * sigdet.UI >= sigdet.TAIL
+    with pytest.raises(ValueError):
+        sigdet.path_levels("silent")
+
+
+def test_transmitter_ends_flat_at_the_stop():
+    # A B source's pwl runs its last segment on, so the last corner must be the stop time.
+    stop = 5e-9
+    text = sigdet.transmitter([0.0, 1.0, -1.0, 0.0], stop)
+    legs = [line for line in text.splitlines() if line.startswith("+")]
+    assert legs and f"{stop * 1e12:.4f}p, {sigdet.tx.COMMON_MODE:.6f})" in text
+
+
+def test_clock_has_the_peak_differential_asked_for():
+    segments = [(0.06, 20), (0.03, 20)]
+    plus, stop = sigdet.clock_points(segments, 0.5, 1)
+    minus, _ = sigdet.clock_points(segments, 0.5, -1)
+    times = np.array([t for t, _ in plus])
+    difference = np.array([v for _, v in plus]) - np.array([v for _, v in minus])
+    first = times <= sigdet.THRESHOLD_LEAD + 20 * sigdet.CLOCK_HALF_PERIOD - sigdet.CLOCK_EDGE / 2 + 1e-15
+    assert difference[first].max() == pytest.approx(0.06)
+    assert difference[first].min() == pytest.approx(-0.06)
+    assert np.abs(difference[~first]).max() == pytest.approx(0.03)
+    assert stop == pytest.approx(sigdet.THRESHOLD_LEAD + 40 * sigdet.CLOCK_HALF_PERIOD)
+
+
+def test_unreadable_run_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
+    with pytest.raises(MeasureError):
+        sigdet.read_path(path)
+    with pytest.raises(MeasureError):
+        sigdet.read_sd(path)
