@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+"""CTLE offset loop: recovery from a 200 mV DC shift at the input, and its wander under PRBS7."""
+
+import argparse
+import os
+import resource
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ctle_eye
+from rxbench import offset_measure as measure
+from rxbench import prbs, spice, tx
+
+ROOT = spice.ROOT
+UI = tx.UI
+PARALLEL_RUNS = 2
+
+# Step run: the TX leaves its common mode for the -1 level and holds it, as data resume after a
+# held idle with the module's capacitors charged. The pads then see about -200 mV, which the
+# capacitors let go with their own 10 us. The output has recovered once its DC shift stays
+# within 10 % of its first value, taken when the channel and CTLE have answered the edge.
+STEP_BIT = 32
+STEP_LEVEL = -1
+STEP_RECORD = 500e-9
+STEP_SETTLE = 2e-9
+BEFORE_STEP = 1e-9
+RESIDUAL_SPAN = 50e-9
+
+# PRBS7 run: two periods after a lead-in that lets the channel's ISI settle
+PRBS_LEAD_BITS = 24
+PRBS_PERIODS = 2
+
+# The channel's T line stops the step run with "timestep too small" at some largest steps (10 and
+# 20 ps with Gear, 100 ps with the trapezoidal rule) and not at others, so a step that stops so is
+# run again at the next. Gear at 100 ps gave the output within 0.2 mV of the trapezoidal rule at
+# 3 ps over the first 60 ns at tt (doc/failures/ctle-offset-step-solver.md).
+STEP_SOLVER = ((".options method=gear", 100e-12), (".options method=gear", 200e-12),
+               (".options method=gear", 50e-12))
+PRBS_SOLVER = (("", 2e-12), ("", 1e-12))
+
+TRANSIENT = """{method}
+.options klu noinit
+.tran 0.5p {stop:.6e} 0 {max_step:.3e}
+.control
+set norefvalue
+save time {saved}
+run
+wrdata {name}.dat {saved}
+let tran_end = time[length(time)-1]
+print tran_end
+.endc
+.end
+"""
+
+STEP_SAVED = "v(padp) v(padn) v(outp) v(outn)"
+# The loop's correction is the charge on the CTLE's input capacitors, seen at its gates.
+PRBS_SAVED = "v(padp) v(padn) v(xctle.gatep) v(xctle.gaten)"
+
+
+def link(levels, stop):
+    """Transmitter, channel and module pads, each TX leg a B source of tx.points' corners.
+
+    A B source sets no breakpoints at its corners (benches/lane.py), and its pwl() carries the
+    last segment's slope on past the last corner, so we hold the last level to the stop time.
+    """
+    corners = tx.points(levels, UI)
+    corners.append((max(stop, corners[-1][0]) + UI, corners[-1][1]))
+    lines = [f".include {tx.CHANNEL}", "* bench transmitter"]
+    for leg, sign in (("p", 1), ("n", -1)):
+        values = [f"{t * 1e12:.4f}p, {tx.COMMON_MODE + sign * tx.LEG_AMPLITUDE * level:.6f}"
+                  for t, level in corners]
+        lines.append(f"Btx{leg} tx{leg}_source 0 V = pwl(time,")
+        lines += ["+ " + ", ".join(values[i:i + 6]) + ("," if i + 6 < len(values) else ")")
+                  for i in range(0, len(values), 6)]
+        lines.append(f"Rtx{leg} tx{leg}_source tx{leg} {tx.LEG_OHMS}")
+    lines += ["Xchannel txp txn farp farn channel", "Xpads farp farn padp padn module_pads"]
+    return "\n".join(lines) + "\n"
+
+
+def read_pairs(path):
+    """Time and the differences of two pairs of vectors in a wrdata file."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise measure.MeasureError(f"{path}: no waveform file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: unreadable waveform ({error})") from None
+    if data.shape[1] != 8 or data.shape[0] < 2:
+        raise measure.MeasureError(f"{path}: expected time and four vectors, found shape {data.shape}")
+    return data[:, 0], data[:, 1] - data[:, 3], data[:, 5] - data[:, 7]
+
+
+def run(folder, name, front, stop, saved, solver):
+    """One transient, run again with the next solver setting if it stops on a tiny step."""
+    for method, max_step in solver:
+        deck = front + TRANSIENT.format(method=method, stop=stop, max_step=max_step, saved=saved, name=name)
+        try:
+            spice.run(deck, folder, name, end_time=stop)
+            return read_pairs(folder / f"{name}.dat")
+        except spice.SimError:
+            log = folder / f"{name}.log"
+            if (method, max_step) == solver[-1] or not log.is_file() or "Timestep too small" not in log.read_text():
+                raise
+            print(f"ctle_offset: {name} stopped on a tiny step at {max_step * 1e12:g} ps, run again", file=sys.stderr)
+
+
+def step_time():
+    """Centre of the step's edge at the transmitter pins."""
+    return tx.START + STEP_BIT * UI
+
+
+def step_run(folder, corner, header, netlist):
+    """Time, and the pads' and the output's differential shifts from their level before the step."""
+    stop = step_time() + STEP_RECORD
+    levels = [0.0] * STEP_BIT + [float(STEP_LEVEL)]
+    front = ctle_eye.front(corner, header, netlist, link(levels, stop))
+    time, pads, output = run(folder, "step", front, stop, STEP_SAVED, STEP_SOLVER)
+    _, pads_shift = measure.shift(time, pads, step_time(), BEFORE_STEP)
+    _, output_shift = measure.shift(time, output, step_time(), BEFORE_STEP)
+    return time, pads_shift, output_shift
+
+
+def measure_step(folder, corner, header, netlist):
+    time, pads_shift, output_shift = step_run(folder, corner, header, netlist)
+    start, stop = step_time(), time[-1]
+    recovery, first = measure.recovery_time(time, output_shift, start, STEP_SETTLE, STEP_LEVEL)
+    return {
+        "recovery_ns": recovery * 1e9,
+        "input_step_mv": float(np.interp(start + STEP_SETTLE, time, pads_shift)) * 1e3,
+        "first_shift_mv": first * 1e3,
+        "residual_mv": measure.mean(time, output_shift, stop - RESIDUAL_SPAN, stop) * 1e3,
+    }
+
+
+def measure_prbs(folder, corner, header, netlist):
+    """Swing and mean of the loop's correction over two PRBS7 periods from the start of the data.
+
+    The loop starts from rest, so the swing also holds its first approach to the pattern's DC.
+    """
+    bits = prbs.prbs7(PRBS_LEAD_BITS + PRBS_PERIODS * prbs.PERIOD)
+    stop = tx.START + len(bits) * UI
+    levels = [1.0 if bit else -1.0 for bit in bits]
+    front = ctle_eye.front(corner, header, netlist, link(levels, stop))
+    time, pads, gates = run(folder, "prbs", front, stop, PRBS_SAVED, PRBS_SOLVER)
+    start = tx.START + PRBS_LEAD_BITS * UI
+    correction = measure.correction(time, pads, gates, start, stop)
+    return {
+        "prbs_wander_mv": measure.swing(time, correction, start, stop) * 1e3,
+        "prbs_correction_mv": measure.mean(time, correction, start, stop) * 1e3,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+
+    values = spice.corner_values(args.corner)
+    corner = values["corner"]
+    folder = spice.prepare(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ctle_offset" / corner)
+    header = spice.header_path(folder, corner)
+    netlist = spice.netlist_path(folder)
+    started = clock.process_time()
+
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        parts = list(pool.map(lambda part: part(folder, corner, header, netlist), (measure_step, measure_prbs)))
+    figures = {name: value for part in parts for name, value in part.items()}
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = clock.process_time() - started + children.ru_utime + children.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, measure.MeasureError, OSError) as error:
+        print(f"ctle_offset: {error}", file=sys.stderr)
+        sys.exit(1)
