@@ -25,7 +25,9 @@ Channel::Channel(const Params& params)
       last_(static_cast<double>(params.pulse.size() - 1)),
       ui_(params.ui),
       dc_gain_(params.dc_gain),
-      decay_(std::exp(-params.ui / params.coupling_tau))
+      decay_(std::exp(-params.ui / params.coupling_tau)),
+      offset_gain_(params.offset_gain),
+      offset_decay_(std::exp(-params.ui / params.offset_tau))
 {
     // A transition is the step step(t) = sum over m >= 0 of pulse(t - m ui), so that bits
     // without jitter give exactly the sum over bits of level * pulse(t - t_bit).
@@ -55,11 +57,14 @@ Channel::Channel(const Params& params)
 void Channel::send(const Bit& bit)
 {
     // coupling capacitors: db/dt = (x - b) / coupling_tau, one bit at a time
+    // offset loop: offset_tau dc/dt = offset_gain u - c on the bit's low-frequency output u
     if (size()) {
         double previous = bits_.back().bit.level;
+        double low = previous * step_final_ - dc_gain_ * baseline_;
+        correction_ = offset_gain_ * low + (correction_ - offset_gain_ * low) * offset_decay_;
         baseline_ = previous + (baseline_ - previous) * decay_;
     }
-    bits_.push_back({bit, baseline_});
+    bits_.push_back({bit, baseline_, correction_});
 }
 
 // Queries come nearly in time order, so the search walks from the last answer.
@@ -93,9 +98,9 @@ double Channel::output(double t) const
         previous = bits[i].bit.level;
     }
 
-    // The coupling capacitors' charge as the bits now arriving left the TX
-    double baseline = started > 0 ? bits[started - 1].baseline : bits[0].baseline;
-    return sum - dc_gain_ * baseline;
+    // The coupling capacitors' charge and the loop's correction as the bits now arriving left the TX
+    const Sent& arriving = started > 0 ? bits[started - 1] : bits[0];
+    return sum - dc_gain_ * arriving.baseline - arriving.correction;
 }
 
 double Channel::slope(double t) const

@@ -1,4 +1,5 @@
 // Stages 2 and 3: the module's coupling capacitors, then channel, pads, termination and CTLE
+// with its offset loop
 #pragma once
 
 #include <vector>
@@ -40,6 +41,7 @@ private:
     struct Sent {
         Bit bit;
         double baseline;
+        double correction;
     };
 
     size_t first_after(double t) const;
@@ -55,6 +57,8 @@ private:
     double ui_;
     double dc_gain_;
     double decay_;
+    double offset_gain_;
+    double offset_decay_;
     std::vector<double> step_;
     double step_final_ = 0;
     double settle_ = 0;
@@ -64,5 +68,6 @@ private:
     size_t head_ = 0;
     mutable size_t hint_ = 0;
     double baseline_ = 0;
+    double correction_ = 0;
     double forgotten_level_ = 0;
 };

@@ -181,6 +181,8 @@ Params read_params(const std::string& path)
     p.pulse = reader.list("pulse", 0, 2);
     p.dc_gain = reader.number("dc_gain");
     p.coupling_tau = reader.positive("coupling_tau");
+    p.offset_tau = reader.positive("offset_tau");
+    p.offset_gain = reader.not_negative("offset_gain");
 
     std::vector<double> offsets = reader.list("sampler_offset", 8);
     std::copy(offsets.begin(), offsets.end(), p.sampler_offset.begin());

@@ -23,6 +23,10 @@ struct Params {
     double dc_gain = 0;
     double coupling_tau = 0;
 
+    // CTLE offset loop
+    double offset_tau = 0;
+    double offset_gain = 0;
+
     // samplers, in phase order d0 e0 d1 e1 d2 e2 d3 e3
     std::array<double, 8> sampler_offset{};
     double sampler_noise = 0;

@@ -724,5 +724,12 @@ double run_stages(const Params& params, const Options&)
         channel.send({n, n * params.ui, 0});
     print("baseline_released_v", channel.output((bits + more) * params.ui + channel.settle()), 6);
     print("step_final_v", channel.step_final(), 6);
+
+    // TX from rest to +1 for 100 ns, while the offset loop takes the level out
+    Channel stepped(params);
+    long step_bits = std::lround(100e-9 / params.ui);
+    for (long n = 0; n < step_bits; ++n)
+        stepped.send({n, n * params.ui, 1});
+    print("offset_step_100ns_v", stepped.output(step_bits * params.ui + stepped.settle()), 6);
     return 0;
 }

@@ -78,26 +78,29 @@ def test_pulse_levels_are_one_isolated_bit():
 
 # dc gain and coupling
 
-def test_dc_gain_keeps_its_sign():
-    assert lp.dc_gain(0.55, 0.001) == pytest.approx(1.1)
-    assert lp.dc_gain(-0.55, 0.0) == pytest.approx(-1.1)
+def step_shift(amplitude, tau, gain, coupling=10e-6, delay=0.5e-9):
+    """The CTLE output's shift behind the step run's TX step, one pole and the coupling's decay."""
+    from rxbench import offset_measure
+    import ctle_offset
+    time = np.linspace(0, ctle_offset.step_time() + 500e-9, 20001)
+    elapsed = time - ctle_offset.step_time() - delay
+    shifted = np.where(elapsed > 0, offset_measure.loop_response(np.maximum(elapsed, 0), amplitude, tau, gain,
+                                                                 coupling), 0.0)
+    return time, shifted
 
 
-@pytest.mark.parametrize("real, imaginary", [(0.5, 0.2), (float("nan"), 0.0)])
-def test_dc_gain_off_its_plateau_or_garbled_raises(real, imaginary):
+def test_offset_loop_gives_the_gain_per_tx_level():
+    time, shifted = step_shift(-0.21, 41e-9, 1.0)
+    found = lp.offset_loop(time, shifted, 10e-6)
+    assert found["dc_gain"] == pytest.approx(0.21, rel=0.01)
+    assert found["offset_tau"] == pytest.approx(41e-9, rel=0.01)
+    assert found["offset_gain"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_offset_loop_of_an_inverted_path_raises():
+    time, shifted = step_shift(0.21, 41e-9, 1.0)
     with pytest.raises(MeasureError):
-        lp.dc_gain(real, imaginary)
-
-
-def test_gain_from_log():
-    log = "Circuit: ac\ngain_re = 5.500000e-01\ngain_im = -2.0e-03\n"
-    assert lp.gain_from_log(log) == pytest.approx(1.1)
-
-
-@pytest.mark.parametrize("log", ["", "gain_re = 5.5e-01\n", "gain_re = x\ngain_im = 0\n"])
-def test_gain_from_a_missing_or_garbled_log_raises(log):
-    with pytest.raises(MeasureError):
-        lp.gain_from_log(log)
+        lp.offset_loop(time, shifted, 10e-6)
 
 
 def test_component_values():

@@ -66,6 +66,10 @@ def test_garbled_line_names_the_file(model, tmp_path):
     ("vi_up2", lambda line: "vi_up2 = 4e-6 4e-6"),
     ("ring_vctrl", lambda line: "ring_vctrl = 0.7 0"),
     ("pulse_dt", lambda line: "pulse_dt = -1e-12"),
+    ("offset_tau", lambda line: None),
+    ("offset_tau", lambda line: "offset_tau = 0"),
+    ("offset_gain", lambda line: "offset_gain = -0.5"),
+    ("offset_gain", lambda line: "offset_gain = 1 1"),
 ])
 def test_faulty_key_is_named(model, tmp_path, key, change):
     def apply(lines):
@@ -107,6 +111,52 @@ def test_baseline_decays_with_the_coupling_time_constant(model):
     released = -gain * (1 - math.exp(-50e-6 / tau)) * math.exp(-10e-6 / tau)
     assert values["baseline_held_v"] == pytest.approx(held, abs=2e-6)
     assert values["baseline_released_v"] == pytest.approx(released, rel=0.002)
+
+
+def with_offset_loop(tau, gain):
+    def apply(lines):
+        out = []
+        for line in lines:
+            key = line.split("=")[0].strip()
+            if key == "offset_tau":
+                line = f"offset_tau = {tau!r}"
+            elif key == "offset_gain":
+                line = f"offset_gain = {gain!r}"
+            out.append(line)
+        return out
+    return apply
+
+
+def loop_answer(final, tau, gain, elapsed, gain_dc=0.1, coupling=10e-6):
+    """Output of a TX stepped from rest to +1, elapsed after the step, with the offset loop on."""
+    baseline = 1 - math.exp(-elapsed / coupling)
+    slow = final - gain_dc
+    correction = (gain * slow * (1 - math.exp(-elapsed / tau))
+                  + gain * gain_dc * coupling / (coupling - tau)
+                  * (math.exp(-elapsed / coupling) - math.exp(-elapsed / tau)))
+    return final - gain_dc * baseline - correction
+
+
+@pytest.mark.parametrize("tau, gain", [(40e-9, 0.9), (80e-9, 1.0), (25e-9, 0.5)])
+def test_offset_loop_takes_a_level_out_with_its_time_constant(model, tmp_path, tau, gain):
+    values = figures(run(model, "stages", "--params", str(edited(tmp_path, with_offset_loop(tau, gain)))))
+    # the output holds the correction of the last bit sent, one UI before the end of the step
+    ui = 62.5e-12
+    elapsed = (round(100e-9 / ui) - 1) * ui
+    expected = loop_answer(values["step_final_v"], tau, gain, elapsed)
+    assert values["offset_step_100ns_v"] == pytest.approx(expected, abs=2e-5)
+
+
+def test_offset_loop_subtracts_its_correction(model, tmp_path):
+    values = figures(run(model, "stages", "--params", str(edited(tmp_path, with_offset_loop(40e-9, 1.0)))))
+    # a loop that added its correction would leave 0.18 V, one switched off 0.1 V
+    assert 0.005 < values["offset_step_100ns_v"] < 0.03
+
+
+def test_offset_loop_off_leaves_the_baseline_alone(model):
+    values = figures(run(model, "stages", "--params", str(SMALL)))
+    assert values["offset_step_100ns_v"] == pytest.approx(loop_answer(values["step_final_v"], 40e-9, 0.0, 100e-9 - 62.5e-12),
+                                                         abs=2e-6)
 
 
 def test_replay_margin_is_the_pulse_height_at_bit_centres(model):

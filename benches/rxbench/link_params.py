@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ring, sampler_measure, spice, tx
+from . import offset_measure, ring, sampler_measure, spice, tx
 from .waveform import MeasureError, checked, crossings
 
 # Bench scripts beside rxbench whose decks we run as they are.
 import ctle_eye
+import ctle_offset
 import loop_blocks
 import sampler
 import sampler_offset
@@ -38,10 +39,6 @@ BEFORE_CURSOR = 2 * UI
 AFTER_CURSOR = 30 * UI
 # The peak is searched for in this span after the bit starts; it comes 0.52 ns after it at tt.
 CURSOR_SEARCH = 12 * UI
-DC_FREQUENCY = 1e6
-# 0.5 V on each TX leg in opposite phases is 0.5 V differential into a matched load,
-# the TX level that dc_gain is taken per.
-AC_LEG = 0.5
 
 # samplers
 SAMPLERS = ("d0", "e0", "d1", "e1", "d2", "e2", "d3", "e3")
@@ -87,14 +84,15 @@ FILTER_PARK_FROM = 0.1
 
 # Parameter file
 
-SCALARS = ["vdd", "ui", "ref_hz", "pulse_dt", "pulse_start", "dc_gain", "coupling_tau",
-           "sampler_noise", "sampler_tau", "sampler_delay", "ring_jitter", "pd_delay",
+SCALARS = ["vdd", "ui", "ref_hz", "pulse_dt", "pulse_start", "dc_gain", "coupling_tau", "offset_tau",
+           "offset_gain", "sampler_noise", "sampler_tau", "sampler_delay", "ring_jitter", "pd_delay",
            "filter_r", "filter_c", "filter_ripple", "filter_park", "filter_park_tau",
            "sigdet_threshold", "sigdet_assert", "sigdet_release"]
 RING_KEYS = [f"ring_f{band}" for band in range(ring.BANDS)]
 VI_KEYS = [f"vi_up{k}" for k in range(4)] + [f"vi_dn{k}" for k in range(4)] + ["vi_fll_up", "vi_fll_dn"]
 ORDER = (["corner", "vdd", "ui", "ref_hz", "pulse_dt", "pulse_start", "pulse", "dc_gain", "coupling_tau",
-          "sampler_offset", "sampler_noise", "sampler_tau", "sampler_delay", "ring_vctrl"] + RING_KEYS
+          "offset_tau", "offset_gain", "sampler_offset", "sampler_noise", "sampler_tau", "sampler_delay",
+          "ring_vctrl"] + RING_KEYS
          + ["ring_jitter", "vi_vctrl"] + VI_KEYS
          + ["vi_leak", "pd_delay", "filter_r", "filter_c", "filter_ripple", "filter_park",
             "filter_park_tau", "sigdet_threshold", "sigdet_assert", "sigdet_release"])
@@ -248,15 +246,6 @@ def pulse_deck(corner, header, netlist, sign, name):
     return ctle_eye.front(corner, header, netlist, link) + ctle_eye.TRANSIENT.format(name=name, stop=pulse_stop())
 
 
-def ac_deck(corner, header, netlist):
-    """The same path with the TX at its common mode and an AC level on it."""
-    link = tx.link_levels([0.0], UI, "padp", "padn", ac=AC_LEG)
-    return (ctle_eye.front(corner, header, netlist, link)
-            + f".ac lin 1 {DC_FREQUENCY:g} {DC_FREQUENCY:g}\n"
-            + ".control\nrun\nlet gain_re = real(v(outp) - v(outn))\nlet gain_im = imag(v(outp) - v(outn))\n"
-            + "print gain_re gain_im\n.endc\n.end\n")
-
-
 def pulse_response(plus, minus, start, step=PULSE_STEP, before=BEFORE_CURSOR, after=AFTER_CURSOR,
                    search=CURSOR_SEARCH):
     """(pulse_start, samples) from the CTLE output differentials of an isolated +1 and -1 bit.
@@ -287,22 +276,15 @@ def pulse_response(plus, minus, start, step=PULSE_STEP, before=BEFORE_CURSOR, af
     return float(grid[begin] - start), pulse[begin:end + 1]
 
 
-def gain_from_log(text, level=AC_LEG):
-    """dc_gain from the log of the AC deck."""
-    found = spice.measures(text)
-    if "gain_re" not in found or "gain_im" not in found:
-        raise MeasureError("the AC run printed no gain")
-    return dc_gain(found["gain_re"], found["gain_im"], level)
+def offset_loop(time, shifted, coupling):
+    """dc_gain, offset_tau and offset_gain from the CTLE output's shift behind the step run's TX step.
 
-
-def dc_gain(real, imaginary, level=AC_LEG):
-    """Low-frequency gain, with its sign, from the output's real and imaginary parts per TX level."""
-    real, imaginary = _number("gain_re", real), _number("gain_im", imaginary)
-    if level <= 0:
-        raise MeasureError("the TX level must be positive")
-    if abs(imaginary) > 0.1 * abs(real):
-        raise MeasureError("the gain is not on its low-frequency plateau")
-    return real / level
+    dc_gain is the shift per TX level that the step would leave without the loop, which the
+    model takes the coupling capacitors' baseline through.
+    """
+    amplitude, tau, gain = offset_measure.loop_fit(time, shifted, ctle_offset.step_time(), ctle_offset.STEP_SETTLE,
+                                                   ctle_offset.STEP_LEVEL, coupling)
+    return {"dc_gain": amplitude / ctle_offset.STEP_LEVEL, "offset_tau": tau, "offset_gain": gain}
 
 
 # Samplers
@@ -594,7 +576,7 @@ class Corner:
 
 
 def run_pulse(corner):
-    """Pulse response, dc gain, coupling time constant, and the CTLE output's common mode."""
+    """Pulse response, dc gain, coupling time constant, the offset loop, and the CTLE output's common mode."""
     folder = corner.place("pulse")
     stop = pulse_stop()
 
@@ -606,14 +588,15 @@ def run_pulse(corner):
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         (plus, common_mode), (minus, _) = pool.map(one, (1, -1))
     start, samples = pulse_response(plus, minus, bit_start())
-    gain = gain_from_log(spice.run(ac_deck(corner.name, corner.header, corner.netlist), folder, "ac"))
+    coupling = coupling_tau(tx.CHANNEL.read_text(), Path(corner.netlist).read_text(), corner.values)
+    time, _pads, shifted = ctle_offset.step_run(corner.place("offset"), corner.name, corner.header, corner.netlist)
     before = plus[0] < bit_start()
     params = {
         "pulse_dt": PULSE_STEP,
         "pulse_start": start,
         "pulse": samples,
-        "dc_gain": gain,
-        "coupling_tau": coupling_tau(tx.CHANNEL.read_text(), Path(corner.netlist).read_text(), corner.values),
+        "coupling_tau": coupling,
+        **offset_loop(time, shifted, coupling),
     }
     return params, float(np.median(common_mode[before]))
 

@@ -8,7 +8,8 @@ The model runs the lane bit by bit around the Verilated `cdr_logic`. It moves fr
 |---|---|---|
 | `transmitter.cpp` | TX | Bit n leaves at t_n = start + n·UI + (A/2)·UI·sin(2π f t) + rj·N(0,1), with UI = ui / (1 + ppm·10⁻⁶). Its level is ±1 from PRBS7 (seed 0x7F), 0 at the common mode, or the last data level when held |
 | `channel.cpp` | coupling capacitors | b(n+1) = x(n) + (b(n) − x(n))·exp(−ui / coupling_tau), one bit at a time |
-| `channel.cpp` | channel to CTLE | y(t) = Σ (x(n) − x(n−1))·s(t − t_n) − dc_gain·b, with s(τ) = Σ_{m≥0} pulse(τ − m·ui). Without jitter this is Σ x(n)·pulse(t − t_n); with it, each edge moves on its own. Past the pulse's end, s holds its mean over the last UI |
+| `channel.cpp` | CTLE offset loop | c(n+1) = g·u(n) + (c(n) − g·u(n))·exp(−ui / offset_tau), with g = offset_gain and u(n) = s_∞·x(n) − dc_gain·b(n), the bit's low-frequency output, s_∞ being the step's final value below |
+| `channel.cpp` | channel to CTLE | y(t) = Σ (x(n) − x(n−1))·s(t − t_n) − dc_gain·b − c, with s(τ) = Σ_{m≥0} pulse(τ − m·ui). Without jitter this is Σ x(n)·pulse(t − t_n); with it, each edge moves on its own. Past the pulse's end, s holds its mean over the last UI. b and c are those of the bit whose edge last reached the CTLE |
 | `sampler.h` | samplers | v = y + offset + noise·N(0,1) at each phase instant; the decision sign(v) appears sampler_delay + sampler_tau·ln(0.2 V / \|v\|) later (no extra time at 0.2 V or more, where the characterisation measures sampler_delay) |
 | `phase_detector.h` | PD | up(k) = t(k)·(d(k) ⊕ e(k)), dn(k) = t(k)·(e(k) ⊕ d(k+1)), t(k) = d(k) ⊕ d(k+1), on the latched sampler outputs pd_delay after they change; slice 3 takes d0 as it stands |
 | `charge_pump.h` | V/I | I = vi_leak(v) + Σ up(k)·vi_up_k(v) + dn(k)·vi_dn_k(v) + fll_up·vi_fll_up(v) + fll_dn·vi_fll_dn(v), at the present vctrl |
@@ -19,6 +20,8 @@ The model runs the lane bit by bit around the Verilated `cdr_logic`. It moves fr
 | `logic.cpp` | logic | `cdr_logic` evaluated at every clk1g edge and every 4 ns reference edge, its outputs fed straight back |
 
 Tables are held at their end values outside their axis, and vctrl and vcap stay between the rails.
+
+The CTLE takes a DC shift at its input out with a first-order loop, its input capacitors charged through their bias resistors, so the model puts a first-order loop on the CTLE output's low-frequency part. It acts on the baseline that the coupling capacitors leave after a held idle, and on the data's own running disparity as the circuit does. The characterisation steps the TX from its common mode to a held level through the channel and fits the CTLE output's shift to y = a·e^(−t/coupling_tau) − g·a·coupling_tau / (coupling_tau − offset_tau)·(e^(−t/coupling_tau) − e^(−t/offset_tau)), the loop's answer to the decaying step. It gives offset_tau, offset_gain (1 for a loop without DC residue) and dc_gain, the shift per TX level that the step would leave without the loop (one level is 200 mV differential into a matched load, as for the pulse).
 
 Some behaviour is our choice where the cells leave it open. An input that has not resolved when the sampler's clock falls, half a ring period after sampling, gives a coin toss at that edge; the PD sees it then and the deserialiser keeps the earlier decision if it captures first. The deserialiser's latency is three phases from the sampling of a word's last bit to des_data, and the logic takes the word two ring cycles later on the rising clk1g. The signal detector works on the swing rather than the level, so that a TX held at one level reads as silent, as the plan asks of the transistor block. The TX's random jitter defaults to 0.5 ps rms; the ring's comes from the parameters.
 
@@ -34,7 +37,7 @@ Each run prints `name = value` lines on stdout, and its simulated bits per CPU s
 | jitter tolerance | `cdr_model jtol --params P [--sj-hz 10e6]` | jtol_10mhz_uipp, jtol_failed_uipp, ber_log10 and ber_worst_sigmas without sinusoidal jitter, with rj_ps, noise_mv and ring_jitter_ps assumed |
 | bathtub | `cdr_model bathtub --params P [--curve FILE]` | the BER estimate of the jitter run's kind against the data samplers' phase offset from the loop's lock point (-0.5 to 0.5 UI): bathtub_open_ui at 10⁻¹², ber_log10_centre, and the curve as CSV |
 | lane replay | `cdr_model replay --params P --band B --vcap V --tx-start T --pd-enable-at T --first-phase0 T --margin-bits FIRST N` | sampling_margin_mv (smallest \|y\| at the data samplers), bits_compared, bit_errors, ring_ghz_at_pd_en, ring_error_pct |
-| stage checks | `cdr_model stages --params P` | filter step, park and coupling-capacitor answers for the tests |
+| stage checks | `cdr_model stages --params P` | filter step, park, coupling-capacitor and offset-loop answers for the tests |
 
 Lock is the first time after which the logic's PRBS7 checker counts no error for the rest of the run, with the lock flag set, confirmed over `--hold` (10 µs). The model reads the error count and status through the register port, and clears the count when it starts to watch and whenever it saturates. The noisy margin is the smallest decided input (offset and noise included) signed by the bit sent, from lock to the end of the run.
 
