@@ -19,6 +19,7 @@ TARGET = 20e-3
 TOLERANCE = 0.02
 LARGE = 200e-3
 CLOCK_START = 100e-12
+DRIVE_START = 20e-12
 BIAS_CURRENT = 20e-6
 IDLE_SAMPLERS = 7
 STAND_IN_COMMON_MODE = 0.5
@@ -139,8 +140,13 @@ def signs():
 
 
 def pattern(amplitude, delay):
-    """Drive that changes sign half a period before each clock edge."""
-    points = [(0.0, amplitude * signs()[0])]
+    """Drive that starts at zero, takes its first sign ahead of the first clock edge and changes
+    sign half a period before each later one.
+
+    The CTLE's offset loop cancels whatever differential the operating point holds, so a drive
+    that started at its first sign would leave the inputs at zero and twice the amplitude.
+    """
+    points = [(0.0, 0.0), (DRIVE_START, 0.0), (DRIVE_START + 20e-12, amplitude * signs()[0])]
     for k, sign in enumerate(signs()[1:], start=1):
         change = CLOCK_START + delay + (k - 0.5) * PERIOD
         points.append((change, points[-1][1]))
