@@ -41,6 +41,9 @@ Nswitch compare sdb extra vss nmos_lvt l=21n nfin=2
 Nextra extra gate vss vss nmos_lvt l=21n nfin=2
 
 * output
+* 10 fF: the rectifier's current dips at data transitions, and without it sd fell to 29 mV above
+* half the supply at ff; with it, 70 mV (sigdet-output-dips)
+Cfilter compare vss {10f*cspread}
 * 1 fin: compare crosses slowly near the threshold, so a small first inverter
 Ninvn sdb compare vss vss nmos_lvt l=21n nfin=1
 Ninvp sdb compare vdd vdd pmos_lvt l=21n nfin=1
