@@ -16,7 +16,7 @@ from rxbench import lane_measure, prbs, ring, spice, tx
 
 ROOT = spice.ROOT
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
-LEAVES = ["cdr_bias", "cdr_term", "cdr_ctle", "cdr_sampler", "cdr_ring", "cdr_clkbuf",
+LEAVES = ["cdr_bias", "cdr_term", "cdr_ctle", "cdr_sigdet", "cdr_sampler", "cdr_ring", "cdr_clkbuf",
           "cdr_pd", "cdr_vi", "cdr_filter", "cdr_div", "cdr_deser"]
 
 PPM = 200
@@ -37,8 +37,8 @@ RELEASE_EDGE = 20e-12
 # proportional steps act on them at once, so we also time as many cycles just before pd_en.
 ENABLE_CYCLES = 3
 
-SAVED = ["xlane.outp", "xlane.outn", "xlane.clk0", "xlane.clk2", "xlane.clk4", "xlane.clk6", "clk1g", "vctrl"]
-COLUMNS = ["outp", "outn", "clk0", "clk2", "clk4", "clk6", "clk1g", "vctrl", "i_supply", "i_bias"] + [
+SAVED = ["xlane.outp", "xlane.outn", "xlane.clk0", "xlane.clk2", "xlane.clk4", "xlane.clk6", "clk1g", "vctrl", "sig_det"]
+COLUMNS = ["outp", "outn", "clk0", "clk2", "clk4", "clk6", "clk1g", "vctrl", "sig_det", "i_supply", "i_bias"] + [
     f"q{i}" for i in range(16)]
 
 LANE_DECK = """* lane at {corner}
@@ -64,7 +64,7 @@ Vrst vctrl_rst 0 0
 Cw_padp padp 0 {{0.15f*wire_scale}}
 Cw_padn padn 0 {{0.15f*wire_scale}}
 
-Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {words} clk1g vdd 0 cdr_lane
+Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {words} clk1g sig_det vdd 0 cdr_lane
 
 * logic inputs as load
 {loads}
@@ -156,7 +156,8 @@ def lane_deck(values, header, netlist, band, vcap, sent, ui, stop):
         band0=vdd * (band & 1), band1=vdd * (band >> 1 & 1), band2=vdd * (band >> 2 & 1),
         release_begin=RELEASE - RELEASE_EDGE / 2, release_end=RELEASE + RELEASE_EDGE / 2,
         link=transmitter(sent, ui), words=" ".join(f"q{i}" for i in range(16)),
-        loads=LOGIC_INPUT + "".join(LOAD.format(i=i) for i in range(16)),
+        loads=LOGIC_INPUT + "".join(LOAD.format(i=i) for i in range(16))
+        + "Xload_sig_det sig_det sig_det_b vdd 0 logic_input\n",
         vcap=vcap, stop=stop, saved=saved)
 
 
@@ -209,6 +210,7 @@ def measure(time, column, vdd, sent, ui, words=COMPARE_WORDS):
     before_enable = lane_measure.frequency_error_pct(time, column["clk0"], half, RELEASE - RELEASE_EDGE / 2,
                                                      ENABLE_CYCLES, data_rate, before=True)
     settled = ring.startup_time(time, clocks, half, RELEASE - RELEASE_EDGE / 2)
+    detected, detector_low = lane_measure.held_high(time, column["sig_det"], half, start, stop)
     rises = lane_measure.crossings(time, column["clk0"], half)
 
     figures = {
@@ -220,6 +222,9 @@ def measure(time, column, vdd, sent, ui, words=COMPARE_WORDS):
         "ring_error_at_enable_pct": at_enable,
         "ring_error_before_enable_pct": before_enable,
         "ring_settled_ns": settled * 1e9,
+        "sig_det_held": int(detected),
+        "sig_det_low_v": detector_low,
+        "sig_det_rise_ns": lane_measure.first_rise(time, column["sig_det"], half) * 1e9,
     }
     margin_first, margin_count = lane_measure.sample_window(time, clocks, half, rises[0], start, stop)
     window = {
@@ -266,7 +271,7 @@ FORMATS = {
     "energy_pj_per_bit": "{:.4f}", "sampling_margin_mv": "{:.2f}", "final_vctrl_v": "{:.4f}",
     "ring_error_at_enable_pct": "{:.3f}", "ring_error_before_enable_pct": "{:.3f}",
     "ring_settled_ns": "{:.3f}", "lane_cpu_s": "{:.0f}",
-    "cpu_s_per_bit": "{:.2f}",
+    "cpu_s_per_bit": "{:.2f}", "sig_det_held": "{:d}", "sig_det_low_v": "{:.4f}", "sig_det_rise_ns": "{:.3f}",
 }
 
 

@@ -44,7 +44,6 @@ def characterise(folder, corner_name):
     """Every block at the corner; returns the parameters, the ring table and each part's CPU seconds."""
     corner = link_params.Corner(folder, corner_name)
     values = {"corner": corner.name, "vdd": corner.vdd, "ui": link_params.UI, "ref_hz": link_params.REFERENCE_HZ}
-    values.update(link_params.stated())
     cpu = {}
 
     def part(name, run, *args):
@@ -63,6 +62,7 @@ def characterise(folder, corner_name):
     values.update(part("vi", link_params.run_vi, corner))
     values.update(part("filter", link_params.run_filter, corner))
     values.update(part("pd", link_params.run_pd, corner))
+    values.update(part("sigdet", link_params.run_sigdet, corner))
     print(f"corner {corner.name}: CTLE output common mode {common_mode:.4f} V, sampler aperture "
           f"{window * 1e12:.2f} ps", file=sys.stderr)
     return values, table, cpu

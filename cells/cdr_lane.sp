@@ -1,10 +1,11 @@
 * Receive lane: termination to deserialised word
-.subckt cdr_lane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk1g vdd vss
+.subckt cdr_lane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk1g sig_det vdd vss
 
 * front end
 Xbias ibias vdd vss nbias pbias vcm cdr_bias
 Xterm padp padn vcm vss cdr_term
 Xctle padp padn outp outn nbias vdd vss cdr_ctle
+Xsigdet outp outn nbias vdd vss sig_det cdr_sigdet
 
 * ring and clock buffers
 Xring vctrl band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 nbias vdd vss cdr_ring
@@ -51,6 +52,7 @@ Cw_pbias pbias vss {0.15f*wire_scale}
 Cw_vcm vcm vss {0.15f*wire_scale}
 Cw_outp outp vss {0.15f*wire_scale}
 Cw_outn outn vss {0.15f*wire_scale}
+Cw_sig_det sig_det vss {0.15f*wire_scale}
 Cw_ph0 ph0 vss {0.15f*wire_scale}
 Cw_ph1 ph1 vss {0.15f*wire_scale}
 Cw_ph2 ph2 vss {0.15f*wire_scale}

@@ -262,3 +262,27 @@ def test_sample_window_refuses_an_empty_or_reversed_window():
         lm.sample_window(time, [clock], 0.5, rises[0], 3e-9, 2e-9)
     with pytest.raises(lm.MeasureError):
         lm.sample_window(time, [clock], 0.5, rises[0], 1.0e-9, 1.1e-9, latency=0)
+
+
+def test_held_high_sees_a_dip_inside_the_window_only():
+    time = np.linspace(0, 10e-9, 1001)
+    signal = np.full_like(time, 0.7)
+    signal[(time > 2e-9) & (time < 2.2e-9)] = 0.1
+    held, low = lm.held_high(time, signal, 0.35, 3e-9, 9e-9)
+    assert held and low == pytest.approx(0.7)
+    held, low = lm.held_high(time, signal, 0.35, 1e-9, 9e-9)
+    assert not held and low == pytest.approx(0.1)
+
+
+def test_held_high_window_outside_the_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(lm.MeasureError):
+        lm.held_high(time, np.ones_like(time), 0.35, 5e-9, 11e-9)
+
+
+def test_first_rise_and_a_signal_that_never_rises():
+    time = np.linspace(0, 10e-9, 1001)
+    signal = np.where(time > 4e-9, 0.7, 0.0)
+    assert lm.first_rise(time, signal, 0.35) == pytest.approx(4e-9, abs=2e-11)
+    with pytest.raises(lm.MeasureError):
+        lm.first_rise(time, np.zeros_like(time), 0.35)

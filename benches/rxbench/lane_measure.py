@@ -128,3 +128,21 @@ def energy_per_bit(time, power, start, stop, bits):
     values = np.interp(grid, time, power)
     energy = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
     return float(energy / bits)
+
+
+def held_high(time, signal, level, start, stop):
+    """Whether a logic signal stayed above level from start to stop, and its lowest value there."""
+    time, (signal,) = checked(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    low = float(min(signal[inside].min(), *sample_at(time, signal, np.array([start, stop]))))
+    return low > level, low
+
+
+def first_rise(time, signal, level):
+    """The first rising crossing of level; a signal that never rises fails."""
+    rises = crossings(time, signal, level, rising=True)
+    if rises.size == 0:
+        raise MeasureError("the signal never rises")
+    return float(rises[0])

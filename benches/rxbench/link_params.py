@@ -16,15 +16,11 @@ import ctle_offset
 import loop_blocks
 import sampler
 import sampler_offset
+import sigdet
 
 UI = tx.UI
 REFERENCE_HZ = 125e6
 PARALLEL_RUNS = 2
-
-# Stated until the signal detector exists on transistors.
-SIGDET_THRESHOLD = 60e-3
-SIGDET_ASSERT = 10e-9
-SIGDET_RELEASE = 10e-9
 
 # Random period jitter of the ring. A ring of about 2 mW at 4 GHz with a phase-noise
 # figure of merit of -155 dBc/Hz gives -88 dBc/Hz at 1 MHz and 0.16 ps rms a period;
@@ -713,9 +709,9 @@ def run_pd(corner):
     return {"pd_delay": figures["pd_delay_ps_median"] * 1e-12}
 
 
-def stated():
-    return {"sigdet_threshold": SIGDET_THRESHOLD, "sigdet_assert": SIGDET_ASSERT,
-            "sigdet_release": SIGDET_RELEASE}
+def run_sigdet(corner):
+    """Threshold, assert and release delays of the signal detector, from its own bench."""
+    return sigdet.characterise(corner.place("sigdet"), corner.name, corner.header, corner.netlist)
 
 
 # Loop figures straight from the characterisation
