@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CTLE offset loop: recovery from a 200 mV DC shift at the input, and its wander under PRBS7."""
+"""CTLE input high-pass: recovery from a 200 mV DC shift at the input, and its wander under PRBS7."""
 
 import argparse
 import os

@@ -143,7 +143,7 @@ def pattern(amplitude, delay):
     """Drive that starts at zero, takes its first sign ahead of the first clock edge and changes
     sign half a period before each later one.
 
-    The CTLE's offset loop cancels whatever differential the operating point holds, so a drive
+    The CTLE's input high-pass cancels whatever differential the operating point holds, so a drive
     that started at its first sign would leave the inputs at zero and twice the amplitude.
     """
     points = [(0.0, 0.0), (DRIVE_START, 0.0), (DRIVE_START + 20e-12, amplitude * signs()[0])]

@@ -1,8 +1,8 @@
-* Source-degenerated CTLE with a replica-biased tail and an input offset loop
+* Source-degenerated CTLE with a replica-biased tail and an input high-pass that takes out DC shifts
 .subckt cdr_ctle inp inn outp outn nbias vdd vss
 * nbias is left unconnected because the tail takes its current from the replica below.
 
-* offset loop
+* input high-pass
 * Each input capacitor integrates its bias resistor's current until the gate is back at its bias, so
 * a DC shift at the pads leaves the pair in about 41 ns at tt with no residue. We cancel ahead of the
 * pair because a 200 mV shift that reaches it turns one side nearly off (ctle-offset-output-side).

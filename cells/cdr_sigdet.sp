@@ -17,7 +17,7 @@ Ngate gate gate vss vss nmos_lvt l=21n nfin=8
 Ccouplep inp gatep {5f*cspread}
 Ccouplen inn gaten {5f*cspread}
 * 1 Mohm: 5.1 ns with the gate side, a corner at 31 MHz, a quarter of PRBS7's lowest line,
-* and sd releases 10.0 ns after a held level at ss (release_held_ns)
+* and sd releases 14.7 ns after a held level at ss (release_held_ns)
 Rgatep gatep gate {1meg*rspread}
 Rgaten gaten gate {1meg*rspread}
 

@@ -57,7 +57,7 @@ Channel::Channel(const Params& params)
 void Channel::send(const Bit& bit)
 {
     // coupling capacitors: db/dt = (x - b) / coupling_tau, one bit at a time
-    // offset loop: offset_tau dc/dt = offset_gain u - c on the bit's low-frequency output u
+    // input high-pass: offset_tau dc/dt = offset_gain u - c on the bit's low-frequency output u
     if (size()) {
         double previous = bits_.back().bit.level;
         double low = previous * step_final_ - dc_gain_ * baseline_;

@@ -1,5 +1,5 @@
 // Stages 2 and 3: the module's coupling capacitors, then channel, pads, termination and CTLE
-// with its offset loop
+// with its input high-pass
 #pragma once
 
 #include <vector>

@@ -20,7 +20,7 @@ runs
   jtol      largest sinusoidal jitter with a BER estimate at or below 1e-12, and the BER without it
   bathtub   BER estimate against the data samplers' phase offset from the loop's lock point
   replay    the transistor lane's start: no logic, offsets, noise and random jitter off
-  stages    known answers of the filter, the park switch, the coupling capacitors and the offset loop
+  stages    known answers of the filter, the park switch, the coupling capacitors and the input high-pass
 
 every run
   --params FILE           model parameters (required)

@@ -23,7 +23,7 @@ struct Params {
     double dc_gain = 0;
     double coupling_tau = 0;
 
-    // CTLE offset loop
+    // CTLE input high-pass
     double offset_tau = 0;
     double offset_gain = 0;
 

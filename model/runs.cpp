@@ -725,7 +725,7 @@ double run_stages(const Params& params, const Options&)
     print("baseline_released_v", channel.output((bits + more) * params.ui + channel.settle()), 6);
     print("step_final_v", channel.step_final(), 6);
 
-    // TX from rest to +1 for 100 ns, while the offset loop takes the level out
+    // TX from rest to +1 for 100 ns, while the input high-pass takes the level out
     Channel stepped(params);
     long step_bits = std::lround(100e-9 / params.ui);
     for (long n = 0; n < step_bits; ++n)

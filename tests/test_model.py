@@ -128,7 +128,7 @@ def with_offset_loop(tau, gain):
 
 
 def loop_answer(final, tau, gain, elapsed, gain_dc=0.1, coupling=10e-6):
-    """Output of a TX stepped from rest to +1, elapsed after the step, with the offset loop on."""
+    """Output of a TX stepped from rest to +1, elapsed after the step, with the input high-pass on."""
     baseline = 1 - math.exp(-elapsed / coupling)
     slow = final - gain_dc
     correction = (gain * slow * (1 - math.exp(-elapsed / tau))
@@ -181,3 +181,9 @@ def test_replay_between_bits_loses_the_margin(model):
 def test_unknown_option_fails(model):
     result = run(model, "lock", "--params", str(SMALL), "--no-such-option")
     assert result.returncode != 0
+
+
+def test_committed_tt_parameters_are_read(model):
+    # The logic bench runs on this file; a stale one would show there only as every case missed.
+    result = run(model, "stages", "--params", str(ROOT / "model" / "tt.params"))
+    assert result.returncode == 0, result.stderr

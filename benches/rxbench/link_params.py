@@ -572,7 +572,7 @@ class Corner:
 
 
 def run_pulse(corner):
-    """Pulse response, dc gain, coupling time constant, the offset loop, and the CTLE output's common mode."""
+    """Pulse response, dc gain, coupling time constant, the input high-pass, and the CTLE output's common mode."""
     folder = corner.place("pulse")
     stop = pulse_stop()
 

@@ -1,4 +1,4 @@
-"""Recovery of the CTLE output from a DC shift at its input, and the offset loop's wander."""
+"""Recovery of the CTLE output from a DC shift at its input, and the input high-pass's wander."""
 
 import numpy as np
 
@@ -125,7 +125,7 @@ def _fit_at(elapsed, shifted, tau, coupling):
 
 
 def loop_fit(time, shifted, step_time, settle, sign, coupling):
-    """Amplitude, time constant and gain of the offset loop from the output's shift behind a step.
+    """Amplitude, time constant and gain of the input high-pass from the output's shift behind a step.
 
     Time counts from the output's half-way crossing of its first value, which takes the path's
     delay out. The fit runs from settle after the step to the end of the record, resampled evenly.

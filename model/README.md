@@ -8,7 +8,7 @@ The model runs the lane bit by bit around the Verilated `cdr_logic`. It moves fr
 |---|---|---|
 | `transmitter.cpp` | TX | Bit n leaves at t_n = start + n·UI + (A/2)·UI·sin(2π f t) + rj·N(0,1), with UI = ui / (1 + ppm·10⁻⁶). Its level is ±1 from PRBS7 (seed 0x7F), 0 at the common mode, or the last data level when held |
 | `channel.cpp` | coupling capacitors | b(n+1) = x(n) + (b(n) − x(n))·exp(−ui / coupling_tau), one bit at a time |
-| `channel.cpp` | CTLE offset loop | c(n+1) = g·u(n) + (c(n) − g·u(n))·exp(−ui / offset_tau), with g = offset_gain and u(n) = s_∞·x(n) − dc_gain·b(n), the bit's low-frequency output, s_∞ being the step's final value below |
+| `channel.cpp` | CTLE input high-pass | c(n+1) = g·u(n) + (c(n) − g·u(n))·exp(−ui / offset_tau), with g = offset_gain and u(n) = s_∞·x(n) − dc_gain·b(n), the bit's low-frequency output, s_∞ being the step's final value below |
 | `channel.cpp` | channel to CTLE | y(t) = Σ (x(n) − x(n−1))·s(t − t_n) − dc_gain·b − c, with s(τ) = Σ_{m≥0} pulse(τ − m·ui). Without jitter this is Σ x(n)·pulse(t − t_n); with it, each edge moves on its own. Past the pulse's end, s holds its mean over the last UI. b and c are those of the bit whose edge last reached the CTLE |
 | `sampler.h` | samplers | v = y + offset + noise·N(0,1) at each phase instant; the decision sign(v) appears sampler_delay + sampler_tau·ln(0.2 V / \|v\|) later (no extra time at 0.2 V or more, where the characterisation measures sampler_delay) |
 | `phase_detector.h` | PD | up(k) = t(k)·(d(k) ⊕ e(k)), dn(k) = t(k)·(e(k) ⊕ d(k+1)), t(k) = d(k) ⊕ d(k+1), on the latched sampler outputs pd_delay after they change; slice 3 takes d0 as it stands |
