@@ -26,7 +26,7 @@ crossed-corners:
 	$(PYTHON) benches/sweeps.py crossed
 
 wire-loads:
-	$(PYTHON) benches/sweeps.py wires --jobs 3
+	$(PYTHON) benches/sweeps.py wires --jobs 6
 
 # the lane at the two extreme corners
 lane-corners: model

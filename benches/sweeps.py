@@ -67,16 +67,19 @@ def crossed_jobs(base, crossings, benches):
 
 
 def wire_jobs(base, corners, benches):
-    """Every bench that holds a margin, at wire_scale 1 and 2, one corner a run."""
+    """Every bench that holds a margin, at wire_scale 1 and 2, one corner and one scale a run."""
     jobs = []
     for corner in corners or ["tt", "ss", "ff"]:
-        for bench in SIGNOFF_BENCHES + ["lane"]:
+        # the lanes first, since they take longest
+        for bench in ["lane"] + SIGNOFF_BENCHES:
             if benches and bench not in benches:
                 continue
-            folder = base / corner / bench
-            command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", corner, "--out", str(folder),
-                       "--at", "wire_scale=1,2"]
-            jobs.append((corner, bench, command, base / corner / f"{bench}.log"))
+            for scale in (1, 2):
+                folder = base / corner / f"{bench}_wire{scale}"
+                command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", corner, "--out", str(folder),
+                           "--at", f"wire_scale={scale}"]
+                jobs.append((f"{corner} wire_scale={scale}", bench, command, base / corner / f"{bench}_wire{scale}.log"))
+    jobs.sort(key=lambda job: job[1] != "lane")
     return jobs
 
 
