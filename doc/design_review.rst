@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, a second review of the plan followed, and a third read the plan as the first lane changed it (signal detector, held band, nearest-count band choice, the PD's window and the hand-off to the transistor lane). Each row below is a fault that held for the plan, with the case that breaks it, how bad it is, what we changed, and the run or test that covers it. Rows whose run is not built yet stand in ``signoff/pending`` under the key given.
+The plan was reviewed before design work began, a second review of the plan followed, and a third read the plan as the first lane changed it (signal detector, held band, nearest-count band choice, the PD's window and the hand-off to the transistor lane). A fourth review, by a reviewer who had no part in it, took the CTLE's input high-pass that replaced the plan's offset loop, worked its cases by hand and in short simulations, and found the faults of rows 17 and 18. Each row below is a fault that held for the plan, with the case that breaks it, how bad it is, what we changed, and the run or test that covers it. Rows whose run is not built yet stand in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -61,12 +61,12 @@ The plan was reviewed before design work began, a second review of the plan foll
      - With the host silent, a data sampler whose offset sits within the noise of zero toggles. Successive words then differ, pd_en rises, the PD pumps vctrl to a rail within about 250 ns while the FLL corrects once a microsecond, and TRACK failures latch FAIL. Data arriving later never lock.
      - Severe, cold lock on a real module
      - A transistor signal detector at the CTLE output, not word activity, enables pd_en and the counting of TRACK attempts. Idle cases run with noise on and one data sampler at zero offset.
-     - The logic is built: pd_en and the counting of TRACK attempts rest on sig_det, and the logic bench's case silent_power_up (host silent, noise on, one data sampler at zero offset) waits in IDLE, never FAIL, and locks once data come. The transistor signal detector is not built yet, so the model's detector is an ideal threshold with stated delays, and the row stays pending under ``review_signal_detect``.
+     - pd_en and the counting of TRACK attempts rest on sig_det, and the logic bench's case silent_power_up (host silent, noise on, one data sampler at zero offset) waits in IDLE, never FAIL, and locks once data come. ``cells/cdr_sigdet.sp`` is the transistor detector, in the lane top. The sigdet bench holds it at every corner to the rows sigdet_assert, sigdet_release (TX silent at its common mode and held at one level, with seeded noise sized from ``.noise``), sigdet_threshold_min, sigdet_threshold_max and sigdet_hysteresis. The model takes its measured threshold and delays, and the lane prints sig_det_held over the compared bits.
    * - 11
      - A band trained at one end of the temperature range can't hold 4.0 GHz at the other. We ran the held-band sweep on the ring alone (transistors, ss and ff at 105 °C and -40 °C): at a fixed band and vctrl our ring runs 20 % (ss) to 27 % (ff) faster hot than cold, opposite to the kit's inverter ring, because its starving current is mirrored from the bench's fixed 20 µA. The band chosen hot at ff reaches only 3.78 GHz cold with vctrl at 0.647 V, and the band chosen cold at ss is already at 4.42 GHz hot with vctrl at 0.08 V.
      - Severe, lock lost within the temperature range
-     - Not fixed yet. The ring's starving current needs a temperature coefficient that cancels the drift, or bands wide enough to cover it within 0.1 V to vdd - 0.1 V.
-     - Still open. ring_bands now characterises the ring at -40 °C and at 105 °C as well and prints ``held_band_error_pct``, the worse of the two directions, which the project's row held_band holds to 0 %. Chosen cold and run hot it gives 11.0, 11.0 and 6.4 % at tt, ss and ff, and chosen hot and run cold 7.4, 10.0 and 6.0 %; the row is pending under ``cdr:spec:held_band``.
+     - Three quarters of the ring's control current now come from a Vsg/R reference inside the ring, whose current falls by about 30 % from -40 °C to 105 °C, and a quarter from nbias, so the whole current falls by the 19 % or so that holds the frequency (``doc/failures/ring-held-band.md``).
+     - ring_bands characterises the ring at -40 °C and at 105 °C at every corner and prints ``held_band_error_pct``, the worse of the two directions, for the project's row held_band (0 %). After the fix it prints 0 % at tt, ss and ff, with a drift at vdd/2 of -2.7, -3.2 and -2.4 % from -40 °C to 105 °C (``python3 benches/ring_bands.py --corner C``, transistors).
    * - 12
      - A binary band search with vctrl parked ends on the highest band not above 4.0 GHz. With centres at 3.65 and 4.02 GHz it picks 3.65 GHz, which needs vctrl past the V/I's compliance, so the FLL fails, although the next band needed only -0.5 %.
      - Severe, cold lock
@@ -75,8 +75,8 @@ The plan was reviewed before design work began, a second review of the plan foll
    * - 13
      - Relock after a static idle. After 50 µs with the host held at one level the module's coupling capacitors hold the whole level, the data resume shifted by about 0.2 V, and the samplers decide wrongly for microseconds against the 2 µs relock limit.
      - Severe, relock
-     - The model carries the coupling capacitors as a state ahead of the pulse response and runs relock after both kinds of idle. The CTLE's offset loop that cancels the shift is not built yet.
-     - The relock row (model bench) prints both idles: after an idle at the TX's common mode it is met, after a held idle it is not, and the row stays pending under ``cdr:spec:relock`` until the offset loop exists.
+     - The CTLE takes the shift out ahead of its input pair. Each pad reaches its gate through 0.5 pF with 80 kΩ to a 0.65 vdd divider, a high-pass of 41 ns at tt (60 ns at ss, 26 ns at ff) with no DC residue, far below PRBS7's lowest line. The model carries it (offset_tau, offset_gain) behind the coupling capacitors. This replaces the plan's offset loop, and was reviewed as a change (rows 17 and 18).
+     - The ctle_offset bench prints recovery_ns from a 200 mV shift at every corner (row ctle_offset_recovery, 200 ns) and the wander under PRBS7 (row ctle_offset_wander), and ctle_eye_ss runs with it. The relock row (model bench) prints both idles, relock_held_us and relock_common_us, at every corner.
    * - 14
      - Idle entry. With the host silent each sampler settles at its offset sign, and a static disagreement between them pumps two to four units for as long as pd_en stays high, which can reach the compliance limit before sig_det falls.
      - Severe, relock and FAIL
@@ -92,3 +92,13 @@ The plan was reviewed before design work began, a second review of the plan foll
      - Serious, lane rows and margin_agreement
      - The model hands over vcap, the lane starts vctrl equal to it, and pd_en is held low until the ring runs.
      - The lane bench at every corner, started from the band and vcap of the model's cold lock, prints the ring's frequency error when pd_en rises and margin_agreement_pct against the model's replay of the same bits.
+   * - 17
+     - Review of the CTLE's input high-pass. The model gained the keys offset_tau and offset_gain and read dc_gain per TX level, but the committed ``model/tt.params`` still had the old pulse, no offset keys and dc_gain per volt, so the model refused it and the logic bench would print 12 misses at the next landing.
+     - Serious, logic rows
+     - ``model/tt.params`` is regenerated by ``make model-params`` with the new CTLE, and a unit test reads the committed file through the model.
+     - ``tests/test_model.py::test_committed_tt_parameters_are_read`` and the logic bench.
+   * - 18
+     - Review of the CTLE's input high-pass. The cell, its bench, the model's notes, the README and this table still called it an offset loop and said relock was open.
+     - Minor, documents
+     - The cell, bench, model and documents call it the CTLE's input high-pass, and the rows above say what it is.
+     - Read in the files named. The review found no fault in the circuit: recovery (ln 10 × 80 kΩ × 0.507 pF = 95 ns at tt by hand, as the bench gives), PRBS7 wander of 3.2 to 7.4 mV by hand, the gates' bias against the pads, noise (kT/C of 0.13 mV rms against the sampler's 1.53 mV), input loading, and the model's equation against the circuit. Outside the specification, a run of 31 equal bits would droop about 16 mV at ff.
