@@ -8,7 +8,8 @@ The lane takes 16 Gb/s NRZ from the pads and gives a 16-bit word at 1 GHz, which
 |---|---|---|
 | cdr_bias | ibias vdd vss nbias pbias vcm | Mirrors the bench's 20 µA into 4 µA-a-fin NMOS and PMOS diodes, and gives vcm = 0.65 vdd from a divider |
 | cdr_term | padp padn vcm vss | 2 × 50 Ω to vcm, with 2 pF on vcm |
-| cdr_ctle | inp inn outp outn nbias vdd vss | One source-degenerated stage with 300 Ω loads. Its tail copies a replica of the load resistor, so the output common mode holds at 0.525 to 0.527 V at tt, ss and ff (`benches/ctle/design.py`, transistors). nbias is not used |
+| cdr_ctle | inp inn outp outn nbias vdd vss | One source-degenerated stage with 300 Ω loads. Its tail copies a replica of the load resistor, so the output common mode holds at 0.525 to 0.527 V at tt, ss and ff (`benches/ctle/design.py`, transistors). Each input reaches its gate through 0.5 pF with 80 kΩ to a 0.65 vdd divider, a high-pass at about 4 MHz that takes a DC shift at the pads out ahead of the pair (below). nbias is not used |
+| cdr_sigdet | inp inn nbias vdd vss sd | Signal detector on the CTLE output. Each input is AC-coupled (5 fF, 1 MΩ, 31 MHz) onto a weak-inversion NMOS of a full-wave rectifier, whose mirrored current is compared with a reference at the same gate bias. Two reference fins switch in while sd is low, which gives the hysteresis |
 | cdr_sampler | inp inn clk outp outn vdd vss | StrongARM with a 40-fin input pair and a NAND SR latch |
 | cdr_ring | vctrl band0 band1 band2 ph0..ph7 nbias vdd vss | Current-starved pseudo-differential ring with skip and keeper inverters. The starving current is mirrored from nbias and scaled by three band stages, and vctrl trims it |
 | cdr_clkbuf | in out vdd vss | Two inverters from a ring phase to a sampler clock. Every phase drives two, so taps load the ring like sampler phases |
@@ -26,7 +27,15 @@ The lane bench holds the FLL pumps off and vctrl_rst low, and starts from the lo
 
 ## Temperature
 
-In a sweep of the ring alone at ss and ff (transistors, a design run not kept in the tree), at a fixed band and vctrl the ring ran 20 to 27 % faster at 105 °C than at -40 °C, because its starving current is mirrored from the bench's fixed 20 µA. A band chosen at one end of the temperature range then misses 4.0 GHz at the other, by up to 11.0 % at tt, 11.0 % at ss and 6.4 % at ff (ring_bands, transistors, held_band_error_pct, the worse of its two directions). The row held_band stays open until the starving current gets a temperature coefficient that cancels the drift, or the bands widen enough to cover it within the V/I's compliance.
+The logic trains the band at one temperature and keeps it while the module warms or cools by up to 145 °C, so at a fixed band and vctrl the ring must stay within what vctrl can correct. A starved ring runs faster hot at a fixed current, and the first ring, whose current was all mirrored from the bench's 20 µA, ran 15 to 28 % faster at 105 °C than at -40 °C. Three quarters of the control current now come from a Vsg/R reference inside the ring: a 20-fin PMOS below threshold holds its Vsg across 20 kΩ, and that Vsg falls by 0.09 V over the range, so the reference current falls by about 30 %. The last quarter still comes from nbias. The whole current falls to about 0.81 of its cold value at 105 °C, which holds the ring within 2.4 to 3.2 % at vdd/2 over the range, and ring_bands prints held_band_error_pct of 0 % at tt, ss and ff (`python3 benches/ring_bands.py --corner C`, transistors, `doc/failures/ring-held-band.md`). A one-fin start-up device takes the reference out of its zero-current state.
+
+At 25 °C and tt the current is 146 µA as before, so the tt band map, and with it the FLL's curve constants and `model/tt.params`, did not move by more than 0.1 %. The current now scales with 1/rspread, so 4.0 GHz sits in band 4 at ss and band 3 at tt and ff.
+
+## Idle and resume
+
+After a static idle the module's coupling capacitors hold the level that the host left, and the data resume shifted by up to about 0.2 V at the pads. The CTLE takes that shift out ahead of its input pair: each pad drives its gate through 0.5 pF, with 80 kΩ to a 0.65 vdd divider, a high-pass of 41 ns at tt (60 ns at ss and 26 ns at ff) with no DC residue. A shift that reached the pair would turn one side nearly off (`doc/failures/ctle-offset-output-side.md`). The ctle_offset bench holds the recovery from a 200 mV shift to 200 ns and the wander that PRBS7's own low-frequency content causes to 20 mV, and the link model carries the high-pass as offset_tau and offset_gain behind the coupling capacitors.
+
+The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled at 31 MHz onto a weak-inversion rectifier, so a held level is no signal and a silent host releases sd within the time the coupling takes to decay. Its threshold scales with kT/q, about 46 mV at ff and 75 mV at ss, and two reference fins switched in while sd is low give 20 to 28 mV of hysteresis (`python3 benches/sigdet.py --corner C`, transistors). The logic enables the PD only while sig_det is high, and the model takes the detector's measured threshold and delays.
 
 ## Logic
 
