@@ -110,6 +110,7 @@ def main():
         figure("held_cold_to_hot_error_pct", errors[0])
         figure("held_hot_to_cold_error_pct", errors[1])
         figure("held_band_error_pct", max(errors))
+        figure("held_drift_pct", ring.drift_pct(cold, hot))
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU {table.cpu_seconds:.0f} s in characterisation, {used.ru_utime + used.ru_stime:.0f} s in all",

@@ -1,9 +1,26 @@
 * Four-stage current-starved differential ring with eight bands and a vctrl trim
 .subckt cdr_ring vctrl band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 nbias vdd vss
 
-* control current: nbias mirror and vctrl trim
-* 35 fins: 140 uA from nbias, against which the one-fin trim devices give +-12 % at tt
-Ntrim pt nbias vss vss nmos_lvt l=21n nfin=35
+* control current: vsg/r reference, nbias share and vctrl trim
+* At a fixed current the ring runs about 25 % faster at 105 C than at -40 C. We take three quarters
+* of the current from a Vsg/R reference, which falls by about 30 % over that range, and the rest
+* from nbias, so that the sum falls by the 19 % that holds the frequency (ring_bands: every band
+* within 3.2 % from -40 C to 105 C at vdd/2, at tt, ss and ff).
+Rref vdd refgate {20k*rspread}
+* 20 fins: far enough below threshold for a Vsg that falls 0.09 V from -40 C to 105 C
+Nrefsense refdrain refgate vdd vdd pmos_lvt l=21n nfin=20
+* 32 fins: low Vsg, so refdrain stays near 0.1 V at ss and -40 C
+Nreffollow nref refdrain refgate vdd pmos_lvt l=21n nfin=32
+* reference output diode
+Nrefdiode nref nref vss vss nmos_lvt l=21n nfin=4
+* copies the output current into refdrain
+Nrefmirror refdrain nref vss vss nmos_lvt l=21n nfin=4
+* start-up, off once nref reaches nbias: without it the reference stays off at -40 C
+Nstart refdrain nbias nref vss nmos_lvt l=21n nfin=1
+* 34 fins from nref and 10 from nbias: 146 uA at tt and 25 C, against which the one-fin trim
+* devices give +-12 %
+Ntrim pt nref vss vss nmos_lvt l=21n nfin=34
+Nfixed pt nbias vss vss nmos_lvt l=21n nfin=10
 * NMOS adds current above mid-rail and PMOS removes it below, so the slope holds over the range
 Nvn pt vctrl vss vss nmos_lvt l=21n nfin=1
 Nvp pt vctrl vdd vdd pmos_lvt l=21n nfin=1
@@ -179,6 +196,9 @@ Nloadp7 vdd ph7 vdd vdd pmos_lvt l=21n nfin=192
 
 * wire loads
 Cw_pt pt vss {0.15f*wire_scale}
+Cw_refgate refgate vss {0.15f*wire_scale}
+Cw_refdrain refdrain vss {0.15f*wire_scale}
+Cw_nref nref vss {0.15f*wire_scale}
 Cw_na na vss {0.15f*wire_scale}
 Cw_pb pb vss {0.15f*wire_scale}
 Cw_b0extra b0extra vss {0.15f*wire_scale}

@@ -227,3 +227,32 @@ def test_header_at_temperature(tmp_path):
     with pytest.raises(spice.SimError):
         spice.header_at_temperature(header, tmp_path, -40)
     assert spice.temperature_range() == (-40, 105)
+
+
+def test_drift_is_the_band_that_moves_most_with_its_sign():
+    volts = [0.1, 0.35, 0.6]
+    cold = table(0.7, {0: (volts, [3.6e9, 4.0e9, 4.4e9]), 1: (volts, [4.0e9, 4.4e9, 4.8e9])})
+    hot = table(0.7, {0: (volts, [3.8e9, 4.4e9, 4.6e9]), 1: (volts, [3.9e9, 4.2e9, 4.7e9])})
+    assert ring.drift_pct(cold, hot) == pytest.approx(10.0)
+    assert ring.drift_pct(hot, cold) == pytest.approx(-100 / 11)
+    slower = table(0.7, {0: (volts, [3.6e9, 3.8e9, 4.4e9]), 1: (volts, [3.9e9, 3.3e9, 4.7e9])})
+    assert ring.drift_pct(cold, slower) == pytest.approx(-25.0)
+
+
+def test_drift_reads_the_given_vctrl():
+    volts = [0.1, 0.35, 0.6]
+    cold = table(0.7, {0: (volts, [3.6e9, 4.0e9, 4.4e9])})
+    hot = table(0.7, {0: (volts, [3.6e9, 4.0e9, 4.84e9])})
+    assert ring.drift_pct(cold, hot) == pytest.approx(0.0)
+    assert ring.drift_pct(cold, hot, fraction=0.6 / 0.7) == pytest.approx(10.0)
+
+
+def test_drift_needs_the_same_bands_and_supply():
+    volts = [0.1, 0.35, 0.6]
+    cold = table(0.7, {0: (volts, [3.6e9, 4.0e9, 4.4e9]), 1: (volts, [4.0e9, 4.4e9, 4.8e9])})
+    with pytest.raises(ring.RingError):
+        ring.drift_pct(cold, table(0.7, {0: (volts, [3.6e9, 4.0e9, 4.4e9])}))
+    with pytest.raises(ring.RingError):
+        ring.drift_pct(cold, table(0.665, {0: (volts, [3.6e9, 4.0e9, 4.4e9]), 1: (volts, [4.0e9, 4.4e9, 4.8e9])}))
+    with pytest.raises(ring.RingError):
+        ring.drift_pct(table(0.7, {}), table(0.7, {}))

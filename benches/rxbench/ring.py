@@ -511,3 +511,15 @@ def kvco(table, band, vctrl):
     volts, hertz = table.curve(band)
     segment = int(np.clip(np.searchsorted(volts, vctrl) - 1, 0, volts.size - 2))
     return float((hertz[segment + 1] - hertz[segment]) / (volts[segment + 1] - volts[segment]))
+
+
+def drift_pct(cold, hot, fraction=0.5):
+    """Signed change, in percent, from the cold table to the hot one of the band that moves most,
+    at vctrl = fraction of vdd; positive when the hot ring is faster."""
+    if not cold.points or sorted(cold.points) != sorted(hot.points):
+        raise RingError(f"bands differ: {sorted(cold.points)} cold, {sorted(hot.points)} hot")
+    if abs(cold.vdd - hot.vdd) > 1e-9:
+        raise RingError(f"supplies differ: {cold.vdd} V cold, {hot.vdd} V hot")
+    vctrl = fraction * cold.vdd
+    changes = [100 * (hot.frequency(band, vctrl) / cold.frequency(band, vctrl) - 1) for band in sorted(cold.points)]
+    return max(changes, key=abs)
