@@ -71,6 +71,10 @@ Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {wor
 * vctrl starts equal to vcap, with no proportional step on the resistor
 .ic v(vctrl)={vcap} v(xlane.xfilter.vcap)={vcap}
 
+* The signal detector's hysteresis is a latch, and with the .ic above the operating point failed
+* at ss and ff until it was given the state of a silent input.
+.nodeset v(sig_det)=0 v(xlane.xsigdet.sdb)={supply:.4f} v(xlane.xsigdet.compare)=0
+
 * The operating point at ff (-40 C) does not converge without a shunt on every node. At 1 GOhm
 * it draws under 0.4 nA from vctrl, a few microvolts over the run.
 .options rshunt=1e9
@@ -158,7 +162,7 @@ def lane_deck(values, header, netlist, band, vcap, sent, ui, stop):
         link=transmitter(sent, ui), words=" ".join(f"q{i}" for i in range(16)),
         loads=LOGIC_INPUT + "".join(LOAD.format(i=i) for i in range(16))
         + "Xload_sig_det sig_det sig_det_b vdd 0 logic_input\n",
-        vcap=vcap, stop=stop, saved=saved)
+        vcap=vcap, supply=vdd, stop=stop, saved=saved)
 
 
 def children_cpu():
