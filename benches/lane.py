@@ -72,8 +72,8 @@ Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {wor
 .ic v(vctrl)={vcap} v(xlane.xfilter.vcap)={vcap}
 
 * The signal detector's hysteresis is a latch, and with the .ic above the operating point failed
-* at ss and ff until it was given the state of a silent input.
-.nodeset v(sig_det)=0 v(xlane.xsigdet.sdb)={supply:.4f} v(xlane.xsigdet.compare)=0
+* at ss and ff until the latch was held in the state of a silent input; a nodeset was not enough at ff.
+.ic v(sig_det)=0 v(xlane.xsigdet.sdb)={supply:.4f} v(xlane.xsigdet.compare)=0
 
 * The operating point at ff (-40 C) does not converge without a shunt on every node. At 1 GOhm
 * it draws under 0.4 nA from vctrl, a few microvolts over the run.
