@@ -180,6 +180,7 @@ class Run:
         time, values = spice.read_wrdata(folder / f"{name}.dat")
         if values.shape[1] != 8:
             raise measure.MeasureError(f"{name}.dat has {values.shape[1]} signals, 8 expected")
+        self.name = name
         self.time = time
         self.clk, self.outp, self.outn, self.inp, self.inn, vdd, self.supply, self.clock_pin = values.T
         self.vdd = float(np.median(vdd))
@@ -203,22 +204,32 @@ class Run:
                 raise measure.MeasureError(f"input at edge {k} has the wrong sign")
 
     def delays(self):
-        """Settled delay of every measured decision, with its expected sign."""
+        """Settled delay of every measured decision, with its expected sign.
+
+        A decision that does not come counts the whole window to the next edge.
+        """
         found = []
+        self.undecided = 0
         for k in self.measured():
-            try:
-                delay = measure.decision_delay(self.time, self.clk, self.outp, self.outn,
-                                               self.half, self.edges[k], signs()[k])
-            except measure.MeasureError as error:
-                raise measure.MeasureError(f"decision {k} ({signs()[k]:+d}): {error}") from error
+            delay, decided = measure.decision_delay_or_window(self.time, self.clk, self.outp, self.outn,
+                                                              self.half, self.edges[k], signs()[k])
+            if not decided:
+                self.undecided += 1
+                print(f"sampler: {self.name} decision {k} ({signs()[k]:+d}) did not come before the next edge",
+                      file=sys.stderr)
             found.append((signs()[k], delay))
         return found
 
     def first_output(self):
-        """Earliest output crossing over the measured decisions."""
-        return min(min(measure.output_delays(self.time, self.clk, self.outp, self.outn,
-                                             self.half, self.edges[k], signs()[k]))
-                   for k in self.measured())
+        """Earliest output crossing over the measured decisions, the window where none comes."""
+        earliest = []
+        for k in self.measured():
+            try:
+                earliest.append(min(measure.output_delays(self.time, self.clk, self.outp, self.outn,
+                                                          self.half, self.edges[k], signs()[k])))
+            except measure.MeasureError:
+                earliest.append(measure.window_end(self.time, self.clk, self.half, self.edges[k]) - self.edges[k])
+        return min(earliest)
 
     def power(self):
         start, stop = self.edges[FIRST_MEASURED], self.edges[-1]
@@ -323,6 +334,8 @@ def main():
     print(f"resolve_ps = {resolve * 1e12:.2f}")
     print(f"resolve_rise_ps = {rising * 1e12:.2f}")
     print(f"resolve_fall_ps = {falling * 1e12:.2f}")
+    print(f"undecided = {run.undecided}")
+    print(f"undecided_200mv = {large.undecided}")
     print(f"sampled_input_mv = {sampled.min() * 1e3:.2f}")
     print(f"input_common_mode_v = {common_mode:.4f}")
     print(f"delay_200mv_ps = {large_settled * 1e12:.2f}")

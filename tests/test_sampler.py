@@ -66,6 +66,25 @@ def test_no_decision_before_the_next_edge_raises(flip):
         sm.decision_delay(time, clk, outp, outn, VDD / 2, first, +1)
 
 
+def test_missing_decision_counts_the_window(flip):
+    time, clk, outp, outn = flip
+    first, second = sm.clock_edges(time, clk, VDD / 2)[:2]
+    delay, decided = sm.decision_delay_or_window(time, clk, outp, outn, VDD / 2, first, +1)
+    assert not decided
+    assert delay == pytest.approx(second - first, abs=0.5e-12)
+    delay, decided = sm.decision_delay_or_window(time, clk, outp, outn, VDD / 2, second, +1)
+    assert decided
+    assert delay == pytest.approx(42e-12, abs=0.5e-12)
+
+
+def test_wrong_decision_counts_the_window(flip):
+    time, clk, outp, outn = flip
+    second = sm.clock_edges(time, clk, VDD / 2)[1]
+    delay, decided = sm.decision_delay_or_window(time, clk, outp, outn, VDD / 2, second, -1)
+    assert not decided
+    assert delay == pytest.approx(time[-1] - second, abs=0.5e-12)
+
+
 def test_worst_in_both_orders():
     assert sm.worst([30e-12, 45e-12]) == 45e-12
     assert sm.worst([45e-12, 30e-12]) == 45e-12

@@ -24,9 +24,7 @@ def output_delays(time, clock, outp, outn, level, edge, expected):
     """
     if expected not in (1, -1):
         raise MeasureError("expected must be +1 or -1")
-    edges = clock_edges(time, clock, level)
-    later = edges[edges > edge + 1e-15]
-    stop = later[0] if later.size else time[-1]
+    stop = window_end(time, clock, level, edge)
     delays = []
     for wave, rising in ((outp, expected > 0), (outn, expected < 0)):
         found = crossings(time, wave, level, rising=rising)
@@ -37,6 +35,13 @@ def output_delays(time, clock, outp, outn, level, edge, expected):
     return tuple(delays)
 
 
+def window_end(time, clock, level, edge):
+    """The next rising clock edge after edge, or the end of the record."""
+    edges = clock_edges(time, clock, level)
+    later = edges[edges > edge + 1e-15]
+    return later[0] if later.size else time[-1]
+
+
 def decision_delay(time, clock, outp, outn, level, edge, expected):
     """Clock edge to settled output: the later of the two output crossings.
 
@@ -44,6 +49,18 @@ def decision_delay(time, clock, outp, outn, level, edge, expected):
     the decision counts until both have moved.
     """
     return max(output_delays(time, clock, outp, outn, level, edge, expected))
+
+
+def decision_delay_or_window(time, clock, outp, outn, level, edge, expected):
+    """(delay, True) for a decision that comes, (window, False) for one that does not.
+
+    A sampler that sticks or decides wrongly must still give a figure, so that
+    its resolve row fails by value: the whole window to the next rising edge.
+    """
+    try:
+        return decision_delay(time, clock, outp, outn, level, edge, expected), True
+    except MeasureError:
+        return window_end(time, clock, level, edge) - edge, False
 
 
 def settled_decision(time, outp, outn, instant, swing):
