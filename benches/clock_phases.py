@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import phases_measure as measure
 from rxbench import spice
+from rxbench.mismatch import mismatch_copy
 from rxbench.sampler_measure import subcircuit
 
 SEEDS = 12
@@ -88,12 +89,12 @@ def mismatch_cells(netlist_text, seed):
     buffer_cell = subcircuit(netlist_text, "cdr_clkbuf")
     sampler_cell = subcircuit(netlist_text, "cdr_sampler")
     names = {"ring": f"cdr_ring_seed{seed}"}
-    text = [measure.mismatch_copy(ring_cell, names["ring"], generator, SIGMA_ONE_FIN)]
+    text = [mismatch_copy(ring_cell, names["ring"], generator, SIGMA_ONE_FIN)]
     for role in ("clock", "tap"):
         names[role] = [f"cdr_clkbuf_seed{seed}_{role}{k}" for k in range(PHASES)]
-        text += [measure.mismatch_copy(buffer_cell, name, generator, SIGMA_ONE_FIN) for name in names[role]]
+        text += [mismatch_copy(buffer_cell, name, generator, SIGMA_ONE_FIN) for name in names[role]]
     names["sampler"] = [f"cdr_sampler_seed{seed}_{k}" for k in range(PHASES)]
-    text += [measure.mismatch_copy(sampler_cell, name, generator, SIGMA_ONE_FIN, gates=("clk",))
+    text += [mismatch_copy(sampler_cell, name, generator, SIGMA_ONE_FIN, gates=("clk",))
              for name in names["sampler"]]
     return "".join(text), names
 

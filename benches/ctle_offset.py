@@ -58,28 +58,8 @@ print tran_end
 """
 
 STEP_SAVED = "v(padp) v(padn) v(outp) v(outn)"
-# The loop's correction is the charge on the CTLE's input capacitors, seen at its gates.
+# The high-pass's correction is the charge on the CTLE's input capacitors, seen at its gates.
 PRBS_SAVED = "v(padp) v(padn) v(xctle.gatep) v(xctle.gaten)"
-
-
-def link(levels, stop):
-    """Transmitter, channel and module pads, each TX leg a B source of tx.points' corners.
-
-    A B source sets no breakpoints at its corners (benches/lane.py), and its pwl() carries the
-    last segment's slope on past the last corner, so we hold the last level to the stop time.
-    """
-    corners = tx.points(levels, UI)
-    corners.append((max(stop, corners[-1][0]) + UI, corners[-1][1]))
-    lines = [f".include {tx.CHANNEL}", "* bench transmitter"]
-    for leg, sign in (("p", 1), ("n", -1)):
-        values = [f"{t * 1e12:.4f}p, {tx.COMMON_MODE + sign * tx.LEG_AMPLITUDE * level:.6f}"
-                  for t, level in corners]
-        lines.append(f"Btx{leg} tx{leg}_source 0 V = pwl(time,")
-        lines += ["+ " + ", ".join(values[i:i + 6]) + ("," if i + 6 < len(values) else ")")
-                  for i in range(0, len(values), 6)]
-        lines.append(f"Rtx{leg} tx{leg}_source tx{leg} {tx.LEG_OHMS}")
-    lines += ["Xchannel txp txn farp farn channel", "Xpads farp farn padp padn module_pads"]
-    return "\n".join(lines) + "\n"
 
 
 def read_pairs(path):
@@ -119,7 +99,7 @@ def step_run(folder, corner, header, netlist):
     """Time, and the pads' and the output's differential shifts from their level before the step."""
     stop = step_time() + STEP_RECORD
     levels = [0.0] * STEP_BIT + [float(STEP_LEVEL)]
-    front = ctle_eye.front(corner, header, netlist, link(levels, stop))
+    front = ctle_eye.front(corner, header, netlist, tx.b_link(levels, UI, stop))
     time, pads, output = run(folder, "step", front, stop, STEP_SAVED, STEP_SOLVER)
     _, pads_shift = measure.shift(time, pads, step_time(), BEFORE_STEP)
     _, output_shift = measure.shift(time, output, step_time(), BEFORE_STEP)
@@ -139,14 +119,14 @@ def measure_step(folder, corner, header, netlist):
 
 
 def measure_prbs(folder, corner, header, netlist):
-    """Swing and mean of the loop's correction over two PRBS7 periods from the start of the data.
+    """Swing and mean of the high-pass's correction over two PRBS7 periods from the start of the data.
 
-    The loop starts from rest, so the swing also holds its first approach to the pattern's DC.
+    The high-pass starts from rest, so the swing also holds its first approach to the pattern's DC.
     """
     bits = prbs.prbs7(PRBS_LEAD_BITS + PRBS_PERIODS * prbs.PERIOD)
     stop = tx.START + len(bits) * UI
     levels = [1.0 if bit else -1.0 for bit in bits]
-    front = ctle_eye.front(corner, header, netlist, link(levels, stop))
+    front = ctle_eye.front(corner, header, netlist, tx.b_link(levels, UI, stop))
     time, pads, gates = run(folder, "prbs", front, stop, PRBS_SAVED, PRBS_SOLVER)
     start = tx.START + PRBS_LEAD_BITS * UI
     correction = measure.correction(time, pads, gates, start, stop)

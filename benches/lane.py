@@ -120,27 +120,6 @@ def netlist_for(folder, behavioural):
     return path
 
 
-def transmitter(bits, ui):
-    """tx.link with each leg a B source of the same PWL corners.
-
-    Every corner of a PWL source is a breakpoint, and after each one ngspice cuts the step to a
-    tenth of the way to the next, so the 1 ps corners of the TX edges more than doubled the lane's
-    time points. A B source of the same corners sets no breakpoints. The new time grid moves the
-    margin only as much as a 10 fs shift of the data does (doc/failures/lane-margin-time-grid.md).
-    """
-    levels = [1.0 if bit else -1.0 for bit in bits]
-    corners = tx.points(levels, ui)
-    lines = [f".include {tx.CHANNEL}", "* bench transmitter"]
-    for leg, sign in (("p", 1), ("n", -1)):
-        values = [f"{t * 1e12:.4f}p, {tx.COMMON_MODE + sign * tx.LEG_AMPLITUDE * level:.6f}" for t, level in corners]
-        lines.append(f"Btx{leg} tx{leg}_source 0 V = pwl(time,")
-        lines += ["+ " + ", ".join(values[i:i + 6]) + ("," if i + 6 < len(values) else ")")
-                  for i in range(0, len(values), 6)]
-        lines.append(f"Rtx{leg} tx{leg}_source tx{leg} {tx.LEG_OHMS}")
-    lines += ["Xchannel txp txn farp farn channel", "Xpads farp farn padp padn module_pads"]
-    return "\n".join(lines) + "\n"
-
-
 def lane_stop(words):
     """End of a run that compares words after settling."""
     return RELEASE + (SETTLE_WORDS + words + 1) * WORD + TAIL
@@ -159,7 +138,7 @@ def lane_deck(values, header, netlist, band, vcap, sent, ui, stop):
         bias_current=BIAS_CURRENT,
         band0=vdd * (band & 1), band1=vdd * (band >> 1 & 1), band2=vdd * (band >> 2 & 1),
         release_begin=RELEASE - RELEASE_EDGE / 2, release_end=RELEASE + RELEASE_EDGE / 2,
-        link=transmitter(sent, ui), words=" ".join(f"q{i}" for i in range(16)),
+        link=tx.b_link([1.0 if bit else -1.0 for bit in sent], ui), words=" ".join(f"q{i}" for i in range(16)),
         loads=LOGIC_INPUT + "".join(LOAD.format(i=i) for i in range(16))
         + "Xload_sig_det sig_det sig_det_b vdd 0 logic_input\n",
         vcap=vcap, supply=vdd, stop=stop, saved=saved)

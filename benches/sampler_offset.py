@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rxbench import mismatch
 from rxbench import sampler_measure as measure
 from rxbench import spice
 
@@ -97,7 +98,7 @@ def step_points(steps, first_edge):
 
 def sample_deck(header, netlist, cell, seed, common_mode=COMMON_MODE):
     name = f"cdr_sampler_seed{seed}"
-    copy = measure.mismatch_copy(cell, name, seed, SIGMA_ONE_FIN)
+    copy = mismatch.mismatch_copy(cell, name, np.random.default_rng(seed), SIGMA_ONE_FIN)
     clock_delay = 100e-12
     first_edge = clock_delay + 30e-12
     edges = WARMUP_EDGES + SEARCH_DECISIONS

@@ -70,31 +70,6 @@ CTLE = "Xctle padp padn outp outn nbias vdd 0 cdr_ctle\n"
 WIRE = "Cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
 
 
-def pwl_lines(name, nodes, points):
-    """A B source holding a PWL of time; unlike a PWL V source it sets no breakpoints."""
-    values = [f"{t * 1e12:.4f}p, {v:.6f}" for t, v in points]
-    lines = [f"B{name} {nodes} V = pwl(time,"]
-    lines += ["+ " + ", ".join(values[i:i + 6]) + ("," if i + 6 < len(values) else ")")
-              for i in range(0, len(values), 6)]
-    return lines
-
-
-def transmitter(levels, stop):
-    """tx.link_levels with each leg a B source of the same corners, held to stop.
-
-    A B source's pwl carries its last segment on past its last corner, so we end it with a flat one.
-    """
-    corners = tx.points(levels, UI)
-    corners.append((stop, corners[-1][1]))
-    lines = [f".include {tx.CHANNEL}", "* bench transmitter"]
-    for leg, sign in (("p", 1), ("n", -1)):
-        points = [(t, tx.COMMON_MODE + sign * tx.LEG_AMPLITUDE * level) for t, level in corners]
-        lines += pwl_lines(f"tx{leg}", f"tx{leg}_source 0", points)
-        lines.append(f"Rtx{leg} tx{leg}_source tx{leg} {tx.LEG_OHMS}")
-    lines += ["Xchannel txp txn farp farn channel", "Xpads farp farn padp padn module_pads"]
-    return "\n".join(lines) + "\n"
-
-
 def front(corner, header, netlist, link, clocked=False):
     """Pads, termination, CTLE and eight samplers as in ctle_eye, the CTLE driving ctlep/ctlen.
 
@@ -138,9 +113,9 @@ def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=Fals
     noise = measure.noise_points(noise_rms, count, NOISE_SEED)
     noise_time = np.arange(count) * NOISE_SPACING
     lines = ["* CTLE output noise, seeded"]
-    lines += pwl_lines("noisep", "outp ctlep", zip(noise_time, noise / 2))
-    lines += pwl_lines("noisen", "outn ctlen", zip(noise_time, -noise / 2))
-    deck = (front(corner, header, netlist, transmitter(levels, stop), clocked) + "\n".join(lines) + "\n" + detector()
+    lines += tx.b_pwl("noisep", "outp ctlep", zip(noise_time, noise / 2))
+    lines += tx.b_pwl("noisen", "outn ctlen", zip(noise_time, -noise / 2))
+    deck = (front(corner, header, netlist, tx.b_link(levels, UI, stop), clocked) + "\n".join(lines) + "\n" + detector()
             + f"""* The operating point at ff (-40 C) does not converge without a shunt on every node, as in
 * the lane. 1 Gohm on the detector's 1 Mohm gate nodes moves them 0.2 mV, alike on both.
 .options rshunt=1e9

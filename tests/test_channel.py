@@ -259,3 +259,13 @@ def test_channel_uses_no_ltra_txl_or_cpl():
     assert not [e for e in elements if e[0] in "OYP"]
     assert ".SUBCKT CHANNEL INP INN OUTP OUTN" in CHANNEL.read_text().upper()
     assert ".SUBCKT MODULE_PADS INP INN PADP PADN" in CHANNEL.read_text().upper()
+
+
+def test_b_source_link_holds_its_last_level_to_the_stop():
+    # A B source's pwl runs its last segment on, so the last corner must be flat and at the stop.
+    text = tx.b_link([0.0, 0.0, -1.0], tx.UI, 1e-6)
+    last = text.split("Btxp")[1].split(")")[0].replace("+", " ").split(",")
+    assert float(last[-2].strip().rstrip("p")) * 1e-12 == pytest.approx(1e-6)
+    assert float(last[-1]) == pytest.approx(tx.COMMON_MODE - tx.LEG_AMPLITUDE)
+    assert float(last[-3]) == pytest.approx(tx.COMMON_MODE - tx.LEG_AMPLITUDE)
+    assert "PWL(" not in text

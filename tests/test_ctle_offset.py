@@ -101,33 +101,33 @@ def test_correction_of_gates_that_do_not_follow_raises():
         measure.correction(time, np.zeros_like(time), pads, 1e-9, 15e-9)
 
 
-# loop fit
+# high-pass fit
 
 @pytest.mark.parametrize("tau, gain", [(41e-9, 1.0), (60e-9, 0.8), (26e-9, 1.0)])
-def test_loop_fit_known_answers(tau, gain):
+def test_highpass_fit_known_answers(tau, gain):
     coupling = 11e-6
     time = np.linspace(0, 600e-9, 30001)
     elapsed = time - STEP - 0.5e-9
-    shifted = np.where(elapsed > 0, measure.loop_response(np.maximum(elapsed, 0), -0.2, tau, gain, coupling), 0.0)
-    amplitude, found_tau, found_gain = measure.loop_fit(time, shifted, STEP, SETTLE, -1, coupling)
+    shifted = np.where(elapsed > 0, measure.highpass_response(np.maximum(elapsed, 0), -0.2, tau, gain, coupling), 0.0)
+    amplitude, found_tau, found_gain = measure.highpass_fit(time, shifted, STEP, SETTLE, -1, coupling)
     assert amplitude == pytest.approx(-0.2, rel=0.005)
     assert found_tau == pytest.approx(tau, rel=0.005)
     assert found_gain == pytest.approx(gain, abs=0.005)
 
 
-def test_loop_fit_of_two_poles_raises():
+def test_highpass_fit_of_two_poles_raises():
     time = np.linspace(0, 600e-9, 30001)
     elapsed = np.maximum(time - STEP, 0)
     shifted = np.where(time > STEP, -0.2 * (2 * np.exp(-elapsed / 20e-9) - np.exp(-elapsed / 200e-9)), 0.0)
     with pytest.raises(MeasureError):
-        measure.loop_fit(time, shifted, STEP, SETTLE, -1, 10e-6)
+        measure.highpass_fit(time, shifted, STEP, SETTLE, -1, 10e-6)
 
 
-def test_loop_fit_of_a_level_that_stays_raises():
+def test_highpass_fit_of_a_level_that_stays_raises():
     time = np.linspace(0, 600e-9, 30001)
     shifted = np.where(time > STEP, -0.2, 0.0)
     with pytest.raises(MeasureError):
-        measure.loop_fit(time, shifted, STEP, SETTLE, -1, 10e-6)
+        measure.highpass_fit(time, shifted, STEP, SETTLE, -1, 10e-6)
 
 
 # bench files
@@ -139,10 +139,3 @@ def test_reading_a_missing_or_garbled_record_raises(tmp_path):
     path.write_text("0 1 0 2\n1e-12 1 1e-12 2\n")
     with pytest.raises(MeasureError):
         ctle_offset.read_pairs(path)
-
-
-def test_transmitter_holds_its_last_level():
-    text = ctle_offset.link([0.0, 0.0, -1.0], 1e-6)
-    last = text.split("Btxp")[1].split(")")[0].replace("+", " ").split(",")
-    assert float(last[-2].strip().rstrip("p")) * 1e-12 > 1e-6
-    assert float(last[-1]) == pytest.approx(0.35 - 0.2)

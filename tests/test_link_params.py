@@ -84,7 +84,7 @@ def step_shift(amplitude, tau, gain, coupling=10e-6, delay=0.5e-9):
     import ctle_offset
     time = np.linspace(0, ctle_offset.step_time() + 500e-9, 20001)
     elapsed = time - ctle_offset.step_time() - delay
-    shifted = np.where(elapsed > 0, offset_measure.loop_response(np.maximum(elapsed, 0), amplitude, tau, gain,
+    shifted = np.where(elapsed > 0, offset_measure.highpass_response(np.maximum(elapsed, 0), amplitude, tau, gain,
                                                                  coupling), 0.0)
     return time, shifted
 

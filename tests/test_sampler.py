@@ -3,6 +3,7 @@ import pytest
 
 import sampler
 import sampler_offset
+from rxbench import mismatch
 from rxbench import sampler_measure as sm
 
 PERIOD = 250e-12
@@ -254,27 +255,11 @@ def test_subcircuit_joins_continuations():
 
 
 def test_mismatch_copy_draws_by_fin_count():
-    copy = sm.mismatch_copy(sm.subcircuit(CELL, "cdr_sampler"), "cdr_sampler_seed7", 7, 15e-3)
+    copy = mismatch.mismatch_copy(sm.subcircuit(CELL, "cdr_sampler"), "cdr_sampler_seed7",
+                                  np.random.default_rng(7), 15e-3)
     assert ".subckt cdr_sampler_seed7 " in copy
     drawn = [float(line.split("delvtrand=")[1]) for line in copy.splitlines() if "delvtrand=" in line]
     generator = np.random.default_rng(7)
     expected = [generator.normal(0, 15e-3 / 4), generator.normal(0, 15e-3)]
     assert drawn == pytest.approx(expected, rel=1e-5)
     assert "Cw_xn" in copy and copy.count("delvtrand") == 2
-
-
-def test_mismatch_sigma_falls_with_root_fin_count():
-    devices = "".join(f"N{i} d g s vss nmos_lvt l=21n nfin=16\n" for i in range(4000))
-    copy = sm.mismatch_copy(f".subckt cell d g s vss\n{devices}.ends\n", "copy", 3, 15e-3)
-    drawn = np.array([float(line.split("delvtrand=")[1]) for line in copy.splitlines() if "delvtrand=" in line])
-    assert drawn.std() == pytest.approx(3.75e-3, rel=0.05)
-    assert abs(drawn.mean()) < 0.3e-3
-
-
-def test_mismatch_copy_refuses_what_it_cannot_draw():
-    with pytest.raises(sm.MeasureError):
-        sm.mismatch_copy(".subckt cell a b\nXinner a b other\n.ends\n", "copy", 1, 15e-3)
-    with pytest.raises(sm.MeasureError):
-        sm.mismatch_copy(".subckt cell a b\nN1 a b b b nmos_lvt l=21n\n.ends\n", "copy", 1, 15e-3)
-    with pytest.raises(sm.MeasureError):
-        sm.mismatch_copy(".subckt cell a b\nR1 a b 1\n.ends\n", "copy", 1, 15e-3)

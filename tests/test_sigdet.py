@@ -228,14 +228,6 @@ def test_held_run_holds_the_last_bit_and_common_mode_run_goes_to_zero():
         sigdet.path_levels("silent")
 
 
-def test_transmitter_ends_flat_at_the_stop():
-    # A B source's pwl runs its last segment on, so the last corner must be the stop time.
-    stop = 5e-9
-    text = sigdet.transmitter([0.0, 1.0, -1.0, 0.0], stop)
-    legs = [line for line in text.splitlines() if line.startswith("+")]
-    assert legs and f"{stop * 1e12:.4f}p, {sigdet.tx.COMMON_MODE:.6f})" in text
-
-
 def test_clock_has_the_peak_differential_asked_for():
     segments = [(0.06, 20), (0.03, 20)]
     plus, stop = sigdet.clock_points(segments, 0.5, 1)

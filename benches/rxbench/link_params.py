@@ -278,7 +278,7 @@ def offset_loop(time, shifted, coupling):
     dc_gain is the shift per TX level that the step would leave without the loop, which the
     model takes the coupling capacitors' baseline through.
     """
-    amplitude, tau, gain = offset_measure.loop_fit(time, shifted, ctle_offset.step_time(), ctle_offset.STEP_SETTLE,
+    amplitude, tau, gain = offset_measure.highpass_fit(time, shifted, ctle_offset.step_time(), ctle_offset.STEP_SETTLE,
                                                    ctle_offset.STEP_LEVEL, coupling)
     return {"dc_gain": amplitude / ctle_offset.STEP_LEVEL, "offset_tau": tau, "offset_gain": gain}
 

@@ -79,7 +79,7 @@ def swing(time, value, start, stop):
 
 
 def correction(time, pads, gates, start, stop):
-    """The loop's correction, input-referred: the pads' differential less what reaches the gates.
+    """The high-pass's correction, input-referred: the pads' differential less what reaches the gates.
 
     The gates follow the pads through the input capacitors' divider, alpha, on every edge, so we
     take alpha as the fit of the gates' sample-to-sample changes on the pads' over the window,
@@ -98,18 +98,18 @@ def correction(time, pads, gates, start, stop):
     return pads - gates / alpha
 
 
-# Loop fit. The model's loop follows tau dc/dt = gain u - c on the CTLE output's slow part u,
+# High-pass fit. The model's high-pass follows tau dc/dt = gain u - c on the CTLE output's slow part u,
 # and the output is u - c. Behind a TX step of amplitude a, u = a exp(-t / coupling) as the
 # module's capacitors let go, so
 #   y(t) = a exp(-t / coupling) - gain a coupling / (coupling - tau) (exp(-t / coupling) - exp(-t / tau)).
 
 FIT_POINTS = 2000
 FIT_TAUS = np.geomspace(0.5e-9, 5e-6, 241)
-# A loop of one pole fits the shift to well within this share of its first value.
+# A high-pass of one pole fits the shift to well within this share of its first value.
 FIT_SPREAD = 0.02
 
 
-def loop_response(elapsed, amplitude, tau, gain, coupling):
+def highpass_response(elapsed, amplitude, tau, gain, coupling):
     elapsed = np.asarray(elapsed, dtype=float)
     slow = np.exp(-elapsed / coupling)
     return amplitude * slow - gain * amplitude * coupling / (coupling - tau) * (slow - np.exp(-elapsed / tau))
@@ -124,12 +124,12 @@ def _fit_at(elapsed, shifted, tau, coupling):
     return float(amplitude), float(product), misfit
 
 
-def loop_fit(time, shifted, step_time, settle, sign, coupling):
+def highpass_fit(time, shifted, step_time, settle, sign, coupling):
     """Amplitude, time constant and gain of the input high-pass from the output's shift behind a step.
 
     Time counts from the output's half-way crossing of its first value, which takes the path's
     delay out. The fit runs from settle after the step to the end of the record, resampled evenly.
-    The amplitude is the shift the step would leave without the loop, with the step's sign.
+    The amplitude is the shift the step would leave without the high-pass, with the step's sign.
     """
     first = first_shift(time, shifted, step_time, settle, sign)
     time, (shifted,) = checked(time, shifted)
@@ -149,7 +149,7 @@ def loop_fit(time, shifted, step_time, settle, sign, coupling):
     misfits = [_fit_at(elapsed, samples, tau, coupling)[2] for tau in FIT_TAUS]
     best = int(np.argmin(misfits))
     if best in (0, len(FIT_TAUS) - 1):
-        raise MeasureError("the loop's time constant lies outside 0.5 ns to 5 us")
+        raise MeasureError("the high-pass's time constant lies outside 0.5 ns to 5 us")
     low, high = np.log(FIT_TAUS[best - 1]), np.log(FIT_TAUS[best + 1])
     ratio = (np.sqrt(5) - 1) / 2
     for _ in range(60):
@@ -163,5 +163,5 @@ def loop_fit(time, shifted, step_time, settle, sign, coupling):
     if amplitude * sign <= 0:
         raise MeasureError("the fitted amplitude opposes the step")
     if misfit > FIT_SPREAD * abs(first):
-        raise MeasureError(f"the shift departs from a one-pole loop by {misfit * 1e3:.2f} mV rms")
+        raise MeasureError(f"the shift departs from a one-pole high-pass by {misfit * 1e3:.2f} mV rms")
     return amplitude, tau, product / amplitude

@@ -1,7 +1,5 @@
 """Sampler measurements: decision timing, offset search and mismatch statistics."""
 
-import re
-
 import numpy as np
 
 from .waveform import MeasureError, crossings, sample_at
@@ -150,45 +148,3 @@ def subcircuit(netlist, name):
             if words and words[0].lower() == ".ends":
                 return "\n".join(block) + "\n"
     raise MeasureError(f"no complete subcircuit {name}")
-
-
-FINS = re.compile(r"\bnfin\s*=\s*([0-9]+)\b", re.IGNORECASE)
-
-
-def mismatch_copy(cell, new_name, seed, sigma_one_fin):
-    """A copy of a flat subcircuit with a drawn delvtrand on every device.
-
-    Each device gets a normal draw of sigma_one_fin / sqrt(nfin), in the order
-    the devices appear, from a generator seeded with seed. A subcircuit
-    instance inside the cell would escape the draw, so it raises.
-    """
-    generator = np.random.default_rng(seed)
-    out = []
-    devices = 0
-    for line in cell.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            out.append(line)
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) < 2:
-                raise MeasureError("a .subckt line without a name")
-            words[1] = new_name
-            out.append(" ".join(words))
-        elif head.startswith("x"):
-            raise MeasureError(f"instance {words[0]} would escape the mismatch draw")
-        elif head.startswith("n"):
-            if "delvtrand" in line.lower():
-                raise MeasureError(f"{words[0]} already carries delvtrand")
-            fins = FINS.search(line)
-            if fins is None or int(fins.group(1)) < 1:
-                raise MeasureError(f"{words[0]} has no fin count")
-            sigma = sigma_one_fin / np.sqrt(int(fins.group(1)))
-            out.append(f"{line.rstrip()} delvtrand={generator.normal(0.0, sigma):.6e}")
-            devices += 1
-        else:
-            out.append(line)
-    if devices == 0:
-        raise MeasureError("no device to draw for")
-    return "\n".join(out) + "\n"

@@ -118,3 +118,35 @@ def link_levels(levels, ui=None, padp="padp", padn="padn", start=START, ac=0.0):
             + source(points(levels, ui, start), "txp", "txn", ac=ac)
             + "Xchannel txp txn farp farn channel\n"
             + f"Xpads farp farn {padp} {padn} module_pads\n")
+
+
+def b_pwl(name, nodes, points):
+    """A B source holding a PWL of time.
+
+    Every corner of a PWL source is a breakpoint, and after each one ngspice cuts the step to a
+    tenth of the way to the next, so the 1 ps corners of the TX edges more than doubled the lane's
+    time points. A B source of the same corners sets no breakpoints.
+    """
+    values = [f"{t * 1e12:.4f}p, {v:.6f}" for t, v in points]
+    lines = [f"B{name} {nodes} V = pwl(time,"]
+    lines += ["+ " + ", ".join(values[i:i + 6]) + ("," if i + 6 < len(values) else ")")
+              for i in range(0, len(values), 6)]
+    return lines
+
+
+def b_link(levels, ui, hold_until=None):
+    """link_levels with each leg a B source of the same corners.
+
+    A B source's pwl carries its last segment on past its last corner, so with hold_until we
+    end it on a flat corner there.
+    """
+    corners = points(levels, ui)
+    if hold_until is not None:
+        corners.append((max(hold_until, corners[-1][0] + ui), corners[-1][1]))
+    lines = [f".include {CHANNEL}", "* bench transmitter"]
+    for leg, sign in (("p", 1), ("n", -1)):
+        legs = [(t, COMMON_MODE + sign * LEG_AMPLITUDE * level) for t, level in corners]
+        lines += b_pwl(f"tx{leg}", f"tx{leg}_source 0", legs)
+        lines.append(f"Rtx{leg} tx{leg}_source tx{leg} {LEG_OHMS}")
+    lines += ["Xchannel txp txn farp farn channel", "Xpads farp farn padp padn module_pads"]
+    return "\n".join(lines) + "\n"
