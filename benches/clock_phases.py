@@ -183,9 +183,10 @@ def probe(folder, header, netlist, band, vdd):
             (high, measure.frequency(edges, second, second + PROBE_WINDOW)))
 
 
-def frequency_at(folder, header, netlist, band, vctrl, vdd, seed=None):
+def frequency_at(folder, header, netlist, band, vctrl, vdd, seed=None, name=None):
     """Ring frequency at one band and vctrl, with the buffers but without the samplers."""
-    name = "nominal_probe" if seed is None else f"seed{seed}_probe"
+    if name is None:
+        name = "nominal_probe" if seed is None else f"seed{seed}_probe"
     stop = off_grid(START + PROBE_WINDOW + STEP)
     text = deck(header, netlist, band, vctrl, stop, f"{name}.dat", seed, samplers=False)
     time, waves = simulate(folder, name, text, stop)
@@ -282,6 +283,33 @@ def nominal(folder, header, netlist, band, points, vctrl, vdd):
                                f"after {REFINEMENTS} steps of vctrl")
 
 
+def retune(folder, header, netlist, lines, band, vctrl, reference, vdd, seed):
+    """vctrl moved along the seed's band until it runs within TOLERANCE of reference without samplers.
+
+    The seed's mismatch can differ from band to band, since each band switches in mirrors of its
+    own, so the frequency that the nominal band gave does not always carry over to the chosen one.
+    """
+    (v0, f0), (v1, f1) = band_line(lines, band)
+    previous = None
+    for attempt in range(REFINEMENTS + 1):
+        hertz = frequency_at(folder, header, netlist, band, vctrl, vdd, seed, f"seed{seed}_retune{attempt}")
+        if abs(hertz / reference - 1) <= TOLERANCE:
+            return vctrl
+        if attempt < REFINEMENTS:
+            # band line's slope scaled to the seed first, then the secant through the seed's own runs
+            if previous is None or previous[0] == vctrl:
+                slope = (f1 - f0) / (v1 - v0) * hertz / (f0 + (vctrl - v0) * (f1 - f0) / (v1 - v0))
+            else:
+                slope = (hertz - previous[1]) / (vctrl - previous[0])
+            if not slope > 0:
+                raise measure.MeasureError(f"seed {seed}: frequency does not rise with vctrl in band {band}")
+            previous = (vctrl, hertz)
+            vctrl += (reference - hertz) / slope
+            print(f"seed {seed}: band {band} ran at {hertz / 1e9:.4f} GHz, vctrl now {vctrl:.4f} V", file=sys.stderr)
+    raise measure.MeasureError(f"seed {seed} is not within {TOLERANCE:.1%} of the nominal frequency in band {band} "
+                               f"after {REFINEMENTS} steps of vctrl")
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -332,6 +360,7 @@ def main():
     def one(seed):
         hertz = frequency_at(folder, header, netlist, band, vctrl, vdd, seed)
         seed_band, seed_vctrl = settings_for(lines, TARGET * reference / hertz, vdd)
+        seed_vctrl = retune(folder, header, netlist, lines, seed_band, seed_vctrl, reference, vdd, seed)
         seed_errors, seed_period = run_phases(folder, header, netlist, seed_band, seed_vctrl, vdd, 1 / TARGET,
                                               seed)
         return hertz, seed_band, seed_vctrl, seed_errors, seed_period

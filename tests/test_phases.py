@@ -260,3 +260,24 @@ def test_a_slow_or_fast_seed_moves_band(ratio, expected):
     band, vctrl = clock_phases.settings_for(lines, 4.0e9 / ratio, vdd)
     assert band == expected
     assert 0.2 * vdd <= vctrl <= 0.8 * vdd
+
+
+def test_retune_moves_vctrl_until_the_seed_runs_at_the_reference(monkeypatch):
+    lines = {3: ((0.25, 3.6e9), (0.48, 4.4e9))}
+    runs = []
+
+    def seed_frequency(folder, header, netlist, band, vctrl, vdd, seed=None, name=None):
+        runs.append(name)
+        return 0.9 * (3.6e9 + (vctrl - 0.25) * 0.8e9 / 0.23) + 0.01e9 * (vctrl - 0.3) ** 2 / 0.01
+
+    monkeypatch.setattr(clock_phases, "frequency_at", seed_frequency)
+    vctrl = clock_phases.retune(None, None, None, lines, 3, 0.3, 3.9e9, 0.7, 4)
+    assert seed_frequency(None, None, None, 3, vctrl, 0.7) == pytest.approx(3.9e9, rel=clock_phases.TOLERANCE)
+    assert runs[0] == "seed4_retune0" and len(runs) <= clock_phases.REFINEMENTS + 2
+
+
+def test_retune_that_does_not_converge_raises(monkeypatch):
+    lines = {3: ((0.25, 3.6e9), (0.48, 4.4e9))}
+    monkeypatch.setattr(clock_phases, "frequency_at", lambda *args, **kwargs: 3.0e9)
+    with pytest.raises(pm.MeasureError):
+        clock_phases.retune(None, None, None, lines, 3, 0.3, 3.9e9, 0.7, 4)
