@@ -22,10 +22,10 @@ UI = tx.UI
 REFERENCE_HZ = 125e6
 PARALLEL_RUNS = 2
 
-# Random period jitter of the ring. A ring of about 2 mW at 4 GHz with a phase-noise
-# figure of merit of -155 dBc/Hz gives -88 dBc/Hz at 1 MHz and 0.16 ps rms a period;
+# Random period jitter of the ring. A ring of 1.56 mW at 4 GHz (tt) with a phase-noise
+# figure of merit of -155 dBc/Hz gives -85 dBc/Hz at 1 MHz and 0.23 ps rms a period;
 # we round it up, since the ring is not simulated with noise.
-RING_JITTER = 0.2e-12
+RING_JITTER = 0.25e-12
 
 # pulse response
 PULSE_STEP = 1e-12

@@ -31,6 +31,12 @@ The logic trains the band at one temperature and keeps it while the module warms
 
 At 25 °C and tt the current is 146 µA as before, so the tt band map, and with it the FLL's curve constants and `model/tt.params`, did not move by more than 0.1 %. The current now scales with 1/rspread, so 4.0 GHz sits in band 4 at ss and band 3 at tt and ff.
 
+## Energy
+
+The plan's budget is 0.25 pJ/bit for the analog lane at every corner. With the signal detector and the input high-pass in, the lane drew 0.264 pJ/bit at ff, where the ring took 2.54 mW at 4 GHz and the CTLE 1.39 mW. The ring's power rises almost linearly with its frequency (0.53 mW/GHz at ff), so nearly all of it charges the ring's own devices and gate loads. We scaled every stage of the ring to three quarters (72-fin starving devices and switches, 54-fin skip and 36-fin keeper devices) and its gate loads from 192 to 140 fins, which keeps the clock buffers' fixed input in the same share of each node, and halved the two bias legs that set the starving gates (24-fin diodes at half the current, the same gate voltages). The band map moved by less than 0.05 % at tt, ss and ff, so the FLL's curve constants hold. At 4 GHz the ring now draws 1.46, 1.12 and 1.94 mW at tt, ss and ff (ring_bands), and the lane at ff draws 0.226 pJ/bit (`python3 benches/link.py lane --corner ff`, transistors, 0 errors in 256 bits).
+
+The smaller devices carry more mismatch. Phase spacing over the twelve seeds grew from 3.17, 2.66 and 3.61 ps to 3.39, 2.97 and 3.98 ps at tt, ss and ff (clock_phases, against 5 ps), and the seeds' rings at the nominal setting now spread from 3.19 to 5.29 GHz at ff, which the band search and the loop take out. The ring's random jitter, which the model takes from a phase-noise figure of merit, rises from 0.2 to 0.25 ps rms a period.
+
 ## Idle and resume
 
 After a static idle the module's coupling capacitors hold the level that the host left, and the data resume shifted by up to about 0.2 V at the pads. The CTLE takes that shift out ahead of its input pair: each pad drives its gate through 0.5 pF, with 80 kΩ to a 0.65 vdd divider, a high-pass of 41 ns at tt (60 ns at ss and 26 ns at ff) with no DC residue. A shift that reached the pair would turn one side nearly off (`doc/failures/ctle-offset-output-side.md`). The ctle_offset bench holds the recovery from a 200 mV shift to 200 ns and the wander that PRBS7's own low-frequency content causes to 20 mV, and the link model carries the high-pass as offset_tau and offset_gain behind the coupling capacitors.
@@ -67,6 +73,6 @@ In TRACK pd_en is high while the synchronised sig_det is high and no two success
 
 ## Link model
 
-The model in `model/` runs the lane bit by bit around the Verilated `cdr_logic`, from event to event (ring phases, sampler decisions, clk1g and reference edges). Its stages follow the signal path, and `model/README.md` gives the equation of each. Every parameter comes from the transistor blocks at the same corner (`benches/link.py`, which writes `model.params`): the pulse response of channel, pads, termination and CTLE with the samplers as load, the low-frequency gain and the coupling capacitors' time constant, eight seeded sampler offsets, the samplers' noise, regeneration time constant and delay, the ring's f(band, vctrl) from a p = n start with the lane's loads, the V/I's currents against vctrl with their signs, the filter and the PD's delay. Three are stated rather than measured: the ring's random jitter (0.2 ps rms a period), the TX's random jitter (0.5 ps rms) and, until its transistor block exists, the signal detector (60 mV threshold, 10 ns to assert and release).
+The model in `model/` runs the lane bit by bit around the Verilated `cdr_logic`, from event to event (ring phases, sampler decisions, clk1g and reference edges). Its stages follow the signal path, and `model/README.md` gives the equation of each. Every parameter comes from the transistor blocks at the same corner (`benches/link.py`, which writes `model.params`): the pulse response of channel, pads, termination and CTLE with the samplers as load, the low-frequency gain and the coupling capacitors' time constant, eight seeded sampler offsets, the samplers' noise, regeneration time constant and delay, the ring's f(band, vctrl) from a p = n start with the lane's loads, the V/I's currents against vctrl with their signs, the filter and the PD's delay. Two are stated rather than measured: the ring's random jitter (0.25 ps rms a period, from a phase-noise figure of merit of -155 dBc/Hz at the ring's 1.56 mW) and the TX's random jitter (0.5 ps rms). The signal detector's threshold and delays come from its own bench.
 
 The transistor lane starts from the band and the integrator's voltage (vcap, with vctrl equal to it) that the logic left at lock on the model at the same corner, holds pd_en low for 1.5 ns while the ring starts, and compares its sampling margin with the model's replay of the same bits, ppm and start with offsets, noise and random jitter off.
