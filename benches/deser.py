@@ -328,11 +328,13 @@ def divider_deck(header, netlist, frequency, cycles, folder, state=None):
     lines.append("Cw_wordload wordload 0 {0.15f*wire_scale}")
     if state is not None:
         # The tap starts high, so the slaves are open and each master holds its flop's state. We
-        # force the masters and the feedback too: with the slaves alone forced, the operating point
-        # at ss and -40 C failed for state 10 (masters left to fight them).
+        # force every node of both flops, the keeper stacks included (the open slaves' keeper
+        # nodes sit between two devices that are off): with fewer nodes forced, one state or
+        # another failed at its first time point at the crossed corners.
         q1, q2 = state
-        values = {"m1": q1, "mb1": 1 - q1, "s1": 1 - q1, "sb1": q1, "m2": q2, "mb2": 1 - q2, "s2": 1 - q2,
-                  "sb2": q2, "fb": 1 - q2}
+        values = {"m1": q1, "mb1": 1 - q1, "mn1": q1, "mp1": q1, "s1": 1 - q1, "sb1": q1, "sn1": 0, "sp1": 1,
+                  "m2": q2, "mb2": 1 - q2, "mn2": q2, "mp2": q2, "s2": 1 - q2, "sb2": q2, "sn2": 0, "sp2": 1,
+                  "fb": 1 - q2}
         lines.append(".ic " + " ".join(f"v(xdiv.{node})={{{value}*vdd}}" for node, value in values.items()))
     lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run",
               f"meas tran div_current avg i(Vdiv) from={start + 8 * period:.4e} to={stop:.4e}",

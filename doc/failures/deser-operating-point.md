@@ -8,4 +8,4 @@ The bench now ramps every supply from zero over 100 ps, so the operating point i
 
 ## The divider's forced start states at ss and -40 °C
 
-The divider-alone runs force each of the four start states with `.ic`. At first they forced the slave nodes only (s1, sb1, s2, sb2). At ss and -40 °C (a crossed corner), state 10 then failed at the initial time point ("timestep too small, trouble with node ph_in"), with a `.nodeset` in place of `.ic` as well, while the other three states and the free operating point solved. The tap starts high, so the slaves are open and each slave follows its master, and the masters, left to the operating point, were fighting the forced slaves. Forcing the masters and the feedback inverter to the same state as well (m = q, mb = not q, fb = not q2) solved all four states there, each output started in its forced state and the divider gave no errors up to 17.6 GHz (`python3 benches/deser.py --corner ss --temp -40 --divider-only`). At tt it gives the same figures as before (no errors, 17.6 GHz).
+The divider-alone runs force each of the four start states with `.ic`. At first they forced the slave nodes only (s1, sb1, s2, sb2). At ss and -40 °C (a crossed corner), state 10 then failed at the initial time point ("timestep too small, trouble with node ph_in"), with a `.nodeset` in place of `.ic` as well, while the other three states and the free operating point solved. The tap starts high, so the slaves are open and each slave follows its master, and the masters, left to the operating point, were fighting the forced slaves. Forcing the masters and the feedback inverter to the same state as well (m = q, mb = not q, fb = not q2) solved all four states there, but then state 11 failed the same way at ss with the passives at 0.8. As the first section found for the flop chain, every node of both flops now gets its `.ic`, the keeper stacks included: a holding master's stack nodes follow m, and an open slave's sit at 0 and vdd. All four states then ran at both crossings, each output started in its forced state, and the divider gave no errors (runs of the failing decks with the new `.ic`).
