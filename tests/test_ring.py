@@ -256,3 +256,13 @@ def test_drift_needs_the_same_bands_and_supply():
         ring.drift_pct(cold, table(0.665, {0: (volts, [3.6e9, 4.0e9, 4.4e9]), 1: (volts, [4.0e9, 4.4e9, 4.8e9])}))
     with pytest.raises(ring.RingError):
         ring.drift_pct(table(0.7, {}), table(0.7, {}))
+
+
+def test_schedule_starts_where_asked_and_keeps_its_windows():
+    early = ring.schedule([0, 1], (0.2, 0.8))
+    late = ring.schedule([0, 1], (0.2, 0.8), start=3e-9)
+    assert early[0].start == ring.START and late[0].start == 3e-9
+    shift = 3e-9 - ring.START
+    for a, b in zip(early, late):
+        assert (a.band, a.fraction) == (b.band, b.fraction)
+        assert b.start - a.start == pytest.approx(shift) and b.stop - a.stop == pytest.approx(shift)

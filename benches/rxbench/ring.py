@@ -206,13 +206,13 @@ class Segment:
     stop: float
 
 
-def schedule(bands, vctrl_points, floor=FLOOR):
+def schedule(bands, vctrl_points, floor=FLOOR, start=START):
     """Segments in run order: bands rising, and vctrl rising within a band.
 
     Windows assume that band b runs at floor * FLOOR_STEP**b or faster.
     """
     segments = []
-    time = START
+    time = start
     for band in sorted(bands):
         if not 0 <= band < BANDS:
             raise RingError(f"no band {band}")
@@ -410,15 +410,23 @@ def characterise(folder, corner="tt", header=None, netlist=None, bands=range(BAN
     """
     folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
     before = _cpu()
-    segments = schedule(bands, vctrl_points, floor)
-    stop = _off_grid(segments[-1].stop + step, step)
-    time, values = _simulate(header, netlist, segments, folder, "ring", stop, loads, step)
-    waves = [values[:, k] for k in range(PHASES)]
+    start = START
+    for attempt in range(2):
+        segments = schedule(bands, vctrl_points, floor, start)
+        stop = _off_grid(segments[-1].stop + step, step)
+        time, values = _simulate(header, netlist, segments, folder, "ring", stop, loads, step)
+        waves = [values[:, k] for k in range(PHASES)]
+        first = segments[0]
+        settled = startup_time(time, waves, vdd / 2, first.stop)
+        if settled <= first.start:
+            break
+        # The lowest current of a run starts slowest (band 0 at 0.1 V and 105 C, passives at 1.2:
+        # 1.94 ns), so we run once more with the windows moved past that start.
+        if attempt:
+            raise RingError(f"the ring settled at {settled:.3g} s, after its first window opened")
+        start = START * np.ceil((settled + SETTLE) / START)
     table = RingTable(corner, vdd)
-    first = segments[0]
-    table.startup[first.band] = startup_time(time, waves, vdd / 2, first.stop)
-    if table.startup[first.band] > first.start:
-        raise RingError(f"the ring settled at {table.startup[first.band]:.3g} s, after its first window opened")
+    table.startup[first.band] = settled
     for segment in segments:
         point = measure_segment(time, waves, values[:, PHASES], vdd, segment)
         table.points.setdefault(segment.band, []).append(point)
