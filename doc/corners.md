@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair the slow process with the hot end and the low supply (ss, 0.665 V, 105 °C, passives at 1.2) and the fast process with the cold end and the high supply (ff, 0.735 V, -40 °C, passives at 0.8), because the kit's devices are slower hot. The specification's ranges allow other pairings as well, so each block's shortest bench is to run once at four of them, outside CI. Every bench has run at the first two, and every bench but ring_bands and deser at the two crossings of the passives (below).
+The locked corners pair the slow process with the hot end and the low supply (ss, 0.665 V, 105 °C, passives at 1.2) and the fast process with the cold end and the high supply (ff, 0.735 V, -40 °C, passives at 0.8), because the kit's devices are slower hot. The specification's ranges allow other pairings as well, so each block's shortest bench has run once at four of them, outside CI (below).
 
 | Crossing | Process | Supply | Temperature | rspread, cspread |
 |---|---|---|---|---|
@@ -15,8 +15,10 @@ The locked corners pair the slow process with the hot end and the low supply (ss
 
 Figures as each bench printed them, in its own units (`build/crossed_corners/`). The rows that the benches hold at the locked corners are: eye at least 80 mV, recovery at most 200 ns, wander at most 20 mV, assert and release at most 20 ns, threshold 30 to 100 mV, hysteresis at least 5 mV, resolve at most 60 ps, offset at most 20 mV, band reach at most 2 %, f_max at most 8.8 GHz, held band 0 %, spacing at most 5 ps.
 
+ring_bands, clock_phases and the deser bench ran on the ring of the energy change (6b2202f) with the benches of 80f9225; the others ran on the same cells before it, since the ring is in none of them.
+
 | Bench | Figure | ss_cold | ff_hot_low_supply | ff_passives_high | ss_passives_low |
-| --- | --- | --- | --- | --- | --- |
+|---|---|---|---|---|---|
 | ctle_eye | eye_height_mv | 416.78 | 227.07 | 497.79 | 172.39 |
 | ctle_offset | recovery_ns | 138.217 | 62.386 | 135.009 | 62.793 |
 | ctle_offset | prbs_wander_mv | 4.285 | 7.543 | 5.058 | 7.348 |
@@ -26,28 +28,27 @@ Figures as each bench printed them, in its own units (`build/crossed_corners/`).
 | sigdet | hysteresis_mv | 19.00 | 25.00 | 20.00 | 27.00 |
 | sampler | resolve_ps | 40.07 | 31.47 | 28.27 | 42.78 |
 | sampler_offset | offset_3sigma_mv | 15.264 | 18.488 | 14.666 | 17.853 |
-| ring_bands | band_error_pct | 0 | 0 | not run | not run |
-| ring_bands | f_max_ghz | 6.37546 | 7.12789 | not run | not run |
-| ring_bands | held_band_error_pct | 0 | timed out | not run | not run |
-| clock_phases | spacing_error_3sigma_ps | 3.18601 | 3.06675 | 3.36714 | 2.72706 |
+| ring_bands | band_error_pct | 0 | 0 | 0 | 0 |
+| ring_bands | f_max_ghz | 6.37504 | 7.12568 | 6.36148 | 7.14865 |
+| ring_bands | held_band_error_pct | 0 | 0 | 0 | 0 |
+| clock_phases | spacing_error_3sigma_ps | 3.69137 | 3.2984 | 3.97982 | 2.98777 |
 | loop_blocks | pd_truth_failures | 0 | 0 | 0 | 0 |
 | loop_blocks | vi_q62_up_ratio | 0.952787 | 1.16821 | 1.12373 | 1.04959 |
 | loop_blocks | vi_q62_dn_ratio | 0.902072 | 1.07126 | 1.05973 | 0.964795 |
 | loop_blocks | filter_leak_na | 0.00628648 | 0.338739 | 0.0141435 | 0.216637 |
-| deser | div_errors | operating point failed | 0 | not run | not run |
-| deser | div_fmax_ghz | operating point failed | 17.60 | not run | not run |
-| deser | deser_errors | not reached | stopped | not run | not run |
-| deser | deser_margin_ps | not reached | stopped | not run | not run |
+| deser | div_errors | 0 | 0 | 0 | 0 |
+| deser | div_fmax_ghz | 17.60 | 17.60 | 17.60 | 15.40 |
+| deser | deser_errors | 0 | 0 | 0 | 0 |
+| deser | deser_margin_ps | 170.6 | 170.6 | 162.8 | 162.8 |
 
 ## What failed
 
-No block stopped working and no figure missed its row at any crossing that ran. The closest are the signal detector's release after a held level, 16.6 ns at ss and -40 °C and 16.9 ns at ff with the passives at 1.2 against 20 ns (its coupling's RC is longest there), the sampler offset at ff, 105 °C and 0.665 V, 18.5 mV against 20 mV, and the eye at ss with the passives at 0.8, 172 mV against 80 mV.
+No block stopped working and no figure missed its row at any crossing. The closest are the signal detector's release after a held level, 16.6 ns at ss and -40 °C and 16.9 ns at ff with the passives at 1.2 against 20 ns (its coupling's RC is longest there), the sampler offset at ff, 105 °C and 0.665 V, 18.5 mV against 20 mV, and the eye at ss with the passives at 0.8, 172 mV against 80 mV.
 
-Some runs did not give their figures, and none of them is counted as a pass:
+Three benches failed on their own set-up before they gave figures, and each was mended and run again:
 
-- The deser bench at ss and -40 °C stopped on the operating point of its divider run from the start state 10, which the bench forces with `.ic` on the divider's internal nodes ("Transient op failed, timestep too small"). The lane starts its divider from the operating point instead, and the divider runs from the other start states were not reached. Whether the block or the bench's forced start fails there is not known yet.
-- ring_bands at ff, 105 °C and 0.665 V printed band_error_pct 0 and f_max_ghz 7.13, but did not finish its held-band part within the bench's 45 minutes, because CI's own runs shared the cores with it.
-- The deser bench at ff, 105 °C and 0.665 V gave the divider's figures (no error, 17.6 GHz) and was stopped during its deserialiser runs to leave the cores to CI.
-- ring_bands and the deser bench have not run at the two crossings of the passives.
+- The deser bench forces each of the divider's four start states with `.ic`. With the slave nodes alone forced, state 10 found no first time point at ss and -40 °C, and with the masters added, state 11 found none at ss with the passives at 0.8. Every node of both flops is now forced, keeper stacks included, and all four states run at every crossing (`doc/failures/deser-operating-point.md`).
+- clock_phases retuned a mismatched seed by the frequency ratio that it showed at the nominal band; in another band that ratio need not hold, and one seed at ff ran 16 % slow. Each seed is now measured at its chosen band and vctrl and retuned there (`doc/failures/phases-seed-frequency.md`).
+- ring_bands at ff with the passives at 1.2 found the ring, at band 0, 0.1 V and 105 °C in its held-band part, still starting 1.94 ns into the run, after its first window had opened. A ring that starts late now runs once more with its windows moved past its start.
 
-These runs stay in `signoff/pending` under crossed_corners.
+The ring's start-up is not a row. The slowest start in the main table was 1.49 ns, at ff with the passives at 1.2, while the sequencer waits 0.2 µs (25 reference ticks) in BIAS_WAIT before its band search.
