@@ -15,7 +15,7 @@ This is the receive lane of a retimer's host port: a 16 Gb/s NRZ quarter-rate ba
 
 ## Results
 
-The figures come from the CI run of `.ci/run` on a clean clone of 2a5f740 (HOME empty, eight cores), whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
+The figures come from the CI run of `.ci/run` on a clean clone of 80f9225 (HOME empty, eight cores), whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -25,22 +25,22 @@ The figures come from the CI run of `.ci/run` on a clean clone of 2a5f740 (HOME 
 | lane_bits_tt | at least 254 bits | 256 bits | lane, tt, transistors |
 | lane_prbs | 0 errors | 0, 0, 0 errors | lane, tt, ss, ff, transistors |
 | lane_bits | at least 254 bits | 256, 256, 256 bits | lane, tt, ss, ff, transistors |
-| energy_tt | at most 1.2 pJ/bit | 0.191 pJ/bit | lane, tt, transistors |
-| margin_agreement | at most 20 % | 1.27, 9.29, 6.62 % | lane, tt, ss, ff, model against transistors |
+| energy_tt | at most 1.2 pJ/bit | 0.162 pJ/bit | lane, tt, transistors |
+| margin_agreement | at most 20 % | 5.09, 12.46, 8.63 % | lane, tt, ss, ff, model against transistors |
 | ctle_eye_ss | at least 80 mV | 345.3 mV | ctle_eye, ss, 127 bits, transistors |
 | sampler_resolve_ss | at most 60 ps | 44.9 ps | sampler, ss, transistors |
 | sampler_offset | at most 20 mV | 15.7, 17.2, 14.7 mV | sampler_offset, tt, ss, ff, 30 seeds each, sigma 4.8, 5.2, 4.6 mV, transistors |
-| phase_spacing | at most 5 ps | 3.17, 2.66, 3.61 ps | clock_phases, tt, ss, ff, 12 seeds each, sigma 0.56, 0.44, 0.65 ps, transistors |
+| phase_spacing | at most 5 ps | 3.39, 2.97, 3.98 ps | clock_phases, tt, ss, ff, 12 seeds each, sigma 0.59, 0.50, 0.72 ps, transistors |
 | band_reach | at most 2 % | 0, 0, 0 % | ring_bands, tt, ss, ff, transistors |
 | ring_fmax | at most 8.8 GHz | 6.94, 6.14, 7.62 GHz | ring_bands, tt, ss, ff, transistors |
-| relock | at most 2 µs | 0.198, 0.214, 0.206 µs | model relock, the worse of the two idles, tt, ss, ff, model |
-| cold_lock | at most 20 µs | 3.47, 4.60, 4.67 µs | model lock, tt, ss, ff, model |
+| relock | at most 2 µs | 0.198, 0.198, 0.198 µs | model relock, the worse of the two idles, tt, ss, ff, model |
+| cold_lock | at most 20 µs | 4.62, 3.45, 4.67 µs | model lock, tt, ss, ff, model |
 | logic_bench | 0 failures | 0 failures | logic, tt, model |
 | logic_cases | at least 6 cases | 12 cases | logic, tt, model |
 | logic_reset | 0 outputs | 0 outputs | logic, Icarus |
-| cold_lock_stretch (stretch) | at most 5 µs | 3.47, 4.60, 4.67 µs | model lock, tt, ss, ff, model |
-| jtol_stretch (stretch) | at least 0.3 UIpp | 11.3, 7.75, 16.0 UIpp | model jtol, tt, ss, ff, model estimate |
-| ber_estimate (stretch) | at most -12 | -275, -125, -765 | model jtol, tt, ss, ff, model estimate |
+| cold_lock_stretch (stretch) | at most 5 µs | 4.62, 3.45, 4.67 µs | model lock, tt, ss, ff, model |
+| jtol_stretch (stretch) | at least 0.3 UIpp | 11.3, 7.8, 16.0 UIpp | model jtol, tt, ss, ff, model estimate |
+| ber_estimate (stretch) | at most -12 | -275, -125, -760 | model jtol, tt, ss, ff, model estimate |
 | held_band (the project's) | 0 % | 0, 0, 0 % | ring_bands, tt, ss, ff, transistors |
 | sigdet_assert (the project's) | at most 20 ns | 0.27, 0.65, 0.12 ns | sigdet, tt, ss, ff, transistors |
 | sigdet_release (the project's) | at most 20 ns | 11.6, 14.7, 8.2 ns | sigdet, tt, ss, ff, the worse of two silent inputs, transistors |
@@ -48,16 +48,17 @@ The figures come from the CI run of `.ci/run` on a clean clone of 2a5f740 (HOME 
 | sigdet_hysteresis (the project's) | at least 5 mV | 24, 28, 20 mV | sigdet, tt, ss, ff, transistors |
 | ctle_offset_recovery (the project's) | at most 200 ns | 95.5, 137.4, 61.9 ns | ctle_offset, tt, ss, ff, transistors |
 | ctle_offset_wander (the project's) | at most 20 mV | 5.54, 4.05, 7.77 mV | ctle_offset, tt, ss, ff, transistors |
+| energy_budget (the project's) | at most 0.25 pJ/bit | 0.162, 0.120, 0.226 pJ/bit | lane, tt, ss, ff, transistors |
 
 The rows with doubled wire loads are printed beside these, and `doc/wire_loads.md` gives every margin at wire_scale 1 and 2. The five rows of the logic's OpenROAD flow are not measured yet and stand in `signoff/pending`.
 
-Relock is the worse of two idles of 50 µs. After an idle with the TX at its common mode the model relocks in 0.198 µs at every corner. After one with the TX held at one level, the module's coupling capacitors hold the whole level, and the CTLE's input high-pass (0.5 pF and 80 kΩ a side, 41 ns at tt) takes it out ahead of the input pair, so the model relocks in 0.198, 0.214 and 0.206 µs at tt, ss and ff. The signal detector, not word activity, lets the logic enable the PD, and the model takes its measured threshold and delays.
+Relock is the worse of two idles of 50 µs. After an idle with the TX at its common mode the model relocks in 0.198 µs at every corner. After one with the TX held at one level, the module's coupling capacitors hold the whole level, and the CTLE's input high-pass (0.5 pF and 80 kΩ a side, 41 ns at tt) takes it out ahead of the input pair, so the model relocks in 0.198 µs at tt, ss and ff as well. The signal detector, not word activity, lets the logic enable the PD, and the model takes its measured threshold and delays.
 
-The BER estimates and the jitter tolerance assume 0.5 ps rms of random jitter at the TX, 0.2 ps rms a period in the ring, and the samplers' noise from `.noise` (1.53, 2.06 and 1.32 mV rms at tt, ss and ff). The model decides without the TX's jitter and the samplers' noise and takes a Gaussian tail of both at each data sample, so the BER is an estimate and not a count. Jitter tolerance is the largest sinusoidal jitter at 10 MHz whose estimate stays at or below 1e-12. The lane on transistors is noiseless and compares 256 bits, which proves no low error rate.
+The BER estimates and the jitter tolerance assume 0.5 ps rms of random jitter at the TX, 0.25 ps rms a period in the ring, and the samplers' noise from `.noise` (1.53, 2.06 and 1.32 mV rms at tt, ss and ff). The model decides without the TX's jitter and the samplers' noise and takes a Gaussian tail of both at each data sample, so the BER is an estimate and not a count. Jitter tolerance is the largest sinusoidal jitter at 10 MHz whose estimate stays at or below 1e-12. The lane on transistors is noiseless and compares 256 bits, which proves no low error rate.
 
-The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.380 V at tt, band 4 at 0.324 V at ss and band 3 at 0.305 V at ff. Its smallest sampling margin is 165.7, 140.2 and 136.9 mV at tt, ss and ff, against 163.6, 153.2 and 146.0 mV in the model's replay of the same bits. sig_det rose 0.94, 1.37 and 0.79 ns into the run and stayed high over the compared bits at every corner. With the signal detector and the input high-pass in, the lane draws 0.191, 0.142 and 0.264 pJ/bit at tt, ss and ff. That misses the plan's budget of 0.25 pJ/bit at ff by 5.5 %, so it stands in `signoff/pending` as energy_budget. At ff the ring draws 2.54 mW against 1.91 mW at tt (ring_bands), and the CTLE 1.39 mW against 0.87 mW, because its replica-biased tail grows as 1/rspread and its load drop with the supply (`benches/ctle/design.py`).
+The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.381 V at tt, band 4 at 0.326 V at ss and band 3 at 0.305 V at ff. Its smallest sampling margin is 171.7, 136.0 and 134.5 mV at tt, ss and ff, against 162.9, 152.9 and 146.1 mV in the model's replay of the same bits. sig_det rose 0.94, 1.37 and 0.79 ns into the run and stayed high over the compared bits at every corner. The lane draws 0.162, 0.120 and 0.226 pJ/bit at tt, ss and ff, within the plan's 0.25 pJ/bit, which the project's row energy_budget now holds at every corner. The ring was scaled to three quarters of its width for it, with the same band map, and draws 1.46, 1.12 and 1.94 mW at 4 GHz (ring_bands, `doc/design.md`, Energy); the CTLE takes 1.39 mW at ff against 0.87 mW at tt, because its replica-biased tail grows as 1/rspread (`benches/ctle/design.py`).
 
-The loop's proportional step Kvco · I_unit · R is 10.0, 9.5 and 10.3 MHz at tt, ss and ff, and R·C / T_ring is 12.8, 18.4 and 8.2 (model lock at the lock point, parameters from transistors). The ring now holds its band over temperature (`doc/design.md`), which moved 4.0 GHz into band 4 at ss and band 3 at ff and brought the loop's gain at the three corners closer together. In the logic bench, the FLL takes two windows at tt and three with the ss and ff gains from 6.3 % off.
+The loop's proportional step Kvco · I_unit · R is 10.0, 9.5 and 10.3 MHz at tt, ss and ff, and R·C / T_ring is 12.8, 18.4 and 8.2 (lane bench at the lock point, parameters from transistors). The ring holds its band over temperature (`doc/design.md`), with 4.0 GHz in band 3 at tt and ff and band 4 at ss. Cold lock takes 4.62, 3.45 and 4.67 µs on the model, over the plan's 3.2 to 4.2 µs at tt and ff but within the 5 µs stretch row. The CI run before the ring's energy change, whose band map moved by under 0.05 %, locked in 3.47 µs at tt; in this run the model's FLL took three windows there (the model's lock log), and we have not traced the extra 1.15 µs further. In the logic bench, the FLL takes two windows at tt and three with the ss and ff gains from 6.3 % off.
 
 ## Plots
 
@@ -72,7 +73,7 @@ The loop's proportional step Kvco · I_unit · R is 10.0, 9.5 and 10.3 MHz at tt
 
 ## Speed
 
-The link model simulates about 3.3e5 to 5.0e5 bits a CPU second (`cdr_model` lock, relock and jtol at tt, each printing its own rate), so a 100 µs run takes a few CPU seconds. The model bench spends most of its time in the characterisation, 820 to 1130 CPU seconds a corner in the CI run with other runs sharing the cores, of which the ring table takes the most and the signal detector's bench about 250 seconds.
+The link model simulates about 3.3e5 to 5.0e5 bits a CPU second (`cdr_model` lock, relock and jtol at tt, each printing its own rate), so a 100 µs run takes a few CPU seconds. The model bench spends most of its time in the characterisation, 600 to 970 CPU seconds a corner in the CI run on 80f9225, of which the ring table takes the most and the signal detector's bench about 200 seconds.
 
 The transistor lane cost 5.45 CPU seconds a simulated bit at tt before this change and 2.21 after (a whole lane at tt from band 3, `python3 benches/lane.py --corner tt --start 3 0.3811`, 402 bits simulated, with other runs sharing the eight cores, so these CPU times can be off by 20 to 40 %). Each corner of the TX's PWL edges was a breakpoint, which more than doubled the lane's time points, and B sources with the same corners set none. `.options noinit` and `set norefvalue` took the log from 358 kB to 1 kB, and `set wr_singlescale` halved the data file. Steps above 1 ps stop with "timestep too small" (`doc/failures/lane-step-above-1ps.md`), and looser tolerances saved 5 % at most, so the lane misses its aim of 1 CPU second a bit. The change moved the tt margin by 3.7 mV because the bang-bang loop dithers differently on a different time grid (`doc/failures/lane-margin-time-grid.md`). A lane bench run, characterisation included, took 1400, 1180 and 1690 CPU seconds at tt, ss and ff (`link.py lane`).
 

@@ -4,7 +4,7 @@ Nothing analog is drawn on ASAP7, so every local net carries an estimated 0.15 f
 
 ## Runs
 
-The lane figures, and the ring and phase-spacing figures marked (CI), come from the CI run of `.ci/run` on a clean clone of 2a5f740, whose sign-off run holds the lane at every corner with wire_scale 1 and, for the stretch row lane_prbs_wire2x, with wire_scale 2. Every other figure comes from `make wire-loads` (`benches/sweeps.py wires`), which runs each sign-off bench alone at one corner and one wire scale with `signoff sim signoff/cdr.toml BENCH --corner C --at wire_scale=S` on the same design, and `python3 benches/sweep_report.py wires` makes the table from what each bench printed in `build/wire_loads/`. The model's rows (relock, cold lock, jitter tolerance) take their parameters from the same characterisation and are not repeated here.
+The lane figures, and the ring and phase-spacing figures marked (CI), come from the CI run of `.ci/run` on a clean clone of 80f9225, whose sign-off run holds the lane at every corner with wire_scale 1 and, for the stretch row lane_prbs_wire2x, with wire_scale 2. Every other figure comes from `make wire-loads` (`benches/sweeps.py wires`), which runs each sign-off bench alone at one corner and one wire scale with `signoff sim signoff/cdr.toml BENCH --corner C --at wire_scale=S`, and `python3 benches/sweep_report.py wires` makes the table from what each bench printed in `build/wire_loads/`. The phase spacing at tt and ff with wire_scale 2 ran on the ring of the energy change (6b2202f); the CTLE, signal detector, sampler and offset figures ran before it, on the same cells, since the ring is in none of those benches. The model's rows (relock, cold lock, jitter tolerance) take their parameters from the same characterisation and are not repeated here.
 
 ## Results
 
@@ -14,9 +14,9 @@ A figure marked (CI) comes from the CI run, every other one from the sweep. Each
 |---|---|---|---|---|---|---|---|
 | lane | prbs_errors | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) |
 | lane | bits_compared | 256 (CI) | 256 (CI) | 256 (CI) | 256 (CI) | 256 (CI) | 256 (CI) |
-| lane | sampling_margin_mv | 165.703 (CI) | 161.173 (CI) | 140.204 (CI) | 151.169 (CI) | 136.948 (CI) | 138.37 (CI) |
-| lane | margin_agreement_pct | 1.2692 (CI) | 1.75393 (CI) | 9.29105 (CI) | 2.18205 (CI) | 6.62466 (CI) | 5.38379 (CI) |
-| lane | energy_pj_per_bit | 0.190661 (CI) | 0.192868 (CI) | 0.142206 (CI) | 0.144381 (CI) | 0.263789 (CI) | 0.266293 (CI) |
+| lane | sampling_margin_mv | 171.67 (CI) | 167.55 (CI) | 135.981 (CI) | 149.771 (CI) | 134.479 (CI) | 135.027 (CI) |
+| lane | margin_agreement_pct | 5.09109 (CI) | 5.67608 (CI) | 12.4646 (CI) | 0.694938 (CI) | 8.6265 (CI) | 8.12621 (CI) |
+| lane | energy_pj_per_bit | 0.162338 (CI) | 0.164679 (CI) | 0.119937 (CI) | 0.122129 (CI) | 0.226184 (CI) | 0.228728 (CI) |
 | lane | sig_det_held | 1 (CI) | 1 (CI) | 1 (CI) | 1 (CI) | 1 (CI) | 1 (CI) |
 | ctle_eye | eye_height_mv | 355.33 | 355.98 | 345.25 | 346.79 | 290.31 | 291.22 |
 | ctle_offset | recovery_ns | 95.543 | 95.569 | 137.427 | 137.458 | 61.880 | 61.901 |
@@ -28,12 +28,12 @@ A figure marked (CI) comes from the CI run, every other one from the sweep. Each
 | sampler | resolve_ps | 32.98 | 36.79 | 44.88 | 50.27 | 24.87 | 27.56 |
 | sampler_offset | offset_3sigma_mv | 15.675 | 15.381 | 17.240 | 16.872 | 14.736 | 14.608 |
 | ring_bands | band_error_pct | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) |
-| ring_bands | f_max_ghz | 6.94294 (CI) | 6.93799 (CI) | 6.13937 (CI) | 6.13243 (CI) | 7.62245 (CI) | 7.61927 (CI) |
+| ring_bands | f_max_ghz | 6.9419 (CI) | 6.93536 (CI) | 6.13535 (CI) | 6.12629 (CI) | 7.6235 (CI) | 7.61929 (CI) |
 | ring_bands | held_band_error_pct | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) |
-| clock_phases | spacing_error_3sigma_ps | 3.17392 (CI) | 3.17764 | 2.65919 (CI) | 2.67914 (CI) | 3.60742 (CI) | 3.59836 |
+| clock_phases | spacing_error_3sigma_ps | 3.39048 (CI) | 3.3913 | 2.97484 (CI) | 2.98562 (CI) | 3.98135 (CI) | 3.9709 |
 
 ## Reading
 
 Doubling every wire load moves no margin across its row. The sampler is the most sensitive block: its decision time grows by 10 to 12 % (32.98 to 36.79 ps at tt, 44.88 to 50.27 ps at ss, 24.87 to 27.56 ps at ff), which leaves 9.7 ps of the 60 ps at ss, because the extra load sits on its latch and x nodes, where the regeneration takes place. The CTLE output, the signal detector and the input high-pass barely move (an eye within 1.5 mV, release 0.16 ns later, a threshold 1 to 2 mV higher), since the wire loads are small against the samplers' input capacitance and the pads. The offset draws are the same seeds, and the offsets move by less than 0.4 mV. The ring's band map moves by less than 0.1 % at every corner, so band reach and the held band keep their 0 %, and the phase spacing moves by 0.02 ps or less.
 
-The lane keeps 0 errors in 256 bits at every corner with the wires doubled, and sig_det stays high over the compared bits. Its smallest sampling margin goes from 165.7 to 161.2 mV at tt, from 140.2 to 151.2 mV at ss and from 136.9 to 138.4 mV at ff. These moves are of the size that a different dither of the bang-bang loop gives on its own (`doc/failures/lane-margin-time-grid.md`), and the model's replay of the same bits moves by 0.4, 5.4 and 0.2 mV, so we read no loss of margin from the wires there. The energy rises by 1.2, 1.5 and 0.9 % (0.191 to 0.193, 0.142 to 0.144 and 0.264 to 0.266 pJ/bit), so the miss of the plan's 0.25 pJ/bit at ff grows from 5.5 to 6.5 %; energy_wire2x at tt (1.2 pJ/bit) holds.
+The lane keeps 0 errors in 256 bits at every corner with the wires doubled, and sig_det stays high over the compared bits. Its smallest sampling margin goes from 171.7 to 167.6 mV at tt, from 136.0 to 149.8 mV at ss and from 134.5 to 135.0 mV at ff. These moves are of the size that a different dither of the bang-bang loop gives on its own (`doc/failures/lane-margin-time-grid.md`), and the model's replay of the same bits moves by 4.9, 4.2 and 0.1 mV, so we read no loss of margin from the wires there. The energy rises by 1.4, 1.8 and 1.1 % (0.162 to 0.165, 0.120 to 0.122 and 0.226 to 0.229 pJ/bit), which keeps the plan's 0.25 pJ/bit at ff with the wires doubled; energy_wire2x at tt (1.2 pJ/bit) holds.
