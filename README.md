@@ -77,6 +77,8 @@ The link model simulates about 3.3e5 to 5.0e5 bits a CPU second (`cdr_model` loc
 
 The transistor lane cost 5.45 CPU seconds a simulated bit at tt before this change and 2.21 after (a whole lane at tt from band 3, `python3 benches/lane.py --corner tt --start 3 0.3811`, 402 bits simulated, with other runs sharing the eight cores, so these CPU times can be off by 20 to 40 %). Each corner of the TX's PWL edges was a breakpoint, which more than doubled the lane's time points, and B sources with the same corners set none. `.options noinit` and `set norefvalue` took the log from 358 kB to 1 kB, and `set wr_singlescale` halved the data file. Steps above 1 ps stop with "timestep too small" (`doc/failures/lane-step-above-1ps.md`), and looser tolerances saved 5 % at most, so the lane misses its aim of 1 CPU second a bit. The change moved the tt margin by 3.7 mV because the bang-bang loop dithers differently on a different time grid (`doc/failures/lane-margin-time-grid.md`). A lane bench run, characterisation included, took 1400, 1180 and 1690 CPU seconds at tt, ss and ff (`link.py lane`).
 
+`.ci/run` on a clean clone of 80f9225 took 82 minutes on the eight cores, with one ring_bands run outside CI sharing them for its first 40 minutes. The spec group took 61 minutes of it and the three faults 21.
+
 ## Commands
 
 | Command | What it does |
