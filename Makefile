@@ -39,8 +39,12 @@ test: unit model signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Sign-off runs more benches at once than there are cores, so that the lanes at wire_scale 2 start with
+# the rest rather than behind them; signoff/cdr.toml runs every bench but the lane at nice 10.
+SIGNOFF_JOBS ?= 16
+
 signoff: pending
-	$(SIGNOFF) run signoff/cdr.toml
+	$(SIGNOFF) run signoff/cdr.toml -j $(SIGNOFF_JOBS)
 
 pending:
 	@echo "signoff/pending:"
@@ -49,9 +53,12 @@ pending:
 tables:
 	$(PYTHON) benches/tables.py --corner tt
 
-plots:
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install matplotlib
+# every plot from the design as it stands: the eye from a fresh ctle_eye run at tt, the training
+# trace and the bathtub from the model on model/tt.params
+plots: model
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) benches/plot_channel.py
+	$(PYTHON) benches/ctle_eye.py --corner tt
 	$(PYTHON) benches/plot_eye.py
 	$(PYTHON) benches/plot_training.py
 	$(PYTHON) benches/plot_bathtub.py

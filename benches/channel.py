@@ -104,6 +104,7 @@ def main():
 
     print(f"loss_db_8ghz = {loss:.4f}")
     print(f"pulse_fft_error_pct = {error:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ BIAS_CURRENT = 20e-6
 SAMPLER_INPUT = 0.5
 SAMPLER_DIFFERENCE = 20e-3
 SAMPLER_SOURCE = 100
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = spice.RUNS_AT_ONCE
 
 # transient timing
 STEP = 1e-12
@@ -391,6 +391,7 @@ def main():
     figure("untuned_frequency_max_ghz", max(r[0] for r in results) / 1e9)
     total = cpu_seconds()
     print(f"CPU {searched:.0f} s for band, vctrl and nominal, {total:.0f} s in all", file=sys.stderr)
+    figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

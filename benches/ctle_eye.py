@@ -77,6 +77,7 @@ HELD_CLOCK = "Vclock{n} clk{n} 0 0\n"
 SAMPLER = "Xsampler{n} outp outn clk{n} q{n} qb{n} vdd 0 cdr_sampler\n"
 LOAD = "Xload{n} q{n} loadq{n} vdd 0 logic_input\nXloadb{n} qb{n} loadqb{n} vdd 0 logic_input\n"
 WIRE = "Cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
+HELD_LOAD = "Csamplers_{net} {net} 0 {farads:.6g}\n"
 
 
 class EyeError(ValueError):
@@ -161,8 +162,24 @@ def deck(name, corner, header, netlist, bits, stop, data_edge=None):
             + TRANSIENT.format(name=name, stop=stop))
 
 
-def front(corner, header, netlist, link, data_edge=None):
-    """Transmitter and channel lines given, pads, termination, CTLE and samplers; no analysis."""
+def front(corner, header, netlist, link, data_edge=None, sampler_farads=None):
+    """Transmitter and channel lines given, pads, termination, CTLE and samplers; no analysis.
+
+    sampler_farads, with the clocks held, puts a capacitance on each CTLE output in place of the
+    held samplers and their loads.
+    """
+    if sampler_farads is not None:
+        if data_edge is not None:
+            raise EyeError("clocked samplers have no capacitance to stand for them")
+        if not sampler_farads > 0:
+            raise EyeError(f"a held sampler load of {sampler_farads} F")
+        # a measured charge, not a drawn capacitor, so it takes no cspread
+        held = "".join(HELD_LOAD.format(net=net, farads=sampler_farads) for net in ("outp", "outn"))
+        nets = ["padp", "padn", "outp", "outn", "vcm", "nbias", "pbias"]
+        return FRONT.format(
+            corner=corner, header=header, netlist=netlist, link=link, bias_current=BIAS_CURRENT,
+            samplers=held, loads="", wires="".join(WIRE.format(net=net) for net in nets))
+
     clocks = []
     for n in range(8):
         if data_edge is None:

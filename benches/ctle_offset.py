@@ -18,7 +18,7 @@ from rxbench import prbs, spice, tx
 
 ROOT = spice.ROOT
 UI = tx.UI
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = spice.RUNS_AT_ONCE
 
 # Step run: the TX leaves its common mode for the -1 level and holds it, as data resume after a
 # held idle with the module's capacitors charged. The pads then see about -200 mV, which the
@@ -95,11 +95,14 @@ def step_time():
     return tx.START + STEP_BIT * UI
 
 
-def step_run(folder, corner, header, netlist):
-    """Time, and the pads' and the output's differential shifts from their level before the step."""
+def step_run(folder, corner, header, netlist, sampler_farads=None):
+    """Time, and the pads' and the output's differential shifts from their level before the step.
+
+    sampler_farads stands for the held samplers as in ctle_eye.front.
+    """
     stop = step_time() + STEP_RECORD
     levels = [0.0] * STEP_BIT + [float(STEP_LEVEL)]
-    front = ctle_eye.front(corner, header, netlist, tx.b_link(levels, UI, stop))
+    front = ctle_eye.front(corner, header, netlist, tx.b_link(levels, UI, stop), sampler_farads=sampler_farads)
     time, pads, output = run(folder, "step", front, stop, STEP_SAVED, STEP_SOLVER)
     _, pads_shift = measure.shift(time, pads, step_time(), BEFORE_STEP)
     _, output_shift = measure.shift(time, output, step_time(), BEFORE_STEP)

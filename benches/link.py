@@ -4,9 +4,10 @@
 import argparse
 import json
 import os
-import resource
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -15,6 +16,8 @@ from rxbench import link_params, model_build, spice
 
 MODEL = spice.ROOT / "build" / "model" / "cdr_model"
 PARAMETER_FILE = "model.params"
+# parts of the characterisation, each in the run folder's subfolder of its name
+PARTS = ("pulse", "offsets", "sampler", "ring", "vi", "filter", "pd", "sigdet")
 
 # model runs, and the figures we print from each under our own names
 MODEL_RUNS = (
@@ -31,53 +34,69 @@ class ModelError(RuntimeError):
     pass
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
 def characterise(folder, corner_name):
-    """Every block at the corner; returns the parameters, the ring table and each part's CPU seconds."""
+    """Every block at the corner; returns the parameters, the ring table, and each part's CPU and wall seconds.
+
+    The parts run side by side, each in its own folder, and spice caps the ngspice runs at once.
+    Offsets and sampler wait for the CTLE output's common mode from the pulse runs.
+    """
     corner = link_params.Corner(folder, corner_name)
     values = {"corner": corner.name, "vdd": corner.vdd, "ui": link_params.UI, "ref_hz": link_params.REFERENCE_HZ}
-    cpu = {}
+    wall = {}
 
     def part(name, run, *args):
-        before = cpu_seconds()
-        result = run(*args)
-        cpu[name] = cpu_seconds() - before
+        started = time.monotonic()
+        result = run(corner, *args)
+        wall[name] = time.monotonic() - started
         return result
 
-    pulse, common_mode = part("pulse", link_params.run_pulse, corner)
-    values.update(pulse)
-    values.update(part("offsets", link_params.run_offsets, corner, common_mode))
-    timing, window = part("sampler", link_params.run_sampler, corner, common_mode)
-    values.update(timing)
-    ring_values, table = part("ring", link_params.run_ring, corner)
-    values.update(ring_values)
-    values.update(part("vi", link_params.run_vi, corner))
-    values.update(part("filter", link_params.run_filter, corner))
-    values.update(part("pd", link_params.run_pd, corner))
-    values.update(part("sigdet", link_params.run_sigdet, corner))
+    def after_pulse():
+        pulse, common_mode = part("pulse", link_params.run_pulse)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            offsets = pool.submit(part, "offsets", link_params.run_offsets, common_mode)
+            sampler = pool.submit(part, "sampler", link_params.run_sampler, common_mode)
+            timing, window = sampler.result()
+            return {**pulse, **offsets.result(), **timing}, common_mode, window
+
+    started = time.monotonic()
+    # spice hands out its runs roughly in the order asked, so the pulse runs that offsets and sampler wait
+    # for go first and the longest parts next
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        front = pool.submit(after_pulse)
+        ring = pool.submit(part, "ring", link_params.run_ring)
+        sigdet = pool.submit(part, "sigdet", link_params.run_sigdet)
+        others = [pool.submit(part, name, run) for name, run in (
+            ("pd", link_params.run_pd), ("vi", link_params.run_vi), ("filter", link_params.run_filter))]
+        found, common_mode, window = front.result()
+        ring_values, table = ring.result()
+        values.update(found)
+        values.update(ring_values)
+        values.update(sigdet.result())
+        for other in others:
+            values.update(other.result())
+    wall["characterisation"] = time.monotonic() - started
+
     print(f"corner {corner.name}: CTLE output common mode {common_mode:.4f} V, sampler aperture "
           f"{window * 1e12:.2f} ps", file=sys.stderr)
-    return values, table, cpu
+    spent = {name: (spice.cpu_spent(corner.folder / name), wall[name]) for name in PARTS}
+    spent["characterisation"] = (sum(cpu for cpu, _wall in spent.values()), wall["characterisation"])
+    return values, table, spent
 
 
-def report(values, table, cpu):
-    """The loop's figures that come straight from the characterisation, and the CPU spent."""
+def report(values, table, spent):
+    """The loop's figures that come straight from the characterisation, and the CPU and wall time spent."""
     loop = link_params.loop_figures(table, values)
     print(f"4.0 GHz in band {loop['band']} at vctrl {loop['vctrl_v']:.4f} V, I_unit {loop['i_unit_ua']:.3f} uA",
           file=sys.stderr)
     for name in ("kvco_ghz_per_v", "kvco_iunit_r_mhz", "rc_over_tring"):
         figure(name, loop[name])
-    for name, seconds in cpu.items():
-        print(f"CPU {seconds:.0f} s in {name}", file=sys.stderr)
-    figure("characterisation_cpu_s", sum(cpu.values()))
+    for name, (cpu, wall) in spent.items():
+        print(f"CPU {cpu:.0f} s, wall {wall:.0f} s in {name}", file=sys.stderr)
+    figure("characterisation_cpu_s", spent["characterisation"][0])
 
 
 def run_model(parameters, folder):
@@ -164,10 +183,16 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, help="parameter file of the params command")
     parser.add_argument("--origin", help="what the parameter file's first line names as its generator")
+    parser.add_argument("--folder", type=Path, help="run folder of a run alone, in place of build/link/<corner>")
+    parser.add_argument("--runs", type=int, default=spice.RUNS_AT_ONCE,
+                        help=f"ngspice runs at once, at most (default {spice.RUNS_AT_ONCE})")
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    folder = spice.prepare(run_folder(corner))
+    if args.folder and os.environ.get("SIGNOFF_DIR"):
+        parser.error("--folder is for a run alone, not under the sign-off command")
+    spice.limit_runs(args.runs)
+    folder = spice.prepare(args.folder or run_folder(corner))
     if args.command == "params":
         if args.out is None:
             parser.error("params needs --out")
@@ -178,11 +203,11 @@ def main():
 
     if args.command != "params":
         build_model()
-    values, table, cpu = characterise(folder, corner)
+    values, table, spent = characterise(folder, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(link_params.parameter_text(values, origin))
     print(f"parameters written to {path}", file=sys.stderr)
-    report(values, table, cpu)
+    report(values, table, spent)
     if args.command == "model":
         run_model(path, folder)
     elif args.command == "lane":

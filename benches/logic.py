@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import logic_measure as measure
-from rxbench import model_build, reset_test
+from rxbench import model_build, reset_test, spice
 from rxbench.logic_measure import BAND_SEARCH, FAIL, FLL, IDLE, LOCKED, RESET, LogicMeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -448,6 +448,7 @@ def main():
 
     print(f"cases = {finished}")
     print(f"failures = {failures}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"logic: {used.ru_utime + used.ru_stime:.1f} CPU s in the model and tools, "
           f"{clock.time() - started:.1f} s wall", file=sys.stderr)

@@ -6,6 +6,8 @@ import math
 import os
 import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -13,6 +15,15 @@ from rxbench import ring
 from rxbench import spice
 
 TOP = ring.BANDS - 1
+POOL = 4
+PARTS = 4
+HELD_PARTS = 2
+# The main table runs at 1 ps. At 2 ps its frequencies moved by 0.03 % at most, but the clock
+# edges and phase spacing read off the same waveforms moved by 17 to 24 % (tt). The held tables
+# and start-ups give frequencies and start times alone; they run at 2 ps, and again at 1 ps
+# if they stop with "Timestep too small".
+MAIN_STEPS = (ring.STEP,)
+STEPS = (2e-12, ring.STEP)
 
 
 def figure(name, value):
@@ -48,6 +59,26 @@ def report(table, path):
     path.write_text("\n".join(rows) + "\n")
 
 
+def held_tables(pool, part, table, places, headers, loads, fractions):
+    """Tables at each end of the temperature range, on the bands that can hold 4.0 GHz there.
+
+    We start from the bands that ring.held_bands picks on the table at the corner's own
+    temperature and take in each band that ring.missing_bands asks for, at both temperatures,
+    until neither table asks for one.
+    """
+    done = {temperature: [] for temperature in places}
+    new = list(ring.held_bands(table))
+    while new:
+        runs = {temperature: [pool.submit(part, places[temperature], headers[temperature], loads[temperature],
+                                          bands, fractions) for bands in ring.parts(new, HELD_PARTS)]
+                for temperature in places}
+        for temperature, futures in runs.items():
+            done[temperature] += [future.result() for future in futures]
+        tables = {temperature: ring.merge(parts) for temperature, parts in done.items()}
+        new = sorted({band for held in tables.values() for band in ring.missing_bands(held)})
+    return tables
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -60,17 +91,50 @@ def main():
     folder = spice.prepare(folder)
     header = spice.header_path(folder, corner)
     netlist = spice.netlist_path(folder)
+    began = time.time()
 
-    # bands with vctrl points, and the top band at vdd
-    points = {band: ring.VCTRL_POINTS for band in range(ring.BANDS)}
-    points[TOP] = ring.VCTRL_POINTS + (1.0,)
-    table = ring.characterise(folder, corner, header, netlist, vctrl_points=points)
+    # the corner's temperature, then each end of the range
+    places = {None: folder}
+    places.update({t: spice.prepare(folder / f"held_{t:g}c") for t in spice.temperature_range()})
+    headers = {None: header}
+    headers.update({t: spice.header_at_temperature(header, places[t], t) for t in places if t is not None})
+
+    def part(place, header, loads, bands, points, steps=STEPS):
+        return ring.characterise(place / f"bands{bands[0]}to{bands[-1]}", corner, header, netlist, bands=bands,
+                                 vctrl_points=points, loads=loads, steps=steps, lead=True)
+
+    with ThreadPoolExecutor(max_workers=POOL) as pool:
+        pins = {t: pool.submit(ring.pin_capacitance, places[t] / "pins", corner, headers[t], netlist)
+                for t in places}
+        farads = {t: future.result()["sampler"] for t, future in pins.items()}
+        loads = {t: ring.clock_loads(farads[t]) for t in places}
+
+        # bands with vctrl points, and the top band at vdd; start-up from p = n at both ends of
+        # the control range
+        points = {band: ring.VCTRL_POINTS for band in range(ring.BANDS)}
+        points[TOP] = ring.VCTRL_POINTS + (1.0,)
+        main_parts = [pool.submit(part, folder, header, loads[None], bands, points, MAIN_STEPS)
+                      for bands in ring.parts(range(ring.BANDS), PARTS)]
+        starts = [pool.submit(ring.startup, folder / f"startup{band}", corner, header, netlist, band=band,
+                              fraction=fraction, loads=loads[None], steps=STEPS)
+                  for band, fraction in ((0, 0.0), (TOP, 1.0))]
+        table = ring.merge([future.result() for future in main_parts])
+
+        # held band: chosen at one end of the temperature range, run at the other
+        fractions = (ring.COMPLIANCE / table.vdd, 0.5, 1 - ring.COMPLIANCE / table.vdd)
+        held = {t: places[t] for t in places if t is not None}
+        tables = held_tables(pool, part, table, held, headers, loads, fractions)
+        startups = [table.startup[0]] + [future.result() for future in starts]
+
+    for t in places:
+        name = "corner" if t is None else f"{t:g} C"
+        print(f"sampler clock pin {farads[t] * 1e15:.4f} fF at {name}", file=sys.stderr)
     report(table, folder / "ring_table.csv")
-
-    # start-up from p = n at both ends of the control range
-    startups = list(table.startup.values())
-    startups.append(ring.startup(folder, corner, header, netlist, band=0, fraction=0.0))
-    startups.append(ring.startup(folder, corner, header, netlist, band=TOP, fraction=1.0))
+    for t, held_table in tables.items():
+        again = sorted(band for band, step in held_table.steps.items() if step != STEPS[0])
+        print(f"held at {t:g} C, bands {sorted(held_table.points)}, of which {again} ran again at "
+              f"{STEPS[-1] * 1e12:g} ps", file=sys.stderr)
+        report(held_table, places[t] / "ring_table.csv")
 
     figure("band_error_pct", ring.band_error_pct(ring.band_ranges(table)))
     figure("f_max_ghz", table.frequency(TOP, table.vdd) / 1e9)
@@ -92,15 +156,6 @@ def main():
         figure("clock_rise_ps", sum(p.rise for p in table.points[band]) / len(table.points[band]) * 1e12)
         figure("clock_fall_ps", sum(p.fall for p in table.points[band]) / len(table.points[band]) * 1e12)
 
-    # held band: chosen at one end of the temperature range, run at the other
-    fractions = (ring.COMPLIANCE / table.vdd, 0.5, 1 - ring.COMPLIANCE / table.vdd)
-    tables = {}
-    for temperature in spice.temperature_range():
-        place = spice.prepare(folder / f"held_{temperature:g}c")
-        tables[temperature] = ring.characterise(
-            place, corner, spice.header_at_temperature(header, place, temperature), netlist,
-            vctrl_points=fractions)
-        report(tables[temperature], place / "ring_table.csv")
     cold, hot = (tables[t] for t in sorted(tables))
     try:
         errors = ring.held_band_error_pct(cold, hot), ring.held_band_error_pct(hot, cold)
@@ -110,11 +165,11 @@ def main():
         figure("held_cold_to_hot_error_pct", errors[0])
         figure("held_hot_to_cold_error_pct", errors[1])
         figure("held_band_error_pct", max(errors))
+        # over the held bands only
         figure("held_drift_pct", ring.drift_pct(cold, hot))
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"CPU {table.cpu_seconds:.0f} s in characterisation, {used.ru_utime + used.ru_stime:.0f} s in all",
-          file=sys.stderr)
+    print(f"CPU {used.ru_utime + used.ru_stime:.0f} s, wall {time.time() - began:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -346,6 +346,7 @@ def main():
     print(f"input_cap_high_ff = {high * 1e15:.3f}")
     print(f"kickback_differential_mv = {kick_differential * 1e3:.2f}")
     print(f"kickback_common_mode_mv = {kick_common * 1e3:.2f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ FIRST_STEP = 32e-3
 GATE_START = 0.45
 GATE_WIDTH = 0.2
 DECISION_AT = 0.55
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = spice.RUNS_AT_ONCE
 
 DECK = """* sampler offset search, seed {seed}
 .include {header}
@@ -165,6 +165,7 @@ def main():
     print(f"offset_sigma_mv = {sigma * 1e3:.3f}")
     print(f"offset_mean_mv = {mean * 1e3:.3f}")
     print(f"offset_samples = {len(offsets)}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

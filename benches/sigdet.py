@@ -19,7 +19,7 @@ from rxbench.waveform import MeasureError
 
 ROOT = spice.ROOT
 UI = tx.UI
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = spice.RUNS_AT_ONCE
 
 # real path
 LEAD_BITS = 32
@@ -70,13 +70,14 @@ CTLE = "Xctle padp padn outp outn nbias vdd 0 cdr_ctle\n"
 WIRE = "Cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
 
 
-def front(corner, header, netlist, link, clocked=False):
+def front(corner, header, netlist, link, clocked=False, sampler_farads=None):
     """Pads, termination, CTLE and eight samplers as in ctle_eye, the CTLE driving ctlep/ctlen.
 
     The samplers' clocks are held low, as in ctle_eye's pulse runs, because clocked samplers force
     steps of 1 to 2 ps through the silent tails; clocked runs them at the lane's eight phases.
+    sampler_farads puts a capacitance in place of the held samplers, as in ctle_eye.front.
     """
-    text = ctle_eye.front(corner, header, netlist, link, tx.START + UI / 2 if clocked else None)
+    text = ctle_eye.front(corner, header, netlist, link, tx.START + UI / 2 if clocked else None, sampler_farads)
     if text.count(CTLE) != 1:
         raise MeasureError("the CTLE eye front end no longer has the CTLE instance this bench expects")
     return (text.replace(CTLE, "Xctle padp padn ctlep ctlen nbias vdd 0 cdr_ctle\n")
@@ -106,7 +107,7 @@ def path_levels(case):
     return [0.0] * LEAD_BITS + data + tail
 
 
-def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=False):
+def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=False, sampler_farads=None):
     levels = path_levels(case)
     stop = tx.START + len(levels) * UI
     count = int(np.ceil(stop / NOISE_SPACING)) + 1
@@ -115,7 +116,7 @@ def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=Fals
     lines = ["* CTLE output noise, seeded"]
     lines += tx.b_pwl("noisep", "outp ctlep", zip(noise_time, noise / 2))
     lines += tx.b_pwl("noisen", "outn ctlen", zip(noise_time, -noise / 2))
-    deck = (front(corner, header, netlist, tx.b_link(levels, UI, stop), clocked) + "\n".join(lines) + "\n" + detector()
+    deck = (front(corner, header, netlist, tx.b_link(levels, UI, stop), clocked, sampler_farads) + "\n".join(lines) + "\n" + detector()
             + f"""* The operating point at ff (-40 C) does not converge without a shunt on every node, as in
 * the lane. 1 Gohm on the detector's 1 Mohm gate nodes moves them 0.2 mV, alike on both.
 .options rshunt=1e9
@@ -134,13 +135,15 @@ print tran_end
 
 
 def noise_deck(corner, header, netlist):
-    """The silent path for .noise, the detector as load; KLU breaks .noise, and ff needs the shunts."""
+    """The silent path for .noise, the detector as load; KLU breaks .noise, and ff needs the shunts.
+
+    The noise analysis finds its own operating point, so an op ahead of it only doubled the run.
+    """
     link = tx.link_levels([0.0], UI, "padp", "padn", ac=1.0)
     text = ctle_eye.front(corner, header, netlist, link)
     return text + WIRE.format(net="sd") + WIRE.format(net="sd_load") + detector() + f""".options sparse
 .options rshunt=1e9
 .control
-op
 noise v(outp, outn) Vtxp dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}
 setplot noise2
 print onoise_total
@@ -169,9 +172,9 @@ def read_path(path):
     return time, data[:, 1], data[:, 3] - data[:, 5], -data[:, 7]
 
 
-def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=False):
+def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=False, sampler_farads=None):
     for step in STEPS:
-        deck, stop = path_deck(corner, header, netlist, case, noise_rms, case, step, clocked)
+        deck, stop = path_deck(corner, header, netlist, case, noise_rms, case, step, clocked, sampler_farads)
         try:
             spice.run(deck, folder, case, end_time=stop)
             break
@@ -233,7 +236,11 @@ def clock_points(segments, common_mode, sign):
     return points, t
 
 
-def threshold_deck(header, netlist, segments, name):
+def threshold_deck(header, netlist, segments, name, until=None):
+    """The detector driven through its source resistors by a 1100 clock of the segments' amplitudes.
+
+    until is a `stop when` condition that ends the run early, once its answer is known.
+    """
     lines = [f"* signal detector threshold, {name}", f".include {header}", f".include {netlist}", LOGIC_INPUT,
              "Vsupply vdd 0 {vdd}", "Vbias_supply vbias 0 {vdd}", f"Ibias vbias ibias {ctle_eye.BIAS_CURRENT}",
              "Xbias ibias vdd 0 nbias pbias vcm cdr_bias"]
@@ -245,7 +252,9 @@ def threshold_deck(header, netlist, segments, name):
     lines += ["Xsigdet inp inn nbias vdd 0 sd cdr_sigdet", "Xsd_load sd sd_load vdd 0 logic_input"]
     lines += [WIRE.format(net=net).strip() for net in ("inp", "inn", "nbias", "pbias", "vcm", "sd", "sd_load")]
     # At ff a run stopped on ibias, where the bench current meets its diode, until every node had a shunt.
-    lines += [".options rshunt=1e9", f".tran 1p {stop:.4e} 0 {THRESHOLD_STEP:.1e}", ".control", "run",
+    lines += [".options rshunt=1e9", f".tran 1p {stop:.4e} 0 {THRESHOLD_STEP:.1e}", ".control"]
+    lines += [f"stop when {until}"] if until else []
+    lines += ["run",
               f"wrdata {name}.dat v(sd)", "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
@@ -263,46 +272,62 @@ def read_sd(path):
 
 
 def asserts(folder, header, netlist, vdd, amplitude):
-    """Whether a clock of this peak differential asserts sd within the window."""
+    """Whether a clock of this peak differential asserts sd within the window; the run ends once it has."""
     name = f"assert_{amplitude * 1e6:.0f}uv"
-    deck, stop = threshold_deck(header, netlist, [(amplitude, half_periods(WINDOW))], name)
-    spice.run(deck, folder, name, end_time=stop)
+    until = f"v(sd) > {vdd / 2:.6g} when time > {THRESHOLD_LEAD:.6e}"
+    deck, stop = threshold_deck(header, netlist, [(amplitude, half_periods(WINDOW))], name, until)
+    spice.run(deck, folder, name, end_time=stop, stops=True)
     time, sd = read_sd(folder / f"{name}.dat")
     return measure.crossed_within(time, sd, vdd, THRESHOLD_LEAD, WINDOW, rising=True)
 
 
 def holds(folder, header, netlist, vdd, amplitude):
-    """Whether sd, asserted at the top of the range, stays up for the window once the clock drops to this."""
+    """Whether sd, asserted at the top of the range, stays up for the window once the clock drops to this;
+    the run ends once sd has fallen."""
     name = f"hold_{amplitude * 1e6:.0f}uv"
     first = half_periods(ASSERT_TIME)
-    deck, stop = threshold_deck(header, netlist, [(SEARCH_HIGH, first), (amplitude, half_periods(WINDOW))], name)
-    spice.run(deck, folder, name, end_time=stop)
-    time, sd = read_sd(folder / f"{name}.dat")
     step = THRESHOLD_LEAD + first * CLOCK_HALF_PERIOD - CLOCK_EDGE / 2
+    until = f"v(sd) < {vdd / 2:.6g} when time > {step:.6e}"
+    deck, stop = threshold_deck(header, netlist, [(SEARCH_HIGH, first), (amplitude, half_periods(WINDOW))], name,
+                                until)
+    spice.run(deck, folder, name, end_time=stop, stops=True)
+    time, sd = read_sd(folder / f"{name}.dat")
     return not measure.crossed_within(time, sd, vdd, step, WINDOW, rising=False)
 
 
-def thresholds(folder, header, netlist, vdd, pool):
-    def search(test):
-        return measure.bisect(lambda a: test(folder, header, netlist, vdd, a), SEARCH_LOW, SEARCH_HIGH, RESOLUTION)
+def search(test, folder, header, netlist, vdd):
+    """The bracket of the amplitude at which test turns true."""
+    return measure.bisect(lambda a: test(folder, header, netlist, vdd, a), SEARCH_LOW, SEARCH_HIGH, RESOLUTION)
 
-    assert_bracket, hold_bracket = pool.map(search, (asserts, holds))
+
+def thresholds(folder, header, netlist, vdd, pool):
+    assert_bracket, hold_bracket = pool.map(lambda test: search(test, folder, header, netlist, vdd), (asserts, holds))
     return float(np.mean(assert_bracket)), float(np.mean(hold_bracket))
 
 
 # Bench
 
+def path_noise(folder, corner, header, netlist):
+    log = spice.run(noise_deck(corner, header, netlist), folder, "noise")
+    return measure.noise_total(spice.measures(log))
+
+
+def path_runs(pool, folder, corner, header, netlist, noise_rms, clocked=False, sampler_farads=None):
+    """The TX silent at its common mode and held at its last bit after the data, side by side."""
+    vdd = spice.corner_values(corner)["vdd"]
+    return pool.map(
+        lambda case: path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked, sampler_farads),
+        ("common_mode", "held"))
+
+
 def measure_corner(folder, corner, header, netlist, clocked=False):
     vdd = spice.corner_values(corner)["vdd"]
     folder = spice.prepare(folder)
-    log = spice.run(noise_deck(corner, header, netlist), folder, "noise")
-    noise_rms = measure.noise_total(spice.measures(log))
+    noise_rms = path_noise(folder, corner, header, netlist)
     detector_cap, sampler_cap = capacitances(folder, header, netlist)
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        common_mode, held = pool.map(
-            lambda case: path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked),
-            ("common_mode", "held"))
+        common_mode, held = path_runs(pool, folder, corner, header, netlist, noise_rms, clocked)
         assert_threshold, release_threshold = thresholds(folder, header, netlist, vdd, pool)
 
     return {
@@ -321,13 +346,25 @@ def measure_corner(folder, corner, header, netlist, clocked=False):
     }
 
 
-def characterise(folder, corner, header, netlist):
-    """The model's sigdet_threshold (V, the assert threshold), sigdet_assert and sigdet_release (s)."""
-    figures = measure_corner(folder, corner, header, netlist)
+def characterise(folder, corner, header, netlist, sampler_farads=None):
+    """The model's sigdet_threshold (V, the assert threshold), sigdet_assert and sigdet_release (s).
+
+    The model takes no hold threshold or capacitance, so we run only the noise, the two path runs
+    and the assert search, the search beside the others. sampler_farads stands for the held
+    samplers in the path runs; the noise run keeps them.
+    """
+    vdd = spice.corner_values(corner)["vdd"]
+    folder = spice.prepare(folder)
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS + 1) as pool:
+        threshold = pool.submit(search, asserts, folder, header, netlist, vdd)
+        noise_rms = path_noise(folder, corner, header, netlist)
+        common_mode, held = path_runs(pool, folder, corner, header, netlist, noise_rms,
+                                      sampler_farads=sampler_farads)
+        assert_bracket = threshold.result()
     return {
-        "sigdet_threshold": figures["threshold_mv"] * 1e-3,
-        "sigdet_assert": figures["assert_ns"] * 1e-9,
-        "sigdet_release": figures["release_ns"] * 1e-9,
+        "sigdet_threshold": float(np.mean(assert_bracket)),
+        "sigdet_assert": measure.worse(common_mode["assert"], held["assert"]),
+        "sigdet_release": measure.worse(common_mode["release"], held["release"]),
     }
 
 

@@ -139,3 +139,18 @@ def test_reading_a_missing_or_garbled_record_raises(tmp_path):
     path.write_text("0 1 0 2\n1e-12 1 1e-12 2\n")
     with pytest.raises(MeasureError):
         ctle_offset.read_pairs(path)
+
+
+def test_step_run_passes_the_held_load_to_the_front(tmp_path, monkeypatch):
+    fronts = []
+
+    def run(folder, name, front, stop, saved, solver):
+        fronts.append(front)
+        time = np.linspace(0, stop, 2001)
+        return time, np.zeros_like(time), np.zeros_like(time)
+
+    monkeypatch.setattr(ctle_offset, "run", run)
+    ctle_offset.step_run(tmp_path, "tt", "header.spice", "cells.spice")
+    ctle_offset.step_run(tmp_path, "tt", "header.spice", "cells.spice", 2.5e-15)
+    assert fronts[0].count("cdr_sampler") == 8 and "Csamplers" not in fronts[0]
+    assert "cdr_sampler" not in fronts[1] and "Csamplers_outp outp 0 2.5e-15" in fronts[1]

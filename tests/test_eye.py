@@ -137,3 +137,24 @@ def test_bad_bits_or_instants_raise():
         eye.eye_height(waveform, inner, inner_bits, [])
     with pytest.raises(eye.EyeError):
         eye.eye_height(waveform, centers, bits, [DELAY + 10 * UI])
+
+
+def test_front_keeps_the_held_samplers_unless_given_a_capacitance():
+    real = eye.front("tt", "header.spice", "cells.spice", "* link\n")
+    held = eye.front("tt", "header.spice", "cells.spice", "* link\n", sampler_farads=2.5e-15)
+    assert real.count("cdr_sampler") == 8 and real.count("Vclock") == 8 and "Csamplers" not in real
+    assert "cdr_sampler" not in held and "Vclock" not in held and "Xload" not in held
+    assert "Csamplers_outp outp 0 2.5e-15" in held and "Csamplers_outn outn 0 2.5e-15" in held
+    assert "Cw_outp outp" in held and "Cw_q0" not in held
+    assert real[:real.index("* samplers")] == held[:held.index("* samplers")]
+
+
+@pytest.mark.parametrize("farads", [0.0, -1e-15, float("nan")])
+def test_front_refuses_a_held_load_that_is_no_capacitance(farads):
+    with pytest.raises(eye.EyeError):
+        eye.front("tt", "header.spice", "cells.spice", "* link\n", sampler_farads=farads)
+
+
+def test_clocked_samplers_take_no_held_load():
+    with pytest.raises(eye.EyeError):
+        eye.front("tt", "header.spice", "cells.spice", "* link\n", data_edge=1e-9, sampler_farads=2.5e-15)

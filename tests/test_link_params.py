@@ -1,4 +1,7 @@
 import math
+import os
+import sys
+import threading
 
 import numpy as np
 import pytest
@@ -216,6 +219,7 @@ def test_noise_deck_holds_sampler_zero_and_avoids_klu():
     assert "Vnoise noise_inp outp dc 0 ac 1" in text
     assert ".options sparse" in text and "klu" not in text.lower().replace("klu breaks", "")
     assert text.count("Vclock1 clk1 0 0") == 1
+    assert "\nop\n" not in text
 
 
 # ring
@@ -227,12 +231,14 @@ def test_ring_fractions_cover_the_compliance_range():
 
 
 def test_lane_loads_tap_the_divider_and_deserialiser():
+    pins = {"sampler": 0.78e-15, "divider": 0.24e-15}
     for phase in range(8):
-        text = "\n".join(lp.lane_loads(phase))
+        text = "\n".join(lp.lane_loads(phase, pins))
         assert f"Xclock{phase} ph{phase} clk{phase}a " in text
-        assert f"Xsampler{phase} inp inn clk{phase}a " in text
+        assert f"Csampler{phase} clk{phase}a 0 7.8e-16" in text
         assert f"Xtap{phase} ph{phase} tap{phase} " in text
-        assert ("cdr_div" in text) == (phase in (1, 5))
+        assert ("0 2.4e-16" in text) == (phase in (1, 5))
+        assert "cdr_sampler" not in text and "cdr_div" not in text
 
 
 def table_of(curves, vdd=0.7):
@@ -421,12 +427,10 @@ class StubCorner:
         return path
 
 
-def stub_characterise(failure, steps):
-    def characterise(place, corner, header, netlist, bands, vctrl_points, loads, step, floor):
-        steps.append(step)
-        if step > ring.STEP:
-            (place / "ring.log").write_text(failure)
-            raise spice.SimError("ngspice stopped")
+def stub_characterise(calls):
+    def characterise(place, corner, header, netlist, bands, vctrl_points, loads, steps, floor, lead):
+        assert lead
+        calls.append((place.name, bands, steps, "\n".join(loads(1))))
         table = ring.RingTable(corner, 0.7)
         curves = linear_bands(tuple(f * 0.7 for f in vctrl_points))
         table.points = {band: table_of(curves).points[band] for band in bands}
@@ -434,21 +438,26 @@ def stub_characterise(failure, steps):
     return characterise
 
 
-def test_ring_half_that_stops_is_run_again_at_one_picosecond(tmp_path, monkeypatch):
-    steps = []
-    monkeypatch.setattr(ring, "characterise", stub_characterise("doAnalyses: TRAN:  Timestep too small", steps))
+def test_ring_runs_in_parts_with_the_measured_pins(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(ring, "pin_capacitance", lambda *args, pins: {"sampler": 0.78e-15, "divider": 0.24e-15})
+    monkeypatch.setattr(ring, "characterise", stub_characterise(calls))
     params, table = lp.run_ring(StubCorner(tmp_path))
-    assert sorted(steps) == [ring.STEP, ring.STEP, 2e-12, 2e-12]
+    assert sorted(name for name, *_ in calls) == ["bands0to1", "bands2to3", "bands4to5", "bands6to7"]
+    assert all(steps == lp.RING_STEPS for _name, _bands, steps, _loads in calls)
+    assert all("Csampler1 clk1a 0 7.8e-16" in loads and "Cdiv tap1 0 2.4e-16" in loads
+               for _name, _bands, _steps, loads in calls)
     assert params["ring_vctrl"] == pytest.approx([0.1, 0.225, 0.35, 0.475, 0.6])
     assert sorted(table.points) == list(range(ring.BANDS))
 
 
-def test_ring_half_with_another_failure_raises(tmp_path, monkeypatch):
-    steps = []
-    monkeypatch.setattr(ring, "characterise", stub_characterise("Error: unknown subckt", steps))
+def test_ring_part_that_fails_fails_the_table(tmp_path, monkeypatch):
+    def characterise(place, *args, **kwargs):
+        raise spice.SimError("ngspice stopped")
+    monkeypatch.setattr(ring, "pin_capacitance", lambda *args, pins: {"sampler": 0.78e-15, "divider": 0.24e-15})
+    monkeypatch.setattr(ring, "characterise", characterise)
     with pytest.raises(spice.SimError):
         lp.run_ring(StubCorner(tmp_path))
-    assert ring.STEP not in steps
 
 
 # model runs
@@ -494,3 +503,148 @@ def test_missing_model_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(link, "MODEL", tmp_path / "nothing")
     with pytest.raises(link.ModelError):
         link.run_model(tmp_path / "model.params", tmp_path)
+
+
+# characterisation
+
+FAKE_NGSPICE = f"""#!{sys.executable}
+import time
+while time.process_time() < 0.05:
+    pass
+print("tran_end = 1e-9")
+"""
+
+
+def test_characterise_runs_the_parts_side_by_side(tmp_path, monkeypatch):
+    import link
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+    pd_started = threading.Event()
+    given = {}
+
+    def spend(corner, *places):
+        for place in places:
+            spice.run("* deck\n", corner.place(place), "one")
+
+    def pulse(corner):
+        spend(corner, "pulse", "pulse/offset_step")
+        return {"pulse_dt": 1e-12}, 0.52
+
+    def offsets(corner, common_mode):
+        given["offsets"] = common_mode
+        spend(corner, "offsets/seed1")
+        return {"sampler_offset": [1e-3]}
+
+    def sampler(corner, common_mode):
+        given["sampler"] = common_mode
+        spend(corner, "sampler")
+        return {"sampler_tau": 5e-12}, 7e-12
+
+    def ring_part(corner):
+        assert pd_started.wait(10), "the ring ran alone"
+        spend(corner, "ring/bands0to3")
+        return {"ring_vctrl": [0.1, 0.6]}, "table"
+
+    def pd(corner):
+        pd_started.set()
+        spend(corner, "pd")
+        return {"pd_delay": 2e-11}
+
+    def single(key, place):
+        def run(corner):
+            spend(corner, place)
+            return {key: 1.0}
+        return run
+
+    for name, run in (("run_pulse", pulse), ("run_offsets", offsets), ("run_sampler", sampler),
+                      ("run_ring", ring_part), ("run_pd", pd), ("run_vi", single("vi_leak", "vi")),
+                      ("run_filter", single("filter_r", "filter")), ("run_sigdet", single("sigdet_assert", "sigdet"))):
+        monkeypatch.setattr(lp, name, run)
+
+    values, table, spent = link.characterise(tmp_path / "run", "tt")
+    assert given == {"offsets": 0.52, "sampler": 0.52}
+    assert table == "table"
+    assert values["pd_delay"] == 2e-11 and values["sigdet_assert"] == 1.0 and values["corner"] == "tt"
+    assert set(spent) == set(link.PARTS) | {"characterisation"}
+    assert spent["pulse"][0] >= 0.1
+    assert all(0.05 <= spent[name][0] < 0.05 + 0.4 * (name == "pulse") + 0.3 for name in link.PARTS)
+    assert spent["characterisation"][0] == pytest.approx(sum(spent[name][0] for name in link.PARTS))
+
+
+def test_characterise_passes_a_part_failure_on(tmp_path, monkeypatch):
+    import link
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+
+    def fails(corner, *args):
+        raise MeasureError("the part failed")
+
+    def gives(corner, *args):
+        return {}
+
+    for name in ("run_offsets", "run_sampler", "run_ring", "run_pd", "run_vi", "run_filter", "run_sigdet"):
+        monkeypatch.setattr(lp, name, gives)
+    monkeypatch.setattr(lp, "run_pulse", fails)
+    with pytest.raises(MeasureError, match="the part failed"):
+        link.characterise(tmp_path / "run", "tt")
+
+
+# held samplers
+
+def triangle(farads, step=0.5e-12):
+    """Probe current of a capacitor on the held triangle."""
+    turns = lp.held_turns()
+    time = np.arange(0, turns[-1] + step / 2, step)
+    corners = [0.0] + list(turns)
+    levels = [0.0] + [(-1) ** (k + 1) * lp.HELD_SWING / 2 for k in range(len(turns))]
+    volts = np.interp(time, corners, levels)
+    return time, farads * np.gradient(volts, time), turns
+
+
+def test_ramp_farads_of_a_capacitor():
+    time, current, turns = triangle(2.4e-15)
+    assert lp.ramp_farads(time, current, turns, lp.HELD_SWING) == pytest.approx(2.4e-15, rel=1e-3)
+    assert lp.ramp_farads(time, -current, turns, lp.HELD_SWING) == pytest.approx(2.4e-15, rel=1e-3)
+
+
+def test_ramp_farads_of_a_leaking_load_raises():
+    time, current, turns = triangle(2.4e-15)
+    with pytest.raises(MeasureError):
+        lp.ramp_farads(time, current + 2e-7, turns, lp.HELD_SWING)
+
+
+def test_ramp_farads_needs_the_ramps_after_settling():
+    time, current, turns = triangle(2.4e-15)
+    short = time < turns[-3]
+    with pytest.raises(MeasureError):
+        lp.ramp_farads(time[short], current[short], turns, lp.HELD_SWING)
+
+
+def test_held_sampler_deck_loads_both_legs_as_the_front_does():
+    deck = lp.held_sampler_deck("header.spice", "cells.spice", "held")
+    assert deck.count("cdr_sampler") == 8 and deck.count("logic_input\n") == 16 + 1
+    assert "Vprobep drivep outp 0" in deck and "Vproben driven outn 0" in deck
+    assert "Cw_outp" not in deck and "wrdata held.dat i(vprobep) i(vproben)" in deck
+    assert f"{lp.held_stop():.6e}" in deck
+
+
+def test_pulse_runs_take_the_measured_load_in_both_decks(tmp_path, monkeypatch):
+    decks, steps = [], []
+    monkeypatch.setattr(lp, "held_sampler_farads", lambda folder, header, netlist: 2.5e-15)
+    monkeypatch.setattr(lp.spice, "run", lambda deck, folder, name, end_time=None: decks.append(deck))
+    monkeypatch.setattr(lp.ctle_eye, "load_waveform", lambda path: (_ for _ in ()).throw(MeasureError("stop")))
+    corner = StubCorner(tmp_path)
+    corner.name, corner.header, corner.netlist = "tt", "header.spice", "cells.spice"
+    with pytest.raises(MeasureError):
+        lp.run_pulse(corner, held=True)
+    assert decks and all("Csamplers_outp outp 0 2.5e-15" in deck and "cdr_sampler" not in deck for deck in decks)
+    decks.clear()
+    with pytest.raises(MeasureError):
+        lp.run_pulse(corner, held=False)
+    assert decks and all(deck.count("cdr_sampler") == 8 for deck in decks)

@@ -266,3 +266,194 @@ def test_schedule_starts_where_asked_and_keeps_its_windows():
     for a, b in zip(early, late):
         assert (a.band, a.fraction) == (b.band, b.fraction)
         assert b.start - a.start == pytest.approx(shift) and b.stop - a.stop == pytest.approx(shift)
+
+
+# loads behind a buffer
+
+def test_clock_loads_put_the_pin_capacitance_on_both_buffers():
+    text = "\n".join(ring.clock_loads(0.78e-15)(3))
+    assert text.count("cdr_clkbuf") == 2 and "cdr_sampler" not in text
+    assert "Xbuf3a ph3 clk3a vring 0 cdr_clkbuf" in text
+    assert "Cpin_clk3a clk3a 0 7.8e-16" in text and "Cpin_clk3b clk3b 0 7.8e-16" in text
+
+
+def test_pin_deck_probes_each_load_behind_its_own_buffer():
+    text = ring.pin_deck("header.spice", "cells.spice", ("sampler", "divider"), "pins.txt", 1.5e-9)
+    assert "Vprobe_sampler drive_sampler pin_sampler 0" in text
+    assert "Xsampler inp inn pin_sampler " in text
+    assert "Xdivider pin_divider divider_c0 divider_c1 divider_c2 divider_c3 vsampler 0 cdr_div" in text
+    assert text.count("cdr_clkbuf") == 2
+    assert "wrdata pins.txt v(pin_sampler) i(vprobe_sampler) v(pin_divider) i(vprobe_divider)" in text
+
+
+def ramps(period=250e-12, edge=15e-12, count=6, vdd=0.7, step=0.25e-12):
+    time = np.arange(0, count * period, step)
+    phase = time % period
+    volts = vdd * np.clip(np.minimum(phase / edge, (period / 2 + edge - phase) / edge), 0, 1)
+    return time, volts
+
+
+def test_pin_farads_of_a_linear_capacitance():
+    time, volts = ramps()
+    current = 0.8e-15 * np.gradient(volts, time)
+    rises, falls = ring.edge_charges(time, volts, current, 0.35, 250e-12, 500e-12)
+    assert rises.size >= 3 and falls.size >= 3
+    assert ring.pin_farads(rises, falls, 0.7) == pytest.approx(0.8e-15, rel=1e-3)
+
+
+def test_pin_with_a_dc_path_is_no_capacitance():
+    time, volts = ramps()
+    current = 0.8e-15 * np.gradient(volts, time) + volts / 100e3
+    rises, falls = ring.edge_charges(time, volts, current, 0.35, 250e-12, 500e-12)
+    with pytest.raises(ring.RingError):
+        ring.pin_farads(rises, falls, 0.7)
+    with pytest.raises(ring.RingError):
+        ring.pin_farads(rises[:1], falls, 0.7)
+
+
+# runs
+
+def waveform_file(path, stop, rows=20):
+    lines = []
+    for t in np.linspace(0, stop, rows):
+        lines.append(" ".join([f"{t:.6e} 0.35"] * (ring.PHASES + 1)))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def stub_run(failure, steps):
+    def run(deck, folder, name, end_time=None):
+        step = float(deck.split("\ntran ")[1].split()[0])
+        steps.append(step)
+        if step > ring.STEP:
+            (folder / f"{name}.log").write_text(failure)
+            raise ring.spice.SimError("ngspice stopped")
+        (folder / f"{name}.log").write_text("tran_end = 1\n")
+        waveform_file(folder / f"{name}.txt", end_time)
+        return ""
+    return run
+
+
+def test_a_run_that_stops_runs_again_at_the_next_step(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(ring.spice, "run", stub_run("doAnalyses: TRAN:  Timestep too small", steps))
+    segments = ring.schedule([2], (0.2, 0.8))
+    time, values, step = ring._simulate("h", "n", segments, tmp_path, "ring", steps=(2e-12, ring.STEP))
+    assert steps == [2e-12, ring.STEP] and step == ring.STEP
+    assert time[-1] >= segments[-1].stop and values.shape[1] == ring.PHASES + 1
+    assert "Timestep too small" in (tmp_path / "ring.2ps.log").read_text()
+
+
+def test_a_run_with_another_failure_is_not_run_again(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(ring.spice, "run", stub_run("Error: unknown subckt", steps))
+    with pytest.raises(ring.spice.SimError):
+        ring._simulate("h", "n", ring.schedule([2], (0.2, 0.8)), tmp_path, "ring", steps=(2e-12, ring.STEP))
+    assert steps == [2e-12]
+
+
+def test_the_last_step_that_stops_fails(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(ring.spice, "run", stub_run("Timestep too small", steps))
+    with pytest.raises(ring.spice.SimError):
+        ring._simulate("h", "n", ring.schedule([2], (0.2, 0.8)), tmp_path, "ring", steps=(3e-12, 2e-12))
+    assert steps == [3e-12, 2e-12]
+
+
+# tables in parts
+
+def test_parts_are_contiguous_and_even():
+    assert ring.parts(range(8), 4) == [(0, 1), (2, 3), (4, 5), (6, 7)]
+    assert ring.parts([5, 2, 3, 4], 2) == [(2, 3), (4, 5)]
+    assert ring.parts([1, 2, 3, 4, 5], 2) == [(1, 2, 3), (4, 5)]
+    assert ring.parts([3], 2) == [(3,)]
+
+
+def test_merge_keeps_every_band_once():
+    volts = [0.14, 0.35, 0.56]
+    low = table(0.7, {0: (volts, [3e9, 3.2e9, 3.4e9])})
+    high = table(0.7, {1: (volts, [3.3e9, 3.5e9, 3.7e9])})
+    low.startup[0] = 1e-9
+    high.startup[1] = 0.8e-9
+    low.steps[0] = 2e-12
+    high.steps[1] = 1e-12
+    merged = ring.merge([low, high])
+    assert sorted(merged.points) == [0, 1] and merged.startup == {0: 1e-9, 1: 0.8e-9}
+    assert merged.steps == {0: 2e-12, 1: 1e-12}
+    with pytest.raises(ring.RingError):
+        ring.merge([low, low])
+    with pytest.raises(ring.RingError):
+        ring.merge([low, table(0.665, {1: (volts, [3.3e9, 3.5e9, 3.7e9])})])
+    with pytest.raises(ring.RingError):
+        ring.merge([])
+
+
+def geometric(bands, vdd=0.7, volts=(0.1, 0.35, 0.6), base=2.5e9):
+    """Bands 11 % apart, each rising by a fifth over the control range."""
+    return table(vdd, {b: (volts, [base * 1.11 ** b * (1 + 0.4 * (v - 0.35)) for v in volts]) for b in bands})
+
+
+def test_held_bands_bracket_those_that_hold_the_target():
+    whole = geometric(range(8))
+    chosen = ring.held_bands(whole)
+    assert ring.choose(whole)[0] in chosen
+    assert whole.frequency(chosen[0], 0.8 * 0.7) < ring.TARGET <= whole.frequency(chosen[1], 0.8 * 0.7)
+    assert whole.frequency(chosen[-1], 0.2 * 0.7) > ring.TARGET >= whole.frequency(chosen[-2], 0.2 * 0.7)
+    assert ring.missing_bands(geometric(chosen)) == []
+
+
+def test_missing_bands_widen_either_side():
+    whole = geometric(range(8))
+    chosen = list(ring.held_bands(whole))
+    assert ring.missing_bands(geometric(chosen[1:])) == [chosen[0]]
+    assert ring.missing_bands(geometric(chosen[:-1])) == [chosen[-1]]
+    assert ring.missing_bands(geometric(chosen[1:-1])) == [chosen[0], chosen[-1]]
+
+
+def test_missing_bands_stop_at_the_ends():
+    assert ring.missing_bands(geometric(range(0, 2), base=4.2e9)) == []
+    assert ring.missing_bands(geometric(range(6, 8), base=1.0e9)) == []
+
+
+def test_missing_bands_need_a_rising_table_without_gaps():
+    with pytest.raises(ring.RingError):
+        ring.missing_bands(geometric([2, 4]))
+    falling = geometric([2, 3, 4])
+    falling.points[3], falling.points[4] = falling.points[4], falling.points[3]
+    with pytest.raises(ring.RingError):
+        ring.missing_bands(falling)
+
+
+def test_lead_runs_the_band_below_at_its_top_point_first():
+    points = {band: (0.2, 0.5, 0.8) for band in range(ring.BANDS)}
+    points[1] = (0.2, 0.5, 0.8, 1.0)
+    alone = ring.schedule([2, 3], points)
+    led = ring.schedule([2, 3], points, lead=True)
+    assert (led[0].band, led[0].fraction) == (1, 1.0) and led[0].start == ring.START
+    assert [(s.band, s.fraction) for s in led[1:]] == [(s.band, s.fraction) for s in alone]
+    assert led[1].start - led[0].stop == pytest.approx(ring.EDGE + ring.SETTLE)
+    assert ring.schedule([0, 1], points, lead=True) == ring.schedule([0, 1], points)
+
+
+def test_held_tables_take_in_the_bands_either_temperature_asks_for():
+    from concurrent.futures import ThreadPoolExecutor
+    import ring_bands
+
+    # the cold ring runs 9 % faster than the table at the corner, the hot one 9 % slower
+    scale = {-40: 1.09, 105: 0.91}
+    runs = []
+
+    def part(place, header, loads, bands, points):
+        runs.append((place, bands))
+        return geometric(bands, base=2.5e9 * scale[place])
+
+    corner = geometric(range(8))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tables = ring_bands.held_tables(pool, part, corner, {-40: -40, 105: 105}, {-40: None, 105: None}, {-40: None, 105: None},
+                                        (0.1 / 0.7, 0.5, 0.6 / 0.7))
+    first = list(ring.held_bands(corner))
+    assert sorted({bands for _place, bands in runs if set(bands) <= set(first)}) == ring.parts(first, 2)
+    for temperature, held in tables.items():
+        assert ring.missing_bands(held) == []
+        assert sorted(held.points) == sorted(tables[105].points)
+        assert ring.choose(held)[0] in held.points
+    assert sorted(tables[-40].points) == list(range(first[0] - 1, first[-1] + 2))

@@ -148,6 +148,23 @@ def test_a_fall_is_not_a_rise(time):
         measure.crossed_within(time, sd, VDD, 6e-9, 10e-9, rising=True)
 
 
+def test_a_run_that_ends_once_sd_has_passed_answers(time):
+    sd = logic(time, [12e-9])
+    ended = time <= 12.5e-9
+    assert measure.crossed_within(time[ended], sd[ended], VDD, 2e-9, 20e-9, rising=True)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.crossed_within(time[time <= 11e-9], sd[time <= 11e-9], VDD, 2e-9, 20e-9, rising=True)
+
+
+def test_threshold_deck_stops_on_its_condition():
+    deck, stop = sigdet.threshold_deck("header.spice", "cells.spice", [(0.06, 8)], "assert_60000uv",
+                                       "v(sd) > 0.35 when time > 2e-9")
+    control = deck[deck.index(".control"):]
+    assert control.index("stop when v(sd) > 0.35 when time > 2e-9") < control.index("\nrun")
+    plain, same_stop = sigdet.threshold_deck("header.spice", "cells.spice", [(0.06, 8)], "assert_60000uv")
+    assert "stop when" not in plain and same_stop == stop
+
+
 def test_window_past_the_run_fails(time):
     with pytest.raises(MeasureError, match="outside"):
         measure.crossed_within(time, logic(time, [5e-9]), VDD, 30e-9, 20e-9, rising=True)
@@ -241,6 +258,13 @@ def test_clock_has_the_peak_differential_asked_for():
     assert stop == pytest.approx(sigdet.THRESHOLD_LEAD + 40 * sigdet.CLOCK_HALF_PERIOD)
 
 
+def test_noise_deck_leaves_the_operating_point_to_the_noise_analysis():
+    text = sigdet.noise_deck("tt", "header.spice", "cells.spice")
+    control = text[text.index(".control"):]
+    assert "\nop\n" not in control
+    assert "noise v(outp, outn) Vtxp" in control and ".options sparse" in text
+
+
 def test_unreadable_run_fails(tmp_path):
     path = tmp_path / "run.dat"
     path.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
@@ -248,3 +272,40 @@ def test_unreadable_run_fails(tmp_path):
         sigdet.read_path(path)
     with pytest.raises(MeasureError):
         sigdet.read_sd(path)
+
+
+def test_the_model_part_runs_the_paths_and_the_assert_search_only(tmp_path, monkeypatch):
+    cases = {"common_mode": {"assert": 0.27e-9, "release": 5.0e-9},
+             "held": {"assert": 0.26e-9, "release": 11.6e-9}}
+    ran = []
+
+    def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=False, sampler_farads=None):
+        assert noise_rms == 1.6e-3 and not clocked and sampler_farads == 2.5e-15
+        ran.append(case)
+        return cases[case]
+
+    def asserts(folder, header, netlist, vdd, amplitude):
+        return amplitude > 0.0603
+
+    def refused(*args):
+        raise AssertionError("the model's part ran a piece of the bench only")
+
+    monkeypatch.setattr(sigdet, "path_noise", lambda folder, corner, header, netlist: 1.6e-3)
+    monkeypatch.setattr(sigdet, "path_run", path_run)
+    monkeypatch.setattr(sigdet, "asserts", asserts)
+    monkeypatch.setattr(sigdet, "holds", refused)
+    monkeypatch.setattr(sigdet, "capacitances", refused)
+    values = sigdet.characterise(tmp_path, "tt", "header.spice", "cells.spice", 2.5e-15)
+    assert sorted(ran) == ["common_mode", "held"]
+    assert values == {"sigdet_threshold": pytest.approx(0.0605), "sigdet_assert": 0.27e-9,
+                      "sigdet_release": 11.6e-9}
+
+
+def test_path_deck_takes_a_capacitance_for_the_held_samplers():
+    real, _stop = sigdet.path_deck("tt", "header.spice", "cells.spice", "held", 1e-3, "held", 3e-12)
+    held, _stop = sigdet.path_deck("tt", "header.spice", "cells.spice", "held", 1e-3, "held", 3e-12,
+                                   sampler_farads=2.5e-15)
+    assert real.count("cdr_sampler") == 8 and "Csamplers" not in real
+    assert "cdr_sampler" not in held and "Xload" not in held
+    assert "Csamplers_outp outp 0 2.5e-15" in held and "Csamplers_outn outn 0 2.5e-15" in held
+    assert "Xsigdet outp outn" in held and "Xctle padp padn ctlep ctlen" in held

@@ -1,4 +1,9 @@
 import argparse
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -50,3 +55,105 @@ def test_no_crossing_keeps_the_corner(monkeypatch):
     parser.add_argument("--corner", default="ss")
     spice.add_crossing_options(parser)
     assert spice.crossing(parser.parse_args([])) == ({}, "ss")
+
+
+FAKE_NGSPICE = f"""#!{sys.executable}
+# stand-in for ngspice: counts the runs alive beside it, spends CPU and prints tran_end
+import os, sys, time
+from pathlib import Path
+runs = Path(os.environ["RUNS"])
+mine = runs / str(os.getpid())
+mine.touch()
+with open(f"{{runs}}.counts", "a") as counts:
+    counts.write(f"{{len(list(runs.iterdir()))}}\\n")
+while time.process_time() < float(os.environ.get("SPIN_S", "0.2")):
+    pass
+mine.unlink()
+print(os.environ.get("LOG_LINES", "").replace("|", "\\n"))
+print(f"tran_end = {{os.environ.get('TRAN_END', '1e-9')}}")
+sys.exit(int(os.environ.get("EXIT_CODE", "0")))
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("RUNS", str(runs))
+    yield tmp_path / "runs.counts"
+    spice.limit_runs(spice.RUNS_AT_ONCE)
+
+
+def test_runs_at_once_stay_under_the_cap(tmp_path, fake_ngspice):
+    spice.limit_runs(2)
+    with ThreadPoolExecutor(max_workers=6) as outer:
+        list(outer.map(lambda n: spice.run("* deck\n", tmp_path / f"part{n % 2}" / str(n), "one", end_time=1e-9),
+                       range(6)))
+    counts = [int(line) for line in fake_ngspice.read_text().split()]
+    assert len(counts) == 6
+    assert max(counts) == 2
+
+
+def test_cpu_is_charged_to_the_folder_and_those_above(tmp_path, fake_ngspice):
+    for n in range(2):
+        spice.run("* deck\n", tmp_path / "part" / f"run{n}", "one")
+    spice.run("* deck\n", tmp_path / "other", "one")
+    one = spice.cpu_spent(tmp_path / "part" / "run0")
+    assert 0.1 < one < 1.0
+    assert spice.cpu_spent(tmp_path / "part") == pytest.approx(one + spice.cpu_spent(tmp_path / "part" / "run1"))
+    assert spice.cpu_spent(tmp_path) > spice.cpu_spent(tmp_path / "part")
+    assert spice.cpu_spent(tmp_path / "nowhere") == 0
+
+
+def test_a_failed_run_raises_and_still_counts(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("EXIT_CODE", "3")
+    with pytest.raises(spice.SimError, match="exit 3"):
+        spice.run("* deck\n", tmp_path / "failed", "one")
+    assert spice.cpu_spent(tmp_path / "failed") > 0.1
+
+
+def test_a_run_past_its_timeout_is_killed(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("SPIN_S", "5")
+    started = time.monotonic()
+    with pytest.raises(subprocess.TimeoutExpired):
+        spice.run("* deck\n", tmp_path / "slow", "one", timeout=0.3)
+    assert time.monotonic() - started < 3
+
+
+def test_a_cap_of_no_runs_is_refused():
+    with pytest.raises(ValueError):
+        spice.limit_runs(0)
+
+
+PAUSED = ("Reference value :  6.77017e-091 : condition met: stop  when v(sd) > 0.35 when time > 2e-09"
+          "|doAnalyses: Too many iterations without convergence||run simulation interrupted")
+
+
+def test_a_run_that_paused_on_its_condition_counts_as_whole(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("LOG_LINES", PAUSED)
+    monkeypatch.setenv("TRAN_END", "6.77e-9")
+    text = spice.run("* deck\n", tmp_path, "paused", end_time=22e-9, stops=True)
+    assert spice.measures(text)["tran_end"] == 6.77e-9
+    with pytest.raises(spice.SimError, match="doAnalyses"):
+        spice.run("* deck\n", tmp_path, "paused", end_time=22e-9)
+
+
+@pytest.mark.parametrize("lines", ["doAnalyses: TRAN:  Timestep too small|simulation(s) aborted",
+                                   PAUSED + "|Error: no such vector sd"])
+def test_a_run_that_may_pause_still_fails_on_an_abort(tmp_path, fake_ngspice, monkeypatch, lines):
+    monkeypatch.setenv("LOG_LINES", lines)
+    monkeypatch.setenv("TRAN_END", "6.77e-9")
+    with pytest.raises(spice.SimError):
+        spice.run("* deck\n", tmp_path, "aborted", end_time=22e-9, stops=True)
+
+
+def test_a_run_that_may_pause_must_reach_its_end_when_it_did_not(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("TRAN_END", "6.77e-9")
+    with pytest.raises(spice.SimError, match="stopped at"):
+        spice.run("* deck\n", tmp_path, "short", end_time=22e-9, stops=True)

@@ -20,7 +20,7 @@ import sigdet
 
 UI = tx.UI
 REFERENCE_HZ = 125e6
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = spice.RUNS_AT_ONCE
 
 # Random period jitter of the ring. A ring of 1.56 mW at 4 GHz (tt) with a phase-noise
 # figure of merit of -155 dBc/Hz gives -85 dBc/Hz at 1 MHz and 0.23 ps rms a period;
@@ -35,6 +35,24 @@ BEFORE_CURSOR = 2 * UI
 AFTER_CURSOR = 30 * UI
 # The peak is searched for in this span after the bit starts; it comes 0.52 ns after it at tt.
 CURSOR_SEARCH = 12 * UI
+
+# Held samplers as a capacitance: a differential triangle about the CTLE output's common mode,
+# each leg HELD_SWING peak to peak, the pulse's 0.19 V differential peak at tt and a little more
+HELD_COMMON_MODE = sigdet.COMMON_MODE
+HELD_SWING = 0.2
+HELD_PERIOD = 4 * UI
+HELD_PERIODS = 4
+HELD_SETTLE = 1
+HELD_STEP = 1e-12
+# A load that takes this much more charge on one ramp than it gives back on the next leaks or
+# has not settled, and is no capacitance.
+HELD_BALANCE = 0.02
+# Against the held samplers at tt, ss and ff, the capacitance (7.1, 6.6 and 7.6 fF a leg) moved
+# the pulse by at most 0.23 % of its peak, the signal detector's delays by at most 0.07 % and
+# the step run's figures by less than 0.001 %, and took the pulse part from about 60 to 13 CPU s
+# and the detector's from about 165 to 60.
+HELD_PULSE = True
+HELD_SIGDET = True
 
 # samplers
 SAMPLERS = ("d0", "e0", "d1", "e1", "d2", "e2", "d3", "e3")
@@ -59,12 +77,13 @@ RING_POINTS = 5
 RING_MARGIN = 0.1
 # A 2 ps step moved no frequency of band 3 by more than 0.013 % against 1 ps at tt and
 # took 0.6 of the CPU. At ff (-40 C) both halves stopped with "timestep too small" on the
-# bias nodes at 2 ps and ran at 1 ps, so a half that stops so is run again at 1 ps.
+# bias nodes at 2 ps and ran at 1 ps, so a part that stops so is run again at 1 ps.
 RING_STEPS = (2e-12, ring.STEP)
 # Window lengths assume band b at 1.8 GHz * 1.07**b or faster: band 0 at 0.1 V runs at
 # 2.46, 2.93 and 2.01 GHz at tt, ss and ff. A slower ring fails the run.
 RING_FLOOR = 1.8e9
-RING_HALVES = ((0, 1, 2, 3), (4, 5, 6, 7))
+RING_PARTS = 4
+RING_POOL = 4
 
 # V/I
 VI_POINTS = 7
@@ -237,9 +256,10 @@ def pulse_stop():
     return bit_start() + CURSOR_SEARCH + AFTER_CURSOR + 2 * UI
 
 
-def pulse_deck(corner, header, netlist, sign, name):
+def pulse_deck(corner, header, netlist, sign, name, sampler_farads=None):
     link = tx.link_levels(pulse_levels(sign), UI, "padp", "padn")
-    return ctle_eye.front(corner, header, netlist, link) + ctle_eye.TRANSIENT.format(name=name, stop=pulse_stop())
+    return (ctle_eye.front(corner, header, netlist, link, sampler_farads=sampler_farads)
+            + ctle_eye.TRANSIENT.format(name=name, stop=pulse_stop()))
 
 
 def pulse_response(plus, minus, start, step=PULSE_STEP, before=BEFORE_CURSOR, after=AFTER_CURSOR,
@@ -281,6 +301,66 @@ def offset_loop(time, shifted, coupling):
     amplitude, tau, gain = offset_measure.highpass_fit(time, shifted, ctle_offset.step_time(), ctle_offset.STEP_SETTLE,
                                                    ctle_offset.STEP_LEVEL, coupling)
     return {"dc_gain": amplitude / ctle_offset.STEP_LEVEL, "offset_tau": tau, "offset_gain": gain}
+
+
+# Held samplers
+
+def held_turns():
+    """Times of the triangle's turning points: the first low one, then every half period."""
+    start = HELD_PERIOD / 4
+    return start + HELD_PERIOD / 2 * np.arange(2 * HELD_PERIODS + 1)
+
+
+def held_stop():
+    return float(held_turns()[-1])
+
+
+def held_sampler_deck(header, netlist, name):
+    """The eight held samplers of ctle_eye.front, with their loads and wires, on a triangle through 0 V probes."""
+    turns = held_turns()
+    lines = ["* held samplers on a differential triangle", f".include {header}", f".include {netlist}",
+             sigdet.LOGIC_INPUT, "Vsupply vdd 0 {vdd}"]
+    for leg, sign in (("p", 1), ("n", -1)):
+        points = [(0.0, HELD_COMMON_MODE)]
+        points += [(time, HELD_COMMON_MODE + sign * (-1) ** (k + 1) * HELD_SWING / 2) for k, time in enumerate(turns)]
+        values = " ".join(f"{time * 1e12:.3f}p {volts:.6f}" for time, volts in points)
+        lines += [f"Vdrive{leg} drive{leg} 0 PWL({values})", f"Vprobe{leg} drive{leg} out{leg} 0"]
+    for n in range(8):
+        lines += [ctle_eye.HELD_CLOCK.format(n=n), ctle_eye.SAMPLER.format(n=n), ctle_eye.LOAD.format(n=n)]
+        lines += [ctle_eye.WIRE.format(net=f"{kind}{n}") for kind in ("clk", "q", "qb")]
+    lines += [f".tran {HELD_STEP / 2:g} {held_stop():.6e} 0 {HELD_STEP:g}", ".control", "run",
+              f"wrdata {name}.dat i(vprobep) i(vproben)", "let tran_end = time[length(time)-1]",
+              "print tran_end", ".endc", ".end"]
+    return "".join(line if line.endswith("\n") else line + "\n" for line in lines)
+
+
+def ramp_farads(time, current, turns, swing):
+    """Capacitance that takes the mean charge of the ramps between turns over a swing.
+
+    The first HELD_SETTLE periods are left out. Ramps alternate in sign; a charge that
+    does not come back within HELD_BALANCE is no capacitance.
+    """
+    time, (current,) = checked(time, current)
+    turns = np.asarray(turns, dtype=float)[2 * HELD_SETTLE:]
+    if turns.size < 5 or turns[0] < time[0] or turns[-1] > time[-1]:
+        raise MeasureError("the record does not cover two ramps each way after the settling periods")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    ramps = np.diff(np.interp(turns, time, charge))
+    first, second = np.abs(ramps[0::2]).mean(), np.abs(ramps[1::2]).mean()
+    if np.any(ramps[1:] * ramps[:-1] >= 0):
+        raise MeasureError("the ramps' charges do not alternate in sign")
+    if not (first > 0 and second > 0) or abs(first / second - 1) > HELD_BALANCE:
+        raise MeasureError(f"the load takes {first:.4g} C on one ramp and gives back {second:.4g} C on the next")
+    return float((first + second) / (2 * swing))
+
+
+def held_sampler_farads(folder, header, netlist):
+    """Farads on each CTLE output that draw what the eight held samplers draw over HELD_SWING."""
+    stop = held_stop()
+    spice.run(held_sampler_deck(header, netlist, "held"), folder, "held", end_time=stop)
+    time, values = spice.read_wrdata(folder / "held.dat")
+    legs = [ramp_farads(time, values[:, k], held_turns(), HELD_SWING) for k in range(2)]
+    return float(np.mean(legs))
 
 
 # Samplers
@@ -377,8 +457,6 @@ Hsense_p sense_p 0 Vhold_latp 1k
 * KLU breaks .noise
 .options sparse
 .control
-op
-print v(xsampler0.xn) v(xsampler0.xp) v(xsampler0.tail) v(outp) v(outn)
 noise v(sense_n, sense_p) Vnoise dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}
 setplot noise1
 wrdata {name}.dat inoise_spectrum
@@ -429,23 +507,22 @@ def read_spectrum(path):
 WIRE = "{0.15f*wire_scale}"
 
 
-def lane_loads(phase):
+def lane_loads(phase, pins):
     """What one ring phase drives in cells/cdr_lane.sp: a clock buffer into its sampler and a tap buffer.
 
     Tap 1 drives the divider. Tap 5 drives the deserialiser, whose ph input is the divider's
-    clock input (a 2-fin inverter into a 2-fin inverter); a second cdr_div stands in for it.
-    The whole deserialiser moved band 3 by at most 0.003 % and took 2.2 times the CPU.
+    clock input (a 2-fin inverter into a 2-fin inverter); a second divider input stands in for it.
+    The whole deserialiser moved band 3 by at most 0.003 % and took 2.2 times the CPU. The sampler
+    clock and the divider inputs are the capacitances in pins that ring.pin_capacitance measures.
     """
     clock, tap = f"clk{phase}a", f"tap{phase}"
     lines = [f"Xclock{phase} ph{phase} {clock} vring 0 cdr_clkbuf",
-             f"Xsampler{phase} inp inn {clock} q{phase} qb{phase} vsampler 0 cdr_sampler",
+             f"Csampler{phase} {clock} 0 {pins['sampler']:.6g}",
              f"Xtap{phase} ph{phase} {tap} vring 0 cdr_clkbuf"]
-    lines += [f"Cw_{net} {net} 0 {WIRE}" for net in (clock, tap, f"q{phase}", f"qb{phase}")]
+    lines += [f"Cw_{net} {net} 0 {WIRE}" for net in (clock, tap)]
     if phase in (1, 5):
         name = "div" if phase == 1 else "deser_clock"
-        outputs = [f"{name}{k}" for k in range(4)]
-        lines.append(f"X{name} {tap} {' '.join(outputs)} vsampler 0 cdr_div")
-        lines += [f"Cw_{net} {net} 0 {WIRE}" for net in outputs]
+        lines.append(f"C{name} {tap} 0 {pins['divider']:.6g}")
     return lines
 
 
@@ -571,21 +648,34 @@ class Corner:
         return spice.prepare(self.folder / name)
 
 
-def run_pulse(corner):
-    """Pulse response, dc gain, coupling time constant, the input high-pass, and the CTLE output's common mode."""
+def held_load(corner, place, held):
+    """The capacitance that stands for the held samplers, measured in place, or None to keep them."""
+    if not held:
+        return None
+    return held_sampler_farads(corner.place(place), corner.header, corner.netlist)
+
+
+def run_pulse(corner, held=HELD_PULSE):
+    """Pulse response, dc gain, coupling time constant, the input high-pass, and the CTLE output's common mode.
+
+    held puts a measured capacitance in place of the held samplers in the pulse and step runs.
+    """
     folder = corner.place("pulse")
     stop = pulse_stop()
+    farads = held_load(corner, "pulse/sampler_load", held)
 
     def one(sign):
         name = "plus" if sign > 0 else "minus"
-        spice.run(pulse_deck(corner.name, corner.header, corner.netlist, sign, name), folder, name, end_time=stop)
+        spice.run(pulse_deck(corner.name, corner.header, corner.netlist, sign, name, farads), folder, name,
+                  end_time=stop)
         return ctle_eye.load_waveform(folder / f"{name}.dat")
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         (plus, common_mode), (minus, _) = pool.map(one, (1, -1))
     start, samples = pulse_response(plus, minus, bit_start())
     coupling = coupling_tau(tx.CHANNEL.read_text(), Path(corner.netlist).read_text(), corner.values)
-    time, _pads, shifted = ctle_offset.step_run(corner.place("offset"), corner.name, corner.header, corner.netlist)
+    time, _pads, shifted = ctle_offset.step_run(corner.place("pulse/offset_step"), corner.name, corner.header,
+                                                corner.netlist, farads)
     before = plus[0] < bit_start()
     params = {
         "pulse_dt": PULSE_STEP,
@@ -604,7 +694,7 @@ def run_offsets(corner, common_mode):
 
     def one(seed):
         deck, stop = sampler_offset.sample_deck(corner.header, corner.netlist, cell, seed, common_mode)
-        return sampler_offset.sample_offset(corner.place(f"offset/seed{seed}"), deck, stop)
+        return sampler_offset.sample_offset(corner.place(f"offsets/seed{seed}"), deck, stop)
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         return {"sampler_offset": list(pool.map(one, seeds))}
@@ -645,25 +735,22 @@ def run_sampler(corner, common_mode):
 
 
 def run_ring(corner):
-    """f(band, vctrl) with the lane's loads, two halves of the bands at once, each from p = n."""
+    """f(band, vctrl) with the lane's loads, in parts of the bands side by side, each from p = n."""
     fractions = ring_fractions(corner.vdd)
+    pins = ring.pin_capacitance(corner.place("ring/pins"), corner.name, corner.header, corner.netlist,
+                                pins=("sampler", "divider"))
 
-    def half(bands):
+    def loads(phase):
+        return lane_loads(phase, pins)
+
+    def part(bands):
         place = corner.place(f"ring/bands{bands[0]}to{bands[-1]}")
-        for step in RING_STEPS:
-            try:
-                return ring.characterise(place, corner.name, corner.header, corner.netlist, bands=bands,
-                                         vctrl_points=fractions, loads=lane_loads, step=step, floor=RING_FLOOR)
-            except spice.SimError:
-                log = place / "ring.log"
-                if step == RING_STEPS[-1] or not log.is_file() or "Timestep too small" not in log.read_text():
-                    raise
+        return ring.characterise(place, corner.name, corner.header, corner.netlist, bands=bands,
+                                 vctrl_points=fractions, loads=loads, steps=RING_STEPS, floor=RING_FLOOR,
+                                 lead=True)
 
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        halves = list(pool.map(half, RING_HALVES))
-    table = ring.RingTable(corner.name, corner.vdd)
-    for part in halves:
-        table.points.update(part.points)
+    with ThreadPoolExecutor(max_workers=RING_POOL) as pool:
+        table = ring.merge(list(pool.map(part, ring.parts(range(ring.BANDS), RING_PARTS))))
     axis, curves = ring_curves(table)
     params = {"ring_vctrl": list(axis), "ring_jitter": RING_JITTER}
     params.update({f"ring_f{band}": list(curves[band]) for band in range(ring.BANDS)})
@@ -709,9 +796,13 @@ def run_pd(corner):
     return {"pd_delay": figures["pd_delay_ps_median"] * 1e-12}
 
 
-def run_sigdet(corner):
-    """Threshold, assert and release delays of the signal detector, from its own bench."""
-    return sigdet.characterise(corner.place("sigdet"), corner.name, corner.header, corner.netlist)
+def run_sigdet(corner, held=HELD_SIGDET):
+    """Threshold, assert and release delays of the signal detector, from its own bench.
+
+    held puts a measured capacitance in place of the held samplers in the path runs.
+    """
+    farads = held_load(corner, "sigdet/sampler_load", held)
+    return sigdet.characterise(corner.place("sigdet"), corner.name, corner.header, corner.netlist, farads)
 
 
 # Loop figures straight from the characterisation

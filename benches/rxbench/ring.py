@@ -1,6 +1,6 @@
 """Ring oscillator characterisation: frequency against band and vctrl, with its loads."""
 
-import resource
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -63,7 +63,7 @@ class RingTable:
     vdd: float
     points: dict = field(default_factory=dict)
     startup: dict = field(default_factory=dict)
-    cpu_seconds: float = 0.0
+    steps: dict = field(default_factory=dict)
 
     def curve(self, band):
         """vctrl (V) and frequency (Hz) of one band, in rising vctrl."""
@@ -206,23 +206,31 @@ class Segment:
     stop: float
 
 
-def schedule(bands, vctrl_points, floor=FLOOR, start=START):
+def schedule(bands, vctrl_points, floor=FLOOR, start=START, lead=False):
     """Segments in run order: bands rising, and vctrl rising within a band.
 
-    Windows assume that band b runs at floor * FLOOR_STEP**b or faster.
+    Windows assume that band b runs at floor * FLOOR_STEP**b or faster. With lead,
+    the band below the first runs first at its highest point, so that the first
+    band is reached by the same step as in a run of every band.
     """
-    segments = []
-    time = start
-    for band in sorted(bands):
+    def points(band):
+        return sorted(vctrl_points[band] if isinstance(vctrl_points, dict) else vctrl_points)
+
+    for band in bands:
         if not 0 <= band < BANDS:
             raise RingError(f"no band {band}")
-        fractions = sorted(vctrl_points[band] if isinstance(vctrl_points, dict) else vctrl_points)
+    order = [(band, fraction) for band in sorted(bands) for fraction in points(band)]
+    if lead and order and order[0][0] > 0:
+        below = order[0][0] - 1
+        order.insert(0, (below, points(below)[-1]))
+    segments = []
+    time = start
+    for band, fraction in order:
+        if segments:
+            time += EDGE + SETTLE
         length = WINDOW_PERIODS / (floor * FLOOR_STEP ** band)
-        for fraction in fractions:
-            if segments:
-                time += EDGE + SETTLE
-            segments.append(Segment(band, fraction, time, time + length))
-            time += length
+        segments.append(Segment(band, fraction, time, time + length))
+        time += length
     if not segments:
         raise RingError("nothing to run")
     return segments
@@ -258,6 +266,21 @@ def sampler_loads(phase):
             f"Cw_outn{phase}{tap} outn{phase}{tap} 0 {{0.15f*wire_scale}}",
         ]
     return lines
+
+
+def clock_loads(sampler):
+    """loads for deck: two clock buffers on a phase, each into a capacitance of sampler farads that
+    stands for a sampler's clock pin (pin_capacitance)."""
+    def loads(phase):
+        lines = []
+        for tap in "ab":
+            clock = f"clk{phase}{tap}"
+            # a measured pin charge, not a drawn capacitor, so it takes no cspread
+            lines += [f"Xbuf{phase}{tap} ph{phase} {clock} vring 0 cdr_clkbuf",
+                      f"Cpin_{clock} {clock} 0 {sampler:.6g}",
+                      f"Cw_{clock} {clock} 0 {{0.15f*wire_scale}}"]
+        return lines
+    return loads
 
 
 def deck(header, netlist, segments, data_name, stop, solver="klu", loads=sampler_loads, step=STEP):
@@ -320,12 +343,12 @@ def deck(header, netlist, segments, data_name, stop, solver="klu", loads=sampler
     return "\n".join(lines) + "\n"
 
 
-def _read(path, stop):
+def _read(path, stop, columns=PHASES + 1):
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise RingError(f"{path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != 2 * (PHASES + 1) or data.shape[0] < 10:
+    if data.ndim != 2 or data.shape[1] != 2 * columns or data.shape[0] < 10:
         raise RingError(f"{path}: unexpected shape {data.shape}")
     # ngspice can write a time point twice at a breakpoint; the later row stands.
     step = np.diff(data[:, 0])
@@ -367,26 +390,46 @@ def measure_segment(time, waves, current, vdd, segment):
 
 
 OP_FAILURES = ("Transient op failed", "initial timepoint")
+TIMESTEP_FAILURE = "Timestep too small"
 
 
-def _simulate(header, netlist, segments, folder, name, stop, loads=sampler_loads, step=STEP):
-    """Run the deck and return its waveforms.
+def _run(deck_for, folder, name, stop):
+    """spice.run of deck_for(solver), KLU first.
 
     With every phase at vdd/2 the operating point was ill-conditioned, and each of
     ngspice's two solvers failed it on a case that the other solved. The start
     state now avoids that, but a failed operating point is still retried once
-    with the other solver; any other failure is final.
+    with Sparse; any other failure is final.
     """
     for solver in ("klu", "sparse"):
         try:
-            spice.run(deck(header, netlist, segments, f"{name}.txt", stop, solver, loads, step), folder, name,
-                      end_time=stop)
+            return spice.run(deck_for(solver), folder, name, end_time=stop)
         except spice.SimError:
             log = (folder / f"{name}.log").read_text(errors="replace")
             if solver == "sparse" or not any(text in log for text in OP_FAILURES):
                 raise
+
+
+def _simulate(header, netlist, segments, folder, name, loads=sampler_loads, steps=(STEP,)):
+    """Run the deck at the first of steps and return its waveforms and the step it ran at.
+
+    A run that stops with "Timestep too small" runs again at the next step, and its
+    log is kept beside as {name}.{step}ps.log; any other failure is final.
+    """
+    for step in steps:
+        stop = _off_grid(segments[-1].stop + step, step)
+        try:
+            _run(lambda solver: deck(header, netlist, segments, f"{name}.txt", stop, solver, loads, step),
+                 folder, name, stop)
+        except spice.SimError:
+            log = folder / f"{name}.log"
+            if step == steps[-1] or not log.is_file() or TIMESTEP_FAILURE not in log.read_text(errors="replace"):
+                raise
+            os.replace(log, folder / f"{name}.{step * 1e12:g}ps.log")
             continue
-        return _read(folder / f"{name}.txt", stop)
+        time, values = _read(folder / f"{name}.txt", stop)
+        return time, values, step
+    raise RingError("no time step to run at")
 
 
 def _setup(folder, corner, header, netlist):
@@ -396,25 +439,19 @@ def _setup(folder, corner, header, netlist):
     return folder, header, netlist, spice.corner_values(corner)["vdd"]
 
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def characterise(folder, corner="tt", header=None, netlist=None, bands=range(BANDS),
-                 vctrl_points=VCTRL_POINTS, loads=sampler_loads, step=STEP, floor=FLOOR):
+                 vctrl_points=VCTRL_POINTS, loads=sampler_loads, steps=(STEP,), floor=FLOOR, lead=False):
     """f(band, vctrl) from one transient started from p = n; returns a RingTable.
 
     vctrl_points are fractions of vdd, one sequence for every band or a mapping
-    from band to sequence. loads and step are as for deck, floor as for schedule.
+    from band to sequence. loads are as for deck, steps as for _simulate, and floor
+    and lead as for schedule; a lead segment is not measured.
     """
     folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
-    before = _cpu()
     start = START
     for attempt in range(2):
-        segments = schedule(bands, vctrl_points, floor, start)
-        stop = _off_grid(segments[-1].stop + step, step)
-        time, values = _simulate(header, netlist, segments, folder, "ring", stop, loads, step)
+        segments = schedule(bands, vctrl_points, floor, start, lead)
+        time, values, step = _simulate(header, netlist, segments, folder, "ring", loads, steps)
         waves = [values[:, k] for k in range(PHASES)]
         first = segments[0]
         settled = startup_time(time, waves, vdd / 2, first.stop)
@@ -427,25 +464,196 @@ def characterise(folder, corner="tt", header=None, netlist=None, bands=range(BAN
         start = START * np.ceil((settled + SETTLE) / START)
     table = RingTable(corner, vdd)
     table.startup[first.band] = settled
-    for segment in segments:
+    measured = set(bands)
+    for segment in (s for s in segments if s.band in measured):
         point = measure_segment(time, waves, values[:, PHASES], vdd, segment)
         table.points.setdefault(segment.band, []).append(point)
-    table.cpu_seconds = _cpu() - before
+    table.steps = {band: step for band in table.points}
     return table
 
 
-def startup(folder, corner="tt", header=None, netlist=None, band=0, fraction=0.5):
+def startup(folder, corner="tt", header=None, netlist=None, band=0, fraction=0.5, loads=sampler_loads,
+            steps=(STEP,)):
     """Time for the ring to settle from p = n at one band and vctrl; RingStartError when it does not."""
     folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
     length = 2 * WINDOW_PERIODS / (FLOOR * FLOOR_STEP ** band)
     segment = Segment(band, fraction, STARTUP_START, STARTUP_START + length)
-    stop = _off_grid(segment.stop + STEP)
-    time, values = _simulate(header, netlist, [segment], folder, f"startup{band}", stop)
-    settled = startup_time(time, [values[:, k] for k in range(PHASES)], vdd / 2, stop)
+    time, values, step = _simulate(header, netlist, [segment], folder, f"startup{band}", loads, steps)
+    waves = [values[:, k] for k in range(PHASES)]
+    settled = startup_time(time, waves, vdd / 2, time[-1])
     if settled > segment.start:
         raise RingStartError(f"band {band} had not settled {segment.start:.3g} s after p = n")
-    measure_segment(time, [values[:, k] for k in range(PHASES)], values[:, PHASES], vdd, segment)
+    measure_segment(time, waves, values[:, PHASES], vdd, segment)
     return settled
+
+
+# Loads behind a buffer
+
+# The ring sees a sampler's clock pin, or a divider's input, only through a clock buffer, so a
+# deck may put there a fixed capacitance that draws the same charge per edge. pin_capacitance
+# measures that charge at the corner: a clock buffer, driven at TARGET with PIN_EDGE ramps,
+# drives the load through a 0 V source, and we integrate the source's current over a quarter
+# period either side of each edge after the first PIN_SETTLE periods.
+PIN_EDGE = 15e-12
+PIN_PERIODS = 6
+PIN_SETTLE = 2
+# A pin that draws this much more charge on one edge than it returns on the other has a DC
+# path or has not settled, and is no capacitance.
+PIN_BALANCE = 0.02
+
+
+def sampler_pin(pin, name):
+    """A sampler clocked from pin, with the ring deck's inputs."""
+    return [f"X{name} inp inn {pin} {name}_outp {name}_outn vsampler 0 cdr_sampler",
+            f"Cw_{name}_outp {name}_outp 0 {{0.15f*wire_scale}}",
+            f"Cw_{name}_outn {name}_outn 0 {{0.15f*wire_scale}}"]
+
+
+def divider_pin(pin, name):
+    """A divide-by-four clocked from pin."""
+    outputs = [f"{name}_c{k}" for k in range(4)]
+    return ([f"X{name} {pin} {' '.join(outputs)} vsampler 0 cdr_div"]
+            + [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in outputs])
+
+
+PINS = {"sampler": sampler_pin, "divider": divider_pin}
+
+
+def pin_deck(header, netlist, pins, data_name, stop, solver="klu"):
+    """Each pin's load behind its own clock buffer and a 0 V source."""
+    period = 1 / TARGET
+    lines = [
+        f"* charge per edge of {', '.join(pins)}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "Vring vring 0 {vdd}",
+        "Vsampler vsampler 0 {vdd}",
+        f"Vclock clock 0 pulse(0 {{vdd}} 0 {PIN_EDGE:g} {PIN_EDGE:g} {period / 2 - PIN_EDGE:g} {period:g})",
+        f"Vinp inp_source 0 {SAMPLER_INPUT + SAMPLER_DIFFERENCE / 2:g}",
+        f"Vinn inn_source 0 {SAMPLER_INPUT - SAMPLER_DIFFERENCE / 2:g}",
+        f"Rinp inp_source inp {SAMPLER_SOURCE:g}",
+        f"Rinn inn_source inn {SAMPLER_SOURCE:g}",
+        "Cw_inp inp 0 {0.15f*wire_scale}",
+        "Cw_inn inn 0 {0.15f*wire_scale}",
+    ]
+    for name in pins:
+        lines += ["",
+                  f"Xbuffer_{name} clock drive_{name} vring 0 cdr_clkbuf",
+                  f"Cw_drive_{name} drive_{name} 0 {{0.15f*wire_scale}}",
+                  f"Vprobe_{name} drive_{name} pin_{name} 0"]
+        lines += PINS[name](f"pin_{name}", name)
+    saved = " ".join(f"v(pin_{name}) i(vprobe_{name})" for name in pins)
+    lines += [
+        "",
+        f".option {solver}",
+        ".control",
+        f"tran {STEP:g} {stop:.6e}",
+        f"wrdata {data_name} {saved}",
+        "let tran_end = time[length(time)-1]",
+        "print tran_end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_charges(time, volts, current, level, period, settle):
+    """Charge through the probe over a quarter period either side of each rising and each falling
+    crossing of level after settle; returns two arrays, rising edges first."""
+    time, volts = _checked(time, volts)
+    _time, current = _checked(time, current)
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+
+    def across(edges):
+        edges = edges[(edges - period / 4 >= settle) & (edges + period / 4 <= time[-1])]
+        return np.interp(edges + period / 4, time, charge) - np.interp(edges - period / 4, time, charge)
+
+    return across(rising_crossings(time, volts, level)), across(rising_crossings(time, -volts, -level))
+
+
+def pin_farads(rises, falls, vdd):
+    """Capacitance that takes the pin's mean charge per edge over a swing of vdd."""
+    if len(rises) < 2 or len(falls) < 2:
+        raise RingError(f"{len(rises)} rising and {len(falls)} falling edges measured at the pin")
+    drawn, returned = float(np.mean(rises)), -float(np.mean(falls))
+    if not (drawn > 0 and returned > 0) or abs(drawn / returned - 1) > PIN_BALANCE:
+        raise RingError(f"the pin draws {drawn:.4g} C on a rising edge and returns {returned:.4g} C on a falling one")
+    return (drawn + returned) / (2 * vdd)
+
+
+def pin_capacitance(folder, corner="tt", header=None, netlist=None, pins=("sampler",)):
+    """Farads to ground, for each of pins, that draw the pin's charge per edge at the corner."""
+    folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
+    period = 1 / TARGET
+    stop = _off_grid(PIN_PERIODS * period)
+    _run(lambda solver: pin_deck(header, netlist, pins, "pins.txt", stop, solver), folder, "pins", stop)
+    time, values = _read(folder / "pins.txt", stop, columns=2 * len(pins))
+    farads = {}
+    for index, name in enumerate(pins):
+        rises, falls = edge_charges(time, values[:, 2 * index], values[:, 2 * index + 1], vdd / 2, period,
+                                    PIN_SETTLE * period)
+        farads[name] = pin_farads(rises, falls, vdd)
+    return farads
+
+
+# Tables in parts
+
+def parts(bands, count):
+    """bands, rising, in count contiguous runs as even as they go."""
+    return [tuple(int(b) for b in part) for part in np.array_split(sorted(bands), count) if part.size]
+
+
+def merge(tables):
+    """One table from tables of the same corner and supply that share no band."""
+    if not tables:
+        raise RingError("no tables to merge")
+    merged = RingTable(tables[0].corner, tables[0].vdd)
+    for table in tables:
+        if table.corner != merged.corner or abs(table.vdd - merged.vdd) > 1e-9:
+            raise RingError(f"tables of {merged.corner} at {merged.vdd} V and {table.corner} at {table.vdd} V")
+        shared = set(table.points) & set(merged.points)
+        if shared:
+            raise RingError(f"bands {sorted(shared)} are in two tables")
+        merged.points.update(table.points)
+        merged.startup.update(table.startup)
+        merged.steps.update(table.steps)
+    return merged
+
+
+def held_bands(table, target=TARGET, low=VCTRL_LOW, high=VCTRL_HIGH):
+    """The bands from the highest that stays under target at high vdd to the lowest that stays over it
+    at low vdd: those that can hold target, and one each side that proves no other band can."""
+    bands = sorted(table.points)
+    under = [b for b in bands if table.frequency(b, high * table.vdd) < target]
+    over = [b for b in bands if table.frequency(b, low * table.vdd) > target]
+    first = max(under) if under else bands[0]
+    last = min(over) if over else bands[-1]
+    if first > last:
+        raise RingError(f"band {first} stays under {target / 1e9:g} GHz and band {last} below it stays over")
+    return range(first, last + 1)
+
+
+def missing_bands(table, target=TARGET, low=VCTRL_LOW, high=VCTRL_HIGH):
+    """Bands next to the table's that might hold target, which the table must take in too.
+
+    Frequency rises with band and vctrl, so no band below one that stays under target at high vdd
+    can reach it, and no band above one that stays over it at low vdd can come down to it. We check
+    that rise over the table's bands, which must run without a gap.
+    """
+    bands = sorted(table.points)
+    if bands != list(range(bands[0], bands[-1] + 1)):
+        raise RingError(f"bands {bands} have a gap")
+    for volts in (low * table.vdd, high * table.vdd):
+        hertz = [table.frequency(b, volts) for b in bands]
+        if np.any(np.diff(hertz) <= 0):
+            raise RingError(f"frequency does not rise with band at vctrl {volts:.3f} V: {hertz}")
+    missing = []
+    if bands[0] > 0 and table.frequency(bands[0], high * table.vdd) >= target:
+        missing.append(bands[0] - 1)
+    if bands[-1] < BANDS - 1 and table.frequency(bands[-1], low * table.vdd) <= target:
+        missing.append(bands[-1] + 1)
+    return missing
 
 
 # Band figures

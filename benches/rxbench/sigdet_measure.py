@@ -85,15 +85,21 @@ def worse(*delays):
 
 
 def crossed_within(time, sd, vdd, start, window, rising):
-    """Whether sd, on the other side of vdd/2 at start, passes it within window."""
+    """Whether sd, on the other side of vdd/2 at start, passes it within window.
+
+    The run may end inside the window once sd has passed, as a run that stops on the crossing does.
+    """
     time, (sd,) = checked(time, sd)
     half = vdd / 2
-    if not (time[0] <= start and start + window <= time[-1]):
+    if not time[0] <= start < time[-1]:
         raise MeasureError("the window lies outside the run")
+    found = crossings(time, sd, half, rising=rising)
+    crossed = bool(np.any((found > start) & (found <= start + window)))
+    if not crossed and time[-1] < start + window:
+        raise MeasureError("the window lies outside the run, and sd has not passed vdd/2 by its end")
     if _state(time, sd, start, half) == rising:
         raise MeasureError("sd is already {} at the start of the window".format("high" if rising else "low"))
-    found = crossings(time, sd, half, rising=rising)
-    return bool(np.any((found > start) & (found <= start + window)))
+    return crossed
 
 
 def bisect(passes, low, high, resolution):

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 import tomllib
@@ -137,29 +138,114 @@ def prepare(folder):
     return folder
 
 
+def cpu_seconds():
+    """CPU seconds of this process and of every child it has reaped, for a bench's cpu_s figure."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 
+# ngspice runs at once in one process, however the benches nest their thread pools
+RUNS_AT_ONCE = 4
+_runs = threading.BoundedSemaphore(RUNS_AT_ONCE)
 
-def run(deck, folder, name="run", end_time=None, timeout=None):
+# CPU seconds of each run folder's ngspice runs
+_spent = {}
+_spent_lock = threading.Lock()
+
+
+def limit_runs(count):
+    """Cap the ngspice runs at once at count; set before any run starts."""
+    global _runs
+    if count < 1:
+        raise ValueError(f"a cap of {count} ngspice runs allows none")
+    _runs = threading.BoundedSemaphore(count)
+
+
+def cpu_spent(folder):
+    """CPU seconds of the ngspice runs of this process in folder and the folders below it."""
+    folder = Path(folder).resolve()
+    with _spent_lock:
+        return sum(seconds for place, seconds in _spent.items() if place == folder or folder in place.parents)
+
+
+def _wait(process, timeout):
+    """Exit code and CPU seconds of one child, and whether it ran out of time.
+
+    We reap it with os.wait4, which gives its own usage: RUSAGE_CHILDREN adds up the runs
+    of every thread, so it cannot tell which part of a bench spent what.
+    """
+    expired = threading.Event()
+
+    def kill():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, kill) if timeout is not None else None
+    if timer:
+        timer.start()
+    try:
+        _pid, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        if timer:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, expired.is_set()
+
+
+PAUSE = "condition met: stop"
+
+
+def _pause(text):
+    """Whether a run paused on its `stop when` condition, and its log without the pause's doAnalyses line.
+
+    That line carries whatever message the solver left last, often a stale "Too many iterations
+    without convergence", so it says nothing about the run.
+    """
+    at = text.find(PAUSE)
+    if at < 0:
+        return False, text
+    cut = text.find("doAnalyses:", at)
+    if cut < 0:
+        return True, text
+    end = text.find("\n", cut)
+    return True, text[:cut] + (text[end:] if end >= 0 else "")
+
+
+def run(deck, folder, name="run", end_time=None, timeout=None, stops=False):
     """Run one deck in its folder and return its log.
 
     ngspice can abort a transient and still exit 0, so a run that names its end
     time must print `tran_end = <time>` from its control block to count as whole.
+    A deck that ends itself with `stop when` passes stops: a run that paused there
+    counts as whole, and the caller checks where it ended.
     """
     folder = prepare(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+    with _runs, open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        returncode, seconds, expired = _wait(process, timeout)
+    with _spent_lock:
+        place = folder.resolve()
+        _spent[place] = _spent.get(place, 0.0) + seconds
+    if expired:
+        raise subprocess.TimeoutExpired(process.args, timeout)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimError(f"{path}: ngspice exit {result.returncode}, see {log}")
+    if returncode != 0:
+        raise SimError(f"{path}: ngspice exit {returncode}, see {log}")
+    paused, checked = _pause(text) if stops else (False, text)
     for bad in ("Error:", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses:"):
-        if bad in text:
+        if bad in checked:
             raise SimError(f"{path}: '{bad}' in {log}")
-    if end_time is not None:
+    if end_time is not None and not paused:
         reached = measures(text).get("tran_end")
         if reached is None or reached < end_time * (1 - 1e-6):
             raise SimError(f"{path}: transient stopped at {reached} s of {end_time} s, see {log}")
