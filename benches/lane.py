@@ -20,10 +20,18 @@ LEAVES = ["cdr_bias", "cdr_term", "cdr_ctle", "cdr_sigdet", "cdr_sampler", "cdr_
           "cdr_pd", "cdr_vi", "cdr_filter", "cdr_div", "cdr_deser"]
 
 PPM = 200
-SETTLE_WORDS = 6
+
+# The loop starts from an arbitrary phase and took up to 10 ns to acquire. At tt from band 3 and
+# 0.3811 V it started 0.40 UI from lock and overshot, and the margin came within the null spread of
+# the settled one only with eight words skipped (doc/failures/lane-settle-acquisition.md).
+SETTLE_WORDS = 8
 COMPARE_WORDS = 16
 WORD = 1e-9
-TAIL = 0.6e-9
+
+# The first word edge after RELEASE comes within a word of it, so the last compared edge comes by
+# RELEASE + (SETTLE_WORDS + words) words, later only by the ring's slips while the loop acquires
+# (under 40 ps at tt, ss and ff). The tail covers those with room; a run too short fails its measure.
+TAIL = 0.15e-9
 BIAS_CURRENT = 20e-6
 SLICE = 3e-9
 
@@ -122,7 +130,7 @@ def netlist_for(folder, behavioural):
 
 def lane_stop(words):
     """End of a run that compares words after settling."""
-    return RELEASE + (SETTLE_WORDS + words + 1) * WORD + TAIL
+    return RELEASE + (SETTLE_WORDS + words) * WORD + TAIL
 
 
 def lane_deck(values, header, netlist, band, vcap, sent, ui, stop):
@@ -168,19 +176,29 @@ def read_lane(path):
     return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(COLUMNS)}
 
 
+def recovered(time, column, half):
+    outputs = np.column_stack([column[f"q{i}"] for i in range(16)])
+    return lane_measure.recovered_words(time, outputs, column["clk1g"], half)
+
+
+def compared_window(bits, edges, settle, words):
+    """The bits of the words taken after settle words from pd_en, the edge before them and the last one's."""
+    first = int(np.count_nonzero(edges <= RELEASE)) + settle
+    if first < 1:
+        raise lane_measure.MeasureError("no word edge before the first compared word")
+    if len(edges) < first + words:
+        raise lane_measure.MeasureError(f"only {len(edges)} words recovered, {first + words} needed")
+    return bits[first:first + words].reshape(-1), edges[first - 1], edges[first + words - 1]
+
+
 def measure(time, column, vdd, sent, ui, words=COMPARE_WORDS):
     """Figures of a lane run, and where its compared bits and its ring lie for a replay."""
     half = vdd / 2
 
     # words after settling
-    outputs = np.column_stack([column[f"q{i}"] for i in range(16)])
-    bits, edges = lane_measure.recovered_words(time, outputs, column["clk1g"], half)
-    first = int(np.count_nonzero(edges <= RELEASE)) + SETTLE_WORDS
-    if len(edges) < first + words:
-        raise lane_measure.MeasureError(f"only {len(edges)} words recovered, {first + words} needed")
-    compared = bits[first:first + words].reshape(-1)
+    bits, edges = recovered(time, column, half)
+    compared, start, stop = compared_window(bits, edges, SETTLE_WORDS, words)
     errors, _phase = prbs.count_errors(compared.tolist())
-    start, stop = edges[first - 1], edges[first + words - 1]
     first_bit, last_bit = lane_measure.sent_window(compared, sent, ui, tx.START, stop)
 
     # margin, energy and the ring at enable
@@ -221,14 +239,53 @@ def measure(time, column, vdd, sent, ui, words=COMPARE_WORDS):
     return figures, window
 
 
-def run_lane(folder, values, header, netlist, band, vcap, words=COMPARE_WORDS, ppm=PPM):
+def window_table(time, column, vdd, ui, words=COMPARE_WORDS):
+    """Errors, margin, energy and sampling phase of the compared window after every settle the run holds.
+
+    The phase is that of the data instants in the margin window against the transmitter's bit grid,
+    as its mean and its range, in UI.
+    """
+    half = vdd / 2
+    bits, edges = recovered(time, column, half)
+    clocks = [column[f"clk{k}"] for k in (0, 2, 4, 6)]
+    difference = column["outp"] - column["outn"]
+    power = -vdd * (column["i_supply"] + column["i_bias"])
+    instants = np.sort(np.concatenate([lane_measure.crossings(time, clock, half) for clock in clocks]))
+    phase = lane_measure.grid_phase(instants, ui, tx.START)
+
+    rows = []
+    before = int(np.count_nonzero(edges <= RELEASE))
+    for settle in range(max(0, 1 - before), len(edges) - before - words + 1):
+        compared, start, stop = compared_window(bits, edges, settle, words)
+        inside = (instants > start - lane_measure.WORD_LATENCY) & (instants <= stop - lane_measure.WORD_LATENCY)
+
+        # words taken before the ring ran may match no PRBS7 phase at all
+        try:
+            errors = prbs.count_errors(compared.tolist())[0]
+        except prbs.PrbsError:
+            errors = None
+
+        rows.append({
+            "settle_words": settle,
+            "start_ns": start * 1e9,
+            "prbs_errors": errors,
+            "sampling_margin_mv": lane_measure.sampling_margin(time, difference, clocks, half, start, stop) * 1e3,
+            "energy_pj_per_bit": lane_measure.energy_per_bit(time, power, start, stop, compared.size) * 1e12,
+            "phase_ui": float(phase[inside].mean()),
+            "phase_range_ui": float(np.ptp(phase[inside])),
+        })
+    return rows
+
+
+def run_lane(folder, values, header, netlist, band, vcap, words=COMPARE_WORDS, ppm=PPM, stop=None):
     """The lane from band and vcap (vctrl equal to it), with pd_en held low until RELEASE.
 
-    values are the corner's, as spice.corner_values gives them. Returns the figures and the
-    record that a model replay needs, both as dicts; a run that fails or can't be measured raises.
+    values are the corner's, as spice.corner_values gives them. A stop past lane_stop(words)
+    runs on after the compared words. Returns the figures and the record that a model replay
+    needs, both as dicts; a run that fails or can't be measured raises.
     """
     folder = spice.prepare(folder)
-    sent, ui, stop, cpu = simulate(folder, values, header, netlist, band, vcap, ppm, words=words)
+    sent, ui, stop, cpu = simulate(folder, values, header, netlist, band, vcap, ppm, stop=stop, words=words)
     time, column = read_lane(folder / "lane.dat")
     figures, window = measure(time, column, values["vdd"], sent, ui, words)
     figures = {"start_band": band, "start_vcap_v": vcap, **figures,
@@ -267,6 +324,9 @@ def main():
                         help="start band and vcap instead of the ring characterisation")
     parser.add_argument("--slice", action="store_true",
                         help=f"run only the first {SLICE * 1e9:g} ns and print its CPU cost")
+    parser.add_argument("--out", type=Path, help="run folder instead of build/lane/CORNER")
+    parser.add_argument("--windows", type=int, metavar="WORDS",
+                        help="run WORDS words longer and print the compared window's figures after every settle")
     args = parser.parse_args()
 
     behavioural = [b for b in args.behavioural.split(",") if b]
@@ -277,7 +337,7 @@ def main():
             sys.exit(f"lane: unknown block {name}")
 
     values = spice.corner_values(args.corner)
-    folder = spice.prepare(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / values["corner"])
+    folder = spice.prepare(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "lane" / values["corner"])
     header = spice.header_path(folder, values["corner"])
     netlist = netlist_for(folder, behavioural)
     started = clock.process_time()
@@ -298,13 +358,21 @@ def main():
         print(f"cpu_s_per_bit = {cpu * ui / stop:.2f}")
         return
 
-    figures, record = run_lane(folder, values, header, netlist, band, vcap, words=args.words)
+    stop = lane_stop(args.words + args.windows) if args.windows else None
+    figures, record = run_lane(folder, values, header, netlist, band, vcap, words=args.words, stop=stop)
     print(f"start_vctrl_v = {vcap:.4f}")
     for name, value in figures.items():
         print(f"{name} = {FORMATS[name].format(value)}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {clock.process_time() - started + children.ru_utime + children.ru_stime:.0f}")
     (folder / "lane_replay.json").write_text(json.dumps(record, indent=1) + "\n")
+    if args.windows is not None:
+        time, column = read_lane(folder / "lane.dat")
+        print("settle_words start_ns errors margin_mv energy_pj_per_bit phase_ui phase_range_ui")
+        for row in window_table(time, column, values["vdd"], record["ui_s"], args.words):
+            errors = "garbled" if row["prbs_errors"] is None else row["prbs_errors"]
+            print(f"{row['settle_words']:12d} {row['start_ns']:8.3f} {errors:>7} {row['sampling_margin_mv']:9.2f} "
+                  f"{row['energy_pj_per_bit']:17.4f} {row['phase_ui']:+8.4f} {row['phase_range_ui']:14.4f}")
 
 
 if __name__ == "__main__":

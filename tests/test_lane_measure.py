@@ -285,3 +285,69 @@ def test_first_rise_and_a_signal_that_never_rises():
     assert lm.first_rise(time, signal, 0.35) == pytest.approx(4e-9, abs=2e-11)
     with pytest.raises(lm.MeasureError):
         lm.first_rise(time, np.zeros_like(time), 0.35)
+
+
+# sampling phase and the compared window after each settle
+
+def test_grid_phase_follows_a_slipping_clock_without_wrapping():
+    instants = START + np.arange(40) * UI + 0.3 * UI + np.arange(40) * 0.05 * UI
+    phase = lm.grid_phase(instants, UI, START)
+    assert phase[0] == pytest.approx(0.3)
+    assert np.allclose(np.diff(phase), 0.05)
+    assert phase[-1] == pytest.approx(0.3 + 39 * 0.05)
+    assert lm.grid_phase(instants - 0.6 * UI, UI, START)[0] == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("instants, ui", [([], UI), ([1e-9, 0.9e-9], UI), ([1e-9, float("nan")], UI), ([1e-9], 0.0)])
+def test_grid_phase_refuses_bad_instants(instants, ui):
+    with pytest.raises(lm.MeasureError):
+        lm.grid_phase(instants, ui, START)
+
+
+def fake_lane(stop=24e-9, step=1e-12, phase=0.25, difference=0.15, power=1.6e-3, vdd=0.7):
+    """Columns of a lane that takes PRBS7 words at 0.4 ns + k ns and samples at a fixed grid phase."""
+    import lane
+    time = np.arange(0, stop, step)
+    period = 4 * UI
+    sampling = START + phase * UI
+    clocks = {f"clk{2 * k}": np.where(((time - sampling - k * UI) % period) < period / 2, vdd, 0.0) for k in range(4)}
+    clk1g = np.where(((time - 0.4e-9) % 1e-9) < 0.5e-9, vdd, 0.0)
+    words = np.array(prbs.prbs7(16 * 30)).reshape(30, 16)
+    taken = np.clip(np.floor(time / 1e-9).astype(int), 0, 29)
+    column = {name: np.zeros(time.size) for name in lane.COLUMNS}
+    column.update(clocks)
+    column["clk1g"] = clk1g
+    column["outp"] = np.full(time.size, 0.35 + difference / 2)
+    column["outn"] = np.full(time.size, 0.35 - difference / 2)
+    column["i_supply"] = np.full(time.size, -power / vdd)
+    for i in range(16):
+        column[f"q{i}"] = words[taken, i] * vdd
+    return time, column
+
+
+def test_window_table_rows_after_each_settle():
+    import lane
+    time, column = fake_lane()
+    rows = lane.window_table(time, column, 0.7, UI)
+    # edges at 0.4 and 1.4 ns lie before pd_en, and 22 more follow up to 23.4 ns
+    assert [row["settle_words"] for row in rows] == list(range(7))
+    assert rows[0]["start_ns"] == pytest.approx(1.4, abs=2e-3)
+    for row in rows:
+        assert row["prbs_errors"] == 0
+        assert row["sampling_margin_mv"] == pytest.approx(150, abs=1e-6)
+        assert row["energy_pj_per_bit"] == pytest.approx(1.6e-3 * 16e-9 / 256 * 1e12, rel=1e-3)
+        assert row["phase_ui"] == pytest.approx(0.25, abs=0.02)
+        assert row["phase_range_ui"] < 0.04
+
+
+def test_compared_window_counts_from_the_first_edge_after_release():
+    import lane
+    edges = 0.4e-9 + np.arange(24) * 1e-9
+    bits = np.arange(edges.size * 2).reshape(-1, 2)
+    compared, start, stop = lane.compared_window(bits, edges, 3, 4)
+    assert compared.tolist() == list(range(10, 18))
+    assert (start, stop) == (edges[4], edges[8])
+    with pytest.raises(lm.MeasureError):
+        lane.compared_window(bits, edges, 20, 4)
+    with pytest.raises(lm.MeasureError):
+        lane.compared_window(bits, edges[2:], 0, 4)

@@ -146,3 +146,20 @@ def first_rise(time, signal, level):
     if rises.size == 0:
         raise MeasureError("the signal never rises")
     return float(rises[0])
+
+
+def grid_phase(instants, ui, start):
+    """Where each instant lies against the bit grid that starts at start, in UI from the nearest boundary.
+
+    The phase follows the instants without wrapping, so a clock that slips by a UI or more reads so.
+    Successive instants must lie less than half a UI apart in phase.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise MeasureError("no instants")
+    if np.any(np.diff(instants) <= 0):
+        raise MeasureError("the instants are not in time order")
+    if not ui > 0:
+        raise MeasureError("the unit interval must be positive")
+    position = (instants - start) / ui
+    return np.unwrap(position - np.round(position), period=1.0)
