@@ -39,10 +39,9 @@ test: unit model signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Sign-off starts every bench run of the spec group at once (34 today), so that the lanes at
-# wire_scale 2 start with the rest rather than behind them; signoff/cdr.toml runs every bench but
-# the lane at nice 10, so the six lanes keep their cores while the other runs share the rest.
-SIGNOFF_JOBS ?= 40
+# Sign-off runs more benches at once than there are cores, so that the lanes at wire_scale 2 start with
+# the rest rather than behind them; signoff/cdr.toml runs every bench but the lane at nice 10.
+SIGNOFF_JOBS ?= 16
 
 signoff: pending
 	$(SIGNOFF) run signoff/cdr.toml -j $(SIGNOFF_JOBS)
