@@ -15,7 +15,7 @@ This is the receive lane of a retimer's host port: a 16 Gb/s NRZ quarter-rate ba
 
 ## Results
 
-The figures come from the CI run of `.ci/run` on a clean clone of 80f9225 (HOME empty, eight cores), whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
+The figures come from the CI run of `.ci/run` on a clean clone of b659d54 (HOME empty, eight cores), whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -26,21 +26,21 @@ The figures come from the CI run of `.ci/run` on a clean clone of 80f9225 (HOME 
 | lane_prbs | 0 errors | 0, 0, 0 errors | lane, tt, ss, ff, transistors |
 | lane_bits | at least 254 bits | 256, 256, 256 bits | lane, tt, ss, ff, transistors |
 | energy_tt | at most 1.2 pJ/bit | 0.162 pJ/bit | lane, tt, transistors |
-| margin_agreement | at most 20 % | 5.09, 12.46, 8.63 % | lane, tt, ss, ff, model against transistors |
+| margin_agreement | at most 20 % | 3.38, 0.87, 7.77 % | lane, tt, ss, ff, model against transistors |
 | ctle_eye_ss | at least 80 mV | 345.3 mV | ctle_eye, ss, 127 bits, transistors |
 | sampler_resolve_ss | at most 60 ps | 44.9 ps | sampler, ss, transistors |
 | sampler_offset | at most 20 mV | 15.7, 17.2, 14.7 mV | sampler_offset, tt, ss, ff, 30 seeds each, sigma 4.8, 5.2, 4.6 mV, transistors |
 | phase_spacing | at most 5 ps | 3.39, 2.97, 3.98 ps | clock_phases, tt, ss, ff, 12 seeds each, sigma 0.59, 0.50, 0.72 ps, transistors |
 | band_reach | at most 2 % | 0, 0, 0 % | ring_bands, tt, ss, ff, transistors |
 | ring_fmax | at most 8.8 GHz | 6.94, 6.14, 7.62 GHz | ring_bands, tt, ss, ff, transistors |
-| relock | at most 2 µs | 0.198, 0.198, 0.198 µs | model relock, the worse of the two idles, tt, ss, ff, model |
-| cold_lock | at most 20 µs | 4.62, 3.45, 4.67 µs | model lock, tt, ss, ff, model |
+| relock | at most 2 µs | 0.206, 0.206, 0.206 µs | model relock, the worse of the two idles, tt, ss, ff, model |
+| cold_lock | at most 20 µs | 4.62, 4.59, 4.67 µs | model lock, tt, ss, ff, model |
 | logic_bench | 0 failures | 0 failures | logic, tt, model |
 | logic_cases | at least 6 cases | 12 cases | logic, tt, model |
 | logic_reset | 0 outputs | 0 outputs | logic, Icarus |
-| cold_lock_stretch (stretch) | at most 5 µs | 4.62, 3.45, 4.67 µs | model lock, tt, ss, ff, model |
-| jtol_stretch (stretch) | at least 0.3 UIpp | 11.3, 7.8, 16.0 UIpp | model jtol, tt, ss, ff, model estimate |
-| ber_estimate (stretch) | at most -12 | -275, -125, -760 | model jtol, tt, ss, ff, model estimate |
+| cold_lock_stretch (stretch) | at most 5 µs | 4.62, 4.59, 4.67 µs | model lock, tt, ss, ff, model |
+| jtol_stretch (stretch) | at least 0.3 UIpp | 11.1, 8.0, 16.0 UIpp | model jtol, tt, ss, ff, model estimate |
+| ber_estimate (stretch) | at most -12 | -271, -123, -758 | model jtol, tt, ss, ff, model estimate |
 | held_band (the project's) | 0 % | 0, 0, 0 % | ring_bands, tt, ss, ff, transistors |
 | sigdet_assert (the project's) | at most 20 ns | 0.27, 0.65, 0.12 ns | sigdet, tt, ss, ff, transistors |
 | sigdet_release (the project's) | at most 20 ns | 11.6, 14.7, 8.2 ns | sigdet, tt, ss, ff, the worse of two silent inputs, transistors |
@@ -50,34 +50,54 @@ The figures come from the CI run of `.ci/run` on a clean clone of 80f9225 (HOME 
 | ctle_offset_wander (the project's) | at most 20 mV | 5.54, 4.05, 7.77 mV | ctle_offset, tt, ss, ff, transistors |
 | energy_budget (the project's) | at most 0.25 pJ/bit | 0.162, 0.120, 0.226 pJ/bit | lane, tt, ss, ff, transistors |
 
-The rows with doubled wire loads are printed beside these, and `doc/wire_loads.md` gives every margin at wire_scale 1 and 2. The five rows of the logic's OpenROAD flow are not measured yet and stand in `signoff/pending`.
+The rows with doubled wire loads are printed beside these: the lane keeps 0 errors at every corner with wire_scale 2 and draws 0.165 pJ/bit at tt, the eye at ss is 346.8 mV, the sampler resolves in 50.3 ps at ss, the phase spacing at ss is 2.99 ps and the band reach 0 %. `doc/wire_loads.md` gives every margin at wire_scale 1 and 2 from the run on 80f9225. The five rows of the logic's OpenROAD flow are not measured yet and stand in `signoff/pending`.
 
-Relock is the worse of two idles of 50 µs. After an idle with the TX at its common mode the model relocks in 0.198 µs at every corner. After one with the TX held at one level, the module's coupling capacitors hold the whole level, and the CTLE's input high-pass (0.5 pF and 80 kΩ a side, 41 ns at tt) takes it out ahead of the input pair, so the model relocks in 0.198 µs at tt, ss and ff as well. The signal detector, not word activity, lets the logic enable the PD, and the model takes its measured threshold and delays.
+Relock is the worse of two idles of 50 µs. After an idle with the TX at its common mode the model relocks in 0.198, 0.206 and 0.206 µs at tt, ss and ff. After one with the TX held at one level, the module's coupling capacitors hold the whole level, and the CTLE's input high-pass (0.5 pF and 80 kΩ a side, 41 ns at tt) takes it out ahead of the input pair, so the model relocks in 0.206, 0.206 and 0.198 µs. The signal detector, not word activity, lets the logic enable the PD, and the model takes its measured threshold and delays.
 
 The BER estimates and the jitter tolerance assume 0.5 ps rms of random jitter at the TX, 0.25 ps rms a period in the ring, and the samplers' noise from `.noise` (1.53, 2.06 and 1.32 mV rms at tt, ss and ff). The model decides without the TX's jitter and the samplers' noise and takes a Gaussian tail of both at each data sample, so the BER is an estimate and not a count. Jitter tolerance is the largest sinusoidal jitter at 10 MHz whose estimate stays at or below 1e-12. The lane on transistors is noiseless and compares 256 bits, which proves no low error rate.
 
-The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.381 V at tt, band 4 at 0.326 V at ss and band 3 at 0.305 V at ff. Its smallest sampling margin is 171.7, 136.0 and 134.5 mV at tt, ss and ff, against 162.9, 152.9 and 146.1 mV in the model's replay of the same bits. sig_det rose 0.94, 1.37 and 0.79 ns into the run and stayed high over the compared bits at every corner. The lane draws 0.162, 0.120 and 0.226 pJ/bit at tt, ss and ff, within the plan's 0.25 pJ/bit, which the project's row energy_budget now holds at every corner. The ring was scaled to three quarters of its width for it, with the same band map, and draws 1.46, 1.12 and 1.94 mW at 4 GHz (ring_bands, `doc/design.md`, Energy); the CTLE takes 1.39 mW at ff against 0.87 mW at tt, because its replica-biased tail grows as 1/rspread (`benches/ctle/design.py`).
+The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.381 V at tt, band 4 at 0.328 V at ss and band 3 at 0.305 V at ff. pd_en rises 1.5 ns into the run, and the lane compares the 16 words that follow the first eight after it. The loop starts from an arbitrary phase, and eight words were the fewest after which the margin held within the spread of the later windows at tt, ss and ff from the model's start codes; six, as before, fell 17 mV short at tt (`doc/failures/lane-settle-acquisition.md`). Its smallest sampling margin is 169.6, 150.5 and 135.8 mV at tt, ss and ff, against 163.9, 151.8 and 146.4 mV in the model's replay of the same bits, and 163.9, 147.0 and 135.9 mV with wire_scale 2. sig_det rose 0.94, 1.37 and 0.79 ns into the run and stayed high over the compared bits at every corner. The lane draws 0.162, 0.120 and 0.226 pJ/bit at tt, ss and ff, within the plan's 0.25 pJ/bit, which the project's row energy_budget now holds at every corner. The ring was scaled to three quarters of its width for it, with the same band map, and draws 1.46, 1.12 and 1.94 mW at 4 GHz (ring_bands, `doc/design.md`, Energy); the CTLE takes 1.39 mW at ff against 0.87 mW at tt, because its replica-biased tail grows as 1/rspread (`benches/ctle/design.py`).
 
-The loop's proportional step Kvco · I_unit · R is 10.0, 9.5 and 10.3 MHz at tt, ss and ff, and R·C / T_ring is 12.8, 18.4 and 8.2 (lane bench at the lock point, parameters from transistors). The ring holds its band over temperature (`doc/design.md`), with 4.0 GHz in band 3 at tt and ff and band 4 at ss. Cold lock takes 4.62, 3.45 and 4.67 µs on the model, over the plan's 3.2 to 4.2 µs at tt and ff but within the 5 µs stretch row. The CI run before the ring's energy change, whose band map moved by under 0.05 %, locked in 3.47 µs at tt; in this run the model's FLL took three windows there (the model's lock log), and we have not traced the extra 1.15 µs further. In the logic bench, the FLL takes two windows at tt and three with the ss and ff gains from 6.3 % off.
+The loop's proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at tt, ss and ff, and R·C / T_ring is 12.8, 18.4 and 8.2 (lane bench at the lock point, parameters from transistors). The ring holds its band over temperature (`doc/design.md`), with 4.0 GHz in band 3 at tt and ff and band 4 at ss. Cold lock takes 4.62, 4.59 and 4.67 µs on the model, over the plan's 3.2 to 4.2 µs at every corner but within the 5 µs stretch row, because the model's FLL takes three windows at every corner (the model's lock log). At ss it took two before this run, for 3.45 µs. The cheaper ring table moved the point of band 4 at 0.1 V by 0.10 % at ss, and the model on this run's ss parameters with the old ring table put back locks in 3.45 µs in two windows, so the FLL's window count turns on a 0.1 % change of the ring (`doc/failures/fll-window-ring-table.md`). In the logic bench, the FLL takes two windows at tt and three with the ss and ff gains from 6.3 % off.
 
 ## Plots
 
-| Plot | What it shows |
-|---|---|
-| `doc/plots/channel_loss.png` | the channel's differential loss |
-| `doc/plots/ctle_eye_tt.png` | the CTLE output eye at tt, transistors |
-| `doc/plots/training_trace.png` | a cold lock at tt on the model: band, count error, vctrl and vcap, lock and pd_en against time |
-| `doc/plots/bathtub.png` | the model's BER estimate at tt against the data samplers' phase offset from the lock point |
+| Plot | What it shows | Run |
+|---|---|---|
+| `doc/plots/channel_loss.png` | the channel's differential loss | an AC run of the channel deck at tt (`benches/plot_channel.py`) |
+| `doc/plots/ctle_eye_tt.png` | the CTLE output eye at tt, transistors | `benches/ctle_eye.py --corner tt`, 127 bits of PRBS7 |
+| `doc/plots/training_trace.png` | a cold lock at tt on the model: band, count error, vctrl and vcap, lock and pd_en against time | the model's lock run on `model/tt.params`, +200 ppm, seed 1: lock at 4.62 µs in band 3 |
+| `doc/plots/bathtub.png` | the model's BER estimate at tt against the data samplers' phase offset from the lock point | the model on `model/tt.params` |
 
-`make plots` makes them all and installs matplotlib when it is missing.
+`make plots` makes them all from the design as it stands, and installs matplotlib when it is missing. It runs the eye bench at tt itself, and the two model plots take `model/tt.params`, which `make model-params` made on e50c917. The plots in the tree are those of `make plots` on that commit.
 
 ## Speed
 
-The link model simulates about 3.3e5 to 5.0e5 bits a CPU second (`cdr_model` lock, relock and jtol at tt, each printing its own rate), so a 100 µs run takes a few CPU seconds. The model bench spends most of its time in the characterisation, 600 to 970 CPU seconds a corner in the CI run on 80f9225, of which the ring table takes the most and the signal detector's bench about 200 seconds.
+`.ci/run` on a clean clone of b659d54 took 40.8 minutes (2449 s) on the eight cores with nothing else running: 57 s for the installs, the unit tests and the model's build, 2106 s for the spec group and 286 s for the three faults. The commits after it change only the README and `doc/failures/`, or set the Makefile back to what that run used.
 
-The transistor lane cost 5.45 CPU seconds a simulated bit at tt before this change and 2.21 after (a whole lane at tt from band 3, `python3 benches/lane.py --corner tt --start 3 0.3811`, 402 bits simulated, with other runs sharing the eight cores, so these CPU times can be off by 20 to 40 %). Each corner of the TX's PWL edges was a breakpoint, which more than doubled the lane's time points, and B sources with the same corners set none. `.options noinit` and `set norefvalue` took the log from 358 kB to 1 kB, and `set wr_singlescale` halved the data file. Steps above 1 ps stop with "timestep too small" (`doc/failures/lane-step-above-1ps.md`), and looser tolerances saved 5 % at most, so the lane misses its aim of 1 CPU second a bit. The change moved the tt margin by 3.7 mV because the bang-bang loop dithers differently on a different time grid (`doc/failures/lane-margin-time-grid.md`). A lane bench run, characterisation included, took 1400, 1180 and 1690 CPU seconds at tt, ss and ff (`link.py lane`).
+The lanes set the pace. Each transistor lane simulates 25.65 ns (pd_en at 1.5 ns, eight words to acquire, sixteen compared) at about 47 to 56 CPU seconds a nanosecond, and nothing in it can be shared between runs. So every bench but the lane runs at nice 10, and sign-off keeps 16 runs going at once (`-j 16` in the Makefile): the lanes keep their cores, the other runs share what is left, and they take the whole machine once the lanes end. The lanes at wire_scale 1 reached their transients 4 to 5 minutes in and those at wire_scale 2 8 to 13 minutes in, since they come later in the rows' order, and the last of them ended about 39 minutes in. Starting every run at once was slower (`doc/failures/ci-all-runs-at-once.md`).
 
-`.ci/run` on a clean clone of 80f9225 took 82 minutes on the eight cores, with one ring_bands run outside CI sharing them for its first 40 minutes. The spec group took 61 minutes of it and the three faults 21.
+Each bench keeps up to four ngspice runs going at once (`RUNS_AT_ONCE` in `benches/rxbench/spice.py`). The link characterisation runs its parts side by side, so a lane bench reaches its transistor lane 2.5 to 4 minutes in. The characterisation's ring table runs in four parts, and the held samplers of its pulse and signal-detector runs and the ring's buffered loads (sampler clock pins and divider inputs) stand as capacitances measured in a short run of the same bench at the same corner. This moved the ring table by 0.101 % at most, the pulse response by 0.23 % of its peak and the detector's delays by 0.07 %. ring_bands runs its tables and start-ups in parallel parts, and its held-band tables only on the bands that can hold 4.0 GHz at each end of the temperature range, with a check that no other band could. Its frequencies moved by 0.037 % at most, its clock rise and fall times by 3 to 5 %. The figures each change moved are in the failure notes `ring-parts-first-window.md`, `ring-step-ff-solver.md`, `sigdet-threshold-stop.md`, `fll-window-ring-table.md` and `lane-settle-acquisition.md` under `doc/failures/`.
+
+CPU seconds of each run in that CI run, as each bench printed them (`cpu_s`, or for the lane and model benches the characterisation's and the transistor lane's own figures):
+
+| Bench | tt | ss | ff | tt ×2 | ss ×2 | ff ×2 |
+|---|---|---|---|---|---|---|
+| channel | 2 |  |  |  |  |  |
+| lane | 403 + 1214 | 361 + 1120 | 533 + 1286 | 382 + 1158 | 360 + 1141 | 374 + 1246 |
+| model | 390 | 358 | 512 |  |  |  |
+| ring_bands | 332 | 345 | 358 | 349 | 353 | 382 |
+| clock_phases | 377 | 331 | 442 |  | 356 |  |
+| ctle_eye |  | 200 |  |  | 215 |  |
+| sampler |  | 29 |  |  | 30 |  |
+| sampler_offset | 78 | 85 | 80 |  |  |  |
+| ctle_offset | 89 | 93 | 95 |  |  |  |
+| sigdet | 204 | 193 | 211 |  |  |  |
+| logic | 24 |  |  |  |  |  |
+
+A ×2 column is wire_scale 2, and a lane cell gives the characterisation and then the transistor lane. In the faults group, vi_swap runs the model bench at the three corners (characterisation 427, 404 and 564 CPU s, cold lock 100 µs, so cold_lock fails), sampler_precharge the sampler bench at ss (30 CPU s, resolve 250 ps) and logic_timeout the logic bench (122 CPU s, 10 failures).
+
+CPU seconds move by 10 to 30 % with the load on the machine, and the lanes' by up to 50 % between a lane run alone and one among the others. The link model simulates about 3.3e5 to 5.0e5 bits a CPU second (`cdr_model` lock, relock and jtol at tt, each printing its own rate), so a 100 µs run takes a few CPU seconds.
 
 ## Commands
 
@@ -88,7 +108,7 @@ The transistor lane cost 5.45 CPU seconds a simulated bit at tt before this chan
 
 `.ci/run` installs what the tests use and calls `make test`. The project needs the `signoff` command on the machine, with ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verilator 5.046, Icarus Verilog 13 and Yosys with `read_slang`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Other targets: `make model` (the link model), `make link-model` (the model bench alone), `make logic` (the logic bench), `make model-params` (regenerates `model/tt.params`, about 8 CPU minutes), `make rtl-check` (Yosys, no latch), `make reset-test` (Icarus), `make logic-smoke` (the logic around a behavioural ring in Icarus, a design aid), `make lane-behavioural` (every block behavioural, from `benches/behavioural/`), `make lane-corners` (ss and ff), one target for each block bench (`channel`, `ring-bands`, `ctle-eye`, `sampler`, `sampler-offset`, `loop-blocks`, `deser`, each with `CORNER=`), `make tables` (the gm/ID and delay tables in `doc/tables/`), `make plots`, and two sweeps outside CI whose results are recorded in `doc/`: `make crossed-corners` (each block's shortest bench at the crossed corners, `doc/corners.md`) and `make wire-loads` (every margin at wire_scale 1 and 2 at tt, ss and ff, `doc/wire_loads.md`).
+Other targets: `make model` (the link model), `make link-model` (the model bench alone), `make logic` (the logic bench), `make model-params` (regenerates `model/tt.params`, about 7 CPU minutes and 2 minutes of wall time), `make rtl-check` (Yosys, no latch), `make reset-test` (Icarus), `make logic-smoke` (the logic around a behavioural ring in Icarus, a design aid), `make lane-behavioural` (every block behavioural, from `benches/behavioural/`), `make lane-corners` (ss and ff), one target for each block bench (`channel`, `ring-bands`, `ctle-eye`, `sampler`, `sampler-offset`, `loop-blocks`, `deser`, each with `CORNER=`), `make tables` (the gm/ID and delay tables in `doc/tables/`), `make plots`, and two sweeps outside CI whose results are recorded in `doc/`: `make crossed-corners` (each block's shortest bench at the crossed corners, `doc/corners.md`) and `make wire-loads` (every margin at wire_scale 1 and 2 at tt, ss and ff, `doc/wire_loads.md`).
 
 ## Layout of the tree
 
