@@ -73,7 +73,7 @@ The loop's proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at
 
 ## Speed
 
-`.ci/run` on a clean clone of b659d54 took 40.8 minutes (2449 s) on the eight cores with nothing else running: 57 s for the installs, the unit tests and the model's build, 2106 s for the spec group and 286 s for the three faults. The commits after it change only the README and `doc/failures/`, or set the Makefile back to what that run used.
+`.ci/run` on a clean clone of b659d54 took 40.8 minutes (2449 s) on the eight cores with nothing else running: 57 s for the installs, the unit tests and the model's build, 2106 s for the spec group and 286 s for the three faults. The commits after it change only the README and `doc/failures/`, or set the Makefile back to what that run used. A second run on a clean clone of 40f7a83, the same code, gave the same figures in 36.4 minutes (2183 s: 1876 s for the spec group and 241 s for the faults), so the time moves by a few minutes from run to run.
 
 The lanes set the pace. Each transistor lane simulates 25.65 ns (pd_en at 1.5 ns, eight words to acquire, sixteen compared) at about 47 to 56 CPU seconds a nanosecond, and nothing in it can be shared between runs. So every bench but the lane runs at nice 10, and sign-off keeps 16 runs going at once (`-j 16` in the Makefile): the lanes keep their cores, the other runs share what is left, and they take the whole machine once the lanes end. The lanes at wire_scale 1 reached their transients 4 to 5 minutes in and those at wire_scale 2 8 to 13 minutes in, since they come later in the rows' order, and the last of them ended about 39 minutes in. Starting every run at once was slower (`doc/failures/ci-all-runs-at-once.md`).
 
