@@ -79,9 +79,9 @@ Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {wor
 * vctrl starts equal to vcap, with no proportional step on the resistor
 .ic v(vctrl)={vcap} v(xlane.xfilter.vcap)={vcap}
 
-* The signal detector's hysteresis is a latch, and with the .ic above the operating point failed
-* at ss and ff until the latch was held in the state of a silent input; a nodeset was not enough at ff.
-.ic v(sig_det)=0 v(xlane.xsigdet.sdb)={supply:.4f} v(xlane.xsigdet.compare)=0
+* The signal detector's hysteresis is a latch, and the operating point fails at some corners
+* until its output stage is held in the state of a silent input, as in the sigdet bench.
+.ic v(sig_det)=0 v(xlane.xsigdet.sdb)={supply:.4f} v(xlane.xsigdet.present)=0 v(xlane.xsigdet.y)={supply:.4f}
 
 * The operating point at ff (-40 C) does not converge without a shunt on every node. At 1 GOhm
 * it draws under 0.4 nA from vctrl, a few microvolts over the run.

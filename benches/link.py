@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane
+import sigdet_mismatch
 from rxbench import link_params, model_build, spice
 
 MODEL = spice.ROOT / "build" / "model" / "cdr_model"
@@ -168,6 +169,14 @@ def run_lane(parameters, folder, corner):
     figure("margin_agreement_pct", 100 * abs(model_margin - lane_margin) / lane_margin)
 
 
+def detector_spread(folder, corner):
+    """The detector's threshold at mean -/+ 3 sigma over the mismatch bench's seeds, for the logic bench."""
+    found = sigdet_mismatch.statistics(folder / "sigdet_mismatch", corner, spice.header_path(folder, corner),
+                                       spice.netlist_path(folder))
+    return {"sigdet_threshold_low3": found["threshold_low3_mv"] * 1e-3,
+            "sigdet_threshold_high3": found["threshold_high3_mv"] * 1e-3}
+
+
 def run_folder(corner):
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"])
@@ -204,6 +213,8 @@ def main():
     if args.command != "params":
         build_model()
     values, table, spent = characterise(folder, corner)
+    if args.command == "params":
+        values.update(detector_spread(folder, corner))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(link_params.parameter_text(values, origin))
     print(f"parameters written to {path}", file=sys.stderr)

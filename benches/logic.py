@@ -46,6 +46,11 @@ UNIT_CURRENT = 4e-6
 PARK_TOLERANCE = 1e-3
 PARK_SETTLE = 8
 
+# The host's patterns after lock, each from its time on, then PRBS7 again. They last 12 us,
+# which is longer than the three TRACK time-outs and two FLL runs that used to end in FAIL.
+PATTERNS = ((8e-6, "1010"), (13e-6, "1100"), (20e-6, "prbs7"))
+RELOCK_LIMIT = 2e-6
+
 SILENT_UNTIL = 15e-6
 STOP_AT = 12e-6
 RESET_AT = 12e-6
@@ -97,13 +102,19 @@ class Bench:
         """The model's lock run: its figures and its trace, which fail the case when they can't be had."""
         path = self.folder / f"{tag}.csv"
         command = [str(self.model), "lock", "--params", str(self.parameters_path), *map(str, options),
-                   "--trace", str(path)]
+                   "--trace", str(path), "--sigdet-edges", str(self.edges_path(tag))]
         result = subprocess.run(command, capture_output=True, text=True, timeout=600)
         (self.folder / f"{tag}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
         if result.returncode != 0:
             raise LogicMeasureError(f"model exited with {result.returncode}: {result.stderr.strip()[-300:]}")
         values = measure.figures(result.stdout)
         return values, measure.load_trace(path)
+
+    def edges_path(self, tag):
+        return self.folder / f"{tag}.edges.csv"
+
+    def edges(self, tag):
+        return measure.load_edges(self.edges_path(tag))
 
     # lock checks shared by the cases
     def locked(self, case, values, trace, label, limit=COLD_LOCK_LIMIT):
@@ -280,12 +291,21 @@ def idle_entry(bench, case):
     case.show("idle_excursion_mv", f"{whole:.1f}")
 
 
-def long_idle(bench, case):
+def idle_relocks(bench, case, seeds, *options):
+    """Lock, a long idle of each kind, and relock; sig_det and the logic must leave and come back."""
     shown = []
-    for kind, seed in (("common", 71), ("held", 72)):
-        values, trace = bench.run(f"idle_{kind}", "--idle", IDLE_AT, LONG_IDLE, kind, "--seed", seed)
+    for kind, seed in zip(("common", "held"), seeds):
+        tag = f"{case.name}_{kind}"
+        values, trace = bench.run(tag, "--idle", IDLE_AT, LONG_IDLE, kind, "--seed", seed, *options)
+        edges = bench.edges(tag)
+        resume = IDLE_AT + LONG_IDLE
         last = np.flatnonzero(trace.time < IDLE_AT)[-1]
         case.check(trace["state"][last] == LOCKED, f"{kind}: not locked at idle entry")
+        cold = measure.first_time(trace, trace["lock"] == 1)
+        case.check(cold is not None and cold <= COLD_LOCK_LIMIT, f"{kind}: no cold lock within the limit")
+        if cold is not None:
+            case.check(np.all(trace["lock"][trace.between(cold, IDLE_AT - 10e-9)] == 1),
+                       f"{kind}: lock flag drops before the idle")
         band_before = int(trace["band"][last])
         after = bench.locked(case, values, trace, kind, limit=LONG_IDLE)
         band_after = int(values["band"])
@@ -294,9 +314,70 @@ def long_idle(bench, case):
         case.check(not np.any(trace["state"][rest] == BAND_SEARCH), f"{kind}: band search after the idle")
         case.check(not np.any(trace["state"] == FAIL), f"{kind}: FAIL visited")
         case.check(np.all(trace["band"][rest] == band_before), f"{kind}: band changes")
-        shown.append(f"{kind}:band{band_before}->{band_after}/relock{after:.2f}us/"
+
+        # sig_det falls in the idle, stays low to its end and rises again before the relock
+        case.check(edges.level_at(IDLE_AT) == 1, f"{kind}: sig_det low at idle entry")
+        fall = edges.first(0, IDLE_AT)
+        case.check(fall is not None and fall < resume, f"{kind}: sig_det never falls in the idle")
+        if fall is not None and fall < resume:
+            case.check(edges.between(fall, resume)[0].size == 1, f"{kind}: sig_det rises in the idle")
+        rise = edges.first(1, resume)
+        relocked = measure.need(values, "lock_time_us")[0] * 1e-6
+        case.check(rise is not None and rise <= relocked, f"{kind}: sig_det does not rise before the relock")
+        idling = trace.between(IDLE_AT + ENTRY_WINDOW, resume)
+        case.check(idling.any() and np.all(trace["state"][idling] == IDLE), f"{kind}: logic not in IDLE through the idle")
+        fall_ns = f"{(fall - IDLE_AT) * 1e9:.1f}" if fall is not None else "none"
+        rise_ns = f"{(rise - resume) * 1e9:.1f}" if rise is not None else "none"
+        cold_us = f"{cold * 1e6:.2f}" if cold is not None else "none"
+        shown.append(f"{kind}:locked_at{cold_us}us/band{band_before}->{band_after}/sigdet_fall{fall_ns}ns/"
+                     f"rise{rise_ns}ns/relock{after:.2f}us/"
                      f"excursion{values.get('vctrl_excursion_mv', float('nan')):.0f}mV")
     case.show("runs", ",".join(shown))
+
+
+def long_idle(bench, case):
+    idle_relocks(bench, case, (71, 72))
+
+
+def threshold_end(bench, case, key, seeds):
+    threshold = measure.parameter(bench.parameters, key)
+    case.show("sigdet_threshold_mv", f"{threshold * 1e3:.1f}")
+    idle_relocks(bench, case, seeds, "--sigdet-threshold", threshold)
+
+
+def pattern_change(bench, case):
+    options = []
+    for at, name in PATTERNS:
+        options += ["--pattern-at", at, name]
+    values, trace = bench.run(case.name, *options, "--seed", 131)
+    edges = bench.edges(case.name)
+    first, resume = PATTERNS[0][0], PATTERNS[-1][0]
+    state = trace["state"]
+
+    cold = measure.first_time(trace, trace["lock"] == 1)
+    case.check(cold is not None and cold <= min(COLD_LOCK_LIMIT, first), "no cold lock before the patterns")
+    if cold is not None:
+        case.check(np.all(trace["lock"][trace.between(cold, first)] == 1), "lock flag drops before the patterns")
+        case.show("locked_at_us", f"{cold * 1e6:.2f}")
+
+    # sig_det rises once, before the patterns
+    rise = edges.first(1)
+    case.check(rise is not None and rise < first, "sig_det not high before the patterns")
+    case.check(edges.time.size == 1, "sig_det falls")
+    case.show("sigdet_edges", edges.time.size)
+
+    # The PRBS7 checker flags every word of a pattern, so LOCKED may fall back to TRACK, but
+    # the logic must neither wait in IDLE nor give up.
+    rows = trace.between(first, resume)
+    case.check(rows.any(), "no trace rows in the patterns")
+    for code, name in ((IDLE, "IDLE"), (FAIL, "FAIL")):
+        case.check(not np.any(state[rows] == code), f"{name} in the patterns")
+    visited = [int(code) for code in state[rows]]
+    case.show("states", "/".join(str(code) for k, code in enumerate(visited) if k == 0 or code != visited[k - 1]))
+    case.check(not np.any(state == FAIL), "FAIL visited")
+
+    after = bench.locked(case, values, trace, "PRBS7 again", limit=RELOCK_LIMIT)
+    case.show("lock_after_prbs7_us", f"{after:.2f}")
 
 
 def ring_stop(bench, case):
@@ -394,10 +475,18 @@ CASES = [
     ("silent_power_up", silent_start, ()),
     ("idle_entry", idle_entry, ()),
     ("idle_50us_relock", long_idle, ()),
+    ("sigdet_low3", threshold_end, ("sigdet_threshold_low3", (111, 112))),
+    ("sigdet_high3", threshold_end, ("sigdet_threshold_high3", (121, 122))),
+    ("pattern_change", pattern_change, ()),
     ("clk1g_stopped", ring_stop, ()),
     ("reset_mid_run", reset_pulse, ()),
     ("enable_in_fail", enable_in_fail, ()),
 ]
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def build_model(build):
@@ -436,6 +525,7 @@ def main():
     failures = 0
     for name, run_case, arguments in CASES:
         case = Case(name)
+        before = children_cpu()
         try:
             run_case(bench, case, *arguments)
         except (LogicMeasureError, subprocess.TimeoutExpired, OSError) as error:
@@ -444,6 +534,7 @@ def main():
             continue
         finished += 1
         failures += bool(case.misses)
+        case.show("cpu_s", f"{children_cpu() - before:.1f}")
         print(case.line(), file=sys.stderr)
 
     print(f"cases = {finished}")

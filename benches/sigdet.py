@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 import time as clock
@@ -15,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ctle_eye
 from rxbench import prbs, spice, tx
 from rxbench import sigdet_measure as measure
+from rxbench.sampler_measure import subcircuit
 from rxbench.waveform import MeasureError
 
 ROOT = spice.ROOT
@@ -24,6 +26,10 @@ PARALLEL_RUNS = spice.RUNS_AT_ONCE
 # real path
 LEAD_BITS = 32
 DATA_BITS = prbs.PERIOD
+# Clock patterns whose period divides the ring's, sent from silence; the detector is not clocked,
+# so no ring phase enters its decision.
+PATTERNS = {"1010": [1.0, -1.0], "1100": [1.0, 1.0, -1.0, -1.0]}
+PATTERN_BITS = 64
 # The release window is the 20 ns requirement and 2 ns more, so a late release is measured.
 TAIL = 22e-9
 # A data edge at the CTLE input is where the pad differential passes half the TX's level
@@ -55,7 +61,9 @@ ASSERT_TIME = 4e-9
 SEARCH_LOW = 0.0
 SEARCH_HIGH = 0.128
 RESOLUTION = 1e-3
-THRESHOLD_STEP = 5e-12
+# At ff a run stopped with "Timestep too small" as sd released, with NaN from the models, so such
+# a run runs again with a shorter step.
+THRESHOLD_STEPS = (5e-12, 2e-12, 1e-12)
 
 # input capacitance, a leg of a differential drive, at the top of the data's band
 CAP_FREQUENCY = 8e9
@@ -77,24 +85,63 @@ def front(corner, header, netlist, link, clocked=False, sampler_farads=None):
     steps of 1 to 2 ps through the silent tails; clocked runs them at the lane's eight phases.
     sampler_farads puts a capacitance in place of the held samplers, as in ctle_eye.front.
     """
-    text = ctle_eye.front(corner, header, netlist, link, tx.START + UI / 2 if clocked else None, sampler_farads)
+    text = soft_bias(ctle_eye.front(corner, header, netlist, link, tx.START + UI / 2 if clocked else None,
+                                    sampler_farads))
     if text.count(CTLE) != 1:
         raise MeasureError("the CTLE eye front end no longer has the CTLE instance this bench expects")
     return (text.replace(CTLE, "Xctle padp padn ctlep ctlen nbias vdd 0 cdr_ctle\n")
             + "".join(WIRE.format(net=net) for net in ("ctlep", "ctlen", "sd", "sd_load")))
 
 
-def detector():
+# The detector's operating point failed at a few seeds and corners with NaN from the models in gmin
+# and source stepping, with ibias the node named. Transients hold the detector's output stage in
+# the silent state while the point is found, and the bench current falls off within 0.1 V of its
+# supply, which an ideal source does not; where the bias sits it differs by less than 1e-5.
+SILENT_STATE = ".ic v(xsigdet.y)={vdd} v(xsigdet.present)=0 v(xsigdet.sdb)={vdd} v(sd)=0\n"
+BIAS_SOURCE = f"Ibias vbias ibias {ctle_eye.BIAS_CURRENT}"
+SOFT_BIAS = f"Bbias vbias ibias I = {ctle_eye.BIAS_CURRENT} * (1 - exp(-(v(vbias) - v(ibias)) / 0.025))"
+
+
+def soft_bias(text):
+    if text.count(BIAS_SOURCE) != 1:
+        raise MeasureError("the deck no longer has the one bench current this bench softens")
+    return text.replace(BIAS_SOURCE, SOFT_BIAS)
+
+
+def detector(cell="cdr_sigdet"):
     return ("* detector on its own supply, into a logic input\n"
             "Vsigdet vdd_sigdet 0 {vdd}\n"
-            "Xsigdet outp outn nbias vdd_sigdet 0 sd cdr_sigdet\n"
+            f"Xsigdet outp outn nbias vdd_sigdet 0 sd {cell}\n"
             "Xsd_load sd sd_load vdd 0 logic_input\n")
+
+
+def input_stages(netlist):
+    """The detector up to its rectifiers, as cdr_sigdet_input, for the small-signal runs.
+
+    Its comparator and output stages form a latch whose operating point ngspice failed to find in
+    .noise and .ac at some corners, where no .ic can hold it. They load nothing the CTLE sees, and
+    the hysteresis switch is held off.
+    """
+    cell = subcircuit(Path(netlist).read_text(), "cdr_sigdet")
+    if cell.count(INPUT_STAGES_END) != 1 or len(re.findall(r"\bsdb\b", cell)) < 2:
+        raise MeasureError("cdr_sigdet no longer has the comparator label and switch this bench cuts at")
+    head = cell[:cell.index(INPUT_STAGES_END)].replace(".subckt cdr_sigdet ", ".subckt cdr_sigdet_input ", 1)
+    return re.sub(r"\bsdb\b", "vdd", head) + ".ends cdr_sigdet_input\n"
+
+
+INPUT_STAGES_END = "* comparator"
 
 
 # Real path
 
 def path_levels(case):
-    """TX levels of a run: silent, PRBS7, then silent at the common mode or held at the last bit."""
+    """TX levels of a run: silent, PRBS7, then silent at the common mode or held at the last bit.
+
+    A clock pattern's run is silent and then the pattern alone, for its assert.
+    """
+    if case in PATTERNS:
+        pattern = PATTERNS[case]
+        return [0.0] * LEAD_BITS + [pattern[k % len(pattern)] for k in range(PATTERN_BITS)]
     bits = prbs.prbs7(DATA_BITS)
     data = [1.0 if bit else -1.0 for bit in bits]
     tail_bits = int(np.ceil(TAIL / UI))
@@ -118,8 +165,8 @@ def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=Fals
     lines += tx.b_pwl("noisen", "outn ctlen", zip(noise_time, -noise / 2))
     deck = (front(corner, header, netlist, tx.b_link(levels, UI, stop), clocked, sampler_farads) + "\n".join(lines) + "\n" + detector()
             + f"""* The operating point at ff (-40 C) does not converge without a shunt on every node, as in
-* the lane. 1 Gohm on the detector's 1 Mohm gate nodes moves them 0.2 mV, alike on both.
-.options rshunt=1e9
+* the lane. 1 Gohm on the detector's 460 kohm gate nodes moves them 0.1 mV, alike on both.
+{SILENT_STATE}.options rshunt=1e9
 .options klu
 .tran 1p {stop:.4e} 0 {step:.1e}
 .control
@@ -140,8 +187,9 @@ def noise_deck(corner, header, netlist):
     The noise analysis finds its own operating point, so an op ahead of it only doubled the run.
     """
     link = tx.link_levels([0.0], UI, "padp", "padn", ac=1.0)
-    text = ctle_eye.front(corner, header, netlist, link)
-    return text + WIRE.format(net="sd") + WIRE.format(net="sd_load") + detector() + f""".options sparse
+    text = soft_bias(ctle_eye.front(corner, header, netlist, link))
+    return (text + input_stages(netlist) + WIRE.format(net="sd") + WIRE.format(net="sd_load")
+            + detector("cdr_sigdet_input") + f""".options sparse
 .options rshunt=1e9
 .control
 noise v(outp, outn) Vtxp dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}
@@ -149,7 +197,7 @@ setplot noise2
 print onoise_total
 .endc
 .end
-"""
+""")
 
 
 def load(path):
@@ -173,18 +221,15 @@ def read_path(path):
 
 
 def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=False, sampler_farads=None):
-    for step in STEPS:
-        deck, stop = path_deck(corner, header, netlist, case, noise_rms, case, step, clocked, sampler_farads)
-        try:
-            spice.run(deck, folder, case, end_time=stop)
-            break
-        except spice.SimError:
-            log = folder / f"{case}.log"
-            if step == STEPS[-1] or not log.is_file() or "Timestep too small" not in log.read_text():
-                raise
+    spice.run_with_steps(folder, case, STEPS, lambda step: path_deck(corner, header, netlist, case, noise_rms, case,
+                                                                     step, clocked, sampler_farads))
     time, sd, pads, current = read_path(folder / f"{case}.dat")
     first = measure.first_edge(time, pads, EDGE_LEVEL)
     last = measure.last_edge(time, pads, EDGE_LEVEL)
+    if case in PATTERNS:
+        # 1010 at 8 GHz passes the edge level at the pads only at its first edge at ff, so the
+        # pattern counts to the end of the run.
+        return {"assert": measure.assert_delay(time, sd, vdd, first, time[-1])}
     return {
         "assert": measure.assert_delay(time, sd, vdd, first, last),
         "release": measure.release_delay(time, sd, vdd, last),
@@ -198,11 +243,11 @@ def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=Fals
 def capacitance_deck(header, netlist):
     """Detector and one sampler in precharge, each driven differentially at CAP_FREQUENCY."""
     lines = ["* signal detector and sampler input capacitance", f".include {header}", f".include {netlist}",
-             LOGIC_INPUT, "Vsupply vdd 0 {vdd}", "Vbias_supply vbias 0 {vdd}",
-             f"Ibias vbias ibias {ctle_eye.BIAS_CURRENT}", "Xbias ibias vdd 0 nbias pbias vcm cdr_bias"]
+             LOGIC_INPUT, input_stages(netlist), "Vsupply vdd 0 {vdd}", "Vbias_supply vbias 0 {vdd}",
+             SOFT_BIAS, "Xbias ibias vdd 0 nbias pbias vcm cdr_bias"]
     for name in ("detector", "sampler"):
         lines += [f"V{name}p {name}p 0 dc {COMMON_MODE} ac 0.5", f"V{name}n {name}n 0 dc {COMMON_MODE} ac 0.5 180"]
-    lines += ["Xsigdet detectorp detectorn nbias vdd 0 sd cdr_sigdet", "Xsd_load sd sd_load vdd 0 logic_input",
+    lines += ["Xsigdet detectorp detectorn nbias vdd 0 sd cdr_sigdet_input", "Xsd_load sd sd_load vdd 0 logic_input",
               "Vclock clock 0 0", "Xsampler samplerp samplern clock q qb vdd 0 cdr_sampler"]
     lines += [WIRE.format(net=net).strip() for net in ("nbias", "pbias", "vcm", "sd", "sd_load", "q", "qb")]
     lines += [".options rshunt=1e9", f".ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}", ".control", "run"]
@@ -236,13 +281,13 @@ def clock_points(segments, common_mode, sign):
     return points, t
 
 
-def threshold_deck(header, netlist, segments, name, until=None):
+def threshold_deck(header, netlist, segments, name, until=None, step=THRESHOLD_STEPS[0]):
     """The detector driven through its source resistors by a 1100 clock of the segments' amplitudes.
 
     until is a `stop when` condition that ends the run early, once its answer is known.
     """
     lines = [f"* signal detector threshold, {name}", f".include {header}", f".include {netlist}", LOGIC_INPUT,
-             "Vsupply vdd 0 {vdd}", "Vbias_supply vbias 0 {vdd}", f"Ibias vbias ibias {ctle_eye.BIAS_CURRENT}",
+             "Vsupply vdd 0 {vdd}", "Vbias_supply vbias 0 {vdd}", SOFT_BIAS,
              "Xbias ibias vdd 0 nbias pbias vcm cdr_bias"]
     for leg, sign in (("p", 1), ("n", -1)):
         points, stop = clock_points(segments, COMMON_MODE, sign)
@@ -252,7 +297,7 @@ def threshold_deck(header, netlist, segments, name, until=None):
     lines += ["Xsigdet inp inn nbias vdd 0 sd cdr_sigdet", "Xsd_load sd sd_load vdd 0 logic_input"]
     lines += [WIRE.format(net=net).strip() for net in ("inp", "inn", "nbias", "pbias", "vcm", "sd", "sd_load")]
     # At ff a run stopped on ibias, where the bench current meets its diode, until every node had a shunt.
-    lines += [".options rshunt=1e9", f".tran 1p {stop:.4e} 0 {THRESHOLD_STEP:.1e}", ".control"]
+    lines += [SILENT_STATE.strip(), ".options rshunt=1e9", f".tran 1p {stop:.4e} 0 {step:.1e}", ".control"]
     lines += [f"stop when {until}"] if until else []
     lines += ["run",
               f"wrdata {name}.dat v(sd)", "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end"]
@@ -271,13 +316,18 @@ def read_sd(path):
     return data[:, 0], data[:, 1]
 
 
+def threshold_run(folder, header, netlist, segments, name, until):
+    """A threshold deck run with the step ladder; time and sd."""
+    spice.run_with_steps(folder, name, THRESHOLD_STEPS,
+                         lambda step: threshold_deck(header, netlist, segments, name, until, step), stops=True)
+    return read_sd(folder / f"{name}.dat")
+
+
 def asserts(folder, header, netlist, vdd, amplitude):
     """Whether a clock of this peak differential asserts sd within the window; the run ends once it has."""
     name = f"assert_{amplitude * 1e6:.0f}uv"
     until = f"v(sd) > {vdd / 2:.6g} when time > {THRESHOLD_LEAD:.6e}"
-    deck, stop = threshold_deck(header, netlist, [(amplitude, half_periods(WINDOW))], name, until)
-    spice.run(deck, folder, name, end_time=stop, stops=True)
-    time, sd = read_sd(folder / f"{name}.dat")
+    time, sd = threshold_run(folder, header, netlist, [(amplitude, half_periods(WINDOW))], name, until)
     return measure.crossed_within(time, sd, vdd, THRESHOLD_LEAD, WINDOW, rising=True)
 
 
@@ -288,10 +338,8 @@ def holds(folder, header, netlist, vdd, amplitude):
     first = half_periods(ASSERT_TIME)
     step = THRESHOLD_LEAD + first * CLOCK_HALF_PERIOD - CLOCK_EDGE / 2
     until = f"v(sd) < {vdd / 2:.6g} when time > {step:.6e}"
-    deck, stop = threshold_deck(header, netlist, [(SEARCH_HIGH, first), (amplitude, half_periods(WINDOW))], name,
-                                until)
-    spice.run(deck, folder, name, end_time=stop, stops=True)
-    time, sd = read_sd(folder / f"{name}.dat")
+    time, sd = threshold_run(folder, header, netlist, [(SEARCH_HIGH, first), (amplitude, half_periods(WINDOW))],
+                             name, until)
     return not measure.crossed_within(time, sd, vdd, step, WINDOW, rising=False)
 
 
@@ -328,6 +376,8 @@ def measure_corner(folder, corner, header, netlist, clocked=False):
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         common_mode, held = path_runs(pool, folder, corner, header, netlist, noise_rms, clocked)
+        patterns = dict(zip(PATTERNS, pool.map(
+            lambda case: path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked), PATTERNS)))
         assert_threshold, release_threshold = thresholds(folder, header, netlist, vdd, pool)
 
     return {
@@ -335,6 +385,8 @@ def measure_corner(folder, corner, header, netlist, clocked=False):
         "release_ns": measure.worse(common_mode["release"], held["release"]) * 1e9,
         "release_common_mode_ns": common_mode["release"] * 1e9,
         "release_held_ns": held["release"] * 1e9,
+        "assert_1010_ns": patterns["1010"]["assert"] * 1e9,
+        "assert_1100_ns": patterns["1100"]["assert"] * 1e9,
         "threshold_mv": assert_threshold * 1e3,
         "release_threshold_mv": release_threshold * 1e3,
         "hysteresis_mv": (assert_threshold - release_threshold) * 1e3,

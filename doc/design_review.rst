@@ -102,3 +102,18 @@ The plan was reviewed before design work began, a second review of the plan foll
      - Minor, documents
      - The cell, bench, model and documents call it the CTLE's input high-pass, and the rows above say what it is.
      - Read in the files named. The review found no fault in the circuit: recovery (ln 10 × 80 kΩ × 0.507 pF = 95 ns at tt by hand, as the bench gives), PRBS7 wander of 3.2 to 7.4 mV by hand, the gates' bias against the pads, noise (kT/C of 0.13 mV rms against the sampler's 1.53 mV), input loading, and the model's equation against the circuit. Outside the specification, a run of 31 equal bits would droop about 16 mV at ff.
+   * - 19
+     - Plan review, finding 14. The signal detector's threshold was a 1.25 or 1.5 current ratio of 4-fin weak-inversion devices. With delvtrand at 15 mV/sqrt(nfin) on every device, 16 seeds at tt gave 7 dies with sd high before any input, 1 that never released and 3 above 100 mV. Our own mismatch bench on that cell gave, at tt, 5 silent asserts, 11 missed releases and a threshold of 60.7 ± 27.5 mV (one sigma).
+     - Severe, idle and cold lock on a real module
+     - A new detector: an AC-coupled weak-inversion amplifier into a source-follower peak rectifier, against a replica of both driven by a DC reference taken from vdd by a resistor divider, and a two-stage comparator (``doc/failures/sigdet-mismatch.md``).
+     - The sigdet_mismatch bench at every corner (20 seeds, one slow 1100 ramp a die, with the path's noise) and its rows sigdet_mismatch_silent, _assert, _release, _threshold_min and _threshold_max; the logic bench's cases sigdet_low3 and sigdet_high3 run the model at the threshold's mean - 3 sigma and mean + 3 sigma from ``model/tt.params``.
+   * - 20
+     - Plan review, finding 18. A weak-inversion rectifier's threshold follows kT/q (45.5 mV at ff, 75.5 at ss), and sizing it up for mismatch would have cost the CTLE's load and the energy budget.
+     - Serious, sigdet rows, ctle_eye, energy
+     - The threshold is a resistor ratio of vdd through the replica, and the replica's follower runs at two thirds of the signal side's density, a term of nUt ln 1.5 that cancels what is left of the signal path's temperature dependence. Each input loads the CTLE with less than a sampler, and the block stays near the plan's 0.05 mW.
+     - The sigdet bench at every corner (threshold_mv, input_cap_ff against sampler_cap_ff, power_uw), the mismatch bench's mean at every corner, and ctle_eye_ss, sampler_resolve_ss and the lane's energy at every corner with the new detector as load.
+   * - 21
+     - Plan review, finding 19. Comparators clocked on one ring phase alias with 1100 and 1010, whose period divides the ring's, and a both-signs rule drops sig_det on good data after lock.
+     - Serious, threshold and hysteresis rows, loss of lock on a real host
+     - The detector is continuous-time, so no ring phase enters its decision. The logic bench's new case found that the sequencer then failed the lane on such patterns: the PRBS7 checker flags every word, quiet words hold pd_en low, and the TRACK attempts ran out. A TRACK attempt now ages only while the words are not quiet (``doc/failures/seq-track-quiet.md``).
+     - The sigdet bench sends 1010 and 1100 through the channel from silence at every corner (rows sigdet_assert_1010 and sigdet_assert_1100), and the logic bench's case pattern_change has the host send 1010 and then 1100 after lock and checks that sig_det stays high, that the logic never enters IDLE or FAIL, and that it locks within 2 µs of PRBS7.

@@ -292,6 +292,8 @@ void Link::supply(double t)
     double ahead = t + (8 + sj_most_) * params_.ui + std::max(0.0, -params_.pulse_start);
     while (transmitter_.next_nominal_edge() <= ahead) {
         Bit bit = transmitter_.next();
+        if (on_bit)
+            on_bit(bit);
         channel_.send(bit);
         undetected_.push_back(bit.edge);
         if (bit.edge >= 0)

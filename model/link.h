@@ -67,6 +67,7 @@ public:
 
     std::function<void(const DataSample&)> on_data;
     std::function<bool(double)> on_reference;
+    std::function<void(const Bit&)> on_bit;
 
     double time() const { return t_; }
     double vctrl() const { return filter_.vctrl(); }
@@ -82,6 +83,7 @@ public:
     double data_rate() const { return 1 / transmitter_.ui(); }
     double ring_restarted_at() const { return restarted_at_; }
     const Channel& channel() const { return channel_; }
+    std::vector<SignalDetector::Edge> sigdet_edges() const { return detector_.edges(t_); }
 
     // A register write on the first falling reference edge at or after `at`.
     void write_register(double at, int address, uint16_t data);

@@ -16,7 +16,7 @@ const char* usage = R"(usage: cdr_model RUN --params FILE [options]
 runs
   lock      reset release to lock (logic knobs below apply)
   loop      cold lock, then Kvco * I_unit * R and R * C / T_ring at the lock point
-  relock    lock, an idle at the TX's common mode and one held at a level, then PRBS7 again
+  relock    lock, an idle at the TX's common mode and one held at a level, then the data again
   jtol      largest sinusoidal jitter with a BER estimate at or below 1e-12, and the BER without it
   bathtub   BER estimate against the data samplers' phase offset from the loop's lock point
   replay    the transistor lane's start: no logic, offsets, noise and random jitter off
@@ -34,6 +34,9 @@ every run
   --hold T                error-free time with lock set that confirms a lock (10e-6)
   --trace FILE            CSV of time, state, band, count error, vctrl, vcap, lock at reference edges
   --trace-every N         every Nth reference cycle (1)
+  --pattern NAME          TX data from the start: prbs7, 1010 or 1100 (prbs7)
+  --pattern-at T NAME     TX data from T on, from the pattern's first bit
+  --sigdet-threshold V    replaces sigdet_threshold
 
 logic cases
   --ring-scale F          every ring frequency times F
@@ -48,9 +51,11 @@ logic cases
   --reset-at T W          reset pulse at T, W long
   --disable-at T          enable bit cleared at T
   --enable-at T           enable bit set at T
+  --sigdet-edges FILE     CSV of sig_det's edges: time and level
+  --tx-bits FILE          CSV of every TX bit: index, leading edge and level
 
 relock
-  --idle-length T         idle between lock and PRBS7 (50e-6); --stop is the limit after it (50e-6)
+  --idle-length T         idle between lock and the data resuming (50e-6); --stop is the limit after it (50e-6)
 
 jtol
   --jtol-step UIPP        resolution of the amplitude search (0.05)
@@ -114,6 +119,16 @@ private:
     size_t at_ = 0;
 };
 
+std::string pattern_name(const std::string& option, const std::string& name)
+{
+    if (known_pattern(name))
+        return name;
+    std::string names;
+    for (const std::string& known : pattern_names())
+        names += (names.empty() ? "" : ", ") + known;
+    throw UsageError(option + ": no pattern " + name + " (" + names + ")");
+}
+
 int sampler_index(const std::string& name)
 {
     static const std::map<std::string, int> index = {{"d0", 0}, {"e0", 1}, {"d1", 2}, {"e1", 3},
@@ -163,6 +178,19 @@ Options parse(int argc, char** argv)
             o.trace = args.value(option);
         else if (option == "--trace-every")
             o.trace_every = static_cast<int>(args.whole(option));
+        else if (option == "--pattern")
+            s.tx.pattern = pattern_name(option, args.value(option));
+        else if (option == "--pattern-at") {
+            double from = args.number(option);
+            s.tx.pattern_changes.push_back({from, pattern_name(option, args.value(option))});
+        } else if (option == "--sigdet-threshold") {
+            o.sigdet_threshold = args.number(option);
+            if (!(o.sigdet_threshold >= 0))
+                throw UsageError("--sigdet-threshold must not be negative");
+        } else if (option == "--sigdet-edges")
+            o.sigdet_edges = args.value(option);
+        else if (option == "--tx-bits")
+            o.tx_bits = args.value(option);
         else if (option == "--ring-scale")
             s.ring_scale = args.number(option);
         else if (option == "--kvco-scale")
@@ -226,6 +254,8 @@ Options parse(int argc, char** argv)
     }
     if (o.params.empty())
         throw UsageError("--params FILE is required");
+    if ((!o.sigdet_edges.empty() || !o.tx_bits.empty()) && o.run != "lock")
+        throw UsageError("--sigdet-edges and --tx-bits are for the lock run");
     if (s.band < 0 || s.band > 7)
         throw UsageError("--band is 0 to 7");
     if (s.band_override < -1 || s.band_override > 7)
@@ -254,6 +284,8 @@ int main(int argc, char** argv)
 
     try {
         Params params = read_params(options.params);
+        if (options.sigdet_threshold >= 0)
+            params.sigdet_threshold = options.sigdet_threshold;
         if (options.run == "lock")
             run_lock(params, options);
         else if (options.run == "loop")

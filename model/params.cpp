@@ -79,6 +79,10 @@ public:
         return values;
     }
 
+    bool has(const std::string& key) const { return entries_.count(key) != 0; }
+
+    [[noreturn]] void reject(const std::string& key, const std::string& what) { fail(key, entries_.at(key), what); }
+
     std::vector<double> axis(const std::string& key)
     {
         std::vector<double> values = list(key, 0, 2);
@@ -215,6 +219,18 @@ Params read_params(const std::string& path)
     p.sigdet_threshold = reader.not_negative("sigdet_threshold");
     p.sigdet_assert = reader.not_negative("sigdet_assert");
     p.sigdet_release = reader.not_negative("sigdet_release");
+    const std::string low = "sigdet_threshold_low3";
+    const std::string high = "sigdet_threshold_high3";
+    if (reader.has(low) && !reader.has(high))
+        reader.reject(low, "needs " + high + " too");
+    if (reader.has(high) && !reader.has(low))
+        reader.reject(high, "needs " + low + " too");
+    if (reader.has(low)) {
+        p.sigdet_threshold_low3 = reader.positive(low);
+        p.sigdet_threshold_high3 = reader.positive(high);
+        if (!(*p.sigdet_threshold_low3 < *p.sigdet_threshold_high3))
+            reader.reject(low, "must be below " + high);
+    }
 
     reader.finish();
     return p;

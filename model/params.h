@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -58,6 +59,9 @@ struct Params {
     double sigdet_threshold = 0;
     double sigdet_assert = 0;
     double sigdet_release = 0;
+    // its mean - 3 sigma and mean + 3 sigma over mismatch, optional and given together
+    std::optional<double> sigdet_threshold_low3;
+    std::optional<double> sigdet_threshold_high3;
 };
 
 // Throws ParamError naming the file and the key (or line) on any fault.

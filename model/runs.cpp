@@ -104,6 +104,15 @@ private:
     double last_ = 0;
 };
 
+std::ofstream open_csv(const std::string& path, const char* header)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot write " + path);
+    file << header << '\n';
+    return file;
+}
+
 class Trace {
 public:
     Trace(const std::string& path, int every, double ref_hz) : every_(std::max(1, every)), ref_hz_(ref_hz)
@@ -245,6 +254,8 @@ double last_disturbance(const Options& options)
         last = std::max(last, at);
     for (const Idle& idle : s.tx.idles)
         last = std::max(last, idle.to);
+    for (const PatternChange& change : s.tx.pattern_changes)
+        last = std::max(last, change.from);
     if (s.ring_stop >= 0)
         last = std::max(last, s.ring_stop + s.ring_stop_for);
     if (options.idle_at >= 0)
@@ -316,9 +327,27 @@ double run_lock(const Params& params, const Options& options)
     if (options.idle_at >= 0)
         excursion.watch(options.idle_at, options.idle_for > 0 ? options.idle_at + options.idle_for : -1);
 
+    std::ofstream bits;
+    if (!options.tx_bits.empty()) {
+        bits = open_csv(options.tx_bits, "index,edge_s,level");
+        link.on_bit = [&](const Bit& bit) {
+            char line[80];
+            std::snprintf(line, sizeof line, "%ld,%.9e,%g\n", bit.index, bit.edge, bit.level);
+            bits << line;
+        };
+    }
+
     double after = last_disturbance(options);
     double stop = options.stop > 0 ? options.stop : after + 100e-6;
     Locked result = run_to_lock(link, watch, trace, excursion, after, stop);
+    if (!options.sigdet_edges.empty()) {
+        std::ofstream edges = open_csv(options.sigdet_edges, "time_s,sig_det");
+        char line[64];
+        for (const SignalDetector::Edge& edge : link.sigdet_edges()) {
+            std::snprintf(line, sizeof line, "%.9e,%d\n", edge.time, edge.level ? 1 : 0);
+            edges << line;
+        }
+    }
     double release = options.scenario.reset_release;
     if (!result.locked)
         std::fprintf(stderr, "model: no lock within the %.2f us run; its length stands as the lock time\n",

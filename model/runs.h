@@ -11,6 +11,9 @@ struct Options {
     std::string params;
     std::string trace;
     int trace_every = 1;
+    std::string sigdet_edges;
+    std::string tx_bits;
+    double sigdet_threshold = -1;
     Scenario scenario;
 
     double stop = -1;

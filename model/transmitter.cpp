@@ -1,13 +1,79 @@
 #include "transmitter.h"
 
+#include <algorithm>
 #include <cmath>
+#include <stdexcept>
+
+#include "prbs.h"
+
+namespace {
+
+Pattern repeating(std::vector<int> bits)
+{
+    return [bits, at = size_t(0)]() mutable {
+        int bit = bits[at];
+        at = (at + 1) % bits.size();
+        return bit;
+    };
+}
+
+struct NamedPattern {
+    std::string name;
+    std::function<Pattern()> make;
+};
+
+// Further patterns are further rows.
+const std::vector<NamedPattern>& patterns()
+{
+    static const std::vector<NamedPattern> table = {
+        {"prbs7", [] { return Pattern([prbs = Prbs7()]() mutable { return prbs.next(); }); }},
+        {"1010", [] { return repeating({1, 0}); }},
+        {"1100", [] { return repeating({1, 1, 0, 0}); }},
+    };
+    return table;
+}
+
+const NamedPattern* find_pattern(const std::string& name)
+{
+    for (const NamedPattern& pattern : patterns())
+        if (pattern.name == name)
+            return &pattern;
+    return nullptr;
+}
+
+}  // namespace
+
+std::vector<std::string> pattern_names()
+{
+    std::vector<std::string> names;
+    for (const NamedPattern& pattern : patterns())
+        names.push_back(pattern.name);
+    return names;
+}
+
+bool known_pattern(const std::string& name)
+{
+    return find_pattern(name) != nullptr;
+}
+
+Pattern make_pattern(const std::string& name)
+{
+    const NamedPattern* pattern = find_pattern(name);
+    if (!pattern)
+        throw std::invalid_argument("no data pattern " + name);
+    return pattern->make();
+}
 
 Transmitter::Transmitter(const TransmitterSettings& settings, double nominal_ui, uint64_t seed)
     : settings_(settings),
       ui_(nominal_ui / (1 + settings.ppm * 1e-6)),
       index_(-static_cast<long>(std::ceil(settings.start / ui_)) - 1),
-      random_(seed, transmitter_jitter)
+      random_(seed, transmitter_jitter),
+      changes_(settings.pattern_changes),
+      pattern_(make_pattern(settings.pattern))
 {
+    std::stable_sort(changes_.begin(), changes_.end(),
+                     [](const PatternChange& a, const PatternChange& b) { return a.from < b.from; });
 }
 
 double Transmitter::sj_uipp(double t) const
@@ -25,6 +91,14 @@ const Idle* Transmitter::idle_at(double t) const
         if (idle.from <= t && t < idle.to)
             return &idle;
     return nullptr;
+}
+
+// A change takes effect at the first data bit at or after its time, from the pattern's first bit.
+int Transmitter::data_bit(double t)
+{
+    while (change_ < changes_.size() && changes_[change_].from <= t)
+        pattern_ = make_pattern(changes_[change_++].name);
+    return pattern_();
 }
 
 Bit Transmitter::next()
@@ -52,7 +126,7 @@ Bit Transmitter::next()
         bit.level = idle->kind == Silence::held ? last_data_level_ : 0;
         return bit;
     }
-    bit.level = prbs_.next() ? 1 : -1;
+    bit.level = data_bit(nominal) ? 1 : -1;
     last_data_level_ = bit.level;
     return bit;
 }

@@ -1,9 +1,10 @@
-// Stage 1: PRBS7 transmitter with ppm offset, sinusoidal and random jitter, and idles
+// Stage 1: transmitter with its data patterns, ppm offset, sinusoidal and random jitter, and idles
 #pragma once
 
+#include <functional>
+#include <string>
 #include <vector>
 
-#include "prbs.h"
 #include "random.h"
 
 enum class Silence { common_mode, held };
@@ -12,6 +13,18 @@ struct Idle {
     double from = 0;
     double to = 0;
     Silence kind = Silence::common_mode;
+};
+
+// Data patterns by name, each from its first bit: prbs7 (seed 0x7F), 1010 and 1100.
+using Pattern = std::function<int()>;
+std::vector<std::string> pattern_names();
+bool known_pattern(const std::string& name);
+Pattern make_pattern(const std::string& name);
+
+// The data pattern from a time on.
+struct PatternChange {
+    double from = 0;
+    std::string name;
 };
 
 // Sinusoidal jitter amplitude from a time on, in UI peak to peak.
@@ -27,6 +40,8 @@ struct TransmitterSettings {
     std::vector<JitterStep> sj;
     double rj = 0;
     std::vector<Idle> idles;
+    std::string pattern = "prbs7";
+    std::vector<PatternChange> pattern_changes;
 };
 
 // Levels are +-1 for the TX's +-200 mV differential into a matched load, 0 at its common mode.
@@ -49,11 +64,14 @@ public:
 
 private:
     const Idle* idle_at(double t) const;
+    int data_bit(double t);
 
     TransmitterSettings settings_;
     double ui_;
     long index_;
-    Prbs7 prbs_;
     Random random_;
+    std::vector<PatternChange> changes_;
+    size_t change_ = 0;
+    Pattern pattern_;
     double last_data_level_ = 1;
 };

@@ -126,6 +126,7 @@ module cdr_logic (
       .ref_event    (ref_event),
       .enable       (enable),
       .signal       (signal),
+      .quiet        (quiet),
       .search_done  (search_done),
       .search_fail  (search_fail),
       .window_done  (window_done),

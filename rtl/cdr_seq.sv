@@ -10,6 +10,7 @@ module cdr_seq (
     input  logic       ref_event,
     input  logic       enable,
     input  logic       signal,
+    input  logic       quiet,
     input  logic       search_done,
     input  logic       search_fail,
     input  logic       window_done,
@@ -121,9 +122,10 @@ module cdr_seq (
     end else if (step) begin
       current <= next;
 
-      // A TRACK attempt only ages while there is a signal to lock to.
+      // A TRACK attempt only ages while there is a signal to lock to and its words are not quiet,
+      // since a host's clock pattern keeps pd_en low and would otherwise use up the attempts.
       if (next != current) timer <= '0;
-      else if (ref_event && (current != TRACK || signal) && timer != '1) timer <= timer + 11'd1;
+      else if (ref_event && (current != TRACK || (signal && !quiet)) && timer != '1) timer <= timer + 11'd1;
 
       // attempts
       if (current == RESET || next == LOCKED) failures <= '0;

@@ -241,3 +241,65 @@ def test_parameters_need_eight_offsets(tmp_path):
     path.write_text(BANDS.read_text().replace(" 0.001\n", "\n"))
     with pytest.raises(LogicMeasureError, match="sampler_offset"):
         measure.read_parameters(path)
+
+
+EDGES = "time_s,sig_det\n1.0e-9,1\n12.013e-6,0\n62.0009e-6,1\n"
+
+
+def test_sig_det_edges_are_read():
+    edges = measure.read_edges(EDGES)
+    assert edges.level_at(0.5e-9) == 0
+    assert edges.level_at(12e-6) == 1
+    assert edges.level_at(30e-6) == 0
+    assert edges.first(0, 12e-6) == pytest.approx(12.013e-6)
+    assert edges.first(1, 12e-6) == pytest.approx(62.0009e-6)
+    assert edges.first(0, 63e-6) is None
+    times, levels = edges.between(12e-6, 62e-6)
+    assert list(levels) == [0] and times[0] == pytest.approx(12.013e-6)
+
+
+def test_no_edges_is_a_detector_that_stayed_low():
+    edges = measure.read_edges("time_s,sig_det\n")
+    assert edges.level_at(1e-6) == 0 and edges.first(1) is None
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    None,
+    EDGES.replace("time_s", "time_us"),
+    EDGES.replace("1.0e-9,1", "1.0e-9,0"),
+    EDGES.replace("12.013e-6,0", "12.013e-6,1"),
+    EDGES.replace("12.013e-6,0", "0.5e-9,0"),
+    EDGES.replace("12.013e-6,0", "12.013e-6,x"),
+    EDGES.replace("12.013e-6,0", "12.013e-6,0,1"),
+    EDGES.replace("12.013e-6,0", "nan,0"),
+    EDGES + "63e-6\n",
+])
+def test_garbled_sig_det_edges_fail(text):
+    with pytest.raises(LogicMeasureError):
+        measure.read_edges(text)
+
+
+def test_missing_edges_file_fails(tmp_path):
+    with pytest.raises(LogicMeasureError, match="no sig_det edges"):
+        measure.load_edges(tmp_path / "absent.csv")
+
+
+def test_threshold_ends_are_optional_and_needed_by_name(tmp_path):
+    assert "sigdet_threshold_low3" not in measure.read_parameters(BANDS)
+    with pytest.raises(LogicMeasureError, match="sigdet_threshold_low3"):
+        measure.parameter(measure.read_parameters(BANDS), "sigdet_threshold_low3")
+    path = tmp_path / "ends.params"
+    path.write_text(BANDS.read_text() + "sigdet_threshold_low3 = 0.045\nsigdet_threshold_high3 = 0.075\n")
+    p = measure.read_parameters(path)
+    assert measure.parameter(p, "sigdet_threshold_low3") == pytest.approx(0.045)
+    assert measure.parameter(p, "sigdet_threshold_high3") == pytest.approx(0.075)
+
+
+@pytest.mark.parametrize("line", ["sigdet_threshold_low3 = -0.045", "sigdet_threshold_low3 = 0.045 0.05",
+                                  "sigdet_threshold_high3 = x"])
+def test_garbled_threshold_ends_fail(tmp_path, line):
+    path = tmp_path / "ends.params"
+    path.write_text(BANDS.read_text() + line + "\n")
+    with pytest.raises(LogicMeasureError):
+        measure.read_parameters(path)

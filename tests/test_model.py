@@ -1,4 +1,4 @@
-"""The link model: strict parameter reading and known answers of single stages."""
+"""The link model: strict parameter reading, known answers of single stages, TX patterns and the signal detector."""
 
 import math
 import subprocess
@@ -6,9 +6,14 @@ from pathlib import Path
 
 import pytest
 
+from rxbench import prbs
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "cdr_model"
 SMALL = ROOT / "tests" / "cases" / "model_small.params"
+TT = ROOT / "model" / "tt.params"
+UI = 62.5e-12
+START = 100e-12
 
 
 @pytest.fixture(scope="session")
@@ -20,7 +25,7 @@ def model():
 
 
 def run(model, *arguments):
-    return subprocess.run([str(model), *arguments], capture_output=True, text=True, timeout=120)
+    return subprocess.run([str(model), *map(str, arguments)], capture_output=True, text=True, timeout=120)
 
 
 def figures(result):
@@ -187,3 +192,137 @@ def test_committed_tt_parameters_are_read(model):
     # The logic bench runs on this file; a stale one would show there only as every case missed.
     result = run(model, "stages", "--params", str(ROOT / "model" / "tt.params"))
     assert result.returncode == 0, result.stderr
+
+
+THRESHOLD_KEYS = ("sigdet_threshold_low3 = 0.04", "sigdet_threshold_high3 = 0.06")
+
+
+def test_threshold_ends_are_read(model, tmp_path):
+    result = run(model, "stages", "--params", str(edited(tmp_path, lambda lines: lines + list(THRESHOLD_KEYS))))
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("added, key", [
+    (THRESHOLD_KEYS[:1], "sigdet_threshold_low3"),
+    (THRESHOLD_KEYS[1:], "sigdet_threshold_high3"),
+    (("sigdet_threshold_low3 = 0.07", THRESHOLD_KEYS[1]), "sigdet_threshold_low3"),
+    (("sigdet_threshold_low3 = -0.01", THRESHOLD_KEYS[1]), "sigdet_threshold_low3"),
+    ((THRESHOLD_KEYS[0], "sigdet_threshold_high3 = 6e-2x"), "sigdet_threshold_high3"),
+])
+def test_faulty_threshold_ends_are_named(model, tmp_path, added, key):
+    result = run(model, "stages", "--params", str(edited(tmp_path, lambda lines: lines + list(added))))
+    assert result.returncode != 0
+    assert f"key {key}" in result.stderr
+
+
+def read_table(path, header):
+    lines = path.read_text().splitlines()
+    assert lines[0] == header
+    return [[float(cell) for cell in line.split(",")] for line in lines[1:]]
+
+
+def sig_det_edges(path):
+    return [(time, int(level)) for time, level in read_table(path, "time_s,sig_det")]
+
+
+def data_bits(path):
+    """Levels of the data bits sent, in order, from the TX's first bit on."""
+    return [int(level > 0) for index, edge, level in read_table(path, "index,edge_s,level") if index >= 0]
+
+
+def numbers(parameters, key):
+    for line in parameters.read_text().splitlines():
+        name, equals, value = line.split("#")[0].partition("=")
+        if equals and name.strip() == key:
+            return [float(word) for word in value.split()]
+    pytest.fail(f"{parameters} has no {key}")
+
+
+def parameter(parameters, key):
+    return numbers(parameters, key)[0]
+
+
+def cursor(parameters):
+    """Delay from a bit's leading edge to its pulse's peak."""
+    pulse = numbers(parameters, "pulse")
+    return parameter(parameters, "pulse_start") + pulse.index(max(pulse)) * parameter(parameters, "pulse_dt")
+
+
+def detector_run(model, tmp_path, parameters, *options):
+    edges = tmp_path / "edges.csv"
+    result = run(model, "lock", "--params", str(parameters), "--ppm", "0", "--no-rj", "--sigdet-edges", str(edges),
+                 *options)
+    assert result.returncode == 0, result.stderr
+    return sig_det_edges(edges)
+
+
+def test_sig_det_asserts_at_once_when_data_resume_on_the_held_shift(model, tmp_path):
+    # After 50 us held at one level the coupling capacitors hold 0.99 of it, so the small
+    # parameters' cursors sit at +0.001 and -0.199 V once PRBS7 resumes. A detector needing
+    # hits of both signs above 0.05 V would wait about 7 us; ours reads the swing.
+    idle, length = 1e-6, 50e-6
+    edges = detector_run(model, tmp_path, SMALL, "--idle", idle, length, "held", "--stop", 51.3e-6)
+    resume = START + math.ceil((idle + length - START) / UI) * UI
+    falls = [time for time, level in edges if level == 0 and idle <= time < resume]
+    rises = [time for time, level in edges if level == 1 and time >= resume]
+    assert len(falls) == 1 and len(rises) == 1
+    assert rises[0] - resume <= cursor(SMALL) + parameter(SMALL, "sigdet_assert") + 16 * UI
+
+
+@pytest.mark.parametrize("pattern", ["1010", "1100"])
+@pytest.mark.parametrize("key", ["sigdet_threshold", "sigdet_threshold_low3", "sigdet_threshold_high3"])
+def test_short_patterns_assert_sig_det(model, tmp_path, pattern, key):
+    threshold = parameter(TT, key)
+    edges = detector_run(model, tmp_path, TT, "--pattern", pattern, "--sigdet-threshold", threshold,
+                         "--stop", 0.2e-6)
+    assert len(edges) == 1 and edges[0][1] == 1
+    assert edges[0][0] - START <= cursor(TT) + parameter(TT, "sigdet_assert") + 16 * UI
+
+
+@pytest.mark.parametrize("pattern", ["1010", "1100"])
+def test_a_threshold_above_the_swing_never_asserts(model, tmp_path, pattern):
+    assert detector_run(model, tmp_path, TT, "--pattern", pattern, "--sigdet-threshold", 0.3, "--stop", 0.2e-6) == []
+
+
+@pytest.mark.parametrize("threshold, asserts", [(0.095, True), (0.105, False)])
+def test_threshold_override_meets_half_the_swing(model, tmp_path, threshold, asserts):
+    # the small parameters' cursors are +-0.1 V
+    edges = detector_run(model, tmp_path, SMALL, "--sigdet-threshold", threshold, "--stop", 0.5e-6)
+    assert bool(edges) == asserts
+
+
+def test_patterns_start_afresh_at_their_times(model, tmp_path):
+    bits = tmp_path / "bits.csv"
+    result = run(model, "lock", "--params", str(SMALL), "--ppm", "0", "--no-rj", "--pattern", "1100",
+                 "--pattern-at", 20e-9, "1010", "--pattern-at", 40e-9, "prbs7", "--stop", 0.1e-6,
+                 "--tx-bits", str(bits))
+    assert result.returncode == 0, result.stderr
+    sent = data_bits(bits)
+    # bits whose leading edge is at or after each time
+    first_1010 = math.ceil((20e-9 - START) / UI)
+    first_prbs7 = math.ceil((40e-9 - START) / UI)
+    assert sent[:first_1010] == ([1, 1, 0, 0] * first_1010)[:first_1010]
+    assert sent[first_1010:first_prbs7] == ([1, 0] * first_prbs7)[:first_prbs7 - first_1010]
+    assert sent[first_prbs7:first_prbs7 + 254] == prbs.prbs7(254)
+
+
+def test_prbs7_is_the_default(model, tmp_path):
+    bits = tmp_path / "bits.csv"
+    result = run(model, "lock", "--params", str(SMALL), "--stop", 0.1e-6, "--tx-bits", str(bits))
+    assert result.returncode == 0, result.stderr
+    sent = data_bits(bits)
+    assert len(sent) > 1000
+    assert sent == prbs.prbs7(len(sent))
+
+
+@pytest.mark.parametrize("options", [["--pattern", "prbs9"], ["--pattern-at", "1e-6", "0101"],
+                                     ["--pattern-at", "prbs7"], ["--sigdet-threshold", "-0.01"]])
+def test_bad_pattern_or_threshold_is_a_usage_error(model, options):
+    result = run(model, "lock", "--params", str(SMALL), *options)
+    assert result.returncode == 2
+
+
+@pytest.mark.parametrize("option", ["--sigdet-edges", "--tx-bits"])
+def test_lock_files_are_refused_on_other_runs(model, tmp_path, option):
+    result = run(model, "relock", "--params", str(SMALL), option, str(tmp_path / "out.csv"))
+    assert result.returncode == 2 and option in result.stderr

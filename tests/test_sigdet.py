@@ -1,6 +1,8 @@
 import numpy as np
 import pytest
 
+from conftest import toggling
+
 import sigdet
 from rxbench import sigdet_measure as measure
 from rxbench.waveform import MeasureError
@@ -23,17 +25,8 @@ def square(time, start, stop, amplitude, half_period=125e-12, edge=30e-12, after
     return np.interp(time, corners, values)
 
 
-def logic(time, changes, initial=0.0, edge=20e-12):
-    """sd that starts at initial and toggles at each change time with linear edges (times at mid-swing)."""
-    corners, values = [time[0]], [initial]
-    level = initial
-    for change in changes:
-        corners += [change - edge / 2, change + edge / 2]
-        values += [level, VDD - level]
-        level = VDD - level
-    corners.append(time[-1])
-    values.append(level)
-    return np.interp(time, corners, values)
+def logic(time, changes, initial=0.0):
+    return toggling(time, changes, VDD, initial)
 
 
 @pytest.fixture
@@ -258,11 +251,50 @@ def test_clock_has_the_peak_differential_asked_for():
     assert stop == pytest.approx(sigdet.THRESHOLD_LEAD + 40 * sigdet.CLOCK_HALF_PERIOD)
 
 
-def test_noise_deck_leaves_the_operating_point_to_the_noise_analysis():
-    text = sigdet.noise_deck("tt", "header.spice", "cells.spice")
+def detector_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text((sigdet.ROOT / "cells" / "cdr_sigdet.sp").read_text())
+    return path
+
+
+def test_noise_deck_leaves_the_operating_point_to_the_noise_analysis(tmp_path):
+    text = sigdet.noise_deck("tt", "header.spice", detector_netlist(tmp_path))
     control = text[text.index(".control"):]
     assert "\nop\n" not in control
     assert "noise v(outp, outn) Vtxp" in control and ".options sparse" in text
+    assert "cdr_sigdet_input" in text and sigdet.SOFT_BIAS in text and "Ibias" not in text
+
+
+def test_input_stages_stop_at_the_comparator_with_the_switch_off(tmp_path):
+    text = sigdet.input_stages(detector_netlist(tmp_path))
+    devices = [line.split()[0] for line in text.splitlines() if line.startswith(("N", "R", "C"))]
+    assert text.startswith(".subckt cdr_sigdet_input inp inn nbias vdd vss sd")
+    assert text.rstrip().endswith(".ends cdr_sigdet_input")
+    assert "Nampp" in devices and "Nrrectp" in devices
+    assert not any(name.startswith(("Ncomp", "Nmirror", "Nsecond", "Nout")) for name in devices)
+    assert "sdb" not in text.split()
+
+
+def test_input_stages_refuse_a_cell_without_the_cut(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt cdr_sigdet inp inn nbias vdd vss sd\nRload inp inn 1k\n.ends\n")
+    with pytest.raises(MeasureError):
+        sigdet.input_stages(path)
+
+
+def test_clock_patterns_follow_silence_without_a_tail():
+    for case, pattern in sigdet.PATTERNS.items():
+        levels = sigdet.path_levels(case)
+        assert levels[:sigdet.LEAD_BITS] == [0.0] * sigdet.LEAD_BITS
+        sent = levels[sigdet.LEAD_BITS:]
+        assert len(sent) == sigdet.PATTERN_BITS
+        assert sent == [pattern[k % len(pattern)] for k in range(sigdet.PATTERN_BITS)]
+
+
+def test_soft_bias_takes_the_one_bench_current():
+    assert sigdet.soft_bias(f"x\n{sigdet.BIAS_SOURCE}\ny\n") == f"x\n{sigdet.SOFT_BIAS}\ny\n"
+    with pytest.raises(MeasureError):
+        sigdet.soft_bias("no bench current here\n")
 
 
 def test_unreadable_run_fails(tmp_path):

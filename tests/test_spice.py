@@ -157,3 +157,33 @@ def test_a_run_that_may_pause_must_reach_its_end_when_it_did_not(tmp_path, fake_
     monkeypatch.setenv("TRAN_END", "6.77e-9")
     with pytest.raises(spice.SimError, match="stopped at"):
         spice.run("* deck\n", tmp_path, "short", end_time=22e-9, stops=True)
+
+
+def stopping_run(tmp_path, monkeypatch, logs):
+    """spice.run that writes the next log text and raises while one is left."""
+    ran = []
+
+    def run(deck, folder, name="run", end_time=None, timeout=None, stops=False):
+        ran.append(deck)
+        if logs:
+            (tmp_path / f"{name}.log").write_text(logs.pop(0))
+            raise spice.SimError("stopped")
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    return ran
+
+
+def test_run_with_steps_goes_down_the_ladder_on_a_short_step(tmp_path, monkeypatch):
+    ran = stopping_run(tmp_path, monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 3.8e-09"])
+    made = spice.run_with_steps(tmp_path, "die", (5e-12, 2e-12), lambda step: (f"deck {step}", 1e-9, "extra"))
+    assert ran == ["deck 5e-12", "deck 2e-12"] and made == ("deck 2e-12", 1e-9, "extra")
+
+
+def test_run_with_steps_raises_on_an_operating_point_or_the_last_step(tmp_path, monkeypatch):
+    stopping_run(tmp_path, monkeypatch, ["Timestep too small; initial timepoint: trouble with node \"ibias\""])
+    with pytest.raises(spice.SimError):
+        spice.run_with_steps(tmp_path, "die", (5e-12, 2e-12), lambda step: ("deck", 1e-9))
+    stopping_run(tmp_path, monkeypatch, ["Timestep too small; time = 1e-9"] * 2)
+    with pytest.raises(spice.SimError):
+        spice.run_with_steps(tmp_path, "die", (5e-12, 2e-12), lambda step: ("deck", 1e-9))

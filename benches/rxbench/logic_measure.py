@@ -1,4 +1,4 @@
-"""Logic bench measurements: the model's figures and trace, and the parameters and RTL constants they meet."""
+"""Logic bench measurements: the model's figures, trace and sig_det edges, and the parameters and RTL constants they meet."""
 
 import re
 from pathlib import Path
@@ -14,6 +14,9 @@ RING_KEYS = tuple(f"ring_f{band}" for band in range(8))
 PARAMETER_KEYS = ("vdd", "ref_hz", "ring_vctrl", *RING_KEYS, "filter_park", "filter_park_tau", "filter_r", "filter_c",
                   "sampler_offset")
 LISTS = ("ring_vctrl", *RING_KEYS, "sampler_offset")
+# read when given; a case that needs one fails without it
+OPTIONAL_KEYS = ("sigdet_threshold_low3", "sigdet_threshold_high3")
+EDGE_COLUMNS = ("time_s", "sig_det")
 
 
 class LogicMeasureError(RuntimeError):
@@ -98,6 +101,58 @@ def load_trace(path):
     return read_trace(path.read_text())
 
 
+class Edges:
+    """sig_det's edges, time in seconds; the detector starts low."""
+
+    def __init__(self, time, level):
+        self.time = time
+        self.level = level
+
+    def level_at(self, t):
+        rows = np.flatnonzero(self.time <= t)
+        return int(self.level[rows[-1]]) if rows.size else 0
+
+    def between(self, start, end=np.inf):
+        """Times and levels of the edges in [start, end]."""
+        rows = (self.time >= start) & (self.time <= end)
+        return self.time[rows], self.level[rows]
+
+    def first(self, level, after=-np.inf):
+        rows = np.flatnonzero((self.level == level) & (self.time >= after))
+        return float(self.time[rows[0]]) if rows.size else None
+
+
+def read_edges(text):
+    """Parse the model's sig_det edges; levels must alternate from a first rise, times must rise."""
+    lines = [line for line in (text or "").splitlines() if line.strip()]
+    if not lines or tuple(lines[0].split(",")) != EDGE_COLUMNS:
+        raise LogicMeasureError(f"sig_det edges need the header {','.join(EDGE_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        cells = line.split(",")
+        try:
+            time, level = float(cells[0]), int(cells[1])
+        except (ValueError, IndexError):
+            raise LogicMeasureError(f"sig_det edge line {number} does not parse: {line!r}") from None
+        if len(cells) != 2 or not np.isfinite(time) or level not in (0, 1):
+            raise LogicMeasureError(f"sig_det edge line {number} does not parse: {line!r}")
+        rows.append((time, level))
+    time = np.array([row[0] for row in rows])
+    level = np.array([row[1] for row in rows], dtype=int)
+    if np.any(np.diff(time) < 0):
+        raise LogicMeasureError("sig_det edge times do not rise")
+    if np.any(level != (np.arange(level.size) + 1) % 2):
+        raise LogicMeasureError("sig_det edges do not alternate from a first rise")
+    return Edges(time, level)
+
+
+def load_edges(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LogicMeasureError(f"no sig_det edges {path}")
+    return read_edges(path.read_text())
+
+
 def first_time(trace, mask, after=-np.inf):
     """Time of the first row at or after `after` where mask holds, or None."""
     rows = np.flatnonzero(np.asarray(mask) & (trace.time >= after))
@@ -177,7 +232,7 @@ def read_parameters(path):
     if missing:
         raise LogicMeasureError(f"{path}: missing {', '.join(missing)}")
     parsed = {}
-    for key in PARAMETER_KEYS:
+    for key in PARAMETER_KEYS + tuple(key for key in OPTIONAL_KEYS if key in values):
         try:
             numbers = np.array([float(word) for word in values[key]])
         except ValueError:
@@ -198,7 +253,17 @@ def read_parameters(path):
             raise LogicMeasureError(f"{path}: {key} has {parsed[key].size} points, ring_vctrl {axis.size}")
     if parsed["sampler_offset"].size != 8:
         raise LogicMeasureError(f"{path}: sampler_offset has {parsed['sampler_offset'].size} values, not 8")
+    for key in OPTIONAL_KEYS:
+        if key in parsed and not parsed[key] > 0:
+            raise LogicMeasureError(f"{path}: {key} must be positive")
     return parsed
+
+
+def parameter(parameters, key):
+    """A key that only some cases need: a case without it can't run."""
+    if key not in parameters:
+        raise LogicMeasureError(f"the parameters have no {key}")
+    return parameters[key]
 
 
 def static_pumps(offsets, toggling):

@@ -218,6 +218,26 @@ def _pause(text):
     return True, text[:cut] + (text[end:] if end >= 0 else "")
 
 
+def run_with_steps(folder, name, steps, deck_at, stops=False):
+    """Run deck_at(step)'s deck at each step in turn, until a run does not stop on "Timestep too small"
+    within the transient; return what deck_at gave for the run that ended.
+
+    deck_at returns the deck and its end time first. An operating point that fails is reported the
+    same way, at the initial time point, and a shorter step can't help it, so it raises at once.
+    """
+    for step in steps:
+        made = deck_at(step)
+        try:
+            run(made[0], folder, name, end_time=made[1], stops=stops)
+            return made
+        except SimError:
+            log = Path(folder) / f"{name}.log"
+            text = log.read_text() if log.is_file() else ""
+            if step == steps[-1] or "Timestep too small" not in text or "initial timepoint" in text:
+                raise
+    raise SimError(f"{name}: no step to run at")
+
+
 def run(deck, folder, name="run", end_time=None, timeout=None, stops=False):
     """Run one deck in its folder and return its log.
 

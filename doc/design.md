@@ -9,7 +9,7 @@ The lane takes 16 Gb/s NRZ from the pads and gives a 16-bit word at 1 GHz, which
 | cdr_bias | ibias vdd vss nbias pbias vcm | Mirrors the bench's 20 µA into 4 µA-a-fin NMOS and PMOS diodes, and gives vcm = 0.65 vdd from a divider |
 | cdr_term | padp padn vcm vss | 2 × 50 Ω to vcm, with 2 pF on vcm |
 | cdr_ctle | inp inn outp outn nbias vdd vss | One source-degenerated stage with 300 Ω loads. Its tail copies a replica of the load resistor, so the output common mode holds at 0.525 to 0.527 V at tt, ss and ff (`benches/ctle/design.py`, transistors). Each input reaches its gate through 0.5 pF with 80 kΩ to a 0.65 vdd divider, a high-pass at about 4 MHz that takes a DC shift at the pads out ahead of the pair (below). nbias is not used |
-| cdr_sigdet | inp inn nbias vdd vss sd | Signal detector on the CTLE output. Each input is AC-coupled (5 fF, 1 MΩ, 31 MHz) onto a weak-inversion NMOS of a full-wave rectifier, whose mirrored current is compared with a reference at the same gate bias. Two reference fins switch in while sd is low, which gives the hysteresis |
+| cdr_sigdet | inp inn nbias vdd vss sd | Signal detector on the CTLE output. Each input is AC-coupled (4 fF, 1 MΩ) onto a weak-inversion amplifier, whose outputs a source-follower peak rectifier holds. A replica of the amplifier and rectifier, driven by a DC reference taken from vdd by a resistor divider, sets the threshold, and a comparator with a second stage that trips where its two branches meet decides. A switch in the divider gives the hysteresis |
 | cdr_sampler | inp inn clk outp outn vdd vss | StrongARM with a 40-fin input pair and a NAND SR latch |
 | cdr_ring | vctrl band0 band1 band2 ph0..ph7 nbias vdd vss | Current-starved pseudo-differential ring with skip and keeper inverters. The starving current is mirrored from nbias and scaled by three band stages, and vctrl trims it |
 | cdr_clkbuf | in out vdd vss | Two inverters from a ring phase to a sampler clock. Every phase drives two, so taps load the ring like sampler phases |
@@ -41,7 +41,7 @@ The smaller devices carry more mismatch. Phase spacing over the twelve seeds gre
 
 After a static idle the module's coupling capacitors hold the level that the host left, and the data resume shifted by up to about 0.2 V at the pads. The CTLE takes that shift out ahead of its input pair: each pad drives its gate through 0.5 pF, with 80 kΩ to a 0.65 vdd divider, a high-pass of 41 ns at tt (60 ns at ss and 26 ns at ff) with no DC residue. A shift that reached the pair would turn one side nearly off (`doc/failures/ctle-offset-output-side.md`). The ctle_offset bench holds the recovery from a 200 mV shift to 200 ns and the wander that PRBS7's own low-frequency content causes to 20 mV, and the link model carries the high-pass as offset_tau and offset_gain behind the coupling capacitors.
 
-The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled at 31 MHz onto a weak-inversion rectifier, so a held level is no signal and a silent host releases sd within the time the coupling takes to decay. Its threshold scales with kT/q, about 46 mV at ff and 75 mV at ss, and two reference fins switched in while sd is low give 20 to 28 mV of hysteresis (`python3 benches/sigdet.py --corner C`, transistors). The logic enables the PD only while sig_det is high, and the model takes the detector's measured threshold and delays.
+The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled (5.3 ns) onto an NMOS pair with resistor loads, a gain of about 3.7 with a pole near 6 GHz, and two source followers onto a held node take the larger of its outputs, so vsig follows the peak amplitude. A replica of the same amplifier and followers, at the same current density, is driven by a DC difference of 38 mV that a resistor divider takes from vdd, and a comparator decides whether vsig is above the replica's vrep. The threshold is then a ratio of resistors times vdd, and both sides follow the corner together, so it moves from 54.5 mV at ss to 72.5 mV at ff rather than with kT/q. A peak rectifier reads an amplifier's offset as amplitude, which is why the amplifiers' tails are resistors and the replica gets 64 fins. The first stage of the comparator has a mirror load whose output node trips an inverter far from balance, so a second stage compares its output with a copy of the diode side and trips where they meet. A PMOS switch shorts 11 kΩ of the divider while sd is high, about 12 mV of hysteresis. The detector is not clocked, so patterns whose period divides the ring's (1010, 1100) assert it like any data, within 2 ns (`python3 benches/sigdet.py --corner C`, transistors). Its threshold over the specification's mismatch is in the sigdet_mismatch bench, and the logic enables the PD only while sig_det is high.
 
 ## Logic
 
@@ -69,7 +69,7 @@ The band search is a binary search on whether a band's count lies above the targ
 
 The FLL pumps fll_up or fll_dn between windows for a time proportional to the count error. Its gain, Kvco over C, spreads by about three over the corners, so the first pump is a fixed 1.2 clk1g cycles a count and the count change it causes gives the gain for the next pump (a secant step). Because the ring's f(vctrl) flattens away from mid-range, a pump that carries on outwards is stretched for the part past the curve's bend, whose place follows from the measured gain, and a pump that comes back is shortened by 1/64 (`doc/failures/fll-secant-curve.md`). A window within ±1 count is in range. A pump that moves the count by less than one count while the error is eight or more means vctrl sits at a rail, which ends in FAIL outside IDLE.
 
-In TRACK pd_en is high while the synchronised sig_det is high and no two successive words are equal. It drops within two clk1g cycles of either and comes back after four words with transitions. LOCKED follows 64 error-free words, and each errored word then adds 16 to a score that each clean word takes 1 off; at 128 the lane goes back to TRACK. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det is high, and the third failed attempt ends in FAIL. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure, and it goes back to TRACK once sig_det has been high for 64 cycles and a window was in range. Clearing and setting the enable bit leaves FAIL.
+In TRACK pd_en is high while the synchronised sig_det is high and no two successive words are equal. It drops within two clk1g cycles of either and comes back after four words with transitions. LOCKED follows 64 error-free words, and each errored word then adds 16 to a score that each clean word takes 1 off; at 128 the lane goes back to TRACK. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det is high and the words are not quiet, so a host's clock pattern (1010 or 1100) can't use up the attempts, and the third failed attempt ends in FAIL. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure, and it goes back to TRACK once sig_det has been high for 64 cycles and a window was in range. Clearing and setting the enable bit leaves FAIL.
 
 ## Link model
 

@@ -6,7 +6,7 @@ The model runs the lane bit by bit around the Verilated `cdr_logic`. It moves fr
 
 | File | Stage | Equation |
 |---|---|---|
-| `transmitter.cpp` | TX | Bit n leaves at t_n = start + n·UI + (A/2)·UI·sin(2π f t) + rj·N(0,1), with UI = ui / (1 + ppm·10⁻⁶). Its level is ±1 from PRBS7 (seed 0x7F), 0 at the common mode, or the last data level when held |
+| `transmitter.cpp` | TX | Bit n leaves at t_n = start + n·UI + (A/2)·UI·sin(2π f t) + rj·N(0,1), with UI = ui / (1 + ppm·10⁻⁶). Its level is ±1 from the data pattern, 0 at the common mode, or the last data level when held. The pattern is PRBS7 (seed 0x7F), 1010 or 1100, chosen from the start or from a time on, each from its first bit |
 | `channel.cpp` | coupling capacitors | b(n+1) = x(n) + (b(n) − x(n))·exp(−ui / coupling_tau), one bit at a time |
 | `channel.cpp` | CTLE input high-pass | c(n+1) = g·u(n) + (c(n) − g·u(n))·exp(−ui / offset_tau), with g = offset_gain and u(n) = s_∞·x(n) − dc_gain·b(n), the bit's low-frequency output, s_∞ being the step's final value below |
 | `channel.cpp` | channel to CTLE | y(t) = Σ (x(n) − x(n−1))·s(t − t_n) − dc_gain·b − c, with s(τ) = Σ_{m≥0} pulse(τ − m·ui). Without jitter this is Σ x(n)·pulse(t − t_n); with it, each edge moves on its own. Past the pulse's end, s holds its mean over the last UI. b and c are those of the bit whose edge last reached the CTLE |
@@ -16,14 +16,27 @@ The model runs the lane bit by bit around the Verilated `cdr_logic`. It moves fr
 | `loop_filter.cpp` | filter | filter_ripple·dv/dt = I − (v − c)/R, C·dc/dt = (v − c)/R − park·C·(c − filter_park)/filter_park_tau, solved exactly over each segment |
 | `ring.h` | ring | dθ/dt = f_band(vctrl), phase k of cycle n at θ = n + k/8; each cycle's last step also takes ring_jitter·N(0,1) |
 | `deserialiser.h` | divider, deserialiser | d0 and d1 re-latched at phase 5, captured with d2 and d3 at phase 1 of the next cycle; clk1g falls at phase 1 of cycle 4m + 4 with the word of cycles 4m..4m+3 on des_data, and rises at phase 1 of cycle 4m + 2 |
-| `signal_detector.h` | signal detector | present when half the peak-to-peak of y at the last 16 bits' cursors exceeds sigdet_threshold; sig_det follows after sigdet_assert or sigdet_release |
+| `signal_detector.h` | signal detector | present when half the peak-to-peak of y at the last 16 bits' cursors exceeds sigdet_threshold (or `--sigdet-threshold`); sig_det follows after sigdet_assert or sigdet_release |
 | `logic.cpp` | logic | `cdr_logic` evaluated at every clk1g edge and every 4 ns reference edge, its outputs fed straight back |
 
 Tables are held at their end values outside their axis, and vctrl and vcap stay between the rails.
 
 The CTLE takes a DC shift at its input out with a first-order loop, its input capacitors charged through their bias resistors, so the model puts a first-order loop on the CTLE output's low-frequency part. It acts on the baseline that the coupling capacitors leave after a held idle, and on the data's own running disparity as the circuit does. The characterisation steps the TX from its common mode to a held level through the channel and fits the CTLE output's shift to y = a·e^(−t/coupling_tau) − g·a·coupling_tau / (coupling_tau − offset_tau)·(e^(−t/coupling_tau) − e^(−t/offset_tau)), the loop's answer to the decaying step. It gives offset_tau, offset_gain (1 for a loop without DC residue) and dc_gain, the shift per TX level that the step would leave without the loop (one level is 200 mV differential into a matched load, as for the pulse).
 
-Some behaviour is our choice where the cells leave it open. An input that has not resolved when the sampler's clock falls, half a ring period after sampling, gives a coin toss at that edge; the PD sees it then and the deserialiser keeps the earlier decision if it captures first. The deserialiser's latency is three phases from the sampling of a word's last bit to des_data, and the logic takes the word two ring cycles later on the rising clk1g. The signal detector works on the swing rather than the level, so that a TX held at one level reads as silent, as the plan asks of the transistor block. The TX's random jitter defaults to 0.5 ps rms; the ring's comes from the parameters.
+Some behaviour is our choice where the cells leave it open. An input that has not resolved when the sampler's clock falls, half a ring period after sampling, gives a coin toss at that edge; the PD sees it then and the deserialiser keeps the earlier decision if it captures first. The deserialiser's latency is three phases from the sampling of a word's last bit to des_data, and the logic takes the word two ring cycles later on the rising clk1g. The TX's random jitter defaults to 0.5 ps rms; the ring's comes from the parameters.
+
+## Signal detector
+
+The transistor detector is AC coupled at its input (about 5 ns), amplifies, holds the larger of its two outputs on a node that follows the peak, and compares that with a replica of the same chain driven by a DC reference amplitude. It has no clock, so its decision doesn't depend on the ring's phase against the data, and its threshold is stated as the peak differential of a 1100 pattern at its input. The model reads half the peak-to-peak of the CTLE output at the last 16 bits' cursors, which span the filter's nanosecond, and takes the measured threshold and delays.
+
+Like the coupling, this rule is blind to a shift that moves little within 16 bits. A level, held or decaying, reads as silent, and data that resume on the coupling capacitors' shift after a held idle (which y carries, through b) assert it within the assert delay and 16 bits. A DC-coupled detector that needs hits of both signs would wait microseconds there, as the design review found for a fast correction keyed to sig_det. The rule and the circuit differ in two ways, and neither changes a decision at tt:
+
+- The circuit holds the peak between data crossings, and the rule takes the extremes at the cursors. On the tt pulse the rule reads 1100 at 0.97 of its peak, PRBS7 at 0.96 and 1010 at 1.01. The circuit loses gain at 8 GHz, so it needs a larger 1010 than 1100, which the rule doesn't; through the channel 1010 still asserts it within about 3 ns at every corner (sigdet bench), and each of the three patterns is more than twice the largest threshold at the CTLE output.
+- When the TX stops on a held level, the coupling passes that step to the rectifier, and sd stays up for a few coupling time constants. The characterisation's release is the worse of the two idles, so the model applies that longer release after both.
+
+The runs take the delays of the nominal die at any `--sigdet-threshold`; in the circuit the tail after a held level lasts longer at a lower threshold, by roughly 5 ns × ln(nominal / threshold).
+
+The parameter file may give `sigdet_threshold_low3` and `sigdet_threshold_high3`, the threshold at its mean − 3 sigma and mean + 3 sigma over mismatch, always together and the lower first. The model only checks them; the logic bench runs its idle cases at each.
 
 ## Runs
 
@@ -45,4 +58,4 @@ Relock locks, idles 50 µs with the band kept (`--idle-length`), and sends PRBS7
 
 The replay runs without the logic: offsets, noise and random jitter off, FLL pumps off, vcap = vctrl at t = 0, pd_en low until `--pd-enable-at`, and the ring's phase 0 at `--first-phase0`. Data sample 4n + k is d(k) of ring cycle n counted from that instant.
 
-The logic cases take these knobs on `lock`: `--ring-scale`, `--kvco-scale` (each band's slope about vdd/2), `--c-scale`, `--silent-until`, `--zero-offset d0..e3`, `--band-override B`, `--idle T D common|held` (prints the vctrl excursion and pd_en_off_ns, the time from the idle's start to pd_en low), `--stop-ring T D` (the ring restarts after D, or when the logic parks vctrl or changes band), `--reset-at T W`, `--disable-at T`, `--enable-at T`, `--vcap`, and `--trace FILE` for a CSV of time, state, band, count error (of a 128-cycle window, from the ring's present frequency), vctrl, vcap, lock, pd_en and the FLL pulses so far. `cdr_model` without arguments lists every option.
+The logic cases take these knobs on `lock`: `--ring-scale`, `--kvco-scale` (each band's slope about vdd/2), `--c-scale`, `--silent-until`, `--zero-offset d0..e3`, `--band-override B`, `--idle T D common|held` (prints the vctrl excursion and pd_en_off_ns, the time from the idle's start to pd_en low), `--stop-ring T D` (the ring restarts after D, or when the logic parks vctrl or changes band), `--reset-at T W`, `--disable-at T`, `--enable-at T`, `--vcap`, `--sigdet-edges FILE` for a CSV of sig_det's edges, `--tx-bits FILE` for a CSV of every TX bit, and `--trace FILE` for a CSV of time, state, band, count error (of a 128-cycle window, from the ring's present frequency), vctrl, vcap, lock, pd_en and the FLL pulses so far. Every run takes `--pattern NAME` (prbs7, 1010 or 1100 from the start; prbs7 by default), `--pattern-at T NAME` (that pattern from T on, from its first bit, any number of times), and `--sigdet-threshold V` in place of sigdet_threshold. On `lock`, a pattern change counts as a knob, so lock_after_us is from the last one. `cdr_model` without arguments lists every option.
