@@ -115,21 +115,42 @@ def detector(cell="cdr_sigdet"):
             "Xsd_load sd sd_load vdd 0 logic_input\n")
 
 
+HELD_NODES = {"vsig", "vrep"}
+
+
 def input_stages(netlist):
-    """The detector up to its rectifiers, as cdr_sigdet_input, for the small-signal runs.
+    """The detector up to its held nodes, as cdr_sigdet_input, for the small-signal runs.
 
     Its comparator and output stages form a latch whose operating point ngspice failed to find in
-    .noise and .ac at some corners, where no .ic can hold it. They load nothing the CTLE sees, and
-    the hysteresis switch is held off.
+    .noise and .ac at some corners, where no .ic can hold it. They load nothing the CTLE sees. We
+    drop every device whose gate is a held node, and all that those devices reach, over and over.
+    The hysteresis switch goes with them, open, and a switch between two resistor nodes carries
+    the cut no further. The sign-off netlist has no comments, so the cut goes by nets.
     """
     cell = subcircuit(Path(netlist).read_text(), "cdr_sigdet")
-    if cell.count(INPUT_STAGES_END) != 1 or len(re.findall(r"\bsdb\b", cell)) < 2:
-        raise MeasureError("cdr_sigdet no longer has the comparator label and switch this bench cuts at")
-    head = cell[:cell.index(INPUT_STAGES_END)].replace(".subckt cdr_sigdet ", ".subckt cdr_sigdet_input ", 1)
-    return re.sub(r"\bsdb\b", "vdd", head) + ".ends cdr_sigdet_input\n"
-
-
-INPUT_STAGES_END = "* comparator"
+    lines = cell.splitlines()
+    ports = set(lines[0].lower().split()[2:])
+    elements = [line.lower().split() for line in lines[1:] if line.split() and line.split()[0][0].lower() in "nrc"]
+    resistor_nets = {node for words in elements if words[0][0] == "r" for node in words[1:3]}
+    cut, dropped = set(), set()
+    changed = True
+    while changed:
+        changed = False
+        for words in elements:
+            if words[0] in dropped:
+                continue
+            device = words[0][0] == "n"
+            nodes = words[1:5] if device else words[1:3]
+            if (device and nodes[1] in HELD_NODES) or any(node in cut for node in nodes):
+                dropped.add(words[0])
+                changed = True
+                if not (device and nodes[0] in resistor_nets and nodes[2] in resistor_nets):
+                    cut |= set(nodes) - ports - HELD_NODES
+    if not dropped or not all(any(node in line.lower().split() for line in lines) for node in HELD_NODES):
+        raise MeasureError("cdr_sigdet no longer has the held nodes vsig and vrep this bench cuts at")
+    kept = [line for line in lines[1:-1] if not (line.split() and line.lower().split()[0] in dropped)]
+    head = lines[0].replace(" cdr_sigdet ", " cdr_sigdet_input ", 1)
+    return "\n".join([head] + kept + [".ends cdr_sigdet_input"]) + "\n"
 
 
 # Real path

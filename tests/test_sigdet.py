@@ -266,12 +266,15 @@ def test_noise_deck_leaves_the_operating_point_to_the_noise_analysis(tmp_path):
 
 
 def test_input_stages_stop_at_the_comparator_with_the_switch_off(tmp_path):
-    text = sigdet.input_stages(detector_netlist(tmp_path))
+    # the sign-off netlist carries no comments
+    path = detector_netlist(tmp_path)
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("*")))
+    text = sigdet.input_stages(path)
     devices = [line.split()[0] for line in text.splitlines() if line.startswith(("N", "R", "C"))]
     assert text.startswith(".subckt cdr_sigdet_input inp inn nbias vdd vss sd")
     assert text.rstrip().endswith(".ends cdr_sigdet_input")
     assert "Nampp" in devices and "Nrrectp" in devices
-    assert not any(name.startswith(("Ncomp", "Nmirror", "Nsecond", "Nout")) for name in devices)
+    assert not any(name.startswith(("Ncomp", "Nmirror", "Nsecond", "Nout", "Nhysteresis")) for name in devices)
     assert "sdb" not in text.split()
 
 
