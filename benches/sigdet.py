@@ -186,7 +186,7 @@ def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=Fals
     lines += tx.b_pwl("noisen", "outn ctlen", zip(noise_time, -noise / 2))
     deck = (front(corner, header, netlist, tx.b_link(levels, UI, stop), clocked, sampler_farads) + "\n".join(lines) + "\n" + detector()
             + f"""* The operating point at ff (-40 C) does not converge without a shunt on every node, as in
-* the lane. 1 Gohm on the detector's 460 kohm gate nodes moves them 0.1 mV, alike on both.
+* the lane. 1 Gohm on the detector's 1 Mohm gate nodes moves them 0.2 mV, alike on both.
 {SILENT_STATE}.options rshunt=1e9
 .options klu
 .tran 1p {stop:.4e} 0 {step:.1e}

@@ -1,13 +1,15 @@
 // 16:32 gearbox and idle-word detector, both on every clk1g cycle.
 // The first deserialiser word of a pair goes to bits 15:0, so the first bit received stays in bit 0.
 // Two equal successive words raise quiet at once, and four words with transitions in a row clear it.
+// edgeless tells whether the last word had no transition at all, as a stuck data path gives.
 module cdr_gearbox (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [15:0] des_data,
     output logic [31:0] word,
     output logic        word_valid,
-    output logic        quiet
+    output logic        quiet,
+    output logic        edgeless
 );
 
   localparam logic [2:0] ACTIVE_WORDS = 3'd4;
@@ -39,9 +41,11 @@ module cdr_gearbox (
     if (!rst_n) begin
       last_data    <= '0;
       quiet        <= 1'b1;
+      edgeless     <= 1'b1;
       active_count <= '0;
     end else begin
       last_data <= des_data;
+      edgeless  <= !has_edges;
       if (repeated) begin
         quiet        <= 1'b1;
         active_count <= '0;

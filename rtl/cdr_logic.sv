@@ -62,6 +62,7 @@ module cdr_logic (
 
   // blocks
   logic        quiet;
+  logic        edgeless;
   logic        ref_toggle;
   logic        alive;
   logic        ref_event;
@@ -94,7 +95,8 @@ module cdr_logic (
       .des_data  (des_data),
       .word      (word),
       .word_valid(word_valid),
-      .quiet     (quiet)
+      .quiet     (quiet),
+      .edgeless  (edgeless)
   );
 
   cdr_freq freq (
@@ -127,6 +129,7 @@ module cdr_logic (
       .enable       (enable),
       .signal       (signal),
       .quiet        (quiet),
+      .edgeless     (edgeless),
       .search_done  (search_done),
       .search_fail  (search_fail),
       .window_done  (window_done),

@@ -11,6 +11,7 @@ module cdr_seq (
     input  logic       enable,
     input  logic       signal,
     input  logic       quiet,
+    input  logic       edgeless,
     input  logic       search_done,
     input  logic       search_fail,
     input  logic       window_done,
@@ -122,17 +123,21 @@ module cdr_seq (
     end else if (step) begin
       current <= next;
 
-      // A TRACK attempt only ages while there is a signal to lock to and its words are not quiet,
-      // since a host's clock pattern keeps pd_en low and would otherwise use up the attempts.
+      // A TRACK attempt only ages while the PD may run, or while the words repeat with no edge at
+      // all. A host's clock pattern (1010, 1100) keeps pd_en low and would otherwise use up the
+      // attempts, but a stuck data path must still end in FAIL.
       if (next != current) timer <= '0;
-      else if (ref_event && (current != TRACK || (signal && !quiet)) && timer != '1) timer <= timer + 11'd1;
+      else if (ref_event && (current != TRACK || (signal && signal_steady && !(quiet && !edgeless)))
+               && timer != '1)
+        timer <= timer + 11'd1;
 
       // attempts
       if (current == RESET || next == LOCKED) failures <= '0;
       else if (current == TRACK && next == FLL) failures <= failures + 2'd1;
 
       // clean run and loss of lock
-      if (current != TRACK || word_error) clean_words <= '0;
+      // Repeated words never count as clean: the self-synchronising checker passes all zeros.
+      if (current != TRACK || word_error || quiet) clean_words <= '0;
       else if (clean_words != LOCK_WORDS) clean_words <= clean_words + 7'd1;
 
       if (current != LOCKED) loss <= '0;
