@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, a second review of the plan followed, and a third read the plan as the first lane changed it (signal detector, held band, nearest-count band choice, the PD's window and the hand-off to the transistor lane). A fourth review, by a reviewer who had no part in it, took the CTLE's input high-pass that replaced the plan's offset loop, worked its cases by hand and in short simulations, and found the faults of rows 17 and 18. Each row below is a fault that held for the plan, with the case that breaks it, how bad it is, what we changed, and the run or test that covers it. Rows whose run is not built yet stand in ``signoff/pending`` under the key given.
+The plan was reviewed before design work began, a second review of the plan followed, and a third read the plan as the first lane changed it (signal detector, held band, nearest-count band choice, the PD's window and the hand-off to the transistor lane). A fourth review, by a reviewer who had no part in it, took the CTLE's input high-pass that replaced the plan's offset loop, worked its cases by hand and in short simulations, and found the faults of rows 17 and 18. A fifth, by another reviewer with no part in them, took the new signal detector and the sequencer's TRACK rule (rows 19 to 21), ran the project's bench functions at the three corners and at crossed ones, and an Icarus bench of the sequencer, and found the faults of rows 22 to 30. Each row below is a fault that held for the plan, with the case that breaks it, how bad it is, what we changed, and the run or test that covers it. Rows whose run is not built yet stand in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -115,5 +115,50 @@ The plan was reviewed before design work began, a second review of the plan foll
    * - 21
      - Plan review, finding 19. Comparators clocked on one ring phase alias with 1100 and 1010, whose period divides the ring's, and a both-signs rule drops sig_det on good data after lock.
      - Serious, threshold and hysteresis rows, loss of lock on a real host
-     - The detector is continuous-time, so no ring phase enters its decision. The logic bench's new case found that the sequencer then failed the lane on such patterns: the PRBS7 checker flags every word, quiet words hold pd_en low, and the TRACK attempts ran out. A TRACK attempt now ages only while the words are not quiet (``doc/failures/seq-track-quiet.md``).
+     - The detector is continuous-time, so no ring phase enters its decision. The logic bench's new case found that the sequencer then failed the lane on such patterns: the PRBS7 checker flags every word, quiet words hold pd_en low, and the TRACK attempts ran out. A TRACK attempt now freezes while the words repeat with edges, as a clock pattern's do (``doc/failures/seq-track-quiet.md``, and rows 24 to 26).
      - The sigdet bench sends 1010 and 1100 through the channel from silence at every corner (rows sigdet_assert_1010 and sigdet_assert_1100), and the logic bench's case pattern_change has the host send 1010 and then 1100 after lock and checks that sig_det stays high, that the logic never enters IDLE or FAIL, and that it locks within 2 µs of PRBS7.
+   * - 22
+     - Review of the detector. At ss process with -40 °C (0.665 V, passives 1.2), 20 seeds give a threshold of 60.2 mV with a sigma of 10.6 mV, and mean - 3 sigma is 28.3 mV, below 30. At ff with 105 °C and 0.665 V it is 31.4 mV.
+     - Serious, sigdet window at a crossed corner
+     - Open. The sigma (9.3 to 10.6 mV) has to come down to about 8 mV, with more fins on the comparator, the replica pair and the replica's follower, or gain ahead of the rectifier.
+     - The sigdet_mismatch bench at the three corners (mean - 3 sigma 34 to 37 mV there). The crossed corners are not yet in its sweep.
+   * - 23
+     - Review of the detector. The replica follower's nUt ln 1.5 was sized where process, temperature, spread and supply move together. One at a time, -40 to 105 °C raises the nominal threshold 1.3 to 4.5 mV, rspread 0.8 to 1.2 lowers it 3.7 to 4.5 mV, and 0.665 to 0.735 V raises it 2.0 to 4.3 mV: 60.6 to 68.4 mV over the crossings against 63.6 to 67.1 mV at the three corners.
+     - Moderate
+     - Open. The follower's offset should be set from a temperature sweep at fixed process, spread and supply, and the amplifiers' current, (vb - Vgs)/R, made independent of rspread.
+     - The sigdet bench at the three corners; a crossed-corner sweep of the detector is not built.
+   * - 24
+     - Review of the TRACK rule. With the timer frozen on every quiet word, des_data stuck at ffff or cccc with sig_det high waited in TRACK for 100 µs with neither lock nor cal_fail, where the code before ended in FAIL at 7.65 µs.
+     - Serious, a dead data path never fails
+     - The gearbox tells whether the last word had no edge, and a TRACK attempt freezes only on repeated words with edges. ffff and 0000 end in FAIL at 7.65 µs again; cccc, which a host's 1100 gives, still waits in TRACK (row 26).
+     - The review's Icarus bench of gearbox, checker and sequencer (ffff, 0000, cccc), run on the fix; the logic bench's 15 cases. A logic bench case with a stuck data path is not built.
+   * - 25
+     - Review of the TRACK rule, a fault already in the code before. des_data at 0000 locked at 0.84 µs with no error, because the self-synchronising PRBS7 checker passes zeros and clean words ignored quiet. LOCKED has no time-out.
+     - Serious, a false lock
+     - A repeated word resets the clean run.
+     - The review's Icarus bench (0000 ends in FAIL), and pattern_change in the logic bench, which locks only once PRBS7 is back.
+   * - 26
+     - Review of the TRACK rule. A host's clock pattern holds the lane in TRACK with pd_en low and the FLL off, so vctrl drifts on the filter's leak (about 0.13 V/ms at ff, 105 °C, by hand), where the architecture has a lane without data wait in IDLE with the FLL running.
+     - Moderate, relock after a long clock pattern
+     - Open. Run the FLL while TRACK is quiet, or send a quiet TRACK to IDLE.
+     - pattern_change covers 12 µs of patterns; longer patterns are not run.
+   * - 27
+     - Review of the detector. The 1010 threshold over mismatch is not measured. At ff a 1010 clock at the detector's input needs 88.5 mV against 67.5 mV for 1100, and a die at 80.5 mV for 1100 needs 110.5 mV (ff) and 120.5 mV (ss) for 1010, against about 173 and 189 mV that 1010 brings through the channel.
+     - Moderate, margin 1.25 to 1.35 at the worst die
+     - Open. A 1010 ramp in the mismatch bench, or the pattern rows at the extreme seeds.
+     - sigdet_assert_1010 and sigdet_assert_1100 on the nominal cell at the three corners.
+   * - 28
+     - Review of the detector. At ff with 105 °C (0.735 V, passives 0.8) it draws 60.4 µW silent, against the plan's 0.05 mW; 48.8 µW at the locked ff.
+     - Minor
+     - Open, with row 23: the amplifiers' current follows 1/rspread and temperature.
+     - The sigdet bench's power_uw at the three corners; no row holds it.
+   * - 29
+     - Review of the detector. The design document's detector paragraph, a comment in the sigdet bench and several cell comments described earlier versions of the cell.
+     - Minor, documents
+     - The design document, the bench comment and the cell's comments now give the cell as it stands.
+     - Read in the files named.
+   * - 30
+     - Review of the TRACK rule. The timer aged on sig_det alone while pd_en also needs signal_steady, so a short glitch on sig_det aged the attempt about 8 ticks with the PD off.
+     - Low
+     - The timer ages only while signal_steady holds, as pd_en does.
+     - The logic bench's 15 cases, run on the fix.

@@ -41,7 +41,7 @@ The smaller devices carry more mismatch. Phase spacing over the twelve seeds gre
 
 After a static idle the module's coupling capacitors hold the level that the host left, and the data resume shifted by up to about 0.2 V at the pads. The CTLE takes that shift out ahead of its input pair: each pad drives its gate through 0.5 pF, with 80 kΩ to a 0.65 vdd divider, a high-pass of 41 ns at tt (60 ns at ss and 26 ns at ff) with no DC residue. A shift that reached the pair would turn one side nearly off (`doc/failures/ctle-offset-output-side.md`). The ctle_offset bench holds the recovery from a 200 mV shift to 200 ns and the wander that PRBS7's own low-frequency content causes to 20 mV, and the link model carries the high-pass as offset_tau and offset_gain behind the coupling capacitors.
 
-The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled (5.3 ns) onto an NMOS pair with resistor loads, a gain of about 3.7 with a pole near 6 GHz, and two source followers onto a held node take the larger of its outputs, so vsig follows the peak amplitude. A replica of the same amplifier and followers, at the same current density, is driven by a DC difference of 38 mV that a resistor divider takes from vdd, and a comparator decides whether vsig is above the replica's vrep. The threshold is then a ratio of resistors times vdd, and both sides follow the corner together, so it moves from 54.5 mV at ss to 72.5 mV at ff rather than with kT/q. A peak rectifier reads an amplifier's offset as amplitude, which is why the amplifiers' tails are resistors and the replica gets 64 fins. The first stage of the comparator has a mirror load whose output node trips an inverter far from balance, so a second stage compares its output with a copy of the diode side and trips where they meet. A PMOS switch shorts 11 kΩ of the divider while sd is high, about 12 mV of hysteresis. The detector is not clocked, so patterns whose period divides the ring's (1010, 1100) assert it like any data, within 2 ns (`python3 benches/sigdet.py --corner C`, transistors). Its threshold over the specification's mismatch is in the sigdet_mismatch bench, and the logic enables the PD only while sig_det is high.
+The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled (4 fF into 1 MΩ, 5.3 ns) onto an NMOS pair at 0.2 µA a fin with 1.5 kΩ of degeneration and 25 kΩ loads, a gain near 3.3 with a pole near 5 GHz, and two source followers onto a held node take the larger of its outputs, so vsig follows the peak amplitude. A replica of the amplifier at the same current density, and of the followers, is driven by a DC difference of 29.6 mV that a resistor divider takes from vdd, and a comparator decides whether vsig is above the replica's vrep. A peak rectifier reads an amplifier's offset as amplitude, which is why the amplifiers' tails are resistors and the replica gets 64 fins. The comparator's first stage has a mirror load whose output trips an inverter far from balance, so a second stage compares that output with a copy of the diode side and trips where they meet. The signal path compresses less hot than cold, and with matched followers the threshold read 63 mV at ss and 80 mV at ff on a ramp. The replica's follower runs at two thirds of the signal side's density instead, a term of nUt ln 1.5 that grows with temperature, and the threshold is 64.5, 63.5 and 67.5 mV at tt, ss and ff (sigdet bench). At crossed corners it moves 60.6 to 68.4 mV, because the term was sized where process, temperature, spread and supply move together (`doc/design_review.rst`, rows 22 and 23). A PMOS switch shorts 12 kΩ of the divider while sd is high, 10 to 17 mV of hysteresis. The detector is not clocked, so patterns whose period divides the ring's (1010, 1100) assert it like any data, within about 3 ns (`python3 benches/sigdet.py --corner C`, transistors). Its threshold over the specification's mismatch is in the sigdet_mismatch bench, and the logic enables the PD only while sig_det is high.
 
 ## Logic
 
@@ -69,7 +69,7 @@ The band search is a binary search on whether a band's count lies above the targ
 
 The FLL pumps fll_up or fll_dn between windows for a time proportional to the count error. Its gain, Kvco over C, spreads by about three over the corners, so the first pump is a fixed 1.2 clk1g cycles a count and the count change it causes gives the gain for the next pump (a secant step). Because the ring's f(vctrl) flattens away from mid-range, a pump that carries on outwards is stretched for the part past the curve's bend, whose place follows from the measured gain, and a pump that comes back is shortened by 1/64 (`doc/failures/fll-secant-curve.md`). A window within ±1 count is in range. A pump that moves the count by less than one count while the error is eight or more means vctrl sits at a rail, which ends in FAIL outside IDLE.
 
-In TRACK pd_en is high while the synchronised sig_det is high and no two successive words are equal. It drops within two clk1g cycles of either and comes back after four words with transitions. LOCKED follows 64 error-free words, and each errored word then adds 16 to a score that each clean word takes 1 off; at 128 the lane goes back to TRACK. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det is high and the words are not quiet, so a host's clock pattern (1010 or 1100) can't use up the attempts, and the third failed attempt ends in FAIL. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure, and it goes back to TRACK once sig_det has been high for 64 cycles and a window was in range. Clearing and setting the enable bit leaves FAIL.
+In TRACK pd_en is high while the synchronised sig_det is high and no two successive words are equal. It drops within two clk1g cycles of either and comes back after four words with transitions. LOCKED follows 64 error-free words, and each errored word then adds 16 to a score that each clean word takes 1 off; at 128 the lane goes back to TRACK. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det has been steadily high, except while the words repeat with edges, so a host's clock pattern (1010 or 1100) can't use up the attempts while a stuck data path (all ones or zeros) still fails, and the third failed attempt ends in FAIL. A repeated word never counts toward the 64 clean words, since the PRBS7 checker passes all zeros. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure, and it goes back to TRACK once sig_det has been high for 64 cycles and a window was in range. Clearing and setting the enable bit leaves FAIL.
 
 ## Link model
 

@@ -12,4 +12,4 @@ We replaced the circuit. Each input is AC-coupled onto a weak-inversion NMOS pai
 - With a one-fin hysteresis switch the sigdet bench gave 4 mV of hysteresis at tt and 3 mV at ss, against the 5 mV row. It has 4 fins.
 - ngspice's operating point failed with NaN from the models at a few seeds and corners once the second stage was in, in gmin and source stepping alike. In transients the benches hold the output stage in its silent state with .ic while the point is found. The .noise and .ac runs of the sigdet bench, where no .ic holds, use the detector up to its rectifiers, which is all the CTLE sees, and the bench current there falls off within 0.1 V of its supply, so ibias, the node ngspice named, can't run away.
 
-After these, the mismatch bench gave a mean of 58 to 59 mV at every corner with a sigma of 9.3 to 10.2 mV, and mean - 3 sigma of 28.2 mV at ss, short of 30. The comparator's four devices, the replica pair and the replica's follower each move the threshold 1.5 to 2 mV a mV of their own offset, because the signal path loses about half its gain at the threshold against the replica's DC. We raised the reference by 3.6 mV and gave the second stage 64 fins. The figures of the design as it stands are in the README.
+After these, the mismatch bench gave a mean of 58 to 59 mV at every corner with a sigma of 9.3 to 10.2 mV, and mean - 3 sigma of 28.2 mV at ss, short of 30. The comparator's four devices, the replica pair and the replica's follower each move the threshold 1.5 to 2 mV a mV of their own offset, because the signal path loses about half its gain at the threshold against the replica's DC. We raised the reference by 3.6 mV, gave the second stage 64 fins and the hysteresis switch 8 fins across 12k, and cut the followers' current to 2.6 µA, which keeps ff at 48.5 µW. Mean - 3 sigma is now 34 to 37 mV and mean + 3 sigma 92 to 94 mV at the three corners. An independent review then found mean - 3 sigma at 28.3 mV at ss with -40 °C, a crossed corner (`doc/design_review.rst`, row 22), which stays open: the sigma has to come down to about 8 mV. The figures of the design as it stands are in the README.
