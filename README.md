@@ -79,7 +79,7 @@ The loop's proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at
 
 ## Speed
 
-`.ci/run` on a clean clone of b617f7d took 46.7 minutes (2800 s) on the eight cores with nothing else running: 2517 s for the spec group and 216 s for the three faults, the rest for the installs, the unit tests and the model's build. That is 1.7 minutes over the 45 we aim at. The runs on b659d54 and 40f7a83, before the signal detector's mismatch bench, took 40.8 and 36.4 minutes. The mismatch bench (555, 714 and 1108 CPU s) comes after every locked row in the rows' order, so its three runs started 31 to 33 minutes in, as the lanes at wire_scale 1 ended, and the one at ff was the last run of the spec group to end, 43 minutes in. The commit after b617f7d changes only the README and documents under `doc/`.
+`.ci/run` on a clean clone of b617f7d took 46.7 minutes (2800 s) on the eight cores with nothing else running: 2517 s for the spec group and 216 s for the three faults, the rest for the installs, the unit tests and the model's build. That is 1.7 minutes over the 45 we aim at. The runs on b659d54 and 40f7a83, before the signal detector's mismatch bench, took 40.8 and 36.4 minutes. The mismatch bench (555, 714 and 1108 CPU s) comes after every locked row in the rows' order, so its three runs started 31 to 33 minutes in, as the lanes at wire_scale 1 ended, and the one at ff was the last run of the spec group to end, 43 minutes in. The commits after b617f7d change only the README and documents under `doc/`.
 
 The lanes set the pace. Each transistor lane simulates 25.65 ns (pd_en at 1.5 ns, eight words to acquire, sixteen compared) at about 47 to 56 CPU seconds a nanosecond, and nothing in it can be shared between runs. So every bench but the lane runs at nice 10, and sign-off keeps 16 runs going at once (`-j 16` in the Makefile): the lanes keep their cores, the other runs share what is left, and they take the whole machine once the lanes end. In the run on b659d54 the lanes at wire_scale 1 reached their transients 4 to 5 minutes in and those at wire_scale 2 8 to 13 minutes in, since they come later in the rows' order, and the last of them ended about 39 minutes in. Starting every run at once was slower (`doc/failures/ci-all-runs-at-once.md`).
 
