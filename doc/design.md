@@ -41,7 +41,7 @@ The smaller devices carry more mismatch. Phase spacing over the twelve seeds gre
 
 After a static idle the module's coupling capacitors hold the level that the host left, and the data resume shifted by up to about 0.2 V at the pads. The CTLE takes that shift out ahead of its input pair: each pad drives its gate through 0.5 pF, with 80 kΩ to a 0.65 vdd divider, a high-pass of 41 ns at tt (60 ns at ss and 26 ns at ff) with no DC residue. A shift that reached the pair would turn one side nearly off (`doc/failures/ctle-offset-output-side.md`). The ctle_offset bench holds the recovery from a 200 mV shift to 200 ns and the wander that PRBS7's own low-frequency content causes to 20 mV, and the link model carries the high-pass as offset_tau and offset_gain behind the coupling capacitors.
 
-The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled (4 fF into 1 MΩ, 5.3 ns) onto an NMOS pair at 0.2 µA a fin with 1.5 kΩ of degeneration and 25 kΩ loads, a gain near 3.3 with a pole near 5 GHz, and two source followers onto a held node take the larger of its outputs, so vsig follows the peak amplitude. A replica of the amplifier at the same current density, and of the followers, is driven by a DC difference of 29.6 mV that a resistor divider takes from vdd, and a comparator decides whether vsig is above the replica's vrep. A peak rectifier reads an amplifier's offset as amplitude, which is why the amplifiers' tails are resistors and the replica gets 64 fins. The comparator's first stage has a mirror load whose output trips an inverter far from balance, so a second stage compares that output with a copy of the diode side and trips where they meet. The signal path compresses less hot than cold, and with matched followers the threshold read 63 mV at ss and 80 mV at ff on a ramp. The replica's follower runs at two thirds of the signal side's density instead, a term of nUt ln 1.5 that grows with temperature, and the threshold is 64.5, 63.5 and 67.5 mV at tt, ss and ff (sigdet bench). At crossed corners it moves 60.6 to 68.4 mV, because the term was sized where process, temperature, spread and supply move together (`doc/design_review.rst`, rows 22 and 23). A PMOS switch shorts 12 kΩ of the divider while sd is high, 10 to 17 mV of hysteresis. The detector is not clocked, so patterns whose period divides the ring's (1010, 1100) assert it like any data, within about 3 ns (`python3 benches/sigdet.py --corner C`, transistors). Its threshold over the specification's mismatch is in the sigdet_mismatch bench, and the logic enables the PD only while sig_det is high.
+The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled (4 fF into 1 MΩ, 5.3 ns) onto an NMOS pair at 0.2 µA a fin with 1.5 kΩ of degeneration and 25 kΩ loads, a gain near 3.3 with a pole near 5 GHz, and two source followers onto a held node take the larger of its outputs, so vsig follows the peak amplitude. A replica of the amplifier at the same current density, and of the followers, is driven by a DC difference of 29.6 mV that a resistor divider takes from vdd, and a comparator decides whether vsig is above the replica's vrep. A peak rectifier reads an amplifier's offset as amplitude, which is why the amplifiers' tails are resistors and the replica gets 64 fins. The comparator's first stage has a mirror load whose output trips an inverter far from balance, so a second stage compares that output with a copy of the diode side and trips where they meet. The signal path compresses less hot than cold, and with matched followers the threshold read 63 mV at ss and 80 mV at ff on a 2 mV/ns ramp (design runs alone on a draft of the cell, transistors). The replica's follower runs at two thirds of the signal side's density instead, a term of nUt ln 1.5 that grows with temperature, and the threshold is 64.5, 63.5 and 67.5 mV at tt, ss and ff (sigdet bench in the CI run on b617f7d, transistors). At crossed corners it moves 60.6 to 68.4 mV, because the term was sized where process, temperature, spread and supply move together (`doc/design_review.rst`, rows 22 and 23). A PMOS switch shorts 12 kΩ of the divider while sd is high, 10 to 17 mV of hysteresis (same run). The detector is not clocked, so patterns whose period divides the ring's (1010, 1100) assert it like any data, within 3.1 ns (same run; `python3 benches/sigdet.py --corner C`, transistors). Its threshold over the specification's mismatch is in the sigdet_mismatch bench, and the logic enables the PD only while sig_det is high.
 
 ## Logic
 
