@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sigdet
 from rxbench import lane_measure, prbs, ring, spice, tx
 
 ROOT = spice.ROOT
@@ -81,8 +82,7 @@ Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {wor
 
 * The signal detector's hysteresis is a latch, and the operating point fails at some corners
 * until its output stage is held in the state of a silent input, as in the sigdet bench.
-.ic v(sig_det)=0 v(xlane.xsigdet.sdb)={supply:.4f} v(xlane.xsigdet.present)=0 v(xlane.xsigdet.y)={supply:.4f}
-
+{silent_state}
 * The operating point at ff (-40 C) does not converge without a shunt on every node. At 1 GOhm
 * it draws under 0.4 nA from vctrl, a few microvolts over the run.
 .options rshunt=1e9
@@ -148,8 +148,9 @@ def lane_deck(values, header, netlist, band, vcap, sent, ui, stop):
         release_begin=RELEASE - RELEASE_EDGE / 2, release_end=RELEASE + RELEASE_EDGE / 2,
         link=tx.b_link([1.0 if bit else -1.0 for bit in sent], ui), words=" ".join(f"q{i}" for i in range(16)),
         loads=LOGIC_INPUT + "".join(LOAD.format(i=i) for i in range(16))
-        + "Xload_sig_det sig_det sig_det_b vdd 0 logic_input\n",
-        vcap=vcap, supply=vdd, stop=stop, saved=saved)
+        + "Xload_sig_det sig_det sig_det_b vdd 0 logic_input\nCnext_sig_det sig_det_b 0 1f\n",
+        vcap=vcap, silent_state=sigdet.silent_state("xlane.xsigdet", "sig_det", f"{vdd:.4f}"),
+        stop=stop, saved=saved)
 
 
 def children_cpu():

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import logic_measure as measure
 from rxbench import model_build, reset_test, spice
-from rxbench.logic_measure import BAND_SEARCH, FAIL, FLL, IDLE, LOCKED, RESET, LogicMeasureError
+from rxbench.logic_measure import BAND_SEARCH, FAIL, FLL, IDLE, LOCKED, RESET, TRACK, LogicMeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = ROOT / "model" / "tt.params"
@@ -50,6 +50,26 @@ PARK_SETTLE = 8
 # which is longer than the three TRACK time-outs and two FLL runs that used to end in FAIL.
 PATTERNS = ((8e-6, "1010"), (13e-6, "1100"), (20e-6, "prbs7"))
 RELOCK_LIMIT = 2e-6
+
+# a host's 1100 after lock for several FLL windows, then PRBS7 held this long to confirm the relock
+CLOCK_AT = 8e-6
+CLOCK_LENGTH = 6e-6
+CLOCK_HOLD = 2e-6
+# about 51 steps of evaluation and arithmetic between an FLL window and its pump, four steps a tick
+FLL_ARITHMETIC_TICKS = 13
+
+# A stuck data path after lock: the logic's word held from STUCK_AT on, while the pads and sig_det
+# still see PRBS7. The run goes on STUCK_TAIL past the latest FAIL, to see vctrl parked.
+STUCK_AT = 8e-6
+# 0f0f repeats with edges, as a clock pattern does, but not every 4 bits
+STUCK_WORDS = (("ffff", 151), ("0000", 152), ("0f0f", 153))
+STUCK_TAIL = 0.5e-6
+
+# 32-bit words a reference tick: 128 bits at 16 Gb/s
+WORDS_A_TICK = 4
+
+# The trace's state comes through the register port, read every fourth tick after a handshake.
+STATUS_LAG_TICKS = 12
 
 SILENT_UNTIL = 15e-6
 STOP_AT = 12e-6
@@ -372,12 +392,126 @@ def pattern_change(bench, case):
     case.check(rows.any(), "no trace rows in the patterns")
     for code, name in ((IDLE, "IDLE"), (FAIL, "FAIL")):
         case.check(not np.any(state[rows] == code), f"{name} in the patterns")
-    visited = [int(code) for code in state[rows]]
-    case.show("states", "/".join(str(code) for k, code in enumerate(visited) if k == 0 or code != visited[k - 1]))
+    case.show("states", "/".join(map(str, measure.state_visits(trace, first, resume))))
     case.check(not np.any(state == FAIL), "FAIL visited")
 
     after = bench.locked(case, values, trace, "PRBS7 again", limit=RELOCK_LIMIT)
     case.show("lock_after_prbs7_us", f"{after:.2f}")
+
+
+def clock_pattern(bench, case):
+    resume = CLOCK_AT + CLOCK_LENGTH
+    window = measure.rtl_constant(COUNTER, "FLL_SETTLE") + measure.rtl_constant(COUNTER, "FLL_TICKS")
+    # A ring more than this many counts off has left the FLL's hold: twice its in-range band, since
+    # just outside the band PD bursts can restart the FLL's run more than once before it pumps. A
+    # PD burst restarts the run, which takes the ring back within two windows, each with its
+    # settling tick, its arithmetic and a pump of a few cycles.
+    out_of_range = measure.rtl_constant(COUNTER, "IN_RANGE") + 1
+    back_limit = 2 * (window + FLL_ARITHMETIC_TICKS) * bench.ticks
+    values, trace = bench.run(case.name, "--pattern-at", CLOCK_AT, "1100", "--pattern-at", resume, "prbs7",
+                              "--hold", CLOCK_HOLD, "--seed", 141)
+    edges = bench.edges(case.name)
+    state = trace["state"]
+
+    cold = measure.first_time(trace, trace["lock"] == 1)
+    case.check(cold is not None and cold <= min(COLD_LOCK_LIMIT, CLOCK_AT), "no cold lock before the pattern")
+    if cold is not None:
+        case.check(np.all(trace["lock"][trace.between(cold, CLOCK_AT)] == 1), "lock flag drops before the pattern")
+    case.check(edges.time.size == 1 and edges.first(1) < CLOCK_AT, "sig_det not high throughout")
+
+    # The lane waits in TRACK, where the attempt doesn't age, and the FLL holds the ring on the
+    # reference. Whenever a data sampler sits on a bit edge, quiet falls for a few words and the
+    # PD's burst moves the ring by a few counts, which the FLL's next window sees and pumps back.
+    rows = trace.between(CLOCK_AT, resume)
+    for code, name in ((IDLE, "IDLE"), (FAIL, "FAIL")):
+        case.check(not np.any(state[rows] == code), f"{name} in the pattern")
+    visits = case.measured(measure.state_visits, trace, CLOCK_AT, resume)
+    case.check(visits is not None and set(visits) <= {LOCKED, TRACK}, f"states {visits} in the pattern")
+    pumps = case.measured(measure.fll_pumps, trace, CLOCK_AT, resume)
+    case.check(pumps is not None and pumps >= 1, "no FLL pump in the pattern")
+    error = measure.count_error(bench.parameters, trace)
+    outside = (state == TRACK) & (np.abs(error) > out_of_range)
+    longest = case.measured(measure.longest_span, trace, outside, CLOCK_AT, resume)
+    if longest is not None:
+        case.check(longest <= back_limit,
+                   f"ring out of the FLL's range for {longest * 1e6:.2f} us, limit {back_limit * 1e6:.2f}")
+    tracking = rows & (state == TRACK)
+    largest = float(np.max(np.abs(error[tracking]))) if tracking.any() else np.nan
+    last = np.flatnonzero(trace.time < resume)[-1]
+
+    after = bench.locked(case, values, trace, "PRBS7 again", limit=RELOCK_LIMIT)
+    case.show("pattern_us", f"{CLOCK_LENGTH * 1e6:.1f}")
+    case.show("pattern_windows", f"{CLOCK_LENGTH / (window * bench.ticks):.1f}")
+    case.show("states", "/".join(map(str, visits or [])))
+    case.show("fll_pumps", pumps)
+    case.show("largest_count_error", f"{largest:.2f}")
+    case.show("out_of_range_us", f"{longest * 1e6:.2f}" if longest is not None else "none")
+    case.show("out_of_range_limit_us", f"{back_limit * 1e6:.2f}")
+    case.show("count_error_at_prbs7", f"{error[last]:.2f}")
+    case.show("lock_after_prbs7_us", f"{after:.2f}")
+
+
+def stuck_path(bench, case):
+    ticks = bench.ticks
+    attempts = measure.rtl_constant(SEQUENCER, "ATTEMPTS")
+    track = measure.rtl_constant(SEQUENCER, "TRACK_TIMEOUT")
+    loss_words = measure.rtl_constant(SEQUENCER, "LOSS_LIMIT") / measure.rtl_constant(SEQUENCER, "LOSS_ERROR")
+    window = measure.rtl_constant(COUNTER, "FLL_SETTLE") + measure.rtl_constant(COUNTER, "FLL_TICKS")
+    park = bench.parameters["filter_park"]
+
+    # Every attempt times out. The FLL runs through each one with the PD off, so the ring stays
+    # in range and each FLL visit between them ends with the window under way and a tick for its
+    # evaluation. LOCKED takes its errored words first, and the trace's state lags.
+    earliest = attempts * track * ticks
+    latest = earliest + ((attempts - 1) * (window + 1) + loss_words / WORDS_A_TICK + STATUS_LAG_TICKS) * ticks
+    # the errored words that end LOCKED, a tick through the deserialiser and gearbox, and a trace row
+    drop_limit = (loss_words / WORDS_A_TICK + 2) * ticks
+
+    shown = []
+    for word, seed in STUCK_WORDS:
+        tag = f"stuck_{word}"
+        values, trace = bench.run(tag, "--stuck-data", STUCK_AT, word, "--seed", seed,
+                                  "--stop", f"{STUCK_AT + latest + STUCK_TAIL:.9g}")
+        edges = bench.edges(tag)
+        state = trace["state"]
+
+        cold = measure.first_time(trace, trace["lock"] == 1)
+        case.check(cold is not None and cold <= min(COLD_LOCK_LIMIT, STUCK_AT),
+                   f"{word}: no lock before the stuck path")
+        if cold is not None:
+            case.check(np.all(trace["lock"][trace.between(cold, STUCK_AT)] == 1),
+                       f"{word}: lock flag drops before the stuck path")
+        case.check(edges.time.size == 1 and edges.first(1) < STUCK_AT, f"{word}: sig_det not high throughout")
+
+        # lock falls at once and stays down, and the PD never runs on the stuck words
+        locked, final, cal_fail = measure.need(values, "locked", "state", "cal_fail")
+        case.check(locked == 0, f"{word}: lock reported")
+        drop = measure.first_time(trace, trace["lock"] == 0, STUCK_AT)
+        case.check(drop is not None and drop - STUCK_AT <= drop_limit,
+                   f"{word}: lock flag not low within {drop_limit * 1e9:.0f} ns")
+        case.check(not np.any(trace["lock"][trace.between(drop if drop is not None else STUCK_AT)] == 1),
+                   f"{word}: lock flag rises again")
+        case.check(np.all(trace["pd_en"][trace.between(STUCK_AT + PD_EN_DROP)] == 0), f"{word}: pd_en high")
+
+        # TRACK and FLL in turn, then FAIL
+        case.check(final == FAIL and cal_fail == 1, f"{word}: ends in state {final:.0f}, cal_fail {cal_fail:.0f}")
+        visits = case.measured(measure.state_visits, trace, STUCK_AT) or []
+        case.check(visits[:2] == [LOCKED, TRACK] and visits[-1:] == [FAIL] and set(visits[1:-1]) <= {TRACK, FLL},
+                   f"{word}: states {visits}")
+        failed = measure.first_time(trace, state == FAIL, STUCK_AT)
+        after = failed - STUCK_AT if failed is not None else np.inf
+        case.check(earliest <= after <= latest, f"{word}: FAIL {after * 1e6:.2f} us after the stuck path, "
+                                                f"not within {earliest * 1e6:.2f} to {latest * 1e6:.2f}")
+        if failed is not None:
+            held = trace.between(failed + bench.park_settle)
+            case.check(held.any() and np.all(state[held] == FAIL), f"{word}: leaves FAIL")
+            parked = np.max(np.abs(trace["vctrl"][held] - park)) if held.any() else np.inf
+            case.check(parked <= PARK_TOLERANCE, f"{word}: vctrl {parked * 1e3:.1f} mV from park in FAIL")
+        drop_shown = f"{(drop - STUCK_AT) * 1e9:.0f}ns" if drop is not None else "none"
+        fail_shown = f"{after * 1e6:.2f}us" if failed is not None else "none"
+        shown.append(f"{word}:lock_drop{drop_shown}/fail{fail_shown}/states{'-'.join(map(str, visits))}")
+    case.show("fail_limits_us", f"{earliest * 1e6:.2f}-{latest * 1e6:.2f}")
+    case.show("runs", ",".join(shown))
 
 
 def ring_stop(bench, case):
@@ -478,6 +612,8 @@ CASES = [
     ("sigdet_low3", threshold_end, ("sigdet_threshold_low3", (111, 112))),
     ("sigdet_high3", threshold_end, ("sigdet_threshold_high3", (121, 122))),
     ("pattern_change", pattern_change, ()),
+    ("clock_pattern_fll", clock_pattern, ()),
+    ("stuck_data_path", stuck_path, ()),
     ("clk1g_stopped", ring_stop, ()),
     ("reset_mid_run", reset_pulse, ()),
     ("enable_in_fail", enable_in_fail, ()),

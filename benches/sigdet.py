@@ -76,6 +76,9 @@ Np y a vdd vdd pmos_lvt l=21n nfin=2
 
 CTLE = "Xctle padp padn outp outn nbias vdd 0 cdr_ctle\n"
 WIRE = "Cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
+# sd's route to the logic's synchroniser, as the lane's cell has it, and the synchroniser's next
+# stage. With 0.15 fF on each, NaN from the models stopped most runs at ff as sd switched.
+OUTPUT_LOAD = "Croute_sd sd 0 {1f*wire_scale}\nCnext_sd sd_load 0 1f\n"
 
 
 def front(corner, header, netlist, link, clocked=False, sampler_farads=None):
@@ -90,14 +93,23 @@ def front(corner, header, netlist, link, clocked=False, sampler_farads=None):
     if text.count(CTLE) != 1:
         raise MeasureError("the CTLE eye front end no longer has the CTLE instance this bench expects")
     return (text.replace(CTLE, "Xctle padp padn ctlep ctlen nbias vdd 0 cdr_ctle\n")
-            + "".join(WIRE.format(net=net) for net in ("ctlep", "ctlen", "sd", "sd_load")))
+            + "".join(WIRE.format(net=net) for net in ("ctlep", "ctlen")) + OUTPUT_LOAD)
 
 
 # The detector's operating point failed at a few seeds and corners with NaN from the models in gmin
 # and source stepping, with ibias the node named. Transients hold the detector's output stage in
 # the silent state while the point is found, and the bench current falls off within 0.1 V of its
 # supply, which an ideal source does not; where the bias sits it differs by less than 1e-5.
-SILENT_STATE = ".ic v(xsigdet.y)={vdd} v(xsigdet.present)=0 v(xsigdet.sdb)={vdd} v(sd)=0\n"
+SILENT_OUTPUT = (("y", True), ("present", False), ("sdb", True))
+
+
+def silent_state(instance, output, high):
+    """The .ic line that holds a detector instance's output stage and output net as when silent."""
+    held = [f"v({instance}.{node})={high if level else 0}" for node, level in SILENT_OUTPUT]
+    return ".ic " + " ".join(held + [f"v({output})=0"]) + "\n"
+
+
+SILENT_STATE = silent_state("xsigdet", "sd", "{vdd}")
 BIAS_SOURCE = f"Ibias vbias ibias {ctle_eye.BIAS_CURRENT}"
 SOFT_BIAS = f"Bbias vbias ibias I = {ctle_eye.BIAS_CURRENT} * (1 - exp(-(v(vbias) - v(ibias)) / 0.025))"
 
@@ -191,9 +203,9 @@ def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=Fals
 .options klu
 .tran 1p {stop:.4e} 0 {step:.1e}
 .control
-save time v(sd) v(padp) v(padn) i(Vsigdet)
+save time v(sd) v(padp) v(padn) i(Vsigdet) v(outp) v(outn)
 run
-wrdata {name}.dat v(sd) v(padp) v(padn) i(Vsigdet)
+wrdata {name}.dat v(sd) v(padp) v(padn) i(Vsigdet) v(outp) v(outn)
 let tran_end = time[length(time)-1]
 print tran_end
 .endc
@@ -209,7 +221,7 @@ def noise_deck(corner, header, netlist):
     """
     link = tx.link_levels([0.0], UI, "padp", "padn", ac=1.0)
     text = soft_bias(ctle_eye.front(corner, header, netlist, link))
-    return (text + input_stages(netlist) + WIRE.format(net="sd") + WIRE.format(net="sd_load")
+    return (text + input_stages(netlist) + OUTPUT_LOAD
             + detector("cdr_sigdet_input") + f""".options sparse
 .options rshunt=1e9
 .control
@@ -232,25 +244,30 @@ def load(path):
 
 
 def read_path(path):
+    """Time, sd, the pads' differential, the detector's supply current and its differential input."""
     data = load(path)
-    if data.shape[1] != 8 or data.shape[0] < 2:
-        raise MeasureError(f"{path}: expected time and four vectors, found shape {data.shape}")
-    if not all(np.array_equal(data[:, 0], data[:, k]) for k in (2, 4, 6)):
+    if data.shape[1] != 12 or data.shape[0] < 2:
+        raise MeasureError(f"{path}: expected time and six vectors, found shape {data.shape}")
+    if not all(np.array_equal(data[:, 0], data[:, k]) for k in (2, 4, 6, 8, 10)):
         raise MeasureError(f"{path}: the vectors have different time axes")
     time = data[:, 0]
-    return time, data[:, 1], data[:, 3] - data[:, 5], -data[:, 7]
+    return time, data[:, 1], data[:, 3] - data[:, 5], -data[:, 7], data[:, 9] - data[:, 11]
 
 
 def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=False, sampler_farads=None):
     spice.run_with_steps(folder, case, STEPS, lambda step: path_deck(corner, header, netlist, case, noise_rms, case,
                                                                      step, clocked, sampler_farads))
-    time, sd, pads, current = read_path(folder / f"{case}.dat")
+    time, sd, pads, current, detector_input = read_path(folder / f"{case}.dat")
     first = measure.first_edge(time, pads, EDGE_LEVEL)
-    last = measure.last_edge(time, pads, EDGE_LEVEL)
     if case in PATTERNS:
         # 1010 at 8 GHz passes the edge level at the pads only at its first edge at ff, so the
-        # pattern counts to the end of the run.
-        return {"assert": measure.assert_delay(time, sd, vdd, first, time[-1])}
+        # pattern counts to the end of the run. Its amplitude is read over the run's second half.
+        period = len(PATTERNS[case]) * UI
+        middle = (first + time[-1]) / 2
+        return {"assert": measure.assert_delay(time, sd, vdd, first, time[-1]),
+                "amplitude": measure.pattern_amplitude(time, detector_input, middle,
+                                                       middle + np.floor((time[-1] - middle) / period) * period, period)}
+    last = measure.last_edge(time, pads, EDGE_LEVEL)
     return {
         "assert": measure.assert_delay(time, sd, vdd, first, last),
         "release": measure.release_delay(time, sd, vdd, last),
@@ -270,7 +287,8 @@ def capacitance_deck(header, netlist):
         lines += [f"V{name}p {name}p 0 dc {COMMON_MODE} ac 0.5", f"V{name}n {name}n 0 dc {COMMON_MODE} ac 0.5 180"]
     lines += ["Xsigdet detectorp detectorn nbias vdd 0 sd cdr_sigdet_input", "Xsd_load sd sd_load vdd 0 logic_input",
               "Vclock clock 0 0", "Xsampler samplerp samplern clock q qb vdd 0 cdr_sampler"]
-    lines += [WIRE.format(net=net).strip() for net in ("nbias", "pbias", "vcm", "sd", "sd_load", "q", "qb")]
+    lines += [WIRE.format(net=net).strip() for net in ("nbias", "pbias", "vcm", "q", "qb")]
+    lines += OUTPUT_LOAD.splitlines()
     lines += [".options rshunt=1e9", f".ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}", ".control", "run"]
     lines += [f"let {name}_cap = imag(-i(V{name}p)) / (2 * pi * {CAP_FREQUENCY:g} * 0.5)"
               for name in ("detector", "sampler")]
@@ -316,7 +334,8 @@ def threshold_deck(header, netlist, segments, name, until=None, step=THRESHOLD_S
         lines += [f"Vclock{leg} source{leg} 0 PWL({values})",
                   f"Rsource{leg} source{leg} in{leg} {{{SOURCE_OHMS}*rspread}}"]
     lines += ["Xsigdet inp inn nbias vdd 0 sd cdr_sigdet", "Xsd_load sd sd_load vdd 0 logic_input"]
-    lines += [WIRE.format(net=net).strip() for net in ("inp", "inn", "nbias", "pbias", "vcm", "sd", "sd_load")]
+    lines += [WIRE.format(net=net).strip() for net in ("inp", "inn", "nbias", "pbias", "vcm")]
+    lines += OUTPUT_LOAD.splitlines()
     # At ff a run stopped on ibias, where the bench current meets its diode, until every node had a shunt.
     lines += [SILENT_STATE.strip(), ".options rshunt=1e9", f".tran 1p {stop:.4e} 0 {step:.1e}", ".control"]
     lines += [f"stop when {until}"] if until else []
@@ -408,6 +427,8 @@ def measure_corner(folder, corner, header, netlist, clocked=False):
         "release_held_ns": held["release"] * 1e9,
         "assert_1010_ns": patterns["1010"]["assert"] * 1e9,
         "assert_1100_ns": patterns["1100"]["assert"] * 1e9,
+        "amplitude_1010_mv": patterns["1010"]["amplitude"] * 1e3,
+        "amplitude_1100_mv": patterns["1100"]["amplitude"] * 1e3,
         "threshold_mv": assert_threshold * 1e3,
         "release_threshold_mv": release_threshold * 1e3,
         "hysteresis_mv": (assert_threshold - release_threshold) * 1e3,

@@ -11,7 +11,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ctle_eye
 import sigdet
 from rxbench import mismatch, spice, tx
 from rxbench import sigdet_measure as measure
@@ -39,9 +38,20 @@ RAMP_RATE = 0.5e6
 RAMP_HALF_PERIODS = round((RAMP_HIGH - RAMP_LOW) / RAMP_RATE / sigdet.CLOCK_HALF_PERIOD)
 TAIL = 25e-9
 RELEASE_WINDOW = 20e-9
+
+# 1010 at the die with the highest 1100 threshold
+# A 1010 reaches the detector through the channel as a near sine at 8 GHz, so this ramp is a sine.
+# It runs at twice the 1100 ramp's rate to keep the run short, so it reads a little high (see
+# RAMP_RATE), and it ends on a zero crossing. At 15 ps the nominal cell's threshold at ff read
+# 108.0 mV against 105.4 mV at 5 ps, so it runs at 5 ps.
+SINE_FREQUENCY = 1 / (2 * sigdet.UI)
+SINE_LOW = 50e-3
+SINE_HIGH = 200e-3
+SINE_RATE = 1e6
+SINE_STEPS = (5e-12, 2e-12)
 # On the rectifier detector before this one, 15 ps moved no threshold by more than 0.2 mV against
-# 5 ps on seeds 1 to 20 at tt, and took 0.36 of its CPU. As sd switches, NaN from the models stops
-# some dies with "Timestep too small" (at 10 ps too), so such a run runs again at 5 ps.
+# 5 ps on seeds 1 to 20 at tt, and took 0.36 of its CPU. A die that stops on "Timestep too small"
+# runs again at 5 ps (doc/failures/sigdet-output-nan.md).
 STEPS = (15e-12, 5e-12, 2e-12)
 
 BENCH = """* signal detector mismatch, {name}
@@ -51,7 +61,7 @@ BENCH = """* signal detector mismatch, {name}
 {logic_input}
 Vsupply vdd 0 {{vdd}}
 Vbias_supply vbias 0 {{vdd}}
-Ibias vbias ibias {bias}
+{bias}
 Xbias ibias vdd 0 nbias pbias vcm cdr_bias
 
 {source}
@@ -77,15 +87,17 @@ print tran_end
 .end
 """
 
-OPERATING_POINT = """.control
+OPERATING_POINT = """{setup}.control
 {analysis}
 print all
 .endc
 .end
 """
 # On the rectifier detector the plain operating point converged at every corner and optran failed;
-# on a draft of the continuous-time one it was the other way round at tt.
-OPERATING_POINTS = ("op", "optran 0 0 0 100p 20n 1n\nop")
+# on a draft of the continuous-time one it was the other way round at tt. At ss and ff with
+# 105 C, 0.735 V and passives 1.2 both failed, and a start from the silent output stage worked.
+OPERATING_POINTS = (("", "op"), ("", "optran 0 0 0 100p 20n 1n\nop"),
+                    (sigdet.SILENT_STATE.replace(".ic ", ".nodeset ", 1), "op"))
 
 # nodes of the bench held with the detector's own while a die's operating point is found
 HELD_NODES = ("ibias", "nbias", "pbias", "vcm", "sd", "sd_load")
@@ -113,8 +125,22 @@ class Die:
     release: float | None
 
 
-def stimulus_ramp():
+def stimulus_ramp(pattern="1100"):
+    if pattern == "1010":
+        periods = round((SINE_HIGH - SINE_LOW) / SINE_RATE * SINE_FREQUENCY)
+        return Ramp(LEAD, LEAD + periods / SINE_FREQUENCY, SINE_LOW, SINE_HIGH)
     return Ramp(LEAD, LEAD + RAMP_HALF_PERIODS * sigdet.CLOCK_HALF_PERIOD, RAMP_LOW, RAMP_HIGH)
+
+
+def sine_lines(ramp, common_mode):
+    """Both legs of the ramped 1010 sine, silent outside the ramp."""
+    slope = (ramp.high - ramp.low) / (ramp.cut - ramp.start)
+    lines = ["* 1010 sine, ramped"]
+    for leg, sign in (("p", 1), ("n", -1)):
+        lines.append(f"Bclock{leg} clock{leg} 0 V = {common_mode} + (time > {ramp.start:.6e} ? (time < {ramp.cut:.6e} ? "
+                     f"{sign * 0.5} * ({ramp.low} + {slope:.6e} * (time - {ramp.start:.6e})) * "
+                     f"sin({2 * np.pi * SINE_FREQUENCY:.9e} * (time - {ramp.start:.6e})) : 0) : 0)")
+    return lines
 
 
 def clock_points(ramp, common_mode, sign, stop, half_periods=RAMP_HALF_PERIODS):
@@ -135,26 +161,31 @@ def clock_points(ramp, common_mode, sign, stop, half_periods=RAMP_HALF_PERIODS):
 
 def bench_deck(header, netlist, copy, cell, name, source):
     wires = "\n".join(sigdet.WIRE.format(net=net).strip()
-                      for net in ("inp", "inn", "ibias", "nbias", "pbias", "vcm", "sd", "sd_load"))
+                      for net in ("inp", "inn", "ibias", "nbias", "pbias", "vcm")) + "\n" + sigdet.OUTPUT_LOAD
     return BENCH.format(name=name, header=header, netlist=netlist, copy=copy, logic_input=sigdet.LOGIC_INPUT,
-                        bias=ctle_eye.BIAS_CURRENT, source=source, ohms=sigdet.SOURCE_OHMS, cell=cell, wires=wires)
+                        bias=sigdet.SOFT_BIAS, source=source, ohms=sigdet.SOURCE_OHMS, cell=cell, wires=wires)
 
 
-def die_deck(header, netlist, copy, cell, name, noise_rms, noise_seed, held, step):
+def die_deck(header, netlist, copy, cell, name, noise_rms, noise_seed, held, step, pattern="1100"):
     """The deck of one die, with its stop time and ramp.
 
     The clock is a B source: a PWL source's corners, two a half period, are breakpoints that cut
     the step, and with one the run took 1.2 times the CPU at a 5 ps ceiling and 1.9 times at 20 ps.
     """
-    ramp = stimulus_ramp()
+    ramp = stimulus_ramp(pattern)
     stop = ramp.cut + TAIL
     count = int(np.ceil(stop / sigdet.NOISE_SPACING)) + 1
     noise = measure.noise_points(noise_rms, count, noise_seed)
     noise_time = np.arange(count) * sigdet.NOISE_SPACING
-    clock, lines = ["* 1100 clock, ramped"], ["* CTLE output noise, seeded"]
+    lines = ["* CTLE output noise, seeded"]
     for leg, sign in (("p", 1), ("n", -1)):
-        clock += tx.b_pwl(f"clock{leg}", f"clock{leg} 0", clock_points(ramp, sigdet.COMMON_MODE, sign, stop))
         lines += tx.b_pwl(f"noise{leg}", f"source{leg} clock{leg}", zip(noise_time, sign * noise / 2))
+    if pattern == "1010":
+        clock = sine_lines(ramp, sigdet.COMMON_MODE)
+    else:
+        clock = ["* 1100 clock, ramped"]
+        for leg, sign in (("p", 1), ("n", -1)):
+            clock += tx.b_pwl(f"clock{leg}", f"clock{leg} 0", clock_points(ramp, sigdet.COMMON_MODE, sign, stop))
     hold = ".ic " + " ".join(f"v({node})={value:.6e}" for node, value in held.items())
     deck = (bench_deck(header, netlist, copy, cell, name, "\n".join(clock + lines))
             + TRANSIENT.format(hold=hold, stop=stop, step=step, name=name))
@@ -172,14 +203,14 @@ def silent_state(folder, header, netlist, cell_text):
     cell = "cdr_sigdet_nominal"
     copy = mismatch.mismatch_copy(cell_text, cell, np.random.default_rng(0), 0.0)
     source = "\n".join(f"Vsource{leg} source{leg} 0 {sigdet.COMMON_MODE}" for leg in ("p", "n"))
-    for analysis in OPERATING_POINTS:
+    for setup, analysis in OPERATING_POINTS:
         deck = bench_deck(header, netlist, copy, cell, "silent state", source)
-        deck += OPERATING_POINT.format(analysis=analysis)
+        deck += OPERATING_POINT.format(setup=setup, analysis=analysis)
         try:
             log = spice.run(deck, folder, "silent_state")
             break
         except spice.SimError:
-            if analysis == OPERATING_POINTS[-1]:
+            if (setup, analysis) == OPERATING_POINTS[-1]:
                 raise
     found = spice.measures(log)
     held = {node: value for node, value in found.items() if node in HELD_NODES or node.startswith(DETECTOR_NODES)}
@@ -266,20 +297,25 @@ def describe(die):
 
 # Runs
 
-def run_die(folder, header, netlist, cell_text, vdd, name, sigma, seed, noise_rms, held):
+def run_die(folder, header, netlist, cell_text, vdd, name, sigma, seed, noise_rms, held, pattern="1100"):
     """One die's findings, from a run in its own folder under folder."""
     folder = spice.prepare(Path(folder) / name)
     cell = f"cdr_sigdet_{name}"
     copy = mismatch.mismatch_copy(cell_text, cell, np.random.default_rng(seed), sigma)
     _deck, _stop, ramp = spice.run_with_steps(
-        folder, name, STEPS,
-        lambda step: die_deck(header, netlist, copy, cell, name, noise_rms, NOISE_SEED_OFFSET + seed, held, step))
+        folder, name, SINE_STEPS if pattern == "1010" else STEPS,
+        lambda step: die_deck(header, netlist, copy, cell, name, noise_rms, NOISE_SEED_OFFSET + seed, held, step,
+                              pattern))
     time, sd = sigdet.read_sd(folder / f"{name}.dat")
     return findings(time, sd, vdd, ramp)
 
 
-def dies(folder, corner, header, netlist, seeds=SEEDS):
-    """Each seed's findings at the corner, with the path noise they ran with."""
+def dies(folder, corner, header, netlist, seeds=SEEDS, highest_1010=False):
+    """Each seed's findings at the corner, with the path noise they ran with.
+
+    With highest_1010, the die with the highest 1100 threshold also runs the 1010 ramp, and the
+    third value is its seed and findings.
+    """
     vdd = spice.corner_values(corner)["vdd"]
     folder = spice.prepare(folder)
     cell_text = subcircuit(Path(netlist).read_text(), "cdr_sigdet")
@@ -289,7 +325,16 @@ def dies(folder, corner, header, netlist, seeds=SEEDS):
         found = list(pool.map(
             lambda seed: run_die(folder, header, netlist, cell_text, vdd, f"seed{seed}", SIGMA_ONE_FIN, seed,
                                  noise_rms, held), seeds))
-    return found, noise_rms
+    if not highest_1010:
+        return found, noise_rms, None
+
+    measured = [(die.threshold, seed) for seed, die in zip(seeds, found) if die.threshold is not None]
+    if not measured:
+        raise MeasureError("no die has a 1100 threshold to choose the 1010 die by")
+    seed = max(measured)[1]
+    die = run_die(folder, header, netlist, cell_text, vdd, f"seed{seed}_1010", SIGMA_ONE_FIN, seed, noise_rms,
+                  held, "1010")
+    return found, noise_rms, (seed, die)
 
 
 def statistics(folder, corner, header, netlist, seeds=SEEDS):
@@ -331,19 +376,27 @@ def main():
         cell_text = subcircuit(Path(netlist).read_text(), "cdr_sigdet")
         noise_rms = sigdet.path_noise(folder, corner, header, netlist)
         held = silent_state(folder, header, netlist, cell_text)
-        die = run_die(folder, header, netlist, cell_text, vdd, "nominal", 0.0, seeds[0], noise_rms, held)
-        print(f"nominal: {describe(die)}, cpu {spice.cpu_spent(folder / 'nominal'):.1f} s", file=sys.stderr)
-        if die.threshold is None:
-            raise MeasureError("the nominal cell has no threshold")
-        print(f"threshold_mv = {die.threshold * 1e3:.2f}")
+        for pattern, name in (("1100", "nominal"), ("1010", "nominal_1010")):
+            die = run_die(folder, header, netlist, cell_text, vdd, name, 0.0, seeds[0], noise_rms, held, pattern)
+            print(f"{name}: {describe(die)}, cpu {spice.cpu_spent(folder / name):.1f} s", file=sys.stderr)
+            if die.threshold is None:
+                raise MeasureError(f"the nominal cell has no {pattern} threshold")
+            print(f"threshold_{pattern}_mv = {die.threshold * 1e3:.2f}")
         print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return 0
 
-    found, noise_rms = dies(folder, corner, header, netlist, seeds)
+    found, noise_rms, (highest, pattern) = dies(folder, corner, header, netlist, seeds, highest_1010=True)
     for seed, die in zip(seeds, found):
         print(f"seed {seed}: {describe(die)}, cpu {spice.cpu_spent(folder / f'seed{seed}'):.1f} s", file=sys.stderr)
+    print(f"seed {highest} on 1010: {describe(pattern)}, cpu {spice.cpu_spent(folder / f'seed{highest}_1010'):.1f} s",
+          file=sys.stderr)
     for name, value in summary(found).items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
+    # A die that misses its 1010 assert within the ramp prints no threshold, and the bench says so.
+    print(f"highest_die_1010_seed = {highest}")
+    print(f"highest_die_1010_asserts = {int(pattern.threshold is not None)}")
+    if pattern.threshold is not None:
+        print(f"highest_die_1010_threshold_mv = {pattern.threshold * 1e3:.2f}")
     print(f"noise_rms_mv = {noise_rms * 1e3:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0

@@ -19,7 +19,8 @@ CROSSINGS = [
 ]
 
 # benches of the sign-off set-up, and the design benches of the blocks that have no row of their own
-SIGNOFF_BENCHES = ["ctle_eye", "ctle_offset", "sigdet", "sampler", "sampler_offset", "ring_bands", "clock_phases"]
+SIGNOFF_BENCHES = ["ctle_eye", "ctle_offset", "sigdet", "sigdet_mismatch", "sampler", "sampler_offset", "ring_bands",
+                   "clock_phases"]
 DESIGN_BENCHES = {
     "loop_blocks": "benches/loop_blocks.py",
     "deser": "benches/deser.py",

@@ -52,7 +52,8 @@ Cw_pbias pbias vss {0.15f*wire_scale}
 Cw_vcm vcm vss {0.15f*wire_scale}
 Cw_outp outp vss {0.15f*wire_scale}
 Cw_outn outn vss {0.15f*wire_scale}
-Cw_sig_det sig_det vss {0.15f*wire_scale}
+* 1 fF: sig_det runs from the front end to the logic's synchroniser
+Cw_sig_det sig_det vss {1f*wire_scale}
 Cw_ph0 ph0 vss {0.15f*wire_scale}
 Cw_ph1 ph1 vss {0.15f*wire_scale}
 Cw_ph2 ph2 vss {0.15f*wire_scale}

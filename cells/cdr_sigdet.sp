@@ -5,13 +5,13 @@
 * About 1 uA. The replica's input is the drop across Rcentre and the taps above vb, a fraction
 * of vdd set by resistor ratios. Rcentre equals the taps above vb, so the replica sits at vb as
 * the signal amplifier does.
-Rbottom vss rn {358.2k*rspread}
-* 14.8k: half the 29.6 mV assert reference
-Rcentre rn vb {14.8k*rspread}
-Rrelease vb rrel {2.8k*rspread}
-* 12k: 12 mV more while released
-Rassert rrel rass {12k*rspread}
-Rtop rass vdd {312.2k*rspread}
+Rbottom vss rn {358.5k*rspread}
+* 14.5k: half the 29 mV assert reference
+Rcentre rn vb {14.5k*rspread}
+Rrelease vb rrel {2.74k*rspread}
+* 11.76k: 11.8 mV more while released
+Rassert rrel rass {11.76k*rspread}
+Rtop rass vdd {312.5k*rspread}
 * 10 fF each: hold the taps still when the hysteresis switch moves; without them a run at ff
 * stopped on a time step too small as sd rose
 Chysteresis rass vss {10f*cspread}
@@ -48,14 +48,17 @@ Rloadp vdd ampp {25k*rspread}
 Rloadn vdd ampn {25k*rspread}
 
 * replica amplifier
-* The signal amplifier's current density, so its gain and output common mode track the
-* signal's over the corners; at a quarter of the density the threshold moved from 54 mV at tt
-* to 25 mV at ss. Its offset goes into the threshold at 1.8 times, so it gets 64 fins.
-Nrepp repn rass repsp vss nmos_lvt l=21n nfin=64
-Nrepn repp rn repsn vss nmos_lvt l=21n nfin=64
+* The signal amplifier's loads and degeneration scaled by 64/24, so its gain and output common
+* mode track the signal's over the corners; at a quarter of the current the threshold moved
+* from 54 mV at tt to 25 mV at ss. Its offset goes into the threshold at about twice, the
+* largest share of the spread (5.4 of 9.3 mV at tt with 64 fins), so it gets 128 fins at half
+* the signal pair's density, and weak inversion keeps gm at the current.
+Nrepp repn rass repsp vss nmos_lvt l=21n nfin=128
+Nrepn repp rn repsn vss nmos_lvt l=21n nfin=128
 Rrsourcep repsp reptail {0.56k*rspread}
 Rrsourcen repsn reptail {0.56k*rspread}
-Rrtail reptail vss {5.875k*rspread}
+* 6.74k: the wider pair's gate-source drop is nUt ln 2 lower, and this holds its current
+Rrtail reptail vss {6.74k*rspread}
 Rrloadp vdd repp {9.3k*rspread}
 Rrloadn vdd repn {9.3k*rspread}
 
@@ -65,21 +68,23 @@ Nrectp vdd ampp vsig vss nmos_lvt l=21n nfin=16
 Nrectn vdd ampn vsig vss nmos_lvt l=21n nfin=16
 Rholdsig vsig vss {150k*rspread}
 Choldsig vsig vss {30f*cspread}
-* 48 fins at twice the current: two thirds of the signal side's density, so vrep sits
-* nUt ln 1.5 higher. The signal path compresses less hot than cold, and with matched
-* densities the threshold read 63 mV at ss and 80 mV at ff; this term, which grows with
-* temperature, brings all three corners within 1 mV.
-Nrrectp vdd repp vrep vss nmos_lvt l=21n nfin=48
-Nrrectn vdd repn vrep vss nmos_lvt l=21n nfin=48
+* 44 fins at twice the current: 0.73 of the signal side's density, so vrep sits nUt ln 1.375
+* higher. This term grows with temperature and is sized at tt so that the threshold reads the
+* same at -40 and 105 C; sized at the three corners, where process and temperature move
+* together, it left 5 mV between -40 and 105 C at tt.
+Nrrectp vdd repp vrep vss nmos_lvt l=21n nfin=44
+Nrrectn vdd repn vrep vss nmos_lvt l=21n nfin=44
 Rholdrep vrep vss {75k*rspread}
 Choldrep vrep vss {30f*cspread}
 
 * comparator
 * 1 fin: 4 uA
 Ntail ctail nbias vss vss nmos_lvt l=21n nfin=1
-* 256 fins: each of the four moves the threshold 1.6 to 1.8 mV a mV of its own offset
-Ncompsig x1 vsig ctail vss nmos_lvt l=21n nfin=256
-Ncompref x2 vrep ctail vss nmos_lvt l=21n nfin=256
+* Each of the four moves the threshold 1.6 to 1.8 mV a mV of its own offset, and with the tail
+* they gave 2.7 mV of the spread at tt at 256 fins, so the pair gets 512. The mirror stays at
+* 256: at 512 its leakage at 105 C pulled the threshold 10 mV down at tt.
+Ncompsig x1 vsig ctail vss nmos_lvt l=21n nfin=512
+Ncompref x2 vrep ctail vss nmos_lvt l=21n nfin=512
 Nmirrordiode x1 x1 vdd vdd pmos_lvt l=21n nfin=256
 Nmirror x2 x1 vdd vdd pmos_lvt l=21n nfin=256
 

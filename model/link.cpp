@@ -172,7 +172,8 @@ void Link::clock_logic(bool level)
 {
     detect(t_);
     logic_->set_sig_det(detector_.output(t_));
-    logic_->clk1g(level, deserialiser_.word());
+    bool stuck = scenario_.stuck_at >= 0 && t_ >= scenario_.stuck_at;
+    logic_->clk1g(level, stuck ? scenario_.stuck_word : deserialiser_.word());
     apply_logic();
 }
 

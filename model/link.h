@@ -42,6 +42,8 @@ struct Scenario {
     int band_override = -1;
     double ring_stop = -1;
     double ring_stop_for = 0;
+    double stuck_at = -1;
+    uint16_t stuck_word = 0;
 
     // without it
     int band = 0;

@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <cctype>
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
@@ -49,6 +50,7 @@ logic cases
   --idle T D KIND         idle from T for D (0: to the end), KIND common or held
   --stop-ring T D         ring stopped at T, restarted after D (0: never) or when the logic parks or changes band
   --reset-at T W          reset pulse at T, W long
+  --stuck-data T WORD     des_data held at WORD (hex, such as ffff) from T on; sig_det still sees the TX
   --disable-at T          enable bit cleared at T
   --enable-at T           enable bit set at T
   --sigdet-edges FILE     CSV of sig_det's edges: time and level
@@ -127,6 +129,15 @@ std::string pattern_name(const std::string& option, const std::string& name)
     for (const std::string& known : pattern_names())
         names += (names.empty() ? "" : ", ") + known;
     throw UsageError(option + ": no pattern " + name + " (" + names + ")");
+}
+
+uint16_t data_word(const std::string& option, const std::string& word)
+{
+    bool hex = !word.empty() && word.size() <= 4 &&
+               std::all_of(word.begin(), word.end(), [](unsigned char c) { return std::isxdigit(c); });
+    if (!hex)
+        throw UsageError(option + ": '" + word + "' is not a 16-bit word in hex");
+    return static_cast<uint16_t>(std::stoul(word, nullptr, 16));
 }
 
 int sampler_index(const std::string& name)
@@ -218,6 +229,11 @@ Options parse(int argc, char** argv)
         } else if (option == "--reset-at") {
             double at = args.number(option);
             s.reset_pulses.push_back({at, args.number(option)});
+        } else if (option == "--stuck-data") {
+            s.stuck_at = args.number(option);
+            s.stuck_word = data_word(option, args.value(option));
+            if (!(s.stuck_at >= 0))
+                throw UsageError("--stuck-data: T must not be negative");
         } else if (option == "--disable-at")
             s.enable_writes.push_back({args.number(option), false});
         else if (option == "--enable-at")

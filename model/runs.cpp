@@ -258,6 +258,7 @@ double last_disturbance(const Options& options)
         last = std::max(last, change.from);
     if (s.ring_stop >= 0)
         last = std::max(last, s.ring_stop + s.ring_stop_for);
+    last = std::max(last, s.stuck_at);
     if (options.idle_at >= 0)
         last = std::max(last, options.idle_at + options.idle_for);
     return last;

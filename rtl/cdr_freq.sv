@@ -78,6 +78,7 @@ module cdr_freq (
   localparam logic [5:0]  KINK_OFFSET_UP   = 6'd36;
   localparam logic [6:0]  KINK_SLOPE_UP    = 7'd74;
 
+  // search phases, then the FLL's from F_WINDOW on
   typedef enum logic [3:0] {
     F_IDLE,
     F_SEARCH,
@@ -306,6 +307,8 @@ module cdr_freq (
   wire [2:0]  middle = 3'((low + high) >> 1);
   wire [22:0] trial  = {remainder, quotient[31]};
 
+  wire fll_phase = phase >= F_WINDOW;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase           <= F_IDLE;
@@ -355,12 +358,6 @@ module cdr_freq (
       if (step) begin
         window_done <= 1'b0;
         pump_load   <= 1'b0;
-
-        // The sequencer reads these in its first FLL step, so they must not outlive a run.
-        if (!fll_run) begin
-          in_range <= 1'b0;
-          rail     <= 1'b0;
-        end
 
         case (phase)
           F_IDLE: begin
@@ -438,10 +435,7 @@ module cdr_freq (
 
           // FLL
           F_WINDOW:
-            if (!fll_run) begin
-              measure_request <= 1'b0;
-              phase           <= F_IDLE;
-            end else if (measure_done) begin
+            if (measure_done) begin
               measure_request <= 1'b0;
               count           <= window_count;
               phase           <= F_EVALUATE;
@@ -460,9 +454,7 @@ module cdr_freq (
                 gain_count    <= pump_middle;
               end
             end
-            if (!fll_run) begin
-              phase <= F_IDLE;
-            end else if (magnitude <= IN_RANGE) begin
+            if (magnitude <= IN_RANGE) begin
               have_pump       <= 1'b0;
               measure_request <= 1'b1;
               phase           <= F_WINDOW;
@@ -528,20 +520,15 @@ module cdr_freq (
                 quotient  <= {quotient[30:0], 1'b0};
               end
             end
-          F_PUMP_START:
-            if (!fll_run) begin
-              phase <= F_IDLE;
-            end else begin
-              if (quotient > {22'd0, PUMP_MAX}) pump_length <= PUMP_MAX;
-              else if (quotient == '0) pump_length <= 10'd1;
-              else pump_length <= quotient[9:0];
-              pump_load <= 1'b1;
-              phase     <= F_PUMP;
-            end
+          F_PUMP_START: begin
+            if (quotient > {22'd0, PUMP_MAX}) pump_length <= PUMP_MAX;
+            else if (quotient == '0) pump_length <= 10'd1;
+            else pump_length <= quotient[9:0];
+            pump_load <= 1'b1;
+            phase     <= F_PUMP;
+          end
           F_PUMP:
-            if (!fll_run) begin
-              phase <= F_IDLE;
-            end else if (!pump_load && pump_left == '0) begin
+            if (!pump_load && pump_left == '0) begin
               last_pump       <= pump_length;
               have_pump       <= 1'b1;
               measure_request <= 1'b1;
@@ -551,6 +538,21 @@ module cdr_freq (
           default:
             phase <= F_IDLE;
         endcase
+
+        // A step without fll_run ends the run in any phase, and clears the flags after the case so
+        // that an evaluation in that step leaves none set: in TRACK a run can stop and the next one
+        // start a few steps later, after the PD has moved vctrl, and the sequencer reads the flags
+        // in its first FLL step.
+        if (!fll_run) begin
+          window_done <= 1'b0;
+          in_range    <= 1'b0;
+          rail        <= 1'b0;
+          if (fll_phase) begin
+            measure_request <= 1'b0;
+            pump_load       <= 1'b0;
+            phase           <= F_IDLE;
+          end
+        end
       end
     end
 

@@ -63,6 +63,7 @@ module cdr_logic (
   // blocks
   logic        quiet;
   logic        edgeless;
+  logic        clock_like;
   logic        ref_toggle;
   logic        alive;
   logic        ref_event;
@@ -96,7 +97,8 @@ module cdr_logic (
       .word      (word),
       .word_valid(word_valid),
       .quiet     (quiet),
-      .edgeless  (edgeless)
+      .edgeless  (edgeless),
+      .clock_like(clock_like)
   );
 
   cdr_freq freq (
@@ -130,6 +132,7 @@ module cdr_logic (
       .signal       (signal),
       .quiet        (quiet),
       .edgeless     (edgeless),
+      .clock_like   (clock_like),
       .search_done  (search_done),
       .search_fail  (search_fail),
       .window_done  (window_done),

@@ -1,8 +1,9 @@
 // Wake-up sequencer, stepped at the word rate. It parks vctrl while the bias settles and the
 // band search runs, hands over to the FLL, and enables the phase detector in TRACK until the
-// PRBS7 checker sees a clean run of words. Time-outs count reference ticks, so they hold
-// whatever the ring does. A silent input sends TRACK and LOCKED to IDLE, where the FLL keeps
-// the ring on the reference until the signal is back.
+// PRBS7 checker sees a clean run of words; while the words repeat in TRACK, the FLL runs in
+// the PD's place. Time-outs count reference ticks, so they hold whatever the ring does. A
+// silent input sends TRACK and LOCKED to IDLE, where the FLL keeps the ring on the reference
+// until the signal is back.
 module cdr_seq (
     input  logic       clk,
     input  logic       rst_n,
@@ -12,6 +13,7 @@ module cdr_seq (
     input  logic       signal,
     input  logic       quiet,
     input  logic       edgeless,
+    input  logic       clock_like,
     input  logic       search_done,
     input  logic       search_fail,
     input  logic       window_done,
@@ -123,11 +125,11 @@ module cdr_seq (
     end else if (step) begin
       current <= next;
 
-      // A TRACK attempt only ages while the PD may run, or while the words repeat with no edge at
-      // all. A host's clock pattern (1010, 1100) keeps pd_en low and would otherwise use up the
-      // attempts, but a stuck data path must still end in FAIL.
+      // A TRACK attempt only ages while the signal is steady and the words are not a clock
+      // pattern's. A host's 1010 or 1100 keeps pd_en low and would otherwise use up the attempts,
+      // but a data path stuck at any other word, 0f0f as well as ffff, must still end in FAIL.
       if (next != current) timer <= '0;
-      else if (ref_event && (current != TRACK || (signal && signal_steady && !(quiet && !edgeless)))
+      else if (ref_event && (current != TRACK || (signal && signal_steady && !(quiet && clock_like)))
                && timer != '1)
         timer <= timer + 11'd1;
 
@@ -140,15 +142,19 @@ module cdr_seq (
       if (current != TRACK || word_error || quiet) clean_words <= '0;
       else if (clean_words != LOCK_WORDS) clean_words <= clean_words + 7'd1;
 
+      // An edgeless word counts as errored, since the checker passes the all-zeros word of a
+      // stuck data path and LOCKED would hold with pd_en low.
       if (current != LOCKED) loss <= '0;
-      else if (word_error) loss <= loss >= LOSS_LIMIT ? loss : loss + LOSS_ERROR;
+      else if (word_error || edgeless) loss <= loss >= LOSS_LIMIT ? loss : loss + LOSS_ERROR;
       else if (loss != '0) loss <= loss - 8'd1;
 
       // outputs
+      // Repeated words in TRACK run the FLL, so that vctrl doesn't drift on the filter's leak. The
+      // PD waits a step after the FLL stops, because the FLL's pump runs a cycle past fll_run.
       search_run <= next == BAND_SEARCH;
-      fll_run    <= next == FLL || next == IDLE;
+      fll_run    <= next == FLL || next == IDLE || (next == TRACK && quiet);
       vctrl_rst  <= next == RESET || next == BIAS_WAIT || next == BAND_SEARCH || next == FAIL;
-      pd_allowed <= next == TRACK || next == LOCKED;
+      pd_allowed <= next == LOCKED || (next == TRACK && !quiet && !fll_run);
       lock       <= next == LOCKED;
       cal_fail   <= next == FAIL;
     end

@@ -114,6 +114,51 @@ def test_fll_run_that_fails_has_no_windows():
         measure.fll_windows(measure.read_trace(trace_text(COLD[:3])))
 
 
+def test_state_visits_in_order():
+    trace = measure.read_trace(trace_text(COLD))
+    assert measure.state_visits(trace) == [0, 2, 3, 4, 5]
+    assert measure.state_visits(trace, 1.0e-6, 4.0e-6) == [3, 4]
+    # a state left and entered again is two visits
+    again = COLD + [(5.5, 4, 3, 0, 0.36, 0.36, 0, 1, 2), (6.0, 3, 3, 0, 0.36, 0.36, 0, 0, 2),
+                    (6.5, 4, 3, 0, 0.36, 0.36, 0, 1, 3), (7.0, 7, 3, 0, 0.35, 0.35, 0, 0, 3)]
+    assert measure.state_visits(measure.read_trace(trace_text(again)), 4.5e-6) == [5, 4, 3, 4, 7]
+    with pytest.raises(LogicMeasureError, match="no trace rows"):
+        measure.state_visits(trace, 6e-6)
+
+
+def test_fll_pumps_in_a_span():
+    trace = measure.read_trace(trace_text(COLD))
+    # two pumps start after the 1.0 us row, the second of them after the 2.0 us row
+    assert measure.fll_pumps(trace, 1.0e-6, 3.0e-6) == 2
+    assert measure.fll_pumps(trace, 2.0e-6) == 1
+    assert measure.fll_pumps(trace, 3.0e-6) == 0
+    assert measure.fll_pumps(trace, 0.15e-6, 1.9e-6) == 0
+    with pytest.raises(LogicMeasureError, match="no trace rows"):
+        measure.fll_pumps(trace, 2.1e-6, 2.9e-6)
+
+
+def test_longest_span_of_a_mask():
+    trace = measure.read_trace(trace_text(COLD))
+    # FLL from 1.0 us to the TRACK row at 4.0 us, the band search from 0.2 us to 1.0 us
+    assert measure.longest_span(trace, trace["state"] == 3) == pytest.approx(3.0e-6)
+    assert measure.longest_span(trace, trace["state"] == 2) == pytest.approx(0.8e-6)
+    # a run that reaches the span's end stops at its last row
+    assert measure.longest_span(trace, trace["state"] == 3, 0, 2.5e-6) == pytest.approx(1.0e-6)
+    assert measure.longest_span(trace, trace["lock"] == 1) == pytest.approx(0.5e-6)
+    assert measure.longest_span(trace, trace["state"] == 7) == 0
+    with pytest.raises(LogicMeasureError, match="no trace rows"):
+        measure.longest_span(trace, trace["state"] == 3, 6e-6)
+
+
+def test_count_error_of_a_window_from_vcap():
+    p = measure.read_parameters(BANDS)
+    rows = [(0.1, 4, 3, 0, 0.7, 0.35, 0, 1, 0), (0.2, 4, 3, 0, 0.35, 0.7, 0, 1, 0), (0.3, 4, 4, 0, 0.35, 0.35, 0, 1, 0)]
+    trace = measure.read_trace(trace_text(rows))
+    # band 3 is on the target at 0.35 V and 12 % above it at 0.7 V, band 4 10 % above band 3
+    assert measure.count_error(p, trace) == pytest.approx([0, 0.12 * 1024, 0.1 * 1024])
+    assert measure.count_error(p, trace, "vctrl") == pytest.approx([0.12 * 1024, 0, 0.1 * 1024])
+
+
 def test_lock_held_to_the_end():
     trace = measure.read_trace(trace_text(COLD))
     assert measure.lock_held(trace, 4.5e-6)

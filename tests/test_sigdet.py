@@ -300,6 +300,27 @@ def test_soft_bias_takes_the_one_bench_current():
         sigdet.soft_bias("no bench current here\n")
 
 
+def test_pattern_amplitude_is_half_the_peak_to_peak():
+    period = 125e-12
+    time = np.arange(0.0, 4e-9, 1e-12)
+    wave = 0.09 * np.sin(2 * np.pi * time / period) + 0.002 * np.cos(2 * np.pi * time / 1e-9)
+    wave[(time > 1.0e-9) & (time < 1.001e-9)] += 0.05
+    assert measure.pattern_amplitude(time, wave, 0.5e-9, 3.5e-9, period) == pytest.approx(0.09, abs=1e-3)
+    with pytest.raises(MeasureError):
+        measure.pattern_amplitude(time, wave, 3.8e-9, 4.1e-9, period)
+    with pytest.raises(MeasureError):
+        measure.pattern_amplitude(time, wave, 1e-9, 1.1e-9, period)
+
+
+def test_path_run_reads_six_vectors(tmp_path):
+    path = tmp_path / "run.dat"
+    rows = [[t, 0.1, t, 0.6, t, 0.4, t, -2e-5, t, 0.55, t, 0.5] for t in (0.0, 1e-12)]
+    path.write_text("\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+    time, sd, pads, current, detector_input = sigdet.read_path(path)
+    assert pads == pytest.approx([0.2, 0.2]) and current == pytest.approx([2e-5, 2e-5])
+    assert detector_input == pytest.approx([0.05, 0.05])
+
+
 def test_unreadable_run_fails(tmp_path):
     path = tmp_path / "run.dat"
     path.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")

@@ -135,3 +135,20 @@ def test_ramp_runs_from_low_to_high():
     assert ramp.amplitude(ramp.cut) == pytest.approx(bench.RAMP_HIGH)
     rate = (ramp.high - ramp.low) / (ramp.cut - ramp.start)
     assert rate == pytest.approx(bench.RAMP_RATE, rel=1e-3)
+
+
+def test_sine_ramp_ends_on_a_zero_crossing():
+    ramp = bench.stimulus_ramp("1010")
+    periods = (ramp.cut - ramp.start) * bench.SINE_FREQUENCY
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+    assert ramp.amplitude(ramp.start) == pytest.approx(bench.SINE_LOW)
+    assert ramp.amplitude(ramp.cut) == pytest.approx(bench.SINE_HIGH)
+    assert bench.SINE_FREQUENCY == pytest.approx(8e9)
+
+
+def test_sine_legs_are_opposite_and_silent_outside_the_ramp():
+    ramp = bench.Ramp(start=1e-9, cut=2e-9, low=20e-3, high=100e-3)
+    legs = bench.sine_lines(ramp, 0.5)
+    assert len(legs) == 3 and legs[1].startswith("Bclockp clockp 0 V = 0.5 + (time > 1.000000e-09 ?")
+    assert "0.5 * (" in legs[1] and "-0.5 * (" in legs[2]
+    assert legs[1].count(": 0") == 2

@@ -192,6 +192,43 @@ def fll_windows(trace, after=-np.inf):
     return int(pulses[end] - pulses[first]) + 1
 
 
+def state_visits(trace, start=-np.inf, end=np.inf):
+    """States in the order the trace visits them over [start, end], each once a visit."""
+    state = trace["state"][trace.between(start, end)].astype(int)
+    if not state.size:
+        raise LogicMeasureError(f"no trace rows between {start * 1e6:.3f} and {end * 1e6:.3f} us")
+    return [int(code) for k, code in enumerate(state) if k == 0 or code != state[k - 1]]
+
+
+def fll_pumps(trace, start, end=np.inf):
+    """FLL pumps that start after the first row in [start, end] and by its last row."""
+    pulses = trace["fll_pulses"][trace.between(start, end)]
+    if not pulses.size:
+        raise LogicMeasureError(f"no trace rows between {start * 1e6:.3f} and {end * 1e6:.3f} us")
+    return int(pulses[-1] - pulses[0])
+
+
+def longest_span(trace, mask, start=-np.inf, end=np.inf):
+    """Longest time that mask holds row after row in [start, end]: from a run's first row to the row
+    that ends it, or to the last row in the span."""
+    rows = trace.between(start, end)
+    if not rows.any():
+        raise LogicMeasureError(f"no trace rows between {start * 1e6:.3f} and {end * 1e6:.3f} us")
+    held = np.asarray(mask)[rows]
+    time = trace.time[rows]
+    longest = 0.0
+    begin = None
+    for k in range(time.size):
+        if held[k] and begin is None:
+            begin = time[k]
+        elif not held[k] and begin is not None:
+            longest = max(longest, time[k] - begin)
+            begin = None
+    if begin is not None:
+        longest = max(longest, time[-1] - begin)
+    return float(longest)
+
+
 def lock_held(trace, since):
     """True when the lock flag is set in every row from `since` to the end, and there is such a row."""
     rows = trace.time >= since
@@ -301,6 +338,17 @@ def ring_frequency(parameters, band, vctrl, scale=1.0, kvco_scale=1.0):
 def target_frequency(parameters):
     """Ring frequency that puts 8 clk1g cycles in a reference cycle."""
     return 32 * parameters["ref_hz"]
+
+
+def count_error(parameters, trace, column="vcap"):
+    """Each row's count error of a 128-tick FLL window (a count is 0.1 %) at the ring frequency that
+    a column gives in the row's band. vcap leaves out the step that a pump puts on vctrl through R."""
+    band = trace["band"].astype(int)
+    frequency = np.zeros(band.size)
+    for code in np.unique(band):
+        rows = band == code
+        frequency[rows] = ring_frequency(parameters, int(code), trace[column][rows])
+    return 1024 * (frequency / target_frequency(parameters) - 1)
 
 
 def parked_counts(parameters, scale=1.0, kvco_scale=1.0, ticks=32):

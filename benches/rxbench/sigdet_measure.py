@@ -158,3 +158,18 @@ def mean_power(time, current, vdd, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     drawn = np.interp(grid, time, current)
     return float(vdd * np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def pattern_amplitude(time, differential, start, stop, period):
+    """Peak differential of a repeating pattern: the median over whole periods in [start, stop] of
+    half the peak-to-peak."""
+    time, (differential,) = checked(time, differential)
+    if not (period > 0 and time[0] <= start and stop <= time[-1] and stop - start >= 2 * period):
+        raise MeasureError("the pattern window lies outside the run or holds fewer than two periods")
+    halves = []
+    for begin in np.arange(start, stop - period + period * 1e-9, period):
+        inside = (time >= begin) & (time < begin + period)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError("a pattern period holds fewer than four time points")
+        halves.append((differential[inside].max() - differential[inside].min()) / 2)
+    return float(np.median(halves))

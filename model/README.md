@@ -58,4 +58,4 @@ Relock locks, idles 50 µs with the band kept (`--idle-length`), and sends PRBS7
 
 The replay runs without the logic: offsets, noise and random jitter off, FLL pumps off, vcap = vctrl at t = 0, pd_en low until `--pd-enable-at`, and the ring's phase 0 at `--first-phase0`. Data sample 4n + k is d(k) of ring cycle n counted from that instant.
 
-The logic cases take these knobs on `lock`: `--ring-scale`, `--kvco-scale` (each band's slope about vdd/2), `--c-scale`, `--silent-until`, `--zero-offset d0..e3`, `--band-override B`, `--idle T D common|held` (prints the vctrl excursion and pd_en_off_ns, the time from the idle's start to pd_en low), `--stop-ring T D` (the ring restarts after D, or when the logic parks vctrl or changes band), `--reset-at T W`, `--disable-at T`, `--enable-at T`, `--vcap`, `--sigdet-edges FILE` for a CSV of sig_det's edges, `--tx-bits FILE` for a CSV of every TX bit, and `--trace FILE` for a CSV of time, state, band, count error (of a 128-cycle window, from the ring's present frequency), vctrl, vcap, lock, pd_en and the FLL pulses so far. Every run takes `--pattern NAME` (prbs7, 1010 or 1100 from the start; prbs7 by default), `--pattern-at T NAME` (that pattern from T on, from its first bit, any number of times), and `--sigdet-threshold V` in place of sigdet_threshold. On `lock`, a pattern change counts as a knob, so lock_after_us is from the last one. `cdr_model` without arguments lists every option.
+The logic cases take these knobs on `lock`: `--ring-scale`, `--kvco-scale` (each band's slope about vdd/2), `--c-scale`, `--silent-until`, `--zero-offset d0..e3`, `--band-override B`, `--idle T D common|held` (prints the vctrl excursion and pd_en_off_ns, the time from the idle's start to pd_en low), `--stop-ring T D` (the ring restarts after D, or when the logic parks vctrl or changes band), `--reset-at T W`, `--stuck-data T WORD` (des_data held at the hex WORD from T on, a stuck data path behind the pads and the detector, which still see the TX), `--disable-at T`, `--enable-at T`, `--vcap`, `--sigdet-edges FILE` for a CSV of sig_det's edges, `--tx-bits FILE` for a CSV of every TX bit, and `--trace FILE` for a CSV of time, state, band, count error (of a 128-cycle window, from the ring's present frequency), vctrl, vcap, lock, pd_en and the FLL pulses so far. Every run takes `--pattern NAME` (prbs7, 1010 or 1100 from the start; prbs7 by default), `--pattern-at T NAME` (that pattern from T on, from its first bit, any number of times), and `--sigdet-threshold V` in place of sigdet_threshold. On `lock`, a pattern change or a stuck data path counts as a knob, so lock_after_us is from the last one. `cdr_model` without arguments lists every option.
