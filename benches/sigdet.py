@@ -29,7 +29,9 @@ DATA_BITS = prbs.PERIOD
 # Clock patterns whose period divides the ring's, sent from silence; the detector is not clocked,
 # so no ring phase enters its decision.
 PATTERNS = {"1010": [1.0, -1.0], "1100": [1.0, 1.0, -1.0, -1.0]}
-PATTERN_BITS = 64
+# A pattern runs for the rows' 20 ns and 2 ns more, and its run stops once sd is up. With 64 bits
+# the 1010 run at ss with -40 C ended 3.5 ns after the first edge with sd still low.
+PATTERN_BITS = 352
 # The release window is the 20 ns requirement and 2 ns more, so a late release is measured.
 TAIL = 22e-9
 # A data edge at the CTLE input is where the pad differential passes half the TX's level
@@ -196,6 +198,7 @@ def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=Fals
     lines = ["* CTLE output noise, seeded"]
     lines += tx.b_pwl("noisep", "outp ctlep", zip(noise_time, noise / 2))
     lines += tx.b_pwl("noisen", "outn ctlen", zip(noise_time, -noise / 2))
+    until = f"stop when v(sd) > {0.9 * spice.corner_values(corner)['vdd']:.6g}\n" if case in PATTERNS else ""
     deck = (front(corner, header, netlist, tx.b_link(levels, UI, stop), clocked, sampler_farads) + "\n".join(lines) + "\n" + detector()
             + f"""* The operating point at ff (-40 C) does not converge without a shunt on every node, as in
 * the lane. 1 Gohm on the detector's 1 Mohm gate nodes moves them 0.2 mV, alike on both.
@@ -204,7 +207,7 @@ def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=Fals
 .tran 1p {stop:.4e} 0 {step:.1e}
 .control
 save time v(sd) v(padp) v(padn) i(Vsigdet) v(outp) v(outn)
-run
+{until}run
 wrdata {name}.dat v(sd) v(padp) v(padn) i(Vsigdet) v(outp) v(outn)
 let tran_end = time[length(time)-1]
 print tran_end
@@ -256,7 +259,8 @@ def read_path(path):
 
 def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=False, sampler_farads=None):
     spice.run_with_steps(folder, case, STEPS, lambda step: path_deck(corner, header, netlist, case, noise_rms, case,
-                                                                     step, clocked, sampler_farads))
+                                                                     step, clocked, sampler_farads),
+                         stops=case in PATTERNS)
     time, sd, pads, current, detector_input = read_path(folder / f"{case}.dat")
     first = measure.first_edge(time, pads, EDGE_LEVEL)
     if case in PATTERNS:

@@ -195,7 +195,7 @@ module cdr_logic (
   assign vctrl_rst = park || stopped;
 
   // No flop after the synchroniser, so pd_en falls within two cycles of sig_det or a repeated
-  // word. It rises 64 cycles after sig_det does.
+  // word. It rises 64 cycles after sig_det does, and in TRACK a step after the FLL stops.
   assign pd_en = pd_allowed && signal && signal_steady && !quiet && !stopped;
 
   assign lock     = locked;

@@ -69,7 +69,7 @@ The band search is a binary search on whether a band's count lies above the targ
 
 The FLL pumps fll_up or fll_dn between windows for a time proportional to the count error. Its gain, Kvco over C, spreads by about three over the corners, so the first pump is a fixed 1.2 clk1g cycles a count and the count change it causes gives the gain for the next pump (a secant step). Because the ring's f(vctrl) flattens away from mid-range, a pump that carries on outwards is stretched for the part past the curve's bend, whose place follows from the measured gain, and a pump that comes back is shortened by 1/64 (`doc/failures/fll-secant-curve.md`). A window within ±1 count is in range. A pump that moves the count by less than one count while the error is eight or more means vctrl sits at a rail, which ends in FAIL outside IDLE.
 
-In TRACK pd_en is high while the synchronised sig_det is high and no two successive words are equal. It drops within two clk1g cycles of either and comes back after four words with transitions. LOCKED follows 64 error-free words, and each errored word then adds 16 to a score that each clean word takes 1 off; at 128 the lane goes back to TRACK. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det has been steadily high, except while the words repeat with edges, so a host's clock pattern (1010 or 1100) can't use up the attempts while a stuck data path (all ones or zeros) still fails, and the third failed attempt ends in FAIL. A repeated word never counts toward the 64 clean words, since the PRBS7 checker passes all zeros. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure, and it goes back to TRACK once sig_det has been high for 64 cycles and a window was in range. Clearing and setting the enable bit leaves FAIL.
+In TRACK pd_en is high while the synchronised sig_det is high and no two successive words are equal. It drops within two clk1g cycles of either and comes back after four words with transitions. LOCKED follows 64 error-free words, and each errored word then adds 16 to a score that each clean word takes 1 off; at 128 the lane goes back to TRACK. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det has been steadily high, except while the words repeat with edges every 4 bits, as a host's clock pattern (1010 or 1100) gives at any sampling phase, so such a pattern can't use up the attempts while a data path stuck at any other word still fails, and the third failed attempt ends in FAIL. While the words repeat in TRACK the FLL runs in the PD's place, and the PD comes back a step after it stops, so a long clock pattern leaves the ring on the reference. A repeated word never counts toward the 64 clean words, and in LOCKED a word with no edge counts as errored, since the PRBS7 checker passes all zeros. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure, and it goes back to TRACK once sig_det has been high for 64 cycles and a window was in range. Clearing and setting the enable bit leaves FAIL.
 
 ## Link model
 
