@@ -310,13 +310,13 @@ def run_die(folder, header, netlist, cell_text, vdd, name, sigma, seed, noise_rm
     return findings(time, sd, vdd, ramp)
 
 
-def dies(folder, corner, header, netlist, seeds=SEEDS, highest_1010=False):
+def dies(folder, corner, header, netlist, seeds=SEEDS, highest_1010=False, vdd=None):
     """Each seed's findings at the corner, with the path noise they ran with.
 
     With highest_1010, the die with the highest 1100 threshold also runs the 1010 ramp, and the
-    third value is its seed and findings.
+    third value is its seed and findings. vdd is the corner's unless a crossing gives its own.
     """
-    vdd = spice.corner_values(corner)["vdd"]
+    vdd = vdd or spice.corner_values(corner)["vdd"]
     folder = spice.prepare(folder)
     cell_text = subcircuit(Path(netlist).read_text(), "cdr_sigdet")
     noise_rms = sigdet.path_noise(folder, corner, header, netlist)
@@ -350,10 +350,12 @@ def main():
                         help="outside sign-off: one run of the cell without delvtrand, to set the ramp against "
                              "the bisection of benches/sigdet.py")
     parser.add_argument("--netlist", type=Path, help="outside sign-off: cells to use instead of every cell under cells/")
-    parser.add_argument("--out", type=Path, help="run folder instead of build/sigdet_mismatch/<corner>/")
+    parser.add_argument("--out", type=Path, help="run folder instead of build/sigdet_mismatch/<corner and crossing>/")
     parser.add_argument("--runs", type=int, default=spice.RUNS_AT_ONCE,
                         help=f"ngspice runs at once, at most (default {spice.RUNS_AT_ONCE})")
+    spice.add_crossing_options(parser)
     args = parser.parse_args()
+    given, tag = spice.crossing(args)
 
     signoff = bool(os.environ.get("SIGNOFF_DIR"))
     if signoff and (args.samples or args.nominal or args.netlist or args.out):
@@ -365,14 +367,14 @@ def main():
     if signoff:
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        folder = args.out.resolve() if args.out else spice.ROOT / "build" / "sigdet_mismatch" / corner
+        folder = args.out.resolve() if args.out else spice.ROOT / "build" / "sigdet_mismatch" / tag
     folder = spice.prepare(folder)
-    header = spice.header_path(folder, corner)
+    header = spice.crossed_header(folder, corner, given)
+    vdd = given.get("vdd", spice.corner_values(corner)["vdd"])
     netlist = args.netlist.resolve() if args.netlist else spice.netlist_path(folder)
     seeds = range(1, args.samples + 1) if args.samples else SEEDS
 
     if args.nominal:
-        vdd = spice.corner_values(corner)["vdd"]
         cell_text = subcircuit(Path(netlist).read_text(), "cdr_sigdet")
         noise_rms = sigdet.path_noise(folder, corner, header, netlist)
         held = silent_state(folder, header, netlist, cell_text)
@@ -385,7 +387,7 @@ def main():
         print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return 0
 
-    found, noise_rms, (highest, pattern) = dies(folder, corner, header, netlist, seeds, highest_1010=True)
+    found, noise_rms, (highest, pattern) = dies(folder, corner, header, netlist, seeds, highest_1010=True, vdd=vdd)
     for seed, die in zip(seeds, found):
         print(f"seed {seed}: {describe(die)}, cpu {spice.cpu_spent(folder / f'seed{seed}'):.1f} s", file=sys.stderr)
     print(f"seed {highest} on 1010: {describe(pattern)}, cpu {spice.cpu_spent(folder / f'seed{highest}_1010'):.1f} s",
