@@ -33,7 +33,7 @@ RAMP_LOW = 25e-3
 RAMP_HIGH = 115e-3
 # The detector needs a few ns near its threshold, so a fast ramp reads high. On a draft of the cell
 # at tt the ramp asserted at 65.0 mV at 0.5 mV/ns, 66.6 at 1 and 69.3 at 2, against 63.5 mV from
-# the bisection of benches/sigdet.py; on the cell as it stands, at 67.5 mV against 64.5.
+# the bisection of benches/sigdet.py; on the cell as it stands, at 67.9 mV against 64.5 at tt.
 RAMP_RATE = 0.5e6
 RAMP_HALF_PERIODS = round((RAMP_HIGH - RAMP_LOW) / RAMP_RATE / sigdet.CLOCK_HALF_PERIOD)
 TAIL = 25e-9

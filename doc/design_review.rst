@@ -110,7 +110,7 @@ The plan was reviewed before design work began, a second review of the plan foll
    * - 20
      - Plan review, finding 18. A weak-inversion rectifier's threshold follows kT/q (45.5 mV at ff, 75.5 at ss), and sizing it up for mismatch would have cost the CTLE's load and the energy budget.
      - Serious, sigdet rows, ctle_eye, energy
-     - The threshold is a resistor ratio of vdd through the replica, and the replica's follower runs at two thirds of the signal side's density, a term of nUt ln 1.5 that cancels what is left of the signal path's temperature dependence. Each input loads the CTLE with less than a sampler, and the block stays near the plan's 0.05 mW.
+     - The threshold is a resistor ratio of vdd through the replica, and the replica's follower runs at 0.73 of the signal side's density, a term of nUt ln 1.375 that cancels what is left of the signal path's temperature dependence at tt (row 23). Each input loads the CTLE with less than a sampler, and the block stays near the plan's 0.05 mW.
      - The sigdet bench at every corner (threshold_mv, input_cap_ff against sampler_cap_ff, power_uw), the mismatch bench's mean at every corner, and ctle_eye_ss, sampler_resolve_ss and the lane's energy at every corner with the new detector as load.
    * - 21
      - Plan review, finding 19. Comparators clocked on one ring phase alias with 1100 and 1010, whose period divides the ring's, and a both-signs rule drops sig_det on good data after lock.
@@ -120,13 +120,13 @@ The plan was reviewed before design work began, a second review of the plan foll
    * - 22
      - Review of the detector. At ss process with -40 °C (0.665 V, passives 1.2), 20 seeds give a threshold of 60.2 mV with a sigma of 10.6 mV, and mean - 3 sigma is 28.3 mV, below 30. At ff with 105 °C and 0.665 V it is 31.4 mV.
      - Serious, sigdet window at a crossed corner
-     - Open. The sigma (9.3 to 10.6 mV) has to come down to about 8 mV, with more fins on the comparator, the replica pair and the replica's follower, or gain ahead of the rectifier.
-     - The sigdet_mismatch bench at the three corners (mean - 3 sigma 34 to 37 mV there). The crossed corners are not yet in its sweep.
+     - Mismatch on one group of devices at a time, with the same 20 seeds at tt, gave 5.4 mV of spread from the replica pair, 3.0 from the signal followers, 2.7 from the comparator's pair, mirror and tail, 2.3 from the signal pair and 2.3 from the replica's followers. The replica pair now has 128 fins at half the signal pair's density, with its tail resistor raised to hold its current, and the comparator's pair has 512 fins; at 512 the mirror's leakage at 105 °C pulled the threshold 10 mV down, so it stays at 256. The sigma at tt fell from 9.3 to 7.9 mV.
+     - The sigdet_mismatch bench at the three corners: mean - 3 sigma 41.4, 34.2 and 45.3 mV at tt, ss and ff, sigma 7.9, 8.7 and 8.0 mV (CI run on 1d56164). It now runs in ``make crossed-corners``: at ss with -40 °C, the review's case, mean - 3 sigma is 33.0 mV with a sigma of 9.0 mV, and 33.0 to 42.5 mV over the four crossings (``doc/corners.md``).
    * - 23
      - Review of the detector. The replica follower's nUt ln 1.5 was sized where process, temperature, spread and supply move together. One at a time, -40 to 105 °C raises the nominal threshold 1.3 to 4.5 mV, rspread 0.8 to 1.2 lowers it 3.7 to 4.5 mV, and 0.665 to 0.735 V raises it 2.0 to 4.3 mV: 60.6 to 68.4 mV over the crossings against 63.6 to 67.1 mV at the three corners.
      - Moderate
-     - Open. The follower's offset should be set from a temperature sweep at fixed process, spread and supply, and the amplifiers' current, (vb - Vgs)/R, made independent of rspread.
-     - The sigdet bench at the three corners; a crossed-corner sweep of the detector is not built.
+     - Partly fixed. The follower's term is now set at tt, 0.7 V and nominal passives: the nominal cell reads 66.0, 67.9 and 65.6 mV at -40, 27 and 105 °C on the mismatch bench's ramp (``python3 benches/sigdet_mismatch.py --nominal --corner tt --temp T``). The three corners now spread wider, 60.5, 64.5 and 69.5 mV at ss, tt and ff on the sigdet bench, because the wider replica pair tracks the signal pair's current less closely with the supply: over 24 crossings of process, -40 and 105 °C, 0.665 and 0.735 V and passives at 0.8 and 1.2, the nominal ramp threshold spans 61.6 to 72.5 mV, against 62.7 to 72.8 mV before, with 6 to 7 mV from the supply and 3 to 4 mV from the passives. In these runs rspread and cspread moved together, so the coupling's share (4 fF against the amplifier's gate) is not separated from the amplifiers' current. Open: the supply and passive terms.
+     - The sigdet bench at the three corners (CI run on 1d56164) and at the four crossings of ``doc/corners.md``; the 24-crossing span was run with the mismatch bench's functions alone on the nominal cell and is not a make target.
    * - 24
      - Review of the TRACK rule. With the timer frozen on every quiet word, des_data stuck at ffff or cccc with sig_det high waited in TRACK for 100 µs with neither lock nor cal_fail, where the code before ended in FAIL at 7.65 µs.
      - Serious, a dead data path never fails
@@ -144,14 +144,14 @@ The plan was reviewed before design work began, a second review of the plan foll
      - The logic bench's case clock_pattern_fll: 1100 for 6 µs (5.8 FLL windows) after lock, never IDLE or FAIL, 3 FLL pumps, the ring out of the FLL's hold for at most 1.15 µs against a limit of 2.27 µs (5.6 µs on the logic before the change), relock 0.14 µs after PRBS7 (``python3 benches/logic.py`` on 411ae5a). At tt the filter's leak moves the ring about one count a millisecond, so the pumps in the case answer PD bursts (row 32); the review's model runs with a leak 7.7 times the ff, 105 °C figure held the ring within 9 counts over 100 µs, against 21 before.
    * - 27
      - Review of the detector. The 1010 threshold over mismatch is not measured. At ff a 1010 clock at the detector's input needs 88.5 mV against 67.5 mV for 1100, and a die at 80.5 mV for 1100 needs 110.5 mV (ff) and 120.5 mV (ss) for 1010, against about 173 and 189 mV that 1010 brings through the channel.
-     - Moderate, margin 1.25 to 1.35 at the worst die
-     - Open. A 1010 ramp in the mismatch bench, or the pattern rows at the extreme seeds.
-     - sigdet_assert_1010 and sigdet_assert_1100 on the nominal cell at the three corners.
+     - Moderate, a host that starts with 1010 at a crossed corner
+     - The mismatch bench runs an 8 GHz sine ramp on the die with the highest 1100 threshold, and the sigdet bench prints the 1010 pattern's peak at the detector's input through the channel. At the three corners that die asserts at 131.8, 127.2 and 131.2 mV against 198, 187 and 171 mV, margins of 1.50, 1.47 and 1.30 (CI run on 1d56164). Over the crossings the margins are 1.25, 1.20 and 1.74, and at ss with the passives at 0.8 the channel and CTLE bring only 100 mV where that die needs 113 mV, so such a die waits for other data when a host starts with 1010. The detector's amplifier pole near 5 GHz makes 1010 need about 1.6 times the amplitude of 1100; raising it costs gain, and with it the spread of row 22. Open at that crossing.
+     - highest_die_1010_threshold_mv in the sigdet_mismatch bench and amplitude_1010_mv in the sigdet bench, at the three corners and in ``make crossed-corners``.
    * - 28
      - Review of the detector. At ff with 105 °C (0.735 V, passives 0.8) it draws 60.4 µW silent, against the plan's 0.05 mW; 48.8 µW at the locked ff.
      - Minor
-     - Open, with row 23: the amplifiers' current follows 1/rspread and temperature.
-     - The sigdet bench's power_uw at the three corners; no row holds it.
+     - Open: the amplifiers' current follows 1/rspread and temperature. The wider replica pair keeps its current, and the detector draws 38.1, 32.0 and 47.9 µW at tt, ss and ff.
+     - The sigdet bench's power_uw at the three corners (CI run on 1d56164) and at the four crossings; no row holds it, and the review's case, ff with 105 °C, 0.735 V and passives at 0.8, is none of those crossings and was not run again.
    * - 29
      - Review of the detector. The design document's detector paragraph, a comment in the sigdet bench and several cell comments described earlier versions of the cell.
      - Minor, documents

@@ -15,7 +15,7 @@ This is the receive lane of a retimer's host port: a 16 Gb/s NRZ quarter-rate ba
 
 ## Results
 
-The figures come from the CI run of `.ci/run` on a clean clone of b617f7d (HOME empty, eight cores), whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
+The figures come from the CI run of `.ci/run` on a clean clone of 1d56164 (HOME empty, eight cores), whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -26,7 +26,7 @@ The figures come from the CI run of `.ci/run` on a clean clone of b617f7d (HOME 
 | lane_prbs | 0 errors | 0, 0, 0 errors | lane, tt, ss, ff, transistors |
 | lane_bits | at least 254 bits | 256, 256, 256 bits | lane, tt, ss, ff, transistors |
 | energy_tt | at most 1.2 pJ/bit | 0.164 pJ/bit | lane, tt, transistors |
-| margin_agreement | at most 20 % | 0.68, 0.58, 9.54 % | lane, tt, ss, ff, model against transistors |
+| margin_agreement | at most 20 % | 0.35, 0.13, 6.28 % | lane, tt, ss, ff, model against transistors |
 | ctle_eye_ss | at least 80 mV | 345.3 mV | ctle_eye, ss, 127 bits, transistors |
 | sampler_resolve_ss | at most 60 ps | 44.9 ps | sampler, ss, transistors |
 | sampler_offset | at most 20 mV | 15.7, 17.2, 14.7 mV | sampler_offset, tt, ss, ff, 30 seeds each, sigma 4.8, 5.2, 4.6 mV, transistors |
@@ -36,35 +36,35 @@ The figures come from the CI run of `.ci/run` on a clean clone of b617f7d (HOME 
 | relock | at most 2 µs | 0.206, 0.206, 0.206 µs | model relock, the worse of the two idles, tt, ss, ff, model |
 | cold_lock | at most 20 µs | 4.62, 4.59, 4.67 µs | model lock, tt, ss, ff, model |
 | logic_bench | 0 failures | 0 failures | logic, tt, model |
-| logic_cases | at least 6 cases | 15 cases | logic, tt, model |
+| logic_cases | at least 6 cases | 17 cases | logic, tt, model |
 | logic_reset | 0 outputs | 0 outputs | logic, Icarus |
 | cold_lock_stretch (stretch) | at most 5 µs | 4.62, 4.59, 4.67 µs | model lock, tt, ss, ff, model |
-| jtol_stretch (stretch) | at least 0.3 UIpp | 11.1, 8.0, 16.0 UIpp | model jtol, tt, ss, ff, model estimate |
+| jtol_stretch (stretch) | at least 0.3 UIpp | 11.3, 7.9, 16.0 UIpp | model jtol, tt, ss, ff, model estimate |
 | ber_estimate (stretch) | at most -12 | -271, -123, -758 | model jtol, tt, ss, ff, model estimate |
 | held_band (the project's) | 0 % | 0, 0, 0 % | ring_bands, tt, ss, ff, transistors |
-| sigdet_assert (the project's) | at most 20 ns | 1.74, 1.79, 1.58 ns | sigdet, tt, ss, ff, transistors |
-| sigdet_assert_1010, _1100 (the project's) | at most 20 ns | 2.61, 3.06, 2.20 and 1.86, 1.94, 1.66 ns | sigdet, tt, ss, ff, each pattern through the channel from silence, transistors |
-| sigdet_release (the project's) | at most 20 ns | 9.25, 11.8, 6.48 ns | sigdet, tt, ss, ff, the worse of two silent inputs, transistors |
-| sigdet_threshold_min, _max (the project's) | 30 to 100 mV | 64.5, 63.5, 67.5 mV | sigdet, tt, ss, ff, transistors |
-| sigdet_hysteresis (the project's) | at least 5 mV | 14, 10, 17 mV | sigdet, tt, ss, ff, transistors |
+| sigdet_assert (the project's) | at most 20 ns | 1.94, 1.98, 1.75 ns | sigdet, tt, ss, ff, transistors |
+| sigdet_assert_1010, _1100 (the project's) | at most 20 ns | 2.99, 3.31, 2.62 and 2.07, 2.13, 1.85 ns | sigdet, tt, ss, ff, each pattern through the channel from silence, transistors |
+| sigdet_release (the project's) | at most 20 ns | 9.68, 12.59, 6.70 ns | sigdet, tt, ss, ff, the worse of two silent inputs, transistors |
+| sigdet_threshold_min, _max (the project's) | 30 to 100 mV | 64.5, 60.5, 69.5 mV | sigdet, tt, ss, ff, transistors |
+| sigdet_hysteresis (the project's) | at least 5 mV | 14, 11, 17 mV | sigdet, tt, ss, ff, transistors |
 | sigdet_mismatch_silent, _assert, _release (the project's) | 0 dies each | 0, 0, 0 dies each | sigdet_mismatch, tt, ss, ff, 20 seeds each, transistors |
-| sigdet_mismatch_threshold_min (the project's) | at least 30 mV | 36.2, 34.1, 37.2 mV | sigdet_mismatch, tt, ss, ff, mean - 3 sigma, sigma 9.30, 9.69, 9.47 mV, transistors |
-| sigdet_mismatch_threshold_max (the project's) | at most 100 mV | 92.0, 92.2, 94.1 mV | sigdet_mismatch, tt, ss, ff, mean + 3 sigma, transistors |
+| sigdet_mismatch_threshold_min (the project's) | at least 30 mV | 41.4, 34.2, 45.3 mV | sigdet_mismatch, tt, ss, ff, mean - 3 sigma, sigma 7.89, 8.65, 7.99 mV, transistors |
+| sigdet_mismatch_threshold_max (the project's) | at most 100 mV | 88.7, 86.1, 93.3 mV | sigdet_mismatch, tt, ss, ff, mean + 3 sigma, transistors |
 | ctle_offset_recovery (the project's) | at most 200 ns | 95.5, 137.4, 61.9 ns | ctle_offset, tt, ss, ff, transistors |
 | ctle_offset_wander (the project's) | at most 20 mV | 5.54, 4.05, 7.77 mV | ctle_offset, tt, ss, ff, transistors |
 | energy_budget (the project's) | at most 0.25 pJ/bit | 0.164, 0.121, 0.228 pJ/bit | lane, tt, ss, ff, transistors |
 
 The rows with doubled wire loads are printed beside these: the lane keeps 0 errors at every corner with wire_scale 2 and draws 0.166 pJ/bit at tt, the eye at ss is 346.8 mV, the sampler resolves in 50.3 ps at ss, the phase spacing at ss is 2.99 ps and the band reach 0 %. `doc/wire_loads.md` gives every margin at wire_scale 1 and 2 from the run on 80f9225. The five rows of the logic's OpenROAD flow are not measured yet and stand in `signoff/pending`.
 
-Relock is the worse of two idles of 50 µs. After an idle with the TX at its common mode the model relocks in 0.198, 0.206 and 0.206 µs at tt, ss and ff. After one with the TX held at one level, the module's coupling capacitors hold the whole level, and the CTLE's input high-pass (0.5 pF and 80 kΩ a side, 41 ns at tt) takes it out ahead of the input pair, so the model relocks in 0.206, 0.206 and 0.198 µs. The signal detector, not word activity, lets the logic enable the PD, and the model takes its measured threshold and delays.
+Relock is the worse of two idles of 50 µs. After an idle with the TX at its common mode the model relocks in 0.206 µs at tt, ss and ff. After one with the TX held at one level, the module's coupling capacitors hold the whole level, and the CTLE's input high-pass (0.5 pF and 80 kΩ a side, 41 ns at tt) takes it out ahead of the input pair, so the model relocks in 0.206 µs as well. The signal detector, not word activity, lets the logic enable the PD, and the model takes its measured threshold and delays.
 
-The signal detector amplifies each input after AC coupling, holds the larger output's peak, and compares it with a replica of the same chain driven by a DC reference that a resistor divider takes from vdd (`doc/design.md`). It is not clocked, so 1010 and 1100, whose period divides the ring's, assert it like data. Over the specification's mismatch (delvtrand of 15 mV/sqrt(nfin) on every device, 20 seeds, one slow 1100 ramp a die with the path's noise) no die asserts while silent or fails to assert or release at any of the three corners, and its threshold is 64.1 ± 9.3, 63.1 ± 9.7 and 65.7 ± 9.5 mV (one sigma) at tt, ss and ff. The ramp reads about 3 mV above the bisection of the sigdet bench on the nominal cell. An independent review found the window short at a crossed corner (mean - 3 sigma 28.3 mV at ss with -40 °C) and four other open points, in `doc/design_review.rst`, rows 22 to 28. The logic bench runs the idle cases with the threshold at its mean - 3 sigma and mean + 3 sigma at tt (36.2 and 91.9 mV from `make model-params`), and a case where the host sends 1010 and then 1100 after lock.
+The signal detector amplifies each input after AC coupling, holds the larger output's peak, and compares it with a replica of the same chain driven by a DC reference that a resistor divider takes from vdd (`doc/design.md`). It is not clocked, so 1010 and 1100, whose period divides the ring's, assert it like data. Over the specification's mismatch (delvtrand of 15 mV/sqrt(nfin) on every device, 20 seeds, one slow 1100 ramp a die with the path's noise) no die asserts while silent or fails to assert or release at any of the three corners, and its threshold is 65.1 ± 7.9, 60.1 ± 8.7 and 69.3 ± 8.0 mV (one sigma) at tt, ss and ff. The ramp reads about 3 mV above the bisection of the sigdet bench on the nominal cell. The die with the highest threshold asserts on a ramped 8 GHz sine at 131.8, 127.2 and 131.2 mV, against 198, 187 and 171 mV of 1010 at the detector's input through the channel. A review had found the window short at a crossed corner (mean - 3 sigma 28.3 mV at ss with -40 °C); with a wider replica pair and comparator pair it is 33.0 mV there, and at least 33.0 mV at the four crossings of `doc/corners.md`. Still open are the threshold's supply term, the power at ff with 105 °C, and, at ss with the passives at 0.8, a high-threshold die that needs 113 mV of 1010 where the channel brings 100 mV (`doc/design_review.rst`, rows 23, 27 and 28). The logic bench runs the idle cases with the threshold at its mean - 3 sigma and mean + 3 sigma at tt (41.4 and 88.7 mV from `make model-params`), a case where the host sends 1010 and then 1100 after lock, a 6 µs 1100 after lock during which the FLL holds the ring, and a data path stuck at ffff, 0000 and 0f0f, which ends in FAIL.
 
 The BER estimates and the jitter tolerance assume 0.5 ps rms of random jitter at the TX, 0.25 ps rms a period in the ring, and the samplers' noise from `.noise` (1.53, 2.06 and 1.32 mV rms at tt, ss and ff). The model decides without the TX's jitter and the samplers' noise and takes a Gaussian tail of both at each data sample, so the BER is an estimate and not a count. Jitter tolerance is the largest sinusoidal jitter at 10 MHz whose estimate stays at or below 1e-12. The lane on transistors is noiseless and compares 256 bits, which proves no low error rate.
 
-The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.381 V at tt, band 4 at 0.328 V at ss and band 3 at 0.305 V at ff. pd_en rises 1.5 ns into the run, and the lane compares the 16 words that follow the first eight after it. The loop starts from an arbitrary phase, and eight words were the fewest after which the margin held within the spread of the later windows at tt, ss and ff from the model's start codes; six, as before, fell 17 mV short at tt (`doc/failures/lane-settle-acquisition.md`). Its smallest sampling margin is 163.8, 152.8 and 133.6 mV at tt, ss and ff, against 162.7, 151.9 and 146.4 mV in the model's replay of the same bits, and 163.0, 148.0 and 132.9 mV with wire_scale 2. sig_det rose 2.35, 2.39 and 2.19 ns into the run and stayed high over the compared bits at every corner. The lane draws 0.164, 0.121 and 0.228 pJ/bit at tt, ss and ff, within the plan's 0.25 pJ/bit, which the project's row energy_budget now holds at every corner. The ring was scaled to three quarters of its width for it, with the same band map, and draws 1.46, 1.12 and 1.94 mW at 4 GHz (ring_bands, `doc/design.md`, Energy); the CTLE takes 1.39 mW at ff against 0.87 mW at tt, because its replica-biased tail grows as 1/rspread (`benches/ctle/design.py`).
+The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.381 V at tt, band 4 at 0.328 V at ss and band 3 at 0.305 V at ff. pd_en rises 1.5 ns into the run, and the lane compares the 16 words that follow the first eight after it. The loop starts from an arbitrary phase, and eight words were the fewest after which the margin held within the spread of the later windows at tt, ss and ff from the model's start codes; six, as before, fell 17 mV short at tt (`doc/failures/lane-settle-acquisition.md`). Its smallest sampling margin is 163.3, 152.5 and 137.8 mV at tt, ss and ff, against 163.8, 152.3 and 146.5 mV in the model's replay of the same bits, and 166.6, 142.9 and 133.8 mV with wire_scale 2. sig_det rose 2.55, 2.58 and 2.36 ns into the run and stayed high over the compared bits at every corner. The lane draws 0.164, 0.121 and 0.228 pJ/bit at tt, ss and ff, within the plan's 0.25 pJ/bit, which the project's row energy_budget now holds at every corner. The ring was scaled to three quarters of its width for it, with the same band map, and draws 1.46, 1.12 and 1.94 mW at 4 GHz (ring_bands, `doc/design.md`, Energy); the CTLE takes 1.39 mW at ff against 0.87 mW at tt, because its replica-biased tail grows as 1/rspread (`benches/ctle/design.py`).
 
-The loop's proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at tt, ss and ff, and R·C / T_ring is 12.8, 18.4 and 8.2 (lane bench at the lock point, parameters from transistors). The ring holds its band over temperature (`doc/design.md`), with 4.0 GHz in band 3 at tt and ff and band 4 at ss. Cold lock takes 4.62, 4.59 and 4.67 µs on the model, over the plan's 3.2 to 4.2 µs at every corner but within the 5 µs stretch row, because the model's FLL takes three windows at every corner (the model's lock log). At ss it took two before this run, for 3.45 µs. The cheaper ring table moved the point of band 4 at 0.1 V by 0.10 % at ss, and the model on this run's ss parameters with the old ring table put back locks in 3.45 µs in two windows, so the FLL's window count turns on a 0.1 % change of the ring (`doc/failures/fll-window-ring-table.md`). In the logic bench, the FLL takes two windows at tt and three with the ss and ff gains from 6.3 % off.
+The loop's proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at tt, ss and ff, and R·C / T_ring is 12.8, 18.4 and 8.2 (lane bench at the lock point, parameters from transistors). The ring holds its band over temperature (`doc/design.md`), with 4.0 GHz in band 3 at tt and ff and band 4 at ss. Cold lock takes 4.62, 4.59 and 4.67 µs on the model, over the plan's 3.2 to 4.2 µs at every corner but within the 5 µs stretch row, because the model's FLL takes three windows at every corner (the model's lock log). At ss it took two before this run, for 3.45 µs. The cheaper ring table moved the point of band 4 at 0.1 V by 0.10 % at ss, and the model on this run's ss parameters with the old ring table put back locks in 3.45 µs in two windows, so the FLL's window count turns on a 0.1 % change of the ring (`doc/failures/fll-window-ring-table.md`). In the logic bench it takes three windows at tt, and three with the ss and ff gains 6.3 % off.
 
 ## Plots
 
@@ -79,30 +79,30 @@ The loop's proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at
 
 ## Speed
 
-`.ci/run` on a clean clone of b617f7d took 46.7 minutes (2800 s) on the eight cores with nothing else running: 2517 s for the spec group and 216 s for the three faults, the rest for the installs, the unit tests and the model's build. That is 1.7 minutes over the 45 we aim at. The runs on b659d54 and 40f7a83, before the signal detector's mismatch bench, took 40.8 and 36.4 minutes. The mismatch bench (555, 714 and 1108 CPU s) comes after every locked row in the rows' order, so its three runs started 31 to 33 minutes in, as the lanes at wire_scale 1 ended, and the one at ff was the last run of the spec group to end, 43 minutes in. The commits after b617f7d change only the README and documents under `doc/`.
+`.ci/run` on a clean clone of 1d56164 took 40.6 minutes (2435 s) on the eight cores with nothing else running: 2179 s for the spec group and 192 s for the three faults, the rest for the installs, the unit tests and the model's build. The run on b617f7d took 46.7 minutes, 1.7 over the 45 we aim at, because most dies of the signal detector's mismatch bench stopped on NaN from the models as sd switched and ran again at a shorter step (555, 714 and 1108 CPU s; `doc/failures/sigdet-output-nan.md`). With sd's route to the logic loaded as in the lane, 59 of the 60 dies ran once at 15 ps and one at ff ran again at 5 ps, and the bench took 288, 281 and 339 CPU s with its 1010 run. It still comes after every locked row in the rows' order, so its runs started 29 to 31 minutes in and ended 36 to 37 minutes in, with the last lane at wire_scale 2. The commits after 1d56164 change only documents and one comment in `benches/sigdet_mismatch.py`.
 
 The lanes set the pace. Each transistor lane simulates 25.65 ns (pd_en at 1.5 ns, eight words to acquire, sixteen compared) at about 47 to 56 CPU seconds a nanosecond, and nothing in it can be shared between runs. So every bench but the lane runs at nice 10, and sign-off keeps 16 runs going at once (`-j 16` in the Makefile): the lanes keep their cores, the other runs share what is left, and they take the whole machine once the lanes end. In the run on b659d54 the lanes at wire_scale 1 reached their transients 4 to 5 minutes in and those at wire_scale 2 8 to 13 minutes in, since they come later in the rows' order, and the last of them ended about 39 minutes in. Starting every run at once was slower (`doc/failures/ci-all-runs-at-once.md`).
 
 Each bench keeps up to four ngspice runs going at once (`RUNS_AT_ONCE` in `benches/rxbench/spice.py`). The link characterisation runs its parts side by side, so a lane bench reaches its transistor lane 2.5 to 4 minutes in. The characterisation's ring table runs in four parts, and the held samplers of its pulse and signal-detector runs and the ring's buffered loads (sampler clock pins and divider inputs) stand as capacitances measured in a short run of the same bench at the same corner. This moved the ring table by 0.101 % at most, the pulse response by 0.23 % of its peak and the detector's delays by 0.07 %. ring_bands runs its tables and start-ups in parallel parts, and its held-band tables only on the bands that can hold 4.0 GHz at each end of the temperature range, with a check that no other band could. Its frequencies moved by 0.037 % at most, its clock rise and fall times by 3 to 5 %. The figures each change moved are in the failure notes `ring-parts-first-window.md`, `ring-step-ff-solver.md`, `sigdet-threshold-stop.md`, `fll-window-ring-table.md` and `lane-settle-acquisition.md` under `doc/failures/`.
 
-CPU seconds of each run in the CI run on b617f7d, as each bench printed them (`cpu_s`, or for the lane and model benches the characterisation's and the transistor lane's own figures):
+CPU seconds of each run in the CI run on 1d56164, as each bench printed them (`cpu_s`, or for the lane and model benches the characterisation's and the transistor lane's own figures):
 
 | Bench | tt | ss | ff | tt ×2 | ss ×2 | ff ×2 |
 |---|---|---|---|---|---|---|
 | channel | 3 |  |  |  |  |  |
-| lane | 447 + 1270 | 433 + 1210 | 560 + 1358 | 424 + 1246 | 385 + 1194 | 428 + 1307 |
-| model | 423 | 398 | 556 |  |  |  |
-| ring_bands | 365 | 369 | 394 | 327 | 331 | 351 |
-| clock_phases | 410 | 356 | 476 |  | 316 |  |
-| ctle_eye |  | 202 |  |  | 192 |  |
-| sampler |  | 31 |  |  | 30 |  |
-| sampler_offset | 82 | 92 | 85 |  |  |  |
-| ctle_offset | 78 | 78 | 78 |  |  |  |
-| sigdet | 211 | 218 | 259 |  |  |  |
-| sigdet_mismatch | 555 | 714 | 1108 |  |  |  |
-| logic | 38 |  |  |  |  |  |
+| lane | 428 + 1172 | 411 + 1104 | 580 + 1271 | 397 + 1109 | 346 + 1047 | 377 + 1175 |
+| model | 382 | 362 | 494 |  |  |  |
+| ring_bands | 335 | 342 | 362 | 311 | 302 | 336 |
+| clock_phases | 349 | 310 | 416 |  | 300 |  |
+| ctle_eye |  | 190 |  |  | 172 |  |
+| sampler |  | 32 |  |  | 24 |  |
+| sampler_offset | 89 | 94 | 89 |  |  |  |
+| ctle_offset | 68 | 70 | 70 |  |  |  |
+| sigdet | 192 | 195 | 190 |  |  |  |
+| sigdet_mismatch | 288 | 281 | 339 |  |  |  |
+| logic | 39 |  |  |  |  |  |
 
-A ×2 column is wire_scale 2, and a lane cell gives the characterisation and then the transistor lane. In the faults group, vi_swap runs the model bench at the three corners (characterisation 361, 365 and 484 CPU s, cold lock 100 µs, so cold_lock fails), sampler_precharge the sampler bench at ss (27 CPU s, resolve 250 ps) and logic_timeout the logic bench (142 CPU s, 13 failures).
+A ×2 column is wire_scale 2, and a lane cell gives the characterisation and then the transistor lane. In the faults group, vi_swap runs the model bench at the three corners (characterisation 338, 319 and 431 CPU s, cold lock 100 µs, so cold_lock fails), sampler_precharge the sampler bench at ss (28 CPU s, resolve 250 ps) and logic_timeout the logic bench (129 CPU s, 15 failures).
 
 CPU seconds move by 10 to 30 % with the load on the machine, and the lanes' by up to 50 % between a lane run alone and one among the others. The link model simulates about 3.3e5 to 5.0e5 bits a CPU second (`cdr_model` lock, relock and jtol at tt, each printing its own rate), so a 100 µs run takes a few CPU seconds.
 
@@ -115,7 +115,7 @@ CPU seconds move by 10 to 30 % with the load on the machine, and the lanes' by u
 
 `.ci/run` installs what the tests use and calls `make test`. The project needs the `signoff` command on the machine, with ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verilator 5.046, Icarus Verilog 13 and Yosys with `read_slang`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Other targets: `make model` (the link model), `make link-model` (the model bench alone), `make logic` (the logic bench), `make model-params` (regenerates `model/tt.params`, with the detector's threshold at mean ± 3 sigma from the mismatch bench at tt, about 17 CPU minutes and 14 minutes of wall time), `make rtl-check` (Yosys, no latch), `make reset-test` (Icarus), `make logic-smoke` (the logic around a behavioural ring in Icarus, a design aid), `make lane-behavioural` (every block behavioural, from `benches/behavioural/`), `make lane-corners` (ss and ff), one target for each block bench (`channel`, `ring-bands`, `ctle-eye`, `sampler`, `sampler-offset`, `loop-blocks`, `deser`, each with `CORNER=`), `make tables` (the gm/ID and delay tables in `doc/tables/`), `make plots`, and two sweeps outside CI whose results are recorded in `doc/`: `make crossed-corners` (each block's shortest bench at the crossed corners, `doc/corners.md`) and `make wire-loads` (every margin at wire_scale 1 and 2 at tt, ss and ff, `doc/wire_loads.md`).
+Other targets: `make model` (the link model), `make link-model` (the model bench alone), `make logic` (the logic bench), `make model-params` (regenerates `model/tt.params`, with the detector's threshold at mean ± 3 sigma from the mismatch bench at tt; on 411ae5a its characterisation took 349 CPU s), `make rtl-check` (Yosys, no latch), `make reset-test` (Icarus), `make logic-smoke` (the logic around a behavioural ring in Icarus, a design aid), `make lane-behavioural` (every block behavioural, from `benches/behavioural/`), `make lane-corners` (ss and ff), one target for each block bench (`channel`, `ring-bands`, `ctle-eye`, `sampler`, `sampler-offset`, `loop-blocks`, `deser`, each with `CORNER=`), `make tables` (the gm/ID and delay tables in `doc/tables/`), `make plots`, and two sweeps outside CI whose results are recorded in `doc/`: `make crossed-corners` (each block's shortest bench at the crossed corners, `doc/corners.md`) and `make wire-loads` (every margin at wire_scale 1 and 2 at tt, ss and ff, `doc/wire_loads.md`).
 
 ## Layout of the tree
 

@@ -17,15 +17,25 @@ Figures as each bench printed them, in its own units (`build/crossed_corners/`).
 
 ring_bands, clock_phases and the deser bench ran on the ring of the energy change (6b2202f) with the benches of 80f9225; the others ran on the same cells before it, since the ring is in none of them.
 
+The signal detector's rows, and those of its mismatch bench, ran again on the detector of 1d56164 (`python3 benches/sweeps.py crossed --bench sigdet sigdet_mismatch`); amplitude_1010_mv is the 1010 pattern's peak at the detector's input through the channel, and highest_die_1010_threshold_mv the 1010 threshold of the die with the highest 1100 threshold of the 20, on a ramped 8 GHz sine.
+
 | Bench | Figure | ss_cold | ff_hot_low_supply | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
 | ctle_eye | eye_height_mv | 416.78 | 227.07 | 497.79 | 172.39 |
 | ctle_offset | recovery_ns | 138.217 | 62.386 | 135.009 | 62.793 |
 | ctle_offset | prbs_wander_mv | 4.285 | 7.543 | 5.058 | 7.348 |
-| sigdet | assert_ns | 0.27 | 0.40 | 0.08 | 1.76 |
-| sigdet | release_ns | 16.63 | 7.37 | 16.93 | 6.57 |
-| sigdet | threshold_mv | 56.50 | 65.50 | 45.50 | 76.50 |
-| sigdet | hysteresis_mv | 19.00 | 25.00 | 20.00 | 27.00 |
+| sigdet | assert_ns | 2.61 | 1.71 | 1.75 | 2.76 |
+| sigdet | release_ns | 14.31 | 6.20 | 14.34 | 5.57 |
+| sigdet | threshold_mv | 59.50 | 61.50 | 65.50 | 62.50 |
+| sigdet | hysteresis_mv | 16.00 | 10.00 | 18.00 | 10.00 |
+| sigdet | assert_1010_ns | 4.66 | 2.80 | 2.98 | 6.17 |
+| sigdet | amplitude_1010_mv | 234.58 | 132.88 | 328.76 | 100.11 |
+| sigdet_mismatch | silent_asserts | 0 | 0 | 0 | 0 |
+| sigdet_mismatch | missed_asserts | 0 | 0 | 0 | 0 |
+| sigdet_mismatch | missed_releases | 0 | 0 | 0 | 0 |
+| sigdet_mismatch | threshold_low3_mv | 33.00 | 33.25 | 42.47 | 33.64 |
+| sigdet_mismatch | threshold_high3_mv | 87.05 | 89.16 | 89.12 | 91.04 |
+| sigdet_mismatch | highest_die_1010_threshold_mv | 186.97 | 110.60 | 188.59 | 113.26 |
 | sampler | resolve_ps | 40.07 | 31.47 | 28.27 | 42.78 |
 | sampler_offset | offset_3sigma_mv | 15.264 | 18.488 | 14.666 | 17.853 |
 | ring_bands | band_error_pct | 0 | 0 | 0 | 0 |
@@ -43,12 +53,16 @@ ring_bands, clock_phases and the deser bench ran on the ring of the energy chang
 
 ## What failed
 
-No block stopped working and no figure missed its row at any crossing. The closest are the signal detector's release after a held level, 16.6 ns at ss and -40 °C and 16.9 ns at ff with the passives at 1.2 against 20 ns (its coupling's RC is longest there), the sampler offset at ff, 105 °C and 0.665 V, 18.5 mV against 20 mV, and the eye at ss with the passives at 0.8, 172 mV against 80 mV.
+No block stopped working and no figure missed its row at any crossing. The closest are the signal detector's release after a held level, 14.3 ns at ss and -40 °C and at ff with the passives at 1.2 against 20 ns (its coupling's RC is longest there), its threshold at mean - 3 sigma over mismatch, 33.0 mV at ss and -40 °C against 30 mV, the sampler offset at ff, 105 °C and 0.665 V, 18.5 mV against 20 mV, and the eye at ss with the passives at 0.8, 172 mV against 80 mV.
 
-Three benches failed on their own set-up before they gave figures, and each was mended and run again:
+Four benches failed on their own set-up before they gave figures, and each was mended and run again:
+
+- The sigdet bench ran each clock pattern for 64 bits, 4 ns, and at ss with -40 °C and at ss with the passives at 0.8 the detector asserted on 1010 later than that (4.66 and 6.17 ns). A pattern now runs to the rows' 20 ns and stops once sd is up.
 
 - The deser bench forces each of the divider's four start states with `.ic`. With the slave nodes alone forced, state 10 found no first time point at ss and -40 °C, and with the masters added, state 11 found none at ss with the passives at 0.8. Every node of both flops is now forced, keeper stacks included, and all four states run at every crossing (`doc/failures/deser-operating-point.md`).
 - clock_phases retuned a mismatched seed by the frequency ratio that it showed at the nominal band; in another band that ratio need not hold, and one seed at ff ran 16 % slow. Each seed is now measured at its chosen band and vctrl and retuned there (`doc/failures/phases-seed-frequency.md`).
 - ring_bands at ff with the passives at 1.2 found the ring, at band 0, 0.1 V and 105 °C in its held-band part, still starting 1.94 ns into the run, after its first window had opened. A ring that starts late now runs once more with its windows moved past its start.
+
+At ss with the passives at 0.8 the channel and CTLE bring only 100 mV of 1010 to the detector, and the die with the highest threshold of the 20 needs 113 mV of a 1010 sine, so from silence such a die would wait for other data; this is open in `doc/design_review.rst`, row 27.
 
 The ring's start-up is not a row. The slowest start in the main table was 1.49 ns, at ff with the passives at 1.2, while the sequencer waits 0.2 µs (25 reference ticks) in BIAS_WAIT before its band search.

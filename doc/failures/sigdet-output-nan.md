@@ -19,4 +19,4 @@ We ran the 20 dies of that run at ff, one deck each at 15 ps, with one change at
 
 The output inverter switches sd, and the logic input behind it switches its own output. Each of those two nets carried only 0.15 fF of wire, and the models went NaN in some Newton steps across their edges. Sweeps of one device over ±30 V in DC and ±300 V in a transient gave no NaN, so we did not find the expression that fails.
 
-sd runs from the front end to the logic's synchroniser, farther than the local nets that 0.15 fF stands for, and the synchroniser's input stage drives more than its own drain. The lane's cell now gives sig_det 1 fF of wire. The sigdet benches load sd with that route and put 1 fF on the logic input's output, and the lane bench does the same for its logic input. With that load all 60 dies ran at 15 ps in one deck each, and the mismatch bench at ff took 291 CPU seconds. Against the same dies in the CI run, no die's threshold moved by more than 0.5 mV and no release by more than 0.01 ns. At ff the sigdet bench's figures did not move, except the hysteresis, which went from 17 to 18 mV, one step of its search.
+sd runs from the front end to the logic's synchroniser, farther than the local nets that 0.15 fF stands for, and the synchroniser's input stage drives more than its own drain. The lane's cell now gives sig_det 1 fF of wire. The sigdet benches load sd with that route and put 1 fF on the logic input's output, and the lane bench does the same for its logic input. With that load all 60 dies of the CI run's decks ran at 15 ps in one deck each, and the mismatch bench at ff took 291 CPU seconds. On the wider detector that followed (rows 22 and 23 of `doc/design_review.rst`), 59 of the 60 dies of the CI run on 1d56164 ran at 15 ps, and one at ff stopped and ran again at 5 ps. Against the same dies in the CI run, no die's threshold moved by more than 0.5 mV and no release by more than 0.01 ns. At ff the sigdet bench's figures did not move, except the hysteresis, which went from 17 to 18 mV, one step of its search.
