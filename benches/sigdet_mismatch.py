@@ -42,8 +42,8 @@ RELEASE_WINDOW = 20e-9
 # 1010 at the die with the highest 1100 threshold
 # A 1010 reaches the detector through the channel as a near sine at 8 GHz, so this ramp is a sine.
 # It runs at twice the 1100 ramp's rate to keep the run short, so it reads a little high (see
-# RAMP_RATE), and it ends on a zero crossing. At 15 ps the nominal cell's threshold at ff read
-# 108.0 mV against 105.4 mV at 5 ps, so it runs at 5 ps.
+# RAMP_RATE), and it ends on a zero crossing. At 15 ps the nominal cell before the wider replica
+# pair read 108.0 mV at ff against 105.4 mV at 5 ps, so it runs at 5 ps.
 SINE_FREQUENCY = 1 / (2 * sigdet.UI)
 SINE_LOW = 50e-3
 SINE_HIGH = 200e-3
