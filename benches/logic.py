@@ -365,6 +365,15 @@ def threshold_end(bench, case, key, seeds):
     idle_relocks(bench, case, seeds, "--sigdet-threshold", threshold)
 
 
+def locked_before(case, trace, at, label):
+    """Checks a cold lock within the limit and before at, held to at, and returns its time or None."""
+    cold = measure.first_time(trace, trace["lock"] == 1)
+    case.check(cold is not None and cold <= min(COLD_LOCK_LIMIT, at), f"no cold lock before {label}")
+    if cold is not None:
+        case.check(np.all(trace["lock"][trace.between(cold, at)] == 1), f"lock flag drops before {label}")
+    return cold
+
+
 def pattern_change(bench, case):
     options = []
     for at, name in PATTERNS:
@@ -374,10 +383,8 @@ def pattern_change(bench, case):
     first, resume = PATTERNS[0][0], PATTERNS[-1][0]
     state = trace["state"]
 
-    cold = measure.first_time(trace, trace["lock"] == 1)
-    case.check(cold is not None and cold <= min(COLD_LOCK_LIMIT, first), "no cold lock before the patterns")
+    cold = locked_before(case, trace, first, "the patterns")
     if cold is not None:
-        case.check(np.all(trace["lock"][trace.between(cold, first)] == 1), "lock flag drops before the patterns")
         case.show("locked_at_us", f"{cold * 1e6:.2f}")
 
     # sig_det rises once, before the patterns
@@ -413,10 +420,7 @@ def clock_pattern(bench, case):
     edges = bench.edges(case.name)
     state = trace["state"]
 
-    cold = measure.first_time(trace, trace["lock"] == 1)
-    case.check(cold is not None and cold <= min(COLD_LOCK_LIMIT, CLOCK_AT), "no cold lock before the pattern")
-    if cold is not None:
-        case.check(np.all(trace["lock"][trace.between(cold, CLOCK_AT)] == 1), "lock flag drops before the pattern")
+    locked_before(case, trace, CLOCK_AT, "the pattern")
     case.check(edges.time.size == 1 and edges.first(1) < CLOCK_AT, "sig_det not high throughout")
 
     # The lane waits in TRACK, where the attempt doesn't age, and the FLL holds the ring on the
@@ -475,12 +479,7 @@ def stuck_path(bench, case):
         edges = bench.edges(tag)
         state = trace["state"]
 
-        cold = measure.first_time(trace, trace["lock"] == 1)
-        case.check(cold is not None and cold <= min(COLD_LOCK_LIMIT, STUCK_AT),
-                   f"{word}: no lock before the stuck path")
-        if cold is not None:
-            case.check(np.all(trace["lock"][trace.between(cold, STUCK_AT)] == 1),
-                       f"{word}: lock flag drops before the stuck path")
+        locked_before(case, trace, STUCK_AT, f"the stuck path at {word}")
         case.check(edges.time.size == 1 and edges.first(1) < STUCK_AT, f"{word}: sig_det not high throughout")
 
         # lock falls at once and stays down, and the PD never runs on the stuck words
