@@ -82,7 +82,7 @@ Choldrep vrep vss {30f*cspread}
 Ntail ctail nbias vss vss nmos_lvt l=21n nfin=1
 * Each of the four moves the threshold 1.6 to 1.8 mV a mV of its own offset, and with the tail
 * they gave 2.7 mV of the spread at tt at 256 fins, so the pair gets 512. The mirror stays at
-* 256: at 512 its leakage at 105 C pulled the threshold 10 mV down at tt.
+* 256: at 512 it pulled the threshold 10 mV down at tt at 105 C, most likely by its leakage.
 Ncompsig x1 vsig ctail vss nmos_lvt l=21n nfin=512
 Ncompref x2 vrep ctail vss nmos_lvt l=21n nfin=512
 Nmirrordiode x1 x1 vdd vdd pmos_lvt l=21n nfin=256

@@ -120,13 +120,13 @@ The plan was reviewed before design work began, a second review of the plan foll
    * - 22
      - Review of the detector. At ss process with -40 °C (0.665 V, passives 1.2), 20 seeds give a threshold of 60.2 mV with a sigma of 10.6 mV, and mean - 3 sigma is 28.3 mV, below 30. At ff with 105 °C and 0.665 V it is 31.4 mV.
      - Serious, sigdet window at a crossed corner
-     - Mismatch on one group of devices at a time, with the same 20 seeds at tt, gave 5.4 mV of spread from the replica pair, 3.0 from the signal followers, 2.7 from the comparator's pair, mirror and tail, 2.3 from the signal pair and 2.3 from the replica's followers. The replica pair now has 128 fins at half the signal pair's density, with its tail resistor raised to hold its current, and the comparator's pair has 512 fins; at 512 the mirror's leakage at 105 °C pulled the threshold 10 mV down, so it stays at 256. The sigma at tt fell from 9.3 to 7.9 mV.
+     - Mismatch on one group of devices at a time, with the same 20 seeds at tt, gave 5.4 mV of spread from the replica pair, 3.0 from the signal followers, 2.7 from the comparator's pair, mirror and tail, 2.3 from the signal pair and 2.3 from the replica's followers (design runs alone of the mismatch bench's functions on the cell of b617f7d, transistors; not kept as a target). The replica pair now has 128 fins at half the signal pair's density, with its tail resistor raised to hold its current, and the comparator's pair has 512 fins; at 512 the mirror pulled the threshold 10 mV down at tt at 105 °C, most likely by its leakage (design runs alone on a draft, transistors), so it stays at 256 (``doc/failures/sigdet-spread-sizing.md``). The sigma at tt fell from 9.3 to 7.9 mV.
      - The sigdet_mismatch bench at the three corners: mean - 3 sigma 41.4, 34.2 and 45.3 mV at tt, ss and ff, sigma 7.9, 8.7 and 8.0 mV (CI run on 1d56164). It now runs in ``make crossed-corners``: at ss with -40 °C, the review's case, mean - 3 sigma is 33.0 mV with a sigma of 9.0 mV, and 33.0 to 42.5 mV over the four crossings (``doc/corners.md``).
    * - 23
      - Review of the detector. The replica follower's nUt ln 1.5 was sized where process, temperature, spread and supply move together. One at a time, -40 to 105 °C raises the nominal threshold 1.3 to 4.5 mV, rspread 0.8 to 1.2 lowers it 3.7 to 4.5 mV, and 0.665 to 0.735 V raises it 2.0 to 4.3 mV: 60.6 to 68.4 mV over the crossings against 63.6 to 67.1 mV at the three corners.
      - Moderate
-     - Partly fixed. The follower's term is now set at tt, 0.7 V and nominal passives: the nominal cell reads 66.0, 67.9 and 65.6 mV at -40, 27 and 105 °C on the mismatch bench's ramp (``python3 benches/sigdet_mismatch.py --nominal --corner tt --temp T``). The three corners now spread wider, 60.5, 64.5 and 69.5 mV at ss, tt and ff on the sigdet bench, because the wider replica pair tracks the signal pair's current less closely with the supply: over 24 crossings of process, -40 and 105 °C, 0.665 and 0.735 V and passives at 0.8 and 1.2, the nominal ramp threshold spans 61.6 to 72.5 mV, against 62.7 to 72.8 mV before, with 6 to 7 mV from the supply and 3 to 4 mV from the passives. In these runs rspread and cspread moved together, so the coupling's share (4 fF against the amplifier's gate) is not separated from the amplifiers' current. Open: the supply and passive terms.
-     - The sigdet bench at the three corners (CI run on 1d56164) and at the four crossings of ``doc/corners.md``; the 24-crossing span was run with the mismatch bench's functions alone on the nominal cell and is not a make target.
+     - Partly fixed. The follower's term is now set at tt, 0.7 V and nominal passives: the nominal cell reads 66.0, 67.9 and 65.6 mV at -40, 27 and 105 °C on the mismatch bench's ramp (``python3 benches/sigdet_mismatch.py --nominal --corner tt --temp T`` on 1d56164, transistors). The three corners now spread wider, 60.5, 64.5 and 69.5 mV at ss, tt and ff on the sigdet bench, because the wider replica pair tracks the signal pair's current less closely with the supply: over 24 crossings of process, -40 and 105 °C, 0.665 and 0.735 V and passives at 0.8 and 1.2, the nominal ramp threshold spans 61.6 to 72.5 mV, against 62.7 to 72.8 mV before, with 6 to 7 mV from the supply and 3 to 4 mV from the passives. In these runs rspread and cspread moved together, so the coupling's share (4 fF against the amplifier's gate) is not separated from the amplifiers' current. Open: the supply and passive terms.
+     - The sigdet bench at the three corners (CI run on 1d56164) and at the four crossings of ``doc/corners.md``; the 24-crossing span was run with the mismatch bench's functions alone on the nominal cells of b617f7d and 1d56164, transistors, and is not a make target.
    * - 24
      - Review of the TRACK rule. With the timer frozen on every quiet word, des_data stuck at ffff or cccc with sig_det high waited in TRACK for 100 µs with neither lock nor cal_fail, where the code before ended in FAIL at 7.65 µs.
      - Serious, a dead data path never fails

@@ -57,7 +57,7 @@ No block stopped working and no figure missed its row at any crossing. The close
 
 Four benches failed on their own set-up before they gave figures, and each was mended and run again:
 
-- The sigdet bench ran each clock pattern for 64 bits, 4 ns, and at ss with -40 °C and at ss with the passives at 0.8 the detector asserted on 1010 later than that (4.66 and 6.17 ns). A pattern now runs to the rows' 20 ns and stops once sd is up.
+- The sigdet bench ran each clock pattern for 64 bits, 4 ns, and at ss with -40 °C and at ss with the passives at 0.8 the detector asserted on 1010 later than that (4.66 and 6.17 ns). A pattern now runs to the rows' 20 ns and stops once sd is up (`doc/failures/sigdet-crossings-bench.md`).
 
 - The deser bench forces each of the divider's four start states with `.ic`. With the slave nodes alone forced, state 10 found no first time point at ss and -40 °C, and with the masters added, state 11 found none at ss with the passives at 0.8. Every node of both flops is now forced, keeper stacks included, and all four states run at every crossing (`doc/failures/deser-operating-point.md`).
 - clock_phases retuned a mismatched seed by the frequency ratio that it showed at the nominal band; in another band that ratio need not hold, and one seed at ff ran 16 % slow. Each seed is now measured at its chosen band and vctrl and retuned there (`doc/failures/phases-seed-frequency.md`).

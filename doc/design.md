@@ -41,7 +41,7 @@ The smaller devices carry more mismatch. Phase spacing over the twelve seeds gre
 
 After a static idle the module's coupling capacitors hold the level that the host left, and the data resume shifted by up to about 0.2 V at the pads. The CTLE takes that shift out ahead of its input pair: each pad drives its gate through 0.5 pF, with 80 kΩ to a 0.65 vdd divider, a high-pass of 41 ns at tt (60 ns at ss and 26 ns at ff) with no DC residue. A shift that reached the pair would turn one side nearly off (`doc/failures/ctle-offset-output-side.md`). The ctle_offset bench holds the recovery from a 200 mV shift to 200 ns and the wander that PRBS7's own low-frequency content causes to 20 mV, and the link model carries the high-pass as offset_tau and offset_gain behind the coupling capacitors.
 
-The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled (4 fF into 1 MΩ, 5.3 ns) onto an NMOS pair at 0.2 µA a fin with 1.5 kΩ of degeneration and 25 kΩ loads, a gain near 3.3 with a pole near 5 GHz, and two source followers onto a held node take the larger of its outputs, so vsig follows the peak amplitude. A replica of the amplifier, with its resistors scaled to 64/24 of the current, and of the followers is driven by a DC difference of 29 mV that a resistor divider takes from vdd, and a comparator decides whether vsig is above the replica's vrep. A peak rectifier reads an amplifier's offset as amplitude, which is why the amplifiers' tails are resistors. The replica's offset goes into the threshold at about twice, and mismatch on its pair alone gave 5.4 mV of the 9.3 mV spread at tt, so the pair has 128 fins at half the signal pair's density, with its tail resistor raised to hold the current; the comparator's pair has 512 fins. The comparator's first stage has a mirror load whose output trips an inverter far from balance, so a second stage compares that output with a copy of the diode side and trips where they meet. The replica's follower runs at 0.73 of the signal side's density, a term of nUt ln 1.375 that grows with temperature, sized so that the nominal threshold at tt reads the same at -40 and 105 °C (66.0 and 65.6 mV on the mismatch bench's ramp, `python3 benches/sigdet_mismatch.py --nominal --corner tt --temp T`). The threshold is 64.5, 60.5 and 69.5 mV at tt, ss and ff, mostly from the supply, and a PMOS switch shorts 11.8 kΩ of the divider while sd is high, 11 to 17 mV of hysteresis (sigdet bench in the CI run on 1d56164, transistors). Over the specification's mismatch the threshold is 65.1 ± 7.9, 60.1 ± 8.7 and 69.3 ± 8.0 mV (one sigma; sigdet_mismatch, same run), and over four crossed corners mean - 3 sigma stays at 33.0 mV or more (`doc/corners.md`). The detector is not clocked, so patterns whose period divides the ring's (1010, 1100) assert it like any data, within 3.3 ns (same run; `python3 benches/sigdet.py --corner C`, transistors), but its amplifier's pole makes 1010 need about 1.6 times the amplitude of 1100, which leaves a high-threshold die short of a 1010 from silence at ss with the passives at 0.8 (`doc/design_review.rst`, row 27). sd drives the logic's synchroniser through 1 fF of route, and the logic enables the PD only while sig_det is high.
+The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled (4 fF into 1 MΩ, 5.3 ns) onto an NMOS pair at 0.2 µA a fin with 1.5 kΩ of degeneration and 25 kΩ loads, a gain near 3.3 with a pole near 5 GHz, and two source followers onto a held node take the larger of its outputs, so vsig follows the peak amplitude. A replica of the amplifier, with its resistors scaled to 64/24 of the current, and of the followers is driven by a DC difference of 29 mV that a resistor divider takes from vdd, and a comparator decides whether vsig is above the replica's vrep. A peak rectifier reads an amplifier's offset as amplitude, which is why the amplifiers' tails are resistors. The replica's offset goes into the threshold at about twice, and mismatch on its pair alone gave 5.4 mV of the 9.3 mV spread at tt (design runs alone on the cell before, transistors), so the pair has 128 fins at half the signal pair's density, with its tail resistor raised to hold the current; the comparator's pair has 512 fins. The comparator's first stage has a mirror load whose output trips an inverter far from balance, so a second stage compares that output with a copy of the diode side and trips where they meet. The replica's follower runs at 0.73 of the signal side's density, a term of nUt ln 1.375 that grows with temperature, sized so that the nominal threshold at tt reads the same at -40 and 105 °C (66.0 and 65.6 mV on the mismatch bench's ramp, `python3 benches/sigdet_mismatch.py --nominal --corner tt --temp T` on 1d56164, transistors). The threshold is 64.5, 60.5 and 69.5 mV at tt, ss and ff, mostly from the supply, and a PMOS switch shorts 11.8 kΩ of the divider while sd is high, 11 to 17 mV of hysteresis (sigdet bench in the CI run on 1d56164, transistors). Over the specification's mismatch the threshold is 65.1 ± 7.9, 60.1 ± 8.7 and 69.3 ± 8.0 mV (one sigma; sigdet_mismatch, same run), and over four crossed corners mean - 3 sigma stays at 33.0 mV or more (`doc/corners.md`). The detector is not clocked, so patterns whose period divides the ring's (1010, 1100) assert it like any data, within 3.3 ns (same run; `python3 benches/sigdet.py --corner C`, transistors), but its amplifier's pole makes 1010 need about 1.6 times the amplitude of 1100, which leaves a high-threshold die short of a 1010 from silence at ss with the passives at 0.8 (`doc/design_review.rst`, row 27). sd drives the logic's synchroniser through 1 fF of route, and the logic enables the PD only while sig_det is high.
 
 ## Logic
 
