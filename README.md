@@ -15,7 +15,7 @@ This is the receive lane of a retimer's host port: a 16 Gb/s NRZ quarter-rate ba
 
 ## Results
 
-The figures come from the CI run of `.ci/run` on a clean clone of 1d56164 (HOME empty, eight cores), whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
+The figures come from the CI run of `.ci/run` on a clean clone of 1d56164 (HOME empty, eight cores), and the run on b9b861f gave every one of them again, whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The loop's proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at
 
 ## Speed
 
-`.ci/run` on a clean clone of 1d56164 took 40.6 minutes (2435 s) on the eight cores with nothing else running: 2179 s for the spec group and 192 s for the three faults, the rest for the installs, the unit tests and the model's build. The run on b617f7d took 46.7 minutes, 1.7 over the 45 we aim at, because most dies of the signal detector's mismatch bench stopped on NaN from the models as sd switched and ran again at a shorter step (555, 714 and 1108 CPU s; `doc/failures/sigdet-output-nan.md`). With sd's route to the logic loaded as in the lane, 59 of the 60 dies ran once at 15 ps and one at ff ran again at 5 ps, and the bench took 288, 281 and 339 CPU s with its 1010 run. It still comes after every locked row in the rows' order, so its runs started 29 to 31 minutes in and ended 36 to 37 minutes in, with the last lane at wire_scale 2. The commits after 1d56164 change only documents and two comments in `benches/sigdet_mismatch.py`.
+`.ci/run` on a clean clone of b9b861f, after the last change to code, took 47.0 minutes (2820 s) on the eight cores with nothing else running: 2525 s for the spec group and 236 s for the three faults, the rest for the installs, the unit tests and the model's build. That is 2 minutes over the 45 we aim at. Every figure of its spec group matched the run on 1d56164, whose code differs only in one helper of the logic bench, and that run took 40.6 minutes (2179 s and 192 s). The same decks cost 10 to 30 % more CPU in the later run (a mismatch die 17.8 CPU s at the median against about 14.5, the lane at tt 1292 against 1172), so the difference is the machine's speed between the runs. The run on b617f7d took 46.7 minutes, because most dies of the signal detector's mismatch bench stopped on NaN from the models as sd switched and ran again at a shorter step (555, 714 and 1108 CPU s; `doc/failures/sigdet-output-nan.md`). With sd's route to the logic loaded as in the lane, 59 of the 60 dies ran once at 15 ps and one at ff ran again at 5 ps, and the bench took 288, 281 and 339 CPU s with its 1010 run on 1d56164. It still comes after every locked row in the rows' order, so in the run on 1d56164 its runs started 29 to 31 minutes in and ended 36 to 37 minutes in, with the last lane at wire_scale 2, and in the run on b9b861f the last lane at wire_scale 2 ended the spec group 43 minutes in. The commits after b9b861f change only the README.
 
 The lanes set the pace. Each transistor lane simulates 25.65 ns (pd_en at 1.5 ns, eight words to acquire, sixteen compared) at about 47 to 56 CPU seconds a nanosecond, and nothing in it can be shared between runs. So every bench but the lane runs at nice 10, and sign-off keeps 16 runs going at once (`-j 16` in the Makefile): the lanes keep their cores, the other runs share what is left, and they take the whole machine once the lanes end. In the run on b659d54 the lanes at wire_scale 1 reached their transients 4 to 5 minutes in and those at wire_scale 2 8 to 13 minutes in, since they come later in the rows' order, and the last of them ended about 39 minutes in. Starting every run at once was slower (`doc/failures/ci-all-runs-at-once.md`).
 
