@@ -15,7 +15,7 @@ This is the receive lane of a retimer's host port: a 16 Gb/s NRZ quarter-rate ba
 
 ## Results
 
-The figures come from the CI run of `.ci/run` on a clean clone of 1d56164 (HOME empty, eight cores), and the run on b9b861f gave every one of them again, whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
+The figures come from the CI run of `.ci/run` on a clean clone of 1d56164 (HOME empty, eight cores), whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff, and the run on b9b861f gave every one of them again. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
