@@ -4,7 +4,8 @@
 // on "count above target" that keeps every count it takes and then picks the band nearest the
 // target. The FLL sizes each pump from the count error and the gain that its own earlier pumps
 // showed (a secant step), starting from a nominal gain, and corrects the secant for the ring's
-// curve; the pump is timed on every cycle.
+// curve; the pump is timed on every cycle. While the PD runs, the same counter times the ring
+// against the reference on short monitor windows, which the sequencer reads as its lock detector.
 module cdr_freq (
     input  logic       clk,
     input  logic       rst_n,
@@ -13,6 +14,8 @@ module cdr_freq (
     input  logic       step,
     input  logic       search_run,
     input  logic       fll_run,
+    input  logic       monitor_run,
+    input  logic       monitor_long,
     input  logic       band_override,
     input  logic [2:0] override_band,
     output logic [2:0] band,
@@ -24,7 +27,11 @@ module cdr_freq (
     output logic       search_fail,
     output logic       window_done,
     output logic       in_range,
-    output logic       rail
+    output logic       rail,
+    output logic       nudged,
+    output logic       monitor_done,
+    output logic       monitor_near,
+    output logic       monitor_far
 );
 
   // Counts below are in half counts: the FLL target of 1024 counts is 2048.
@@ -54,6 +61,10 @@ module cdr_freq (
   localparam logic [8:0]  RAIL_ERROR = 9'd16;
   localparam logic [13:0] RAIL_MOVE  = 14'sd2;
 
+  // A pump on the measured gain for an error up to 16 counts leaves the ring well inside the PD's
+  // pull-in of about 0.46 %, so the sequencer may start TRACK without waiting a window to see it.
+  localparam logic [8:0] NUDGE_ERROR = 9'd32;
+
   // Moves under 2 counts leave the gain estimate alone.
   localparam logic [8:0] GAIN_MIN_MOVE = 9'd4;
 
@@ -78,13 +89,27 @@ module cdr_freq (
   localparam logic [5:0]  KINK_OFFSET_UP   = 6'd36;
   localparam logic [6:0]  KINK_SLOPE_UP    = 7'd74;
 
-  // search phases, then the FLL's from F_WINDOW on
+  // Lock monitor: a 32-tick window on entry and 64-tick windows once locked. A ring locked to data
+  // within 200 ppm of the reference reads within one half count of the target, so we call it near
+  // within 2 and far past 3. Far is 0.29 % on a long window, under the PD's pull-in of about 0.46 %,
+  // so a ring pushed 0.5 % off reads far on every long window.
+  localparam int          MONITOR_SHORT_TICKS  = 32;
+  localparam int          MONITOR_LONG_TICKS   = 64;
+  localparam logic [12:0] MONITOR_SHORT_TARGET = 13'd512;
+  localparam logic [12:0] MONITOR_LONG_TARGET  = 13'd1024;
+  localparam logic [2:0]  MONITOR_SETTLE       = 3'd0;
+  localparam logic [8:0]  MONITOR_NEAR         = 9'd2;
+  localparam logic [8:0]  MONITOR_FAR          = 9'd3;
+
+  // search phases and the monitor's, then the FLL's from F_WINDOW on
   typedef enum logic [3:0] {
     F_IDLE,
     F_SEARCH,
     F_SEARCH_NEXT,
     F_CHOOSE,
     F_SEARCH_END,
+    F_MONITOR,
+    F_MONITOR_EVALUATE,
     F_WINDOW,
     F_EVALUATE,
     F_PRODUCT,
@@ -153,7 +178,7 @@ module cdr_freq (
   // window counter
   measure_t    measure_state;
   logic        measure_request;
-  logic        measure_long;
+  logic [6:0]  measure_last;
   logic [2:0]  measure_settle;
   logic        measure_done;
   logic [2:0]  settle_left;
@@ -161,8 +186,6 @@ module cdr_freq (
   logic        start_early;
   logic [11:0] cycles;
   logic [12:0] window_count;
-
-  wire [6:0] last_tick = measure_long ? 7'(FLL_TICKS - 1) : 7'(SEARCH_TICKS - 1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -201,7 +224,7 @@ module cdr_freq (
           end else begin
             if (cycles != '1) cycles <= cycles + 12'd1;
             if (tick) begin
-              if (window_ticks == last_tick) begin
+              if (window_ticks == measure_last) begin
                 window_count  <= {cycles, 1'b0} + {12'd0, start_early} - {12'd0, early};
                 measure_done  <= 1'b1;
                 measure_state <= M_IDLE;
@@ -269,11 +292,19 @@ module cdr_freq (
   logic [21:0] denominator;
   logic [21:0] remainder;
   logic [5:0]  steps_left;
+  logic        monitor_window_long;
+  logic [12:0] monitor_count;
 
   // window error
   wire signed [13:0] error     = $signed({1'b0, count}) - $signed({1'b0, FLL_TARGET});
   wire        [13:0] error_abs = error < 0 ? 14'(-error) : 14'(error);
   wire        [8:0]  magnitude = error_abs > 14'd511 ? 9'd511 : error_abs[8:0];
+
+  // monitor window error
+  wire [12:0] monitor_target    = monitor_window_long ? MONITOR_LONG_TARGET : MONITOR_SHORT_TARGET;
+  wire [12:0] monitor_error_abs = monitor_count > monitor_target ? monitor_count - monitor_target
+                                                                 : monitor_target - monitor_count;
+  wire [8:0]  monitor_magnitude = monitor_error_abs > 13'd511 ? 9'd511 : monitor_error_abs[8:0];
 
   // count change in the direction of the last pump
   wire signed [13:0] change = $signed({1'b0, count}) - $signed({1'b0, last_count});
@@ -341,8 +372,13 @@ module cdr_freq (
       denominator     <= '0;
       remainder       <= '0;
       steps_left      <= '0;
+      monitor_window_long <= 1'b0;
+      monitor_count   <= '0;
+      monitor_done    <= 1'b0;
+      monitor_near    <= 1'b0;
+      monitor_far     <= 1'b0;
       measure_request <= 1'b0;
-      measure_long    <= 1'b0;
+      measure_last    <= '0;
       measure_settle  <= '0;
       pump_load       <= 1'b0;
       pump_raise      <= 1'b0;
@@ -352,12 +388,15 @@ module cdr_freq (
       window_done     <= 1'b0;
       in_range        <= 1'b0;
       rail            <= 1'b0;
+      nudged          <= 1'b0;
     end else begin
       band <= band_override ? override_band : chosen;
 
       if (step) begin
-        window_done <= 1'b0;
-        pump_load   <= 1'b0;
+        window_done  <= 1'b0;
+        monitor_done <= 1'b0;
+        nudged       <= 1'b0;
+        pump_load    <= 1'b0;
 
         case (phase)
           F_IDLE: begin
@@ -376,16 +415,22 @@ module cdr_freq (
               gain_move       <= NOMINAL_MOVE;
               gain_count      <= NOMINAL_COUNT;
               chosen          <= DEFAULT_BAND;
-              measure_long    <= 1'b0;
+              measure_last    <= 7'(SEARCH_TICKS - 1);
               measure_settle  <= SEARCH_SETTLE;
               measure_request <= 1'b1;
               phase           <= F_SEARCH;
             end else if (fll_run) begin
               have_pump       <= 1'b0;
-              measure_long    <= 1'b1;
+              measure_last    <= 7'(FLL_TICKS - 1);
               measure_settle  <= FLL_SETTLE;
               measure_request <= 1'b1;
               phase           <= F_WINDOW;
+            end else if (monitor_run) begin
+              monitor_window_long <= monitor_long;
+              measure_last    <= monitor_long ? 7'(MONITOR_LONG_TICKS - 1) : 7'(MONITOR_SHORT_TICKS - 1);
+              measure_settle  <= MONITOR_SETTLE;
+              measure_request <= 1'b1;
+              phase           <= F_MONITOR;
             end
           end
 
@@ -432,6 +477,23 @@ module cdr_freq (
               search_fail <= 1'b0;
               phase       <= F_IDLE;
             end
+
+          // lock monitor, which gives way to the search and the FLL
+          F_MONITOR:
+            if (!monitor_run || search_run || fll_run) begin
+              measure_request <= 1'b0;
+              phase           <= F_IDLE;
+            end else if (measure_done) begin
+              measure_request <= 1'b0;
+              monitor_count   <= window_count;
+              phase           <= F_MONITOR_EVALUATE;
+            end
+          F_MONITOR_EVALUATE: begin
+            monitor_done <= 1'b1;
+            monitor_near <= monitor_magnitude <= MONITOR_NEAR;
+            monitor_far  <= monitor_magnitude > MONITOR_FAR;
+            phase        <= F_IDLE;
+          end
 
           // FLL
           F_WINDOW:
@@ -531,6 +593,7 @@ module cdr_freq (
             if (!pump_load && pump_left == '0) begin
               last_pump       <= pump_length;
               have_pump       <= 1'b1;
+              nudged          <= gain_measured && last_error <= NUDGE_ERROR;
               measure_request <= 1'b1;
               phase           <= F_WINDOW;
             end
@@ -547,6 +610,7 @@ module cdr_freq (
           window_done <= 1'b0;
           in_range    <= 1'b0;
           rail        <= 1'b0;
+          nudged      <= 1'b0;
           if (fll_phase) begin
             measure_request <= 1'b0;
             pump_load       <= 1'b0;

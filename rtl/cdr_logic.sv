@@ -71,6 +71,12 @@ module cdr_logic (
   logic        band_override;
   logic [2:0]  override_band;
   logic        errors_clear;
+  logic        checker_lock;
+  logic        monitor_run;
+  logic        monitor_long;
+  logic        monitor_done;
+  logic        monitor_near;
+  logic        monitor_far;
   logic        search_run;
   logic        fll_run;
   logic        search_done;
@@ -78,6 +84,7 @@ module cdr_logic (
   logic        window_done;
   logic        in_range;
   logic        rail;
+  logic        nudged;
   logic        word_error;
   logic [15:0] errors;
   logic [3:0]  state;
@@ -109,6 +116,8 @@ module cdr_logic (
       .step         (word_valid),
       .search_run   (search_run),
       .fll_run      (fll_run),
+      .monitor_run  (monitor_run),
+      .monitor_long (monitor_long),
       .band_override(band_override),
       .override_band(override_band),
       .band         (band_chosen),
@@ -120,7 +129,11 @@ module cdr_logic (
       .search_fail  (search_fail),
       .window_done  (window_done),
       .in_range     (in_range),
-      .rail         (rail)
+      .rail         (rail),
+      .nudged       (nudged),
+      .monitor_done (monitor_done),
+      .monitor_near (monitor_near),
+      .monitor_far  (monitor_far)
   );
 
   cdr_seq seq (
@@ -138,11 +151,18 @@ module cdr_logic (
       .window_done  (window_done),
       .in_range     (in_range),
       .rail         (rail),
+      .nudged       (nudged),
       .word_error   (word_error),
+      .checker_lock (checker_lock),
+      .monitor_done (monitor_done),
+      .monitor_near (monitor_near),
+      .monitor_far  (monitor_far),
       .state        (state),
       .signal_steady(signal_steady),
       .search_run   (search_run),
       .fll_run      (fll_run),
+      .monitor_run  (monitor_run),
+      .monitor_long (monitor_long),
       .vctrl_rst    (park),
       .pd_allowed   (pd_allowed),
       .lock         (locked),
@@ -172,6 +192,7 @@ module cdr_logic (
       .enable       (enable),
       .band_override(band_override),
       .override_band(override_band),
+      .checker_lock (checker_lock),
       .errors_clear (errors_clear),
       .lock         (locked),
       .cal_fail     (failed),

@@ -8,7 +8,7 @@ module cdr_regs (
     input  logic        ref_rst_n,
     input  logic        reg_write,
     input  logic [2:0]  reg_addr,
-    // Only the control register takes written bits, and it has five.
+    // Only the control register takes written bits, and it has six.
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [15:0] reg_wdata,
     /* verilator lint_on UNUSEDSIGNAL */
@@ -20,6 +20,7 @@ module cdr_regs (
     output logic        enable,
     output logic        band_override,
     output logic [2:0]  override_band,
+    output logic        checker_lock,
     output logic        errors_clear,
     input  logic        lock,
     input  logic        cal_fail,
@@ -32,11 +33,11 @@ module cdr_regs (
   localparam logic [2:0] ADDR_STATUS  = 3'd1;
   localparam logic [2:0] ADDR_ERRORS  = 3'd2;
 
-  localparam logic [4:0] CONTROL_RESET = 5'b00001;
+  localparam logic [5:0] CONTROL_RESET = 6'b000001;
   localparam logic [2:0] BAND_RESET    = 3'd4;
 
   // ref_clk side
-  logic [4:0]  control;
+  logic [5:0]  control;
   logic        clear_toggle;
   logic        request;
   logic        ack_meta;
@@ -45,10 +46,10 @@ module cdr_regs (
   logic [15:0] status_errors;
 
   // clk1g side
-  logic [4:0]  control_meta;
-  logic [4:0]  control_sync;
-  logic [4:0]  control_last;
-  logic [4:0]  control_taken;
+  logic [5:0]  control_meta;
+  logic [5:0]  control_sync;
+  logic [5:0]  control_last;
+  logic [5:0]  control_taken;
   logic        clear_meta;
   logic        clear_sync;
   logic        clear_last;
@@ -63,13 +64,13 @@ module cdr_regs (
       control      <= CONTROL_RESET;
       clear_toggle <= 1'b0;
     end else if (reg_write) begin
-      if (reg_addr == ADDR_CONTROL) control <= reg_wdata[4:0];
+      if (reg_addr == ADDR_CONTROL) control <= reg_wdata[5:0];
       if (reg_addr == ADDR_ERRORS) clear_toggle <= !clear_toggle;
     end
 
   always_comb
     case (reg_addr)
-      ADDR_CONTROL: reg_rdata = {11'd0, control};
+      ADDR_CONTROL: reg_rdata = {10'd0, control};
       ADDR_STATUS:  reg_rdata = {7'd0, status};
       ADDR_ERRORS:  reg_rdata = status_errors;
       default:      reg_rdata = '0;
@@ -119,6 +120,7 @@ module cdr_regs (
   assign enable        = control_taken[0];
   assign band_override = control_taken[1];
   assign override_band = control_taken[4:2];
+  assign checker_lock  = control_taken[5];
 
   // status handshake, clk1g side
   always_ff @(posedge clk or negedge rst_n)

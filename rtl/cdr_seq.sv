@@ -1,7 +1,9 @@
 // Wake-up sequencer, stepped at the word rate. It parks vctrl while the bias settles and the
 // band search runs, hands over to the FLL, and enables the phase detector in TRACK until the
-// PRBS7 checker sees a clean run of words; while the words repeat in TRACK, the FLL runs in
-// the PD's place. Time-outs count reference ticks, so they hold whatever the ring does. A
+// lock monitor times the ring at the data's rate; while the words repeat in TRACK, the FLL runs
+// in the PD's place. LOCKED leaves when the monitor finds the ring off, the words stay repeated
+// or the signal goes, so the payload decides nothing unless the checker_lock bit asks for the
+// PRBS7 checker too. Time-outs count reference ticks, so they hold whatever the ring does. A
 // silent input sends TRACK and LOCKED to IDLE, where the FLL keeps the ring on the reference
 // until the signal is back.
 module cdr_seq (
@@ -19,11 +21,18 @@ module cdr_seq (
     input  logic       window_done,
     input  logic       in_range,
     input  logic       rail,
+    input  logic       nudged,
     input  logic       word_error,
+    input  logic       checker_lock,
+    input  logic       monitor_done,
+    input  logic       monitor_near,
+    input  logic       monitor_far,
     output logic [3:0] state,
     output logic       signal_steady,
     output logic       search_run,
     output logic       fll_run,
+    output logic       monitor_run,
+    output logic       monitor_long,
     output logic       vctrl_rst,
     output logic       pd_allowed,
     output logic       lock,
@@ -51,10 +60,15 @@ module cdr_seq (
   localparam logic [6:0] LOCK_WORDS   = 7'd64;
   localparam logic [1:0] ATTEMPTS     = 2'd3;
 
-  // Each errored word adds 16 and each clean word takes 1 off, so lock holds while fewer
-  // than one word in 16 has an error and falls after eight errored words in a row.
+  // With checker_lock set, each errored word adds 16 and each clean word takes 1 off, so lock
+  // holds while fewer than one word in 16 has an error and falls after eight errored words in a row.
   localparam logic [7:0] LOSS_ERROR = 8'd16;
   localparam logic [7:0] LOSS_LIMIT = 8'd128;
+
+  // Repeated words for 32 steps (64 words) end LOCKED. A stuck data path or a host's clock pattern
+  // repeats for good, while scrambled data repeat a word about once in 65536 and clear quiet four
+  // words later.
+  localparam logic [5:0] QUIET_LOSS_STEPS = 6'd32;
 
   state_t      current;
   state_t      next;
@@ -63,6 +77,9 @@ module cdr_seq (
   logic [6:0]  signal_cycles;
   logic [6:0]  clean_words;
   logic [7:0]  loss;
+  logic [5:0]  quiet_steps;
+  logic        monitor_ok;
+  logic        ring_known;
 
   // Signal steadiness counts every cycle, so that a drop shorter than a step still restarts it.
   always_ff @(posedge clk or negedge rst_n)
@@ -93,14 +110,19 @@ module cdr_seq (
         else if (timer >= FLL_TIMEOUT) next = FAIL;
       TRACK:
         if (!signal) next = IDLE;
-        else if (clean_words == LOCK_WORDS) next = LOCKED;
-        else if (timer >= TRACK_TIMEOUT && failures == ATTEMPTS - 2'd1) next = FAIL;
-        else if (timer >= TRACK_TIMEOUT) next = FLL;
+        else if (monitor_ok && (!checker_lock || clean_words == LOCK_WORDS)) next = LOCKED;
+        else if ((timer >= TRACK_TIMEOUT || (monitor_done && monitor_far)) && failures == ATTEMPTS - 2'd1)
+          next = FAIL;
+        else if (timer >= TRACK_TIMEOUT || (monitor_done && monitor_far)) next = FLL;
       LOCKED:
         if (!signal) next = IDLE;
-        else if (loss >= LOSS_LIMIT) next = TRACK;
+        else if (monitor_done && monitor_far) next = TRACK;
+        else if (quiet_steps == QUIET_LOSS_STEPS) next = TRACK;
+        else if (checker_lock && loss >= LOSS_LIMIT) next = TRACK;
+      // An idle that kept the band keeps the ring's last verdict, so TRACK needn't wait out an
+      // FLL window that began with the idle.
       IDLE:
-        if (signal_steady && in_range) next = TRACK;
+        if (signal_steady && (in_range || ring_known)) next = TRACK;
       FAIL:
         next = FAIL;
       default:
@@ -116,8 +138,13 @@ module cdr_seq (
       failures     <= '0;
       clean_words  <= '0;
       loss         <= '0;
+      quiet_steps  <= '0;
+      monitor_ok   <= 1'b0;
+      ring_known   <= 1'b0;
       search_run   <= 1'b0;
       fll_run      <= 1'b0;
+      monitor_run  <= 1'b0;
+      monitor_long <= 1'b0;
       vctrl_rst    <= 1'b1;
       pd_allowed   <= 1'b0;
       lock         <= 1'b0;
@@ -148,6 +175,20 @@ module cdr_seq (
       else if (word_error || edgeless) loss <= loss >= LOSS_LIMIT ? loss : loss + LOSS_ERROR;
       else if (loss != '0) loss <= loss - 8'd1;
 
+      if (current != LOCKED || !quiet) quiet_steps <= '0;
+      else if (quiet_steps != QUIET_LOSS_STEPS) quiet_steps <= quiet_steps + 6'd1;
+
+      // lock monitor
+      if (current != TRACK || next != TRACK || (monitor_done && !monitor_near)) monitor_ok <= 1'b0;
+      else if (monitor_done && monitor_near) monitor_ok <= 1'b1;
+
+      // The ring is known within the PD's pull-in from an FLL window in range, a small pump on the
+      // measured gain or lock to the data, and unknown after a window out of range, a far monitor
+      // window or a new search.
+      if (next == RESET || next == BIAS_WAIT || next == BAND_SEARCH || next == FAIL) ring_known <= 1'b0;
+      else if ((window_done && !in_range) || (monitor_done && monitor_far)) ring_known <= 1'b0;
+      else if ((window_done && in_range) || nudged || current == LOCKED) ring_known <= 1'b1;
+
       // outputs
       // Repeated words in TRACK run the FLL, so that vctrl doesn't drift on the filter's leak. The
       // PD waits a step after the FLL stops, because the FLL's pump runs a cycle past fll_run.
@@ -155,6 +196,10 @@ module cdr_seq (
       fll_run    <= next == FLL || next == IDLE || (next == TRACK && quiet);
       vctrl_rst  <= next == RESET || next == BIAS_WAIT || next == BAND_SEARCH || next == FAIL;
       pd_allowed <= next == LOCKED || (next == TRACK && !quiet && !fll_run);
+
+      // The monitor counts in TRACK only while the PD runs, and from a window's start in LOCKED.
+      monitor_run  <= next == LOCKED || (next == TRACK && current == TRACK && pd_allowed && signal_steady && !quiet);
+      monitor_long <= next == LOCKED;
       lock       <= next == LOCKED;
       cal_fail   <= next == FAIL;
     end

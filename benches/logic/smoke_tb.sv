@@ -285,12 +285,15 @@ module smoke_tb;
     wait_state(4'd5, 20000.0, taken);
     verdict("clock_relock", taken >= 0.0, $sformatf("locked %.2f us later", taken / 1000.0));
 
-    // data that never lock: three attempts, then FAIL
+    // Random data with the PRBS7 checker as the lock criterion: three attempts, then FAIL. The
+    // ring here has no PD, so the lock monitor alone would find it at the data's rate.
     data_mode = DATA_RANDOM;
     restart();
+    #100ns write(3'd0, 16'h0021);
     wait_state(4'd7, 30000.0, taken);
     verdict("attempts", taken > 0.0 && dut.seq.failures == 2'd2,
            $sformatf("FAIL after %.2f us", taken / 1000.0));
+    write(3'd0, 16'h0001);
     data_mode = DATA_PRBS;
 
     // band override and register read-back
