@@ -37,11 +37,23 @@ Link::Link(const Params& params, const Scenario& scenario)
             if (scenario.ring_stop_for > 0)
                 events_.push_back({scenario.ring_stop + scenario.ring_stop_for, Knob::ring_start});
         }
-        // enable, override and the band, once the register port is out of reset
+        if (scenario.ring_push >= 0) {
+            events_.push_back({scenario.ring_push, Knob::ring_push});
+            if (scenario.ring_push_for > 0)
+                events_.push_back({scenario.ring_push + scenario.ring_push_for, Knob::ring_release});
+        }
+
+        // enable in bit 0, the band override in bits 1 to 4 and checker_lock in bit 5, written
+        // once the register port is out of reset; later enable writes keep bits 1 to 5
+        uint16_t control = 1;
         if (scenario.band_override >= 0)
-            write_register(scenario.reset_release + 50e-9, 0, uint16_t(3 | scenario.band_override << 2));
+            control |= uint16_t(2 | scenario.band_override << 2);
+        if (scenario.checker_lock)
+            control |= 32;
+        if (control != 1)
+            write_register(scenario.reset_release + 50e-9, 0, control);
         for (auto [at, enable] : scenario.enable_writes)
-            write_register(at, 0, enable ? 1 : 0);
+            write_register(at, 0, uint16_t((control & 0x3e) | (enable ? 1 : 0)));
         apply_logic();
     } else {
         band_ = scenario.band;
@@ -57,7 +69,22 @@ Link::Link(const Params& params, const Scenario& scenario)
 
 double Link::ring_frequency() const
 {
-    return running_ ? ring_.frequency(band_, filter_.vctrl()) : 0;
+    return running_ ? frequency(filter_.vctrl()) : 0;
+}
+
+// A pushed ring runs at its own frequency whatever vctrl and the band do.
+double Link::frequency(double vctrl) const
+{
+    return pushed_ > 0 ? pushed_ : ring_.frequency(band_, vctrl);
+}
+
+// Bits from the newest bit sent to the first bit of a word delivered now, with the ring at the
+// data rate: the supply's lead, the cursor, and ten ring cycles and a phase from the word's
+// first data sample to word_valid.
+double Link::word_lag() const
+{
+    double lead = 8 + sj_most_ + std::max(0.0, -params_.pulse_start) / params_.ui;
+    return lead + channel_.cursor() / params_.ui + 4 * (10 + 1.0 / 8);
 }
 
 double Link::pump_current() const
@@ -74,13 +101,13 @@ double Link::time_to_phase(double current, double before) const
 {
     if (remaining_ <= 0)
         return 0;
-    double f = ring_.frequency(band_, filter_.vctrl());
+    double f = frequency(filter_.vctrl());
     if (f <= 0)
         return INFINITY;
     double dt = remaining_ / f;
-    if (t_ + 0.95 * dt > before)
+    if (t_ + 0.95 * dt > before || pushed_ > 0)
         return dt;
-    f = ring_.frequency(band_, filter_.mean_vctrl(dt, current, park_));
+    f = frequency(filter_.mean_vctrl(dt, current, park_));
     return f > 0 ? remaining_ / f : INFINITY;
 }
 
@@ -90,7 +117,7 @@ void Link::advance(double dt, double current)
         return;
     double mean = filter_.advance(dt, current, park_);
     if (running_)
-        remaining_ -= ring_.frequency(band_, mean) * dt;
+        remaining_ -= frequency(mean) * dt;
     t_ += dt;
 }
 
@@ -142,8 +169,8 @@ void Link::phase_event()
     int j = phase_;
     supply(t_);
     double output = channel_.output(t_);
-    double frequency = ring_.frequency(band_, filter_.vctrl());
-    Decision decision = samplers_[j].decide(output, t_, 0.5 / frequency, noise_, toss_);
+    double ring = frequency(filter_.vctrl());
+    Decision decision = samplers_[j].decide(output, t_, 0.5 / ring, noise_, toss_);
     changes_.push({decision.time + params_.pd_delay, j, decision.value});
 
     if (j % 2 == 0 && on_data)
@@ -164,7 +191,7 @@ void Link::phase_event()
     if (phase_ == 0) {
         ++cycle_;
         if (scenario_.ring_jitter && params_.ring_jitter > 0)
-            remaining_ = std::max(0.01, remaining_ + params_.ring_jitter * jitter_.gaussian() * frequency);
+            remaining_ = std::max(0.01, remaining_ + params_.ring_jitter * jitter_.gaussian() * ring);
     }
 }
 
@@ -175,6 +202,8 @@ void Link::clock_logic(bool level)
     bool stuck = scenario_.stuck_at >= 0 && t_ >= scenario_.stuck_at;
     logic_->clk1g(level, stuck ? scenario_.stuck_word : deserialiser_.word());
     apply_logic();
+    if (level && outputs_.word_valid && on_word)
+        on_word(t_, outputs_.word);
 }
 
 void Link::reference_edge()
@@ -244,6 +273,14 @@ void Link::knob_event(const Event& event)
     case Knob::ring_start:
         restart_ring();
         break;
+    case Knob::ring_push:
+        // The ring's frequency at vcap, its mean through the proportional path's ripple, which
+        // moves the frequency at vctrl by some tenths of a percent from one instant to the next.
+        pushed_ = scenario_.ring_push_factor * ring_.frequency(band_, filter_.vcap());
+        break;
+    case Knob::ring_release:
+        pushed_ = 0;
+        break;
     case Knob::ring_first_phase:
         running_ = true;
         phase_ = 0;
@@ -253,7 +290,7 @@ void Link::knob_event(const Event& event)
     case Knob::pd_enable:
         pd_en_ = true;
         pd_enabled_at_ = t_;
-        frequency_at_pd_enable_ = ring_.frequency(band_, filter_.vctrl());
+        frequency_at_pd_enable_ = frequency(filter_.vctrl());
         break;
     }
 }
@@ -282,6 +319,10 @@ void Link::apply_logic()
         pd_enabled_at_ = t_;
         frequency_at_pd_enable_ = ring_frequency();
     }
+    if (!out.pd_en && pd_en_)
+        ++pd_en_drops_;
+    if (!out.lock && outputs_.lock)
+        ++lock_drops_;
     pd_en_ = out.pd_en;
     outputs_ = out;
 }

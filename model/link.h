@@ -40,8 +40,12 @@ struct Scenario {
     std::vector<std::pair<double, double>> reset_pulses;
     std::vector<std::pair<double, bool>> enable_writes;
     int band_override = -1;
+    bool checker_lock = false;
     double ring_stop = -1;
     double ring_stop_for = 0;
+    double ring_push = -1;
+    double ring_push_factor = 1;
+    double ring_push_for = 0;
     double stuck_at = -1;
     uint16_t stuck_word = 0;
 
@@ -70,6 +74,8 @@ public:
     std::function<void(const DataSample&)> on_data;
     std::function<bool(double)> on_reference;
     std::function<void(const Bit&)> on_bit;
+    // each 32-bit word the logic delivers, bit 0 received first
+    std::function<void(double, uint32_t)> on_word;
 
     double time() const { return t_; }
     double vctrl() const { return filter_.vctrl(); }
@@ -94,6 +100,7 @@ public:
     void add_idle(const Idle& idle) { transmitter_.add_idle(idle); }
     void add_sj_step(const JitterStep& step);
     double sent_to() const { return transmitter_.next_nominal_edge(); }
+    double word_lag() const;
 
     // from the logic
     bool lock() const { return outputs_.lock; }
@@ -102,6 +109,8 @@ public:
     uint16_t errors() const { return errors_; }
     bool errors_read() const { return errors_read_; }
     int fll_pulses() const { return fll_pulses_; }
+    int lock_drops() const { return lock_drops_; }
+    int pd_en_drops() const { return pd_en_drops_; }
     double pd_enabled_at() const { return pd_enabled_at_; }
     double ring_frequency_at_pd_enable() const { return frequency_at_pd_enable_; }
     double bits_sent() const { return bits_sent_; }
@@ -114,7 +123,7 @@ private:
         bool operator>(const Change& other) const { return time > other.time; }
     };
 
-    enum class Knob { reset_on, reset_off, ring_stop, ring_start, ring_first_phase, pd_enable };
+    enum class Knob { reset_on, reset_off, ring_stop, ring_start, ring_push, ring_release, ring_first_phase, pd_enable };
 
     struct Event {
         double time;
@@ -127,6 +136,7 @@ private:
         uint16_t data;
     };
 
+    double frequency(double vctrl) const;
     double pump_current() const;
     double time_to_phase(double current, double before) const;
     void advance(double dt, double current);
@@ -172,6 +182,7 @@ private:
     int phase_ = 0;
     long cycle_ = 0;
     double remaining_ = 0;
+    double pushed_ = 0;
 
     std::priority_queue<Change, std::vector<Change>, std::greater<Change>> changes_;
     std::vector<Event> events_;
@@ -188,6 +199,8 @@ private:
     bool errors_read_ = false;
     uint16_t status_ = 0;
     int fll_pulses_ = 0;
+    int lock_drops_ = 0;
+    int pd_en_drops_ = 0;
 
     std::deque<double> undetected_;
     double supplied_to_ = -1;

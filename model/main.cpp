@@ -17,14 +17,16 @@ const char* usage = R"(usage: cdr_model RUN --params FILE [options]
 runs
   lock      reset release to lock (logic knobs below apply)
   loop      cold lock, then Kvco * I_unit * R and R * C / T_ring at the lock point
-  relock    lock, an idle at the TX's common mode and one held at a level, then the data again
+  relock    for each idle length, lock, idle at the TX's common mode or held at a level, then the data again
+  hold      cold lock, then --hold-for more of the same traffic with its errors, drops and FLL pulses
   jtol      largest sinusoidal jitter with a BER estimate at or below 1e-12, and the BER without it
   bathtub   BER estimate against the data samplers' phase offset from the loop's lock point
   replay    the transistor lane's start: no logic, offsets, noise and random jitter off
   stages    known answers of the filter, the park switch, the coupling capacitors and the input high-pass
+  pattern   the --pattern generator alone: its period and longest run of equal bits (no --params)
 
 every run
-  --params FILE           model parameters (required)
+  --params FILE           model parameters (required but for pattern)
   --seed N                seed of every random stream (1)
   --stop T                longest simulated time, s
   --ppm P                 data rate against the reference, ppm (200)
@@ -32,10 +34,11 @@ every run
   --sj UIPP               TX sinusoidal jitter, UI peak to peak (0)
   --sj-hz F               its frequency, Hz (10e6)
   --no-offsets --no-noise --no-rj   sampler offsets, sampler noise, TX and ring random jitter off
-  --hold T                error-free time with lock set that confirms a lock (10e-6)
-  --trace FILE            CSV of time, state, band, count error, vctrl, vcap, lock at reference edges
+  --hold T                time with lock set and no word in error that confirms a lock (10e-6)
+  --trace FILE            CSV at reference edges of time, state, band, count error, vctrl, vcap, lock, pd_en,
+                          FLL pulses, and the word checker's bits compared and bit errors
   --trace-every N         every Nth reference cycle (1)
-  --pattern NAME          TX data from the start: prbs7, 1010 or 1100 (prbs7)
+  --pattern NAME          TX data from the start: prbs7, prbs15, prbs31, 1010 or 1100 (prbs7)
   --pattern-at T NAME     TX data from T on, from the pattern's first bit
   --sigdet-threshold V    replaces sigdet_threshold
 
@@ -49,15 +52,21 @@ logic cases
   --band-override B       band override set to band B through the control register
   --idle T D KIND         idle from T for D (0: to the end), KIND common or held
   --stop-ring T D         ring stopped at T, restarted after D (0: never) or when the logic parks or changes band
+  --ring-push T F D       ring at F times its frequency at T (at vcap), whatever vctrl and band do, for D (0: to the end)
   --reset-at T W          reset pulse at T, W long
   --stuck-data T WORD     des_data held at WORD (hex, such as ffff) from T on; sig_det still sees the TX
   --disable-at T          enable bit cleared at T
   --enable-at T           enable bit set at T
+  --checker-lock          control bit 5 (checker_lock) set with the first control write
   --sigdet-edges FILE     CSV of sig_det's edges: time and level
   --tx-bits FILE          CSV of every TX bit: index, leading edge and level
 
 relock
-  --idle-length T         idle between lock and the data resuming (50e-6); --stop is the limit after it (50e-6)
+  --idle-length T         this one idle length in place of the sweep 10ns 20ns 50ns 200ns 1us 10us 50us;
+                          --stop is the limit after each idle (50e-6)
+
+hold
+  --hold-for T            traffic after the cold lock, s (1e-3)
 
 jtol
   --jtol-step UIPP        resolution of the amplitude search (0.05)
@@ -76,6 +85,9 @@ replay
   --pd-enable-at T        pd_en low until T
   --first-phase0 T        the ring's first phase-0 instant
   --margin-bits FIRST N   data samples 4n + k (d(k) of ring cycle n) compared
+
+pattern
+  --bits N                most bits generated in looking for the period (2^32)
 )";
 
 struct UsageError : std::runtime_error {
@@ -234,13 +246,31 @@ Options parse(int argc, char** argv)
             s.stuck_word = data_word(option, args.value(option));
             if (!(s.stuck_at >= 0))
                 throw UsageError("--stuck-data: T must not be negative");
-        } else if (option == "--disable-at")
+        } else if (option == "--ring-push") {
+            s.ring_push = args.number(option);
+            s.ring_push_factor = args.number(option);
+            s.ring_push_for = args.number(option);
+            if (!(s.ring_push >= 0) || !(s.ring_push_factor > 0) || !(s.ring_push_for >= 0))
+                throw UsageError("--ring-push: T and D must not be negative and F must be positive");
+        } else if (option == "--checker-lock")
+            s.checker_lock = true;
+        else if (option == "--disable-at")
             s.enable_writes.push_back({args.number(option), false});
         else if (option == "--enable-at")
             s.enable_writes.push_back({args.number(option), true});
-        else if (option == "--idle-length")
+        else if (option == "--idle-length") {
             o.relock_idle = args.number(option);
-        else if (option == "--jtol-step")
+            if (!(o.relock_idle > 0))
+                throw UsageError("--idle-length must be positive");
+        } else if (option == "--hold-for") {
+            o.hold_for = args.number(option);
+            if (!(o.hold_for >= 0))
+                throw UsageError("--hold-for must not be negative");
+        } else if (option == "--bits") {
+            o.pattern_bits = double(args.whole(option));
+            if (o.pattern_bits < 64)
+                throw UsageError("--bits is at least 64");
+        } else if (option == "--jtol-step")
             o.jtol_step = args.number(option);
         else if (option == "--jtol-most")
             o.jtol_most = args.number(option);
@@ -268,7 +298,7 @@ Options parse(int argc, char** argv)
         } else
             throw UsageError("unknown option " + option);
     }
-    if (o.params.empty())
+    if (o.params.empty() && o.run != "pattern")
         throw UsageError("--params FILE is required");
     if ((!o.sigdet_edges.empty() || !o.tx_bits.empty()) && o.run != "lock")
         throw UsageError("--sigdet-edges and --tx-bits are for the lock run");
@@ -299,6 +329,10 @@ int main(int argc, char** argv)
     }
 
     try {
+        if (options.run == "pattern") {
+            run_pattern(options);
+            return 0;
+        }
         Params params = read_params(options.params);
         if (options.sigdet_threshold >= 0)
             params.sigdet_threshold = options.sigdet_threshold;
@@ -308,6 +342,8 @@ int main(int argc, char** argv)
             run_loop(params, options);
         else if (options.run == "relock")
             run_relock(params, options);
+        else if (options.run == "hold")
+            run_hold(params, options);
         else if (options.run == "jtol")
             run_jtol(params, options);
         else if (options.run == "bathtub")

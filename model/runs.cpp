@@ -8,6 +8,8 @@
 #include <iostream>
 #include <limits>
 
+#include "word_checker.h"
+
 namespace {
 
 const double never = -1;
@@ -22,17 +24,33 @@ void print(const char* name, long value)
     std::printf("%s = %ld\n", name, value);
 }
 
-// Lock is the first time after which the logic's PRBS7 checker counts no error and the
-// lock flag stays set, confirmed over `hold` of run. The count is cleared when the watch
-// starts and whenever it saturates, so that later errors still show.
+// A search span of twice the lag and two words more either side, a few hundred bits.
+int search_span(double lag)
+{
+    return 64 * int(std::ceil((2 * lag + 128) / 64));
+}
+
+// Lock is the first time after which no delivered bit differs from the one sent and the lock
+// flag stays set, confirmed over `hold` of run; a candidate needs an alignment of the word
+// checker. The logic's PRBS7 checker only gives the printed count, cleared when the watch
+// starts and whenever it saturates.
 class LockWatch {
 public:
-    LockWatch(Link& link, double hold) : link_(link), hold_(hold) {}
+    LockWatch(Link& link, double hold)
+        : link_(link), hold_(hold), checker_(int(std::lround(link.word_lag())), search_span(link.word_lag()))
+    {
+        link_.on_bit = [this](const Bit& bit) { checker_.sent(bit); };
+        link_.on_word = [this](double t, uint32_t word) { checker_.delivered(t, word); };
+    }
+
+    LockWatch(const LockWatch&) = delete;
+    LockWatch& operator=(const LockWatch&) = delete;
 
     void start(double after)
     {
         link_.write_register(after + 50e-9, 2, 0);
         after_ = after;
+        counting_ = false;
         candidate_ = never;
         margin_ = std::numeric_limits<double>::infinity();
         run_margin_ = std::numeric_limits<double>::infinity();
@@ -43,22 +61,27 @@ public:
 
     bool update(double t)
     {
+        if (t >= after_ && !counting_) {
+            counting_ = true;
+            from_ = totals();
+        }
         if (t >= after_ && link_.state() == 3 && !tracked_)
             fll_time_ += t - std::max(last_, after_);
         if (t >= after_ && link_.state() >= 4 && link_.state() <= 5)
             tracked_ = true;
         last_ = t;
 
-        if (link_.errors_read() && (!known_ || link_.errors() != errors_)) {
-            errors_ = link_.errors();
-            known_ = true;
-            candidate_ = never;
-            if (errors_ == 0xffff)
+        if (link_.errors_read() && link_.errors() != checker_errors_) {
+            checker_errors_ = link_.errors();
+            if (checker_errors_ == 0xffff)
                 link_.write_register(t, 2, 0);
         }
-        if (!link_.lock() || t < after_)
+
+        if (checker_.last_error() >= candidate_)
             candidate_ = never;
-        else if (candidate_ == never && known_) {
+        if (!link_.lock() || t < after_ || !checker_.aligned())
+            candidate_ = never;
+        else if (candidate_ == never) {
             candidate_ = t;
             band_ = link_.band();
             vcap_ = link_.vcap();
@@ -88,13 +111,37 @@ public:
     double margin() const { return candidate_ != never ? margin_ : run_margin_; }
     double fll_time() const { return fll_time_; }
 
+    struct Counts {
+        long bits_compared = 0;
+        long bit_errors = 0;
+        long errored_words = 0;
+        long slips = 0;
+    };
+
+    Counts totals() const
+    {
+        return {checker_.bits_compared(), checker_.bit_errors(), checker_.errored_words(), checker_.slips()};
+    }
+
+    // from the watch's start
+    Counts counts() const
+    {
+        if (!counting_)
+            return {};
+        Counts now = totals();
+        return {now.bits_compared - from_.bits_compared, now.bit_errors - from_.bit_errors,
+                now.errored_words - from_.errored_words, now.slips - from_.slips};
+    }
+
 private:
     Link& link_;
     double hold_;
+    WordChecker checker_;
     double after_ = 0;
+    bool counting_ = false;
+    Counts from_;
     double candidate_ = never;
-    bool known_ = false;
-    uint16_t errors_ = 0;
+    uint16_t checker_errors_ = 0;
     int band_ = 0;
     double vcap_ = 0;
     double margin_ = 0;
@@ -122,19 +169,20 @@ public:
         file_.open(path);
         if (!file_)
             throw std::runtime_error("cannot write the trace " + path);
-        file_ << "time_us,state,band,count_error,vctrl,vcap,lock,pd_en,fll_pulses\n";
+        file_ << "time_us,state,band,count_error,vctrl,vcap,lock,pd_en,fll_pulses,bits_compared,bit_errors\n";
     }
 
-    // count error of a 128-cycle FLL window, from the ring's present frequency
-    void row(const Link& link, double t)
+    // count error of a 128-cycle FLL window, from the ring's present frequency, and the word
+    // checker's counts from the run's start
+    void row(const Link& link, double t, const LockWatch::Counts& counts)
     {
         if (!file_.is_open() || count_++ % every_)
             return;
         double count = link.ring_frequency() / 4 * 128 / ref_hz_;
-        char line[160];
-        std::snprintf(line, sizeof line, "%.4f,%d,%d,%.2f,%.5f,%.5f,%d,%d,%d\n", t * 1e6, link.state(),
+        char line[200];
+        std::snprintf(line, sizeof line, "%.4f,%d,%d,%.2f,%.5f,%.5f,%d,%d,%d,%ld,%ld\n", t * 1e6, link.state(),
                       link.band(), count - 1024, link.vctrl(), link.vcap(), link.lock() ? 1 : 0,
-                      link.pd_en() ? 1 : 0, link.fll_pulses());
+                      link.pd_en() ? 1 : 0, link.fll_pulses(), counts.bits_compared, counts.bit_errors);
         file_ << line;
     }
 
@@ -258,6 +306,8 @@ double last_disturbance(const Options& options)
         last = std::max(last, change.from);
     if (s.ring_stop >= 0)
         last = std::max(last, s.ring_stop + s.ring_stop_for);
+    if (s.ring_push >= 0)
+        last = std::max(last, s.ring_push + s.ring_push_for);
     last = std::max(last, s.stuck_at);
     if (options.idle_at >= 0)
         last = std::max(last, options.idle_at + options.idle_for);
@@ -291,7 +341,7 @@ Locked run_to_lock(Link& link, LockWatch& watch, Trace& trace, Excursion& excurs
 {
     watch.start(after);
     link.on_reference = [&](double t) {
-        trace.row(link, t);
+        trace.row(link, t, watch.totals());
         excursion.observe(t, link.vctrl(), link.pd_en());
         return watch.update(t);
     };
@@ -331,7 +381,8 @@ double run_lock(const Params& params, const Options& options)
     std::ofstream bits;
     if (!options.tx_bits.empty()) {
         bits = open_csv(options.tx_bits, "index,edge_s,level");
-        link.on_bit = [&](const Bit& bit) {
+        link.on_bit = [&, checked = link.on_bit](const Bit& bit) {
+            checked(bit);
             char line[80];
             std::snprintf(line, sizeof line, "%ld,%.9e,%g\n", bit.index, bit.edge, bit.level);
             bits << line;
@@ -368,7 +419,12 @@ double run_lock(const Params& params, const Options& options)
     print_loop(link, band, vcap);
     print("state", long(link.state()));
     print("cal_fail", long(link.cal_fail()));
-    print("errors", long(link.errors()));
+    print("checker_errors", long(link.errors()));
+    LockWatch::Counts counts = watch.counts();
+    print("bits_compared", counts.bits_compared);
+    print("bit_errors", counts.bit_errors);
+    print("errored_words", counts.errored_words);
+    print("slips", counts.slips);
     if (excursion.active()) {
         print("vctrl_excursion_mv", excursion.largest() * 1e3, 2);
         print("vctrl_idle_low_v", excursion.low(), 4);
@@ -407,52 +463,158 @@ double run_loop(const Params& params, const Options& options)
     return link.bits_sent();
 }
 
+namespace {
+
+struct Relock {
+    bool locked = false;
+    double time = 0;
+    double swing = 0;
+    bool band_kept = true;
+    double bits = 0;
+};
+
+// A fresh cold lock, the idle, and the relock after it within --stop.
+Relock relock_after(const Params& params, const Options& options, Silence kind, double length,
+                    const std::string& trace_path, const std::string& label)
+{
+    Link link(params, options.scenario);
+    LockWatch watch(link, options.hold);
+    Trace trace(trace_path, options.trace_every, params.ref_hz);
+    Excursion excursion;
+    double release = options.scenario.reset_release;
+    if (!run_to_lock(link, watch, trace, excursion, release, release + 100e-6).locked)
+        std::fprintf(stderr, "model: no cold lock before the idle (%s)\n", label.c_str());
+    int band = link.band();
+
+    double idle = std::max(link.time(), link.sent_to()) + 1e-9;
+    double resume = idle + length;
+    link.add_idle({idle, resume, kind});
+    excursion.watch(idle, resume);
+    double limit = options.stop > 0 ? options.stop : 50e-6;
+    Locked again = run_to_lock(link, watch, trace, excursion, resume, resume + limit);
+    if (!again.locked)
+        std::fprintf(stderr, "model: no relock within %.2f us after the idle (%s); the run stands as the time\n",
+                     (link.time() - resume) * 1e6, label.c_str());
+    Relock relock;
+    relock.locked = again.locked;
+    relock.time = again.time - resume;
+    relock.swing = excursion.largest();
+    relock.band_kept = link.band() == band;
+    relock.bits = link.bits_sent();
+    return relock;
+}
+
+// 10ns, 200ns, 1us and so on
+std::string length_name(double seconds)
+{
+    char name[32];
+    if (seconds < 1e-6 - 1e-12)
+        std::snprintf(name, sizeof name, "%gns", std::round(seconds * 1e9 * 1000) / 1000);
+    else
+        std::snprintf(name, sizeof name, "%gus", std::round(seconds * 1e6 * 1000) / 1000);
+    return name;
+}
+
+}  // namespace
+
 double run_relock(const Params& params, const Options& options)
 {
     std::clock_t started = std::clock();
-    double bits = 0;
-    double worst = 0;
-    const char* names[2] = {"relock_common_us", "relock_held_us"};
-    const char* excursions[2] = {"vctrl_excursion_common_mv", "vctrl_excursion_held_mv"};
+    std::vector<double> lengths = {10e-9, 20e-9, 50e-9, 200e-9, 1e-6, 10e-6, 50e-6};
+    if (options.relock_idle > 0)
+        lengths = {options.relock_idle};
+    const char* kind_names[2] = {"common", "held"};
     Silence kinds[2] = {Silence::common_mode, Silence::held};
-    double figures[2] = {0, 0};
-    double swings[2] = {0, 0};
-    bool kept = true;
-    for (int i = 0; i < 2; ++i) {
-        Link link(params, options.scenario);
-        LockWatch watch(link, options.hold);
-        Trace trace(i == 0 ? options.trace : std::string(), options.trace_every, params.ref_hz);
-        Excursion excursion;
-        double release = options.scenario.reset_release;
-        Locked cold = run_to_lock(link, watch, trace, excursion, release, release + 100e-6);
-        if (!cold.locked)
-            std::fprintf(stderr, "model: no cold lock before the idle (%s)\n", names[i]);
-        int band = link.band();
 
-        double idle = std::max(link.time(), link.sent_to()) + 1e-9;
-        double resume = idle + options.relock_idle;
-        link.add_idle({idle, resume, kinds[i]});
-        excursion.watch(idle, resume);
-        double limit = options.stop > 0 ? options.stop : 50e-6;
-        Locked again = run_to_lock(link, watch, trace, excursion, resume, resume + limit);
-        if (!again.locked)
-            std::fprintf(stderr, "model: no relock within %.2f us after the idle (%s); the run stands as the time\n",
-                         (link.time() - resume) * 1e6, names[i]);
-        figures[i] = again.time - resume;
-        swings[i] = excursion.largest();
-        kept = kept && link.band() == band;
-        worst = std::max(worst, figures[i]);
-        bits += link.bits_sent();
+    double bits = 0;
+    double worst[2] = {0, 0};
+    double swings[2] = {0, 0};
+    double worst_length = lengths.front();
+    double worst_time = -1;
+    long missed = 0;
+    bool kept = true;
+    std::vector<std::pair<std::string, double>> figures;
+    for (int i = 0; i < 2; ++i) {
+        for (double length : lengths) {
+            std::string name = std::string(kind_names[i]) + "_" + length_name(length);
+            bool first = i == 0 && length == lengths.front();
+            Relock relock = relock_after(params, options, kinds[i], length, first ? options.trace : std::string(), name);
+            bits += relock.bits;
+            figures.push_back({"relock_" + name + "_us", relock.time});
+            worst[i] = std::max(worst[i], relock.time);
+            swings[i] = std::max(swings[i], relock.swing);
+            kept = kept && relock.band_kept;
+            missed += relock.locked ? 0 : 1;
+            if (relock.time > worst_time) {
+                worst_time = relock.time;
+                worst_length = length;
+            }
+        }
     }
     report_speed(bits, started);
-    for (int i = 0; i < 2; ++i)
-        print(names[i], figures[i] * 1e6);
-    print("relock_us", worst * 1e6);
-    for (int i = 0; i < 2; ++i)
-        print(excursions[i], swings[i] * 1e3, 2);
+
+    print("relock_common_us", worst[0] * 1e6);
+    print("relock_held_us", worst[1] * 1e6);
+    print("relock_us", std::max(worst[0], worst[1]) * 1e6);
+    for (const auto& [name, time] : figures)
+        print(name.c_str(), time * 1e6);
+    print("relock_worst_idle_us", worst_length * 1e6);
+    print("relocks_missed", missed);
+    print("vctrl_excursion_common_mv", swings[0] * 1e3, 2);
+    print("vctrl_excursion_held_mv", swings[1] * 1e3, 2);
     print("band_kept", long(kept));
-    print("idle_us", options.relock_idle * 1e6, 1);
+    print("idle_us", *std::max_element(lengths.begin(), lengths.end()) * 1e6, 3);
     return bits;
+}
+
+// Cold lock as the lock run has it, then `hold_for` more of the same traffic, counted apart.
+double run_hold(const Params& params, const Options& options)
+{
+    std::clock_t started = std::clock();
+    Link link(params, with_idle(options));
+    LockWatch watch(link, options.hold);
+    Trace trace(options.trace, options.trace_every, params.ref_hz);
+    Excursion excursion;
+    double after = last_disturbance(options);
+    double stop = options.stop > 0 ? options.stop : after + 100e-6;
+    Locked cold = run_to_lock(link, watch, trace, excursion, after, stop);
+    if (!cold.locked)
+        std::fprintf(stderr, "model: no cold lock within the %.2f us run; the hold runs on and reads as a failure\n",
+                     link.time() * 1e6);
+
+    double from = link.time();
+    LockWatch::Counts before = watch.totals();
+    int lock_drops = link.lock_drops();
+    int pd_en_drops = link.pd_en_drops();
+    int fll_pulses = link.fll_pulses();
+    bool failed = !cold.locked;
+    link.on_data = nullptr;
+    link.on_reference = [&](double t) {
+        trace.row(link, t, watch.totals());
+        failed = failed || link.cal_fail() || link.state() == 7;
+        return false;
+    };
+    link.run(from + options.hold_for);
+    failed = failed || link.cal_fail() || link.state() == 7;
+    LockWatch::Counts after_hold = watch.totals();
+
+    print("locked", long(cold.locked));
+    print("cold_lock_us", (cold.time - options.scenario.reset_release) * 1e6);
+    print("hold_us", (link.time() - from) * 1e6);
+    print("hold_bits_compared", after_hold.bits_compared - before.bits_compared);
+    print("hold_bit_errors", after_hold.bit_errors - before.bit_errors);
+    print("hold_errored_words", after_hold.errored_words - before.errored_words);
+    print("hold_slips", after_hold.slips - before.slips);
+    print("hold_lock_drops", long(link.lock_drops() - lock_drops));
+    print("hold_fail", long(failed));
+    print("hold_pd_en_drops", long(link.pd_en_drops() - pd_en_drops));
+    print("hold_fll_pulses", long(link.fll_pulses() - fll_pulses));
+    print("state", long(link.state()));
+    print("cal_fail", long(link.cal_fail()));
+    print("checker_errors", long(link.errors()));
+    print("run_us", link.time() * 1e6);
+    report_speed(link.bits_sent(), started);
+    return link.bits_sent();
 }
 
 namespace {
@@ -493,13 +655,13 @@ Trial jitter_trial(const Params& params, const Options& options, double uipp, do
         }
         BitErrorEstimate estimate(link, options.scenario.noise ? params.sampler_noise : 0, options.scenario.tx.rj);
         estimate.reset();
-        uint16_t before = link.errors();
+        long before = watch.totals().errored_words;
         link.on_data = [&](const DataSample& sample) { estimate.sample(sample); };
         link.run(link.time() + window);
         trial.log10_ber = estimate.log10_ber();
         trial.worst_sigmas = estimate.worst_sigmas();
         trial.estimated = estimate.count();
-        trial.pass = trial.log10_ber <= -12 && link.errors() == before && link.lock();
+        trial.pass = trial.log10_ber <= -12 && watch.totals().errored_words == before && link.lock();
     }
     trial.bits = link.bits_sent();
     return trial;
@@ -762,4 +924,36 @@ double run_stages(const Params& params, const Options&)
         stepped.send({n, n * params.ui, 1});
     print("offset_step_100ns_v", stepped.output(step_bits * params.ui + stepped.settle()), 6);
     return 0;
+}
+
+// A pattern's period, found where the first 64 bits come round again, and its longest run of
+// equal bits over one period and the 64 bits after it.
+double run_pattern(const Options& options)
+{
+    Pattern pattern = make_pattern(options.scenario.tx.pattern);
+    uint64_t head = 0;
+    uint64_t window = 0;
+    double period = 0;
+    long run = 0;
+    long longest = 0;
+    int last = -1;
+    double bits = 0;
+    for (; bits < options.pattern_bits; bits += 1) {
+        int bit = pattern();
+        window = window >> 1 | uint64_t(bit) << 63;
+        run = bit == last ? run + 1 : 1;
+        longest = std::max(longest, run);
+        last = bit;
+        if (bits == 63)
+            head = window;
+        else if (bits > 63 && window == head) {
+            period = bits - 63;
+            bits += 1;
+            break;
+        }
+    }
+    print("pattern_bits", bits, 0);
+    print("period_bits", period, 0);
+    print("longest_run", longest);
+    return bits;
 }

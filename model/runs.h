@@ -23,7 +23,10 @@ struct Options {
     double idle_at = -1;
     double idle_for = 0;
     Silence idle_kind = Silence::common_mode;
-    double relock_idle = 50e-6;
+    // one idle length in place of the relock sweep
+    double relock_idle = -1;
+    double hold_for = 1e-3;
+    double pattern_bits = 4294967296.0;
 
     long margin_first = 0;
     long margin_count = 0;
@@ -43,7 +46,9 @@ struct Options {
 double run_lock(const Params& params, const Options& options);
 double run_loop(const Params& params, const Options& options);
 double run_relock(const Params& params, const Options& options);
+double run_hold(const Params& params, const Options& options);
 double run_jtol(const Params& params, const Options& options);
 double run_bathtub(const Params& params, const Options& options);
 double run_replay(const Params& params, const Options& options);
 double run_stages(const Params& params, const Options& options);
+double run_pattern(const Options& options);

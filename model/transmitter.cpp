@@ -27,6 +27,8 @@ const std::vector<NamedPattern>& patterns()
 {
     static const std::vector<NamedPattern> table = {
         {"prbs7", [] { return Pattern([prbs = Prbs7()]() mutable { return prbs.next(); }); }},
+        {"prbs15", [] { return Pattern([prbs = Prbs15()]() mutable { return prbs.next(); }); }},
+        {"prbs31", [] { return Pattern([prbs = Prbs31()]() mutable { return prbs.next(); }); }},
         {"1010", [] { return repeating({1, 0}); }},
         {"1100", [] { return repeating({1, 1, 0, 0}); }},
     };
@@ -127,6 +129,7 @@ Bit Transmitter::next()
         return bit;
     }
     bit.level = data_bit(nominal) ? 1 : -1;
+    bit.data = true;
     last_data_level_ = bit.level;
     return bit;
 }

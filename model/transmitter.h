@@ -15,7 +15,8 @@ struct Idle {
     Silence kind = Silence::common_mode;
 };
 
-// Data patterns by name, each from its first bit: prbs7 (seed 0x7F), 1010 and 1100.
+// Data patterns by name, each from its first bit: prbs7, prbs15 and prbs31 (each seeded all ones),
+// 1010 and 1100.
 using Pattern = std::function<int()>;
 std::vector<std::string> pattern_names();
 bool known_pattern(const std::string& name);
@@ -49,6 +50,7 @@ struct Bit {
     long index = 0;
     double edge = 0;
     double level = 0;
+    bool data = false;
 };
 
 class Transmitter {

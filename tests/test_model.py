@@ -1,6 +1,7 @@
-"""The link model: strict parameter reading, known answers of single stages, TX patterns and the signal detector."""
+"""The link model: strict parameter reading, known answers of single stages, TX patterns, the signal detector and the word checker."""
 
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -326,3 +327,175 @@ def test_bad_pattern_or_threshold_is_a_usage_error(model, options):
 def test_lock_files_are_refused_on_other_runs(model, tmp_path, option):
     result = run(model, "relock", "--params", str(SMALL), option, str(tmp_path / "out.csv"))
     assert result.returncode == 2 and option in result.stderr
+
+
+def recurrence(length, tap, count):
+    """b[n] = b[n-tap] xor b[n-length], from b[-length] to b[-1] all ones."""
+    bits = [1] * length
+    for _ in range(count):
+        bits.append(bits[-tap] ^ bits[-length])
+    return bits[length:]
+
+
+@pytest.mark.parametrize("pattern, length, tap, start", [
+    ("prbs15", 15, 14, [0] * 14 + [1]),
+    ("prbs31", 31, 28, [0] * 28 + [1, 1, 1, 0]),
+])
+def test_long_prbs_patterns_follow_their_recurrences(model, tmp_path, pattern, length, tap, start):
+    bits = tmp_path / "bits.csv"
+    result = run(model, "lock", "--params", str(SMALL), "--pattern", pattern, "--stop", 0.1e-6, "--tx-bits", str(bits))
+    assert result.returncode == 0, result.stderr
+    sent = data_bits(bits)
+    assert len(sent) > 1000
+    assert sent[:len(start)] == start
+    assert sent == recurrence(length, tap, len(sent))
+
+
+def longest_run(bits):
+    longest = run_length = 0
+    for k, bit in enumerate(bits):
+        run_length = run_length + 1 if k and bit == bits[k - 1] else 1
+        longest = max(longest, run_length)
+    return longest
+
+
+def test_prbs15_repeats_after_its_period(model, tmp_path):
+    period = 2**15 - 1
+    bits = tmp_path / "bits.csv"
+    result = run(model, "lock", "--params", str(SMALL), "--pattern", "prbs15", "--stop", START + (2 * period + 100) * UI,
+                 "--tx-bits", str(bits))
+    assert result.returncode == 0, result.stderr
+    sent = data_bits(bits)
+    # each 15-bit state but zero comes once a period
+    head = sent[:15]
+    starts = [k for k in range(2 * period) if sent[k:k + 15] == head]
+    assert starts == [0, period]
+    assert longest_run(sent[:period]) == 15
+
+
+@pytest.mark.parametrize("pattern, period, longest", [
+    ("prbs7", 2**7 - 1, 7), ("prbs15", 2**15 - 1, 15), ("prbs31", 2**31 - 1, 31), ("1010", 2, 1), ("1100", 4, 2),
+])
+def test_pattern_period_and_longest_run(model, pattern, period, longest):
+    values = figures(run(model, "pattern", "--pattern", pattern))
+    assert values["period_bits"] == period
+    assert values["longest_run"] == longest
+
+
+def trace_columns(path):
+    lines = path.read_text().splitlines()
+    header = lines[0].split(",")
+    rows = [[float(cell) for cell in line.split(",")] for line in lines[1:]]
+    return {name: [row[k] for row in rows] for k, name in enumerate(header)}
+
+
+def test_a_locked_prbs7_run_delivers_every_bit_right(model):
+    hold = 20e-6
+    values = figures(run(model, "hold", "--params", str(TT), "--hold-for", hold))
+    assert values["locked"] == 1 and values["hold_us"] == pytest.approx(hold * 1e6)
+    for name in ("hold_bit_errors", "hold_errored_words", "hold_slips", "hold_lock_drops", "hold_fail",
+                 "hold_pd_en_drops", "hold_fll_pulses"):
+        assert values[name] == 0, name
+    # every word delivered is compared: the bits sent over the stretch at 200 ppm, to a word
+    assert values["hold_bits_compared"] == pytest.approx(hold / UI * (1 + 200e-6), abs=64)
+
+
+@pytest.mark.parametrize("pattern", ["prbs15", "prbs31"])
+def test_long_patterns_are_clean_while_the_loop_tracks(model, tmp_path, pattern):
+    # The logic's lock follows its PRBS7 checker, so these patterns may never lock; the first
+    # stretch with the PD on shows the word checker at work all the same.
+    path = tmp_path / "trace.csv"
+    result = run(model, "lock", "--params", str(TT), "--pattern", pattern, "--stop", 7e-6, "--trace", str(path))
+    assert result.returncode == 0, result.stderr
+    trace = trace_columns(path)
+    tracking = [k for k, (state, pd_en) in enumerate(zip(trace["state"], trace["pd_en"]))
+                if state in (4, 5) and pd_en == 1]
+    assert tracking
+    stretch = [tracking[0]]
+    for k in tracking[1:]:
+        if k != stretch[-1] + 1:
+            break
+        stretch.append(k)
+    settled, end = stretch[len(stretch) // 2], stretch[-1]
+    assert trace["bits_compared"][end] - trace["bits_compared"][settled] > 10000
+    assert trace["bit_errors"][end] == trace["bit_errors"][settled]
+
+
+def test_a_stuck_data_path_counts_errors_from_its_time(model, tmp_path):
+    stuck, stop = 8e-6, 12e-6
+    path = tmp_path / "trace.csv"
+    values = figures(run(model, "lock", "--params", str(TT), "--stuck-data", stuck, "ffff", "--stop", stop,
+                         "--trace", str(path)))
+    trace = trace_columns(path)
+    # clean from the cold lock, at about 5 us, until the path sticks
+    locked = [k for k, time in enumerate(trace["time_us"]) if 6 <= time <= stuck * 1e6]
+    assert trace["bits_compared"][locked[-1]] - trace["bits_compared"][locked[0]] > 30000
+    assert trace["bit_errors"][locked[-1]] == trace["bit_errors"][locked[0]]
+    # from then on ones against PRBS7, whose zeros are 63 of each 127 bits
+    sent = (stop - stuck) / UI
+    assert 0.9 * sent < values["bits_compared"] < 1.1 * sent
+    assert values["bit_errors"] / values["bits_compared"] == pytest.approx(63 / 127, abs=0.01)
+
+
+def test_a_pushed_ring_runs_off_by_its_factor(model, tmp_path):
+    push = 6.002e-6
+    path = tmp_path / "trace.csv"
+    result = run(model, "lock", "--params", str(TT), "--ring-push", push, 1.005, 0, "--stop", 7e-6, "--trace", str(path))
+    assert result.returncode == 0, result.stderr
+    trace = trace_columns(path)
+    rows = list(zip(trace["time_us"], trace["count_error"]))
+    # count error of a 128-cycle window against 1024 cycles, locked over the last microsecond
+    before = [error for time, error in rows if push * 1e6 - 1 < time < push * 1e6]
+    after = [error for time, error in rows if time > push * 1e6]
+    mean = sum(before) / len(before)
+    assert len(set(after)) == 1
+    assert after[0] == pytest.approx(1.005 * (1024 + mean) - 1024, abs=0.5)
+
+
+def test_a_ring_push_counts_as_a_knob(model):
+    push, length = 6.002e-6, 0.5e-6
+    values = figures(run(model, "lock", "--params", str(TT), "--ring-push", push, 1.005, length, "--stop", 30e-6))
+    assert values["lock_time_us"] - values["lock_after_us"] == pytest.approx((push + length) * 1e6, abs=0.002)
+
+
+def test_enable_writes_keep_the_band_override(model):
+    values = figures(run(model, "lock", "--params", str(TT), "--band-override", 5, "--checker-lock",
+                         "--disable-at", 2e-6, "--enable-at", 3e-6, "--stop", 8e-6))
+    assert values["band"] == 5
+
+
+def test_hold_without_a_lock_reads_as_a_failure(model):
+    values = figures(run(model, "hold", "--params", str(TT), "--stop", 2e-6, "--hold-for", 3e-6))
+    assert values["locked"] == 0 and values["hold_fail"] == 1
+    assert values["hold_us"] == pytest.approx(3.0)
+
+
+LENGTHS = ("10ns", "20ns", "50ns", "200ns", "1us", "10us", "50us")
+
+
+def test_relock_sweeps_the_idle_lengths(model):
+    values = figures(run(model, "relock", "--params", str(TT)))
+    for kind in ("common", "held"):
+        each = [values[f"relock_{kind}_{length}_us"] for length in LENGTHS]
+        assert values[f"relock_{kind}_us"] == max(each)
+    assert values["relock_us"] == max(values["relock_common_us"], values["relock_held_us"])
+    worst = [length for length in LENGTHS for kind in ("common", "held")
+             if values[f"relock_{kind}_{length}_us"] == values["relock_us"]]
+    assert values["relock_worst_idle_us"] == pytest.approx(
+        float(worst[0][:-2]) * (1e-3 if worst[0].endswith("ns") else 1), abs=1e-3)
+    assert values["relocks_missed"] == 0 and values["band_kept"] == 1
+
+
+def test_idle_length_restricts_the_sweep(model):
+    values = figures(run(model, "relock", "--params", str(TT), "--idle-length", 20e-9))
+    assert {name for name in values if name.startswith(("relock_common_", "relock_held_"))} == {
+        "relock_common_us", "relock_held_us", "relock_common_20ns_us", "relock_held_20ns_us"}
+    assert values["relock_worst_idle_us"] == pytest.approx(0.02)
+
+
+def test_usage_lists_every_option(model):
+    result = subprocess.run([str(model)], capture_output=True, text=True)
+    assert result.returncode == 2
+    options = set(re.findall(r'option == "(--[a-z0-9-]+)"', (ROOT / "model" / "main.cpp").read_text()))
+    assert len(options) > 30
+    assert {option for option in options if option not in result.stderr} == set()
