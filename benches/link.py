@@ -20,15 +20,27 @@ PARAMETER_FILE = "model.params"
 # parts of the characterisation, each in the run folder's subfolder of its name
 PARTS = ("pulse", "offsets", "sampler", "ring", "vi", "filter", "pd", "sigdet")
 
-# model runs, and the figures we print from each under our own names
+# model runs by tag: the run, its options, and the figures we print from it under our own names
 MODEL_RUNS = (
-    ("lock", {"cold_lock_us": "cold_lock_us", "band": "lock_band", "vcap_v": "lock_vcap_v",
-              "noisy_margin_mv": "noisy_margin_mv"}),
-    ("relock", {"relock_common_us": "relock_common_us", "relock_held_us": "relock_held_us",
-                "relock_us": "relock_us"}),
-    ("jtol", {"jtol_10mhz_uipp": "jtol_10mhz_uipp", "ber_log10": "ber_log10", "rj_ps": "assumed_tx_rj_ps",
-              "ring_jitter_ps": "assumed_ring_jitter_ps", "noise_mv": "assumed_sampler_noise_mv"}),
+    ("lock", "lock", (), {"cold_lock_us": "cold_lock_us", "band": "lock_band", "vcap_v": "lock_vcap_v",
+                          "noisy_margin_mv": "noisy_margin_mv"}),
+    ("relock", "relock", (), {"relock_common_us": "relock_common_us", "relock_held_us": "relock_held_us",
+                              "relock_us": "relock_us", "relock_worst_idle_us": "relock_worst_idle_us"}),
+    ("jtol", "jtol", (), {"jtol_10mhz_uipp": "jtol_10mhz_uipp", "ber_log10": "ber_log10",
+                          "rj_ps": "assumed_tx_rj_ps", "ring_jitter_ps": "assumed_ring_jitter_ps",
+                          "noise_mv": "assumed_sampler_noise_mv"}),
+    ("lock_prbs31", "lock", ("--pattern", "prbs31"), {"cold_lock_us": "cold_lock_prbs31_us"}),
+    ("relock_prbs31", "relock", ("--pattern", "prbs31"),
+     {"relock_us": "relock_prbs31_us", "relock_worst_idle_us": "relock_prbs31_worst_idle_us"}),
 )
+
+# The host's traffic is scrambled, so the loop must hold lock on PRBS31 at both ends of the ppm range.
+HOLD_LENGTH = 1e-3
+HOLD_RUNS = tuple((f"hold_prbs31_{name}", "hold", ("--pattern", "prbs31", "--ppm", ppm, "--hold-for", HOLD_LENGTH))
+                  for name, ppm in (("plus", 200), ("minus", -200)))
+HOLD_FIGURES = ("hold_bits_compared", "hold_bit_errors", "hold_lock_drops", "hold_fail")
+# model runs at once, each a single thread
+MODEL_JOBS = 3
 
 
 class ModelError(RuntimeError):
@@ -101,11 +113,22 @@ def report(values, table, spent):
 
 
 def run_model(parameters, folder):
-    """The model's cold lock, relock and jitter tolerance runs on the parameters; prints their figures."""
-    for run, names in MODEL_RUNS:
-        found = model_figures(parameters, folder, run)
+    """The model's cold lock, relock, jitter tolerance and PRBS31 runs on the parameters; prints their figures."""
+    runs = [(tag, run, options) for tag, run, options, _names in MODEL_RUNS] + list(HOLD_RUNS)
+    with ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
+        found = dict(zip([tag for tag, _run, _options in runs],
+                         pool.map(lambda job: model_figures(parameters, folder, job[1], *job[2], tag=job[0]), runs)))
+    for tag, run, _options, names in MODEL_RUNS:
         for name, shown in names.items():
-            figure(shown, wanted(found, run, name)[0])
+            figure(shown, wanted(found[tag], tag, name)[0])
+
+    # both ppm ends added up, each 1 ms after its own lock
+    holds = [wanted(found[tag], tag, *HOLD_FIGURES) for tag, _run, _options in HOLD_RUNS]
+    bits, errors, drops, fails = (sum(values) for values in zip(*holds))
+    figure("hold_prbs31_bits", bits)
+    figure("hold_prbs31_bit_errors", errors)
+    figure("hold_prbs31_lock_drops", drops)
+    figure("hold_prbs31_fails", fails)
 
 
 def build_model():
@@ -115,15 +138,16 @@ def build_model():
         raise ModelError(str(error)) from error
 
 
-def model_figures(parameters, folder, run, *options):
-    """One model run on the parameters; its printed figures, with its log kept in the folder."""
+def model_figures(parameters, folder, run, *options, tag=None):
+    """One model run on the parameters; its printed figures, with its log kept in the folder under its tag."""
     if not MODEL.is_file():
         raise ModelError(f"{MODEL} is missing; `make model` builds it")
+    log = folder / f"model_{tag or run}.log"
     command = [str(MODEL), run, "--params", str(parameters), *[str(option) for option in options]]
     result = subprocess.run(command, capture_output=True, text=True)
-    (folder / f"model_{run}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ModelError(f"the model's {run} run exited {result.returncode}, see {folder / f'model_{run}.log'}")
+        raise ModelError(f"the model's {tag or run} run exited {result.returncode}, see {log}")
     return spice.measures(result.stdout)
 
 

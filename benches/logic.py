@@ -71,6 +71,20 @@ WORDS_A_TICK = 4
 # The trace's state comes through the register port, read every fourth tick after a handshake.
 STATUS_LAG_TICKS = 12
 
+# Idles of both kinds shorter than the 50 us case, each from lock (design review, finding 24)
+SHORT_IDLES = (10e-9, 100e-9, 1e-6)
+
+# The host's scrambled traffic has the spectrum of a long PRBS: each pattern from the start, and
+# from SWITCH_AT in LOCKED after PRBS7, at both ends of the ppm range, held this long after lock.
+LONG_PATTERNS = (("prbs15", +200), ("prbs15", -200), ("prbs31", +200), ("prbs31", -200))
+SWITCH_AT = 8e-6
+PATTERN_HOLD = 40e-6
+
+# A ring pushed this far off from PUSH_AT, deaf to vctrl, while the data stay
+PUSH_AT = 12e-6
+PUSH = 0.005
+PUSH_RUN = 10e-6
+
 SILENT_UNTIL = 15e-6
 STOP_AT = 12e-6
 RESET_AT = 12e-6
@@ -151,11 +165,11 @@ def cold_lock(bench, case, ppm, seed):
     values, trace = bench.run(case.name, "--ppm", ppm, "--seed", seed)
     after = bench.locked(case, values, trace, "lock")
     band, vcap, at, end = measure.need(values, "band", "vcap_v", "lock_time_us", "run_us")
-    # the model ends the run once the checker has counted nothing for its hold time
+    # the model ends the run once no delivered bit has differed from the one sent for its hold time
     clean = end - at
-    case.check(clean >= CLEAN_AFTER_LOCK * 1e6 - 0.01, f"PRBS7 clean for {clean:.2f} us after the lock")
+    case.check(clean >= CLEAN_AFTER_LOCK * 1e6 - 0.01, f"clean for {clean:.2f} us after the lock")
     case.show("lock_us", f"{after:.2f}")
-    case.show("prbs_clean_us", f"{clean:.2f}")
+    case.show("clean_us", f"{clean:.2f}")
     case.show("band", int(band))
     case.show("vcap_v", f"{vcap:.4f}")
     case.show("fll_windows", case.measured(measure.fll_windows, trace))
@@ -393,7 +407,7 @@ def pattern_change(bench, case):
     case.check(edges.time.size == 1, "sig_det falls")
     case.show("sigdet_edges", edges.time.size)
 
-    # The PRBS7 checker flags every word of a pattern, so LOCKED may fall back to TRACK, but
+    # The words of a clock pattern repeat, so LOCKED may fall back to TRACK, but
     # the logic must neither wait in IDLE nor give up.
     rows = trace.between(first, resume)
     case.check(rows.any(), "no trace rows in the patterns")
@@ -455,21 +469,119 @@ def clock_pattern(bench, case):
     case.show("lock_after_prbs7_us", f"{after:.2f}")
 
 
+def short_idles(bench, case):
+    """Lock, one short idle of each kind, and relock within the relock limit with the band kept."""
+    shown = []
+    seed = 161
+    for length in SHORT_IDLES:
+        for kind in ("common", "held"):
+            label = f"{kind} {length * 1e9:.0f} ns"
+            tag = f"{case.name}_{kind}_{length * 1e9:.0f}ns"
+            values, trace = bench.run(tag, "--idle", IDLE_AT, length, kind, "--seed", seed)
+            seed += 1
+            edges = bench.edges(tag)
+            resume = IDLE_AT + length
+
+            locked_before(case, trace, IDLE_AT, f"the {label} idle")
+            band_before = int(trace["band"][np.flatnonzero(trace.time < IDLE_AT)[-1]])
+            after = bench.locked(case, values, trace, label, limit=RELOCK_LIMIT)
+            rest = trace.between(IDLE_AT)
+            case.check(not np.any(trace["state"][rest] == BAND_SEARCH), f"{label}: band search after the idle")
+            case.check(not np.any(trace["state"] == FAIL), f"{label}: FAIL visited")
+            case.check(np.all(trace["band"][rest] == band_before), f"{label}: band changes")
+
+            # sig_det may stay up through an idle shorter than its release
+            fall = edges.first(0, IDLE_AT)
+            dropped = fall is not None and fall < resume + RELOCK_LIMIT
+            visits = case.measured(measure.state_visits, trace, IDLE_AT) or []
+            shown.append(f"{kind}{length * 1e9:.0f}ns:relock{after:.2f}us/sigdet_{'fell' if dropped else 'held'}/"
+                         f"states{'-'.join(map(str, visits))}")
+    case.show("runs", ",".join(shown))
+
+
+def long_patterns(bench, case, switch):
+    """PRBS15 and PRBS31 from the start, or from SWITCH_AT in LOCKED after PRBS7, held after lock."""
+    shown = []
+    seed = 171 if switch is None else 175
+    for name, ppm in LONG_PATTERNS:
+        label = f"{name} {ppm:+d} ppm"
+        tag = f"{case.name}_{name}_{'plus' if ppm > 0 else 'minus'}"
+        pattern = ["--pattern", name] if switch is None else ["--pattern-at", switch, name]
+        values, trace = bench.run(tag, *pattern, "--ppm", ppm, "--hold", PATTERN_HOLD, "--seed", seed,
+                                  "--stop", (switch or 0) + COLD_LOCK_LIMIT + PATTERN_HOLD)
+        seed += 1
+        end, at = measure.need(values, "run_us", "lock_time_us")
+        if switch is None:
+            after = bench.locked(case, values, trace, label)
+        else:
+            # lock must not drop at the switch: the flag stays up from the cold lock to the end
+            cold = locked_before(case, trace, switch, f"the switch to {name}")
+            case.check(cold is not None and measure.lock_held(trace, cold), f"{label}: lock flag drops")
+            after = bench.locked(case, values, trace, label, limit=RELOCK_LIMIT)
+        case.check(not np.any(trace["state"] == FAIL), f"{label}: FAIL visited")
+        held = end - at
+        case.check(held >= PATTERN_HOLD * 1e6 - 0.01, f"{label}: clean for {held:.2f} us after the lock")
+        shown.append(f"{name}{ppm:+d}:lock{after:.2f}us/clean{held:.1f}us")
+    case.show("runs", ",".join(shown))
+
+
+def lost_phase(bench, case):
+    """A ring pushed 0.5 % off and deaf to vctrl while the data stay: LOCKED must end, and lock
+    must not come back."""
+    long_ticks = measure.rtl_constant(COUNTER, "MONITOR_LONG_TICKS")
+    # the window under way, a whole one after it, and a tick each for its evaluation and the trace
+    limit = (2 * long_ticks + 4) * bench.ticks
+    shown = []
+    for sign, seed in ((+1, 181), (-1, 182)):
+        label = f"{sign * PUSH * 100:+.1f}%"
+        tag = f"{case.name}_{'up' if sign > 0 else 'down'}"
+        values, trace = bench.run(tag, "--ring-push", PUSH_AT, 1 + sign * PUSH, 0, "--seed", seed,
+                                  "--stop", PUSH_AT + PUSH_RUN)
+        locked_before(case, trace, PUSH_AT, f"the {label} push")
+        drop = measure.first_time(trace, trace["lock"] == 0, PUSH_AT)
+        case.check(drop is not None and drop - PUSH_AT <= limit,
+                   f"{label}: lock flag not low within {limit * 1e6:.2f} us of the push")
+        if drop is not None:
+            case.check(not np.any(trace["lock"][trace.between(drop)] == 1), f"{label}: lock flag rises again")
+        # the trace's count error comes from the ring's present frequency, in counts of an FLL window
+        pushed = float(np.median(trace["count_error"][trace.between(PUSH_AT + 50e-9, PUSH_AT + PUSH_RUN)]))
+        final, = measure.need(values, "state")
+        drop_shown = f"{(drop - PUSH_AT) * 1e6:.2f}us" if drop is not None else "none"
+        shown.append(f"{label}:count_error{pushed:+.1f}/lock_drop{drop_shown}/final_state{final:.0f}")
+    case.show("limit_us", f"{limit * 1e6:.2f}")
+    case.show("runs", ",".join(shown))
+
+
+def checker_criterion(bench, case):
+    """The control register's checker_lock bit: PRBS7 locks with the checker as a criterion as well,
+    and PRBS31, which the checker flags, uses up the attempts and ends in FAIL."""
+    values, trace = bench.run("checker_lock_prbs7", "--checker-lock", "--seed", 191)
+    after = bench.locked(case, values, trace, "prbs7")
+    values, trace = bench.run("checker_lock_prbs31", "--checker-lock", "--pattern", "prbs31", "--seed", 192,
+                              "--stop", 30e-6)
+    locked, final, cal_fail = measure.need(values, "locked", "state", "cal_fail")
+    case.check(locked == 0 and not np.any(trace["lock"] == 1), "prbs31: lock with the checker as a criterion")
+    case.check(final == FAIL and cal_fail == 1, f"prbs31: ends in state {final:.0f}, cal_fail {cal_fail:.0f}")
+    failed = measure.first_time(trace, trace["state"] == FAIL)
+    case.show("prbs7_lock_us", f"{after:.2f}")
+    case.show("prbs31_fail_us", f"{failed * 1e6:.2f}" if failed is not None else "none")
+
+
 def stuck_path(bench, case):
     ticks = bench.ticks
     attempts = measure.rtl_constant(SEQUENCER, "ATTEMPTS")
     track = measure.rtl_constant(SEQUENCER, "TRACK_TIMEOUT")
-    loss_words = measure.rtl_constant(SEQUENCER, "LOSS_LIMIT") / measure.rtl_constant(SEQUENCER, "LOSS_ERROR")
+    quiet_ticks = measure.rtl_constant(SEQUENCER, "QUIET_LOSS_STEPS") / WORDS_A_TICK
     window = measure.rtl_constant(COUNTER, "FLL_SETTLE") + measure.rtl_constant(COUNTER, "FLL_TICKS")
     park = bench.parameters["filter_park"]
 
     # Every attempt times out. The FLL runs through each one with the PD off, so the ring stays
     # in range and each FLL visit between them ends with the window under way and a tick for its
-    # evaluation. LOCKED takes its errored words first, and the trace's state lags.
+    # evaluation. LOCKED takes its repeated words first, and the trace's state lags.
     earliest = attempts * track * ticks
-    latest = earliest + ((attempts - 1) * (window + 1) + loss_words / WORDS_A_TICK + STATUS_LAG_TICKS) * ticks
-    # the errored words that end LOCKED, a tick through the deserialiser and gearbox, and a trace row
-    drop_limit = (loss_words / WORDS_A_TICK + 2) * ticks
+    latest = earliest + ((attempts - 1) * (window + 1) + quiet_ticks + STATUS_LAG_TICKS) * ticks
+    # the repeated words that end LOCKED, a tick through the deserialiser and gearbox, and a trace row
+    drop_limit = (quiet_ticks + 2) * ticks
 
     shown = []
     for word, seed in STUCK_WORDS:
@@ -613,6 +725,11 @@ CASES = [
     ("pattern_change", pattern_change, ()),
     ("clock_pattern_fll", clock_pattern, ()),
     ("stuck_data_path", stuck_path, ()),
+    ("short_idles", short_idles, ()),
+    ("long_patterns_start", long_patterns, (None,)),
+    ("long_patterns_switch", long_patterns, (SWITCH_AT,)),
+    ("lost_phase", lost_phase, ()),
+    ("checker_lock", checker_criterion, ()),
     ("clk1g_stopped", ring_stop, ()),
     ("reset_mid_run", reset_pulse, ()),
     ("enable_in_fail", enable_in_fail, ()),

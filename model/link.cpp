@@ -44,7 +44,8 @@ Link::Link(const Params& params, const Scenario& scenario)
         }
 
         // enable in bit 0, the band override in bits 1 to 4 and checker_lock in bit 5, written
-        // once the register port is out of reset; later enable writes keep bits 1 to 5
+        // once the register port is out of reset. Later enable writes keep checker_lock and clear the
+        // override, as a host that leaves FAIL after a bad override does.
         uint16_t control = 1;
         if (scenario.band_override >= 0)
             control |= uint16_t(2 | scenario.band_override << 2);
@@ -53,7 +54,7 @@ Link::Link(const Params& params, const Scenario& scenario)
         if (control != 1)
             write_register(scenario.reset_release + 50e-9, 0, control);
         for (auto [at, enable] : scenario.enable_writes)
-            write_register(at, 0, uint16_t((control & 0x3e) | (enable ? 1 : 0)));
+            write_register(at, 0, uint16_t((control & 32) | (enable ? 1 : 0)));
         apply_logic();
     } else {
         band_ = scenario.band;

@@ -55,8 +55,8 @@ logic cases
   --ring-push T F D       ring at F times its frequency at T (at vcap), whatever vctrl and band do, for D (0: to the end)
   --reset-at T W          reset pulse at T, W long
   --stuck-data T WORD     des_data held at WORD (hex, such as ffff) from T on; sig_det still sees the TX
-  --disable-at T          enable bit cleared at T
-  --enable-at T           enable bit set at T
+  --disable-at T          enable bit and band override cleared at T
+  --enable-at T           enable bit set and band override cleared at T
   --checker-lock          control bit 5 (checker_lock) set with the first control write
   --sigdet-edges FILE     CSV of sig_det's edges: time and level
   --tx-bits FILE          CSV of every TX bit: index, leading edge and level

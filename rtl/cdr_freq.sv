@@ -92,7 +92,9 @@ module cdr_freq (
   // Lock monitor: a 32-tick window on entry and 64-tick windows once locked. A ring locked to data
   // within 200 ppm of the reference reads within one half count of the target, so we call it near
   // within 2 and far past 3. Far is 0.29 % on a long window, under the PD's pull-in of about 0.46 %,
-  // so a ring pushed 0.5 % off reads far on every long window.
+  // so a ring pushed 0.5 % off reads far on every long window. Near on a short window allows 0.39 %.
+  // That is safe only because TRACK follows an FLL window in range, a small pump on the measured
+  // gain or a lock, and a far window sends the lane back to the FLL.
   localparam int          MONITOR_SHORT_TICKS  = 32;
   localparam int          MONITOR_LONG_TICKS   = 64;
   localparam logic [12:0] MONITOR_SHORT_TARGET = 13'd512;

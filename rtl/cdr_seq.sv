@@ -1,9 +1,9 @@
 // Wake-up sequencer, stepped at the word rate. It parks vctrl while the bias settles and the
 // band search runs, hands over to the FLL, and enables the phase detector in TRACK until the
 // lock monitor times the ring at the data's rate; while the words repeat in TRACK, the FLL runs
-// in the PD's place. LOCKED leaves when the monitor finds the ring off, the words stay repeated
-// or the signal goes, so the payload decides nothing unless the checker_lock bit asks for the
-// PRBS7 checker too. Time-outs count reference ticks, so they hold whatever the ring does. A
+// in the PD's place. LOCKED leaves for the FLL when the monitor finds the ring off, and for TRACK
+// when the words stay repeated, so the payload decides nothing unless the checker_lock bit asks
+// for the PRBS7 checker too. Time-outs count reference ticks, so they hold whatever the ring does. A
 // silent input sends TRACK and LOCKED to IDLE, where the FLL keeps the ring on the reference
 // until the signal is back.
 module cdr_seq (
@@ -116,7 +116,7 @@ module cdr_seq (
         else if (timer >= TRACK_TIMEOUT || (monitor_done && monitor_far)) next = FLL;
       LOCKED:
         if (!signal) next = IDLE;
-        else if (monitor_done && monitor_far) next = TRACK;
+        else if (monitor_done && monitor_far) next = FLL;
         else if (quiet_steps == QUIET_LOSS_STEPS) next = TRACK;
         else if (checker_lock && loss >= LOSS_LIMIT) next = TRACK;
       // An idle that kept the band keeps the ring's last verdict, so TRACK needn't wait out an

@@ -471,11 +471,19 @@ def fake_model(tmp_path, monkeypatch, body):
     return link
 
 
-FIGURES = """case "$1" in
-lock) echo "cold_lock_us = 3.5"; echo "band = 3"; echo "vcap_v = 0.378"; echo "noisy_margin_mv = 150" ;;
-relock) echo "relock_common_us = 0.2"; echo "relock_held_us = 0.3"; echo "relock_us = 0.3" ;;
-jtol) echo "jtol_10mhz_uipp = 1.5"; echo "ber_log10 = -20"; echo "rj_ps = 0.5"; echo "ring_jitter_ps = 0.2"
+# The PRBS31 runs give other figures than PRBS7's, and the two hold runs unequal ones.
+FIGURES = """case "$*" in
+"lock "*prbs31*) echo "cold_lock_us = 4.5"; echo "band = 3"; echo "vcap_v = 0.378"; echo "noisy_margin_mv = 140" ;;
+"lock "*) echo "cold_lock_us = 3.5"; echo "band = 3"; echo "vcap_v = 0.378"; echo "noisy_margin_mv = 150" ;;
+"relock "*prbs31*) echo "relock_us = 0.4"; echo "relock_worst_idle_us = 1.0" ;;
+"relock "*) echo "relock_common_us = 0.2"; echo "relock_held_us = 0.3"; echo "relock_us = 0.3"
+      echo "relock_worst_idle_us = 0.02" ;;
+"jtol "*) echo "jtol_10mhz_uipp = 1.5"; echo "ber_log10 = -20"; echo "rj_ps = 0.5"; echo "ring_jitter_ps = 0.2"
       echo "noise_mv = 1.5" ;;
+"hold "*"--ppm 200 "*) echo "hold_bits_compared = 16003200"; echo "hold_bit_errors = 0"; echo "hold_lock_drops = 1"
+      echo "hold_fail = 0" ;;
+"hold "*"--ppm -200 "*) echo "hold_bits_compared = 15996800"; echo "hold_bit_errors = 7"; echo "hold_lock_drops = 0"
+      echo "hold_fail = 1" ;;
 esac
 """
 
@@ -487,9 +495,15 @@ def test_model_figures_are_printed(tmp_path, monkeypatch, capsys):
     assert printed["cold_lock_us"] == 3.5 and printed["lock_band"] == 3 and printed["relock_us"] == 0.3
     assert printed["jtol_10mhz_uipp"] == 1.5 and printed["ber_log10"] == -20
     assert printed["assumed_tx_rj_ps"] == 0.5 and printed["assumed_sampler_noise_mv"] == 1.5
+    assert printed["cold_lock_prbs31_us"] == 4.5 and printed["relock_prbs31_us"] == 0.4
+    assert printed["relock_worst_idle_us"] == 0.02 and printed["relock_prbs31_worst_idle_us"] == 1.0
+    # the two hold runs added up
+    assert printed["hold_prbs31_bits"] == 32000000 and printed["hold_prbs31_bit_errors"] == 7
+    assert printed["hold_prbs31_lock_drops"] == 1 and printed["hold_prbs31_fails"] == 1
 
 
 @pytest.mark.parametrize("body", [FIGURES.replace('echo "relock_us = 0.3"', "true"),
+                                  FIGURES.replace('echo "hold_bit_errors = 7"; ', ""),
                                   FIGURES.replace('echo "ber_log10 = -20"', 'echo "ber_log10 = garbled"'),
                                   FIGURES + "exit 3\n"])
 def test_model_run_that_fails_or_prints_too_little_raises(tmp_path, monkeypatch, body):

@@ -458,10 +458,17 @@ def test_a_ring_push_counts_as_a_knob(model):
     assert values["lock_time_us"] - values["lock_after_us"] == pytest.approx((push + length) * 1e6, abs=0.002)
 
 
-def test_enable_writes_keep_the_band_override(model):
-    values = figures(run(model, "lock", "--params", str(TT), "--band-override", 5, "--checker-lock",
-                         "--disable-at", 2e-6, "--enable-at", 3e-6, "--stop", 8e-6))
-    assert values["band"] == 5
+def test_enable_writes_clear_the_band_override(model):
+    values = figures(run(model, "lock", "--params", str(TT), "--band-override", 5,
+                         "--disable-at", 2e-6, "--enable-at", 3e-6, "--stop", 20e-6))
+    assert values["locked"] == 1 and values["band"] == 3
+
+
+def test_enable_writes_keep_checker_lock(model):
+    # the checker flags PRBS31, so with the bit kept the lane never locks
+    values = figures(run(model, "lock", "--params", str(TT), "--checker-lock", "--pattern", "prbs31",
+                         "--disable-at", 2e-6, "--enable-at", 3e-6, "--stop", 30e-6))
+    assert values["locked"] == 0
 
 
 def test_hold_without_a_lock_reads_as_a_failure(model):

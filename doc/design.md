@@ -51,17 +51,17 @@ The logic in `rtl/` runs on clk1g and the bench's 125 MHz reference, and nothing
 |---|---|
 | cdr_logic | Top: wires the blocks below and the watchdog's overrides onto band, fll_up, fll_dn, pd_en and vctrl_rst |
 | cdr_gearbox | 16:32, first bit received in word bit 0 |
-| cdr_freq | Band search with vctrl parked on 32-tick windows (target 256 counts), then the FLL on 128-tick windows (target 1024, one count is 0.1 %) |
+| cdr_freq | Band search with vctrl parked on 32-tick windows (target 256 counts), then the FLL on 128-tick windows (target 1024, one count is 0.1 %), and the lock monitor on 32- and 64-tick windows while the PD runs |
 | cdr_seq | RESET, BIAS_WAIT, BAND_SEARCH, FLL, TRACK, LOCKED, IDLE, FAIL |
 | cdr_watchdog | On ref_clk: when clk1g stops for 8 ticks it forces the pumps and pd_en off, vctrl parked and band 4 |
-| cdr_prbs7 | Self-synchronising PRBS7 checker on the 32-bit word, with a saturating error count |
+| cdr_prbs7 | Self-synchronising PRBS7 checker on the 32-bit word, with a saturating error count, a test feature |
 | cdr_regs | Control and status registers on ref_clk |
 
 The registers sit on ref_clk, because that clock runs whatever the ring does.
 
 | Address | Register | Bits |
 |---|---|---|
-| 0 | control | [0] enable (reset 1), [1] band override, [4:2] override band |
+| 0 | control | [0] enable (reset 1), [1] band override, [4:2] override band, [5] checker_lock |
 | 1 | status | [0] lock, [1] cal_fail, [5:2] sequencer state, [8:6] band |
 | 2 | errors | PRBS7 error count; a write clears it |
 
@@ -69,7 +69,9 @@ The band search is a binary search on whether a band's count lies above the targ
 
 The FLL pumps fll_up or fll_dn between windows for a time proportional to the count error. Its gain, Kvco over C, spreads by about three over the corners, so the first pump is a fixed 1.2 clk1g cycles a count and the count change it causes gives the gain for the next pump (a secant step). Because the ring's f(vctrl) flattens away from mid-range, a pump that carries on outwards is stretched for the part past the curve's bend, whose place follows from the measured gain, and a pump that comes back is shortened by 1/64 (`doc/failures/fll-secant-curve.md`). A window within ±1 count is in range. A pump that moves the count by less than one count while the error is eight or more means vctrl sits at a rail, which ends in FAIL outside IDLE.
 
-In TRACK pd_en is high while the synchronised sig_det is high and no two successive words are equal. It drops within two clk1g cycles of either and comes back after four words with transitions. LOCKED follows 64 error-free words, and each errored word then adds 16 to a score that each clean word takes 1 off; at 128 the lane goes back to TRACK. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det has been steadily high, except while the words repeat with edges every 4 bits, as a host's clock pattern (1010 or 1100) gives at any sampling phase, so such a pattern can't use up the attempts while a data path stuck at any other word still fails, and the third failed attempt ends in FAIL. While the words repeat in TRACK the FLL runs in the PD's place, and the PD comes back a step after it stops, so a long clock pattern leaves the ring on the reference. A repeated word never counts toward the 64 clean words, and in LOCKED a word with no edge counts as errored, since the PRBS7 checker passes all zeros. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure, and it goes back to TRACK once sig_det has been high for 64 cycles and a window was in range. Clearing and setting the enable bit leaves FAIL.
+In TRACK pd_en is high while the synchronised sig_det is high and no two successive words are equal. It drops within two clk1g cycles of either and comes back after four words with transitions.
+
+Lock reads only the loop, never the payload, because the host's traffic is scrambled and the PRBS7 checker is a test feature. While the PD runs in TRACK, the frequency counter times the ring against the reference on a 32-tick window (target 512 half counts). A ring locked to data within 200 ppm of the reference reads within one half count, so a window within 2 half counts enters LOCKED and one more than 3 off ends the attempt. In LOCKED the windows are 64 ticks long (1024 half counts), and one more than 3 half counts off (0.29 %) sends the lane back to TRACK. A loop that has lost its phase slips at more than the PD's pull-in of about 0.46 %, so it reads far on every long window, while the dither of a locked loop moves a window's count by far less than a half count. The frequency can't see a dead PD whose ring sits within 0.2 % of the data, which then slips bits while LOCKED holds. Repeated words for 64 words in a row also end LOCKED, as a stuck data path or a host's clock pattern gives; scrambled data repeat a word about once in 65536 and clear quiet four words later, so a locked loop never gets near it. With the checker_lock bit set, TRACK also waits for 64 error-free words from the PRBS7 checker, and in LOCKED each errored or edgeless word adds 16 to a score that each clean word takes 1 off, so at 128 the lane goes back to TRACK, as a bench that sends PRBS7 may want. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det has been steadily high, except while the words repeat with edges every 4 bits, as a host's clock pattern (1010 or 1100) gives at any sampling phase, so such a pattern can't use up the attempts while a data path stuck at any other word still fails, and the third failed attempt ends in FAIL. While the words repeat in TRACK the FLL runs in the PD's place, and the PD comes back a step after it stops, so a long clock pattern leaves the ring on the reference. A repeated word never counts toward the checker's 64 clean words, since the checker passes all zeros. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure. It goes back to TRACK once sig_det has been high for 64 cycles and the ring is known to be within the PD's pull-in: from lock before the idle, an FLL window in range, or a pump on the measured gain for an error of 16 counts or less. An FLL window out of range in the idle makes the ring unknown again. So after an idle that kept the band, TRACK doesn't wait out an FLL window that began with the idle (`doc/failures/seq-idle-fll-window.md`). Clearing and setting the enable bit leaves FAIL.
 
 ## Link model
 

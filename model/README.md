@@ -67,4 +67,4 @@ Relock idles for 10 ns, 20 ns, 50 ns, 200 ns, 1 µs, 10 µs and 50 µs, each onc
 
 The replay runs without the logic: offsets, noise and random jitter off, FLL pumps off, vcap = vctrl at t = 0, pd_en low until `--pd-enable-at`, and the ring's phase 0 at `--first-phase0`. Data sample 4n + k is d(k) of ring cycle n counted from that instant.
 
-The logic cases take these knobs on `lock`: `--ring-scale`, `--kvco-scale` (each band's slope about vdd/2), `--c-scale`, `--silent-until`, `--zero-offset d0..e3`, `--band-override B`, `--idle T D common|held` (prints the vctrl excursion and pd_en_off_ns, the time from the idle's start to pd_en low), `--stop-ring T D` (the ring restarts after D, or when the logic parks vctrl or changes band), `--ring-push T F D` (from T the ring runs at F times f(band, vcap) at T, its mean frequency then, whatever vctrl and the band do, for D or to the end at 0, and then follows f(band, vctrl) again from the phase it reached), `--reset-at T W`, `--stuck-data T WORD` (des_data held at the hex WORD from T on, a stuck data path behind the pads and the detector, which still see the TX), `--disable-at T`, `--enable-at T`, `--checker-lock` (control bit 5 set in the one control write after reset release, with enable in bit 0, the override in bit 1 and its band in bits 4:2; the enable writes keep bits 1 to 5), `--vcap`, `--sigdet-edges FILE` for a CSV of sig_det's edges, `--tx-bits FILE` for a CSV of every TX bit, and `--trace FILE` for a CSV of time, state, band, count error (of a 128-cycle window, from the ring's present frequency), vctrl, vcap, lock, pd_en, the FLL pulses so far, and the word checker's bits compared and bit errors from the run's start. Every run takes `--pattern NAME` (prbs7, prbs15, prbs31, 1010 or 1100 from the start; prbs7 by default), `--pattern-at T NAME` (that pattern from T on, from its first bit, any number of times), and `--sigdet-threshold V` in place of sigdet_threshold. On `lock`, a pattern change, a ring push or a stuck data path counts as a knob, so lock_after_us is from the last one. The hold run takes all of them too. `cdr_model` without arguments lists every option.
+The logic cases take these knobs on `lock`: `--ring-scale`, `--kvco-scale` (each band's slope about vdd/2), `--c-scale`, `--silent-until`, `--zero-offset d0..e3`, `--band-override B`, `--idle T D common|held` (prints the vctrl excursion and pd_en_off_ns, the time from the idle's start to pd_en low), `--stop-ring T D` (the ring restarts after D, or when the logic parks vctrl or changes band), `--ring-push T F D` (from T the ring runs at F times f(band, vcap) at T, its mean frequency then, whatever vctrl and the band do, for D or to the end at 0, and then follows f(band, vctrl) again from the phase it reached), `--reset-at T W`, `--stuck-data T WORD` (des_data held at the hex WORD from T on, a stuck data path behind the pads and the detector, which still see the TX), `--disable-at T`, `--enable-at T`, `--checker-lock` (control bit 5 set in the one control write after reset release, with enable in bit 0, the override in bit 1 and its band in bits 4:2; the enable writes keep bit 5 and clear the override), `--vcap`, `--sigdet-edges FILE` for a CSV of sig_det's edges, `--tx-bits FILE` for a CSV of every TX bit, and `--trace FILE` for a CSV of time, state, band, count error (of a 128-cycle window, from the ring's present frequency), vctrl, vcap, lock, pd_en, the FLL pulses so far, and the word checker's bits compared and bit errors from the run's start. Every run takes `--pattern NAME` (prbs7, prbs15, prbs31, 1010 or 1100 from the start; prbs7 by default), `--pattern-at T NAME` (that pattern from T on, from its first bit, any number of times), and `--sigdet-threshold V` in place of sigdet_threshold. On `lock`, a pattern change, a ring push or a stuck data path counts as a knob, so lock_after_us is from the last one. The hold run takes all of them too. `cdr_model` without arguments lists every option.
