@@ -300,10 +300,7 @@ def silent_start(bench, case):
 
 def idle_entry(bench, case):
     p = bench.parameters
-    # the data sampler at zero offset that leaves the largest net static pump
-    pumps = [measure.static_pumps(p["sampler_offset"], k) for k in range(4)]
-    net = [max(abs(up - down) for up, down in units) for units in pumps]
-    toggling = int(np.argmax(net))
+    toggling, pumps = toggling_sampler(p)
     values, trace = bench.run("idle_entry", "--idle", IDLE_AT, ENTRY_IDLE, "common", "--zero-offset",
                               f"d{toggling}", "--seed", 61)
     off, whole = measure.need(values, "pd_en_off_ns", "vctrl_excursion_mv")
@@ -469,33 +466,46 @@ def clock_pattern(bench, case):
     case.show("lock_after_prbs7_us", f"{after:.2f}")
 
 
+def toggling_sampler(parameters):
+    """The data sampler that, at zero offset, leaves the largest net static pump at idle entry."""
+    pumps = [measure.static_pumps(parameters["sampler_offset"], k) for k in range(4)]
+    net = [max(abs(up - down) for up, down in units) for units in pumps]
+    return int(np.argmax(net)), pumps
+
+
 def short_idles(bench, case):
-    """Lock, one short idle of each kind, and relock within the relock limit with the band kept."""
+    """Lock, one short idle of each kind, and relock within the relock limit with the band kept. The
+    last run kicks the ring hardest at idle entry: a toggling data sampler at the ff gains."""
+    toggling, _pumps = toggling_sampler(bench.parameters)
+    kvco_scale, c_scale = GAINS["ff"]
+    kicked = ("--zero-offset", f"d{toggling}", "--kvco-scale", f"{kvco_scale:.4f}", "--c-scale", f"{c_scale:.4f}")
+    runs = [(length, kind, ()) for length in SHORT_IDLES for kind in ("common", "held")]
+    runs.append((SHORT_IDLES[-1], "common", kicked))
     shown = []
     seed = 161
-    for length in SHORT_IDLES:
-        for kind in ("common", "held"):
-            label = f"{kind} {length * 1e9:.0f} ns"
-            tag = f"{case.name}_{kind}_{length * 1e9:.0f}ns"
-            values, trace = bench.run(tag, "--idle", IDLE_AT, length, kind, "--seed", seed)
-            seed += 1
-            edges = bench.edges(tag)
-            resume = IDLE_AT + length
+    for length, kind, options in runs:
+        label = f"{kind} {length * 1e9:.0f} ns{' kicked' if options else ''}"
+        tag = f"{case.name}_{kind}_{length * 1e9:.0f}ns{'_kicked' if options else ''}"
+        values, trace = bench.run(tag, "--idle", IDLE_AT, length, kind, "--seed", seed, *options)
+        seed += 1
+        edges = bench.edges(tag)
+        resume = IDLE_AT + length
 
-            locked_before(case, trace, IDLE_AT, f"the {label} idle")
-            band_before = int(trace["band"][np.flatnonzero(trace.time < IDLE_AT)[-1]])
-            after = bench.locked(case, values, trace, label, limit=RELOCK_LIMIT)
-            rest = trace.between(IDLE_AT)
-            case.check(not np.any(trace["state"][rest] == BAND_SEARCH), f"{label}: band search after the idle")
-            case.check(not np.any(trace["state"] == FAIL), f"{label}: FAIL visited")
-            case.check(np.all(trace["band"][rest] == band_before), f"{label}: band changes")
+        locked_before(case, trace, IDLE_AT, f"the {label} idle")
+        band_before = int(trace["band"][np.flatnonzero(trace.time < IDLE_AT)[-1]])
+        after = bench.locked(case, values, trace, label, limit=RELOCK_LIMIT)
+        rest = trace.between(IDLE_AT)
+        case.check(not np.any(trace["state"][rest] == BAND_SEARCH), f"{label}: band search after the idle")
+        case.check(not np.any(trace["state"] == FAIL), f"{label}: FAIL visited")
+        case.check(np.all(trace["band"][rest] == band_before), f"{label}: band changes")
 
-            # sig_det may stay up through an idle shorter than its release
-            fall = edges.first(0, IDLE_AT)
-            dropped = fall is not None and fall < resume + RELOCK_LIMIT
-            visits = case.measured(measure.state_visits, trace, IDLE_AT) or []
-            shown.append(f"{kind}{length * 1e9:.0f}ns:relock{after:.2f}us/sigdet_{'fell' if dropped else 'held'}/"
-                         f"states{'-'.join(map(str, visits))}")
+        # sig_det may stay up through an idle shorter than its release
+        fall = edges.first(0, IDLE_AT)
+        dropped = fall is not None and fall < resume + RELOCK_LIMIT
+        visits = case.measured(measure.state_visits, trace, IDLE_AT) or []
+        shown.append(f"{kind}{length * 1e9:.0f}ns{'_kicked' if options else ''}:relock{after:.2f}us/"
+                     f"sigdet_{'fell' if dropped else 'held'}/"
+                     f"states{'-'.join(map(str, visits))}")
     case.show("runs", ",".join(shown))
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, a second review of the plan followed, and a third read the plan as the first lane changed it (signal detector, held band, nearest-count band choice, the PD's window and the hand-off to the transistor lane). A fourth review, by a reviewer who had no part in it, took the CTLE's input high-pass that replaced the plan's offset loop, worked its cases by hand and in short simulations, and found the faults of rows 17 and 18. A fifth, by another reviewer with no part in them, took the new signal detector and the sequencer's TRACK rule (rows 19 to 21), ran the project's bench functions at the three corners and at crossed ones, and an Icarus bench of the sequencer, and found the faults of rows 22 to 30. A sixth, by a reviewer with no part in it, took the FLL that runs in a quiet TRACK and the stuck-path changes, ran about 60 model runs, the logic bench and an Icarus bench of its own, and found the faults of rows 31 to 34. Each row below is a fault that held for the plan, with the case that breaks it, how bad it is, what we changed, and the run or test that covers it. Rows whose run is not built yet stand in ``signoff/pending`` under the key given.
+The plan was reviewed before design work began, a second review of the plan followed, and a third read the plan as the first lane changed it (signal detector, held band, nearest-count band choice, the PD's window and the hand-off to the transistor lane). A fourth review, by a reviewer who had no part in it, took the CTLE's input high-pass that replaced the plan's offset loop, worked its cases by hand and in short simulations, and found the faults of rows 17 and 18. A fifth, by another reviewer with no part in them, took the new signal detector and the sequencer's TRACK rule (rows 19 to 21), ran the project's bench functions at the three corners and at crossed ones, and an Icarus bench of the sequencer, and found the faults of rows 22 to 30. A sixth, by a reviewer with no part in it, took the FLL that runs in a quiet TRACK and the stuck-path changes, ran about 60 model runs, the logic bench and an Icarus bench of its own, and found the faults of rows 31 to 34. A seventh, by a reviewer with no part in it, took the lock monitor that replaced the PRBS7 checker as the lock criterion and the relock change (rows 35 and 36), ran about 120 model runs, the logic bench and three Icarus benches of its own, and found the faults of rows 37 to 41. Each row below is a fault that held for the plan, with the case that breaks it, how bad it is, what we changed, and the run or test that covers it. Rows whose run is not built yet stand in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,38 @@ The plan was reviewed before design work began, a second review of the plan foll
      - Minor, documents
      - The files named give the logic as it stands.
      - Read in the files named.
+   * - 35
+     - The sequencer entered LOCKED on the PRBS7 checker's clean run and left it on the checker's errors, so any traffic but PRBS7 looked like a loss of lock. Locked on PRBS7 at tt, with PRBS31 from 6 µs, the lane fell to TRACK at 6.02 µs, timed out to the FLL twice and ended in FAIL with cal_fail set at 14.31 µs; PRBS15 at ±200 ppm and PRBS31 from the start ended in FAIL too.
+     - Severe, the product fails on a real host
+     - A lock monitor that reads only the loop: the ring against the reference on 32-tick windows to enter LOCKED and 64-tick windows to leave it for the FLL, and 64 repeated words to leave it for TRACK. The checker is a test feature, with a control bit that makes it a criterion again. The model counts errors against the bits sent, aligned by correlation (``doc/failures/seq-checker-lock.md``).
+     - The model bench's rows cold_lock_prbs31, hold_prbs31_errors, hold_prbs31_drops, hold_prbs31_fails and hold_prbs31_bits (1 ms of PRBS31 after lock at +200 and -200 ppm) at tt, ss and ff, and the logic bench's cases long_patterns_start, long_patterns_switch (PRBS15 and PRBS31 from the start and from 8 µs in LOCKED at both ppm ends), lost_phase (the ring pushed 0.5 % off either way) and checker_lock.
+   * - 36
+     - After an idle shorter than an FLL window the sequencer waited for the window that began with the idle before TRACK. At the common mode an idle of 20 ns relocked in 2.33 µs and one of 200 ns in 2.15 µs at tt, against 2 µs, while the relock row ran 50 µs idles only.
+     - Severe, the specification's relock row
+     - The sequencer keeps whether the ring is known within the PD's pull-in (from a lock, an FLL window in range or a small pump on the measured gain) through an idle, and IDLE goes to TRACK once sig_det is steady and the ring is known (``doc/failures/seq-idle-fll-window.md``). The relock figure is the worst over idles of 10 ns, 20 ns, 50 ns, 200 ns, 1 µs, 10 µs and 50 µs of both kinds.
+     - The locked row relock and the project's row relock_prbs31 at tt, ss and ff, and the logic bench's case short_idles (10 ns, 100 ns and 1 µs of both kinds).
+   * - 37
+     - Review of the lock monitor. A 64-tick window measured in LOCKED ended just after repeated words had sent the lane to TRACK, and its near verdict put the lane back in LOCKED for 64 ns with the words still repeated, and cleared the failure count. An Icarus bench that holds cccc or 0f0f for 1 µs after lock saw it once in 300 random hold starts.
+     - Minor, a real sequencing fault
+     - A verdict counts only for a window that the present state asked for, in cdr_freq and in cdr_seq.
+     - ``benches/logic/repeat_tb.sv``, run by ``tests/test_rtl.py`` for cccc and 0f0f: the hold starts 90 to 0 ns ahead of a window's end, 1 ns apart. On the logic before the fix it saw lock come back at 4 of 121 starts for each word, and after it at none of 91.
+   * - 38
+     - Review of the lock monitor. With the ring pushed 0.3 % off and deaf to vctrl, the lock flag stayed set from 12 to 30 µs while 18818 bits were in error, because a long window read 2.81 counts off and far needed more than 3 half counts.
+     - Moderate, the status reports a slipping lane as locked
+     - Far is more than 2 half counts of 1024: a ring 0.2 % off reads far some of the time and one 0.29 % off always, and a locked ring reads within one. The pushed lane now drops lock 0.92 µs after the push (+0.3 %, seed 21) and 1.44 µs after it (-0.28 %). Within 0.2 % a ring that has lost its control still holds LOCKED; the PD's early and late decisions, which would show it, aren't in the logic, and the design document says so.
+     - The logic bench's case lost_phase (0.5 % either way), and ``cdr_model lock --ring-push 12e-6 1.003 0 --seed 21`` on model/tt.params.
+   * - 39
+     - Review of the lock monitor. After a switch to 1010 in LOCKED, a PD burst moved vcap by 7.2 counts and 353 bits arrived in error with the lock flag set, from 8.044 to 8.108 µs, because LOCKED waited 64 repeated words (1100 then PRBS15 gave 132 such bits).
+     - Minor
+     - A clock pattern's repeated word ends LOCKED at once, and any other repeated word after 16 words. The same run now sets no bit in error while lock is set.
+     - The logic bench's cases pattern_change, clock_pattern_fll and stuck_data_path (lock falls 20 to 28 ns after the word sticks), and ``tests/test_rtl.py`` as in row 37.
+   * - 40
+     - Review of the lock monitor. Slow sinusoidal jitter that the loop tracks moves a window's count, and a far window then drops lock and sends the lane to the FLL with the PD off, which causes the errors: the tolerance was 51.2 UIpp at 300 kHz and 140 UIpp at 100 kHz, against 288 UIpp or more at 100 kHz without the far exit.
+     - Minor, no row below 10 MHz
+     - None. The tighter far of row 38 lowers it to 91 UIpp at 100 kHz, 32.9 UIpp at 300 kHz and 15.5 UIpp at 1 MHz at tt, and 10 MHz is unchanged at 11.05 UIpp. A loss needs a frequency swing of 0.2 % or more, and the design document gives these figures beside the jitter tolerance.
+     - ``cdr_model jtol --params model/tt.params --sj-hz F --seed 33`` at 100 kHz, 300 kHz and 1 MHz, and the locked row jtol_stretch at 10 MHz.
+   * - 41
+     - Review of the lock monitor. The design document said a far window sends the lane to TRACK, where the logic goes to the FLL. After a common-mode idle with a data sampler at zero offset at the ff gains, TRACK started with the ring 19.8 counts off, 2 % and four times the PD's budgeted pull-in, which the model's PD pulls in but no bench covers, and a 1 µs idle relocked in 1.50 µs, against 0.45 µs in the relock row, so the row did not show its worst case.
+     - Minor, documents and an unguarded margin
+     - The design document gives the logic as it stands and the idle entry's kick. A pump on the measured gain now makes the ring known up to 24 counts, so that idle relocks in 0.44 µs. Where the PD can't pull a kicked ring in, TRACK's first window reads far and the FLL takes it, about 1.6 µs in all.
+     - The logic bench's case short_idles, whose last run is that idle at the ff gains with the toggling data sampler at zero offset.

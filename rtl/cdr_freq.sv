@@ -61,9 +61,10 @@ module cdr_freq (
   localparam logic [8:0]  RAIL_ERROR = 9'd16;
   localparam logic [13:0] RAIL_MOVE  = 14'sd2;
 
-  // A pump on the measured gain for an error up to 16 counts leaves the ring well inside the PD's
-  // pull-in of about 0.46 %, so the sequencer may start TRACK without waiting a window to see it.
-  localparam logic [8:0] NUDGE_ERROR = 9'd32;
+  // A pump on the measured gain for an error up to 24 counts leaves the ring inside the PD's pull-in
+  // of about 0.46 %, so the sequencer may start TRACK without waiting a window to see it. An idle's
+  // entry can kick the ring 20 counts at ff.
+  localparam logic [8:0] NUDGE_ERROR = 9'd48;
 
   // Moves under 2 counts leave the gain estimate alone.
   localparam logic [8:0] GAIN_MIN_MOVE = 9'd4;
@@ -91,17 +92,18 @@ module cdr_freq (
 
   // Lock monitor: a 32-tick window on entry and 64-tick windows once locked. A ring locked to data
   // within 200 ppm of the reference reads within one half count of the target, so we call it near
-  // within 2 and far past 3. Far is 0.29 % on a long window, under the PD's pull-in of about 0.46 %,
-  // so a ring pushed 0.5 % off reads far on every long window. Near on a short window allows 0.39 %.
-  // That is safe only because TRACK follows an FLL window in range, a small pump on the measured
-  // gain or a lock, and a far window sends the lane back to the FLL.
+  // within 2 and far past 2, which leaves a half count for the reference's synchroniser. On a long
+  // window far can read from 0.2 % off and always does from 0.29 %, under the PD's pull-in of about
+  // 0.46 %. Near on a short window allows 0.39 %. That is safe only because TRACK follows an FLL
+  // window in range, a small pump on the measured gain or a lock, and a far window sends the lane
+  // back to the FLL.
   localparam int          MONITOR_SHORT_TICKS  = 32;
   localparam int          MONITOR_LONG_TICKS   = 64;
   localparam logic [12:0] MONITOR_SHORT_TARGET = 13'd512;
   localparam logic [12:0] MONITOR_LONG_TARGET  = 13'd1024;
   localparam logic [2:0]  MONITOR_SETTLE       = 3'd0;
   localparam logic [8:0]  MONITOR_NEAR         = 9'd2;
-  localparam logic [8:0]  MONITOR_FAR          = 9'd3;
+  localparam logic [8:0]  MONITOR_FAR          = 9'd2;
 
   // search phases and the monitor's, then the FLL's from F_WINDOW on
   typedef enum logic [3:0] {
@@ -490,8 +492,9 @@ module cdr_freq (
               monitor_count   <= window_count;
               phase           <= F_MONITOR_EVALUATE;
             end
+          // A window the sequencer has moved on from gives no verdict.
           F_MONITOR_EVALUATE: begin
-            monitor_done <= 1'b1;
+            monitor_done <= monitor_run && monitor_long == monitor_window_long;
             monitor_near <= monitor_magnitude <= MONITOR_NEAR;
             monitor_far  <= monitor_magnitude > MONITOR_FAR;
             phase        <= F_IDLE;

@@ -65,10 +65,10 @@ module cdr_seq (
   localparam logic [7:0] LOSS_ERROR = 8'd16;
   localparam logic [7:0] LOSS_LIMIT = 8'd128;
 
-  // Repeated words for 32 steps (64 words) end LOCKED. A stuck data path or a host's clock pattern
-  // repeats for good, while scrambled data repeat a word about once in 65536 and clear quiet four
-  // words later.
-  localparam logic [5:0] QUIET_LOSS_STEPS = 6'd32;
+  // Repeated words for 8 steps (16 words) end LOCKED, and a clock pattern's at once. A stuck data
+  // path or a host's clock pattern repeats for good, while scrambled data repeat a word about once
+  // in 65536 and clear quiet four words later.
+  localparam logic [5:0] QUIET_LOSS_STEPS = 6'd8;
 
   state_t      current;
   state_t      next;
@@ -80,6 +80,9 @@ module cdr_seq (
   logic [5:0]  quiet_steps;
   logic        monitor_ok;
   logic        ring_known;
+
+  // A monitor verdict counts only for a window this state asked for.
+  wire verdict = monitor_done && monitor_run && monitor_long == (current == LOCKED);
 
   // Signal steadiness counts every cycle, so that a drop shorter than a step still restarts it.
   always_ff @(posedge clk or negedge rst_n)
@@ -111,13 +114,13 @@ module cdr_seq (
       TRACK:
         if (!signal) next = IDLE;
         else if (monitor_ok && (!checker_lock || clean_words == LOCK_WORDS)) next = LOCKED;
-        else if ((timer >= TRACK_TIMEOUT || (monitor_done && monitor_far)) && failures == ATTEMPTS - 2'd1)
+        else if ((timer >= TRACK_TIMEOUT || (verdict && monitor_far)) && failures == ATTEMPTS - 2'd1)
           next = FAIL;
-        else if (timer >= TRACK_TIMEOUT || (monitor_done && monitor_far)) next = FLL;
+        else if (timer >= TRACK_TIMEOUT || (verdict && monitor_far)) next = FLL;
       LOCKED:
         if (!signal) next = IDLE;
-        else if (monitor_done && monitor_far) next = FLL;
-        else if (quiet_steps == QUIET_LOSS_STEPS) next = TRACK;
+        else if (verdict && monitor_far) next = FLL;
+        else if (quiet_steps == QUIET_LOSS_STEPS || (quiet && clock_like)) next = TRACK;
         else if (checker_lock && loss >= LOSS_LIMIT) next = TRACK;
       // An idle that kept the band keeps the ring's last verdict, so TRACK needn't wait out an
       // FLL window that began with the idle.
@@ -179,14 +182,14 @@ module cdr_seq (
       else if (quiet_steps != QUIET_LOSS_STEPS) quiet_steps <= quiet_steps + 6'd1;
 
       // lock monitor
-      if (current != TRACK || next != TRACK || (monitor_done && !monitor_near)) monitor_ok <= 1'b0;
-      else if (monitor_done && monitor_near) monitor_ok <= 1'b1;
+      if (current != TRACK || next != TRACK || (verdict && !monitor_near)) monitor_ok <= 1'b0;
+      else if (verdict && monitor_near) monitor_ok <= 1'b1;
 
       // The ring is known within the PD's pull-in from an FLL window in range, a small pump on the
       // measured gain or lock to the data, and unknown after a window out of range, a far monitor
       // window or a new search.
       if (next == RESET || next == BIAS_WAIT || next == BAND_SEARCH || next == FAIL) ring_known <= 1'b0;
-      else if ((window_done && !in_range) || (monitor_done && monitor_far)) ring_known <= 1'b0;
+      else if ((window_done && !in_range) || (verdict && monitor_far)) ring_known <= 1'b0;
       else if ((window_done && in_range) || nudged || current == LOCKED) ring_known <= 1'b1;
 
       // outputs

@@ -89,3 +89,33 @@ def test_timeout_fault_applies_to_a_copy(tmp_path):
     assert "timer[6:0] >= BAND_SEARCH_TIMEOUT[6:0]" in patched
     counts = rtl_check.check(tmp_path / "check", sorted((tmp_path / "rtl").glob("*.sv")))
     assert counts["flip_flops"] > 100
+
+
+REPEAT_BENCH = ROOT / "benches" / "logic" / "repeat_tb.sv"
+
+
+def repeat_figures(folder, word):
+    """The repeat bench's closing figures for one held word."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    image = folder / "repeat_tb.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-s", "repeat_tb", "-o", str(image), str(REPEAT_BENCH),
+                            *map(str, sorted((ROOT / "rtl").glob("*.sv")))], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    result = subprocess.run(["vvp", "-n", str(image), f"+word={word}"], capture_output=True, text=True,
+                            cwd=folder, timeout=300)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("repeat_"))
+    assert "repeat_timeout" not in figures, result.stdout[-2000:]
+    return {name: int(value) for name, value in figures.items()}
+
+
+# A clock pattern's word leaves LOCKED at once, any other repeated word after 16 words, and a
+# monitor window that ends meanwhile must not put the lane back in LOCKED.
+@pytest.mark.parametrize("word", ["cccc", "0f0f"])
+def test_lock_stays_down_while_words_repeat(tmp_path, word):
+    figures = repeat_figures(tmp_path, word)
+    assert figures["repeat_trials"] == 91
+    assert figures["repeat_relocks"] == 0
+    assert figures["repeat_lock_kept"] == 0
