@@ -107,8 +107,9 @@ public:
     double candidate() const { return candidate_; }
     int band() const { return band_; }
     double vcap() const { return vcap_; }
-    // from the lock on, or over the whole watch when there was none
-    double margin() const { return candidate_ != never ? margin_ : run_margin_; }
+    // From the lock on, or over the whole watch when there was none. A candidate that the run's
+    // end cut short may have seen no sample yet, so it gives no margin.
+    double margin(bool locked) const { return locked ? margin_ : run_margin_; }
     double fll_time() const { return fll_time_; }
 
     struct Counts {
@@ -415,7 +416,7 @@ double run_lock(const Params& params, const Options& options)
     print("vcap_v", vcap, 5);
     print("fll_windows", std::round(watch.fll_time() * params.ref_hz / 128), 0);
     print("fll_pulses", long(link.fll_pulses()));
-    print("noisy_margin_mv", watch.margin() * 1e3, 2);
+    print("noisy_margin_mv", watch.margin(result.locked) * 1e3, 2);
     print_loop(link, band, vcap);
     print("state", long(link.state()));
     print("cal_fail", long(link.cal_fail()));
@@ -466,6 +467,7 @@ double run_loop(const Params& params, const Options& options)
 namespace {
 
 struct Relock {
+    bool cold_locked = true;
     bool locked = false;
     double time = 0;
     double swing = 0;
@@ -482,20 +484,27 @@ Relock relock_after(const Params& params, const Options& options, Silence kind, 
     Trace trace(trace_path, options.trace_every, params.ref_hz);
     Excursion excursion;
     double release = options.scenario.reset_release;
-    if (!run_to_lock(link, watch, trace, excursion, release, release + 100e-6).locked)
-        std::fprintf(stderr, "model: no cold lock before the idle (%s)\n", label.c_str());
+    double limit = options.stop > 0 ? options.stop : 50e-6;
+    Relock relock;
+
+    // With no lock before it an idle proves nothing, so it stands missed at the limit.
+    if (!run_to_lock(link, watch, trace, excursion, release, release + 100e-6).locked) {
+        std::fprintf(stderr, "model: no cold lock before the idle (%s); it counts as missed\n", label.c_str());
+        relock.cold_locked = false;
+        relock.time = limit;
+        relock.bits = link.bits_sent();
+        return relock;
+    }
     int band = link.band();
 
     double idle = std::max(link.time(), link.sent_to()) + 1e-9;
     double resume = idle + length;
     link.add_idle({idle, resume, kind});
     excursion.watch(idle, resume);
-    double limit = options.stop > 0 ? options.stop : 50e-6;
     Locked again = run_to_lock(link, watch, trace, excursion, resume, resume + limit);
     if (!again.locked)
         std::fprintf(stderr, "model: no relock within %.2f us after the idle (%s); the run stands as the time\n",
                      (link.time() - resume) * 1e6, label.c_str());
-    Relock relock;
     relock.locked = again.locked;
     relock.time = again.time - resume;
     relock.swing = excursion.largest();
@@ -534,11 +543,21 @@ double run_relock(const Params& params, const Options& options)
     long missed = 0;
     bool kept = true;
     std::vector<std::pair<std::string, double>> figures;
+    Relock unlocked;
+    bool cold = true;
     for (int i = 0; i < 2; ++i) {
         for (double length : lengths) {
             std::string name = std::string(kind_names[i]) + "_" + length_name(length);
             bool first = i == 0 && length == lengths.front();
-            Relock relock = relock_after(params, options, kinds[i], length, first ? options.trace : std::string(), name);
+            // Every run is the same up to its idle, so one without a cold lock stands for all.
+            Relock relock = cold ? relock_after(params, options, kinds[i], length,
+                                                first ? options.trace : std::string(), name)
+                                 : unlocked;
+            if (cold && !relock.cold_locked) {
+                cold = false;
+                unlocked = relock;
+                unlocked.bits = 0;
+            }
             bits += relock.bits;
             figures.push_back({"relock_" + name + "_us", relock.time});
             worst[i] = std::max(worst[i], relock.time);

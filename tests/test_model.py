@@ -506,3 +506,28 @@ def test_usage_lists_every_option(model):
     options = set(re.findall(r'option == "(--[a-z0-9-]+)"', (ROOT / "model" / "main.cpp").read_text()))
     assert len(options) > 30
     assert {option for option in options if option not in result.stderr} == set()
+
+
+def swapped_pump(tmp_path):
+    """model/tt.params with the V/I's up and down currents swapped, a loop of the wrong sign."""
+    lines = []
+    for line in TT.read_text().splitlines():
+        key = line.split("=")[0].strip()
+        if key[:5] in ("vi_up", "vi_dn") and key[5:].isdigit():
+            line = ("vi_dn" if key.startswith("vi_up") else "vi_up") + line[5:]
+        lines.append(line)
+    path = tmp_path / "swapped.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_a_lane_that_never_locks_still_prints_a_margin(model, tmp_path):
+    values = figures(run(model, "lock", "--params", swapped_pump(tmp_path), "--stop", 30e-6))
+    assert values["locked"] == 0
+    assert math.isfinite(values["noisy_margin_mv"]) and values["noisy_margin_mv"] < 0
+
+
+def test_relock_without_a_cold_lock_misses_every_idle(model, tmp_path):
+    values = figures(run(model, "relock", "--params", swapped_pump(tmp_path)))
+    assert values["relocks_missed"] == 14
+    assert values["relock_us"] == 50
