@@ -201,7 +201,7 @@ The plan was reviewed before design work began, a second review of the plan foll
      - Review of the lock monitor. With the ring pushed 0.3 % off and deaf to vctrl, the lock flag stayed set from 12 to 30 µs while 18818 bits were in error, because a long window read 2.81 counts off and far needed more than 3 half counts.
      - Moderate, the status reports a slipping lane as locked
      - Far is more than 2 half counts of 1024: a ring 0.2 % off reads far some of the time and one 0.29 % off always, and a locked ring reads within one. The pushed lane now drops lock 0.92 µs after the push (+0.3 %, seed 21) and 1.44 µs after it (-0.28 %). Within 0.2 % a ring that has lost its control still holds LOCKED; the PD's early and late decisions, which would show it, aren't in the logic, and the design document says so.
-     - The logic bench's case lost_phase (0.5 % either way), and ``cdr_model lock --ring-push 12e-6 1.003 0 --seed 21`` on model/tt.params.
+     - The logic bench's case lost_phase (0.5 % either way), and ``cdr_model lock --ring-push 12e-6 1.003 0 --seed 21`` on model/tt.params with the logic of 4e7f2fb.
    * - 39
      - Review of the lock monitor. After a switch to 1010 in LOCKED, a PD burst moved vcap by 7.2 counts and 353 bits arrived in error with the lock flag set, from 8.044 to 8.108 µs, because LOCKED waited 64 repeated words (1100 then PRBS15 gave 132 such bits).
      - Minor
@@ -210,8 +210,8 @@ The plan was reviewed before design work began, a second review of the plan foll
    * - 40
      - Review of the lock monitor. Slow sinusoidal jitter that the loop tracks moves a window's count, and a far window then drops lock and sends the lane to the FLL with the PD off, which causes the errors: the tolerance was 51.2 UIpp at 300 kHz and 140 UIpp at 100 kHz, against 288 UIpp or more at 100 kHz without the far exit.
      - Minor, no row below 10 MHz
-     - None. The tighter far of row 38 lowers it to 91 UIpp at 100 kHz, 32.9 UIpp at 300 kHz and 15.5 UIpp at 1 MHz at tt, and 10 MHz is unchanged at 11.05 UIpp. A loss needs a frequency swing of 0.2 % or more, and the design document gives these figures beside the jitter tolerance.
-     - ``cdr_model jtol --params model/tt.params --sj-hz F --seed 33`` at 100 kHz, 300 kHz and 1 MHz, and the locked row jtol_stretch at 10 MHz.
+     - None. The tighter far of row 38 lowers it to 91 UIpp at 100 kHz, 32.9 UIpp at 300 kHz and 15.5 UIpp at 1 MHz at tt, and 10 MHz gives 11.05 UIpp against the review's 11.15. A loss needs a frequency swing of 0.2 % or more, and the design document gives these figures beside the jitter tolerance.
+     - ``cdr_model jtol --params model/tt.params --sj-hz F --seed 33`` with the logic of 4e7f2fb at 100 kHz, 300 kHz and 1 MHz, and the locked row jtol_stretch at 10 MHz.
    * - 41
      - Review of the lock monitor. The design document said a far window sends the lane to TRACK, where the logic goes to the FLL. After a common-mode idle with a data sampler at zero offset at the ff gains, TRACK started with the ring 19.8 counts off, 2 % and four times the PD's budgeted pull-in, which the model's PD pulls in but no bench covers, and a 1 µs idle relocked in 1.50 µs, against 0.45 µs in the relock row, so the row did not show its worst case.
      - Minor, documents and an unguarded margin

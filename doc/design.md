@@ -71,7 +71,7 @@ The FLL pumps fll_up or fll_dn between windows for a time proportional to the co
 
 In TRACK pd_en is high while the synchronised sig_det is high and no two successive words are equal. It drops within two clk1g cycles of either and comes back after four words with transitions.
 
-Lock reads only the loop, never the payload, because the host's traffic is scrambled and the PRBS7 checker is a test feature. While the PD runs in TRACK, the frequency counter times the ring against the reference on a 32-tick window (target 512 half counts). A ring locked to data within 200 ppm of the reference reads within one half count, so a window within 2 half counts enters LOCKED and one more than 2 off ends the attempt. In LOCKED the windows are 64 ticks long (1024 half counts), and one more than 2 half counts off sends the lane back to the FLL, which measures the ring again before TRACK. That reads a ring 0.2 % off some of the time and one 0.29 % off always, under the PD's pull-in of about 0.46 %, while the dither of a locked loop moves a window's count by far less than a half count. A monitor verdict counts only for a window that the present state asked for. A loop with a working PD either holds its phase or slips at more than its pull-in, so it can't sit in between. Within 0.2 % of the data a ring that has lost its control slips bits while LOCKED holds, and a V/I of the wrong sign locks with its data samplers on the edges (`doc/failures/seq-checker-lock.md`). The early and late decisions that would show both aren't in the logic yet. The monitor also bounds the jitter tolerance at low frequencies, where sinusoidal jitter moves a window's count: 91 UIpp at 100 kHz, 32.9 UIpp at 300 kHz and 15.5 UIpp at 1 MHz at tt (`cdr_model jtol --sj-hz F --seed 33` on model/tt.params, the logic of this change), against 11.05 UIpp at 10 MHz.
+Lock reads only the loop, never the payload, because the host's traffic is scrambled and the PRBS7 checker is a test feature. While the PD runs in TRACK, the frequency counter times the ring against the reference on a 32-tick window (target 512 half counts). A ring locked to data within 200 ppm of the reference reads within one half count, so a window within 2 half counts enters LOCKED and one more than 2 off ends the attempt. In LOCKED the windows are 64 ticks long (1024 half counts), and one more than 2 half counts off sends the lane back to the FLL, which measures the ring again before TRACK. That reads a ring 0.2 % off some of the time and one 0.29 % off always, under the PD's pull-in of about 0.46 %, while the dither of a locked loop moves a window's count by far less than a half count. A monitor verdict counts only for a window that the present state asked for. A loop with a working PD either holds its phase or slips at more than its pull-in, so it can't sit in between. Within 0.2 % of the data a ring that has lost its control slips bits while LOCKED holds, and a V/I of the wrong sign locks with its data samplers on the edges (`doc/failures/seq-checker-lock.md`). The early and late decisions that would show both aren't in the logic yet. The monitor also bounds the jitter tolerance at low frequencies, where sinusoidal jitter moves a window's count: 91 UIpp at 100 kHz, 32.9 UIpp at 300 kHz and 15.5 UIpp at 1 MHz at tt (`cdr_model jtol --sj-hz F --seed 33` on model/tt.params with the logic of 4e7f2fb, model), against 11.05 UIpp at 10 MHz.
 
 Repeated words end LOCKED too: a clock pattern's (1010 or 1100, repeating every 4 bits) at once, and any other after 16 words, as a stuck data path gives. Scrambled data repeat a word about once in 65536 and clear quiet four words later, so a locked loop never gets near either. With the checker_lock bit set, TRACK also waits for 64 error-free words from the PRBS7 checker, and in LOCKED each errored or edgeless word adds 16 to a score that each clean word takes 1 off, so at 128 the lane goes back to TRACK, as a bench that sends PRBS7 may want. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det has been steadily high, except while the words repeat with edges every 4 bits, as a host's clock pattern (1010 or 1100) gives at any sampling phase, so such a pattern can't use up the attempts while a data path stuck at any other word still fails, and the third failed attempt ends in FAIL. While the words repeat in TRACK the FLL runs in the PD's place, and the PD comes back a step after it stops, so a long clock pattern leaves the ring on the reference. A repeated word never counts toward the checker's 64 clean words, since the checker passes all zeros. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure. It goes back to TRACK once sig_det has been high for 64 cycles and the ring is known to be within the PD's pull-in: from lock before the idle, an FLL window in range, or a pump on the measured gain for an error of 24 counts or less. At idle entry the samplers' offsets pump vctrl until pd_en drops, which can kick the ring 20 counts at ff, and the PD pulls a ring in from that on the model. Where it doesn't, TRACK's first window reads far and sends the lane to the FLL, and a short window, an FLL window with its pump and another short window come to about 1.6 µs. An FLL window out of range in the idle makes the ring unknown again. So after an idle that kept the band, TRACK doesn't wait out an FLL window that began with the idle (`doc/failures/seq-idle-fll-window.md`). Clearing and setting the enable bit leaves FAIL.
 
