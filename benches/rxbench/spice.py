@@ -272,6 +272,27 @@ def run(deck, folder, name="run", end_time=None, timeout=None, stops=False):
     return text
 
 
+DECKS = ROOT / "benches" / "decks"
+
+
+def deck_call(deck, header, netlist, params=None, variables=None):
+    """The text that runs a committed deck under benches/decks: the corner header and cells, the run's
+    .param values and control variables, then the deck itself by .include."""
+    lines = [f"* benches/decks/{deck}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    if variables:
+        lines += [".control"] + [f"set {key}={value}" for key, value in variables.items()] + [".endc"]
+    lines += [f".include {DECKS / deck}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(deck, folder, name, header, netlist, params=None, variables=None, **options):
+    """Run a committed deck with run()'s checks; the control variable `name` holds the run's name
+    so that the deck can name what it writes."""
+    variables = {"name": name, **(variables or {})}
+    return run(deck_call(deck, header, netlist, params, variables), folder, name, **options)
+
+
 def measures(text):
     """Every `name = value` line of a log; a later line overrides an earlier one."""
     found = {}
