@@ -21,17 +21,17 @@ The plan was reviewed before design work began, a second review of the plan foll
      - The proportional step was 23 MHz (0.58 % a decision), 2.9 times its budget. Dither reached 0.28 to 0.55 UIpp, four units on R at ss left compliance, and R·C/T_ring was 5.1 at ff.
      - Severe
      - I_unit is 4 µA and C is 3.2 pF.
-     - loop_blocks bench (V/I current, charge a pulse, filter step at each corner) and lane_prbs_tt. The model's print of Kvco·I_unit·R and R·C/T_ring is pending under ``model``.
+     - loop_blocks bench (V/I current, charge a pulse, filter step at each corner), lane_prbs_tt, and the model bench's kvco_iunit_r_mhz and rc_over_tring at tt, ss and ff.
    * - 3
      - A sign-only FLL stepping 0.4 % needed 21 to 25 windows at ss after band search, so cold lock took 23 to 27 µs against 20 µs.
      - Severe, cold_lock at ss
      - The FLL pumps for a time proportional to the count error and converges in two or three windows.
-     - cold_lock and the logic bench's band-end cases; pending under ``logic`` and ``model``.
+     - cold_lock at tt, ss and ff (model bench), and the logic bench's cases cold_lock_+200ppm, cold_lock_-200ppm and band_sweep, which scales the model's ring through a whole band step.
    * - 4
      - A frequency counter on the 500 MHz enable resolved only 0.4 % a window, which needs a 0.84 % proportional step for pull-in.
      - Serious
      - The counter and its synchroniser count every clk1g cycle under a single-cycle constraint.
-     - flow slack rows at 2.2 GHz and the logic bench's FLL residual; pending under ``flow`` and ``logic``.
+     - The flow rows flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast with clk1g at 455 ps (``flow/cdr_logic.sdc``), and the logic bench's cases fll_ss_gain and fll_ff_gain, which check the count error the FLL starts from, its windows and the lock that follows.
    * - 5
      - A 6 GHz cap on the top band could not hold with 4.0 GHz reachable at ss, given the kit's 1.8 times spread from ff cold to ss hot.
      - Severe
@@ -46,17 +46,17 @@ The plan was reviewed before design work began, a second review of the plan foll
      - The model's margin carried offsets, noise and jitter while the transistor lane had none, so margin_agreement failed with a correct model.
      - Serious
      - The comparison runs the model with the lane's bits, ppm and start and with offsets, noise and random jitter off. The noisy margin is reported apart.
-     - margin_agreement; pending under ``cdr:spec:margin_agreement``.
+     - margin_agreement at tt, ss and ff (lane bench against the model's replay of the same bits).
    * - 8
      - Once the AC-coupled input decayed in idle, each sampler decided by its offset and the ungated PD pumped two units or more, taking vctrl to a rail in about 25 ns.
      - Severe, relock
      - Every decision is gated by the transition d(k) xor d(k+1). pd_en drops when two successive words are equal and rises after four words with transitions, and the FLL holds the ring in idle.
-     - The PD's transistor truth table (loop_blocks bench, both outputs low without a transition or with pd_en low). The relock row and the logic bench's idle case are pending under ``model`` and ``logic``.
+     - The PD's transistor truth table (loop_blocks bench, both outputs low without a transition or with pd_en low), the relock row at tt, ss and ff (model bench, sampler offsets on), and the logic bench's cases idle_entry and idle_50us_relock.
    * - 9
      - A module powered before its host sends data failed TRACK three times and stuck in FAIL, LOCKED and IDLE had time-outs, every time-out counted the clock it supervises, and the eight-inverter ring has DC states with p = n.
      - Severe
      - Time-outs count reference ticks, a watchdog parks the loop when clk1g stops, LOCKED and IDLE are untimed, an attempt counts only while data toggle, clearing enable leaves FAIL. Every ring_bands run starts from p = n.
-     - ring_bands, started from p = n at every corner. The logic cases are pending under ``logic``.
+     - ring_bands, started from p = n at every corner, and the logic bench's cases silent_power_up, clk1g_stopped, enable_in_fail and reset_mid_run, with the planted fault logic_timeout.
    * - 10
      - With the host silent, a data sampler whose offset sits within the noise of zero toggles. Successive words then differ, pd_en rises, the PD pumps vctrl to a rail within about 250 ns while the FLL corrects once a microsecond, and TRACK failures latch FAIL. Data arriving later never lock.
      - Severe, cold lock on a real module
@@ -227,3 +227,109 @@ The plan was reviewed before design work began, a second review of the plan foll
      - Minor, a test that checked nothing
      - The test compares the random sets past the fixed ones, and the comment gives 43 steps. The count test that replaced the search's compare is written for a target of 512, and an elaboration check now stops the build if the target changes.
      - ``tests/test_pump_check.py``, and the logic bench's case pump_lengths.
+
+Findings of the plan's review
+-----------------------------
+
+The plan's own review, "Design review of the plan", numbers its findings 1 to 25 apart from the rows above. This table gives the row that answers each finding and the run or test that covers it. Findings 21 and 22 belong to the half-rate burst mode, which isn't built yet, and are left out here. A finding whose run isn't built yet names its key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 54
+
+   * - Finding
+     - Subject
+     - Row
+     - Run or test
+   * - 1
+     - Deserialiser clocking
+     - 1
+     - lane_prbs_tt and lane_prbs (lane bench, bit-order compare), and ``make deser``
+   * - 2
+     - Proportional step
+     - 2
+     - loop_blocks bench, the model bench's kvco_iunit_r_mhz and rc_over_tring, and the relock, cold_lock and lane margin rows at tt, ss and ff
+   * - 3
+     - Fixed-step FLL
+     - 3
+     - cold_lock at tt, ss and ff, and the logic bench's cases cold_lock_+200ppm, cold_lock_-200ppm and band_sweep
+   * - 4
+     - Counter at half rate
+     - 4
+     - flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast at 455 ps, and the logic bench's cases fll_ss_gain and fll_ff_gain
+   * - 5
+     - Top band cap
+     - 5
+     - band_reach and ring_fmax at tt, ss and ff (ring_bands), and the flow rows
+   * - 6
+     - CTLE common mode
+     - 6
+     - sampler_resolve_ss (sampler bench with a CTLE in the deck), and the lane rows at ss
+   * - 7
+     - Margin comparison
+     - 7
+     - margin_agreement at tt, ss and ff
+   * - 8
+     - Idle after the input decays
+     - 8
+     - relock at tt, ss and ff (model bench), the logic bench's cases idle_entry and idle_50us_relock, and the PD's truth table in the loop_blocks bench
+   * - 9
+     - Sequencer traps
+     - 9
+     - ring_bands from p = n, and the logic bench's cases silent_power_up, clk1g_stopped, enable_in_fail and reset_mid_run
+   * - 10
+     - Relock after a static idle
+     - 13
+     - ctle_offset_recovery and ctle_offset_wander (ctle_offset bench), relock and relock_prbs31 with both idles
+   * - 11
+     - Idle entry
+     - 14
+     - the logic bench's cases idle_entry and idle_50us_relock, and relock
+   * - 12
+     - FLL gain spread
+     - 15
+     - the logic bench's cases fll_ss_gain and fll_ff_gain, and cold_lock at tt, ss and ff
+   * - 13
+     - Hand-off of vctrl
+     - 16
+     - the lane bench at tt, ss and ff, started from the model's band and vcap
+   * - 14
+     - Detector threshold over mismatch
+     - 19
+     - the sigdet_mismatch rows at tt, ss and ff, and the logic bench's cases sigdet_low3 and sigdet_high3
+   * - 15
+     - Baseline under long patterns
+     - none
+     - Not built yet: ``signoff/pending`` row baseline_long_patterns. The model bench's hold_prbs31 rows run 1 ms of PRBS31 with the high-pass in the model and count no error, but no bench prints the PRBS31 margin against PRBS7's.
+   * - 16
+     - Fast correction after a held idle
+     - none
+     - Not built yet: the fast and slow correction it reviews is the fix of finding 15 (``signoff/pending`` row baseline_long_patterns).
+   * - 17
+     - Coupling decay through a slow high-pass
+     - none
+     - Not built yet, as finding 16.
+   * - 18
+     - Detector threshold and kT/q
+     - 20
+     - the sigdet bench (threshold_mv, input_cap_ff, power_uw) and sigdet_mismatch at tt, ss and ff, and ctle_eye_ss, sampler_resolve_ss and energy with the detector as load
+   * - 19
+     - Comparators aliasing with clock patterns
+     - 21
+     - sigdet_assert_1010 and sigdet_assert_1100 at tt, ss and ff, and the logic bench's case pattern_change
+   * - 20
+     - Detector dies that don't converge
+     - none
+     - Not built yet: ``signoff/pending`` row mismatch_supply_ramp. The sigdet_mismatch bench starts a die from the nominal cell's silent state.
+   * - 23
+     - Lock on the PRBS7 checker
+     - 35
+     - cold_lock_prbs31, hold_prbs31_errors, _drops, _fails and _bits, relock_prbs31 at tt, ss and ff, and the logic bench's cases long_patterns_start, long_patterns_switch, lost_phase and checker_lock
+   * - 24
+     - Relock after a short idle
+     - 36
+     - relock and relock_prbs31 over idles of 10 ns to 50 µs at tt, ss and ff, and the logic bench's case short_idles
+   * - 25
+     - Ring frequency over mismatch
+     - none
+     - Not built yet: ``signoff/pending`` row ring_mismatch.
