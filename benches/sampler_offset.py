@@ -27,106 +27,57 @@ FIRST_STEP = 32e-3
 GATE_START = 0.45
 GATE_WIDTH = 0.2
 DECISION_AT = 0.55
-PARALLEL_RUNS = spice.RUNS_AT_ONCE
 
-DECK = """* sampler offset search, seed {seed}
-.include {header}
-.include {netlist}
-{copy}
-.subckt bench_inverter a y vdd vss n=2 p=2
-Nn y a vss vss nmos_lvt l=21n nfin={{n}}
-Np y a vdd vdd pmos_lvt l=21n nfin={{p}}
-.ends bench_inverter
-
-* supplies
-Vdd vdd 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-
-* clock: bench source through two inverters sized as the clock buffer
-Vclock clock_source 0 pulse(0 {{vdd}} {clock_delay} 20p 20p {clock_high} {period})
-Rclock clock_source clock_in 100
-Xclock1 clock_in clock_mid vbench 0 bench_inverter n=4 p=6
-Xclock2 clock_mid clk vbench 0 bench_inverter n=6 p=8
-Cw_clock_mid clock_mid 0 {{0.15f*wire_scale}}
-Cw_clk clk 0 {{0.15f*wire_scale}}
-
-* Binary search in one transient: after each decision a gated current moves the
-* input level against the decision by the step of that cycle.
-Vstep step 0 pwl({step_points})
-Vgate gate 0 pulse(0 1 {gate_delay} 5p 5p {gate_width} {period})
-Bsearch 0 level I = -v(step)*v(gate)*(v(outp)-v(outn))/v(vdd)*1p/{gate_area}
-Csearch level 0 1p
-Rsearch level 0 1e12
-
-* input: common mode plus level through the source resistance
-Bplus plus 0 V = {common_mode} + 0.5*v(level)
-Bminus minus 0 V = {common_mode} - 0.5*v(level)
-Rplus plus inp {{{resistance}*rspread}}
-Rminus minus inn {{{resistance}*rspread}}
-Cw_inp inp 0 {{0.15f*wire_scale}}
-Cw_inn inn 0 {{0.15f*wire_scale}}
-
-Xsampler inp inn clk outp outn vdd 0 {name}
-
-* next stage
-Xloadp outp loadp vbench 0 bench_inverter n=2 p=2
-Xloadn outn loadn vbench 0 bench_inverter n=2 p=2
-Cw_outp outp 0 {{0.15f*wire_scale}}
-Cw_outn outn 0 {{0.15f*wire_scale}}
-
-.tran 0.5p {stop} 0 1p
-.control
-save time v(clk) v(outp) v(outn) v(level) v(vdd)
-run
-wrdata search.dat v(clk) v(outp) v(outn) v(level) v(vdd)
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-"""
+# A real supply ramps over microseconds or longer, while the sampler's nodes settle in picoseconds, so we
+# keep the ramp short: at tt, ramps of 1, 2 and 5 ns gave the same offset on every die.
+RAMP = 2e-9
+SETTLE = 0.5e-9
+CLOCK_DELAY = RAMP + SETTLE
+FIRST_EDGE = CLOCK_DELAY + 30e-12
+DECK = "sampler_offset.sp"
+DIE = "cdr_sampler_die"
 
 
-def step_points(steps, first_edge):
-    """Piecewise-constant step sizes, each set between two gate windows."""
-    points = ["0 0"]
-    for k, step in enumerate(steps):
-        change = first_edge + (WARMUP_EDGES + k) * PERIOD + 0.2 * PERIOD
-        points.append(f"{change:.6e} {points[-1].split()[1]}")
-        points.append(f"{change + 1e-12:.6e} {step:.6e}")
-    return " ".join(points)
+def search_params(common_mode=COMMON_MODE):
+    """The deck's .param values, the same for every die."""
+    search_start = FIRST_EDGE + WARMUP_EDGES * PERIOD
+    stop = FIRST_EDGE + (WARMUP_EDGES + SEARCH_DECISIONS - 1) * PERIOD + 0.75 * PERIOD
+    return {
+        "ramp": f"{RAMP:.6e}", "clock_delay": f"{CLOCK_DELAY:.6e}", "period": f"{PERIOD:.6e}",
+        "first_edge": f"{FIRST_EDGE:.6e}", "search_start": f"{search_start:.6e}",
+        "first_step": f"{FIRST_STEP:.6e}", "gate_start": GATE_START, "gate_width": GATE_WIDTH,
+        "common_mode": common_mode, "source_resistance": SOURCE_RESISTANCE, "stop": f"{stop:.6e}",
+    }
 
 
-def sample_deck(header, netlist, cell, seed, common_mode=COMMON_MODE):
-    name = f"cdr_sampler_seed{seed}"
-    copy = mismatch.mismatch_copy(cell, name, np.random.default_rng(seed), SIGMA_ONE_FIN)
-    clock_delay = 100e-12
-    first_edge = clock_delay + 30e-12
-    edges = WARMUP_EDGES + SEARCH_DECISIONS
-    steps = measure.search_steps(FIRST_STEP, SEARCH_DECISIONS)
-    stop = first_edge + (edges - 1) * PERIOD + 0.75 * PERIOD
-    deck = DECK.format(
-        seed=seed, header=header, netlist=netlist, copy=copy, name=name,
-        period=f"{PERIOD:.6e}", clock_delay=f"{clock_delay:.6e}", clock_high=f"{PERIOD / 2 - 20e-12:.6e}",
-        step_points=step_points(steps, first_edge),
-        gate_delay=f"{first_edge + GATE_START * PERIOD:.6e}", gate_width=f"{GATE_WIDTH * PERIOD:.6e}",
-        gate_area=f"{GATE_WIDTH * PERIOD + 5e-12:.6e}",
-        common_mode=common_mode, resistance=SOURCE_RESISTANCE, stop=f"{stop:.6e}")
-    return deck, stop
+def write_die(folder, name, netlist, cell, seed):
+    """The cells and a copy of the sampler with the seed's delvtrand draw, in one file for the wrapper."""
+    copy = mismatch.mismatch_copy(cell, DIE, np.random.default_rng(seed), SIGMA_ONE_FIN)
+    path = spice.prepare(folder) / f"{name}_die.sp"
+    path.write_text(f"* {DIE}, seed {seed}\n.include {Path(netlist).resolve()}\n{copy}")
+    return path
 
 
-def sample_offset(folder, deck, stop):
-    spice.run(deck, folder, "search", end_time=stop)
-    time, values = spice.read_wrdata(folder / "search.dat")
+def sample_offset(folder, header, netlist, cell, seed, common_mode=COMMON_MODE):
+    """Input offset of one die, from its own run in folder."""
+    name = f"seed{seed}"
+    die = write_die(folder, name, netlist, cell, seed)
+    params = search_params(common_mode)
+    spice.run_deck(DECK, folder, name, header, die, params, end_time=float(params["stop"]))
+    time, values = spice.read_wrdata(folder / f"{name}.data")
     clk, outp, outn, level, vdd = values.T
-    swing = float(np.median(vdd))
+    swing = float(vdd[-1])
+
+    # The warmup decision must resolve too: it is the die's first after the ramp.
     edges = measure.clock_edges(time, clk, swing / 2)
-    edges = edges[WARMUP_EDGES:]
-    if edges.size != SEARCH_DECISIONS:
-        raise measure.MeasureError(f"{edges.size} search edges, {SEARCH_DECISIONS} expected")
-    levels = measure.sample_at(time, level, edges)
+    if edges.size != WARMUP_EDGES + SEARCH_DECISIONS:
+        raise measure.MeasureError(f"{edges.size} clock edges, {WARMUP_EDGES + SEARCH_DECISIONS} expected")
+    if edges[0] < CLOCK_DELAY:
+        raise measure.MeasureError(f"the clock rose at {edges[0]:.3e} s, before the supply settled")
     decisions = [measure.settled_decision(time, outp, outn, edge + DECISION_AT * PERIOD, swing)
                  for edge in edges]
-    return measure.offset_from_decisions(levels, decisions)
+    levels = measure.sample_at(time, level, edges[WARMUP_EDGES:])
+    return measure.offset_from_decisions(levels, decisions[WARMUP_EDGES:])
 
 
 def main():
@@ -135,7 +86,10 @@ def main():
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--netlist", type=Path, help="cells to use instead of every cell under cells/")
     parser.add_argument("--out", type=Path, help="run folder instead of build/<bench>/<corner>/")
+    parser.add_argument("--runs", type=int, default=spice.RUNS_AT_ONCE,
+                        help=f"ngspice runs at once, at most (default {spice.RUNS_AT_ONCE})")
     args = parser.parse_args()
+    spice.limit_runs(args.runs)
 
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -143,7 +97,7 @@ def main():
     else:
         corner = args.corner
         folder = args.out.resolve() if args.out else spice.ROOT / "build" / "sampler_offset" / corner
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = spice.prepare(folder)
     header = spice.header_path(folder, corner)
     netlist = args.netlist.resolve() if args.netlist and not os.environ.get("SIGNOFF_NETLIST") \
         else spice.netlist_path(folder)
@@ -151,20 +105,27 @@ def main():
 
     seeds = range(FIRST_SEED, FIRST_SEED + args.samples)
 
+    # A die that fails to start or to resolve fails the bench, never drops out of the statistic.
     def one(seed):
-        deck, stop = sample_deck(header, netlist, cell, seed)
-        return sample_offset(folder / f"seed{seed}", deck, stop)
+        try:
+            return sample_offset(folder, header, netlist, cell, seed)
+        except (spice.SimError, measure.MeasureError) as error:
+            return error
 
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        offsets = list(pool.map(one, seeds))
-    for seed, offset in zip(seeds, offsets):
-        print(f"seed {seed}: {offset * 1e3:+.3f} mV", file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=args.runs) as pool:
+        found = list(pool.map(one, seeds))
+    failed = [seed for seed, offset in zip(seeds, found) if isinstance(offset, Exception)]
+    for seed, offset in zip(seeds, found):
+        text = f"failed, {offset}" if seed in failed else f"{offset * 1e3:+.3f} mV"
+        print(f"seed {seed}: {text}", file=sys.stderr)
+    if failed:
+        raise measure.MeasureError(f"{len(failed)} of {len(found)} dies failed (seeds {', '.join(map(str, failed))})")
 
-    mean, sigma, figure = measure.offset_statistics(offsets)
+    mean, sigma, figure = measure.offset_statistics(found)
     print(f"offset_3sigma_mv = {figure * 1e3:.3f}")
     print(f"offset_sigma_mv = {sigma * 1e3:.3f}")
     print(f"offset_mean_mv = {mean * 1e3:.3f}")
-    print(f"offset_samples = {len(offsets)}")
+    print(f"offset_samples = {len(found)}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -1,3 +1,7 @@
+import re
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,6 +12,7 @@ from rxbench import sampler_measure as sm
 
 PERIOD = 250e-12
 VDD = 0.7
+DECKS = Path(__file__).resolve().parents[1] / "benches" / "decks"
 
 
 def toggling(time, changes, start):
@@ -207,14 +212,94 @@ def test_contradicting_or_garbled_decisions_raise():
         sm.offset_from_decisions([1e-3], [-1, 1])
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def deck_cards(text):
+    """Cards of a deck, continuation lines joined and comments left out."""
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line.strip())
+    return cards
+
+
+def evaluate(expression, values):
+    expression = re.sub(r"\b([0-9.]+)([fpn])\b", lambda m: f"({m.group(1)}*{SUFFIX[m.group(2)]})", expression)
+    return eval(expression, {}, values)
+
+
+def offset_deck():
+    """The committed deck's cards and its .param values, with the bench's own put first."""
+    cards = deck_cards((DECKS / sampler_offset.DECK).read_text())
+    values = {"vdd": VDD, "wire_scale": 1.0, "rspread": 1.0}
+    values.update({key: float(value) for key, value in sampler_offset.search_params().items()})
+    for card in cards:
+        if card.lower().startswith(".param"):
+            key, expression = card[len(".param"):].split("=", 1)
+            values[key.strip()] = evaluate(expression.strip().strip("{}"), values)
+    return cards, values
+
+
 def test_step_in_force_at_each_gate_window():
-    first_edge = 130e-12
+    cards, values = offset_deck()
+    source = next(card for card in cards if card.lower().startswith("vstep "))
+    words = re.findall(r"\{[^}]*\}|[^\s(){}]+", source[source.lower().index("pwl(") + 4:])
+    numbers = [evaluate(word.strip("{}"), values) for word in words]
+    points = np.array(numbers, dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(points[:, 0]) > 0)
+
     steps = sm.search_steps(sampler_offset.FIRST_STEP, sampler_offset.SEARCH_DECISIONS)
-    points = np.array(sampler_offset.step_points(steps, first_edge).split(), dtype=float).reshape(-1, 2)
     for k, step in enumerate(steps):
-        window = first_edge + (sampler_offset.WARMUP_EDGES + k + sampler_offset.GATE_START) * PERIOD
+        window = sampler_offset.FIRST_EDGE + (sampler_offset.WARMUP_EDGES + k + sampler_offset.GATE_START) * PERIOD
         assert np.interp(window, points[:, 0], points[:, 1]) == pytest.approx(step)
         assert np.interp(window + sampler_offset.GATE_WIDTH * PERIOD, points[:, 0], points[:, 1]) == pytest.approx(step)
+
+
+def test_offset_deck_holds_the_clock_and_search_until_the_supply_settles():
+    cards, values = offset_deck()
+    assert values["ramp"] > 0 and values["clock_delay"] > values["ramp"]
+    assert values["first_edge"] + values["gate_start"] * PERIOD > values["clock_delay"]
+    assert values["stop"] > values["first_edge"] + (sampler_offset.WARMUP_EDGES + sampler_offset.SEARCH_DECISIONS - 1) * PERIOD
+    supplies = [card for card in cards if card.split()[0].lower() in ("vdd", "vbench")]
+    assert len(supplies) == 2 and all("pwl(0 0 {ramp} {vdd})" in card for card in supplies)
+    lowered = [card.lower() for card in cards]
+    assert not any(card.startswith((".nodeset", ".ic")) for card in lowered)
+
+
+def test_offset_deck_names_its_files_by_run():
+    cards, _ = offset_deck()
+    writes = [card for card in cards if card.lower().startswith(("wrdata", "write"))]
+    assert writes and all(card.split()[1].startswith("{$name}") for card in writes)
+
+
+def test_offset_deck_b_sources_take_single_parameters():
+    """ngspice writes a brace in a B source out as its parts, so {a*b + c} in a divisor loses its grouping."""
+    cards, _ = offset_deck()
+    for card in cards:
+        if card.lower().startswith("b"):
+            for expression in re.findall(r"\{([^}]*)\}", card):
+                assert re.fullmatch(r"\s*\w+\s*", expression), card
+
+
+def test_offset_bench_fails_on_a_die_that_fails(tmp_path, monkeypatch, capsys):
+    def sample(folder, header, netlist, cell, seed, common_mode=sampler_offset.COMMON_MODE):
+        if seed == 2:
+            raise sm.MeasureError("the outputs have not settled")
+        return seed * 1e-3
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(sampler_offset.spice, "_runs", sampler_offset.spice._runs)
+    monkeypatch.setattr(sampler_offset, "sample_offset", sample)
+    monkeypatch.setattr(sys, "argv", ["sampler_offset.py", "--samples", "3", "--runs", "1", "--out", str(tmp_path)])
+    with pytest.raises(sm.MeasureError, match="1 of 3 dies failed"):
+        sampler_offset.main()
+    captured = capsys.readouterr()
+    assert "offset_3sigma_mv" not in captured.out
+    assert "seed 2: failed, the outputs have not settled" in captured.err
 
 
 # statistics

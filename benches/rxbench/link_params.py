@@ -701,9 +701,10 @@ def run_offsets(corner, common_mode):
     cell = sampler_measure.subcircuit(Path(corner.netlist).read_text(), "cdr_sampler")
     seeds = range(sampler_offset.FIRST_SEED, sampler_offset.FIRST_SEED + len(SAMPLERS))
 
+    folder = corner.place("offsets")
+
     def one(seed):
-        deck, stop = sampler_offset.sample_deck(corner.header, corner.netlist, cell, seed, common_mode)
-        return sampler_offset.sample_offset(corner.place(f"offsets/seed{seed}"), deck, stop)
+        return sampler_offset.sample_offset(folder, corner.header, corner.netlist, cell, seed, common_mode)
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         return {"sampler_offset": list(pool.map(one, seeds))}
