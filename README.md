@@ -64,7 +64,7 @@ The figures come from the CI run of `.ci/run` on a clean clone of b832673 (HOME 
 | hold_prbs31_bits (the project's) | at least 3.1e7 bits | 3.2e7 bits at each corner | model hold, the two runs added up, model |
 | relock_prbs31 (the project's) | at most 2 µs | 0.354, 0.446, 0.446 µs | model relock with PRBS31 resuming, the worst over idles of 10 ns to 50 µs of both kinds, tt, ss, ff, model |
 
-The rows with doubled wire loads are printed beside these: the lane keeps 0 errors at every corner with wire_scale 2 and draws 0.166 pJ/bit at tt, the eye at ss is 346.8 mV, the sampler resolves in 50.3 ps at ss, the phase spacing at ss is 2.99 ps and the band reach 0 %. `doc/wire_loads.md` gives every margin at wire_scale 1 and 2 from the run on 80f9225. `signoff/pending` holds the datasheet, the ring's missing mismatch bench, and the mismatch benches whose dies don't start from a supply ramp yet (the signal detector's starts from a `.nodeset` of the nominal cell's silent state).
+The rows with doubled wire loads are printed beside these: the lane keeps 0 errors at every corner with wire_scale 2 and draws 0.166 pJ/bit at tt, the eye at ss is 346.8 mV, the sampler resolves in 50.3 ps at ss, the phase spacing at ss is 2.99 ps and the band reach 0 %. `doc/wire_loads.md` gives every margin at wire_scale 1 and 2 from the run on 80f9225. `signoff/pending` holds the datasheet, the ring's missing mismatch bench, and the mismatch benches whose dies don't start from a supply ramp yet (the signal detector's starts from a `.nodeset` of the nominal cell's silent state). The sampler offset bench starts each die from a 2 ns ramp of every supply from zero and holds the clock low for 0.5 ns more; run alone at tt, ss and ff, it gave 15.676, 17.236 and 14.736 mV against 15.675, 17.240 and 14.736 mV from the same runs of the bench before, which started each die at full supply.
 
 ## Lock
 
