@@ -383,6 +383,15 @@ def test_parameter_file_round_trip(tmp_path):
     assert found["vdd"] == 0.7 and found["corner"] == "tt"
 
 
+def test_parameter_file_round_trip_with_the_detector_spread(tmp_path):
+    values = complete_values()
+    values.update(sigdet_threshold_low3=0.03, sigdet_threshold_high3=0.05)
+    path = tmp_path / "tt.params"
+    path.write_text(lp.parameter_text(values, "test"))
+    found = lp.read_parameters(path)
+    assert found["sigdet_threshold_low3"] == 0.03 and found["sigdet_threshold_high3"] == 0.05
+
+
 @pytest.mark.parametrize("change", [
     lambda v: v.pop("filter_c"),
     lambda v: v.update(extra=1.0),

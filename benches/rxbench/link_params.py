@@ -196,7 +196,7 @@ def read_parameters(path):
             numbers = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}:{number}: {key} holds a word that is not a number") from None
-        values[key] = numbers[0] if key in SCALARS else numbers
+        values[key] = numbers[0] if key in SCALARS or key in SPREAD_KEYS else numbers
     return checked_parameters(values)
 
 
