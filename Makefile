@@ -53,15 +53,28 @@ pending:
 tables:
 	$(PYTHON) benches/tables.py --corner tt
 
+# ss and ff model parameters for the plots, in their own run folders, two ngspice runs at a time
+PLOT_PARAMETERS := build/plots/ss.params build/plots/ff.params
+PARAMETER_SOURCES := $(wildcard cells/*.sp benches/decks/*.sp benches/rxbench/*.py) \
+    $(filter-out benches/plot_%.py,$(wildcard benches/*.py)) signoff/cdr.limits.toml
+
 # every plot from the design as it stands: the eye from a fresh ctle_eye run at tt, the training
-# trace and the bathtub from the model on model/tt.params
-plots: model
+# trace and the bathtub from the model on model/tt.params, the band map and the jitter tolerance
+# from model/tt.params and the ss and ff parameters above, and the wire-load margins from the last
+# sign-off run's report, which must match the tree
+plots: model $(PLOT_PARAMETERS)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/ctle_eye.py --corner tt
 	$(PYTHON) benches/plot_eye.py
 	$(PYTHON) benches/plot_training.py
 	$(PYTHON) benches/plot_bathtub.py
+	$(PYTHON) benches/plot_band_map.py
+	$(PYTHON) benches/plot_jtol.py
+	$(PYTHON) benches/plot_wire_loads.py
+
+build/plots/%.params: $(PARAMETER_SOURCES)
+	$(PYTHON) benches/link.py params --corner $* --out $@ --folder build/plots/link/$* --runs 2 --origin "make plots"
 
 # logic: Yosys latch check and Icarus reset test
 .PHONY: rtl-check reset-test logic-smoke

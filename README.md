@@ -101,8 +101,24 @@ The band search, the FLL, the lock monitor, the sequencer and the PRBS7 checker 
 | `doc/plots/ctle_eye_tt.png` | the CTLE output eye at tt, transistors | `benches/ctle_eye.py --corner tt`, 127 bits of PRBS7 |
 | `doc/plots/training_trace.png` | a cold lock at tt on the model: band, count error, vctrl and vcap, lock and pd_en against time | the model's lock run on `model/tt.params`, +200 ppm, seed 1: lock at 4.76 µs in band 3 |
 | `doc/plots/bathtub.png` | the model's BER estimate at tt against the data samplers' phase offset from the lock point | the model on `model/tt.params` |
+| `doc/plots/band_map.png` | the ring's frequency against vctrl in every band at tt, ss and ff, with 4.0 GHz, vctrl from 0.2 to 0.8 of the supply, and the band the lane holds | the ring curves of the link characterisation, with the lane's loads, from `model/tt.params` and the ss and ff parameters; band and vcap from the model's lock run, +200 ppm, seed 1: band 3 at tt and ff, band 4 at ss |
+| `doc/plots/jtol.png` | the model's jitter tolerance at 1e-12 against sinusoidal jitter frequency from 1 to 400 MHz at tt, ss and ff, with the specification's 0.3 UIpp at 10 MHz | the model's jtol run at 14 frequencies on the same parameters, seed 1, searched up to 128 UIpp: 11.1, 7.65 and 17.2 UIpp at 10 MHz |
+| `doc/plots/wire_loads.png` | the margin to its limit at wire_scale 1 and 2 of each row that has a doubled-wire-load row, at each corner the row runs at | the whole sign-off run's `build/signoff/cdr/report.json` and its `spec/values.csv` |
 
-`make plots` makes them all from the design as it stands, and installs matplotlib when it is missing. It runs the eye bench at tt itself, and the two model plots take `model/tt.params`, which `make model-params` made on e50c917. The channel and eye plots in the tree are those of `make plots` on that commit, and the training trace and the bathtub those of `benches/plot_training.py` and `benches/plot_bathtub.py` on 4e7f2fb, whose logic changed the lock.
+`make plots` makes them all from the design as it stands, and installs matplotlib when it is missing. It runs the eye bench at tt itself. The model plots take `model/tt.params`, which `make model-params` made on e50c917, and the band map and the jitter tolerance also take ss and ff parameters that `make plots` characterises into `build/plots/` whenever a cell or a bench is newer than they are. The ring curves come from that characterisation, the cheapest route to a ring table at each corner: its ring part took 53 CPU s at ss, against 150 for the sign-off bench `ring_bands` in the CI run on b832673, and the jitter tolerance needs the parameters anyway. The wire-load plot needs the report of a whole sign-off run, and stops `make plots` with a plain message when the report is missing or any input file it lists has changed since, so it comes last and is not in the tree until that run.
+
+The time `make plots` took with two ngspice runs at a time, when it made both parameter files:
+
+| Part | Wall | CPU |
+|---|---|---|
+| ss parameters (`benches/link.py params`) | 135 s | 263 s |
+| ff parameters | 180 s | 341 s |
+| eye bench at tt | 73 s | 72 s |
+| jitter tolerance, 42 model runs two at a time | 91 s | 168 s |
+| channel, eye, training trace, bathtub and band map plots | 7 s | 8 s |
+| whole target | 8.1 minutes | 14.2 minutes |
+
+With the parameters up to date it takes under three minutes. The plots in the tree are from that run and its parameter files; the channel and eye plots came out the same to the pixel as those of e50c917. The training trace and the bathtub moved with the logic since 4e7f2fb: the cold lock is still 4.76 µs in band 3, and the bathtub is open 0.73 UI at 1e-12, against 0.74. `doc/design.md` finds the lock monitor bounding the jitter tolerance at low frequencies (15.5 UIpp at 1 MHz at tt there, 15.85 here), and the curve is uneven below about 6 MHz, which we have not traced further. At ff the tolerance at 10 MHz is 17.2 UIpp, above the model's default search ceiling of 16 UIpp, which is why the sign-off row jtol_stretch reads 16.0 there.
 
 ## Speed
 
