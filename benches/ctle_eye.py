@@ -214,7 +214,7 @@ def measure(corner, folder, header, netlist):
     measured = np.array([b for _, b in timed])
     stop = centers[-1] + delay + UI
     spice.run(deck("eye", corner, header, netlist, bits, stop, data_edge=centers[0] + delay),
-              folder, "eye", end_time=stop)
+              folder, "eye", end_time=stop, progress=True)
     waveform, common_mode = load_waveform(folder / "eye.dat")
     delays = delay + np.arange(-UI, UI + DELAY_STEP / 2, DELAY_STEP)
     height, best = eye_height(waveform, centers, measured, delays)

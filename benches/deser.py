@@ -233,7 +233,7 @@ def deser_deck(header, netlist, frequency, delays, words, folder, seed=0x7F):
 def run_deser(header, netlist, folder, frequency, delays, words, vdd, skip_words=2):
     """One transient; returns errors, words compared, capture and output timing, and powers."""
     deck, sent, stop, start = deser_deck(header, netlist, frequency, delays, words, folder)
-    text = spice.run(deck, folder, "deser", end_time=stop)
+    text = spice.run(deck, folder, "deser", end_time=stop, progress=f"deser {Path(folder).name}")
     found = spice.measures(text)
     time, values = spice.read_wrdata(Path(folder) / "waves.txt")
     outputs, word_clock, c1g0 = values[:, :WIDTH], values[:, WIDTH], values[:, WIDTH + 1]

@@ -92,10 +92,9 @@ Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {wor
 .options klu
 .tran 0.5p {stop:.6e} 0 1p
 
-* no node table or progress lines in the log, and one time column in the data
+* no node table in the log, and one time column in the data
 .options noinit
 .control
-set norefvalue
 set wr_singlescale
 save {saved}
 run
@@ -164,7 +163,8 @@ def simulate(folder, values, header, netlist, band, vcap, ppm=PPM, stop=None, wo
     stop = lane_stop(words) if stop is None else stop
     sent = prbs.prbs7(int(stop / ui) + 8)
     before = children_cpu()
-    spice.run(lane_deck(values, header, netlist, band, vcap, sent, ui, stop), folder, "lane", end_time=stop)
+    spice.run(lane_deck(values, header, netlist, band, vcap, sent, ui, stop), folder, "lane", end_time=stop,
+              progress=True)
     return sent, ui, stop, children_cpu() - before
 
 

@@ -187,3 +187,41 @@ def test_run_with_steps_raises_on_an_operating_point_or_the_last_step(tmp_path, 
     stopping_run(tmp_path, monkeypatch, ["Timestep too small; time = 1e-9"] * 2)
     with pytest.raises(spice.SimError):
         spice.run_with_steps(tmp_path, "die", (5e-12, 2e-12), lambda step: ("deck", 1e-9))
+
+
+def references(*times):
+    return b"".join(b" Reference value : % 12.5e\r" % t for t in times)
+
+
+def test_progress_keeps_reference_values_out_of_the_log_and_reports_every_step():
+    shown = []
+    progress = spice.Progress("lane", 20e-9, report=shown.append)
+    output = b"No. of Data Columns : 12\n" + references(0.4e-9, 0.9e-9, 1.1e-9, 3.3e-9) + b"\ntran_end = 2e-08\n"
+
+    # pieces that cut a reference value, and a line, in two
+    kept = b"".join(progress.feed(output[at:at + 7]) for at in range(0, len(output), 7)) + progress.close()
+    assert kept == b"No. of Data Columns : 12\n\ntran_end = 2e-08\n"
+    assert [line.split(" (")[0] for line in shown] == ["lane: 1.10 ns of 20.00 ns", "lane: 3.30 ns of 20.00 ns"]
+    assert "(16 %)" in shown[1]
+    assert not any(spice.MEASURE.match(line) for line in shown)
+
+
+def test_progress_without_a_label_reports_nothing_and_keeps_other_lines_whole():
+    shown = []
+    progress = spice.Progress(report=shown.append)
+    output = references(1e-9) + b"1 : condition met: stop when v(sd) > 0.35\r\nWarning: no end\r"
+    assert progress.feed(output) + progress.close() == b"1 : condition met: stop when v(sd) > 0.35\r\nWarning: no end\r"
+    assert shown == []
+
+
+def test_a_run_with_progress_prints_it_on_stderr_and_not_in_the_log(tmp_path, fake_ngspice, monkeypatch, capsys):
+    monkeypatch.setenv("LOG_LINES", references(3e-9, 6e-9).decode())
+    monkeypatch.setenv("TRAN_END", "6e-9")
+    text = spice.run("* deck\n", tmp_path, "long", end_time=6e-9, progress=True)
+    assert "Reference value" not in text and spice.measures(text)["tran_end"] == 6e-9
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert [line.split(" after")[0] for line in captured.err.splitlines()] == [
+        "long: 3.00 ns of 6.00 ns (50 %)", "long: 6.00 ns of 6.00 ns (100 %)"]
+    with pytest.raises(ValueError):
+        spice.run("* deck\n", tmp_path, "long", progress=True)

@@ -4,7 +4,9 @@ import os
 import re
 import resource
 import subprocess
+import sys
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -218,6 +220,91 @@ def _pause(text):
     return True, text[:cut] + (text[end:] if end >= 0 else "")
 
 
+# ngspice's own progress, every quarter of a CPU second unless a deck sets norefvalue
+REFERENCE = re.compile(rb" Reference value : *([-+0-9.eE]+)\r")
+PROGRESS_STEP = 5
+
+UNITS = ((1e-12, "ps"), (1e-9, "ns"), (1e-6, "us"), (1e-3, "ms"), (1.0, "s"))
+
+
+def time_unit(seconds):
+    """Scale and unit to show a time in."""
+    for scale, unit in reversed(UNITS):
+        if abs(seconds) >= scale:
+            return scale, unit
+    return UNITS[0]
+
+
+class Progress:
+    """Takes ngspice's output in pieces, keeps its "Reference value" lines out of the log and, given
+    a label and an end time, reports a line every PROGRESS_STEP per cent of the way.
+
+    A line has a colon and no equals sign, so measures() never takes it for a figure.
+    """
+
+    def __init__(self, label=None, end_time=None, report=None, step=PROGRESS_STEP):
+        self.label = label
+        self.end_time = end_time
+        self.report = report or (lambda line: print(line, file=sys.stderr, flush=True))
+        self.step = step
+        self.shown = 0
+        self.started = time.monotonic()
+        self.pending = b""
+
+    def feed(self, data):
+        """The part of data that goes into the log; a line not yet ended waits for the next piece."""
+        text = self.pending + data
+        end = max(text.rfind(b"\r"), text.rfind(b"\n")) + 1
+        whole, self.pending = text[:end], text[end:]
+        for match in REFERENCE.finditer(whole):
+            try:
+                reached = float(match.group(1))
+            except ValueError:
+                continue
+            self.advance(reached)
+        return REFERENCE.sub(b"", whole)
+
+    def close(self):
+        rest, self.pending = self.pending, b""
+        return rest
+
+    def advance(self, reached):
+        if not (self.label and self.end_time):
+            return
+        percent = 100 * reached / self.end_time
+        if percent < (self.shown + 1) * self.step:
+            return
+        self.shown = int(percent // self.step)
+        scale, unit = time_unit(self.end_time)
+        self.report(f"{self.label}: {reached / scale:.2f} {unit} of {self.end_time / scale:.2f} {unit} "
+                    f"({percent:.0f} %) after {time.monotonic() - self.started:.0f} s")
+
+
+class _LogCopier(threading.Thread):
+    """Copies a run's output into its log through a Progress."""
+
+    def __init__(self, source, log, progress):
+        super().__init__(daemon=True)
+        self.source = source
+        self.log = log
+        self.progress = progress
+        self.error = None
+
+    def run(self):
+        with self.source:
+            while data := os.read(self.source.fileno(), 65536):
+                self.write(self.progress.feed(data))
+            self.write(self.progress.close())
+
+    def write(self, data):
+        # A log that can't be written is still read to the end, or ngspice would block on a full pipe.
+        if self.error is None:
+            try:
+                self.log.write(data)
+            except OSError as error:
+                self.error = error
+
+
 def run_with_steps(folder, name, steps, deck_at, stops=False):
     """Run deck_at(step)'s deck at each step in turn, until a run does not stop on "Timestep too small"
     within the transient; return what deck_at gave for the run that ended.
@@ -238,26 +325,41 @@ def run_with_steps(folder, name, steps, deck_at, stops=False):
     raise SimError(f"{name}: no step to run at")
 
 
-def run(deck, folder, name="run", end_time=None, timeout=None, stops=False):
+def run(deck, folder, name="run", end_time=None, timeout=None, stops=False, progress=None):
     """Run one deck in its folder and return its log.
 
     ngspice can abort a transient and still exit 0, so a run that names its end
     time must print `tran_end = <time>` from its control block to count as whole.
     A deck that ends itself with `stop when` passes stops: a run that paused there
     counts as whole, and the caller checks where it ended.
+
+    A long transient passes progress, True or a label in place of the run's name, and
+    prints on stderr how far it has come every PROGRESS_STEP per cent of end_time. ngspice
+    gives the time only to a deck that does not set norefvalue.
     """
+    if progress and end_time is None:
+        raise ValueError(f"{name}: progress is shown against an end time, and the run names none")
     folder = prepare(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with _runs, open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        returncode, seconds, expired = _wait(process, timeout)
+    label = name if progress is True else progress or None
+    with _runs, open(log, "wb") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT)
+        copier = _LogCopier(process.stdout, out, Progress(label, end_time))
+        copier.start()
+        try:
+            returncode, seconds, expired = _wait(process, timeout)
+        finally:
+            copier.join()
     with _spent_lock:
         place = folder.resolve()
         _spent[place] = _spent.get(place, 0.0) + seconds
     if expired:
         raise subprocess.TimeoutExpired(process.args, timeout)
+    if copier.error:
+        raise SimError(f"{path}: log not written ({copier.error}), see {log}")
     text = log.read_text(errors="replace")
     if returncode != 0:
         raise SimError(f"{path}: ngspice exit {returncode}, see {log}")
