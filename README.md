@@ -137,6 +137,8 @@ A ×2 column is wire_scale 2. The model runs are the cold lock, the relock sweep
 | `make lane` | the main job at the typical corner: characterises every block, trains the logic on the model, then runs the lane on transistors from the logic's band and vcap, and prints its figures |
 | `make test` | the unit tests, the model's build and the whole sign-off run, `signoff run signoff/cdr.toml` |
 
+`make lane` takes about 11 minutes at tt, nine of them in the transistor lane, which runs on one core. On 76a43b6 the model's build took 17 s and the rest 626 s on a shared machine (`benches/link.py lane --corner tt --runs 2`, the same job with two ngspice runs at once in place of four), 722 CPU seconds in all: 153 in the characterisation (79 s of wall time) and 546 in the transistor lane. The lane prints how far it has come on stderr every 5 % of its 25.65 ns, about every 26 s (`lane: 1.29 ns of 25.65 ns (5 %) after 31 s`), and the deser runs and the CTLE eye run do the same.
+
 `.ci/run` installs what the tests use and calls `make test`. The project needs the `signoff` command on the machine, with ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verilator 5.046, Icarus Verilog 13, Yosys with `read_slang`, and OpenROAD, OpenSTA and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` by default). The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Other targets: `make model` (the link model), `make link-model` (the model bench alone), `make logic` (the logic bench), `make model-params` (regenerates `model/tt.params`, with the detector's threshold at mean ± 3 sigma from the mismatch bench at tt; on 411ae5a its characterisation took 349 CPU s), `make rtl-check` (Yosys: no latch, and the step registers hold between steps), `make flow` (the stock OpenROAD flow on the logic, in `build/flow`, about 8 minutes on eight cores), `make reset-test` (Icarus), `make logic-smoke` (the logic around a behavioural ring in Icarus, a design aid), `make lane-behavioural` (every block behavioural, from `benches/behavioural/`), `make lane-corners` (ss and ff), one target for each block bench (`channel`, `ring-bands`, `ctle-eye`, `sampler`, `sampler-offset`, `loop-blocks`, `deser`, each with `CORNER=`), `make tables` (the gm/ID and delay tables in `doc/tables/`), `make plots`, and two sweeps outside CI whose results are recorded in `doc/`: `make crossed-corners` (each block's shortest bench at the crossed corners, `doc/corners.md`) and `make wire-loads` (every margin at wire_scale 1 and 2 at tt, ss and ff, `doc/wire_loads.md`).
