@@ -187,3 +187,14 @@ def test_run_with_steps_raises_on_an_operating_point_or_the_last_step(tmp_path, 
     stopping_run(tmp_path, monkeypatch, ["Timestep too small; time = 1e-9"] * 2)
     with pytest.raises(spice.SimError):
         spice.run_with_steps(tmp_path, "die", (5e-12, 2e-12), lambda step: ("deck", 1e-9))
+
+
+def test_deck_call_includes_the_parts_in_order_ahead_of_the_deck(tmp_path):
+    made = spice.write_part(tmp_path, "run_link", "* link\n")
+    text = spice.deck_call("ctle_eye.sp", "header.spice", "cells.spice", {"stop": 1e-9}, {"name": "run"},
+                           parts=[made, "ctle_eye_front.sp"])
+    lines = text.splitlines()
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes[2:] == [str(made), str(spice.DECKS / "ctle_eye_front.sp"), str(spice.DECKS / "ctle_eye.sp")]
+    assert lines.index(".param stop=1e-09") < lines.index(f".include {made}")
+    assert made == tmp_path.resolve() / "run_link.sp" and made.read_text() == "* link\n"

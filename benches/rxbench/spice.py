@@ -275,22 +275,34 @@ def run(deck, folder, name="run", end_time=None, timeout=None, stops=False):
 DECKS = ROOT / "benches" / "decks"
 
 
-def deck_call(deck, header, netlist, params=None, variables=None):
+def deck_call(deck, header, netlist, params=None, variables=None, parts=()):
     """The text that runs a committed deck under benches/decks: the corner header and cells, the run's
-    .param values and control variables, then the deck itself by .include."""
+    .param values and control variables, the parts in order, then the deck itself by .include.
+
+    A part is a file included ahead of the deck: a committed one under benches/decks by name, or
+    the path of one the bench wrote for this run.
+    """
     lines = [f"* benches/decks/{deck}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     if variables:
         lines += [".control"] + [f"set {key}={value}" for key, value in variables.items()] + [".endc"]
+    lines += [f".include {(DECKS / part).resolve()}" for part in parts]
     lines += [f".include {DECKS / deck}", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, folder, name, header, netlist, params=None, variables=None, **options):
+def run_deck(deck, folder, name, header, netlist, params=None, variables=None, parts=(), **options):
     """Run a committed deck with run()'s checks; the control variable `name` holds the run's name
     so that the deck can name what it writes."""
     variables = {"name": name, **(variables or {})}
-    return run(deck_call(deck, header, netlist, params, variables), folder, name, **options)
+    return run(deck_call(deck, header, netlist, params, variables, parts), folder, name, **options)
+
+
+def write_part(folder, name, text):
+    """A generated part of one run's deck, written into its run folder as <name>.sp for run_deck's parts."""
+    path = prepare(folder).resolve() / f"{name}.sp"
+    path.write_text(text)
+    return path
 
 
 def measures(text):
