@@ -13,57 +13,17 @@ from rxbench import channel_measure as measure
 from rxbench import spice, tx
 
 ROOT = spice.ROOT
-CHANNEL = ROOT / "benches" / "channel.sp"
 
 # 8000 samples of 1 ps: a 125 MHz grid to 500 GHz, with 8 GHz on it
 STEP = 1e-12
 SAMPLES = 8000
 LOSS_FREQUENCY = 8e9
 
-AC_DECK = """* channel S21 between 100 ohm ports
-.include {header}
-.include {netlist}
-.include {channel}
-Vsourcep sourcep 0 dc 0 ac 0.5
-Vsourcen sourcen 0 dc 0 ac 0.5 180
-Rsourcep sourcep inp 50
-Rsourcen sourcen inn 50
-Xchannel inp inn outp outn channel
-Rloadp outp 0 50
-Rloadn outn 0 50
-.control
-ac lin {points} 0 {stop}
-let output = v(outp) - v(outn)
-let source = v(sourcep) - v(sourcen)
-wrdata ac.dat output source
-.endc
-.end
-"""
-
-PULSE_DECK = """* channel pulse response between 100 ohm ports
-.include {header}
-.include {netlist}
-.include {channel}
-{transmitter}
-Xchannel txp txn outp outn channel
-Rloadp outp 0 50
-Rloadn outn 0 50
-.control
-tran {step} {stop} 0 {step}
-let output = v(outp) - v(outn)
-wrdata pulse.dat output
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-"""
-
 
 def transfer(folder, header, netlist):
     """Frequency grid and V(out)/V(source) of the channel between matched ports."""
-    deck = AC_DECK.format(header=header, netlist=netlist, channel=CHANNEL,
-                          points=SAMPLES // 2 + 1, stop=1 / (2 * STEP))
-    spice.run(deck, folder, "ac")
+    spice.run_deck("channel_ac.sp", folder, "ac", header, netlist,
+                   variables={"points": SAMPLES // 2 + 1, "stop": 1 / (2 * STEP)})
     frequency, (output, source) = measure.read_ac(folder / "ac.dat", 2)
     return frequency, output, source
 
@@ -85,9 +45,9 @@ def main():
     ui = tx.unit_interval()
     differential, corners = pulse(ui)
     stop = SAMPLES * STEP
-    deck = PULSE_DECK.format(header=header, netlist=netlist, channel=CHANNEL,
-                             transmitter=tx.source(corners), step=f"{STEP * 1e12:g}p", stop=f"{stop * 1e12:g}p")
-    spice.run(deck, folder, "pulse", end_time=stop)
+    transmitter = spice.write_part(folder, "pulse_transmitter", tx.source(corners))
+    spice.run_deck("channel_pulse.sp", folder, "pulse", header, netlist, parts=[transmitter],
+                   variables={"step": f"{STEP * 1e12:g}p", "stop": f"{stop * 1e12:g}p"}, end_time=stop)
     time, values = spice.read_wrdata(folder / "pulse.dat")
 
     grid = np.arange(SAMPLES) * STEP

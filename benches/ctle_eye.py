@@ -18,9 +18,9 @@ ROOT = spice.ROOT
 
 UI = tx.UI
 RING_PERIOD = 4 * UI
+# Ibias of ctle_eye_front.sp, which the signal detector bench softens
 BIAS_CURRENT = 20e-6
 CLOCK_EDGE = 10e-12
-CLOCK_OHMS = 100
 
 # bits before the measured period, which let the channel's ISI and the bias settle
 SETTLE_BITS = 24
@@ -34,50 +34,11 @@ PULSE_TAIL_BITS = 12
 
 DELAY_STEP = 0.25e-12
 
-FRONT = """* CTLE eye at {corner}
-.include {header}
-.include {netlist}
-{link}
-* supplies and bias
-Vsupply vdd 0 {{vdd}}
-Vbias_supply vbias 0 {{vdd}}
-Ibias vbias ibias {bias_current}
-
-* front end
-Xbias ibias vdd 0 nbias pbias vcm cdr_bias
-Xterm padp padn vcm 0 cdr_term
-Xctle padp padn outp outn nbias vdd 0 cdr_ctle
-
-* samplers, even data and odd edge
-{samplers}
-* sampler outputs into logic inputs
-.subckt logic_input a y vdd vss
-Nn y a vss vss nmos_lvt l=21n nfin=2
-Np y a vdd vdd pmos_lvt l=21n nfin=2
-.ends logic_input
-{loads}
-* wire loads
-{wires}
-"""
-
-TRANSIENT = """.tran 0.5p {stop} 0 1p
-.control
-save time v(outp) v(outn)
-run
-wrdata {name}.dat v(outp) v(outn)
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-"""
-
-CLOCK = ("Vclock{n} clock{n}_source 0 PULSE(0 {{vdd}} {delay:.4f}p {edge}p {edge}p {width}p {period}p)\n"
-         "Rclock{n} clock{n}_source clk{n} {ohms}\n")
-HELD_CLOCK = "Vclock{n} clk{n} 0 0\n"
-SAMPLER = "Xsampler{n} outp outn clk{n} q{n} qb{n} vdd 0 cdr_sampler\n"
-LOAD = "Xload{n} q{n} loadq{n} vdd 0 logic_input\nXloadb{n} qb{n} loadqb{n} vdd 0 logic_input\n"
-WIRE = "Cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
-HELD_LOAD = "Csamplers_{net} {net} 0 {farads:.6g}\n"
+FRONT = "ctle_eye_front.sp"
+HELD_CLOCKS = "ctle_eye_held_clocks.sp"
+CLOCKS = "ctle_eye_clocks.sp"
+SAMPLERS = "ctle_eye_samplers.sp"
+SAMPLER_LOAD = "ctle_eye_sampler_load.sp"
 
 
 class EyeError(ValueError):
@@ -156,46 +117,45 @@ def pulse_delay(waveform, center, search):
     return float(time[window][np.argmax(value[window])] - center)
 
 
-def deck(name, corner, header, netlist, bits, stop, data_edge=None):
-    """The bench deck; data_edge is the time of a d0 clock edge, or None for clocks held low."""
-    return (front(corner, header, netlist, tx.link(bits, UI, "padp", "padn"), data_edge)
-            + TRANSIENT.format(name=name, stop=stop))
+def front_parts(data_edge=None, sampler_farads=None):
+    """Committed parts from the pads to the samplers, and their parameters.
 
-
-def front(corner, header, netlist, link, data_edge=None, sampler_farads=None):
-    """Transmitter and channel lines given, pads, termination, CTLE and samplers; no analysis.
-
-    sampler_farads, with the clocks held, puts a capacitance on each CTLE output in place of the
-    held samplers and their loads.
+    data_edge is the time of a d0 clock edge, or None for clocks held low. sampler_farads, with
+    the clocks held, puts a capacitance on each CTLE output in place of the held samplers and
+    their loads.
     """
     if sampler_farads is not None:
         if data_edge is not None:
             raise EyeError("clocked samplers have no capacitance to stand for them")
         if not sampler_farads > 0:
             raise EyeError(f"a held sampler load of {sampler_farads} F")
-        # a measured charge, not a drawn capacitor, so it takes no cspread
-        held = "".join(HELD_LOAD.format(net=net, farads=sampler_farads) for net in ("outp", "outn"))
-        nets = ["padp", "padn", "outp", "outn", "vcm", "nbias", "pbias"]
-        return FRONT.format(
-            corner=corner, header=header, netlist=netlist, link=link, bias_current=BIAS_CURRENT,
-            samplers=held, loads="", wires="".join(WIRE.format(net=net) for net in nets))
-
-    clocks = []
+        return [FRONT, SAMPLER_LOAD], {"sampler_farads": f"{sampler_farads:.6g}"}
+    if data_edge is None:
+        return [FRONT, HELD_CLOCKS, SAMPLERS], {}
+    params = {}
     for n in range(8):
-        if data_edge is None:
-            clocks.append(HELD_CLOCK.format(n=n))
-            continue
         start = (data_edge + n * UI / 2 - CLOCK_EDGE / 2) % RING_PERIOD
-        clocks.append(CLOCK.format(n=n, delay=start * 1e12, edge=CLOCK_EDGE * 1e12,
-                                   width=(RING_PERIOD / 2 - CLOCK_EDGE) * 1e12,
-                                   period=RING_PERIOD * 1e12, ohms=CLOCK_OHMS))
-    nets = ["padp", "padn", "outp", "outn", "vcm", "nbias", "pbias"]
-    nets += [f"{kind}{n}" for n in range(8) for kind in ("clk", "q", "qb")]
-    return FRONT.format(
-        corner=corner, header=header, netlist=netlist, link=link, bias_current=BIAS_CURRENT,
-        samplers="".join(clocks) + "".join(SAMPLER.format(n=n) for n in range(8)),
-        loads="".join(LOAD.format(n=n) for n in range(8)),
-        wires="".join(WIRE.format(net=net) for net in nets))
+        params[f"clock_delay{n}"] = f"{start * 1e12:.4f}p"
+    return [FRONT, CLOCKS, SAMPLERS], params
+
+
+def front(corner, header, netlist, link, data_edge=None, sampler_farads=None):
+    """The front end of front_parts as one deck text behind the link lines given, with its parameters
+    written in place and no analysis, for a bench that builds its whole deck (the signal detector's)."""
+    parts, params = front_parts(data_edge, sampler_farads)
+    text = "".join((spice.DECKS / part).read_text() for part in parts)
+    for key, value in params.items():
+        text = text.replace(f"{{{key}}}", value)
+    return f"* CTLE eye at {corner}\n.include {header}\n.include {netlist}\n{link}" + text
+
+
+def record(folder, name, header, netlist, link, stop, data_edge=None, sampler_farads=None):
+    """Run the CTLE output record of ctle_eye.sp behind the link lines given; see front_parts."""
+    parts, params = front_parts(data_edge, sampler_farads)
+    link = spice.write_part(folder, f"{name}_link", link)
+    spice.run_deck("ctle_eye.sp", folder, name, header, netlist, params={**params, "stop": stop},
+                   parts=[link, *parts], end_time=stop)
+    return load_waveform(Path(folder) / f"{name}.dat")
 
 
 def measure(corner, folder, header, netlist):
@@ -203,8 +163,7 @@ def measure(corner, folder, header, netlist):
     bits = [0] * PULSE_BIT + [1] + [0] * PULSE_TAIL_BITS
     center = tx.bit_times(bits, UI)[PULSE_BIT][0]
     stop = tx.START + len(bits) * UI
-    spice.run(deck("pulse", corner, header, netlist, bits, stop), folder, "pulse", end_time=stop)
-    waveform, _ = load_waveform(folder / "pulse.dat")
+    waveform, _ = record(folder, "pulse", header, netlist, tx.link(bits, UI, "padp", "padn"), stop)
     delay = pulse_delay(waveform, center, stop - center)
 
     # eye run, with the data samplers clocked at the pulse peak
@@ -213,9 +172,8 @@ def measure(corner, folder, header, netlist):
     centers = np.array([t for t, _ in timed])
     measured = np.array([b for _, b in timed])
     stop = centers[-1] + delay + UI
-    spice.run(deck("eye", corner, header, netlist, bits, stop, data_edge=centers[0] + delay),
-              folder, "eye", end_time=stop)
-    waveform, common_mode = load_waveform(folder / "eye.dat")
+    waveform, common_mode = record(folder, "eye", header, netlist, tx.link(bits, UI, "padp", "padn"), stop,
+                                   data_edge=centers[0] + delay)
     delays = delay + np.arange(-UI, UI + DELAY_STEP / 2, DELAY_STEP)
     height, best = eye_height(waveform, centers, measured, delays)
 

@@ -35,27 +35,10 @@ RESIDUAL_SPAN = 50e-9
 PRBS_LEAD_BITS = 24
 PRBS_PERIODS = 2
 
-# The channel's T line stops the step run with "timestep too small" at some largest steps (10 and
-# 20 ps with Gear, 100 ps with the trapezoidal rule) and not at others, so a step that stops so is
-# run again at the next. Gear at 100 ps gave the output within 0.2 mV of the trapezoidal rule at
-# 3 ps over the first 60 ns at tt (doc/failures/ctle-offset-step-solver.md).
-STEP_SOLVER = ((".options method=gear", 100e-12), (".options method=gear", 200e-12),
-               (".options method=gear", 50e-12))
-PRBS_SOLVER = (("", 2e-12), ("", 1e-12))
-
-TRANSIENT = """{method}
-.options klu noinit
-.tran 0.5p {stop:.6e} 0 {max_step:.3e}
-.control
-set norefvalue
-save time {saved}
-run
-wrdata {name}.dat {saved}
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-"""
+# The channel's T line stops the step run with "timestep too small" at some largest steps and not
+# at others, so a step that stops so is run again at the next (doc/failures/ctle-offset-step-solver.md).
+STEP_SOLVER = (("gear", 100e-12), ("gear", 200e-12), ("gear", 50e-12))
+PRBS_SOLVER = (("trap", 2e-12), ("trap", 1e-12))
 
 STEP_SAVED = "v(padp) v(padn) v(outp) v(outn)"
 # The high-pass's correction is the charge on the CTLE's input capacitors, seen at its gates.
@@ -76,12 +59,17 @@ def read_pairs(path):
     return data[:, 0], data[:, 1] - data[:, 3], data[:, 5] - data[:, 7]
 
 
-def run(folder, name, front, stop, saved, solver):
-    """One transient, run again with the next solver setting if it stops on a tiny step."""
+def run(folder, name, header, netlist, link, front, stop, saved, solver):
+    """One transient behind the link lines and the front of ctle_eye.front_parts, run again with the
+    next solver setting if it stops on a tiny step."""
+    parts, params = front
+    link = spice.write_part(folder, f"{name}_link", link)
     for method, max_step in solver:
-        deck = front + TRANSIENT.format(method=method, stop=stop, max_step=max_step, saved=saved, name=name)
         try:
-            spice.run(deck, folder, name, end_time=stop)
+            spice.run_deck("ctle_offset.sp", folder, name, header, netlist,
+                           params={**params, "stop": f"{stop:.6e}", "max_step": f"{max_step:.3e}"},
+                           variables={"method": method, "saved": f"( {saved} )"},
+                           parts=[link, *parts], end_time=stop)
             return read_pairs(folder / f"{name}.dat")
         except spice.SimError:
             log = folder / f"{name}.log"
@@ -95,22 +83,23 @@ def step_time():
     return tx.START + STEP_BIT * UI
 
 
-def step_run(folder, corner, header, netlist, sampler_farads=None):
+def step_run(folder, header, netlist, sampler_farads=None):
     """Time, and the pads' and the output's differential shifts from their level before the step.
 
-    sampler_farads stands for the held samplers as in ctle_eye.front.
+    sampler_farads stands for the held samplers as in ctle_eye.front_parts.
     """
     stop = step_time() + STEP_RECORD
     levels = [0.0] * STEP_BIT + [float(STEP_LEVEL)]
-    front = ctle_eye.front(corner, header, netlist, tx.b_link(levels, UI, stop), sampler_farads=sampler_farads)
-    time, pads, output = run(folder, "step", front, stop, STEP_SAVED, STEP_SOLVER)
+    front = ctle_eye.front_parts(sampler_farads=sampler_farads)
+    time, pads, output = run(folder, "step", header, netlist, tx.b_link(levels, UI, stop), front, stop,
+                             STEP_SAVED, STEP_SOLVER)
     _, pads_shift = measure.shift(time, pads, step_time(), BEFORE_STEP)
     _, output_shift = measure.shift(time, output, step_time(), BEFORE_STEP)
     return time, pads_shift, output_shift
 
 
-def measure_step(folder, corner, header, netlist):
-    time, pads_shift, output_shift = step_run(folder, corner, header, netlist)
+def measure_step(folder, header, netlist):
+    time, pads_shift, output_shift = step_run(folder, header, netlist)
     start, stop = step_time(), time[-1]
     recovery, first = measure.recovery_time(time, output_shift, start, STEP_SETTLE, STEP_LEVEL)
     return {
@@ -121,7 +110,7 @@ def measure_step(folder, corner, header, netlist):
     }
 
 
-def measure_prbs(folder, corner, header, netlist):
+def measure_prbs(folder, header, netlist):
     """Swing and mean of the high-pass's correction over two PRBS7 periods from the start of the data.
 
     The high-pass starts from rest, so the swing also holds its first approach to the pattern's DC.
@@ -129,8 +118,8 @@ def measure_prbs(folder, corner, header, netlist):
     bits = prbs.prbs7(PRBS_LEAD_BITS + PRBS_PERIODS * prbs.PERIOD)
     stop = tx.START + len(bits) * UI
     levels = [1.0 if bit else -1.0 for bit in bits]
-    front = ctle_eye.front(corner, header, netlist, tx.b_link(levels, UI, stop))
-    time, pads, gates = run(folder, "prbs", front, stop, PRBS_SAVED, PRBS_SOLVER)
+    time, pads, gates = run(folder, "prbs", header, netlist, tx.b_link(levels, UI, stop), ctle_eye.front_parts(),
+                            stop, PRBS_SAVED, PRBS_SOLVER)
     start = tx.START + PRBS_LEAD_BITS * UI
     correction = measure.correction(time, pads, gates, start, stop)
     return {
@@ -152,7 +141,7 @@ def main():
     started = clock.process_time()
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        parts = list(pool.map(lambda part: part(folder, corner, header, netlist), (measure_step, measure_prbs)))
+        parts = list(pool.map(lambda part: part(folder, header, netlist), (measure_step, measure_prbs)))
     figures = {name: value for part in parts for name, value in part.items()}
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -168,26 +168,10 @@ def step_response(time_axis, values, step_time, current, before, after, span):
 # decks
 
 def bias_lines(netlist):
-    """Bias for the V/I: cdr_bias with the bench's 20 uA when the netlist has it."""
+    """The V/I's bias part: cdr_bias with the bench's 20 uA when the netlist has it, else a stand-in."""
     if ".subckt cdr_bias " in netlist.read_text().lower():
-        return ("Ibias vdd_bias ibias 20u\n"
-                "Xbias ibias vdd_bias 0 nbias pbias vcm cdr_bias\n"
-                "Vdd_bias vdd_bias 0 {vdd}\n"
-                "Cw_nbias nbias 0 {0.15f*wire_scale}\nCw_pbias pbias 0 {0.15f*wire_scale}\n"), True
-    # stand-in: one diode each way at 4 uA a fin, as cdr_bias is specified
-    return ("Vdd_bias vdd_bias 0 {vdd}\n"
-            "Ibias vdd_bias nbias 20u\nNbias_n nbias nbias 0 0 nmos_lvt l=21n nfin=5\n"
-            "Ibias_p pbias 0 20u\nNbias_p pbias pbias vdd_bias vdd_bias pmos_lvt l=21n nfin=5\n"), False
-
-
-def driver(source, pin, supply):
-    """Two 2-fin inverters, about a sampler latch's drive, from a bench source to a pin."""
-    return (f"N{pin}_drv1n {pin}_mid {source} 0 0 nmos_lvt l=21n nfin=2\n"
-            f"N{pin}_drv1p {pin}_mid {source} {supply} {supply} pmos_lvt l=21n nfin=2\n"
-            f"N{pin}_drv2n {pin} {pin}_mid 0 0 nmos_lvt l=21n nfin=2\n"
-            f"N{pin}_drv2p {pin} {pin}_mid {supply} {supply} pmos_lvt l=21n nfin=2\n"
-            f"Cw_{pin}_mid {pin}_mid 0 {{0.15f*wire_scale}}\n"
-            f"Cw_{pin} {pin} 0 {{0.15f*wire_scale}}\n")
+        return "loop_blocks_bias.sp", True
+    return "loop_blocks_bias_stand_in.sp", False
 
 
 def pwl(points):
@@ -203,8 +187,13 @@ def bit_wave(bits, period, edge, start):
     return pwl(points)
 
 
-def header(paths):
-    return f".include {paths['header']}\n.include {paths['netlist']}\n"
+def points_list(values):
+    """A control list of the values, quoted so that ngspice keeps every digit."""
+    return "( " + " ".join(f'"{value}"' for value in values) + " )"
+
+
+def run(deck, paths, folder, name, **options):
+    return spice.run_deck(deck, folder, name, paths["header"], paths["netlist"], **options)
 
 
 VECTOR_PERIOD = 150e-12
@@ -237,31 +226,13 @@ def covering_vectors():
     return chosen
 
 
-def pd_tran_deck(paths, bias, vectors):
-    lines = ["* phase detector on a covering set and random data, V/I as load", header(paths), bias,
-             "Vdd_pd vdd_pd 0 {vdd}", "Vdd_vi vdd_vi 0 {vdd}", "Vdd_drv vdd_drv 0 {vdd}",
-             "Vctrl vctrl 0 {vdd/2}", "Vfll_up fll_up 0 0", "Vfll_dn fll_dn 0 0"]
+def pd_sources(vectors):
+    """Bench source lines src_<input> of the phase detector's inputs, one vector a VECTOR_PERIOD."""
+    lines = []
     for n, name in enumerate(PD_INPUTS):
         bits = [(v >> n) & 1 for v in vectors]
         lines.append(f"Vsrc_{name} src_{name} 0 {bit_wave(bits, VECTOR_PERIOD, EDGE, LEAD)}")
-        lines.append(driver(f"src_{name}", name, "vdd_drv"))
-    lines.append("* deserialiser input inverters on the data wires")
-    for k in range(4):
-        lines.append(f"Ndes{k}n des{k} d{k} 0 0 nmos_lvt l=21n nfin=2\n"
-                     f"Ndes{k}p des{k} d{k} vdd_drv vdd_drv pmos_lvt l=21n nfin=2\n"
-                     f"Cw_des{k} des{k} 0 {{0.15f*wire_scale}}")
-    lines.append("Xpd " + " ".join(PD_INPUTS + PD_OUTPUTS) + " vdd_pd 0 cdr_pd")
-    lines.append("Xvi " + " ".join(VI_INPUTS) + " vctrl nbias pbias vdd_vi 0 cdr_vi")
-    lines += [f"Cw_{name} {name} 0 {{0.15f*wire_scale}}" for name in PD_OUTPUTS]
-    stop = LEAD + len(vectors) * VECTOR_PERIOD
-    probes = " ".join(f"v({name})" for name in PD_INPUTS + PD_OUTPUTS)
-    # At ff the operating point of the gate stacks fails without a shunt on every node;
-    # 1 GOhm adds about 30 nW to the phase detector's supply.
-    lines += [".options rshunt=1e9", f".tran 1p {stop:.4e}", ".control", "run",
-              f"meas tran q_vectors integ i(Vdd_pd) from={LEAD + VECTOR_PERIOD:.4e} to={stop:.4e}",
-              f"wrdata pd_wave {probes}",
-              "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
+    return "\n".join(lines) + "\n"
 
 
 def run_pd(paths, folder, vdd, bias):
@@ -269,9 +240,13 @@ def run_pd(paths, folder, vdd, bias):
     # so the truth table runs as one transient on a covering set and seeded random data.
     generator = random.Random(7)
     vectors = [0] + covering_vectors() + [generator.getrandbits(8) | 256 for _ in range(RANDOM_VECTORS)]
-    deck, stop = pd_tran_deck(paths, bias, vectors)
-    found = spice.measures(spice.run(deck, folder, "pd_tran", end_time=stop))
-    time_axis, values = spice.read_wrdata(folder / "pd_wave")
+    stop = LEAD + len(vectors) * VECTOR_PERIOD
+    sources = spice.write_part(folder, "pd_tran_sources", pd_sources(vectors))
+    log = run("loop_blocks_pd.sp", paths, folder, "pd_tran", params={"stop": f"{stop:.4e}"},
+              variables={"charge_from": f"{LEAD + VECTOR_PERIOD:.4e}", "charge_to": f"{stop:.4e}"},
+              parts=[bias, sources], end_time=stop)
+    found = spice.measures(log)
+    time_axis, values = spice.read_wrdata(folder / "pd_tran.dat")
     keep = np.concatenate(([True], np.diff(time_axis) > 0))
     time_axis, values = time_axis[keep], values[keep]
     inputs, outputs = values[:, :9].T, values[:, 9:17].T
@@ -292,21 +267,11 @@ def run_pd(paths, folder, vdd, bias):
     }
 
 
-def vi_dc_deck(paths, bias, patterns, points, vdd):
-    lines = ["* V/I currents and leakage", header(paths), bias,
-             "Vdd_vi vdd_vi 0 {vdd}", "Vctrl vctrl 0 {vdd/2}"]
-    lines += [f"V{name} {name} 0 0" for name in VI_INPUTS]
-    lines.append("Xvi " + " ".join(VI_INPUTS) + " vctrl nbias pbias vdd_vi 0 cdr_vi")
-    lines.append(".control")
-    for label, active in patterns:
-        for name in VI_INPUTS:
-            level = vdd if name in active else 0
-            lines.append(f"alter V{name} dc = {level}")
-        for n, value in enumerate(points):
-            lines += [f"alter Vctrl dc = {value}", "op",
-                      f"echo \"row {label} {n} $&i(Vctrl) $&i(Vdd_vi)\""]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def vi_dc(paths, folder, bias, points, vdd):
+    """Rows of the V/I DC deck at each vctrl point: idle, then each input high alone."""
+    text = run("loop_blocks_vi_dc.sp", paths, folder, "vi_dc", parts=[bias],
+               variables={"points": points_list(points), "supply": vdd})
+    return parse_rows(text, 2)
 
 
 def parse_rows(text, count):
@@ -328,10 +293,7 @@ def parse_rows(text, count):
 def run_vi_dc(paths, folder, vdd, bias):
     points = [0.1, vdd / 2, vdd - 0.1]
     names = ["low", "mid", "high"]
-    patterns = [("idle", [])]
-    patterns += [(name, [name]) for name in VI_INPUTS]
-    deck = vi_dc_deck(paths, bias, patterns, points, vdd)
-    rows = parse_rows(spice.run(deck, folder, "vi_dc"), 2)
+    rows = vi_dc(paths, folder, bias, points, vdd)
     figures = {}
 
     def into_vctrl(label, n):
@@ -359,28 +321,26 @@ def run_vi_dc(paths, folder, vdd, bias):
     return figures
 
 
-def vi_pulse_deck(paths, bias, pin, width, level):
-    stop = 0.9e-9
-    lines = [f"* V/I charge of one pulse on {pin}", header(paths), bias,
-             "Vdd_vi vdd_vi 0 {vdd}", "Vdd_drv vdd_drv 0 {vdd}", f"Vctrl vctrl 0 {level}",
-             f"Vsrc src 0 pulse(0 {{vdd}} 300p 10p 10p {width:.4e} 2n)",
-             driver("src", "pin", "vdd_drv")]
-    lines += [f"V{name} {name} 0 0" for name in VI_INPUTS if name != pin]
-    lines.append("Xvi " + " ".join("pin" if n == pin else n for n in VI_INPUTS)
-                 + " vctrl nbias pbias vdd_vi 0 cdr_vi")
-    lines += [f".tran 0.5p {stop:.3e}", ".control", "run",
-              "wrdata vi_pulse i(Vctrl) v(pin)",
-              "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
+VI_PULSE_STOP = 0.9e-9
+
+
+def vi_pulse_inputs(pin):
+    """The V/I's inputs held low, but pin, which src drives."""
+    lines = [f"V{name} {name} 0 0" for name in VI_INPUTS if name != pin]
+    return "\n".join(lines + [f"Xdrive_{pin} src {pin} vdd_drv driver"]) + "\n"
 
 
 def run_vi_pulse(paths, folder, vdd, bias, pin, target, level):
     """Charge into vctrl of one pulse whose width at the pin is `target`."""
     width = target - 10e-12
+    stop = VI_PULSE_STOP
+    name = f"vi_{pin}"
+    inputs = spice.write_part(folder, f"{name}_inputs", vi_pulse_inputs(pin))
     for _ in range(4):
-        deck, stop = vi_pulse_deck(paths, bias, pin, width, level)
-        spice.run(deck, folder, f"vi_{pin}", end_time=stop)
-        time_axis, values = spice.read_wrdata(folder / "vi_pulse")
+        run("loop_blocks_vi_pulse.sp", paths, folder, name, parts=[bias, inputs],
+            params={"level": level, "width": f"{width:.4e}", "stop": f"{stop:.3e}"}, variables={"pin": pin},
+            end_time=stop)
+        time_axis, values = spice.read_wrdata(folder / f"{name}.dat")
         keep = np.concatenate(([True], np.diff(time_axis) > 0))
         time_axis, values = time_axis[keep], values[keep]
         measured = pulse_width(time_axis, values[:, 1], vdd / 2)
@@ -394,53 +354,26 @@ def run_vi_pulse(paths, folder, vdd, bias, pin, target, level):
     return charge, measured
 
 
-def filter_deck_park(paths, start_level, stop, method=None):
-    return "\n".join([
-        "* filter park from a rail", header(paths),
-        *([f".options method={method}"] if method else []),
-        "Vdd_f vdd_f 0 {vdd}",
-        "Vrst src 0 pulse(0 {vdd} 1n 20p 20p 1u 2u)",
-        driver("src", "rst", "vdd_f"),
-        "Xfilter vctrl rst vdd_f 0 cdr_filter",
-        f".ic v(vctrl)={start_level} v(xfilter.vcap)={start_level}",
-        f".tran 10p {stop:.3e} uic", ".control", "run",
-        "wrdata filter_park v(vctrl) v(xfilter.vcap)",
-        f"meas tran i_park avg i(Vdd_f) from={stop * 0.8:.3e} to={stop:.3e}",
-        "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end"]) + "\n"
-
-
-def filter_deck_dc(paths, points):
-    # 1 TOhm shunts (under 1 pA) keep the floating park nodes from a false operating point
-    lines = ["* filter leakage and power, not parked", header(paths),
-             "Vdd_f vdd_f 0 {vdd}", "Vrst rst 0 0", "Vctrl vctrl 0 {vdd/2}",
-             "Xfilter vctrl rst vdd_f 0 cdr_filter", ".options rshunt=1e12", ".control"]
-    for n, value in enumerate(points):
-        lines += [f"alter Vctrl dc = {value}", "op", f"echo \"row dc {n} $&i(Vctrl) $&i(Vdd_f)\""]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def filter_deck_step(paths, stop):
-    return "\n".join([
-        "* filter step response to one unit", header(paths),
-        "Vdd_f vdd_f 0 {vdd}", "Vrst rst 0 0",
-        "Istep 0 vctrl pulse(0 4u 1n 1p 1p 1 2)",
-        "Xfilter vctrl rst vdd_f 0 cdr_filter",
-        ".ic v(vctrl)={vdd/2} v(xfilter.vcap)={vdd/2}",
-        f".tran 1p {stop:.3e} uic", ".control", "run",
-        "wrdata filter_step v(vctrl)",
-        "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end"]) + "\n"
-
-
 def park(paths, folder, level, stop, name):
-    """The park transient's log. At ff with doubled wire loads the trapezoidal run stopped with
-    "Timestep too small" on the reset edge, so a run that stops that way is run again with Gear."""
+    """The park transient's log. A trapezoidal run that stops on "Timestep too small" at the reset
+    edge is run again with Gear (doc/failures/filter-park-ff-wire2x.md)."""
+    params = {"start_level": level, "stop": f"{stop:.3e}"}
+    window = {"average_from": f"{stop * 0.8:.3e}", "average_to": f"{stop:.3e}"}
     try:
-        return spice.run(filter_deck_park(paths, level, stop), folder, name, end_time=stop)
+        return run("loop_blocks_filter_park.sp", paths, folder, name, params=params,
+                   variables={"method": "trap", **window}, end_time=stop)
     except spice.SimError:
         if "Timestep too small" not in (Path(folder) / f"{name}.log").read_text(errors="replace"):
             raise
-    return spice.run(filter_deck_park(paths, level, stop, method="gear"), folder, name, end_time=stop)
+    return run("loop_blocks_filter_park.sp", paths, folder, name, params=params,
+               variables={"method": "gear", **window}, end_time=stop)
+
+
+def filter_step(paths, folder, stop):
+    """Time and vctrl of the filter's step response to one unit at 1 ns."""
+    run("loop_blocks_filter_step.sp", paths, folder, "filter_step", params={"stop": f"{stop:.3e}"}, end_time=stop)
+    time_axis, values = spice.read_wrdata(Path(folder) / "filter_step.dat")
+    return time_axis, values[:, 0]
 
 
 def run_filter(paths, folder, vdd):
@@ -450,7 +383,7 @@ def run_filter(paths, folder, vdd):
     finals = []
     for name, level in (("low", 0.1), ("high", vdd - 0.1)):
         log = park(paths, folder, level, stop, f"filter_park_{name}")
-        time_axis, values = spice.read_wrdata(folder / "filter_park")
+        time_axis, values = spice.read_wrdata(folder / f"filter_park_{name}.dat")
         keep = np.concatenate(([True], np.diff(time_axis) > 0))
         time_axis, values = time_axis[keep], values[keep]
         final = float(values[-1, 0])
@@ -464,15 +397,16 @@ def run_filter(paths, folder, vdd):
     figures["filter_settle_ns"] = max(settle) * 1e9
 
     points = [0.1, vdd / 2, vdd - 0.1]
-    rows = parse_rows(spice.run(filter_deck_dc(paths, points), folder, "filter_dc"), 2)
+    text = run("loop_blocks_filter_dc.sp", paths, folder, "filter_dc",
+               variables={"points": points_list(points)})
+    rows = parse_rows(text, 2)
     leaks = [rows[("dc", n)][0] for n in range(3)]
     figures["filter_leak_na"] = max(abs(x) for x in leaks) * 1e9
     figures["filter_power_nw"] = max(-rows[("dc", n)][1] for n in range(3)) * vdd * 1e9
 
     step_stop = 7e-9
-    spice.run(filter_deck_step(paths, step_stop), folder, "filter_step", end_time=step_stop)
-    time_axis, values = spice.read_wrdata(folder / "filter_step")
-    jump, capacitance = step_response(time_axis, values[:, 0], 1e-9, I_UNIT, 0.1e-9, 2e-9, 3e-9)
+    time_axis, vctrl = filter_step(paths, folder, step_stop)
+    jump, capacitance = step_response(time_axis, vctrl, 1e-9, I_UNIT, 0.1e-9, 2e-9, 3e-9)
     figures["filter_jump_mv"] = jump * 1e3
     figures["filter_c_pf"] = capacitance * 1e12
     return figures

@@ -20,114 +20,12 @@ TOLERANCE = 0.02
 LARGE = 200e-3
 CLOCK_START = 100e-12
 DRIVE_START = 20e-12
-BIAS_CURRENT = 20e-6
-IDLE_SAMPLERS = 7
 STAND_IN_COMMON_MODE = 0.5
 STAND_IN_RESISTANCE = 300
 INPUT_CAP_FREQUENCY = 1e9
 
-COMMON = """.include {header}
-.include {netlist}
-.subckt bench_inverter a y vdd vss n=2 p=2
-Nn y a vss vss nmos_lvt l=21n nfin={{n}}
-Np y a vdd vdd pmos_lvt l=21n nfin={{p}}
-.ends bench_inverter
-
-* supplies
-Vsampler vdd 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-"""
-
-# The module's AC coupling keeps the pads at vcm, so the bench transmitter rides on vcm.
-CTLE_FRONT = """* bias and termination
-Vbias_supply vbias 0 {{vdd}}
-Ibias vbias ibias {bias_current}
-Xbias ibias vbench 0 nbias pbias vcm cdr_bias
-Xterm padp padn vcm 0 cdr_term
-
-* transmitter: 50 ohm legs
-Vtx txd 0 pwl({pattern})
-Btxp txp 0 V = v(vcm) + 0.5*v(txd)
-Btxn txn 0 V = v(vcm) - 0.5*v(txd)
-Rtxp txp padp 50
-Rtxn txn padn 50
-Cw_padp padp 0 {{0.15f*wire_scale}}
-Cw_padn padn 0 {{0.15f*wire_scale}}
-
-Xctle padp padn inp inn nbias vbench 0 cdr_ctle
-"""
-
-STAND_IN_FRONT = """* input: common-mode source and two resistors
-Vdrive drive 0 pwl({pattern})
-Bplus plus 0 V = {common_mode} + 0.5*v(drive)
-Bminus minus 0 V = {common_mode} - 0.5*v(drive)
-Rplus plus inp {{{resistance}*rspread}}
-Rminus minus inn {{{resistance}*rspread}}
-"""
-
-CLKBUF_CLOCK = """* clock: bench source through 100 ohm into a clock buffer
-Vclock clock_source 0 pulse(0 {{vdd}} {start} 20p 20p {high} {period})
-Rclock clock_source clock_in 100
-Xclockbuf clock_in clock_out vbench 0 cdr_clkbuf
-"""
-
-INVERTER_CLOCK = """* clock: bench source through two inverters
-Vclock clock_source 0 pulse(0 {{vdd}} {start} 20p 20p {high} {period})
-Rclock clock_source clock_in 50
-Xclock1 clock_in clock_mid vbench 0 bench_inverter n=3 p=4
-Xclock2 clock_mid clock_out vbench 0 bench_inverter n=1 p=2
-Cw_clock_mid clock_mid 0 {{0.15f*wire_scale}}
-"""
-
-TRANSIENT = """* sampler under test, clock current through Vclock_pin
-Vclock_pin clock_out clk 0
-Cw_clock_out clock_out 0 {{0.15f*wire_scale}}
-Cw_clk clk 0 {{0.15f*wire_scale}}
-Cw_inp inp 0 {{0.15f*wire_scale}}
-Cw_inn inn 0 {{0.15f*wire_scale}}
-Xsampler inp inn clk outp outn vdd 0 cdr_sampler
-
-* the other samplers on the same inputs, idle
-{idle}
-* next stage: a PD gate and a deserialiser latch input on each output
-Xloadp1 outp loadp1 vbench 0 bench_inverter n=2 p=2
-Xloadp2 outp loadp2 vbench 0 bench_inverter n=2 p=2
-Xloadn1 outn loadn1 vbench 0 bench_inverter n=2 p=2
-Xloadn2 outn loadn2 vbench 0 bench_inverter n=2 p=2
-Cw_outp outp 0 {{0.15f*wire_scale}}
-Cw_outn outn 0 {{0.15f*wire_scale}}
-
-.tran 0.5p {stop} 0 1p
-.control
-save time v(clk) v(outp) v(outn) v(inp) v(inn) v(vdd) i(vsampler) i(vclock_pin)
-run
-wrdata {name}.dat v(clk) v(outp) v(outn) v(inp) v(inn) v(vdd) i(vsampler) i(vclock_pin)
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-"""
-
-INPUT_CAP = """* sampler input capacitance, clock low and high
-.include {header}
-.include {netlist}
-Vsampler vdd 0 {{vdd}}
-Vclock clk 0 0
-Vplus inp 0 dc {common_mode} ac 1
-Vminus inn 0 dc {common_mode}
-Xsampler inp inn clk outp outn vdd 0 cdr_sampler
-.nodeset v(xsampler.latn)=0 v(xsampler.latp)={vdd}
-.control
-ac lin 1 {frequency} {frequency}
-let input_cap_low = -imag(i(vplus))/(2*pi*{frequency})
-print input_cap_low
-alter vclock dc = {vdd}
-ac lin 1 {frequency} {frequency}
-let input_cap_high = -imag(i(vplus))/(2*pi*{frequency})
-print input_cap_high
-.endc
-.end
-"""
+FRONTS = {"ctle": "sampler_ctle.sp", "stand-in": "sampler_stand_in.sp"}
+CLOCKS = {"clkbuf": "sampler_clkbuf.sp", "inverters": "sampler_inverters.sp"}
 
 
 def has_cell(netlist, name):
@@ -154,23 +52,18 @@ def pattern(amplitude, delay):
     return " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
 
 
-def transient_deck(header, netlist, front, clock, amplitude, name):
+def run_transient(folder, header, netlist, front, clock, amplitude, name):
+    """One decision run of sampler.sp behind the front and clock parts; returns its stop time."""
     stop = CLOCK_START + (EDGES - 1) * PERIOD + 0.9 * PERIOD
     # The clock chain delays the edges by some 10 to 20 ps; the drive changes mid-cycle regardless.
-    drive = pattern(amplitude, 15e-12)
-    text = COMMON.format(header=header, netlist=netlist)
-    if front == "ctle":
-        text += CTLE_FRONT.format(pattern=drive, bias_current=BIAS_CURRENT)
-    else:
-        text += STAND_IN_FRONT.format(pattern=drive, common_mode=STAND_IN_COMMON_MODE,
-                                      resistance=STAND_IN_RESISTANCE)
-    template = CLKBUF_CLOCK if clock == "clkbuf" else INVERTER_CLOCK
-    text += template.format(start=f"{CLOCK_START:.6e}", high=f"{PERIOD / 2 - 20e-12:.6e}",
-                            period=f"{PERIOD:.6e}")
-    idle = "".join(f"Xidle{i} inp inn 0 idleoutp{i} idleoutn{i} vbench 0 cdr_sampler\n"
-                   for i in range(1, IDLE_SAMPLERS + 1))
-    text += TRANSIENT.format(idle=idle, stop=f"{stop:.6e}", name=name)
-    return f"* sampler decision, {name}\n" + text, stop
+    drive = spice.write_part(folder, f"{name}_drive", f"Vdrive drive 0 pwl({pattern(amplitude, 15e-12)})\n")
+    params = {"clock_start": f"{CLOCK_START:.6e}", "clock_high": f"{PERIOD / 2 - 20e-12:.6e}",
+              "clock_period": f"{PERIOD:.6e}", "stop": f"{stop:.6e}"}
+    if front == "stand-in":
+        params.update(common_mode=STAND_IN_COMMON_MODE, resistance=STAND_IN_RESISTANCE)
+    spice.run_deck("sampler.sp", folder, name, header, netlist, params=params,
+                   parts=["sampler_common.sp", drive, FRONTS[front], CLOCKS[clock]], end_time=stop)
+    return stop
 
 
 class Run:
@@ -260,8 +153,7 @@ class Run:
 def settle_amplitude(folder, header, netlist, front, clock, amplitude, target, name, tolerance=TOLERANCE):
     """Runs until the smallest sampled input lies within tolerance of target."""
     for _ in range(3):
-        deck, stop = transient_deck(header, netlist, front, clock, amplitude, name)
-        spice.run(deck, folder, name, end_time=stop)
+        run_transient(folder, header, netlist, front, clock, amplitude, name)
         run = Run(folder, name)
         run.check_signs()
         sampled = np.abs(run.sampled[FIRST_MEASURED:])
@@ -272,9 +164,10 @@ def settle_amplitude(folder, header, netlist, front, clock, amplitude, target, n
 
 
 def input_cap(folder, header, netlist, common_mode, vdd):
-    deck = INPUT_CAP.format(header=header, netlist=netlist, common_mode=common_mode,
-                            frequency=f"{INPUT_CAP_FREQUENCY:.6e}", vdd=vdd)
-    found = spice.measures(spice.run(deck, folder, "input_cap"))
+    text = spice.run_deck("sampler_input_cap.sp", folder, "input_cap", header, netlist,
+                          params={"common_mode": common_mode},
+                          variables={"frequency": f"{INPUT_CAP_FREQUENCY:.6e}", "supply": vdd})
+    found = spice.measures(text)
     if "input_cap_low" not in found or "input_cap_high" not in found:
         raise measure.MeasureError("the input capacitance run printed no result")
     return found["input_cap_low"], found["input_cap_high"]

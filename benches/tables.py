@@ -10,59 +10,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import spice
 
-GMID_DECK = """* gm/ID sweep of one fin
-.include {header}
-.param vgs=0
-Vd d 0 {{vds}}
-Vg g 0 {{vgs}}
-Nn d g 0 0 nmos_lvt l=21n nfin=1
-Vpd pd 0 {{vdd-vds}}
-Vpg pg 0 {{vdd-vgs}}
-Vps ps 0 {{vdd}}
-Np pd pg ps ps pmos_lvt l=21n nfin=1
-.param vds={vds}
-.control
-foreach v {points}
-  alterparam vgs = $v
-  reset
-  op
-  let idn = -i(Vd)
-  let idp = i(Vpd)
-  echo "row $v $&idn $&idp"
-end
-.endc
-.end
-"""
-
-DELAY_DECK = """* fanout delay of an inverter
-.include {header}
-.subckt inverter a y vdd vss n=1 p=1
-Nn y a vss vss nmos_lvt l=21n nfin={{n}}
-Np y a vdd vdd pmos_lvt l=21n nfin={{p}}
-.ends
-Vdd vdd 0 {{vdd}}
-Vin in 0 pulse(0 {{vdd}} 50p 10p 10p 190p 400p)
-X1 in a vdd 0 inverter n={n} p={p}
-X2 a b vdd 0 inverter n={n} p={p}
-X3 b c vdd 0 inverter n={load_n} p={load_p}
-Xload c d vdd 0 inverter n={load2_n} p={load2_p}
-.tran 0.1p 900p
-.control
-run
-meas tran fall trig v(a) val={half} rise=2 targ v(b) val={half} fall=2
-meas tran rise trig v(a) val={half} fall=2 targ v(b) val={half} rise=2
-meas tran slew trig v(b) val={lo} fall=2 targ v(b) val={hi} fall=2
-.endc
-.end
-"""
-
 
 def gmid(folder, corner, vds):
     values = spice.corner_values(corner)
     vdd = values["vdd"]
     points = " ".join(f"{v:.3f}" for v in np.arange(0.05, vdd + 1e-9, 0.025))
     header = spice.header_path(folder, corner)
-    text = spice.run(GMID_DECK.format(header=header, vds=vds, points=points), folder, "gmid")
+    text = spice.run_deck("tables_gmid.sp", folder, "gmid", header, spice.netlist_path(folder),
+                          params={"vgs": 0, "vds": vds}, variables={"points": f"( {points} )"})
     rows = [line.split()[1:] for line in text.splitlines() if line.startswith("row ")]
     data = np.array(rows, dtype=float)
     if data.shape[0] < 5:
@@ -77,13 +32,16 @@ def delays(folder, corner):
     values = spice.corner_values(corner)
     vdd = values["vdd"]
     header = spice.header_path(folder, corner)
+    netlist = spice.netlist_path(folder)
+    levels = {"half": vdd / 2, "upper": 0.8 * vdd, "lower": 0.2 * vdd}
     rows = []
     for n, p in ((1, 1), (2, 2), (4, 4), (2, 3)):
         for fanout in (1, 2, 4):
-            deck = DELAY_DECK.format(header=header, n=n, p=p, load_n=n * fanout, load_p=p * fanout,
-                                     load2_n=n * fanout * fanout, load2_p=p * fanout * fanout,
-                                     half=vdd / 2, lo=0.8 * vdd, hi=0.2 * vdd)
-            found = spice.measures(spice.run(deck, folder, f"delay_{n}_{fanout}"))
+            fins = {"fins_n": n, "fins_p": p, "load_n": n * fanout, "load_p": p * fanout,
+                    "far_load_n": n * fanout * fanout, "far_load_p": p * fanout * fanout}
+            text = spice.run_deck("tables_delay.sp", folder, f"delay_{n}_{fanout}", header, netlist,
+                                  params=fins, variables=levels)
+            found = spice.measures(text)
             rows.append((n, p, fanout, found["fall"] * 1e12, found["rise"] * 1e12, found["slew"] * 1e12))
     return rows
 

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+import ctle_eye
 import ctle_offset
 from rxbench import offset_measure as measure
 from rxbench.waveform import MeasureError
@@ -144,13 +145,30 @@ def test_reading_a_missing_or_garbled_record_raises(tmp_path):
 def test_step_run_passes_the_held_load_to_the_front(tmp_path, monkeypatch):
     fronts = []
 
-    def run(folder, name, front, stop, saved, solver):
+    def run(folder, name, header, netlist, link, front, stop, saved, solver):
         fronts.append(front)
         time = np.linspace(0, stop, 2001)
         return time, np.zeros_like(time), np.zeros_like(time)
 
     monkeypatch.setattr(ctle_offset, "run", run)
-    ctle_offset.step_run(tmp_path, "tt", "header.spice", "cells.spice")
-    ctle_offset.step_run(tmp_path, "tt", "header.spice", "cells.spice", 2.5e-15)
-    assert fronts[0].count("cdr_sampler") == 8 and "Csamplers" not in fronts[0]
-    assert "cdr_sampler" not in fronts[1] and "Csamplers_outp outp 0 2.5e-15" in fronts[1]
+    ctle_offset.step_run(tmp_path, "header.spice", "cells.spice")
+    ctle_offset.step_run(tmp_path, "header.spice", "cells.spice", 2.5e-15)
+    assert fronts[0] == ctle_eye.front_parts()
+    assert fronts[1] == ([ctle_eye.FRONT, ctle_eye.SAMPLER_LOAD], {"sampler_farads": "2.5e-15"})
+
+
+def test_step_run_is_run_again_only_after_a_tiny_step(tmp_path, monkeypatch):
+    calls = []
+
+    def run_deck(deck, folder, name, header, netlist, params=None, variables=None, parts=(), **options):
+        calls.append((variables["method"], params["max_step"]))
+        if len(calls) == 1:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09")
+            raise ctle_offset.spice.SimError("stopped")
+        time = np.linspace(0, 1e-9, 11)
+        np.savetxt(tmp_path / f"{name}.dat", np.column_stack([time, np.zeros_like(time)] * 4))
+
+    monkeypatch.setattr(ctle_offset.spice, "run_deck", run_deck)
+    ctle_offset.run(tmp_path, "step", "header.spice", "cells.spice", "* link\n", ctle_eye.front_parts(), 1e-9,
+                    ctle_offset.STEP_SAVED, ctle_offset.STEP_SOLVER)
+    assert calls == [("gear", "1.000e-10"), ("gear", "2.000e-10")]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import ctle_eye as eye
-from rxbench import prbs
+from rxbench import prbs, spice
 
 UI = 62.5e-12
 EDGE = 20e-12
@@ -146,7 +146,18 @@ def test_front_keeps_the_held_samplers_unless_given_a_capacitance():
     assert "cdr_sampler" not in held and "Vclock" not in held and "Xload" not in held
     assert "Csamplers_outp outp 0 2.5e-15" in held and "Csamplers_outn outn 0 2.5e-15" in held
     assert "Cw_outp outp" in held and "Cw_q0" not in held
-    assert real[:real.index("* samplers")] == held[:held.index("* samplers")]
+    front = (spice.DECKS / eye.FRONT).read_text()
+    assert real.index(front) == held.index(front) == real.index("* link\n") + len("* link\n")
+
+
+def test_clocked_front_puts_each_clock_a_half_ui_after_the_last():
+    parts, params = eye.front_parts(data_edge=1e-9)
+    assert parts == [eye.FRONT, eye.CLOCKS, eye.SAMPLERS]
+    delays = [float(params[f"clock_delay{n}"].rstrip("p")) * 1e-12 for n in range(8)]
+    for n in range(8):
+        assert delays[n] == pytest.approx((1e-9 + n * eye.UI / 2 - eye.CLOCK_EDGE / 2) % eye.RING_PERIOD, abs=1e-16)
+    text = eye.front("tt", "header.spice", "cells.spice", "* link\n", data_edge=1e-9)
+    assert all(f"Vclock{n} clock{n}_source 0 PULSE(0 {{vdd}} {params[f'clock_delay{n}']} " in text for n in range(8))
 
 
 @pytest.mark.parametrize("farads", [0.0, -1e-15, float("nan")])

@@ -213,7 +213,7 @@ def test_read_spectrum(tmp_path):
 
 
 def test_noise_deck_holds_sampler_zero_and_avoids_klu():
-    text = lp.noise_deck("tt", "header.spice", "cells.spice", "noise")
+    text = (spice.DECKS / "link_params_noise.sp").read_text()
     assert "Vclock0 clk0 0 {vdd}" in text
     assert "Xsampler0 noise_inp outn clk0" in text
     assert "Vnoise noise_inp outp dc 0 ac 1" in text
@@ -641,11 +641,12 @@ def test_ramp_farads_needs_the_ramps_after_settling():
 
 
 def test_held_sampler_deck_loads_both_legs_as_the_front_does():
-    deck = lp.held_sampler_deck("header.spice", "cells.spice", "held")
+    deck = (spice.DECKS / "link_params_held.sp").read_text()
+    drive = lp.held_drive(lp.held_turns())
     assert deck.count("cdr_sampler") == 8 and deck.count("logic_input\n") == 16 + 1
-    assert "Vprobep drivep outp 0" in deck and "Vproben driven outn 0" in deck
-    assert "Cw_outp" not in deck and "wrdata held.dat i(vprobep) i(vproben)" in deck
-    assert f"{lp.held_stop():.6e}" in deck
+    assert "Vprobep drivep outp 0" in drive and "Vproben driven outn 0" in drive
+    assert "Cw_outp" not in deck and "wrdata {$name}.dat i(vprobep) i(vproben)" in deck
+    assert drive.count(f"{lp.held_stop() * 1e12:.3f}p") == 2
 
 
 def test_pulse_runs_take_the_measured_load_in_both_decks(tmp_path, monkeypatch):
@@ -657,8 +658,9 @@ def test_pulse_runs_take_the_measured_load_in_both_decks(tmp_path, monkeypatch):
     corner.name, corner.header, corner.netlist = "tt", "header.spice", "cells.spice"
     with pytest.raises(MeasureError):
         lp.run_pulse(corner, held=True)
-    assert decks and all("Csamplers_outp outp 0 2.5e-15" in deck and "cdr_sampler" not in deck for deck in decks)
+    assert decks and all(".param sampler_farads=2.5e-15" in deck and lp.ctle_eye.SAMPLER_LOAD in deck
+                         and lp.ctle_eye.SAMPLERS not in deck for deck in decks)
     decks.clear()
     with pytest.raises(MeasureError):
         lp.run_pulse(corner, held=False)
-    assert decks and all(deck.count("cdr_sampler") == 8 for deck in decks)
+    assert decks and all(lp.ctle_eye.SAMPLERS in deck and "sampler_farads" not in deck for deck in decks)

@@ -187,30 +187,29 @@ def test_rows_read_and_reject_garbage():
 
 def test_park_runs_again_with_gear_only_after_a_step_failure(tmp_path, monkeypatch):
     import loop_blocks
-    decks = []
+    methods = []
 
-    def run(deck, folder, name, end_time=None):
-        decks.append(deck)
-        if len(decks) == 1:
+    def run_deck(deck, folder, name, header, netlist, params=None, variables=None, **options):
+        methods.append(variables["method"])
+        if len(methods) == 1:
             (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09")
             raise loop_blocks.spice.SimError("stopped")
         return "tran_end = 2.5e-07"
 
-    monkeypatch.setattr(loop_blocks.spice, "run", run)
+    monkeypatch.setattr(loop_blocks.spice, "run_deck", run_deck)
     paths = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
     assert loop_blocks.park(paths, tmp_path, 0.1, 250e-9, "park") == "tran_end = 2.5e-07"
-    assert len(decks) == 2
-    assert ".options method=gear" not in decks[0] and ".options method=gear" in decks[1]
+    assert methods == ["trap", "gear"]
 
 
 def test_park_keeps_any_other_failure(tmp_path, monkeypatch):
     import loop_blocks
 
-    def run(deck, folder, name, end_time=None):
+    def run_deck(deck, folder, name, header, netlist, **options):
         (tmp_path / f"{name}.log").write_text("Error: unknown model")
         raise loop_blocks.spice.SimError("stopped")
 
-    monkeypatch.setattr(loop_blocks.spice, "run", run)
+    monkeypatch.setattr(loop_blocks.spice, "run_deck", run_deck)
     paths = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
     with pytest.raises(loop_blocks.spice.SimError):
         loop_blocks.park(paths, tmp_path, 0.1, 250e-9, "park")

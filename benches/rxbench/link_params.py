@@ -43,14 +43,11 @@ HELD_SWING = 0.2
 HELD_PERIOD = 4 * UI
 HELD_PERIODS = 4
 HELD_SETTLE = 1
-HELD_STEP = 1e-12
 # A load that takes this much more charge on one ramp than it gives back on the next leaks or
 # has not settled, and is no capacitance.
 HELD_BALANCE = 0.02
-# Against the held samplers at tt, ss and ff, the capacitance (7.1, 6.6 and 7.6 fF a leg) moved
-# the pulse by at most 0.23 % of its peak, the signal detector's delays by at most 0.07 % and
-# the step run's figures by less than 0.001 %, and took the pulse part from about 60 to 13 CPU s
-# and the detector's from about 165 to 60.
+# The measured capacitance runs the pulse, step and detector runs several times faster than the
+# held samplers, within a fraction of a percent (doc/failures/link-held-sampler-runs.md).
 HELD_PULSE = True
 HELD_SIGDET = True
 
@@ -63,7 +60,7 @@ DRIVE_PER_INPUT = 1.8
 # Sampler noise: a StrongARM decides on what its input pair integrates between the clock
 # edge and the moment its latch takes over, so its own noise and the CTLE's reach the
 # decision through the same window. We take the input-referred density from .noise with the
-# pair held in its integrating state behind the CTLE (noise_deck), weight it with the
+# pair held in its integrating state behind the CTLE (link_params_noise.sp), weight it with the
 # window's sinc^2 and integrate (aperture_rms). The window runs from the clock's mid-swing
 # to the latch nodes' common mode at WINDOW_END of vdd, measured in a transient; ending it
 # that early errs high.
@@ -75,9 +72,7 @@ WINDOW_END = 0.9
 # ring
 RING_POINTS = 5
 RING_MARGIN = 0.1
-# A 2 ps step moved no frequency of band 3 by more than 0.013 % against 1 ps at tt and
-# took 0.6 of the CPU. At ff (-40 C) both halves stopped with "timestep too small" on the
-# bias nodes at 2 ps and ran at 1 ps, so a part that stops so is run again at 1 ps.
+# A part that stops on "timestep too small" at 2 ps runs again at 1 ps (doc/failures/link-ring-step-ff.md).
 RING_STEPS = (2e-12, ring.STEP)
 # Window lengths assume band b at 1.8 GHz * 1.07**b or faster: band 0 at 0.1 V runs at
 # 2.46, 2.93 and 2.01 GHz at tt, ss and ff. A slower ring fails the run.
@@ -265,12 +260,6 @@ def pulse_stop():
     return bit_start() + CURSOR_SEARCH + AFTER_CURSOR + 2 * UI
 
 
-def pulse_deck(corner, header, netlist, sign, name, sampler_farads=None):
-    link = tx.link_levels(pulse_levels(sign), UI, "padp", "padn")
-    return (ctle_eye.front(corner, header, netlist, link, sampler_farads=sampler_farads)
-            + ctle_eye.TRANSIENT.format(name=name, stop=pulse_stop()))
-
-
 def pulse_response(plus, minus, start, step=PULSE_STEP, before=BEFORE_CURSOR, after=AFTER_CURSOR,
                    search=CURSOR_SEARCH):
     """(pulse_start, samples) from the CTLE output differentials of an isolated +1 and -1 bit.
@@ -324,23 +313,15 @@ def held_stop():
     return float(held_turns()[-1])
 
 
-def held_sampler_deck(header, netlist, name):
-    """The eight held samplers of ctle_eye.front, with their loads and wires, on a triangle through 0 V probes."""
-    turns = held_turns()
-    lines = ["* held samplers on a differential triangle", f".include {header}", f".include {netlist}",
-             sigdet.LOGIC_INPUT, "Vsupply vdd 0 {vdd}"]
+def held_drive(turns):
+    """The drive part of link_params_held.sp: the triangle on each leg, through a 0 V probe."""
+    lines = []
     for leg, sign in (("p", 1), ("n", -1)):
         points = [(0.0, HELD_COMMON_MODE)]
         points += [(time, HELD_COMMON_MODE + sign * (-1) ** (k + 1) * HELD_SWING / 2) for k, time in enumerate(turns)]
         values = " ".join(f"{time * 1e12:.3f}p {volts:.6f}" for time, volts in points)
         lines += [f"Vdrive{leg} drive{leg} 0 PWL({values})", f"Vprobe{leg} drive{leg} out{leg} 0"]
-    for n in range(8):
-        lines += [ctle_eye.HELD_CLOCK.format(n=n), ctle_eye.SAMPLER.format(n=n), ctle_eye.LOAD.format(n=n)]
-        lines += [ctle_eye.WIRE.format(net=f"{kind}{n}") for kind in ("clk", "q", "qb")]
-    lines += [f".tran {HELD_STEP / 2:g} {held_stop():.6e} 0 {HELD_STEP:g}", ".control", "run",
-              f"wrdata {name}.dat i(vprobep) i(vproben)", "let tran_end = time[length(time)-1]",
-              "print tran_end", ".endc", ".end"]
-    return "".join(line if line.endswith("\n") else line + "\n" for line in lines)
+    return "\n".join(lines) + "\n"
 
 
 def ramp_farads(time, current, turns, swing):
@@ -366,7 +347,9 @@ def ramp_farads(time, current, turns, swing):
 def held_sampler_farads(folder, header, netlist):
     """Farads on each CTLE output that draw what the eight held samplers draw over HELD_SWING."""
     stop = held_stop()
-    spice.run(held_sampler_deck(header, netlist, "held"), folder, "held", end_time=stop)
+    drive = spice.write_part(folder, "held_drive", held_drive(held_turns()))
+    spice.run_deck("link_params_held.sp", folder, "held", header, netlist, params={"stop": f"{stop:.6e}"},
+                   parts=[drive], end_time=stop)
     time, values = spice.read_wrdata(folder / "held.dat")
     legs = [ramp_farads(time, values[:, k], held_turns(), HELD_SWING) for k in range(2)]
     return float(np.mean(legs))
@@ -440,61 +423,23 @@ def aperture_rms(frequency, density, window):
     return float(math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
 
 
-def noise_deck(corner, header, netlist, name):
-    """Sampler d0 integrating behind the CTLE, for .noise, with an AC source in series with its input.
-
-    With its clock high a free StrongARM sits at a metastable point with its pair in triode,
-    where .noise referred tens of mV to the input. We hold its latch nodes at vdd from the
-    bench instead, which keeps the x nodes up and the pair saturated as while it integrates,
-    and sense the pair's currents there. The other samplers load the CTLE in precharge.
-    """
-    text = ctle_eye.front(corner, header, netlist, tx.link_levels([0.0], UI, "padp", "padn"))
-    held = ctle_eye.HELD_CLOCK.format(n=0)
-    instance = ctle_eye.SAMPLER.format(n=0)
-    if text.count(held) != 1 or text.count(instance) != 1:
-        raise MeasureError("the front end no longer has sampler 0 as the noise deck expects")
-    text = text.replace(held, "Vclock0 clk0 0 {vdd}\n")
-    text = text.replace(instance, instance.replace("Xsampler0 outp outn", "Xsampler0 noise_inp outn"))
-    return text + f"""
-* sampler 0: input source, latch nodes held and their currents sensed
-Vnoise noise_inp outp dc 0 ac 1
-Vhold_latn vdd xsampler0.latn 0
-Vhold_latp vdd xsampler0.latp 0
-Hsense_n sense_n 0 Vhold_latn 1k
-Hsense_p sense_p 0 Vhold_latp 1k
-
-* KLU breaks .noise
-.options sparse
-.control
-noise v(sense_n, sense_p) Vnoise dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}
-setplot noise1
-wrdata {name}.dat inoise_spectrum
-.endc
-.end
-"""
+def run_noise(corner, folder, name):
+    """Input-referred noise density of sampler d0 integrating behind the CTLE (link_params_noise.sp)."""
+    link = spice.write_part(folder, f"{name}_link", tx.link_levels([0.0], UI, "padp", "padn"))
+    spice.run_deck("link_params_noise.sp", folder, name, corner.header, corner.netlist,
+                   parts=[link, ctle_eye.FRONT],
+                   variables={"points_per_decade": NOISE_POINTS_PER_DECADE, "start": f"{NOISE_START:g}",
+                              "stop": f"{NOISE_STOP:g}"})
+    return read_spectrum(Path(folder) / f"{name}.dat")
 
 
-def window_deck(header, netlist, common_mode, name, stop):
+def run_window(corner, folder, common_mode, name, stop):
     """One sampler at a balanced input, clocked through a clock buffer as in the lane."""
-    text = sampler.COMMON.format(header=header, netlist=netlist)
-    text += sampler.CLKBUF_CLOCK.format(start="50p", high="100p", period="250p")
-    return text + f"""* sampler at a balanced input
-Vinput input 0 {common_mode:.6f}
-Xsampler input input clock_out outp outn vdd 0 cdr_sampler
-Xloadp outp loadp vbench 0 bench_inverter n=2 p=2
-Xloadn outn loadn vbench 0 bench_inverter n=2 p=2
-Cw_clock_out clock_out 0 {{0.15f*wire_scale}}
-Cw_outp outp 0 {{0.15f*wire_scale}}
-Cw_outn outn 0 {{0.15f*wire_scale}}
-.tran 0.25p {stop:.4e} 0 0.5p
-.control
-run
-wrdata {name}.dat v(clock_out) v(xsampler.latp) v(xsampler.latn)
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-"""
+    params = {"clock_start": "50p", "clock_high": "100p", "clock_period": "250p", "stop": f"{stop:.4e}"}
+    spice.run_deck("link_params_window.sp", folder, name, corner.header, corner.netlist, params=params,
+                   variables={"common_mode": f"{common_mode:.6f}"},
+                   parts=["sampler_common.sp", sampler.CLOCKS["clkbuf"]], end_time=stop)
+    return spice.read_wrdata(Path(folder) / f"{name}.dat")
 
 
 def read_spectrum(path):
@@ -675,16 +620,15 @@ def run_pulse(corner, held=HELD_PULSE):
 
     def one(sign):
         name = "plus" if sign > 0 else "minus"
-        spice.run(pulse_deck(corner.name, corner.header, corner.netlist, sign, name, farads), folder, name,
-                  end_time=stop)
-        return ctle_eye.load_waveform(folder / f"{name}.dat")
+        link = tx.link_levels(pulse_levels(sign), UI, "padp", "padn")
+        return ctle_eye.record(folder, name, corner.header, corner.netlist, link, stop, sampler_farads=farads)
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         (plus, common_mode), (minus, _) = pool.map(one, (1, -1))
     start, samples = pulse_response(plus, minus, bit_start())
     coupling = coupling_tau(tx.CHANNEL.read_text(), Path(corner.netlist).read_text(), corner.values)
-    time, _pads, shifted = ctle_offset.step_run(corner.place("pulse/offset_step"), corner.name, corner.header,
-                                                corner.netlist, farads)
+    time, _pads, shifted = ctle_offset.step_run(corner.place("pulse/offset_step"), corner.header, corner.netlist,
+                                                farads)
     before = plus[0] < bit_start()
     params = {
         "pulse_dt": PULSE_STEP,
@@ -729,13 +673,9 @@ def run_sampler(corner, common_mode):
     large, _drive = settle(LARGE_INPUT, "large", drive * LARGE_INPUT / SMALL_INPUTS[-1], tolerance=0.1)
     tau = regeneration_tau(decisions(small[0][0]), decisions(upper))
 
-    stop = 0.3e-9
-    spice.run(window_deck(corner.header, corner.netlist, common_mode, "window", stop), folder, "window",
-              end_time=stop)
-    time, values = spice.read_wrdata(folder / "window.dat")
+    time, values = run_window(corner, folder, common_mode, "window", 0.3e-9)
     window = integration_window(time, values[:, 0], values[:, 1], values[:, 2], corner.vdd)
-    spice.run(noise_deck(corner.name, corner.header, corner.netlist, "noise"), folder, "noise")
-    frequency, density = read_spectrum(folder / "noise.dat")
+    frequency, density = run_noise(corner, folder, "noise")
     return {
         "sampler_tau": tau,
         "sampler_delay": mean_delay(large.delays()),
@@ -772,23 +712,19 @@ def run_vi(corner):
     if not from_cell:
         raise MeasureError("the netlist lacks cdr_bias")
     points = vi_points(corner.vdd)
-    patterns = [("idle", [])] + [(name, [name]) for name in loop_blocks.VI_INPUTS]
-    deck = loop_blocks.vi_dc_deck(corner.paths, bias, patterns, points, corner.vdd)
-    rows = loop_blocks.parse_rows(spice.run(deck, folder, "vi_dc"), 2)
+    rows = loop_blocks.vi_dc(corner.paths, folder, bias, points, corner.vdd)
     return {"vi_vctrl": points, **vi_table(rows, len(points))}
 
 
 def run_filter(corner):
     folder = corner.place("filter")
-    spice.run(loop_blocks.filter_deck_step(corner.paths, FILTER_STEP_STOP), folder, "filter_step",
-              end_time=FILTER_STEP_STOP)
-    time, values = spice.read_wrdata(folder / "filter_step")
-    resistance, capacitance, ripple = filter_from_step(time, values[:, 0], FILTER_STEP_TIME, loop_blocks.I_UNIT,
+    time, vctrl = loop_blocks.filter_step(corner.paths, folder, FILTER_STEP_STOP)
+    resistance, capacitance, ripple = filter_from_step(time, vctrl, FILTER_STEP_TIME, loop_blocks.I_UNIT,
                                                        0.1e-9, 2e-9, 3e-9)
     levels, taus = [], []
     for name, start in (("low", FILTER_PARK_FROM), ("high", corner.vdd - FILTER_PARK_FROM)):
         loop_blocks.park(corner.paths, folder, start, FILTER_PARK_STOP, f"filter_park_{name}")
-        time, values = spice.read_wrdata(folder / "filter_park")
+        time, values = spice.read_wrdata(folder / f"filter_park_{name}.dat")
         level, tau = park_time_constant(time, values[:, 1], FILTER_PARK_TIME)
         levels.append(level)
         taus.append(tau)

@@ -150,6 +150,7 @@ Other targets: `make model` (the link model), `make link-model` (the model bench
 | `flow/` | the OpenROAD flow's configuration, constraints, script and report |
 | `model/` | the C++ link model around the Verilated logic, and `tt.params` |
 | `benches/` | the sign-off command benches, block design benches, `logic/` with the Icarus benches, and `rxbench/` with the measurement code |
+| `benches/decks/` | the benches' ngspice decks, and the parts that several decks share; a bench writes the run's parameters and any generated part (a transmitter's PWL, a vector set) and includes the deck through `spice.run_deck` |
 | `benches/behavioural/` | behavioural versions of every block, used to close the lane before the transistor blocks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, the model's parameter reading and the logic checks; `cases/` with their inputs and `faults/` with the deliberate test bugs |
