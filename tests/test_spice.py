@@ -225,3 +225,14 @@ def test_a_run_with_progress_prints_it_on_stderr_and_not_in_the_log(tmp_path, fa
         "long: 3.00 ns of 6.00 ns (50 %)", "long: 6.00 ns of 6.00 ns (100 %)"]
     with pytest.raises(ValueError):
         spice.run("* deck\n", tmp_path, "long", progress=True)
+
+
+def test_deck_call_includes_the_parts_in_order_ahead_of_the_deck(tmp_path):
+    made = spice.write_part(tmp_path, "run_link", "* link\n")
+    text = spice.deck_call("ctle_eye.sp", "header.spice", "cells.spice", {"stop": 1e-9}, {"name": "run"},
+                           parts=[made, "ctle_eye_front.sp"])
+    lines = text.splitlines()
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes[2:] == [str(made), str(spice.DECKS / "ctle_eye_front.sp"), str(spice.DECKS / "ctle_eye.sp")]
+    assert lines.index(".param stop=1e-09") < lines.index(f".include {made}")
+    assert made == tmp_path.resolve() / "run_link.sp" and made.read_text() == "* link\n"
