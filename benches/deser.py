@@ -110,21 +110,32 @@ def output_timing(time, outputs, word_clock, vdd, start):
 
 
 def transistors(netlist_text, name):
-    """Devices of one subcircuit, counted by their N instance lines."""
-    count = None
+    """Devices of one subcircuit and of the subcircuits it instantiates, counted by their N instance lines."""
+    cells = {}
+    inside = None
     for line in netlist_text.splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            count = 0 if words[1:2] == [name] else None
+            inside = words[1:2]
+            devices, children = 0, []
         elif words[0].lower() == ".ends":
-            if count is not None:
-                return count
-            count = None
-        elif count is not None and words[0][0] in "Nn":
-            count += 1
-    raise WordError(f"no whole subcircuit {name} in the netlist")
+            if inside:
+                cells[inside[0]] = (devices, children)
+            inside = None
+        elif inside and words[0][0] in "Nn":
+            devices += 1
+        elif inside and words[0][0] in "Xx":
+            children.append([word for word in words[1:] if "=" not in word][-1])
+
+    def count(cell, above):
+        if cell not in cells or cell in above:
+            raise WordError(f"no whole subcircuit {cell} in the netlist")
+        devices, children = cells[cell]
+        return devices + sum(count(child, above + (cell,)) for child in children)
+
+    return count(name, ())
 
 
 # deck
