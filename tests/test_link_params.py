@@ -661,7 +661,7 @@ def test_held_sampler_deck_loads_both_legs_as_the_front_does():
 def test_pulse_runs_take_the_measured_load_in_both_decks(tmp_path, monkeypatch):
     decks, steps = [], []
     monkeypatch.setattr(lp, "held_sampler_farads", lambda folder, header, netlist: 2.5e-15)
-    monkeypatch.setattr(lp.spice, "run", lambda deck, folder, name, end_time=None: decks.append(deck))
+    monkeypatch.setattr(lp.spice, "run", lambda deck, folder, name, end_time=None, **options: decks.append(deck))
     monkeypatch.setattr(lp.ctle_eye, "load_waveform", lambda path: (_ for _ in ()).throw(MeasureError("stop")))
     corner = StubCorner(tmp_path)
     corner.name, corner.header, corner.netlist = "tt", "header.spice", "cells.spice"
