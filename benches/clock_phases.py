@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import phases_measure as measure
-from rxbench import spice
+from rxbench import ring, spice
 from rxbench.mismatch import mismatch_copy
 from rxbench.sampler_measure import subcircuit
 
@@ -21,18 +21,13 @@ FIRST_SEED = 1
 SIGMA_ONE_FIN = 15e-3
 PHASES = measure.PHASES
 TARGET = 4.0e9
-BIAS_CURRENT = 20e-6
-SAMPLER_INPUT = 0.5
-SAMPLER_DIFFERENCE = 20e-3
-SAMPLER_SOURCE = 100
 PARALLEL_RUNS = spice.RUNS_AT_ONCE
 
 # transient timing
 STEP = 1e-12
 EDGE = 20e-12
-# Every run starts from a travelling wave rather than from p = n, so the ring runs at its
-# final period from its first cycle and we save the 1.2 ns of a start from p = n, which
-# ring_bands checks. Spacing from 0.2 ns on matched that from 1.4 ns on within 0.003 ps.
+# Every run starts from a travelling wave rather than from p = n (benches/decks/clock_phases.sp), so
+# the ring runs at its final period from its first cycle (doc/failures/phases-run-time.md).
 START = 0.2e-9
 CYCLES = 2
 # A retuned seed lands within about 10 % of TARGET, so runs are long enough for one 15 % slow.
@@ -48,8 +43,7 @@ VCTRL_HIGH = 0.8
 TOLERANCE = 0.005
 REFINEMENTS = 2
 
-OP_FAILURES = ("Transient op failed", "initial timepoint")
-WIRE = "{0.15f*wire_scale}"
+SAMPLERS = spice.DECKS / "clock_phases_samplers.sp"
 
 
 def off_grid(time):
@@ -57,46 +51,29 @@ def off_grid(time):
     return (np.floor(time / STEP) + 0.5) * STEP
 
 
-def ring_lines(ring_cell, clock_cells, tap_cells, sampler_cells):
-    """Ring, clock and tap buffers and, unless sampler_cells is None, samplers, as in cells/cdr_lane.sp."""
-    lines = ["* ring, clock and tap buffers",
-             "Xring vctrl band0 band1 band2 " + " ".join(f"ph{k}" for k in range(PHASES))
-             + f" nbias vdd 0 {ring_cell}"]
-    for k in range(PHASES):
-        lines += [f"Xclock{k} ph{k} clk{k} vdd 0 {clock_cells[k]}",
-                  f"Xtap{k} ph{k} tap{k} vdd 0 {tap_cells[k]}"]
-    nets = ["nbias"] + [f"{net}{k}" for k in range(PHASES) for net in ("ph", "clk", "tap")]
-    if sampler_cells is not None:
-        lines += ["", "* samplers on a held input",
-                  f"Vinp inp_source 0 {SAMPLER_INPUT + SAMPLER_DIFFERENCE / 2:g}",
-                  f"Vinn inn_source 0 {SAMPLER_INPUT - SAMPLER_DIFFERENCE / 2:g}",
-                  f"Rinp inp_source inp {{{SAMPLER_SOURCE:g}*rspread}}",
-                  f"Rinn inn_source inn {{{SAMPLER_SOURCE:g}*rspread}}"]
-        lines += [f"Xsampler{k} inp inn clk{k} out{k} outb{k} vdd 0 {sampler_cells[k]}" for k in range(PHASES)]
-        nets += ["inp", "inn"] + [f"{net}{k}" for k in range(PHASES) for net in ("out", "outb")]
-    lines += ["", "* wire loads"] + [f"Cw_{net} {net} 0 {WIRE}" for net in nets]
-    return lines
+def renamed(cell, name):
+    """A copy of a subcircuit under another name."""
+    head, rest = cell.split("\n", 1)
+    words = head.split()
+    return " ".join(words[:1] + [name] + words[2:]) + "\n" + rest
 
 
-def mismatch_cells(netlist_text, seed):
-    """Copies of the ring, each buffer and each sampler with their own draws, and their names.
+def cell_copies(netlist_text, seed=None):
+    """The ring, each buffer and each sampler under the names that benches/decks/clock_phases.sp uses.
 
-    We draw in a fixed order from one generator a seed: the ring, the eight clock buffers,
-    the eight tap buffers, then the clock devices of the eight samplers.
+    With a seed, each copy has its own draws, taken in a fixed order from one generator: the ring,
+    the eight clock buffers, the eight tap buffers, then the clock devices of the eight samplers.
     """
-    generator = np.random.default_rng(seed)
     ring_cell = subcircuit(netlist_text, "cdr_ring")
     buffer_cell = subcircuit(netlist_text, "cdr_clkbuf")
     sampler_cell = subcircuit(netlist_text, "cdr_sampler")
-    names = {"ring": f"cdr_ring_seed{seed}"}
-    text = [mismatch_copy(ring_cell, names["ring"], generator, SIGMA_ONE_FIN)]
-    for role in ("clock", "tap"):
-        names[role] = [f"cdr_clkbuf_seed{seed}_{role}{k}" for k in range(PHASES)]
-        text += [mismatch_copy(buffer_cell, name, generator, SIGMA_ONE_FIN) for name in names[role]]
-    names["sampler"] = [f"cdr_sampler_seed{seed}_{k}" for k in range(PHASES)]
-    text += [mismatch_copy(sampler_cell, name, generator, SIGMA_ONE_FIN, gates=("clk",))
-             for name in names["sampler"]]
-    return "".join(text), names
+    cells = [(ring_cell, "phases_ring", None)]
+    cells += [(buffer_cell, f"phases_{role}{k}", None) for role in ("clock", "tap") for k in range(PHASES)]
+    cells += [(sampler_cell, f"phases_sampler{k}", ("clk",)) for k in range(PHASES)]
+    if seed is None:
+        return "".join(renamed(cell, name) for cell, name, _gates in cells)
+    generator = np.random.default_rng(seed)
+    return "".join(mismatch_copy(cell, name, generator, SIGMA_ONE_FIN, gates=gates) for cell, name, gates in cells)
 
 
 def vctrl_source(levels):
@@ -109,60 +86,34 @@ def vctrl_source(levels):
     return "Vctrl vctrl 0 pwl(" + " ".join(f"{t:.5e} {v:.6f}" for t, v in points) + ")"
 
 
-def deck(header, netlist, band, vctrl, stop, data_name, seed=None, samplers=True):
-    """One transient of the loaded ring at a band and vctrl; nominal devices without a seed."""
-    if seed is None:
-        copies = ""
-        names = {"ring": "cdr_ring", "clock": ["cdr_clkbuf"] * PHASES, "tap": ["cdr_clkbuf"] * PHASES,
-                 "sampler": ["cdr_sampler"] * PHASES}
-    else:
-        copies, names = mismatch_cells(Path(netlist).read_text(), seed)
+def run_lines(netlist, vctrl, seed=None, samplers=True):
+    """The lines of a run of benches/decks/clock_phases.sp: the cells, vctrl and the samplers if any."""
     title = "nominal" if seed is None else f"seed {seed}"
-    lines = [f"* clock phases, {title}, band {band}",
-             f".include {header}",
-             f".include {netlist}",
-             copies,
-             "* supply and bias",
-             "Vdd vdd 0 {vdd}",
-             f"Ibias vdd ibias {BIAS_CURRENT:g}",
-             "Xbias ibias vdd 0 nbias pbias vcm cdr_bias",
-             "",
-             "* band and vctrl"]
-    lines += [f"Vband{bit} band{bit} 0 " + ("{vdd}" if (band >> bit) & 1 else "0") for bit in range(3)]
-    lines += [vctrl_source(vctrl), ""]
-    lines += ring_lines(names["ring"], names["clock"], names["tap"], names["sampler"] if samplers else None)
-    lines += ["", "* travelling wave, ph0 just risen"]
-    lines += [f".ic v(ph{k})=" + ("{vdd}" if k in (0, 5, 6, 7) else "0") for k in range(PHASES)]
-    saved = " ".join(f"v(clk{k})" for k in range(PHASES))
-    lines += ["",
-              ".option klu",
-              ".control",
-              f"tran {STEP:g} {stop:.6e}",
-              f"wrdata {data_name} {saved}",
-              "let tran_end = time[length(time)-1]",
-              "print tran_end",
-              ".endc",
-              ".end"]
+    lines = [f"* {title}", cell_copies(Path(netlist).read_text(), seed), vctrl_source(vctrl)]
+    if samplers:
+        lines.append(f".include {SAMPLERS}")
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text, stop):
-    """Clock pin waveforms of one deck.
+def simulate(folder, header, netlist, name, band, lines, stop):
+    """Clock pin waveforms of one run.
 
     An operating point that fails with KLU is tried once with Sparse, as the ring
     characterisation does; each solver has failed cases that the other solved.
     """
+    params = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     for solver in ("klu", "sparse"):
         try:
-            spice.run(text.replace(".option klu", f".option {solver}"), folder, name, end_time=stop)
+            spice.run_deck("clock_phases.sp", folder, name, header, netlist, params, ring.transient(STEP, stop),
+                           f".option {solver}\n" + lines, end_time=stop)
         except spice.SimError:
             log = folder / f"{name}.log"
-            if solver == "sparse" or not log.is_file() or not any(s in log.read_text() for s in OP_FAILURES):
+            if solver == "sparse" or not log.is_file() or not any(s in log.read_text() for s in ring.OP_FAILURES):
                 raise
             continue
-        time, values = spice.read_wrdata(folder / f"{name}.dat")
+        time, values = spice.read_wrdata(folder / f"{name}.txt")
         if values.shape[1] != PHASES:
-            raise measure.MeasureError(f"{name}.dat has {values.shape[1]} waveforms, {PHASES} expected")
+            raise measure.MeasureError(f"{name}.txt has {values.shape[1]} waveforms, {PHASES} expected")
         # ngspice can write a time point twice at a breakpoint; the later row stands
         keep = np.append(np.diff(time) > 0, True)
         return time[keep], [values[keep, k] for k in range(PHASES)]
@@ -175,9 +126,8 @@ def probe(folder, header, netlist, band, vdd):
     low, high = (fraction * vdd for fraction in PROBE_FRACTIONS)
     second = START + PROBE_WINDOW + START
     stop = off_grid(second + PROBE_WINDOW + STEP)
-    text = deck(header, netlist, band, [(0.0, low), (second - START + EDGE, high)], stop,
-                f"probe{band}.dat", samplers=False)
-    time, waves = simulate(folder, f"probe{band}", text, stop)
+    lines = run_lines(netlist, [(0.0, low), (second - START + EDGE, high)], samplers=False)
+    time, waves = simulate(folder, header, netlist, f"probe{band}", band, lines, stop)
     edges = measure.rising_edges(time, waves, vdd / 2)
     return ((low, measure.frequency(edges, START, START + PROBE_WINDOW)),
             (high, measure.frequency(edges, second, second + PROBE_WINDOW)))
@@ -188,8 +138,8 @@ def frequency_at(folder, header, netlist, band, vctrl, vdd, seed=None, name=None
     if name is None:
         name = "nominal_probe" if seed is None else f"seed{seed}_probe"
     stop = off_grid(START + PROBE_WINDOW + STEP)
-    text = deck(header, netlist, band, vctrl, stop, f"{name}.dat", seed, samplers=False)
-    time, waves = simulate(folder, name, text, stop)
+    lines = run_lines(netlist, vctrl, seed, samplers=False)
+    time, waves = simulate(folder, header, netlist, name, band, lines, stop)
     return measure.frequency(measure.rising_edges(time, waves, vdd / 2), START, START + PROBE_WINDOW)
 
 
@@ -265,7 +215,7 @@ def run_phases(folder, header, netlist, band, vctrl, vdd, period, seed=None):
     """Spacing errors (s) and period (s) at the sampler clock pins for one run."""
     name = "nominal" if seed is None else f"seed{seed}"
     stop = stop_time(period)
-    time, waves = simulate(folder, name, deck(header, netlist, band, vctrl, stop, f"{name}.dat", seed), stop)
+    time, waves = simulate(folder, header, netlist, name, band, run_lines(netlist, vctrl, seed), stop)
     return measure.spacing_errors(measure.rising_edges(time, waves, vdd / 2), START, CYCLES)
 
 

@@ -190,10 +190,10 @@ def cells_text():
     return "".join((root / f"{name}.sp").read_text() for name in names)
 
 
-def test_deck_draws_ring_buffers_and_sampler_clock_devices(tmp_path):
+def test_run_lines_draw_ring_buffers_and_sampler_clock_devices(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(cells_text())
-    text = clock_phases.deck("header.spice", netlist, 3, 0.38, 1.3e-9, "seed1.dat", seed=1)
+    text = clock_phases.run_lines(netlist, 0.38, seed=1)
     devices = {}
     for line in text.splitlines():
         if line.startswith(".subckt"):
@@ -202,14 +202,31 @@ def test_deck_draws_ring_buffers_and_sampler_clock_devices(tmp_path):
             devices.setdefault(block, []).append(line.split()[0])
     ring_devices = sum(1 for line in clock_phases.subcircuit(netlist.read_text(), "cdr_ring").splitlines()
                        if line.startswith("N"))
-    assert len(devices["cdr_ring_seed1"]) == ring_devices
-    assert sum(1 for name in devices if "clkbuf" in name) == 16
-    assert sorted(devices["cdr_sampler_seed1_0"]) == ["Nprelatn", "Nprelatp", "Nprexn", "Nprexp", "Ntail"]
+    assert len(devices["phases_ring"]) == ring_devices
+    assert sum(1 for name in devices if name.startswith(("phases_clock", "phases_tap"))) == 16
+    assert sorted(devices["phases_sampler0"]) == ["Nprelatn", "Nprelatp", "Nprexn", "Nprexp", "Ntail"]
+    assert f".include {clock_phases.SAMPLERS}" in text
+    assert "Vctrl vctrl 0 0.380000" in text
+
+
+def test_nominal_lines_copy_the_cells_without_draws(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text())
+    text = clock_phases.run_lines(netlist, 0.38, samplers=False)
+    assert "delvtrand" not in text and "clock_phases_samplers" not in text
+    names = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert names == (["phases_ring"] + [f"phases_clock{k}" for k in range(8)] + [f"phases_tap{k}" for k in range(8)]
+                     + [f"phases_sampler{k}" for k in range(8)])
+
+
+def test_deck_takes_the_copies_by_name():
+    deck = (clock_phases.spice.DECKS / "clock_phases.sp").read_text()
+    samplers = clock_phases.SAMPLERS.read_text()
     for k in range(8):
-        assert f"Xclock{k} ph{k} clk{k} vdd 0 cdr_clkbuf_seed1_clock{k}" in text
-        assert f"Xsampler{k} inp inn clk{k} out{k} outb{k} vdd 0 cdr_sampler_seed1_{k}" in text
-        assert f"Cw_clk{k} clk{k} 0 {{0.15f*wire_scale}}" in text
-    assert "Vdd vdd 0 {vdd}" in text
+        assert f"Xclock{k} ph{k} clk{k} vdd 0 phases_clock{k}" in deck
+        assert f"Xsampler{k} inp inn clk{k} out{k} outb{k} vdd 0 phases_sampler{k}" in samplers
+        assert f"Cw_clk{k} clk{k} 0 {{0.15f*wire_scale}}" in deck
+    assert "Vdd vdd 0 {vdd}" in deck
 
 
 def test_vctrl_for_known_answer():

@@ -277,13 +277,21 @@ def test_clock_loads_put_the_pin_capacitance_on_both_buffers():
     assert "Cpin_clk3a clk3a 0 7.8e-16" in text and "Cpin_clk3b clk3b 0 7.8e-16" in text
 
 
-def test_pin_deck_probes_each_load_behind_its_own_buffer():
-    text = ring.pin_deck("header.spice", "cells.spice", ("sampler", "divider"), "pins.txt", 1.5e-9)
+def test_pin_lines_probe_each_load_behind_its_own_buffer():
+    text = ring.pin_lines(("sampler", "divider"))
     assert "Vprobe_sampler drive_sampler pin_sampler 0" in text
     assert "Xsampler inp inn pin_sampler " in text
     assert "Xdivider pin_divider divider_c0 divider_c1 divider_c2 divider_c3 vsampler 0 cdr_div" in text
     assert text.count("cdr_clkbuf") == 2
-    assert "wrdata pins.txt v(pin_sampler) i(vprobe_sampler) v(pin_divider) i(vprobe_divider)" in text
+    saved = ring.transient(ring.STEP, 1.5e-9, ring.pin_saved(("sampler", "divider")))["saved"]
+    assert saved == '"v(pin_sampler) i(vprobe_sampler) v(pin_divider) i(vprobe_divider)"'
+
+
+def test_ring_decks_share_one_tail():
+    for deck in ("ring.sp", "ring_pins.sp", "clock_phases.sp"):
+        assert ".include ring_tail.sp" in (ring.spice.DECKS / deck).read_text()
+    tail = (ring.spice.DECKS / "ring_tail.sp").read_text()
+    assert "tran {$step} {$stop}" in tail and "wrdata {$name}.txt {$saved}" in tail
 
 
 def ramps(period=250e-12, edge=15e-12, count=6, vdd=0.7, step=0.25e-12):
@@ -322,7 +330,7 @@ def waveform_file(path, stop, rows=20):
 
 def stub_run(failure, steps):
     def run(deck, folder, name, end_time=None):
-        step = float(deck.split("\ntran ")[1].split()[0])
+        step = float(deck.split("\nset step=")[1].split()[0])
         steps.append(step)
         if step > ring.STEP:
             (folder / f"{name}.log").write_text(failure)

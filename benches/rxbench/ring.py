@@ -15,10 +15,6 @@ VCTRL_POINTS = (0.2, 0.5, 0.8)
 VCTRL_LOW = 0.2
 VCTRL_HIGH = 0.8
 COMPLIANCE = 0.1
-BIAS_CURRENT = 20e-6
-SAMPLER_INPUT = 0.5
-SAMPLER_DIFFERENCE = 20e-3
-SAMPLER_SOURCE = 100
 
 # Transient timing. A run starts from p = n, which the ring needs up to about
 # 1.2 ns to leave and settle at some corners, so the first window opens later
@@ -269,7 +265,7 @@ def sampler_loads(phase):
 
 
 def clock_loads(sampler):
-    """loads for deck: two clock buffers on a phase, each into a capacitance of sampler farads that
+    """loads for run_lines: two clock buffers on a phase, each into a capacitance of sampler farads that
     stands for a sampler's clock pin (pin_capacitance)."""
     def loads(phase):
         lines = []
@@ -283,64 +279,29 @@ def clock_loads(sampler):
     return loads
 
 
-def deck(header, netlist, segments, data_name, stop, solver="klu", loads=sampler_loads, step=STEP):
-    """One transient through every segment, started from p = n, with time steps of at most step.
+def run_lines(segments, solver="klu", loads=sampler_loads, step=STEP):
+    """The lines of a run of benches/decks/ring.sp: the band and vctrl schedule, the loads and the solver.
 
-    loads(phase) gives the lines that load one phase; they must drive node clk{phase}a,
-    on which the phase is measured.
+    loads(phase) gives the lines that load one phase; they must drive node clk{phase}a, on which the
+    phase is measured.
     """
-    lines = [
-        f"* ring characterisation, bands {sorted({s.band for s in segments})}",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* supplies: ring and clock buffers, samplers, bias",
-        "Vring vring 0 {vdd}",
-        "Vsampler vsampler 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        "",
-        "* bias",
-        f"Ibias vbench ibias {BIAS_CURRENT:g}",
-        "Xbias ibias vbench 0 nbias pbias vcm cdr_bias",
-        "Cw_nbias nbias 0 {0.15f*wire_scale}",
-        "",
-        "* band and vctrl",
-    ]
+    lines = [f"* bands {sorted({s.band for s in segments})}", f".option {solver}", "", "* band and vctrl"]
     for bit in range(3):
         values = [(s.start, "{vdd}" if (s.band >> bit) & 1 else "0") for s in segments]
         lines.append(f"Vband{bit} band{bit} 0 pwl({_pwl(values, step)})")
     values = [(s.start, f"{{{s.fraction:.4f}*vdd}}") for s in segments]
-    lines += [f"Vctrl vctrl 0 pwl({_pwl(values, step)})", ""]
-    lines += ["* ring, clock buffers and samplers",
-              "Xring vctrl band0 band1 band2 " + " ".join(f"ph{k}" for k in range(PHASES))
-              + " nbias vring 0 cdr_ring",
-              f"Vinp inp_source 0 {SAMPLER_INPUT + SAMPLER_DIFFERENCE / 2:g}",
-              f"Vinn inn_source 0 {SAMPLER_INPUT - SAMPLER_DIFFERENCE / 2:g}",
-              f"Rinp inp_source inp {SAMPLER_SOURCE:g}",
-              f"Rinn inn_source inn {SAMPLER_SOURCE:g}",
-              "Cw_inp inp 0 {0.15f*wire_scale}",
-              "Cw_inn inn 0 {0.15f*wire_scale}"]
+    lines += [f"Vctrl vctrl 0 pwl({_pwl(values, step)})", "", "* loads"]
     for k in range(PHASES):
-        lines.append(f"Cw_ph{k} ph{k} 0 {{0.15f*wire_scale}}")
         lines += loads(k)
-    # Start from p = n with the stages alternately high and low, the DC state
-    # of the even loop that the skip inverters must break. It also keeps the
-    # buffers off their thresholds, where the operating point is ill-conditioned.
-    lines += ["", "* p = n on every stage, stages alternately high and low"]
-    lines += [f".ic v(ph{k})=" + ("{vdd}" if k % 2 == 0 else "0") for k in range(PHASES)]
-    saved = " ".join(f"v(clk{k}a)" for k in range(PHASES))
-    lines += [
-        "",
-        f".option {solver}",
-        ".control",
-        f"tran {step:g} {stop:.6e}",
-        f"wrdata {data_name} {saved} i(vring)",
-        "let tran_end = time[length(time)-1]",
-        "print tran_end",
-        ".endc",
-        ".end",
-    ]
     return "\n".join(lines) + "\n"
+
+
+def transient(step, stop, saved=None):
+    """Control variables of benches/decks/ring_tail.sp."""
+    variables = {"step": f"{step:g}", "stop": f"{stop:.6e}"}
+    if saved:
+        variables["saved"] = spice.quoted(saved)
+    return variables
 
 
 def _read(path, stop, columns=PHASES + 1):
@@ -393,17 +354,16 @@ OP_FAILURES = ("Transient op failed", "initial timepoint")
 TIMESTEP_FAILURE = "Timestep too small"
 
 
-def _run(deck_for, folder, name, stop):
-    """spice.run of deck_for(solver), KLU first.
+def _run(deck, header, netlist, folder, name, lines_for, variables, params=None):
+    """spice.run_deck of deck with lines_for(solver), KLU first.
 
-    With every phase at vdd/2 the operating point was ill-conditioned, and each of
-    ngspice's two solvers failed it on a case that the other solved. The start
-    state now avoids that, but a failed operating point is still retried once
-    with Sparse; any other failure is final.
+    A failed operating point runs once more with Sparse, because each solver has failed cases that
+    the other solved (doc/failures/ring-operating-point-solver.md); any other failure is final.
     """
     for solver in ("klu", "sparse"):
         try:
-            return spice.run(deck_for(solver), folder, name, end_time=stop)
+            return spice.run_deck(deck, folder, name, header, netlist, params, variables, lines_for(solver),
+                                  end_time=float(variables["stop"]))
         except spice.SimError:
             log = (folder / f"{name}.log").read_text(errors="replace")
             if solver == "sparse" or not any(text in log for text in OP_FAILURES):
@@ -419,8 +379,8 @@ def _simulate(header, netlist, segments, folder, name, loads=sampler_loads, step
     for step in steps:
         stop = _off_grid(segments[-1].stop + step, step)
         try:
-            _run(lambda solver: deck(header, netlist, segments, f"{name}.txt", stop, solver, loads, step),
-                 folder, name, stop)
+            _run("ring.sp", header, netlist, folder, name, lambda solver: run_lines(segments, solver, loads, step),
+                 transient(step, stop))
         except spice.SimError:
             log = folder / f"{name}.log"
             if step == steps[-1] or not log.is_file() or TIMESTEP_FAILURE not in log.read_text(errors="replace"):
@@ -444,7 +404,7 @@ def characterise(folder, corner="tt", header=None, netlist=None, bands=range(BAN
     """f(band, vctrl) from one transient started from p = n; returns a RingTable.
 
     vctrl_points are fractions of vdd, one sequence for every band or a mapping
-    from band to sequence. loads are as for deck, steps as for _simulate, and floor
+    from band to sequence. loads are as for run_lines, steps as for _simulate, and floor
     and lead as for schedule; a lead segment is not measured.
     """
     folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
@@ -519,43 +479,21 @@ def divider_pin(pin, name):
 PINS = {"sampler": sampler_pin, "divider": divider_pin}
 
 
-def pin_deck(header, netlist, pins, data_name, stop, solver="klu"):
-    """Each pin's load behind its own clock buffer and a 0 V source."""
-    period = 1 / TARGET
-    lines = [
-        f"* charge per edge of {', '.join(pins)}",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "Vring vring 0 {vdd}",
-        "Vsampler vsampler 0 {vdd}",
-        f"Vclock clock 0 pulse(0 {{vdd}} 0 {PIN_EDGE:g} {PIN_EDGE:g} {period / 2 - PIN_EDGE:g} {period:g})",
-        f"Vinp inp_source 0 {SAMPLER_INPUT + SAMPLER_DIFFERENCE / 2:g}",
-        f"Vinn inn_source 0 {SAMPLER_INPUT - SAMPLER_DIFFERENCE / 2:g}",
-        f"Rinp inp_source inp {SAMPLER_SOURCE:g}",
-        f"Rinn inn_source inn {SAMPLER_SOURCE:g}",
-        "Cw_inp inp 0 {0.15f*wire_scale}",
-        "Cw_inn inn 0 {0.15f*wire_scale}",
-    ]
+def pin_lines(pins, solver="klu"):
+    """The lines of a run of benches/decks/ring_pins.sp: each pin's load behind its own clock buffer
+    and a 0 V source."""
+    lines = [f"* {', '.join(pins)}", f".option {solver}"]
     for name in pins:
         lines += ["",
                   f"Xbuffer_{name} clock drive_{name} vring 0 cdr_clkbuf",
                   f"Cw_drive_{name} drive_{name} 0 {{0.15f*wire_scale}}",
                   f"Vprobe_{name} drive_{name} pin_{name} 0"]
         lines += PINS[name](f"pin_{name}", name)
-    saved = " ".join(f"v(pin_{name}) i(vprobe_{name})" for name in pins)
-    lines += [
-        "",
-        f".option {solver}",
-        ".control",
-        f"tran {STEP:g} {stop:.6e}",
-        f"wrdata {data_name} {saved}",
-        "let tran_end = time[length(time)-1]",
-        "print tran_end",
-        ".endc",
-        ".end",
-    ]
     return "\n".join(lines) + "\n"
+
+
+def pin_saved(pins):
+    return [f"v(pin_{name}) i(vprobe_{name})" for name in pins]
 
 
 def edge_charges(time, volts, current, level, period, settle):
@@ -587,7 +525,8 @@ def pin_capacitance(folder, corner="tt", header=None, netlist=None, pins=("sampl
     folder, header, netlist, vdd = _setup(folder, corner, header, netlist)
     period = 1 / TARGET
     stop = _off_grid(PIN_PERIODS * period)
-    _run(lambda solver: pin_deck(header, netlist, pins, "pins.txt", stop, solver), folder, "pins", stop)
+    _run("ring_pins.sp", header, netlist, folder, "pins", lambda solver: pin_lines(pins, solver),
+         transient(STEP, stop, pin_saved(pins)), {"period": f"{period:g}", "edge": f"{PIN_EDGE:g}"})
     time, values = _read(folder / "pins.txt", stop, columns=2 * len(pins))
     farads = {}
     for index, name in enumerate(pins):

@@ -275,22 +275,49 @@ def run(deck, folder, name="run", end_time=None, timeout=None, stops=False):
 DECKS = ROOT / "benches" / "decks"
 
 
-def deck_call(deck, header, netlist, params=None, variables=None):
+def deck_call(deck, header, netlist, params=None, variables=None, generated=None):
     """The text that runs a committed deck under benches/decks: the corner header and cells, the run's
-    .param values and control variables, then the deck itself by .include."""
+    .param values and control variables, the deck itself by .include, then the run's generated lines
+    if it has any."""
     lines = [f"* benches/decks/{deck}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     if variables:
         lines += [".control"] + [f"set {key}={value}" for key, value in variables.items()] + [".endc"]
-    lines += [f".include {DECKS / deck}", ".end"]
+    lines.append(f".include {DECKS / deck}")
+    if generated:
+        lines.append(f".include {Path(generated).resolve()}")
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, folder, name, header, netlist, params=None, variables=None, **options):
+def run_deck(deck, folder, name, header, netlist, params=None, variables=None, generated=None, **options):
     """Run a committed deck with run()'s checks; the control variable `name` holds the run's name
-    so that the deck can name what it writes."""
+    so that the deck can name what it writes.
+
+    ngspice takes ` $` in an included file for the start of a comment, so a deck writes a variable
+    as {$name}, and a variable of several words (quoted) fits only where a command takes a list.
+    generated holds the lines of the run that the deck can't take as values, such as a PWL source or
+    a drawn copy of a cell; they go into <name>_lines.sp beside the run, included after the deck.
+
+    ngspice rewrites each {param} as a 16-digit number and reads that back, which can land an ulp off
+    the same number written plainly, so a run's numbers can move in their last digits against a deck
+    that had them as literals. A control variable is read as written.
+    """
     variables = {"name": name, **(variables or {})}
-    return run(deck_call(deck, header, netlist, params, variables), folder, name, **options)
+    path = generated_lines(folder, name, generated) if generated else None
+    return run(deck_call(deck, header, netlist, params, variables, path), folder, name, **options)
+
+
+def generated_lines(folder, name, text):
+    """The file of a run's generated lines, for deck_call."""
+    path = prepare(folder) / f"{name}_lines.sp"
+    path.write_text(text if text.endswith("\n") else text + "\n")
+    return path
+
+
+def quoted(words):
+    """A control variable that holds several words, such as the vectors of a wrdata line."""
+    return '"' + " ".join(words) + '"'
 
 
 def measures(text):
