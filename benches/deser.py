@@ -14,10 +14,6 @@ from rxbench import lane_measure, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# ring phase that re-latches d0 and d1, and the one the divider counts
-DATA_TAP = 6
-DIVIDER_TAP = 1
-
 WIDTH = 16
 SAMPLERS = 4
 EDGE = 10e-12
@@ -127,32 +123,12 @@ def transistors(netlist_text, name):
     raise WordError(f"no whole subcircuit {name} in the netlist")
 
 
-# deck
+# decks
 
-BENCH_BUFFER = """.subckt bench_buffer in out vdd vss
-Nan mid in vss vss nmos_lvt l=21n nfin=2
-Nap mid in vdd vdd pmos_lvt l=21n nfin=2
-Nbn out mid vss vss nmos_lvt l=21n nfin=6
-Nbp out mid vdd vdd pmos_lvt l=21n nfin=6
-Cw_mid mid vss {0.15f*wire_scale}
-.ends
-"""
-
-INVERTER = """.subckt bench_inverter in out vdd vss fins=2
-Nn out in vss vss nmos_lvt l=21n nfin={fins}
-Np out in vdd vdd pmos_lvt l=21n nfin={fins}
-.ends
-"""
-
-
-def buffer_name(netlist):
-    return "cdr_clkbuf" if ".subckt cdr_clkbuf" in Path(netlist).read_text().lower() else "bench_buffer"
-
-
-def phase_source(name, node, delay, period):
-    high = period / 2 - EDGE
-    return (f"V{name} {node}_src 0 pulse(0 {{vdd}} {delay - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
-            f"{high:.4e} {period:.4e})\nR{name} {node}_src {node}_in 100\n")
+def phase_params(delay, period):
+    """Timing of a ring phase source that rises at delay, to four digits."""
+    return {"delay": f"{delay - EDGE / 2:.4e}", "edge": f"{EDGE:.1e}", "high": f"{period / 2 - EDGE:.4e}",
+            "period": f"{period:.4e}"}
 
 
 def data_pwl(bits, changes):
@@ -165,77 +141,36 @@ def data_pwl(bits, changes):
     return " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)
 
 
-def deser_deck(header, netlist, frequency, delays, words, folder, seed=0x7F):
-    """Ring phases, samplers' outputs, divider and deserialiser, with the logic's load."""
+def deser_run(frequency, delays, words, seed=0x7F):
+    """Parameters, control variables and data sources of benches/decks/deser.sp, with the bits sent,
+    the stop time and the first ring cycle."""
     period = 1 / frequency
     # late enough that a negative sampler delay in the margin search stays after time zero
     start = 300e-12
     cycles = SAMPLERS * words
     stop = float(f"{start + cycles * period:.4e}")
     sent = np.array(prbs.prbs7(SAMPLERS * (cycles + 1), seed))
-    buffer = buffer_name(netlist)
-    lines = [f"* deserialiser at {frequency / 1e9:.3f} GHz", f".include {header}", f".include {netlist}",
-             BENCH_BUFFER, INVERTER]
-
-    # The supplies ramp up from zero, because at ff (-40 C) ngspice finds no operating
-    # point for the deserialiser's static flops; each flop powers up in its own state.
-    ramp = "pwl(0 0 100p {vdd})"
-    lines += [f"Vdeser vdd_deser 0 {ramp}", f"Vdiv vdd_div 0 {ramp}", f"Vbench vdd 0 {ramp}", ""]
-
-    # ring phases and taps
+    params = {"stop": f"{stop:.4e}"}
     for k in range(8):
-        lines.append(phase_source(f"ph{k}", f"ph{k}", start + k * period / 8, period))
-        lines.append(f"Xtap{k} ph{k}_in tap{k} vdd 0 {buffer}")
-        if k not in (DATA_TAP, DIVIDER_TAP):
-            lines.append(f"Xdummy{k} tap{k} dummy{k} vdd 0 bench_inverter fins=2")
-            lines.append(f"Cw_dummy{k} dummy{k} 0 {{0.15f*wire_scale}}")
-        lines.append(f"Cw_tap{k} tap{k} 0 {{0.15f*wire_scale}}")
-        lines.append(f"Cw_ph{k}_in ph{k}_in 0 {{0.15f*wire_scale}}")
-
-    # samplers' outputs
-    # Each passes through the same buffer as a sampler clock, so d(k) changes delays[k]
-    # after ph(2k) rises at a sampler's clock pin.
+        timing = phase_params(start + k * period / 8, period)
+        params[f"delay{k}"] = timing.pop("delay")
+        params.update(timing)
+    lines = [f"* sampler outputs at {frequency / 1e9:.3f} GHz"]
     for k in range(SAMPLERS):
         cycle_bits = [0] + list(sent[k::SAMPLERS][:cycles + 1])
         changes = [0.0] + [start + n * period + k * period / 4 + delays[k] for n in range(cycles + 1)]
         lines.append(f"Vd{k} d{k}_src 0 pwl({data_pwl(cycle_bits, changes)})")
-        lines.append(f"Rd{k} d{k}_src d{k}_in 100")
-        lines.append(f"Xdata{k} d{k}_in d{k} vdd 0 {buffer}")
-        lines.append(f"Cw_d{k}_in d{k}_in 0 {{0.15f*wire_scale}}")
-        lines.append(f"Cw_d{k} d{k} 0 {{0.15f*wire_scale}}")
-
-    # divider and deserialiser
-    q = " ".join(f"q{i}" for i in range(WIDTH))
-    lines.append(f"Xdiv tap{DIVIDER_TAP} c1g0 c1g1 c1g2 c1g3 vdd_div 0 cdr_div")
-    lines.append(f"Xdeser d0 d1 d2 d3 tap{DATA_TAP} c1g0 c1g1 c1g2 c1g3 {q} clk1g vdd_deser 0 cdr_deser")
-    for j in range(4):
-        lines.append(f"Cw_c1g{j} c1g{j} 0 {{0.15f*wire_scale}}")
-
-    # logic inputs as load
-    for i in range(WIDTH):
-        lines.append(f"Xload{i} q{i} load{i} vdd 0 bench_inverter fins=2")
-        lines.append(f"Cw_q{i} q{i} 0 {{0.15f*wire_scale}}")
-        lines.append(f"Cw_load{i} load{i} 0 {{0.15f*wire_scale}}")
-    lines.append("Xclockload clk1g clockload vdd 0 bench_inverter fins=4")
-    lines.append("Cw_clk1g clk1g 0 {0.15f*wire_scale}")
-    lines.append("Cw_clockload clockload 0 {0.15f*wire_scale}")
-
     warm = start + 2 * SAMPLERS * period
-    vectors = " ".join(f"v(q{i})" for i in range(WIDTH)) + " v(clk1g) v(c1g0)"
-    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run",
-              f"meas tran deser_current avg i(Vdeser) from={warm:.4e} to={stop:.4e}",
-              f"meas tran div_current avg i(Vdiv) from={warm:.4e} to={stop:.4e}",
-              f"wrdata {Path(folder).resolve() / 'waves.txt'} {vectors}",
-              "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
-    return "\n".join(lines), sent, stop, start
+    variables = {"warm": f"{warm:.4e}", "stop": f"{stop:.4e}"}
+    return params, variables, "\n".join(lines) + "\n", sent, stop, start
 
 
 def run_deser(header, netlist, folder, frequency, delays, words, vdd, skip_words=2):
     """One transient; returns errors, words compared, capture and output timing, and powers."""
-    deck, sent, stop, start = deser_deck(header, netlist, frequency, delays, words, folder)
-    text = spice.run(deck, folder, "deser", end_time=stop)
+    params, variables, sources, sent, stop, start = deser_run(frequency, delays, words)
+    text = spice.run_deck("deser.sp", folder, "deser", header, netlist, params, variables, sources, end_time=stop)
     found = spice.measures(text)
-    time, values = spice.read_wrdata(Path(folder) / "waves.txt")
+    time, values = spice.read_wrdata(Path(folder) / "deser.txt")
     outputs, word_clock, c1g0 = values[:, :WIDTH], values[:, WIDTH], values[:, WIDTH + 1]
     period = 1 / frequency
     settle = start + skip_words * SAMPLERS * period
@@ -308,45 +243,31 @@ def check_divider(time, outputs, frequency, vdd, start):
     return failures, worst
 
 
-def divider_deck(header, netlist, frequency, cycles, folder, state=None):
-    """The divider alone from one tap, with the deserialiser's input inverters as load."""
-    period = 1 / frequency
-    start = 100e-12
-    stop = float(f"{start + cycles * period:.4e}")
-    buffer = buffer_name(netlist)
-    lines = [f"* divider at {frequency / 1e9:.3f} GHz", f".include {header}", f".include {netlist}",
-             BENCH_BUFFER, INVERTER, "Vdiv vdd_div 0 {vdd}", "Vbench vdd 0 {vdd}",
-             phase_source("ph", "ph", start, period),
-             f"Xtap ph_in tap vdd 0 {buffer}",
-             "Xdiv tap c1g0 c1g1 c1g2 c1g3 vdd_div 0 cdr_div",
-             "Cw_ph_in ph_in 0 {0.15f*wire_scale}", "Cw_tap tap 0 {0.15f*wire_scale}"]
-    for j in range(4):
-        lines.append(f"Xload{j} c1g{j} load{j} vdd 0 bench_inverter fins=2")
-        lines.append(f"Cw_c1g{j} c1g{j} 0 {{0.15f*wire_scale}}")
-        lines.append(f"Cw_load{j} load{j} 0 {{0.15f*wire_scale}}")
-    lines.append("Xwordload c1g1 wordload vdd 0 bench_inverter fins=2")
-    lines.append("Cw_wordload wordload 0 {0.15f*wire_scale}")
-    if state is not None:
-        # The tap starts high, so the slaves are open and each master holds its flop's state. We
-        # force every node of both flops, the keeper stacks included (the open slaves' keeper
-        # nodes sit between two devices that are off): with fewer nodes forced, one state or
-        # another failed at its first time point at the crossed corners.
-        q1, q2 = state
-        values = {"m1": q1, "mb1": 1 - q1, "mn1": q1, "mp1": q1, "s1": 1 - q1, "sb1": q1, "sn1": 0, "sp1": 1,
-                  "m2": q2, "mb2": 1 - q2, "mn2": q2, "mp2": q2, "s2": 1 - q2, "sb2": q2, "sn2": 0, "sp2": 1,
-                  "fb": 1 - q2}
-        lines.append(".ic " + " ".join(f"v(xdiv.{node})={{{value}*vdd}}" for node, value in values.items()))
-    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run",
-              f"meas tran div_current avg i(Vdiv) from={start + 8 * period:.4e} to={stop:.4e}",
-              f"wrdata {Path(folder).resolve() / 'waves.txt'} v(c1g0) v(c1g1) v(c1g2) v(c1g3)",
-              "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
-    return "\n".join(lines), stop, start
+# Every node of both flops is forced, the keeper stacks included: the tap starts high, so the slaves
+# are open, and with fewer nodes forced a start state failed at its first time point
+# (doc/failures/deser-operating-point.md).
+START_NODES = ("m1", "mb1", "mn1", "mp1", "s1", "sb1", "sn1", "sp1", "m2", "mb2", "mn2", "mp2", "s2", "sb2", "sn2",
+               "sp2", "fb")
+
+
+def start_state(state):
+    """The .ic line that starts the divider's two flops in state (q1, q2)."""
+    q1, q2 = state
+    values = {"m1": q1, "mb1": 1 - q1, "mn1": q1, "mp1": q1, "s1": 1 - q1, "sb1": q1, "sn1": 0, "sp1": 1,
+              "m2": q2, "mb2": 1 - q2, "mn2": q2, "mp2": q2, "s2": 1 - q2, "sb2": q2, "sn2": 0, "sp2": 1,
+              "fb": 1 - q2}
+    return ".ic " + " ".join(f"v(xdiv.{node})={{{values[node]}*vdd}}" for node in START_NODES) + "\n"
 
 
 def run_divider(header, netlist, folder, frequency, vdd, state=None, cycles=48):
-    deck, stop, start = divider_deck(header, netlist, frequency, cycles, folder, state)
-    spice.run(deck, folder, "div", end_time=stop)
-    time, values = spice.read_wrdata(Path(folder) / "waves.txt")
+    period = 1 / frequency
+    start = 100e-12
+    stop = float(f"{start + cycles * period:.4e}")
+    params = {**phase_params(start, period), "stop": f"{stop:.4e}"}
+    variables = {"warm": f"{start + 8 * period:.4e}", "stop": f"{stop:.4e}"}
+    generated = None if state is None else start_state(state)
+    spice.run_deck("deser_divider.sp", folder, "div", header, netlist, params, variables, generated, end_time=stop)
+    time, values = spice.read_wrdata(Path(folder) / "div.txt")
     # two output cycles to leave any start state
     return check_divider(time, values, frequency, vdd, start + 8 / frequency)
 
