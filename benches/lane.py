@@ -12,7 +12,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import sigdet
 from rxbench import lane_measure, prbs, ring, spice, tx
 
 ROOT = spice.ROOT
@@ -22,9 +21,8 @@ LEAVES = ["cdr_bias", "cdr_term", "cdr_ctle", "cdr_sigdet", "cdr_sampler", "cdr_
 
 PPM = 200
 
-# The loop starts from an arbitrary phase and took up to 10 ns to acquire. At tt from band 3 and
-# 0.3811 V it started 0.40 UI from lock and overshot, and the margin came within the null spread of
-# the settled one only with eight words skipped (doc/failures/lane-settle-acquisition.md).
+# The loop starts from an arbitrary phase and takes up to 10 ns to acquire, so we compare words only
+# after eight (doc/failures/lane-settle-acquisition.md).
 SETTLE_WORDS = 8
 COMPARE_WORDS = 16
 WORD = 1e-9
@@ -33,12 +31,10 @@ WORD = 1e-9
 # RELEASE + (SETTLE_WORDS + words) words, later only by the ring's slips while the loop acquires
 # (under 40 ps at tt, ss and ff). The tail covers those with room; a run too short fails its measure.
 TAIL = 0.15e-9
-BIAS_CURRENT = 20e-6
 SLICE = 3e-9
 
-# pd_en stays low until the ring runs, as the sequencer holds it. From p = n the ring settles within
-# 1.04 ns at tt (ring_bands, startup_max_ns, slowest and fastest band), and ring.py allows up to about
-# 1.2 ns at other corners, so we release at 1.5 ns, where the ring characterisation's first window opens.
+# pd_en stays low until the ring runs, as the sequencer holds it. The ring settles from p = n within
+# about 1.2 ns, so we release at 1.5 ns, where the ring characterisation's first window opens.
 RELEASE = 1.5e-9
 RELEASE_EDGE = 20e-12
 
@@ -46,72 +42,8 @@ RELEASE_EDGE = 20e-12
 # proportional steps act on them at once, so we also time as many cycles just before pd_en.
 ENABLE_CYCLES = 3
 
-SAVED = ["xlane.outp", "xlane.outn", "xlane.clk0", "xlane.clk2", "xlane.clk4", "xlane.clk6", "clk1g", "vctrl", "sig_det"]
 COLUMNS = ["outp", "outn", "clk0", "clk2", "clk4", "clk6", "clk1g", "vctrl", "sig_det", "i_supply", "i_bias"] + [
     f"q{i}" for i in range(16)]
-
-LANE_DECK = """* lane at {corner}
-.include {header}
-.include {netlist}
-.include {lane}
-
-* supplies and bias
-Vsupply vdd 0 {{vdd}}
-Vbias_supply vbias 0 {{vdd}}
-Ibias vbias ibias {bias_current}
-
-* band and FLL pumps held by the bench; pd_en released once the ring runs
-Vband0 band0 0 {band0}
-Vband1 band1 0 {band1}
-Vband2 band2 0 {band2}
-Vpd_en pd_en 0 pwl(0 0 {release_begin:.6e} 0 {release_end:.6e} {{vdd}})
-Vfll_up fll_up 0 0
-Vfll_dn fll_dn 0 0
-Vrst vctrl_rst 0 0
-
-{link}
-Cw_padp padp 0 {{0.15f*wire_scale}}
-Cw_padn padn 0 {{0.15f*wire_scale}}
-
-Xlane padp padn ibias band0 band1 band2 fll_up fll_dn pd_en vctrl_rst vctrl {words} clk1g sig_det vdd 0 cdr_lane
-
-* logic inputs as load
-{loads}
-* vctrl starts equal to vcap, with no proportional step on the resistor
-.ic v(vctrl)={vcap} v(xlane.xfilter.vcap)={vcap}
-
-* The signal detector's hysteresis is a latch, and the operating point fails at some corners
-* until its output stage is held in the state of a silent input, as in the sigdet bench.
-{silent_state}
-* The operating point at ff (-40 C) does not converge without a shunt on every node. At 1 GOhm
-* it draws under 0.4 nA from vctrl, a few microvolts over the run.
-.options rshunt=1e9
-
-* KLU: 15 % less CPU than the default solver on 0.4 ns of the lane at tt. Steps above 1 ps end
-* in "timestep too small" (doc/failures/lane-step-above-1ps.md).
-.options klu
-.tran 0.5p {stop:.6e} 0 1p
-
-* no node table or progress lines in the log, and one time column in the data
-.options noinit
-.control
-set norefvalue
-set wr_singlescale
-save {saved}
-run
-wrdata lane.dat {saved}
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-"""
-
-LOAD = "Xload{i} q{i} qb{i} vdd 0 logic_input\n"
-LOGIC_INPUT = """.subckt logic_input a y vdd vss
-Nn y a vss vss nmos_lvt l=21n nfin=2
-Np y a vdd vdd pmos_lvt l=21n nfin=2
-.ends logic_input
-"""
 
 
 def netlist_for(folder, behavioural):
@@ -133,24 +65,15 @@ def lane_stop(words):
     return RELEASE + (SETTLE_WORDS + words) * WORD + TAIL
 
 
-def lane_deck(values, header, netlist, band, vcap, sent, ui, stop):
+def lane_params(vdd, band, vcap, stop):
+    """Parameters of benches/decks/lane.sp."""
     if not 0 <= band < ring.BANDS:
         raise ValueError(f"no band {band}")
-    vdd = values["vdd"]
     if not 0 < vcap < vdd:
         raise ValueError(f"vcap {vcap} V lies outside the supply")
-    saved = " ".join([f"v({node})" for node in SAVED] + ["i(vsupply)", "i(vbias_supply)"]
-                     + [f"v(q{i})" for i in range(16)])
-    return LANE_DECK.format(
-        corner=values["corner"], header=header, netlist=netlist, lane=ROOT / "cells" / "cdr_lane.sp",
-        bias_current=BIAS_CURRENT,
-        band0=vdd * (band & 1), band1=vdd * (band >> 1 & 1), band2=vdd * (band >> 2 & 1),
-        release_begin=RELEASE - RELEASE_EDGE / 2, release_end=RELEASE + RELEASE_EDGE / 2,
-        link=tx.b_link([1.0 if bit else -1.0 for bit in sent], ui), words=" ".join(f"q{i}" for i in range(16)),
-        loads=LOGIC_INPUT + "".join(LOAD.format(i=i) for i in range(16))
-        + "Xload_sig_det sig_det sig_det_b vdd 0 logic_input\nCnext_sig_det sig_det_b 0 1f\n",
-        vcap=vcap, silent_state=sigdet.silent_state("xlane.xsigdet", "sig_det", f"{vdd:.4f}"),
-        stop=stop, saved=saved)
+    return {"band0": band & 1, "band1": band >> 1 & 1, "band2": band >> 2 & 1,
+            "release_begin": f"{RELEASE - RELEASE_EDGE / 2:.6e}", "release_end": f"{RELEASE + RELEASE_EDGE / 2:.6e}",
+            "vcap": vcap, "stop": f"{stop:.6e}"}
 
 
 def children_cpu():
@@ -164,7 +87,8 @@ def simulate(folder, values, header, netlist, band, vcap, ppm=PPM, stop=None, wo
     stop = lane_stop(words) if stop is None else stop
     sent = prbs.prbs7(int(stop / ui) + 8)
     before = children_cpu()
-    spice.run(lane_deck(values, header, netlist, band, vcap, sent, ui, stop), folder, "lane", end_time=stop)
+    spice.run_deck("lane.sp", folder, "lane", header, netlist, lane_params(values["vdd"], band, vcap, stop),
+                   generated=tx.b_link([1.0 if bit else -1.0 for bit in sent], ui), end_time=stop)
     return sent, ui, stop, children_cpu() - before
 
 

@@ -16,3 +16,5 @@ ngspice's `rusage all` showed where the time goes. Every step sat at the 1 ps li
 The operating point with its gmin stepping, with parsing, took 5 CPU s at ss and at ff, under 0.5 % of a run. The first 1.5 ns, where the ring starts from p = n, cost 75 and 83 CPU s at ss and ff against 85 and 100 CPU s for the next 1.5 ns, so the start costs no more than its length. Every vector the deck saves is read by the measurement.
 
 We kept the solver as it was. A cheaper lane needs fewer simulated nanoseconds or fewer Newton iterations a step.
+
+The lane runs with KLU, which took 15 % less CPU than the default solver on 0.4 ns of the lane at tt.
