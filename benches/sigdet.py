@@ -52,7 +52,6 @@ NOISE_STOP = 1e12
 # threshold search
 # CTLE output common mode at every corner; the detector's input is AC coupled
 COMMON_MODE = 0.525
-SOURCE_OHMS = 300
 # 1100: the transition density of PRBS7, with linear edges of the TX's 20-80 % time
 CLOCK_HALF_PERIOD = 2 * UI
 CLOCK_EDGE = tx.EDGE_20_80 / 0.6
@@ -66,9 +65,6 @@ RESOLUTION = 1e-3
 # At ff a run stopped with "Timestep too small" as sd released, with NaN from the models, so such
 # a run runs again with a shorter step.
 THRESHOLD_STEPS = (5e-12, 2e-12, 1e-12)
-
-# input capacitance, a leg of a differential drive, at the top of the data's band
-CAP_FREQUENCY = 8e9
 
 LOGIC_INPUT = """.subckt logic_input a y vdd vss
 Nn y a vss vss nmos_lvt l=21n nfin=2
@@ -282,26 +278,12 @@ def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=Fals
 
 # Input capacitance
 
-def capacitance_deck(header, netlist):
-    """Detector and one sampler in precharge, each driven differentially at CAP_FREQUENCY."""
-    lines = ["* signal detector and sampler input capacitance", f".include {header}", f".include {netlist}",
-             LOGIC_INPUT, input_stages(netlist), "Vsupply vdd 0 {vdd}", "Vbias_supply vbias 0 {vdd}",
-             SOFT_BIAS, "Xbias ibias vdd 0 nbias pbias vcm cdr_bias"]
-    for name in ("detector", "sampler"):
-        lines += [f"V{name}p {name}p 0 dc {COMMON_MODE} ac 0.5", f"V{name}n {name}n 0 dc {COMMON_MODE} ac 0.5 180"]
-    lines += ["Xsigdet detectorp detectorn nbias vdd 0 sd cdr_sigdet_input", "Xsd_load sd sd_load vdd 0 logic_input",
-              "Vclock clock 0 0", "Xsampler samplerp samplern clock q qb vdd 0 cdr_sampler"]
-    lines += [WIRE.format(net=net).strip() for net in ("nbias", "pbias", "vcm", "q", "qb")]
-    lines += OUTPUT_LOAD.splitlines()
-    lines += [".options rshunt=1e9", f".ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}", ".control", "run"]
-    lines += [f"let {name}_cap = imag(-i(V{name}p)) / (2 * pi * {CAP_FREQUENCY:g} * 0.5)"
-              for name in ("detector", "sampler")]
-    lines += ["print detector_cap sampler_cap", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def capacitances(folder, header, netlist):
-    found = spice.measures(spice.run(capacitance_deck(header, netlist), folder, "capacitance"))
+    """Input capacitance of the detector and of a sampler in precharge, a leg of a differential drive at
+    the top of the data's band."""
+    log = spice.run_deck("sigdet_capacitance.sp", folder, "capacitance", header, netlist,
+                         generated=input_stages(netlist))
+    found = spice.measures(log)
     values = [found.get(f"{name}_cap") for name in ("detector", "sampler")]
     if any(value is None or not value > 0 for value in values):
         raise MeasureError(f"the capacitance run gave {values}")
@@ -324,28 +306,25 @@ def clock_points(segments, common_mode, sign):
     return points, t
 
 
-def threshold_deck(header, netlist, segments, name, until=None, step=THRESHOLD_STEPS[0]):
-    """The detector driven through its source resistors by a 1100 clock of the segments' amplitudes.
-
-    until is a `stop when` condition that ends the run early, once its answer is known.
-    """
-    lines = [f"* signal detector threshold, {name}", f".include {header}", f".include {netlist}", LOGIC_INPUT,
-             "Vsupply vdd 0 {vdd}", "Vbias_supply vbias 0 {vdd}", SOFT_BIAS,
-             "Xbias ibias vdd 0 nbias pbias vcm cdr_bias"]
+def clock_sources(segments):
+    """The two legs of a 1100 clock of the segments' amplitudes, and the clock's end."""
+    lines = []
     for leg, sign in (("p", 1), ("n", -1)):
         points, stop = clock_points(segments, COMMON_MODE, sign)
         values = " ".join(f"{t * 1e12:.3f}p {v:.6f}" for t, v in points)
-        lines += [f"Vclock{leg} source{leg} 0 PWL({values})",
-                  f"Rsource{leg} source{leg} in{leg} {{{SOURCE_OHMS}*rspread}}"]
-    lines += ["Xsigdet inp inn nbias vdd 0 sd cdr_sigdet", "Xsd_load sd sd_load vdd 0 logic_input"]
-    lines += [WIRE.format(net=net).strip() for net in ("inp", "inn", "nbias", "pbias", "vcm")]
-    lines += OUTPUT_LOAD.splitlines()
-    # At ff a run stopped on ibias, where the bench current meets its diode, until every node had a shunt.
-    lines += [SILENT_STATE.strip(), ".options rshunt=1e9", f".tran 1p {stop:.4e} 0 {step:.1e}", ".control"]
-    lines += [f"stop when {until}"] if until else []
-    lines += ["run",
-              f"wrdata {name}.dat v(sd)", "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end"]
+        lines.append(f"Vclock{leg} source{leg} 0 PWL({values})")
     return "\n".join(lines) + "\n", stop
+
+
+def threshold_deck(header, netlist, lines, name, stop, until, step=THRESHOLD_STEPS[0]):
+    """The text that runs benches/decks/sigdet_threshold.sp on the clock in the file lines.
+
+    until is (relation, level, after): the run ends once v(sd) passes level that way after time after.
+    """
+    relation, level, after = until
+    variables = {"name": name, "relation": spice.quoted([relation]), "level": f"{level:.6g}", "after": f"{after:.6e}"}
+    params = {"stop": f"{stop:.4e}", "step": f"{step:.1e}"}
+    return spice.deck_call("sigdet_threshold.sp", header, netlist, params, variables, lines)
 
 
 def half_periods(duration):
@@ -361,16 +340,19 @@ def read_sd(path):
 
 
 def threshold_run(folder, header, netlist, segments, name, until):
-    """A threshold deck run with the step ladder; time and sd."""
+    """A threshold run with the step ladder; time and sd."""
+    sources, stop = clock_sources(segments)
+    lines = spice.generated_lines(folder, name, sources)
     spice.run_with_steps(folder, name, THRESHOLD_STEPS,
-                         lambda step: threshold_deck(header, netlist, segments, name, until, step), stops=True)
-    return read_sd(folder / f"{name}.dat")
+                         lambda step: (threshold_deck(header, netlist, lines, name, stop, until, step), stop),
+                         stops=True)
+    return read_sd(folder / f"{name}.txt")
 
 
 def asserts(folder, header, netlist, vdd, amplitude):
     """Whether a clock of this peak differential asserts sd within the window; the run ends once it has."""
     name = f"assert_{amplitude * 1e6:.0f}uv"
-    until = f"v(sd) > {vdd / 2:.6g} when time > {THRESHOLD_LEAD:.6e}"
+    until = (">", vdd / 2, THRESHOLD_LEAD)
     time, sd = threshold_run(folder, header, netlist, [(amplitude, half_periods(WINDOW))], name, until)
     return measure.crossed_within(time, sd, vdd, THRESHOLD_LEAD, WINDOW, rising=True)
 
@@ -381,7 +363,7 @@ def holds(folder, header, netlist, vdd, amplitude):
     name = f"hold_{amplitude * 1e6:.0f}uv"
     first = half_periods(ASSERT_TIME)
     step = THRESHOLD_LEAD + first * CLOCK_HALF_PERIOD - CLOCK_EDGE / 2
-    until = f"v(sd) < {vdd / 2:.6g} when time > {step:.6e}"
+    until = ("<", vdd / 2, step)
     time, sd = threshold_run(folder, header, netlist, [(SEARCH_HIGH, first), (amplitude, half_periods(WINDOW))],
                              name, until)
     return not measure.crossed_within(time, sd, vdd, step, WINDOW, rising=False)

@@ -54,50 +54,12 @@ SINE_STEPS = (5e-12, 2e-12)
 # runs again at 5 ps (doc/failures/sigdet-output-nan.md).
 STEPS = (15e-12, 5e-12, 2e-12)
 
-BENCH = """* signal detector mismatch, {name}
-.include {header}
-.include {netlist}
-{copy}
-{logic_input}
-Vsupply vdd 0 {{vdd}}
-Vbias_supply vbias 0 {{vdd}}
-{bias}
-Xbias ibias vdd 0 nbias pbias vcm cdr_bias
+# Operating point runs, tried in turn: the plain point, optran, and a start from the silent output
+# stage. Each has failed at some corner where another converged (doc/failures/sigdet-mismatch-operating-point.md).
+OPERATING_POINTS = ((0, ""), (1, ""), (0, sigdet.SILENT_STATE.replace(".ic ", ".nodeset ", 1)))
 
-{source}
-Rsourcep sourcep inp {{{ohms}*rspread}}
-Rsourcen sourcen inn {{{ohms}*rspread}}
-
-Xsigdet inp inn nbias vdd 0 sd {cell}
-Xsd_load sd sd_load vdd 0 logic_input
-{wires}
-* At ff a run stopped on ibias, where the bench current meets its diode, until every node had a shunt.
-.options rshunt=1e9
-"""
-
-TRANSIENT = """{hold}
-.tran 1p {stop:.6e} 0 {step:.1e}
-.control
-save time v(sd)
-run
-wrdata {name}.dat v(sd)
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-"""
-
-OPERATING_POINT = """{setup}.control
-{analysis}
-print all
-.endc
-.end
-"""
-# On the rectifier detector the plain operating point converged at every corner and optran failed;
-# on a draft of the continuous-time one it was the other way round at tt. At ss and ff with
-# 105 C, 0.735 V and passives 1.2 both failed, and a start from the silent output stage worked.
-OPERATING_POINTS = (("", "op"), ("", "optran 0 0 0 100p 20n 1n\nop"),
-                    (sigdet.SILENT_STATE.replace(".ic ", ".nodeset ", 1), "op"))
+# the die's cell in benches/decks/sigdet_die.sp
+CELL = "sigdet_die"
 
 # nodes of the bench held with the detector's own while a die's operating point is found
 HELD_NODES = ("ibias", "nbias", "pbias", "vcm", "sd", "sd_load")
@@ -159,37 +121,29 @@ def clock_points(ramp, common_mode, sign, stop, half_periods=RAMP_HALF_PERIODS):
     return points + [(stop, common_mode)]
 
 
-def bench_deck(header, netlist, copy, cell, name, source):
-    wires = "\n".join(sigdet.WIRE.format(net=net).strip()
-                      for net in ("inp", "inn", "ibias", "nbias", "pbias", "vcm")) + "\n" + sigdet.OUTPUT_LOAD
-    return BENCH.format(name=name, header=header, netlist=netlist, copy=copy, logic_input=sigdet.LOGIC_INPUT,
-                        bias=sigdet.SOFT_BIAS, source=source, ohms=sigdet.SOURCE_OHMS, cell=cell, wires=wires)
+def die_lines(copy, noise_rms, noise_seed, held, pattern="1100"):
+    """The lines of one die's run of benches/decks/sigdet_mismatch.sp, with its stop time and ramp: the
+    die's cell, its clock and noise, and the held state it starts from.
 
-
-def die_deck(header, netlist, copy, cell, name, noise_rms, noise_seed, held, step, pattern="1100"):
-    """The deck of one die, with its stop time and ramp.
-
-    The clock is a B source: a PWL source's corners, two a half period, are breakpoints that cut
-    the step, and with one the run took 1.2 times the CPU at a 5 ps ceiling and 1.9 times at 20 ps.
+    The clock is a B source, because a PWL source's corners, two a half period, are breakpoints that
+    cut the step, and cost up to twice the CPU.
     """
     ramp = stimulus_ramp(pattern)
     stop = ramp.cut + TAIL
     count = int(np.ceil(stop / sigdet.NOISE_SPACING)) + 1
     noise = measure.noise_points(noise_rms, count, noise_seed)
     noise_time = np.arange(count) * sigdet.NOISE_SPACING
-    lines = ["* CTLE output noise, seeded"]
+    if pattern == "1010":
+        lines = sine_lines(ramp, sigdet.COMMON_MODE)
+    else:
+        lines = ["* 1100 clock, ramped"]
+        for leg, sign in (("p", 1), ("n", -1)):
+            lines += tx.b_pwl(f"clock{leg}", f"clock{leg} 0", clock_points(ramp, sigdet.COMMON_MODE, sign, stop))
+    lines += ["* CTLE output noise, seeded"]
     for leg, sign in (("p", 1), ("n", -1)):
         lines += tx.b_pwl(f"noise{leg}", f"source{leg} clock{leg}", zip(noise_time, sign * noise / 2))
-    if pattern == "1010":
-        clock = sine_lines(ramp, sigdet.COMMON_MODE)
-    else:
-        clock = ["* 1100 clock, ramped"]
-        for leg, sign in (("p", 1), ("n", -1)):
-            clock += tx.b_pwl(f"clock{leg}", f"clock{leg} 0", clock_points(ramp, sigdet.COMMON_MODE, sign, stop))
-    hold = ".ic " + " ".join(f"v({node})={value:.6e}" for node, value in held.items())
-    deck = (bench_deck(header, netlist, copy, cell, name, "\n".join(clock + lines))
-            + TRANSIENT.format(hold=hold, stop=stop, step=step, name=name))
-    return deck, stop, ramp
+    lines += [".ic " + " ".join(f"v({node})={value:.6e}" for node, value in held.items())]
+    return copy + "\n".join(lines) + "\n", stop, ramp
 
 
 def silent_state(folder, header, netlist, cell_text):
@@ -200,17 +154,15 @@ def silent_state(folder, header, netlist, cell_text):
     every node held it is found at once. Each die then settles to its own state in the lead, so one without a low
     state asserts there and one with both holds the low one until the ramp.
     """
-    cell = "cdr_sigdet_nominal"
-    copy = mismatch.mismatch_copy(cell_text, cell, np.random.default_rng(0), 0.0)
-    source = "\n".join(f"Vsource{leg} source{leg} 0 {sigdet.COMMON_MODE}" for leg in ("p", "n"))
-    for setup, analysis in OPERATING_POINTS:
-        deck = bench_deck(header, netlist, copy, cell, "silent state", source)
-        deck += OPERATING_POINT.format(setup=setup, analysis=analysis)
+    copy = mismatch.mismatch_copy(cell_text, CELL, np.random.default_rng(0), 0.0)
+    sources = "\n".join(f"Vsource{leg} source{leg} 0 {sigdet.COMMON_MODE}" for leg in ("p", "n")) + "\n"
+    for optran, setup in OPERATING_POINTS:
         try:
-            log = spice.run(deck, folder, "silent_state")
+            log = spice.run_deck("sigdet_silent_state.sp", folder, "silent_state", header, netlist,
+                                 variables={"optran": optran}, generated=copy + sources + setup)
             break
         except spice.SimError:
-            if (setup, analysis) == OPERATING_POINTS[-1]:
+            if (optran, setup) == OPERATING_POINTS[-1]:
                 raise
     found = spice.measures(log)
     held = {node: value for node, value in found.items() if node in HELD_NODES or node.startswith(DETECTOR_NODES)}
@@ -300,12 +252,14 @@ def describe(die):
 def run_die(folder, header, netlist, cell_text, vdd, name, sigma, seed, noise_rms, held, pattern="1100"):
     """One die's findings, from a run in its own folder under folder."""
     folder = spice.prepare(Path(folder) / name)
-    cell = f"cdr_sigdet_{name}"
-    copy = mismatch.mismatch_copy(cell_text, cell, np.random.default_rng(seed), sigma)
-    _deck, _stop, ramp = spice.run_with_steps(
+    copy = mismatch.mismatch_copy(cell_text, CELL, np.random.default_rng(seed), sigma)
+    lines, stop, ramp = die_lines(copy, noise_rms, NOISE_SEED_OFFSET + seed, held, pattern)
+    path = spice.generated_lines(folder, name, lines)
+    params = {"stop": f"{stop:.6e}"}
+    spice.run_with_steps(
         folder, name, SINE_STEPS if pattern == "1010" else STEPS,
-        lambda step: die_deck(header, netlist, copy, cell, name, noise_rms, NOISE_SEED_OFFSET + seed, held, step,
-                              pattern))
+        lambda step: (spice.deck_call("sigdet_mismatch.sp", header, netlist, {**params, "step": f"{step:.1e}"},
+                                      {"name": name}, path), stop))
     time, sd = sigdet.read_sd(folder / f"{name}.dat")
     return findings(time, sd, vdd, ramp)
 

@@ -150,12 +150,13 @@ def test_a_run_that_ends_once_sd_has_passed_answers(time):
 
 
 def test_threshold_deck_stops_on_its_condition():
-    deck, stop = sigdet.threshold_deck("header.spice", "cells.spice", [(0.06, 8)], "assert_60000uv",
-                                       "v(sd) > 0.35 when time > 2e-9")
-    control = deck[deck.index(".control"):]
-    assert control.index("stop when v(sd) > 0.35 when time > 2e-9") < control.index("\nrun")
-    plain, same_stop = sigdet.threshold_deck("header.spice", "cells.spice", [(0.06, 8)], "assert_60000uv")
-    assert "stop when" not in plain and same_stop == stop
+    deck = sigdet.threshold_deck("header.spice", "cells.spice", "assert_60000uv_lines.sp", "assert_60000uv", 2.2e-9,
+                                 (">", 0.35, 2e-9))
+    assert 'set relation=">"' in deck and "set level=0.35" in deck and "set after=2.000000e-09" in deck
+    assert deck.index("decks/sigdet_threshold.sp\n") < deck.index("assert_60000uv_lines.sp\n.end")
+    committed = (sigdet.spice.DECKS / "sigdet_threshold.sp").read_text()
+    control = committed[committed.index(".control"):]
+    assert control.index("stop when v(sd) {$relation} {$level} when time > {$after}") < control.index("\nrun")
 
 
 def test_window_past_the_run_fails(time):
