@@ -17,11 +17,9 @@ from rxbench import logic_measure as measure
 from rxbench.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-PARAMETERS = {"tt": ROOT / "model" / "tt.params",
-              "ss": ROOT / "build" / "plots" / "ss.params",
-              "ff": ROOT / "build" / "plots" / "ff.params"}
+PARAMETERS = model_build.CORNER_PARAMETERS
 OUTPUT = ROOT / "doc" / "plots" / "band_map.png"
-MODEL = ROOT / "build" / "model" / "cdr_model"
+MODEL = model_build.MODEL
 SEED = 1
 
 

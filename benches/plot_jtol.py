@@ -17,12 +17,10 @@ from rxbench import logic_measure as measure
 from rxbench import model_build, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-PARAMETERS = {"tt": ROOT / "model" / "tt.params",
-              "ss": ROOT / "build" / "plots" / "ss.params",
-              "ff": ROOT / "build" / "plots" / "ff.params"}
+PARAMETERS = model_build.CORNER_PARAMETERS
 RUN = ROOT / "build" / "plots" / "jtol"
 OUTPUT = ROOT / "doc" / "plots" / "jtol.png"
-MODEL = ROOT / "build" / "model" / "cdr_model"
+MODEL = model_build.MODEL
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
 SEED = 1
 JOBS = 2

@@ -6,6 +6,12 @@ import subprocess
 from .spice import ROOT
 
 DEFAULT_BUILD = "build/model"
+MODEL = ROOT / DEFAULT_BUILD / "cdr_model"
+
+# the committed tt parameters, and the ss and ff ones that `make plots` characterises
+CORNER_PARAMETERS = {"tt": ROOT / "model" / "tt.params",
+                     "ss": ROOT / "build" / "plots" / "ss.params",
+                     "ff": ROOT / "build" / "plots" / "ff.params"}
 
 
 class ModelBuildError(RuntimeError):
