@@ -207,6 +207,11 @@ def plot(entries, corners, every_corner, output):
         axes.set_ylabel(f"margin ({row.get('unit', '')})", fontsize=7)
         axes.margins(y=0.25)
         axes.grid(alpha=0.3, axis="y")
+
+        # a count row met exactly (0 errors against at most 0) has no height to scale an axis by
+        if not any(value for margins_at in entry["margins"] for value in margins_at.values()):
+            axes.set_ylim(-1, 1)
+            axes.set_yticks([0])
     for axes in list(grid.flat)[len(entries):]:
         axes.set_visible(False)
     handles, labels = grid.flat[0].get_legend_handles_labels()

@@ -15,7 +15,7 @@ This is the receive lane of a retimer's host port: a 16 Gb/s NRZ quarter-rate ba
 
 ## Results
 
-The figures come from the CI run of `.ci/run` on a clean clone of b832673 (HOME empty, eight cores), whose `signoff run signoff/cdr.toml` runs every bench below at tt, ss and ff, and the run on 9c8eb62 gave every one of them again. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
+The figures come from the release run of the sign-off command, `signoff run signoff/cdr.toml --release` on e424174, which runs every bench below at tt, ss and ff and ended SIGNOFF PASS. `doc/datasheet.md` gives them with the pins, the operating conditions and the plots. The run column names the bench and corners, and whether the figure comes from transistors or from the C++ link model, whose parameters the same bench characterised at that corner. Every run uses fixed seeds.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -26,10 +26,10 @@ The figures come from the CI run of `.ci/run` on a clean clone of b832673 (HOME 
 | lane_prbs | 0 errors | 0, 0, 0 errors | lane, tt, ss, ff, transistors |
 | lane_bits | at least 254 bits | 256, 256, 256 bits | lane, tt, ss, ff, transistors |
 | energy_tt | at most 1.2 pJ/bit | 0.164 pJ/bit | lane, tt, transistors |
-| margin_agreement | at most 20 % | 1.65, 2.05, 8.74 % | lane, tt, ss, ff, model against transistors |
+| margin_agreement | at most 20 % | 2.51, 1.08, 7.51 % | lane, tt, ss, ff, model against transistors |
 | ctle_eye_ss | at least 80 mV | 345.3 mV | ctle_eye, ss, 127 bits, transistors |
 | sampler_resolve_ss | at most 60 ps | 44.9 ps | sampler, ss, transistors |
-| sampler_offset | at most 20 mV | 15.7, 17.2, 14.7 mV | sampler_offset, tt, ss, ff, 30 seeds each, sigma 4.8, 5.2, 4.6 mV, transistors |
+| sampler_offset | at most 20 mV | 15.7, 17.2, 14.7 mV | sampler_offset, tt, ss, ff, 30 seeds each, every die from a supply ramp, sigma 4.8, 5.2, 4.6 mV, transistors |
 | phase_spacing | at most 5 ps | 3.39, 2.97, 3.98 ps | clock_phases, tt, ss, ff, 12 seeds each, sigma 0.59, 0.50, 0.72 ps, transistors |
 | band_reach | at most 2 % | 0, 0, 0 % | ring_bands, tt, ss, ff, transistors |
 | ring_fmax | at most 8.8 GHz | 6.94, 6.14, 7.62 GHz | ring_bands, tt, ss, ff, transistors |
@@ -44,8 +44,8 @@ The figures come from the CI run of `.ci/run` on a clean clone of b832673 (HOME 
 | flow_setup_fast | at least 0 ns | 0.1657 ns | flow, fast corner, 5 % derate, routed logic |
 | flow_hold_fast | at least 0 ns | 0.0155 ns | flow, fast corner, 5 % derate, routed logic |
 | cold_lock_stretch (stretch) | at most 5 µs | 4.76, 4.75, 4.82 µs | model lock, tt, ss, ff, model |
-| jtol_stretch (stretch) | at least 0.3 UIpp | 11.1, 7.65, 16.0 UIpp | model jtol, tt, ss, ff, model estimate |
-| ber_estimate (stretch) | at most -12 | -271, -122, -759 | model jtol, tt, ss, ff, model estimate |
+| jtol_stretch (stretch) | at least 0.3 UIpp | 10.9, 7.85, 16.0 UIpp | model jtol, tt, ss, ff, model estimate |
+| ber_estimate (stretch) | at most -12 | -271, -123, -760 | model jtol, tt, ss, ff, model estimate |
 | logic_energy (stretch) | at most 0.5 pJ/bit | 0.242 pJ/bit | flow, typical Liberty, clk1g at 1 GHz, des_data toggling half the cycles, routed logic |
 | held_band (the project's) | 0 % | 0, 0, 0 % | ring_bands, tt, ss, ff, transistors |
 | sigdet_assert (the project's) | at most 20 ns | 1.94, 1.98, 1.75 ns | sigdet, tt, ss, ff, transistors |
@@ -64,7 +64,11 @@ The figures come from the CI run of `.ci/run` on a clean clone of b832673 (HOME 
 | hold_prbs31_bits (the project's) | at least 3.1e7 bits | 3.2e7 bits at each corner | model hold, the two runs added up, model |
 | relock_prbs31 (the project's) | at most 2 µs | 0.354, 0.446, 0.446 µs | model relock with PRBS31 resuming, the worst over idles of 10 ns to 50 µs of both kinds, tt, ss, ff, model |
 
-The rows with doubled wire loads are printed beside these: the lane keeps 0 errors at every corner with wire_scale 2 and draws 0.166 pJ/bit at tt, the eye at ss is 346.8 mV, the sampler resolves in 50.3 ps at ss, the phase spacing at ss is 2.99 ps and the band reach 0 %. `doc/wire_loads.md` gives every margin at wire_scale 1 and 2 from the run on 80f9225. `signoff/pending` holds the datasheet, the ring's missing mismatch bench, and the mismatch benches whose dies don't start from a supply ramp yet (the signal detector's starts from a `.nodeset` of the nominal cell's silent state). The sampler offset bench starts each die from a 2 ns ramp of every supply from zero and holds the clock low for 0.5 ns more; run alone at tt, ss and ff, it gave 15.676, 17.236 and 14.736 mV against 15.675, 17.240 and 14.736 mV from the same runs of the bench before, which started each die at full supply.
+The rows with doubled wire loads are printed beside these: the lane keeps 0 errors at every corner with wire_scale 2 and draws 0.166 pJ/bit at tt, the eye at ss is 346.8 mV, the sampler resolves in 50.3 ps at ss, the phase spacing at ss is 2.99 ps and the band reach 0 %. `doc/plots/wire_loads.png` shows each such margin from the release run, and `doc/wire_loads.md` gives every margin at wire_scale 1 and 2 from the run on 80f9225.
+
+The sampler offset bench starts each die from a 2 ns ramp of every supply from zero and holds the clock low for 0.5 ns more. Run alone at tt, ss and ff it gave 15.676, 17.236 and 14.736 mV, against 15.675, 17.240 and 14.736 mV from the bench before, which started each die at full supply.
+
+`signoff/pending` holds what isn't built yet: the ring's mismatch bench, a start from a supply ramp for the detector's mismatch dies (now from a `.nodeset` of the nominal cell's silent state) and the phase-spacing dies (now from `.ic` on the ring's phases), the margin under PRBS31 against PRBS7 (the design review's findings 15 to 17), and the 8 Gb/s burst mode.
 
 ## Lock
 
@@ -78,7 +82,7 @@ The signal detector amplifies each input after AC coupling, holds the larger out
 
 The BER estimates and the jitter tolerance assume 0.5 ps rms of random jitter at the TX, 0.25 ps rms a period in the ring, and the samplers' noise from `.noise` (1.53, 2.06 and 1.32 mV rms at tt, ss and ff). The model decides without the TX's jitter and the samplers' noise and takes a Gaussian tail of both at each data sample, so the BER is an estimate and not a count. Jitter tolerance is the largest sinusoidal jitter at 10 MHz whose estimate stays at or below 1e-12. The lane on transistors is noiseless and compares 256 bits, which proves no low error rate.
 
-The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.381 V at tt, band 4 at 0.327 V at ss and band 3 at 0.304 V at ff. pd_en rises 1.5 ns into the run, and the lane compares the 16 words that follow the first eight after it. The loop starts from an arbitrary phase, and eight words were the fewest after which the margin held within the spread of the later windows at tt, ss and ff from the model's start codes; six, as before, fell 17 mV short at tt (`doc/failures/lane-settle-acquisition.md`). Its smallest sampling margin is 163.5, 149.0 and 134.0 mV at tt, ss and ff, against 160.8, 152.1 and 145.7 mV in the model's replay of the same bits, and 165.2, 151.6 and 132.9 mV with wire_scale 2. sig_det rose 2.55, 2.58 and 2.36 ns into the run and stayed high over the compared bits at every corner. The lane draws 0.164, 0.121 and 0.228 pJ/bit at tt, ss and ff, within the plan's 0.25 pJ/bit, which the project's row energy_budget now holds at every corner. The ring was scaled to three quarters of its width for it, with the same band map, and draws 1.46, 1.12 and 1.94 mW at 4 GHz (ring_bands, `doc/design.md`, Energy); the CTLE takes 1.39 mW at ff against 0.87 mW at tt, because its replica-biased tail grows as 1/rspread (`benches/ctle/design.py`).
+The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.381 V at tt, band 4 at 0.327 V at ss and band 3 at 0.304 V at ff. pd_en rises 1.5 ns into the run, and the lane compares the 16 words that follow the first eight after it. The loop starts from an arbitrary phase, and eight words were the fewest after which the margin held within the spread of the later windows at tt, ss and ff from the model's start codes; six, as before, fell 17 mV short at tt (`doc/failures/lane-settle-acquisition.md`). Its smallest sampling margin is 168.4, 153.4 and 136.2 mV at tt, ss and ff, against 164.2, 151.8 and 146.4 mV in the model's replay of the same bits, and 165.9, 149.7 and 132.0 mV with wire_scale 2 (release run on e424174). Before the committed decks and the subcircuits it was 163.5, 149.0 and 134.0 mV. The cells' flat devices are the same, and the lane from the earlier start point at tt (band 3, 0.38074 V) on the new cells gave 163.46 mV as before; the characterisation's V/I currents now differ in the seventh digit, which moves the model's lock to 0.38081 V, and the decks write numbers an ulp apart, so the bang-bang loop takes another path. sig_det rose 2.55, 2.58 and 2.36 ns into the run and stayed high over the compared bits at every corner. The lane draws 0.164, 0.121 and 0.228 pJ/bit at tt, ss and ff, within the plan's 0.25 pJ/bit, which the project's row energy_budget now holds at every corner. The ring was scaled to three quarters of its width for it, with the same band map, and draws 1.46, 1.12 and 1.94 mW at 4 GHz (ring_bands, `doc/design.md`, Energy); the CTLE takes 1.39 mW at ff against 0.87 mW at tt, because its replica-biased tail grows as 1/rspread (`benches/ctle/design.py`).
 
 The loop's proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at tt, ss and ff, and R·C / T_ring is 12.8, 18.4 and 8.2 (lane bench at the lock point, parameters from transistors). The ring holds its band over temperature (`doc/design.md`), with 4.0 GHz in band 3 at tt and ff and band 4 at ss. Cold lock takes 4.76, 4.75 and 4.82 µs on the model, over the plan's 3.2 to 4.2 µs at every corner but within the 5 µs stretch row, because the model's FLL takes three windows at every corner (the model's lock log), and the lock monitor's first window takes 0.14 µs more than the 64 clean checker words it replaced. At ss the FLL once took two, for 3.45 µs. The cheaper ring table moved the point of band 4 at 0.1 V by 0.10 % at ss, and the model on this run's ss parameters with the old ring table put back locks in 3.45 µs in two windows, so the FLL's window count turns on a 0.1 % change of the ring (`doc/failures/fll-window-ring-table.md`). In the logic bench it takes three windows at tt, and three with the ss and ff gains 6.3 % off.
 
@@ -95,34 +99,15 @@ The band search, the FLL, the lock monitor, the sequencer and the PRBS7 checker 
 
 ## Plots
 
-| Plot | What it shows | Run |
-|---|---|---|
-| `doc/plots/channel_loss.png` | the channel's differential loss | an AC run of the channel deck at tt (`benches/plot_channel.py`) |
-| `doc/plots/ctle_eye_tt.png` | the CTLE output eye at tt, transistors | `benches/ctle_eye.py --corner tt`, 127 bits of PRBS7 |
-| `doc/plots/training_trace.png` | a cold lock at tt on the model: band, count error, vctrl and vcap, lock and pd_en against time | the model's lock run on `model/tt.params`, +200 ppm, seed 1: lock at 4.76 µs in band 3 |
-| `doc/plots/bathtub.png` | the model's BER estimate at tt against the data samplers' phase offset from the lock point | the model on `model/tt.params` |
-| `doc/plots/band_map.png` | the ring's frequency against vctrl in every band at tt, ss and ff, with 4.0 GHz, vctrl from 0.2 to 0.8 of the supply, and the band the lane holds | the ring curves of the link characterisation, with the lane's loads, from `model/tt.params` and the ss and ff parameters; band and vcap from the model's lock run, +200 ppm, seed 1: band 3 at tt and ff, band 4 at ss |
-| `doc/plots/jtol.png` | the model's jitter tolerance at 1e-12 against sinusoidal jitter frequency from 1 to 400 MHz at tt, ss and ff, with the specification's 0.3 UIpp at 10 MHz | the model's jtol run at 14 frequencies on the same parameters, seed 1, searched up to 128 UIpp: 11.1, 7.65 and 17.2 UIpp at 10 MHz |
-| `doc/plots/wire_loads.png` | the margin to its limit at wire_scale 1 and 2 of each row that has a doubled-wire-load row, at each corner the row runs at | the whole sign-off run's `build/signoff/cdr/report.json` and its `spec/values.csv` |
+`doc/datasheet.md` shows every plot: the channel loss, the CTLE eye at tt, the bathtub, the training trace, the band map, the wire-load margins and the jitter tolerance from 1 to 400 MHz at every corner. `make plots` makes them all from the design as it stands, and installs matplotlib when it is missing. It runs the eye bench at tt itself, and characterises ss and ff parameters into `build/plots/` for the band map and the jitter tolerance whenever a cell or a bench is newer than they are; the tt plots take the committed `model/tt.params`. The band map's ring curves come from that characterisation, whose ring part took 53 CPU s at ss against 150 for the sign-off bench `ring_bands`. The wire-load plot reads the report of a whole sign-off run (`build/signoff/cdr/report.json` and its `spec/values.csv`) and stops `make plots` with a plain message when the report is missing or any input it lists has changed since, so it runs last. The plots in the tree are those of `make plots` on c530c73, after the release run on e424174, whose report the wire-load plot read; it took 8.5 minutes with both parameter files made.
 
-`make plots` makes them all from the design as it stands, and installs matplotlib when it is missing. It runs the eye bench at tt itself. The model plots take `model/tt.params`, which `make model-params` made on e50c917, and the band map and the jitter tolerance also take ss and ff parameters that `make plots` characterises into `build/plots/` whenever a cell or a bench is newer than they are. The ring curves come from that characterisation, the cheapest route to a ring table at each corner: its ring part took 53 CPU s at ss, against 150 for the sign-off bench `ring_bands` in the CI run on b832673, and the jitter tolerance needs the parameters anyway. The wire-load plot needs the report of a whole sign-off run, and stops `make plots` with a plain message when the report is missing or any input file it lists has changed since, so it comes last and is not in the tree until that run.
-
-The time `make plots` took with two ngspice runs at a time, when it made both parameter files:
-
-| Part | Wall | CPU |
-|---|---|---|
-| ss parameters (`benches/link.py params`) | 135 s | 263 s |
-| ff parameters | 180 s | 341 s |
-| eye bench at tt | 73 s | 72 s |
-| jitter tolerance, 42 model runs two at a time | 91 s | 168 s |
-| channel, eye, training trace, bathtub and band map plots | 7 s | 8 s |
-| whole target | 8.1 minutes | 14.2 minutes |
-
-With the parameters up to date it takes under three minutes. The plots in the tree are from that run and its parameter files; the channel and eye plots came out the same to the pixel as those of e50c917. The training trace and the bathtub moved with the logic since 4e7f2fb: the cold lock is still 4.76 µs in band 3, and the bathtub is open 0.73 UI at 1e-12, against 0.74. `doc/design.md` finds the lock monitor bounding the jitter tolerance at low frequencies (15.5 UIpp at 1 MHz at tt there, 15.85 here), and the curve is uneven below about 6 MHz, which we have not traced further. At ff the tolerance at 10 MHz is 17.2 UIpp, above the model's default search ceiling of 16 UIpp, which is why the sign-off row jtol_stretch reads 16.0 there.
+On 525bd22 `make plots` took 8.1 minutes (14.2 CPU minutes) with two ngspice runs at a time when it made both parameter files: 135 s for the ss parameters, 180 s for ff, 73 s for the eye bench, 91 s for the 42 jitter-tolerance runs, and seconds for the plots themselves. With the parameters up to date it takes under three minutes. At ff the jitter tolerance at 10 MHz is 17.2 UIpp, above the model's default search ceiling of 16 UIpp, which is why the sign-off row jtol_stretch reads 16.0 there. The curve is uneven below about 6 MHz, where the lock monitor bounds it (`doc/design.md`, Logic).
 
 ## Speed
 
 `.ci/run` on a clean clone of b832673 took 31.8 minutes (1907 s) on the eight cores with nothing else running: 1231 s for the spec group and 553 s for the four faults, the rest for the installs, the 646 unit tests (120 s) and the model's build. The whole run spent 12425 CPU seconds (207 CPU minutes), so a machine with fewer cores takes longer in proportion. The run on 9d7bf7a, after the last change to code and the pending list, took 31.9 minutes (12497 CPU s) with the same figures and SIGNOFF PASS. The flow is the new part. It took 681 s and 1552 CPU s in the spec group, beside the lanes, and the flow_units fault runs it again (551 s and 1987 CPU s with the periods in ns, which timing repair works on within its bound of 300 iterations a call). The run on 9c8eb62 took 50.0 minutes with the same figures, because sign-off ran the flow at each of the three corners for the stretch row logic_energy, which names no corner, and at nice 10 beside the lanes each flow run took 35 minutes. The corners of one sign-off run now share one flow run, and it runs at the lanes' priority.
+
+The release run, `signoff run signoff/cdr.toml --release -j 16` on e424174, spent 1168 s in the spec group and 480 s in the faults with nothing else running, and ended SIGNOFF PASS.
 
 The lanes set the pace of the rest. Each transistor lane simulates 25.65 ns (pd_en at 1.5 ns, eight words to acquire, sixteen compared), at 20 to 24 CPU seconds a nanosecond, and nothing in it can be shared between runs. So every bench but the lane and the flow runs at nice 10, and sign-off keeps 16 runs going at once (`-j 16` in the Makefile): the lanes keep their cores, the other runs share what is left, and they take the whole machine once the lanes end. Starting every run at once was slower (`doc/failures/ci-all-runs-at-once.md`). Each bench keeps up to four ngspice runs going at once (`RUNS_AT_ONCE` in `benches/rxbench/spice.py`), and the link characterisation runs its parts side by side. The figures that each of these savings moved are in the failure notes `ring-parts-first-window.md`, `ring-step-ff-solver.md`, `sigdet-threshold-stop.md`, `fll-window-ring-table.md` and `lane-settle-acquisition.md` under `doc/failures/`.
 
