@@ -56,7 +56,7 @@ The data rate is 16 Gb/s and may sit up to 200 ppm off the reference. The bench 
 
 ## Performance
 
-Every figure below comes from the release run of the sign-off command, `signoff run signoff/cdr.toml --release`, on e424174 (SIGNOFF PASS), which runs each bench at tt, ss and ff with fixed seeds. A figure marked transistors comes from ngspice on the kit's BSIM-CMG devices, a figure marked model from the C++ link model with parameters that the same bench characterised on transistors at that corner, and a figure marked flow from the routed logic. The ×2 column gives the same figure with every local wire load doubled, at the corners its row runs (tt, ss, ff unless named), as the stretch rows of the same run print it.
+Every figure below comes from the release run of the sign-off command, `signoff run signoff/cdr.toml --release`, on e424174 (SIGNOFF PASS), which runs each bench at tt, ss and ff with fixed seeds. A figure marked transistors comes from ngspice on the kit's BSIM-CMG devices, a figure marked model from the C++ link model with parameters that the same bench characterised on transistors at that corner, and a figure marked flow from the routed logic. The ×2 column gives the same figure with every local wire load doubled, at tt, ss and ff unless a corner is named, from the doubled-wire rows of the same run and, for margin_agreement and energy_budget, from its lanes at wire_scale 2.
 
 | Row | Limit | tt | ss | ff | ×2 | From |
 |---|---|---|---|---|---|---|
