@@ -18,8 +18,6 @@ ROOT = spice.ROOT
 
 UI = tx.UI
 RING_PERIOD = 4 * UI
-# Ibias of ctle_eye_front.sp, which the signal detector bench softens
-BIAS_CURRENT = 20e-6
 CLOCK_EDGE = 10e-12
 
 # bits before the measured period, which let the channel's ISI and the bias settle
@@ -137,16 +135,6 @@ def front_parts(data_edge=None, sampler_farads=None):
         start = (data_edge + n * UI / 2 - CLOCK_EDGE / 2) % RING_PERIOD
         params[f"clock_delay{n}"] = f"{start * 1e12:.4f}p"
     return [FRONT, CLOCKS, SAMPLERS], params
-
-
-def front(corner, header, netlist, link, data_edge=None, sampler_farads=None):
-    """The front end of front_parts as one deck text behind the link lines given, with its parameters
-    written in place and no analysis, for a bench that builds its whole deck (the signal detector's)."""
-    parts, params = front_parts(data_edge, sampler_farads)
-    text = "".join((spice.DECKS / part).read_text() for part in parts)
-    for key, value in params.items():
-        text = text.replace(f"{{{key}}}", value)
-    return f"* CTLE eye at {corner}\n.include {header}\n.include {netlist}\n{link}" + text
 
 
 def record(folder, name, header, netlist, link, stop, data_edge=None, sampler_farads=None, progress=False):

@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import resource
 import sys
 import time as clock
@@ -43,11 +42,6 @@ EDGE_LEVEL = tx.LEG_AMPLITUDE / 2
 STEPS = (3e-12, 2e-12, 1e-12)
 NOISE_SEED = 7
 NOISE_SPACING = 10e-12
-# The density is flat at 5 nV/sqrt(Hz) to 20 GHz at tt and has fallen 15 times by 1 THz;
-# the total to 1 THz is 10 % above that to 200 GHz.
-NOISE_POINTS_PER_DECADE = 10
-NOISE_START = 1e6
-NOISE_STOP = 1e12
 
 # threshold search
 # CTLE output common mode at every corner; the detector's input is AC coupled
@@ -66,38 +60,23 @@ RESOLUTION = 1e-3
 # a run runs again with a shorter step.
 THRESHOLD_STEPS = (5e-12, 2e-12, 1e-12)
 
-LOGIC_INPUT = """.subckt logic_input a y vdd vss
-Nn y a vss vss nmos_lvt l=21n nfin=2
-Np y a vdd vdd pmos_lvt l=21n nfin=2
-.ends logic_input
-"""
-
-CTLE = "Xctle padp padn outp outn nbias vdd 0 cdr_ctle\n"
-WIRE = "Cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
-# sd's route to the logic's synchroniser, as the lane's cell has it, and the synchroniser's next
-# stage. With 0.15 fF on each, NaN from the models stopped most runs at ff as sd switched.
-OUTPUT_LOAD = "Croute_sd sd 0 {1f*wire_scale}\nCnext_sd sd_load 0 1f\n"
+FRONT = "sigdet_front.sp"
 
 
-def front(corner, header, netlist, link, clocked=False, sampler_farads=None):
-    """Pads, termination, CTLE and eight samplers as in ctle_eye, the CTLE driving ctlep/ctlen.
+def front_parts(clocked=False, sampler_farads=None):
+    """ctle_eye's front-end parts and their parameters, with sigdet_front.sp in place of its front.
 
     The samplers' clocks are held low, as in ctle_eye's pulse runs, because clocked samplers force
     steps of 1 to 2 ps through the silent tails; clocked runs them at the lane's eight phases.
-    sampler_farads puts a capacitance in place of the held samplers, as in ctle_eye.front.
     """
-    text = soft_bias(ctle_eye.front(corner, header, netlist, link, tx.START + UI / 2 if clocked else None,
-                                    sampler_farads))
-    if text.count(CTLE) != 1:
-        raise MeasureError("the CTLE eye front end no longer has the CTLE instance this bench expects")
-    return (text.replace(CTLE, "Xctle padp padn ctlep ctlen nbias vdd 0 cdr_ctle\n")
-            + "".join(WIRE.format(net=net) for net in ("ctlep", "ctlen")) + OUTPUT_LOAD)
+    parts, params = ctle_eye.front_parts(tx.START + UI / 2 if clocked else None, sampler_farads)
+    if parts[0] != ctle_eye.FRONT:
+        raise MeasureError(f"ctle_eye's front-end parts begin with {parts[0]}, not the front this bench replaces")
+    return [FRONT, *parts[1:]], params
 
 
 # The detector's operating point failed at a few seeds and corners with NaN from the models in gmin
-# and source stepping, with ibias the node named. Transients hold the detector's output stage in
-# the silent state while the point is found, and the bench current falls off within 0.1 V of its
-# supply, which an ideal source does not; where the bias sits it differs by less than 1e-5.
+# and source stepping. Transients hold its output stage in the silent state while the point is found.
 SILENT_OUTPUT = (("y", True), ("present", False), ("sdb", True))
 
 
@@ -108,21 +87,6 @@ def silent_state(instance, output, high):
 
 
 SILENT_STATE = silent_state("xsigdet", "sd", "{vdd}")
-BIAS_SOURCE = f"Ibias vbias ibias {ctle_eye.BIAS_CURRENT}"
-SOFT_BIAS = f"Bbias vbias ibias I = {ctle_eye.BIAS_CURRENT} * (1 - exp(-(v(vbias) - v(ibias)) / 0.025))"
-
-
-def soft_bias(text):
-    if text.count(BIAS_SOURCE) != 1:
-        raise MeasureError("the deck no longer has the one bench current this bench softens")
-    return text.replace(BIAS_SOURCE, SOFT_BIAS)
-
-
-def detector(cell="cdr_sigdet"):
-    return ("* detector on its own supply, into a logic input\n"
-            "Vsigdet vdd_sigdet 0 {vdd}\n"
-            f"Xsigdet outp outn nbias vdd_sigdet 0 sd {cell}\n"
-            "Xsd_load sd sd_load vdd 0 logic_input\n")
 
 
 HELD_NODES = {"vsig", "vrep"}
@@ -185,7 +149,11 @@ def path_levels(case):
     return [0.0] * LEAD_BITS + data + tail
 
 
-def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=False, sampler_farads=None):
+def path_deck(folder, header, netlist, vdd, case, noise_rms, step, clocked=False, sampler_farads=None):
+    """The text that runs benches/decks/sigdet_path.sp for a case, and its end time.
+
+    The case's link part and seeded noise lines are written into folder beside the run.
+    """
     levels = path_levels(case)
     stop = tx.START + len(levels) * UI
     count = int(np.ceil(stop / NOISE_SPACING)) + 1
@@ -194,42 +162,13 @@ def path_deck(corner, header, netlist, case, noise_rms, name, step, clocked=Fals
     lines = ["* CTLE output noise, seeded"]
     lines += tx.b_pwl("noisep", "outp ctlep", zip(noise_time, noise / 2))
     lines += tx.b_pwl("noisen", "outn ctlen", zip(noise_time, -noise / 2))
-    until = f"stop when v(sd) > {0.9 * spice.corner_values(corner)['vdd']:.6g}\n" if case in PATTERNS else ""
-    deck = (front(corner, header, netlist, tx.b_link(levels, UI, stop), clocked, sampler_farads) + "\n".join(lines) + "\n" + detector()
-            + f"""* The operating point at ff (-40 C) does not converge without a shunt on every node, as in
-* the lane. 1 Gohm on the detector's 1 Mohm gate nodes moves them 0.2 mV, alike on both.
-{SILENT_STATE}.options rshunt=1e9
-.options klu
-.tran 1p {stop:.4e} 0 {step:.1e}
-.control
-save time v(sd) v(padp) v(padn) i(Vsigdet) v(outp) v(outn)
-{until}run
-wrdata {name}.dat v(sd) v(padp) v(padn) i(Vsigdet) v(outp) v(outn)
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-""")
-    return deck, stop
+    link = spice.write_part(folder, f"{case}_link", tx.b_link(levels, UI, stop))
+    generated = spice.generated_lines(folder, case, "\n".join(lines))
 
-
-def noise_deck(corner, header, netlist):
-    """The silent path for .noise, the detector as load; KLU breaks .noise, and ff needs the shunts.
-
-    The noise analysis finds its own operating point, so an op ahead of it only doubled the run.
-    """
-    link = tx.link_levels([0.0], UI, "padp", "padn", ac=1.0)
-    text = soft_bias(ctle_eye.front(corner, header, netlist, link))
-    return (text + input_stages(netlist) + OUTPUT_LOAD
-            + detector("cdr_sigdet_input") + f""".options sparse
-.options rshunt=1e9
-.control
-noise v(outp, outn) Vtxp dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}
-setplot noise2
-print onoise_total
-.endc
-.end
-""")
+    parts, params = front_parts(clocked, sampler_farads)
+    params = {**params, "stop": f"{stop:.4e}", "step": f"{step:.1e}"}
+    variables = {"name": case, "assert_stop": int(case in PATTERNS), "assert_level": f"{0.9 * vdd:.6g}"}
+    return spice.deck_call("sigdet_path.sp", header, netlist, params, variables, generated, [link, *parts]), stop
 
 
 def load(path):
@@ -253,9 +192,9 @@ def read_path(path):
     return time, data[:, 1], data[:, 3] - data[:, 5], -data[:, 7], data[:, 9] - data[:, 11]
 
 
-def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=False, sampler_farads=None):
-    spice.run_with_steps(folder, case, STEPS, lambda step: path_deck(corner, header, netlist, case, noise_rms, case,
-                                                                     step, clocked, sampler_farads),
+def path_run(folder, header, netlist, vdd, case, noise_rms, clocked=False, sampler_farads=None):
+    spice.run_with_steps(folder, case, STEPS, lambda step: path_deck(folder, header, netlist, vdd, case, noise_rms, step,
+                                                                     clocked, sampler_farads),
                          stops=case in PATTERNS)
     time, sd, pads, current, detector_input = read_path(folder / f"{case}.dat")
     first = measure.first_edge(time, pads, EDGE_LEVEL)
@@ -381,8 +320,12 @@ def thresholds(folder, header, netlist, vdd, pool):
 
 # Bench
 
-def path_noise(folder, corner, header, netlist):
-    log = spice.run(noise_deck(corner, header, netlist), folder, "noise")
+def path_noise(folder, header, netlist):
+    """RMS noise of the silent path at the detector's input, the detector's input stages as load."""
+    link = spice.write_part(folder, "noise_link", tx.link_levels([0.0], UI, "padp", "padn", ac=1.0))
+    parts, params = front_parts()
+    log = spice.run_deck("sigdet_noise.sp", folder, "noise", header, netlist, params,
+                         generated=input_stages(netlist), parts=[link, *parts])
     return measure.noise_total(spice.measures(log))
 
 
@@ -390,20 +333,20 @@ def path_runs(pool, folder, corner, header, netlist, noise_rms, clocked=False, s
     """The TX silent at its common mode and held at its last bit after the data, side by side."""
     vdd = spice.corner_values(corner)["vdd"]
     return pool.map(
-        lambda case: path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked, sampler_farads),
+        lambda case: path_run(folder, header, netlist, vdd, case, noise_rms, clocked, sampler_farads),
         ("common_mode", "held"))
 
 
 def measure_corner(folder, corner, header, netlist, clocked=False):
     vdd = spice.corner_values(corner)["vdd"]
     folder = spice.prepare(folder)
-    noise_rms = path_noise(folder, corner, header, netlist)
+    noise_rms = path_noise(folder, header, netlist)
     detector_cap, sampler_cap = capacitances(folder, header, netlist)
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         common_mode, held = path_runs(pool, folder, corner, header, netlist, noise_rms, clocked)
         patterns = dict(zip(PATTERNS, pool.map(
-            lambda case: path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked), PATTERNS)))
+            lambda case: path_run(folder, header, netlist, vdd, case, noise_rms, clocked), PATTERNS)))
         assert_threshold, release_threshold = thresholds(folder, header, netlist, vdd, pool)
 
     return {
@@ -437,7 +380,7 @@ def characterise(folder, corner, header, netlist, sampler_farads=None):
     folder = spice.prepare(folder)
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS + 1) as pool:
         threshold = pool.submit(search, asserts, folder, header, netlist, vdd)
-        noise_rms = path_noise(folder, corner, header, netlist)
+        noise_rms = path_noise(folder, header, netlist)
         common_mode, held = path_runs(pool, folder, corner, header, netlist, noise_rms,
                                       sampler_farads=sampler_farads)
         assert_bracket = threshold.result()

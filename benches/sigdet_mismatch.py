@@ -273,7 +273,7 @@ def dies(folder, corner, header, netlist, seeds=SEEDS, highest_1010=False, vdd=N
     vdd = vdd or spice.corner_values(corner)["vdd"]
     folder = spice.prepare(folder)
     cell_text = subcircuit(Path(netlist).read_text(), "cdr_sigdet")
-    noise_rms = sigdet.path_noise(folder, corner, header, netlist)
+    noise_rms = sigdet.path_noise(folder, header, netlist)
     held = silent_state(folder, header, netlist, cell_text)
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         found = list(pool.map(
@@ -330,7 +330,7 @@ def main():
 
     if args.nominal:
         cell_text = subcircuit(Path(netlist).read_text(), "cdr_sigdet")
-        noise_rms = sigdet.path_noise(folder, corner, header, netlist)
+        noise_rms = sigdet.path_noise(folder, header, netlist)
         held = silent_state(folder, header, netlist, cell_text)
         for pattern, name in (("1100", "nominal"), ("1010", "nominal_1010")):
             die = run_die(folder, header, netlist, cell_text, vdd, name, 0.0, seeds[0], noise_rms, held, pattern)

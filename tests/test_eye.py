@@ -140,14 +140,17 @@ def test_bad_bits_or_instants_raise():
 
 
 def test_front_keeps_the_held_samplers_unless_given_a_capacitance():
-    real = eye.front("tt", "header.spice", "cells.spice", "* link\n")
-    held = eye.front("tt", "header.spice", "cells.spice", "* link\n", sampler_farads=2.5e-15)
-    assert real.count("cdr_sampler") == 8 and real.count("Vclock") == 8 and "Csamplers" not in real
-    assert "cdr_sampler" not in held and "Vclock" not in held and "Xload" not in held
-    assert "Csamplers_outp outp 0 2.5e-15" in held and "Csamplers_outn outn 0 2.5e-15" in held
-    assert "Cw_outp outp" in held and "Cw_q0" not in held
-    front = (spice.DECKS / eye.FRONT).read_text()
-    assert real.index(front) == held.index(front) == real.index("* link\n") + len("* link\n")
+    real, real_params = eye.front_parts()
+    held, held_params = eye.front_parts(sampler_farads=2.5e-15)
+    assert real == [eye.FRONT, eye.HELD_CLOCKS, eye.SAMPLERS] and real_params == {}
+    assert held == [eye.FRONT, eye.SAMPLER_LOAD] and held_params == {"sampler_farads": "2.5e-15"}
+    samplers = (spice.DECKS / eye.SAMPLERS).read_text()
+    clocks = (spice.DECKS / eye.HELD_CLOCKS).read_text()
+    load = (spice.DECKS / eye.SAMPLER_LOAD).read_text()
+    assert samplers.count("cdr_sampler") == 8 and clocks.count("Vclock") == 8
+    assert "cdr_sampler" not in load and "Vclock" not in load and "Xload" not in load
+    assert "Csamplers_outp outp 0 {sampler_farads}" in load and "Csamplers_outn outn 0 {sampler_farads}" in load
+    assert "Cw_outp outp" in load and "Cw_q0" not in load
 
 
 def test_clocked_front_puts_each_clock_a_half_ui_after_the_last():
@@ -156,16 +159,16 @@ def test_clocked_front_puts_each_clock_a_half_ui_after_the_last():
     delays = [float(params[f"clock_delay{n}"].rstrip("p")) * 1e-12 for n in range(8)]
     for n in range(8):
         assert delays[n] == pytest.approx((1e-9 + n * eye.UI / 2 - eye.CLOCK_EDGE / 2) % eye.RING_PERIOD, abs=1e-16)
-    text = eye.front("tt", "header.spice", "cells.spice", "* link\n", data_edge=1e-9)
-    assert all(f"Vclock{n} clock{n}_source 0 PULSE(0 {{vdd}} {params[f'clock_delay{n}']} " in text for n in range(8))
+    clocks = (spice.DECKS / eye.CLOCKS).read_text()
+    assert all(f"Vclock{n} clock{n}_source 0 PULSE(0 {{vdd}} {{clock_delay{n}}} " in clocks for n in range(8))
 
 
 @pytest.mark.parametrize("farads", [0.0, -1e-15, float("nan")])
 def test_front_refuses_a_held_load_that_is_no_capacitance(farads):
     with pytest.raises(eye.EyeError):
-        eye.front("tt", "header.spice", "cells.spice", "* link\n", sampler_farads=farads)
+        eye.front_parts(sampler_farads=farads)
 
 
 def test_clocked_samplers_take_no_held_load():
     with pytest.raises(eye.EyeError):
-        eye.front("tt", "header.spice", "cells.spice", "* link\n", data_edge=1e-9, sampler_farads=2.5e-15)
+        eye.front_parts(data_edge=1e-9, sampler_farads=2.5e-15)

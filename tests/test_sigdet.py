@@ -258,12 +258,24 @@ def detector_netlist(tmp_path):
     return path
 
 
-def test_noise_deck_leaves_the_operating_point_to_the_noise_analysis(tmp_path):
-    text = sigdet.noise_deck("tt", "header.spice", detector_netlist(tmp_path))
-    control = text[text.index(".control"):]
-    assert "\nop\n" not in control
-    assert "noise v(outp, outn) Vtxp" in control and ".options sparse" in text
-    assert "cdr_sigdet_input" in text and sigdet.SOFT_BIAS in text and "Ibias" not in text
+def test_noise_run_leaves_the_operating_point_to_the_noise_analysis(tmp_path, monkeypatch):
+    ran = {}
+
+    def run_deck(deck, folder, name, header, netlist, params=None, variables=None, generated=None, parts=(),
+                 **options):
+        ran.update(deck=deck, generated=generated, parts=parts)
+        return "onoise_total = 1.5e-3\n"
+
+    monkeypatch.setattr(sigdet.spice, "run_deck", run_deck)
+    assert sigdet.path_noise(tmp_path, "header.spice", detector_netlist(tmp_path)) == pytest.approx(1.5e-3)
+    assert ran["parts"][1:] == [sigdet.FRONT, sigdet.ctle_eye.HELD_CLOCKS, sigdet.ctle_eye.SAMPLERS]
+    assert "ac 1 0" in ran["parts"][0].read_text()
+    assert ran["generated"].startswith(".subckt cdr_sigdet_input ")
+    deck = (sigdet.spice.DECKS / ran["deck"]).read_text()
+    control = deck[deck.index(".control"):]
+    assert "\nop\n" not in control and ".options klu" not in deck
+    assert "noise v(outp, outn) Vtxp" in control and ".options sparse" in deck
+    assert "Xctle padp padn outp outn " in deck and "cdr_sigdet_input" in deck
 
 
 def test_input_stages_stop_at_the_comparator_with_the_switch_off(tmp_path):
@@ -295,10 +307,24 @@ def test_clock_patterns_follow_silence_without_a_tail():
         assert sent == [pattern[k % len(pattern)] for k in range(sigdet.PATTERN_BITS)]
 
 
-def test_soft_bias_takes_the_one_bench_current():
-    assert sigdet.soft_bias(f"x\n{sigdet.BIAS_SOURCE}\ny\n") == f"x\n{sigdet.SOFT_BIAS}\ny\n"
-    with pytest.raises(MeasureError):
-        sigdet.soft_bias("no bench current here\n")
+def test_front_is_the_ctle_eye_front_with_a_soft_bench_current_and_no_ctle():
+    def cards(name):
+        text = (sigdet.spice.DECKS / name).read_text()
+        return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+    eye = cards(sigdet.ctle_eye.FRONT)
+    ours = cards(sigdet.FRONT)
+    soft = "Bbias vbias ibias I = 2e-05 * (1 - exp(-(v(vbias) - v(ibias)) / 0.025))"
+    expected = [soft if line == "Ibias vbias ibias 2e-05" else line for line in eye if not line.startswith("Xctle ")]
+    assert ours == expected and soft in ours
+
+
+def test_front_parts_swap_the_front_only():
+    for clocked, farads in ((False, None), (True, None), (False, 2.5e-15)):
+        parts, params = sigdet.front_parts(clocked, farads)
+        eye_parts, eye_params = sigdet.ctle_eye.front_parts(sigdet.tx.START + sigdet.UI / 2 if clocked else None,
+                                                            farads)
+        assert parts == [sigdet.FRONT, *eye_parts[1:]] and params == eye_params
 
 
 def test_pattern_amplitude_is_half_the_peak_to_peak():
@@ -336,7 +362,7 @@ def test_the_model_part_runs_the_paths_and_the_assert_search_only(tmp_path, monk
              "held": {"assert": 0.26e-9, "release": 11.6e-9}}
     ran = []
 
-    def path_run(folder, corner, header, netlist, vdd, case, noise_rms, clocked=False, sampler_farads=None):
+    def path_run(folder, header, netlist, vdd, case, noise_rms, clocked=False, sampler_farads=None):
         assert noise_rms == 1.6e-3 and not clocked and sampler_farads == 2.5e-15
         ran.append(case)
         return cases[case]
@@ -347,7 +373,7 @@ def test_the_model_part_runs_the_paths_and_the_assert_search_only(tmp_path, monk
     def refused(*args):
         raise AssertionError("the model's part ran a piece of the bench only")
 
-    monkeypatch.setattr(sigdet, "path_noise", lambda folder, corner, header, netlist: 1.6e-3)
+    monkeypatch.setattr(sigdet, "path_noise", lambda folder, header, netlist: 1.6e-3)
     monkeypatch.setattr(sigdet, "path_run", path_run)
     monkeypatch.setattr(sigdet, "asserts", asserts)
     monkeypatch.setattr(sigdet, "holds", refused)
@@ -358,11 +384,31 @@ def test_the_model_part_runs_the_paths_and_the_assert_search_only(tmp_path, monk
                       "sigdet_release": 11.6e-9}
 
 
-def test_path_deck_takes_a_capacitance_for_the_held_samplers():
-    real, _stop = sigdet.path_deck("tt", "header.spice", "cells.spice", "held", 1e-3, "held", 3e-12)
-    held, _stop = sigdet.path_deck("tt", "header.spice", "cells.spice", "held", 1e-3, "held", 3e-12,
+def test_path_deck_takes_a_capacitance_for_the_held_samplers(tmp_path):
+    real, stop = sigdet.path_deck(tmp_path, "header.spice", "cells.spice", VDD, "held", 1e-3, 3e-12)
+    held, _stop = sigdet.path_deck(tmp_path, "header.spice", "cells.spice", VDD, "held", 1e-3, 3e-12,
                                    sampler_farads=2.5e-15)
-    assert real.count("cdr_sampler") == 8 and "Csamplers" not in real
-    assert "cdr_sampler" not in held and "Xload" not in held
-    assert "Csamplers_outp outp 0 2.5e-15" in held and "Csamplers_outn outn 0 2.5e-15" in held
-    assert "Xsigdet outp outn" in held and "Xctle padp padn ctlep ctlen" in held
+    assert "ctle_eye_samplers.sp" in real and "ctle_eye_sampler_load.sp" not in real
+    assert "ctle_eye_samplers.sp" not in held and "ctle_eye_sampler_load.sp" in held
+    assert ".param sampler_farads=2.5e-15" in held
+    assert f".param stop={stop:.4e}" in held and ".param step=3.0e-12" in held
+    includes = [line.split()[1].rsplit("/", 1)[1] for line in real.splitlines() if line.startswith(".include")]
+    assert includes[2:] == ["held_link.sp", "sigdet_front.sp", "ctle_eye_held_clocks.sp", "ctle_eye_samplers.sp",
+                            "sigdet_path.sp", "held_lines.sp"]
+    noise = (tmp_path / "held_lines.sp").read_text()
+    assert "Bnoisep outp ctlep V = pwl(time," in noise and "Bnoisen outn ctlen V = pwl(time," in noise
+
+
+def test_path_deck_stops_a_pattern_once_sd_is_up(tmp_path):
+    data, _stop = sigdet.path_deck(tmp_path, "header.spice", "cells.spice", VDD, "common_mode", 1e-3, 3e-12)
+    pattern, _stop = sigdet.path_deck(tmp_path, "header.spice", "cells.spice", VDD, "1010", 1e-3, 3e-12)
+    assert "set assert_stop=0" in data and "set assert_stop=1" in pattern
+    assert "set assert_level=0.63" in pattern
+    deck = (sigdet.spice.DECKS / "sigdet_path.sp").read_text()
+    control = deck[deck.index(".control"):]
+    assert control.index("stop when v(sd) > {$assert_level}") < control.index("\nrun")
+
+
+def test_path_deck_holds_the_silent_state_of_the_mismatch_bench():
+    deck = (sigdet.spice.DECKS / "sigdet_path.sp").read_text()
+    assert sigdet.SILENT_STATE in deck and "Xctle padp padn ctlep ctlen " in deck
