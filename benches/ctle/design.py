@@ -14,90 +14,7 @@ from rxbench import spice
 ROOT = spice.ROOT
 PEAK_FREQUENCY = 8e9
 
-# The samplers with their clock high sit at their balanced point in the operating point,
-# which loads the CTLE like a sampler in evaluation; the other four are in reset.
-DECK = """* CTLE design at {corner}
-.include {header}
-.include {netlist}
-
-* supplies and bias
-Vsupply vdd 0 {{vdd}}
-Vctle_supply vctle 0 {{vdd}}
-Vbias_supply vbias 0 {{vdd}}
-Vsampler_supply vsampler 0 {{vdd}}
-Ibias vdd ibias 20u
-Xbias ibias vbias 0 nbias pbias vcm cdr_bias
-
-* input at vcm, and a differential current into the outputs
-Vinp inp vcm dc 0 ac {input_ac}
-Vinn inn vcm dc 0 ac {input_ac} 180
-Xctle inp inn outp outn nbias vctle 0 cdr_ctle
-Ioutp 0 outp dc 0 ac {output_ac}
-Ioutn 0 outn dc 0 ac {output_ac} 180
-
-* eight samplers, half of them clocked
-{samplers}
-* one-to-one copies of the bias mirrors
-Vnsense nsense 0 {{vdd/2}}
-Nncopy nsense nbias 0 0 nmos_lvt l=21n nfin=5
-Vpsense psense 0 {{vdd/2}}
-Npcopy psense pbias vdd vdd pmos_lvt l=21n nfin=5
-
-* wire loads
-Cw_inp inp 0 {{0.15f*wire_scale}}
-Cw_inn inn 0 {{0.15f*wire_scale}}
-Cw_outp outp 0 {{0.15f*wire_scale}}
-Cw_outn outn 0 {{0.15f*wire_scale}}
-Cw_vcm vcm 0 {{0.15f*wire_scale}}
-Cw_nbias nbias 0 {{0.15f*wire_scale}}
-Cw_pbias pbias 0 {{0.15f*wire_scale}}
-.control
-op
-print v(outp) v(outn) v(vcm) v(xctle.sourcep) v(xctle.tailbias)
-print i(vctle_supply) i(vbias_supply) i(vnsense) i(vpsense)
-ac dec 40 10meg 100g
-wrdata {name}.dat v(outp)-v(outn)
-.endc
-.end
-"""
-
-SAMPLER = "Xsampler{n} outp outn {clock} q{n} qb{n} vsampler 0 cdr_sampler\n"
-
-# Kickback: a steady 10 mV input and the eight samplers clocked 31.25 ps apart; the
-# differential output is compared with its median just before each clock edge.
-KICK_DECK = """* CTLE kickback at {corner}
-.include {header}
-.include {netlist}
-
-* supplies and bias
-Vsupply vdd 0 {{vdd}}
-Ibias vdd ibias 20u
-Xbias ibias vdd 0 nbias pbias vcm cdr_bias
-
-* steady input
-Vinp inp vcm 10m
-Vinn inn vcm 0
-Xctle inp inn outp outn nbias vdd 0 cdr_ctle
-
-* clocked samplers
-{samplers}
-* wire loads
-Cw_outp outp 0 {{0.15f*wire_scale}}
-Cw_outn outn 0 {{0.15f*wire_scale}}
-Cw_vcm vcm 0 {{0.15f*wire_scale}}
-.tran 0.25p {stop} 0 0.5p
-.control
-run
-wrdata kick.dat v(outp) v(outn)
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-"""
-
-CLOCKED_SAMPLER = ("Vclock{n} source{n} 0 PULSE(0 {{vdd}} {delay:.3f}p 10p 10p 115p 250p)\n"
-                   "Rclock{n} source{n} clk{n} 100\n"
-                   "Xsampler{n} outp outn clk{n} q{n} qb{n} vdd 0 cdr_sampler\n")
+# Kickback: the differential output is compared with its median just before each clock edge.
 PHASE = 31.25e-12
 FIRST_EDGE = 100e-12
 KICK_SETTLED = 0.6e-9
@@ -105,10 +22,14 @@ KICK_STOP = 1.1e-9
 PRINTED = re.compile(r"^(\S+) = ([-+0-9.eE]+)$", re.MULTILINE)
 
 
-def deck(corner, header, netlist, name, input_ac, output_ac):
-    samplers = "".join(SAMPLER.format(n=n, clock="vsampler" if n < 4 else "0") for n in range(8))
-    return DECK.format(corner=corner, header=header, netlist=netlist, name=name,
-                       input_ac=input_ac, output_ac=output_ac, samplers=samplers)
+def ac_run(folder, header, netlist, name, input_ac, output_ac):
+    return spice.run_deck("ctle_design.sp", folder, name, header, netlist,
+                          params={"input_ac": input_ac, "output_ac": output_ac})
+
+
+def clock_delays():
+    """Each kickback clock's delay, its 10 ps rise centred a phase after the last."""
+    return {f"clock_delay{n}": f"{(FIRST_EDGE + n * PHASE - 5e-12) * 1e12:.3f}p" for n in range(8)}
 
 
 def response(path):
@@ -124,16 +45,14 @@ def figures(corner, folder):
     netlist = spice.netlist_path(folder)
     vdd = spice.corner_values(corner)["vdd"]
 
-    text = spice.run(deck(corner, header, netlist, "gain", 0.5, 0), folder, "gain")
+    text = ac_run(folder, header, netlist, "gain", 0.5, 0)
     op = {name.lower(): float(value) for name, value in PRINTED.findall(text)}
     frequency, gain = response(folder / "gain.dat")
-    spice.run(deck(corner, header, netlist, "impedance", 0, 0.5), folder, "impedance")
+    ac_run(folder, header, netlist, "impedance", 0, 0.5)
     frequency_z, impedance = response(folder / "impedance.dat")
 
-    samplers = "".join(CLOCKED_SAMPLER.format(n=n, delay=(FIRST_EDGE + n * PHASE - 5e-12) * 1e12)
-                       for n in range(8))
-    spice.run(KICK_DECK.format(corner=corner, header=header, netlist=netlist, samplers=samplers,
-                               stop=KICK_STOP), folder, "kick", end_time=KICK_STOP)
+    spice.run_deck("ctle_design_kickback.sp", folder, "kick", header, netlist,
+                   params={**clock_delays(), "stop": KICK_STOP}, end_time=KICK_STOP)
     data = np.loadtxt(folder / "kick.dat", ndmin=2)
     time, difference = data[:, 0], data[:, 1] - data[:, 3]
     settled = time > KICK_SETTLED

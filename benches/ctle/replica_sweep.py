@@ -11,23 +11,17 @@ from rxbench import spice
 CORNERS = ("ss", "tt", "ff")
 TARGET_CM = 0.525
 
-# (device, fins, replica resistor)
+# (device, fins, replica resistor), as benches/decks/ctle_replica.sp has them
 CASES = [("nmos", 12, "5k"), ("nmos", 4, "5k"), ("nmos", 1, "5k"),
          ("pmos", 2, "3k"), ("pmos", 1, "5k"), ("pmos", 1, "4k"), ("pmos", 1, "3k")]
-
-NMOS = "Rcase{i} vdd node{i} {{{r}*rspread}}\nNcase{i} node{i} node{i} 0 0 nmos_lvt l=21n nfin={fins}\n"
-PMOS = "Ncase{i} node{i} node{i} vdd vdd pmos_lvt l=21n nfin={fins}\nRcase{i} node{i} 0 {{{r}*rspread}}\n"
 
 
 def replica_drops(corner, folder):
     """Voltage across each case's replica resistor."""
     folder = spice.prepare(folder)
     header = spice.header_path(folder, corner)
-    lines = [f"* replica sweep at {corner}", f".include {header}", "Vsupply vdd 0 {vdd}"]
-    for i, (kind, fins, r) in enumerate(CASES):
-        lines.append((NMOS if kind == "nmos" else PMOS).format(i=i, r=r, fins=fins))
-    lines += [".control", "op", "print " + " ".join(f"v(node{i})" for i in range(len(CASES))), ".endc", ".end"]
-    text = spice.run("\n".join(lines) + "\n", folder, "replica")
+    netlist = spice.netlist_path(folder)
+    text = spice.run_deck("ctle_replica.sp", folder, "replica", header, netlist)
     nodes = {int(i): float(v) for i, v in re.findall(r"^v\(node(\d+)\) = (\S+)$", text, re.MULTILINE)}
     if len(nodes) != len(CASES):
         raise spice.SimError(f"replica sweep at {corner}: {len(nodes)} of {len(CASES)} nodes printed")
