@@ -105,31 +105,29 @@ On 525bd22 `make plots` took 8.1 minutes (14.2 CPU minutes) with two ngspice run
 
 ## Speed
 
-`.ci/run` on a clean clone of b832673 took 31.8 minutes (1907 s) on the eight cores with nothing else running: 1231 s for the spec group and 553 s for the four faults, the rest for the installs, the 646 unit tests (120 s) and the model's build. The whole run spent 12425 CPU seconds (207 CPU minutes), so a machine with fewer cores takes longer in proportion. The run on 9d7bf7a, after the last change to code and the pending list, took 31.9 minutes (12497 CPU s) with the same figures and SIGNOFF PASS. The flow is the new part. It took 681 s and 1552 CPU s in the spec group, beside the lanes, and the flow_units fault runs it again (551 s and 1987 CPU s with the periods in ns, which timing repair works on within its bound of 300 iterations a call). The run on 9c8eb62 took 50.0 minutes with the same figures, because sign-off ran the flow at each of the three corners for the stretch row logic_energy, which names no corner, and at nice 10 beside the lanes each flow run took 35 minutes. The corners of one sign-off run now share one flow run, and it runs at the lanes' priority.
-
-The release run, `signoff run signoff/cdr.toml --release -j 16` on e424174, spent 1168 s in the spec group and 480 s in the faults with nothing else running, and ended SIGNOFF PASS.
+`.ci/run` on a clean clone of 65a8201 took 27.6 minutes (1653 s) on the eight cores with nothing else running: 1076 s for the spec group and 484 s for the four faults, the rest for the installs, the 682 unit tests (91 s) and the model's build. The whole run spent 10687 CPU seconds (178 CPU minutes), so a machine with fewer cores takes longer in proportion, and its values.csv holds the same figure for every row and corner as the release run. The run on 51d6d7c, before the last two benches moved to decks, took 28.3 minutes with SIGNOFF PASS. The release run, `signoff run signoff/cdr.toml --release -j 16` on e424174, spent 1168 s in the spec group and 480 s in the faults, and ended SIGNOFF PASS. The flow took 1359 CPU s in the spec group, beside the lanes, and the flow_units fault runs it again with the periods in ns, which timing repair works on within its bound of 300 iterations a call. An earlier run took 50 minutes because sign-off ran the flow at each of the three corners for the stretch row logic_energy, which names no corner; the corners of one sign-off run now share one flow run, at the lanes' priority.
 
 The lanes set the pace of the rest. Each transistor lane simulates 25.65 ns (pd_en at 1.5 ns, eight words to acquire, sixteen compared), at 20 to 24 CPU seconds a nanosecond, and nothing in it can be shared between runs. So every bench but the lane and the flow runs at nice 10, and sign-off keeps 16 runs going at once (`-j 16` in the Makefile): the lanes keep their cores, the other runs share what is left, and they take the whole machine once the lanes end. Starting every run at once was slower (`doc/failures/ci-all-runs-at-once.md`). Each bench keeps up to four ngspice runs going at once (`RUNS_AT_ONCE` in `benches/rxbench/spice.py`), and the link characterisation runs its parts side by side. The figures that each of these savings moved are in the failure notes `ring-parts-first-window.md`, `ring-step-ff-solver.md`, `sigdet-threshold-stop.md`, `fll-window-ring-table.md` and `lane-settle-acquisition.md` under `doc/failures/`.
 
-CPU seconds of each run in the CI run on b832673, as each bench printed them (`cpu_s`, or for the lane the characterisation's and the transistor lane's own figures, for the model the characterisation's and the model runs' added up from their logs, and for ring_bands its closing line):
+CPU seconds of each run in the CI run on 65a8201, as each bench printed them (`cpu_s`, or for the lane the characterisation's and the transistor lane's own figures, for the model its characterisation's, and for ring_bands its closing line):
 
 | Bench | tt | ss | ff | tt ×2 | ss ×2 | ff ×2 |
 |---|---|---|---|---|---|---|
 | channel | 1 |  |  |  |  |  |
-| lane | 182 + 581 | 175 + 536 | 248 + 612 | 165 + 527 | 149 + 503 | 179 + 564 |
-| model | 176 + 66 | 170 + 67 | 230 + 62 |  |  |  |
-| ring_bands | 151 | 150 | 162 | 140 | 142 | 153 |
-| clock_phases | 169 | 147 | 197 |  | 135 |  |
-| ctle_eye |  | 85 |  |  | 83 |  |
-| sampler |  | 14 |  |  | 12 |  |
-| sampler_offset | 40 | 41 | 40 |  |  |  |
-| ctle_offset | 31 | 36 | 38 |  |  |  |
-| sigdet | 91 | 94 | 92 |  |  |  |
-| sigdet_mismatch | 156 | 155 | 179 |  |  |  |
-| logic | 34 |  |  |  |  |  |
-| flow | 1552 (one run for the three corners) |  |  |  |  |  |
+| lane | 142 + 493 | 136 + 456 | 186 + 513 | 146 + 451 | 135 + 414 | 155 + 468 |
+| model | 154 | 148 | 202 |  |  |  |
+| ring_bands | 128 | 129 | 139 | 124 | 125 | 134 |
+| clock_phases | 147 | 128 | 171 |  | 120 |  |
+| ctle_eye |  | 73 |  |  | 70 |  |
+| sampler |  | 11 |  |  | 10 |  |
+| sampler_offset | 46 | 48 | 46 |  |  |  |
+| ctle_offset | 29 | 28 | 28 |  |  |  |
+| sigdet | 79 | 82 | 79 |  |  |  |
+| sigdet_mismatch | 138 | 136 | 155 |  |  |  |
+| logic | 30 |  |  |  |  |  |
+| flow | 1359 (one run for the three corners) |  |  |  |  |  |
 
-A ×2 column is wire_scale 2. The model runs are the cold lock, the relock sweep and the jitter tolerance on PRBS7, and the cold lock, the relock sweep and two 1 ms holds on PRBS31, three at a time. In the faults group, vi_swap runs the model bench at the three corners (characterisation 151, 145 and 195 CPU s, cold lock 100 µs, so cold_lock fails), sampler_precharge the sampler bench at ss (resolve 250 ps), logic_timeout the logic bench (89 CPU s, 20 failures) and flow_units the flow (setup slack -3.33 ns at the slow corner, so flow_setup_slow fails). The link model simulates about 8e5 bits a CPU second on this machine (`cdr_model` prints its own rate on every run), so a 1 ms hold takes about 20 CPU seconds.
+A ×2 column is wire_scale 2. Beside its characterisation the model bench runs the cold lock, the relock sweep and the jitter tolerance on PRBS7, and the cold lock, the relock sweep and two 1 ms holds on PRBS31, three at a time. In the faults group, vi_swap runs the model bench at the three corners (cold lock 100 µs, so cold_lock fails), sampler_precharge the sampler bench at ss (resolve 250 ps), logic_timeout the logic bench (20 failures) and flow_units the flow (setup slack -3.33 ns at the slow corner, so flow_setup_slow fails). The link model simulates about 8e5 bits a CPU second on this machine (`cdr_model` prints its own rate on every run), so a 1 ms hold takes about 20 CPU seconds.
 
 ## Commands
 
