@@ -99,7 +99,7 @@ The band search, the FLL, the lock monitor, the sequencer and the PRBS7 checker 
 
 ## Plots
 
-`doc/datasheet.md` shows every plot: the channel loss, the CTLE eye at tt, the bathtub, the training trace, the band map, the wire-load margins and the jitter tolerance from 1 to 400 MHz at every corner. `make plots` makes them all from the design as it stands, and installs matplotlib when it is missing. It runs the eye bench at tt itself, and characterises ss and ff parameters into `build/plots/` for the band map and the jitter tolerance whenever a cell or a bench is newer than they are; the tt plots take the committed `model/tt.params`. The band map's ring curves come from that characterisation, whose ring part took 53 CPU s at ss against 150 for the sign-off bench `ring_bands`. The wire-load plot reads the report of a whole sign-off run (`build/signoff/cdr/report.json` and its `spec/values.csv`) and stops `make plots` with a plain message when the report is missing or any input it lists has changed since, so it runs last. The plots in the tree are those of `make plots` on c530c73, after the release run on e424174, whose report the wire-load plot read; it took 8.5 minutes with both parameter files made.
+`doc/datasheet.md` shows every plot: the channel loss, the CTLE eye at tt, the bathtub, the training trace, the band map, the wire-load margins and the jitter tolerance from 1 to 400 MHz at every corner. `make plots` makes them all from the design as it stands, and installs matplotlib when it is missing. It runs the eye bench at tt itself, and characterises ss and ff parameters into `build/plots/` for the band map and the jitter tolerance whenever a cell or a bench is newer than they are; the tt plots take the committed `model/tt.params`. The band map's ring curves come from that characterisation, whose ring part took 53 CPU s at ss against 150 for the sign-off bench `ring_bands`. The wire-load plot reads the report of a whole sign-off run (`build/signoff/cdr/report.json` and its `spec/values.csv`) and stops `make plots` with a plain message when the report is missing or any input it lists has changed since, so it runs last. The plots in the tree are those of `make plots` on c530c73, after the release run on e424174, whose report the wire-load plot read; it took 8.5 minutes with both parameter files made. The wire-load plot was drawn again from the same report by `benches/plot_wire_loads.py` as committed in 51d6d7c, which gives a count row met at 0 its own axis.
 
 On 525bd22 `make plots` took 8.1 minutes (14.2 CPU minutes) with two ngspice runs at a time when it made both parameter files: 135 s for the ss parameters, 180 s for ff, 73 s for the eye bench, 91 s for the 42 jitter-tolerance runs, and seconds for the plots themselves. With the parameters up to date it takes under three minutes. At ff the jitter tolerance at 10 MHz is 17.2 UIpp, above the model's default search ceiling of 16 UIpp, which is why the sign-off row jtol_stretch reads 16.0 there. The curve is uneven below about 6 MHz, where the lock monitor bounds it (`doc/design.md`, Logic).
 
