@@ -425,9 +425,7 @@ def write_part(folder, name, text):
 
 def generated_lines(folder, name, text):
     """The file of a run's generated lines, for deck_call."""
-    path = prepare(folder) / f"{name}_lines.sp"
-    path.write_text(text if text.endswith("\n") else text + "\n")
-    return path
+    return write_part(folder, f"{name}_lines", text if text.endswith("\n") else text + "\n")
 
 
 def quoted(words):
