@@ -105,7 +105,7 @@ On 525bd22 `make plots` took 8.1 minutes (14.2 CPU minutes) with two ngspice run
 
 ## Speed
 
-`.ci/run` on a clean clone of 65a8201 took 27.6 minutes (1653 s) on the eight cores with nothing else running: 1076 s for the spec group and 484 s for the four faults, the rest for the installs, the 682 unit tests (91 s) and the model's build. The whole run spent 10687 CPU seconds (178 CPU minutes), so a machine with fewer cores takes longer in proportion, and its values.csv holds the same figure for every row and corner as the release run. The run on 51d6d7c, before the last two benches moved to decks, took 28.3 minutes with SIGNOFF PASS. The release run, `signoff run signoff/cdr.toml --release -j 16` on e424174, spent 1168 s in the spec group and 480 s in the faults, and ended SIGNOFF PASS. The flow took 1359 CPU s in the spec group, beside the lanes, and the flow_units fault runs it again with the periods in ns, which timing repair works on within its bound of 300 iterations a call. An earlier run took 50 minutes because sign-off ran the flow at each of the three corners for the stretch row logic_energy, which names no corner; the corners of one sign-off run now share one flow run, at the lanes' priority.
+`.ci/run` on a clean clone of 18ec9ed took 27.6 minutes (1654 s) on the eight cores with nothing else running: 1080 s for the spec group and 479 s for the four faults, the rest for the installs, the 682 unit tests (92 s) and the model's build. The whole run spent 10837 CPU seconds (181 CPU minutes), so a machine with fewer cores takes longer in proportion, and its values.csv holds the same figure for every row and corner as the release run. The runs on 51d6d7c and 65a8201 took 28.3 and 27.6 minutes with SIGNOFF PASS, and the CPU table below is from 65a8201. The release run, `signoff run signoff/cdr.toml --release -j 16` on e424174, spent 1168 s in the spec group and 480 s in the faults, and ended SIGNOFF PASS. The flow took 1359 CPU s in the spec group, beside the lanes, and the flow_units fault runs it again with the periods in ns, which timing repair works on within its bound of 300 iterations a call. An earlier run took 50 minutes because sign-off ran the flow at each of the three corners for the stretch row logic_energy, which names no corner; the corners of one sign-off run now share one flow run, at the lanes' priority.
 
 The lanes set the pace of the rest. Each transistor lane simulates 25.65 ns (pd_en at 1.5 ns, eight words to acquire, sixteen compared), at 20 to 24 CPU seconds a nanosecond, and nothing in it can be shared between runs. So every bench but the lane and the flow runs at nice 10, and sign-off keeps 16 runs going at once (`-j 16` in the Makefile): the lanes keep their cores, the other runs share what is left, and they take the whole machine once the lanes end. Starting every run at once was slower (`doc/failures/ci-all-runs-at-once.md`). Each bench keeps up to four ngspice runs going at once (`RUNS_AT_ONCE` in `benches/rxbench/spice.py`), and the link characterisation runs its parts side by side. The figures that each of these savings moved are in the failure notes `ring-parts-first-window.md`, `ring-step-ff-solver.md`, `sigdet-threshold-stop.md`, `fll-window-ring-table.md` and `lane-settle-acquisition.md` under `doc/failures/`.
 
