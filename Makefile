@@ -10,27 +10,27 @@ SIGNOFF ?= signoff
 # main job: the blocks characterised, the logic trained on the model, then the lane on transistors
 # from the logic's band and vcap, at the typical corner
 lane: model
-	$(PYTHON) benches/link.py lane --corner $(CORNER)
+	$(PYTHON) benches/signoff/link.py lane --corner $(CORNER)
 
 # the model bench alone: characterisation, cold lock, relock, jitter tolerance and BER
 link-model: model
-	$(PYTHON) benches/link.py model --corner $(CORNER)
+	$(PYTHON) benches/signoff/link.py model --corner $(CORNER)
 
 # the same lane with every block behavioural
 lane-behavioural:
-	$(PYTHON) benches/lane.py --corner $(CORNER) --behavioural all
+	$(PYTHON) benches/signoff/lane.py --corner $(CORNER) --behavioural all
 
 # sweeps outside CI: each block's shortest bench at the crossed corners (doc/corners.md), and every
 # margin at wire_scale 1 and 2 at tt, ss and ff (doc/wire_loads.md)
 crossed-corners:
-	$(PYTHON) benches/sweeps.py crossed
+	$(PYTHON) benches/sweeps/sweeps.py crossed
 
 wire-loads:
-	$(PYTHON) benches/sweeps.py wires --jobs 6
+	$(PYTHON) benches/sweeps/sweeps.py wires --jobs 6
 
 # the lane at the two extreme corners
 lane-corners: model
-	for corner in ss ff; do $(PYTHON) benches/link.py lane --corner $$corner || exit 1; done
+	for corner in ss ff; do $(PYTHON) benches/signoff/link.py lane --corner $$corner || exit 1; done
 
 # The model is built before the sign-off run, whose benches each call `make model` and must
 # find it up to date rather than build it at once.
@@ -51,12 +51,12 @@ pending:
 	@cat signoff/pending
 
 tables:
-	$(PYTHON) benches/tables.py --corner tt
+	$(PYTHON) benches/design/tables.py --corner tt
 
 # ss and ff model parameters for the plots, in their own run folders, two ngspice runs at a time
 PLOT_PARAMETERS := build/plots/ss.params build/plots/ff.params
 PARAMETER_SOURCES := $(wildcard cells/*.sp benches/decks/*.sp benches/rxbench/*.py) \
-    $(filter-out benches/plot_%.py,$(wildcard benches/*.py)) signoff/cdr.limits.toml
+    $(wildcard benches/signoff/*.py) signoff/cdr.limits.toml
 
 # every plot from the design as it stands: the eye from a fresh ctle_eye run at tt, the training
 # trace and the bathtub from the model on model/tt.params, the band map and the jitter tolerance
@@ -64,17 +64,17 @@ PARAMETER_SOURCES := $(wildcard cells/*.sp benches/decks/*.sp benches/rxbench/*.
 # sign-off run's report, which must match the tree
 plots: model $(PLOT_PARAMETERS)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) benches/plot_channel.py
-	$(PYTHON) benches/ctle_eye.py --corner tt
-	$(PYTHON) benches/plot_eye.py
-	$(PYTHON) benches/plot_training.py
-	$(PYTHON) benches/plot_bathtub.py
-	$(PYTHON) benches/plot_band_map.py
-	$(PYTHON) benches/plot_jtol.py
-	$(PYTHON) benches/plot_wire_loads.py
+	$(PYTHON) benches/plots/plot_channel.py
+	$(PYTHON) benches/signoff/ctle_eye.py --corner tt
+	$(PYTHON) benches/plots/plot_eye.py
+	$(PYTHON) benches/plots/plot_training.py
+	$(PYTHON) benches/plots/plot_bathtub.py
+	$(PYTHON) benches/plots/plot_band_map.py
+	$(PYTHON) benches/plots/plot_jtol.py
+	$(PYTHON) benches/plots/plot_wire_loads.py
 
 build/plots/%.params: $(PARAMETER_SOURCES)
-	$(PYTHON) benches/link.py params --corner $* --out $@ --folder build/plots/link/$* --runs 2 --origin "make plots"
+	$(PYTHON) benches/signoff/link.py params --corner $* --out $@ --folder build/plots/link/$* --runs 2 --origin "make plots"
 
 # logic: Yosys latch check and Icarus reset test
 .PHONY: rtl-check reset-test logic-smoke
@@ -87,12 +87,12 @@ reset-test:
 # logic bench: reset test and the logic's cases on the link model with model/tt.params
 .PHONY: logic
 logic:
-	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/signoff/logic.py
 
 # flow bench: the logic through the kit's stock OpenROAD flow, in build/flow
 .PHONY: flow
 flow:
-	$(PYTHON) benches/flow.py
+	$(PYTHON) benches/signoff/flow.py
 
 # design aid: the logic around a behavioural ring in Icarus
 logic-smoke:
@@ -102,25 +102,25 @@ logic-smoke:
 	@grep -q "^smoke_failures = 0$$" build/logic_smoke/smoke.log
 
 channel:
-	$(PYTHON) benches/channel.py
+	$(PYTHON) benches/signoff/channel.py
 
 ring-bands:
-	$(PYTHON) benches/ring_bands.py --corner $(CORNER)
+	$(PYTHON) benches/signoff/ring_bands.py --corner $(CORNER)
 
 ctle-eye:
-	$(PYTHON) benches/ctle_eye.py --corner $(CORNER)
+	$(PYTHON) benches/signoff/ctle_eye.py --corner $(CORNER)
 
 sampler:
-	$(PYTHON) benches/sampler.py --corner $(CORNER)
+	$(PYTHON) benches/signoff/sampler.py --corner $(CORNER)
 
 sampler-offset:
-	$(PYTHON) benches/sampler_offset.py --corner $(CORNER)
+	$(PYTHON) benches/signoff/sampler_offset.py --corner $(CORNER)
 
 loop-blocks:
-	$(PYTHON) benches/loop_blocks.py --corner $(CORNER)
+	$(PYTHON) benches/design/loop_blocks.py --corner $(CORNER)
 
 deser:
-	$(PYTHON) benches/deser.py --corner $(CORNER)
+	$(PYTHON) benches/design/deser.py --corner $(CORNER)
 
 # bit-by-bit link model around the Verilated logic; MODEL_RTL names other logic sources
 VERILATOR ?= verilator
@@ -153,7 +153,7 @@ $(MODEL_BUILD)/cdr_model: $(MODEL_OBJECTS) $(MODEL_LOGIC)
 # model parameters characterised at tt, committed for the benches that have no corner
 .PHONY: model-params
 model-params:
-	$(PYTHON) benches/link.py params --corner tt --out model/tt.params --origin "make model-params"
+	$(PYTHON) benches/signoff/link.py params --corner tt --out model/tt.params --origin "make model-params"
 
 clean:
 	rm -rf build

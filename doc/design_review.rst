@@ -66,7 +66,7 @@ The plan was reviewed before design work began, a second review of the plan foll
      - A band trained at one end of the temperature range can't hold 4.0 GHz at the other. We ran the held-band sweep on the ring alone (transistors, ss and ff at 105 °C and -40 °C): at a fixed band and vctrl our ring runs 20 % (ss) to 27 % (ff) faster hot than cold, opposite to the kit's inverter ring, because its starving current is mirrored from the bench's fixed 20 µA. The band chosen hot at ff reaches only 3.78 GHz cold with vctrl at 0.647 V, and the band chosen cold at ss is already at 4.42 GHz hot with vctrl at 0.08 V.
      - Severe, lock lost within the temperature range
      - Three quarters of the ring's control current now come from a Vsg/R reference inside the ring, whose current falls by about 30 % from -40 °C to 105 °C, and a quarter from nbias, so the whole current falls by the 19 % or so that holds the frequency (``doc/failures/ring-held-band.md``).
-     - ring_bands characterises the ring at -40 °C and at 105 °C at every corner and prints ``held_band_error_pct``, the worse of the two directions, for the project's row held_band (0 %). After the fix it prints 0 % at tt, ss and ff, with a drift at vdd/2 of -2.7, -3.2 and -2.4 % from -40 °C to 105 °C (``python3 benches/ring_bands.py --corner C``, transistors).
+     - ring_bands characterises the ring at -40 °C and at 105 °C at every corner and prints ``held_band_error_pct``, the worse of the two directions, for the project's row held_band (0 %). After the fix it prints 0 % at tt, ss and ff, with a drift at vdd/2 of -2.7, -3.2 and -2.4 % from -40 °C to 105 °C (``python3 benches/signoff/ring_bands.py --corner C``, transistors).
    * - 12
      - A binary band search with vctrl parked ends on the highest band not above 4.0 GHz. With centres at 3.65 and 4.02 GHz it picks 3.65 GHz, which needs vctrl past the V/I's compliance, so the FLL fails, although the next band needed only -0.5 %.
      - Severe, cold lock
@@ -125,13 +125,13 @@ The plan was reviewed before design work began, a second review of the plan foll
    * - 23
      - Review of the detector. The replica follower's nUt ln 1.5 was sized where process, temperature, spread and supply move together. One at a time, -40 to 105 °C raises the nominal threshold 1.3 to 4.5 mV, rspread 0.8 to 1.2 lowers it 3.7 to 4.5 mV, and 0.665 to 0.735 V raises it 2.0 to 4.3 mV: 60.6 to 68.4 mV over the crossings against 63.6 to 67.1 mV at the three corners.
      - Moderate
-     - Partly fixed. The follower's term is now set at tt, 0.7 V and nominal passives: the nominal cell reads 66.0, 67.9 and 65.6 mV at -40, 27 and 105 °C on the mismatch bench's ramp (``python3 benches/sigdet_mismatch.py --nominal --corner tt --temp T`` on 1d56164, transistors). The three corners now spread wider, 60.5, 64.5 and 69.5 mV at ss, tt and ff on the sigdet bench, because the wider replica pair tracks the signal pair's current less closely with the supply: over 24 crossings of process, -40 and 105 °C, 0.665 and 0.735 V and passives at 0.8 and 1.2, the nominal ramp threshold spans 61.6 to 72.5 mV, against 62.7 to 72.8 mV before, with 6 to 7 mV from the supply and 3 to 4 mV from the passives. In these runs rspread and cspread moved together, so the coupling's share (4 fF against the amplifier's gate) is not separated from the amplifiers' current. Open: the supply and passive terms.
+     - Partly fixed. The follower's term is now set at tt, 0.7 V and nominal passives: the nominal cell reads 66.0, 67.9 and 65.6 mV at -40, 27 and 105 °C on the mismatch bench's ramp (``python3 benches/signoff/sigdet_mismatch.py --nominal --corner tt --temp T`` on 1d56164, transistors). The three corners now spread wider, 60.5, 64.5 and 69.5 mV at ss, tt and ff on the sigdet bench, because the wider replica pair tracks the signal pair's current less closely with the supply: over 24 crossings of process, -40 and 105 °C, 0.665 and 0.735 V and passives at 0.8 and 1.2, the nominal ramp threshold spans 61.6 to 72.5 mV, against 62.7 to 72.8 mV before, with 6 to 7 mV from the supply and 3 to 4 mV from the passives. In these runs rspread and cspread moved together, so the coupling's share (4 fF against the amplifier's gate) is not separated from the amplifiers' current. Open: the supply and passive terms.
      - The sigdet bench at the three corners (CI run on 1d56164) and at the four crossings of ``doc/corners.md``; the 24-crossing span was run with the mismatch bench's functions alone on the nominal cells of b617f7d and 1d56164, transistors, and is not a make target.
    * - 24
      - Review of the TRACK rule. With the timer frozen on every quiet word, des_data stuck at ffff or cccc with sig_det high waited in TRACK for 100 µs with neither lock nor cal_fail, where the code before ended in FAIL at 7.65 µs.
      - Serious, a dead data path never fails
      - The gearbox tells whether the last word had no edge, and a TRACK attempt freezes only on repeated words with edges; since row 31, only on those that repeat every 4 bits. The logic bench's new stuck-path case then found that 0000 after lock held LOCKED with lock set, so in LOCKED an edgeless word now counts as errored (``doc/failures/seq-stuck-path.md``).
-     - The logic bench's case stuck_data_path: the model's ``--stuck-data`` holds the logic's word at ffff, 0000 and 0f0f after lock while the pads and the detector see PRBS7; each drops lock within 28 ns and ends in FAIL 6.29 to 6.30 µs later (``python3 benches/logic.py`` on 411ae5a).
+     - The logic bench's case stuck_data_path: the model's ``--stuck-data`` holds the logic's word at ffff, 0000 and 0f0f after lock while the pads and the detector see PRBS7; each drops lock within 28 ns and ends in FAIL 6.29 to 6.30 µs later (``python3 benches/signoff/logic.py`` on 411ae5a).
    * - 25
      - Review of the TRACK rule, a fault already in the code before. des_data at 0000 locked at 0.84 µs with no error, because the self-synchronising PRBS7 checker passes zeros and clean words ignored quiet. LOCKED has no time-out.
      - Serious, a false lock
@@ -141,7 +141,7 @@ The plan was reviewed before design work began, a second review of the plan foll
      - Review of the TRACK rule. A host's clock pattern holds the lane in TRACK with pd_en low and the FLL off, so vctrl drifts on the filter's leak (about 0.13 V/ms at ff, 105 °C, by hand), where the architecture has a lane without data wait in IDLE with the FLL running.
      - Moderate, relock after a long clock pattern
      - The FLL runs while TRACK sees repeated words, and the PD comes back a step after the FLL stops, so the two never act together. ``cdr_freq`` ends a run in any phase at the first step without fll_run and clears its flags after its evaluation, so a run that stops and starts again in TRACK leaves nothing stale for the sequencer's FLL state. Rows 31 to 34 are the review of this change.
-     - The logic bench's case clock_pattern_fll: 1100 for 6 µs (5.8 FLL windows) after lock, never IDLE or FAIL, 3 FLL pumps, the ring out of the FLL's hold for at most 1.15 µs against a limit of 2.27 µs (5.6 µs on the logic before the change), relock 0.14 µs after PRBS7 (``python3 benches/logic.py`` on 411ae5a). At tt the filter's leak moves the ring about one count a millisecond, so the pumps in the case answer PD bursts (row 32); the review's model runs with a leak 7.7 times the ff, 105 °C figure held the ring within 9 counts over 100 µs, against 21 before.
+     - The logic bench's case clock_pattern_fll: 1100 for 6 µs (5.8 FLL windows) after lock, never IDLE or FAIL, 3 FLL pumps, the ring out of the FLL's hold for at most 1.15 µs against a limit of 2.27 µs (5.6 µs on the logic before the change), relock 0.14 µs after PRBS7 (``python3 benches/signoff/logic.py`` on 411ae5a). At tt the filter's leak moves the ring about one count a millisecond, so the pumps in the case answer PD bursts (row 32); the review's model runs with a leak 7.7 times the ff, 105 °C figure held the ring within 9 counts over 100 µs, against 21 before.
    * - 27
      - Review of the detector. The 1010 threshold over mismatch is not measured. At ff a 1010 clock at the detector's input needs 88.5 mV against 67.5 mV for 1100, and a die at 80.5 mV for 1100 needs 110.5 mV (ff) and 120.5 mV (ss) for 1010, against about 173 and 189 mV that 1010 brings through the channel.
      - Moderate, a host that starts with 1010 at a crossed corner
@@ -166,12 +166,12 @@ The plan was reviewed before design work began, a second review of the plan foll
      - Review of the FLL in a quiet TRACK, a fault already in the code before. With the word the logic receives stuck at 0f0f or 0001 after lock and sig_det high, the lane waited in TRACK past 60 µs with neither lock nor cal_fail, because a TRACK attempt froze on any repeated word with edges.
      - Moderate, a dead data path never fails
      - The gearbox raises clock_like when a repeated word has edges and repeats every 4 bits, as 1010 and 1100 at any sampling phase give, and an attempt freezes only on such words (``doc/failures/seq-stuck-path.md``). A host pattern of 8 UI or more now uses up the attempts.
-     - The logic bench's case stuck_data_path with ffff, 0000 and 0f0f: each ends in FAIL 6.29 to 6.30 µs after the word sticks, within 6.14 to 8.34 µs from the RTL's constants (``python3 benches/logic.py`` on 411ae5a).
+     - The logic bench's case stuck_data_path with ffff, 0000 and 0f0f: each ends in FAIL 6.29 to 6.30 µs after the word sticks, within 6.14 to 8.34 µs from the RTL's constants (``python3 benches/signoff/logic.py`` on 411ae5a).
    * - 32
      - Review of the FLL in a quiet TRACK. The FLL holds the ring on the reference, which is not exactly the data's rate, so in a long clock pattern the samplers drift onto bit edges, quiet falls for a few words, and each short PD burst moves the ring 4 to 8 counts before the FLL pulls it back. Over 100 µs of 1100 at tt the review counted 125 such bursts against 1 before the change, and the ring spent 20 % of the time more than 4 counts off, at most 5.0 counts.
      - Low
      - None. Relock after the pattern stays at 0.14 µs, and with a leak 7.7 times the ff, 105 °C figure the ring stays within 9 counts where it drifted 21 before. A hold on the PD after quiet falls removed the bursts in the review's prototype but let the attempt timer age into FLL visits, and one relock took 1.33 µs.
-     - clock_pattern_fll: 1100 for 6 µs after lock, 3 FLL pumps, the ring out of the FLL's hold for at most 1.15 µs against 2.27, relock 0.14 µs (``python3 benches/logic.py`` on 411ae5a). The review's 100 µs runs were on the model alone and are not in the bench.
+     - clock_pattern_fll: 1100 for 6 µs after lock, 3 FLL pumps, the ring out of the FLL's hold for at most 1.15 µs against 2.27, relock 0.14 µs (``python3 benches/signoff/logic.py`` on 411ae5a). The review's 100 µs runs were on the model alone and are not in the bench.
    * - 33
      - Review of the FLL in a quiet TRACK. clock_pattern_fll counted the ring out of range at the FLL's own in-range band, and over 100 µs of 1100 its longest span reached 2.26 µs against a limit of 2.27, 2.83 µs with a small added leak, because PD bursts restart the FLL's run while the ring sits just outside the band.
      - Low, a check at its limit

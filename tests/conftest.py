@@ -1,7 +1,8 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path[:0] = [str(BENCHES / folder) for folder in ("", "signoff", "design", "plots", "sweeps")]
 
 import numpy as np
 

@@ -8,7 +8,7 @@ import pytest
 from rxbench import channel_measure as measure
 from rxbench import spice, tx
 
-CHANNEL = Path(__file__).resolve().parents[1] / "benches" / "channel.sp"
+CHANNEL = Path(__file__).resolve().parents[1] / "benches" / "decks" / "channel.sp"
 
 
 def rc_transfer(frequency, tau):

@@ -1,5 +1,5 @@
 * channel S21 between 100 ohm ports
-.include ../channel.sp
+.include channel.sp
 
 Vsourcep sourcep 0 dc 0 ac 0.5
 Vsourcen sourcen 0 dc 0 ac 0.5 180

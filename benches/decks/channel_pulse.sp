@@ -1,5 +1,5 @@
 * channel pulse response between 100 ohm ports, from the bench transmitter on txp and txn
-.include ../channel.sp
+.include channel.sp
 
 Xchannel txp txn outp outn channel
 Rloadp outp 0 50

@@ -19,7 +19,7 @@ START = 100e-12
 SHARE_20_80 = (math.acos(-0.6) - math.acos(0.6)) / math.pi
 EDGE = EDGE_20_80 / SHARE_20_80
 
-CHANNEL = Path(__file__).resolve().parents[1] / "channel.sp"
+CHANNEL = Path(__file__).resolve().parents[1] / "decks" / "channel.sp"
 
 
 def unit_interval(ppm=PPM):

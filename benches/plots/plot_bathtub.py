@@ -10,11 +10,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 from rxbench import logic_measure as measure
 from rxbench import model_build
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 PARAMETERS = ROOT / "model" / "tt.params"
 RUN = ROOT / "build" / "plots" / "bathtub"
 OUTPUT = ROOT / "doc" / "plots" / "bathtub.png"

@@ -10,7 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 import channel
 from rxbench import channel_measure as measure
 from rxbench import spice

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 from rxbench import spice
 
 I_UNIT = 4e-6

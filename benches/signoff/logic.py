@@ -10,12 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 from rxbench import logic_measure as measure
 from rxbench import model_build, pump_check, reset_test, spice
 from rxbench.logic_measure import BAND_SEARCH, FAIL, FLL, IDLE, LOCKED, RESET, TRACK, LogicMeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 PARAMETERS = ROOT / "model" / "tt.params"
 SEQUENCER = ROOT / "rtl" / "cdr_seq.sv"
 COUNTER = ROOT / "rtl" / "cdr_freq.sv"

@@ -10,7 +10,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 import lane
 import sigdet_mismatch
 from rxbench import link_params, model_build, spice
@@ -232,7 +233,7 @@ def main():
         path = args.out.resolve()
     else:
         path = folder / PARAMETER_FILE
-    origin = args.origin or f"benches/link.py {args.command} --corner {corner}"
+    origin = args.origin or f"benches/signoff/link.py {args.command} --corner {corner}"
 
     if args.command != "params":
         build_model()

@@ -10,13 +10,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 import lane
 from rxbench import link_params, model_build, ring
 from rxbench import logic_measure as measure
 from rxbench.waveform import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 PARAMETERS = model_build.CORNER_PARAMETERS
 OUTPUT = ROOT / "doc" / "plots" / "band_map.png"
 MODEL = model_build.MODEL

@@ -10,7 +10,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 from rxbench import ring
 from rxbench import spice
 

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 import sigdet
 from rxbench import mismatch, spice, tx
 from rxbench import sigdet_measure as measure
@@ -33,7 +34,7 @@ RAMP_LOW = 25e-3
 RAMP_HIGH = 115e-3
 # The detector needs a few ns near its threshold, so a fast ramp reads high. On a draft of the cell
 # at tt the ramp asserted at 65.0 mV at 0.5 mV/ns, 66.6 at 1 and 69.3 at 2, against 63.5 mV from
-# the bisection of benches/sigdet.py; on the cell as it stands, at 67.9 mV against 64.5 at tt.
+# the bisection of benches/signoff/sigdet.py; on the cell as it stands, at 67.9 mV against 64.5 at tt.
 RAMP_RATE = 0.5e6
 RAMP_HALF_PERIODS = round((RAMP_HIGH - RAMP_LOW) / RAMP_RATE / sigdet.CLOCK_HALF_PERIOD)
 TAIL = 25e-9
@@ -302,7 +303,7 @@ def main():
     parser.add_argument("--samples", type=int, help=f"outside sign-off: seeds 1 to N in place of 1 to {len(SEEDS)}")
     parser.add_argument("--nominal", action="store_true",
                         help="outside sign-off: one run of the cell without delvtrand, to set the ramp against "
-                             "the bisection of benches/sigdet.py")
+                             "the bisection of benches/signoff/sigdet.py")
     parser.add_argument("--netlist", type=Path, help="outside sign-off: cells to use instead of every cell under cells/")
     parser.add_argument("--out", type=Path, help="run folder instead of build/sigdet_mismatch/<corner and crossing>/")
     parser.add_argument("--runs", type=int, default=spice.RUNS_AT_ONCE,

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/cdr.toml"
 
 # name, corner, changes from it
@@ -22,8 +22,8 @@ CROSSINGS = [
 SIGNOFF_BENCHES = ["ctle_eye", "ctle_offset", "sigdet", "sigdet_mismatch", "sampler", "sampler_offset", "ring_bands",
                    "clock_phases"]
 DESIGN_BENCHES = {
-    "loop_blocks": "benches/loop_blocks.py",
-    "deser": "benches/deser.py",
+    "loop_blocks": "benches/design/loop_blocks.py",
+    "deser": "benches/design/deser.py",
 }
 
 

@@ -1,4 +1,4 @@
-# Generates doc/plots/ctle_eye_tt.png from the tt run of benches/ctle_eye.py (build/ctle_eye/tt).
+# Generates doc/plots/ctle_eye_tt.png from the tt run of benches/signoff/ctle_eye.py (build/ctle_eye/tt).
 
 import json
 import sys
@@ -10,10 +10,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 import ctle_eye
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 RUN = ROOT / "build" / "ctle_eye" / "tt"
 OUTPUT = ROOT / "doc" / "plots" / "ctle_eye_tt.png"
 
@@ -21,7 +22,7 @@ OUTPUT = ROOT / "doc" / "plots" / "ctle_eye_tt.png"
 def main():
     summary = RUN / "eye.json"
     if not summary.is_file():
-        sys.exit(f"plot_eye: {summary} is missing; run `python3 benches/ctle_eye.py --corner tt` first")
+        sys.exit(f"plot_eye: {summary} is missing; run `python3 benches/signoff/ctle_eye.py --corner tt` first")
     run = json.loads(summary.read_text())
     (time, difference), _ = ctle_eye.load_waveform(RUN / "eye.dat")
     ui = run["ui"]

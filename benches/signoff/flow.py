@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Flow bench: the logic through the kit's stock OpenROAD flow, with its route, slack and power."""
 
-import fcntl
-import json
 import os
 import resource
 import subprocess
@@ -10,11 +8,12 @@ import sys
 import time as clock
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 from rxbench import flow_measure as measure
 from rxbench.flow_measure import FlowMeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 FLOW = ROOT / "flow" / "flow.sh"
 
 
@@ -46,41 +45,16 @@ def run_flow(folder):
 
 
 def flow_folder():
-    """Where the flow runs. Sign-off runs this bench once a corner, because the stretch row
-    logic_energy names no corner, but the flow times its own corners, so the corners of one
-    sign-off run share one flow run beside their own folders."""
+    """The run's own folder under sign-off, build/flow alone."""
     own = os.environ.get("SIGNOFF_DIR")
-    if not own:
-        return (ROOT / "build" / "flow").resolve()
-    return Path(own).resolve().parent / "shared"
-
-
-def shared_run(folder, runner=run_flow):
-    """Run the flow in folder unless another corner's bench has, under a lock; return the run's
-    wall and CPU seconds and whether this bench ran it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    finished = folder / "finished.json"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if finished.is_file():
-            try:
-                record = json.loads(finished.read_text())
-                return float(record["wall_s"]), float(record["cpu_s"]), False
-            except (OSError, ValueError, KeyError, TypeError) as error:
-                raise FlowMeasureError(f"unreadable {finished}: {error}") from None
-        wall, cpu = runner(folder)
-        finished.write_text(json.dumps({"wall_s": wall, "cpu_s": cpu}))
-        return wall, cpu, True
+    return Path(own).resolve() if own else (ROOT / "build" / "flow").resolve()
 
 
 def main():
     folder = flow_folder()
     try:
-        if os.environ.get("SIGNOFF_DIR"):
-            wall, cpu, ran = shared_run(folder)
-        else:
-            folder.mkdir(parents=True, exist_ok=True)
-            (wall, cpu), ran = run_flow(folder), True
+        folder.mkdir(parents=True, exist_ok=True)
+        wall, cpu = run_flow(folder)
         found = measure.figures(folder)
         stages = measure.stage_times(folder)
     except FlowMeasureError as error:
@@ -99,12 +73,9 @@ def main():
     print(f"area_um2 = {found['area_um2']:.1f}")
     print(f"wall_s = {wall:.0f}")
     print(f"cpu_s = {cpu:.0f}")
-    print(f"flow_runs = {int(ran)}")
 
     print("flow: typical power with clk1g at 1000 ps, des_data toggling 0.5 a cycle, other inputs quiet",
           file=sys.stderr)
-    if not ran:
-        print(f"flow: figures of the run in {folder}, which another corner's bench ran", file=sys.stderr)
     for stage, (stage_wall, stage_cpu) in stages.items():
         print(f"flow: {stage:<24} {stage_wall:7.1f} s wall {stage_cpu:8.1f} s CPU", file=sys.stderr)
     return 0

@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "build" / "signoff" / "cdr" / "report.json"
 LIMITS = ROOT / "signoff" / "cdr.limits.toml"
 OUTPUT = ROOT / "doc" / "plots" / "wire_loads.png"

@@ -82,7 +82,7 @@ The signal detector amplifies each input after AC coupling, holds the larger out
 
 The BER estimates and the jitter tolerance assume 0.5 ps rms of random jitter at the TX, 0.25 ps rms a period in the ring, and the samplers' noise from `.noise` (1.53, 2.06 and 1.32 mV rms at tt, ss and ff). The model decides without the TX's jitter and the samplers' noise and takes a Gaussian tail of both at each data sample, so the BER is an estimate and not a count. Jitter tolerance is the largest sinusoidal jitter at 10 MHz whose estimate stays at or below 1e-12. The lane on transistors is noiseless and compares 256 bits, which proves no low error rate.
 
-The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.381 V at tt, band 4 at 0.327 V at ss and band 3 at 0.304 V at ff. pd_en rises 1.5 ns into the run, and the lane compares the 16 words that follow the first eight after it. The loop starts from an arbitrary phase, and eight words were the fewest after which the margin held within the spread of the later windows at tt, ss and ff from the model's start codes; six, as before, fell 17 mV short at tt (`doc/failures/lane-settle-acquisition.md`). Its smallest sampling margin is 168.4, 153.4 and 136.2 mV at tt, ss and ff, against 164.2, 151.8 and 146.4 mV in the model's replay of the same bits, and 165.9, 149.7 and 132.0 mV with wire_scale 2 (release run on e424174). Before the committed decks and the subcircuits it was 163.5, 149.0 and 134.0 mV. The cells' flat devices are the same, and the lane from the earlier start point at tt (band 3, 0.38074 V) on the new cells gave 163.46 mV as before; the characterisation's V/I currents now differ in the seventh digit, which moves the model's lock to 0.38081 V, and the decks write numbers an ulp apart, so the bang-bang loop takes another path. sig_det rose 2.55, 2.58 and 2.36 ns into the run and stayed high over the compared bits at every corner. The lane draws 0.164, 0.121 and 0.228 pJ/bit at tt, ss and ff, within the plan's 0.25 pJ/bit, which the project's row energy_budget now holds at every corner. The ring was scaled to three quarters of its width for it, with the same band map, and draws 1.46, 1.12 and 1.94 mW at 4 GHz (ring_bands, `doc/design.md`, Energy); the CTLE takes 1.39 mW at ff against 0.87 mW at tt, because its replica-biased tail grows as 1/rspread (`benches/ctle/design.py`).
+The transistor lane starts from the band and vcap that the logic left at lock on the model at the same corner: band 3 at 0.381 V at tt, band 4 at 0.327 V at ss and band 3 at 0.304 V at ff. pd_en rises 1.5 ns into the run, and the lane compares the 16 words that follow the first eight after it. The loop starts from an arbitrary phase, and eight words were the fewest after which the margin held within the spread of the later windows at tt, ss and ff from the model's start codes; six, as before, fell 17 mV short at tt (`doc/failures/lane-settle-acquisition.md`). Its smallest sampling margin is 168.4, 153.4 and 136.2 mV at tt, ss and ff, against 164.2, 151.8 and 146.4 mV in the model's replay of the same bits, and 165.9, 149.7 and 132.0 mV with wire_scale 2 (release run on e424174). Before the committed decks and the subcircuits it was 163.5, 149.0 and 134.0 mV. The cells' flat devices are the same, and the lane from the earlier start point at tt (band 3, 0.38074 V) on the new cells gave 163.46 mV as before; the characterisation's V/I currents now differ in the seventh digit, which moves the model's lock to 0.38081 V, and the decks write numbers an ulp apart, so the bang-bang loop takes another path. sig_det rose 2.55, 2.58 and 2.36 ns into the run and stayed high over the compared bits at every corner. The lane draws 0.164, 0.121 and 0.228 pJ/bit at tt, ss and ff, within the plan's 0.25 pJ/bit, which the project's row energy_budget now holds at every corner. The ring was scaled to three quarters of its width for it, with the same band map, and draws 1.46, 1.12 and 1.94 mW at 4 GHz (ring_bands, `doc/design.md`, Energy); the CTLE takes 1.39 mW at ff against 0.87 mW at tt, because its replica-biased tail grows as 1/rspread (`benches/design/ctle_design.py`).
 
 The loop's proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at tt, ss and ff, and R·C / T_ring is 12.8, 18.4 and 8.2 (lane bench at the lock point, parameters from transistors). The ring holds its band over temperature (`doc/design.md`), with 4.0 GHz in band 3 at tt and ff and band 4 at ss. Cold lock takes 4.76, 4.75 and 4.82 µs on the model, over the plan's 3.2 to 4.2 µs at every corner but within the 5 µs stretch row, because the model's FLL takes three windows at every corner (the model's lock log), and the lock monitor's first window takes 0.14 µs more than the 64 clean checker words it replaced. At ss the FLL once took two, for 3.45 µs. The cheaper ring table moved the point of band 4 at 0.1 V by 0.10 % at ss, and the model on this run's ss parameters with the old ring table put back locks in 3.45 µs in two windows, so the FLL's window count turns on a 0.1 % change of the ring (`doc/failures/fll-window-ring-table.md`). In the logic bench it takes three windows at tt, and three with the ss and ff gains 6.3 % off.
 
@@ -99,7 +99,7 @@ The band search, the FLL, the lock monitor, the sequencer and the PRBS7 checker 
 
 ## Plots
 
-`doc/datasheet.md` shows every plot: the channel loss, the CTLE eye at tt, the bathtub, the training trace, the band map, the wire-load margins and the jitter tolerance from 1 to 400 MHz at every corner. `make plots` makes them all from the design as it stands, and installs matplotlib when it is missing. It runs the eye bench at tt itself, and characterises ss and ff parameters into `build/plots/` for the band map and the jitter tolerance whenever a cell or a bench is newer than they are; the tt plots take the committed `model/tt.params`. The band map's ring curves come from that characterisation, whose ring part took 53 CPU s at ss against 150 for the sign-off bench `ring_bands`. The wire-load plot reads the report of a whole sign-off run (`build/signoff/cdr/report.json` and its `spec/values.csv`) and stops `make plots` with a plain message when the report is missing or any input it lists has changed since, so it runs last. The plots in the tree are those of `make plots` on c530c73, after the release run on e424174, whose report the wire-load plot read; it took 8.5 minutes with both parameter files made. The wire-load plot was drawn again from the same report by `benches/plot_wire_loads.py` as committed in 51d6d7c, which gives a count row met at 0 its own axis.
+`doc/datasheet.md` shows every plot: the channel loss, the CTLE eye at tt, the bathtub, the training trace, the band map, the wire-load margins and the jitter tolerance from 1 to 400 MHz at every corner. `make plots` makes them all from the design as it stands, and installs matplotlib when it is missing. It runs the eye bench at tt itself, and characterises ss and ff parameters into `build/plots/` for the band map and the jitter tolerance whenever a cell or a bench is newer than they are; the tt plots take the committed `model/tt.params`. The band map's ring curves come from that characterisation, whose ring part took 53 CPU s at ss against 150 for the sign-off bench `ring_bands`. The wire-load plot reads the report of a whole sign-off run (`build/signoff/cdr/report.json` and its `spec/values.csv`) and stops `make plots` with a plain message when the report is missing or any input it lists has changed since, so it runs last. The plots in the tree are those of `make plots` on c530c73, after the release run on e424174, whose report the wire-load plot read; it took 8.5 minutes with both parameter files made. The wire-load plot was drawn again from the same report by `benches/plots/plot_wire_loads.py` as committed in 51d6d7c, which gives a count row met at 0 its own axis.
 
 On 525bd22 `make plots` took 8.1 minutes (14.2 CPU minutes) with two ngspice runs at a time when it made both parameter files: 135 s for the ss parameters, 180 s for ff, 73 s for the eye bench, 91 s for the 42 jitter-tolerance runs, and seconds for the plots themselves. With the parameters up to date it takes under three minutes. At ff the jitter tolerance at 10 MHz is 17.2 UIpp, above the model's default search ceiling of 16 UIpp, which is why the sign-off row jtol_stretch reads 16.0 there. The curve is uneven below about 6 MHz, where the lock monitor bounds it (`doc/design.md`, Logic).
 
@@ -136,7 +136,7 @@ A ×2 column is wire_scale 2. Beside its characterisation the model bench runs t
 | `make lane` | the main job at the typical corner: characterises every block, trains the logic on the model, then runs the lane on transistors from the logic's band and vcap, and prints its figures |
 | `make test` | the unit tests, the model's build and the whole sign-off run, `signoff run signoff/cdr.toml` |
 
-`make lane` takes about 11 minutes at tt, nine of them in the transistor lane, which runs on one core. On 76a43b6 the model's build took 17 s and the rest 626 s on a shared machine (`benches/link.py lane --corner tt --runs 2`, the same job with two ngspice runs at once in place of four), 722 CPU seconds in all: 153 in the characterisation (79 s of wall time) and 546 in the transistor lane. The lane prints how far it has come on stderr every 5 % of its 25.65 ns, about every 26 s (`lane: 1.29 ns of 25.65 ns (5 %) after 31 s`), and the deser runs and the CTLE eye run do the same.
+`make lane` takes about 11 minutes at tt, nine of them in the transistor lane, which runs on one core. On 76a43b6 the model's build took 17 s and the rest 626 s on a shared machine (`benches/signoff/link.py lane --corner tt --runs 2`, the same job with two ngspice runs at once in place of four), 722 CPU seconds in all: 153 in the characterisation (79 s of wall time) and 546 in the transistor lane. The lane prints how far it has come on stderr every 5 % of its 25.65 ns, about every 26 s (`lane: 1.29 ns of 25.65 ns (5 %) after 31 s`), and the deser runs and the CTLE eye run do the same.
 
 `.ci/run` installs what the tests use and calls `make test`. The project needs the `signoff` command on the machine, with ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verilator 5.046, Icarus Verilog 13, Yosys with `read_slang`, and OpenROAD, OpenSTA and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` by default). The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 

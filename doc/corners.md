@@ -9,7 +9,7 @@ The locked corners pair the slow process with the hot end and the low supply (ss
 | ff_passives_high | ff | 0.735 V | -40 °C | 1.2 |
 | ss_passives_low | ss | 0.665 V | 105 °C | 0.8 |
 
-`make crossed-corners` runs them (`benches/sweeps.py crossed`). The sign-off benches run through `signoff sim signoff/cdr.toml BENCH --corner C --at NAME=VALUE` with wire_scale at 1, and the design benches of the PD, V/I and filter (`benches/loop_blocks.py`) and of the divider and deserialiser (`benches/deser.py`) run alone with `--temp`, `--vdd`, `--rspread` and `--cspread`. Every run writes its log under `build/crossed_corners/CROSSING/`, and `python3 benches/sweep_report.py crossed` makes the table below from what each bench printed. The lane and the model were not run at the crossings.
+`make crossed-corners` runs them (`benches/sweeps/sweeps.py crossed`). The sign-off benches run through `signoff sim signoff/cdr.toml BENCH --corner C --at NAME=VALUE` with wire_scale at 1, and the design benches of the PD, V/I and filter (`benches/design/loop_blocks.py`) and of the divider and deserialiser (`benches/design/deser.py`) run alone with `--temp`, `--vdd`, `--rspread` and `--cspread`. Every run writes its log under `build/crossed_corners/CROSSING/`, and `python3 benches/sweeps/sweep_report.py crossed` makes the table below from what each bench printed. The lane and the model were not run at the crossings.
 
 ## Results
 
@@ -17,7 +17,7 @@ Figures as each bench printed them, in its own units (`build/crossed_corners/`).
 
 ring_bands, clock_phases and the deser bench ran on the ring of the energy change (6b2202f) with the benches of 80f9225; the others ran on the same cells before it, since the ring is in none of them.
 
-The signal detector's rows, and those of its mismatch bench, ran again on the detector of 1d56164 (`python3 benches/sweeps.py crossed --bench sigdet sigdet_mismatch`); amplitude_1010_mv is the 1010 pattern's peak at the detector's input through the channel, and highest_die_1010_threshold_mv the 1010 threshold of the die with the highest 1100 threshold of the 20, on a ramped 8 GHz sine.
+The signal detector's rows, and those of its mismatch bench, ran again on the detector of 1d56164 (`python3 benches/sweeps/sweeps.py crossed --bench sigdet sigdet_mismatch`); amplitude_1010_mv is the 1010 pattern's peak at the detector's input through the channel, and highest_die_1010_threshold_mv the 1010 threshold of the die with the highest 1100 threshold of the 20, on a ramped 8 GHz sine.
 
 | Bench | Figure | ss_cold | ff_hot_low_supply | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|

@@ -8,7 +8,7 @@ The lane takes 16 Gb/s NRZ from the pads and gives a 16-bit word at 1 GHz, which
 |---|---|---|
 | cdr_bias | ibias vdd vss nbias pbias vcm | Mirrors the bench's 20 µA into 4 µA-a-fin NMOS and PMOS diodes, and gives vcm = 0.65 vdd from a divider |
 | cdr_term | padp padn vcm vss | 2 × 50 Ω to vcm, with 2 pF on vcm |
-| cdr_ctle | inp inn outp outn nbias vdd vss | One source-degenerated stage with 300 Ω loads. Its tail copies a replica of the load resistor, so the output common mode holds at 0.525 to 0.527 V at tt, ss and ff (`benches/ctle/design.py`, transistors). Each input reaches its gate through 0.5 pF with 80 kΩ to a 0.65 vdd divider, a high-pass at about 4 MHz that takes a DC shift at the pads out ahead of the pair (below). nbias is not used |
+| cdr_ctle | inp inn outp outn nbias vdd vss | One source-degenerated stage with 300 Ω loads. Its tail copies a replica of the load resistor, so the output common mode holds at 0.525 to 0.527 V at tt, ss and ff (`benches/design/ctle_design.py`, transistors). Each input reaches its gate through 0.5 pF with 80 kΩ to a 0.65 vdd divider, a high-pass at about 4 MHz that takes a DC shift at the pads out ahead of the pair (below). nbias is not used |
 | cdr_sigdet | inp inn nbias vdd vss sd | Signal detector on the CTLE output. Each input is AC-coupled (4 fF, 1 MΩ) onto a weak-inversion amplifier, whose outputs a source-follower peak rectifier holds. A replica of the amplifier and rectifier, driven by a DC reference taken from vdd by a resistor divider, sets the threshold, and a comparator with a second stage that trips where its two branches meet decides. A switch in the divider gives the hysteresis |
 | cdr_sampler | inp inn clk outp outn vdd vss | StrongARM with a 40-fin input pair and a NAND SR latch |
 | cdr_ring | vctrl band0 band1 band2 ph0..ph7 nbias vdd vss | Current-starved pseudo-differential ring with skip and keeper inverters. The starving current is mirrored from nbias and scaled by three band stages, and vctrl trims it |
@@ -27,13 +27,13 @@ The lane bench holds the FLL pumps off and vctrl_rst low, and starts from the lo
 
 ## Temperature
 
-The logic trains the band at one temperature and keeps it while the module warms or cools by up to 145 °C, so at a fixed band and vctrl the ring must stay within what vctrl can correct. A starved ring runs faster hot at a fixed current, and the first ring, whose current was all mirrored from the bench's 20 µA, ran 15 to 28 % faster at 105 °C than at -40 °C. Three quarters of the control current now come from a Vsg/R reference inside the ring: a 20-fin PMOS below threshold holds its Vsg across 20 kΩ, and that Vsg falls by 0.09 V over the range, so the reference current falls by about 30 %. The last quarter still comes from nbias. The whole current falls to about 0.81 of its cold value at 105 °C, which holds the ring within 2.4 to 3.2 % at vdd/2 over the range, and ring_bands prints held_band_error_pct of 0 % at tt, ss and ff (`python3 benches/ring_bands.py --corner C`, transistors, `doc/failures/ring-held-band.md`). A one-fin start-up device takes the reference out of its zero-current state.
+The logic trains the band at one temperature and keeps it while the module warms or cools by up to 145 °C, so at a fixed band and vctrl the ring must stay within what vctrl can correct. A starved ring runs faster hot at a fixed current, and the first ring, whose current was all mirrored from the bench's 20 µA, ran 15 to 28 % faster at 105 °C than at -40 °C. Three quarters of the control current now come from a Vsg/R reference inside the ring: a 20-fin PMOS below threshold holds its Vsg across 20 kΩ, and that Vsg falls by 0.09 V over the range, so the reference current falls by about 30 %. The last quarter still comes from nbias. The whole current falls to about 0.81 of its cold value at 105 °C, which holds the ring within 2.4 to 3.2 % at vdd/2 over the range, and ring_bands prints held_band_error_pct of 0 % at tt, ss and ff (`python3 benches/signoff/ring_bands.py --corner C`, transistors, `doc/failures/ring-held-band.md`). A one-fin start-up device takes the reference out of its zero-current state.
 
 At 25 °C and tt the current is 146 µA as before, so the tt band map, and with it the FLL's curve constants and `model/tt.params`, did not move by more than 0.1 %. The current now scales with 1/rspread, so 4.0 GHz sits in band 4 at ss and band 3 at tt and ff.
 
 ## Energy
 
-The plan's budget is 0.25 pJ/bit for the analog lane at every corner. With the signal detector and the input high-pass in, the lane drew 0.264 pJ/bit at ff, where the ring took 2.54 mW at 4 GHz and the CTLE 1.39 mW. The ring's power rises almost linearly with its frequency (0.53 mW/GHz at ff), so nearly all of it charges the ring's own devices and gate loads. We scaled every stage of the ring to three quarters (72-fin starving devices and switches, 54-fin skip and 36-fin keeper devices) and its gate loads from 192 to 140 fins, which keeps the clock buffers' fixed input in the same share of each node, and halved the two bias legs that set the starving gates (24-fin diodes at half the current, the same gate voltages). The band map moved by less than 0.05 % at tt, ss and ff, so the FLL's curve constants hold. At 4 GHz the ring now draws 1.46, 1.12 and 1.94 mW at tt, ss and ff (ring_bands), and the lane at ff draws 0.226 pJ/bit (`python3 benches/link.py lane --corner ff`, transistors, 0 errors in 256 bits).
+The plan's budget is 0.25 pJ/bit for the analog lane at every corner. With the signal detector and the input high-pass in, the lane drew 0.264 pJ/bit at ff, where the ring took 2.54 mW at 4 GHz and the CTLE 1.39 mW. The ring's power rises almost linearly with its frequency (0.53 mW/GHz at ff), so nearly all of it charges the ring's own devices and gate loads. We scaled every stage of the ring to three quarters (72-fin starving devices and switches, 54-fin skip and 36-fin keeper devices) and its gate loads from 192 to 140 fins, which keeps the clock buffers' fixed input in the same share of each node, and halved the two bias legs that set the starving gates (24-fin diodes at half the current, the same gate voltages). The band map moved by less than 0.05 % at tt, ss and ff, so the FLL's curve constants hold. At 4 GHz the ring now draws 1.46, 1.12 and 1.94 mW at tt, ss and ff (ring_bands), and the lane at ff draws 0.226 pJ/bit (`python3 benches/signoff/link.py lane --corner ff`, transistors, 0 errors in 256 bits).
 
 The smaller devices carry more mismatch. Phase spacing over the twelve seeds grew from 3.17, 2.66 and 3.61 ps to 3.39, 2.97 and 3.98 ps at tt, ss and ff (clock_phases, against 5 ps), and the seeds' rings at the nominal setting now spread from 3.19 to 5.29 GHz at ff, which the band search and the loop take out. The ring's random jitter, which the model takes from a phase-noise figure of merit, rises from 0.2 to 0.25 ps rms a period.
 
@@ -41,7 +41,7 @@ The smaller devices carry more mismatch. Phase spacing over the twelve seeds gre
 
 After a static idle the module's coupling capacitors hold the level that the host left, and the data resume shifted by up to about 0.2 V at the pads. The CTLE takes that shift out ahead of its input pair: each pad drives its gate through 0.5 pF, with 80 kΩ to a 0.65 vdd divider, a high-pass of 41 ns at tt (60 ns at ss and 26 ns at ff) with no DC residue. A shift that reached the pair would turn one side nearly off (`doc/failures/ctle-offset-output-side.md`). The ctle_offset bench holds the recovery from a 200 mV shift to 200 ns and the wander that PRBS7's own low-frequency content causes to 20 mV, and the link model carries the high-pass as offset_tau and offset_gain behind the coupling capacitors.
 
-The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled (4 fF into 1 MΩ, 5.3 ns) onto an NMOS pair at 0.2 µA a fin with 1.5 kΩ of degeneration and 25 kΩ loads, a gain near 3.3 with a pole near 5 GHz, and two source followers onto a held node take the larger of its outputs, so vsig follows the peak amplitude. A replica of the amplifier, with its resistors scaled to 64/24 of the current, and of the followers is driven by a DC difference of 29 mV that a resistor divider takes from vdd, and a comparator decides whether vsig is above the replica's vrep. A peak rectifier reads an amplifier's offset as amplitude, which is why the amplifiers' tails are resistors. The replica's offset goes into the threshold at about twice, and mismatch on its pair alone gave 5.4 mV of the 9.3 mV spread at tt (design runs alone on the cell before, transistors), so the pair has 128 fins at half the signal pair's density, with its tail resistor raised to hold the current; the comparator's pair has 512 fins. The comparator's first stage has a mirror load whose output trips an inverter far from balance, so a second stage compares that output with a copy of the diode side and trips where they meet. The replica's follower runs at 0.73 of the signal side's density, a term of nUt ln 1.375 that grows with temperature, sized so that the nominal threshold at tt reads the same at -40 and 105 °C (66.0 and 65.6 mV on the mismatch bench's ramp, `python3 benches/sigdet_mismatch.py --nominal --corner tt --temp T` on 1d56164, transistors). The threshold is 64.5, 60.5 and 69.5 mV at tt, ss and ff, mostly from the supply, and a PMOS switch shorts 11.8 kΩ of the divider while sd is high, 11 to 17 mV of hysteresis (sigdet bench in the CI run on 1d56164, transistors). Over the specification's mismatch the threshold is 65.1 ± 7.9, 60.1 ± 8.7 and 69.3 ± 8.0 mV (one sigma; sigdet_mismatch, same run), and over four crossed corners mean - 3 sigma stays at 33.0 mV or more (`doc/corners.md`). The detector is not clocked, so patterns whose period divides the ring's (1010, 1100) assert it like any data, within 3.3 ns (same run; `python3 benches/sigdet.py --corner C`, transistors), but its amplifier's pole makes 1010 need about 1.6 times the amplitude of 1100, which leaves a high-threshold die short of a 1010 from silence at ss with the passives at 0.8 (`doc/design_review.rst`, row 27). sd drives the logic's synchroniser through 1 fF of route, and the logic enables the PD only while sig_det is high.
+The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled (4 fF into 1 MΩ, 5.3 ns) onto an NMOS pair at 0.2 µA a fin with 1.5 kΩ of degeneration and 25 kΩ loads, a gain near 3.3 with a pole near 5 GHz, and two source followers onto a held node take the larger of its outputs, so vsig follows the peak amplitude. A replica of the amplifier, with its resistors scaled to 64/24 of the current, and of the followers is driven by a DC difference of 29 mV that a resistor divider takes from vdd, and a comparator decides whether vsig is above the replica's vrep. A peak rectifier reads an amplifier's offset as amplitude, which is why the amplifiers' tails are resistors. The replica's offset goes into the threshold at about twice, and mismatch on its pair alone gave 5.4 mV of the 9.3 mV spread at tt (design runs alone on the cell before, transistors), so the pair has 128 fins at half the signal pair's density, with its tail resistor raised to hold the current; the comparator's pair has 512 fins. The comparator's first stage has a mirror load whose output trips an inverter far from balance, so a second stage compares that output with a copy of the diode side and trips where they meet. The replica's follower runs at 0.73 of the signal side's density, a term of nUt ln 1.375 that grows with temperature, sized so that the nominal threshold at tt reads the same at -40 and 105 °C (66.0 and 65.6 mV on the mismatch bench's ramp, `python3 benches/signoff/sigdet_mismatch.py --nominal --corner tt --temp T` on 1d56164, transistors). The threshold is 64.5, 60.5 and 69.5 mV at tt, ss and ff, mostly from the supply, and a PMOS switch shorts 11.8 kΩ of the divider while sd is high, 11 to 17 mV of hysteresis (sigdet bench in the CI run on 1d56164, transistors). Over the specification's mismatch the threshold is 65.1 ± 7.9, 60.1 ± 8.7 and 69.3 ± 8.0 mV (one sigma; sigdet_mismatch, same run), and over four crossed corners mean - 3 sigma stays at 33.0 mV or more (`doc/corners.md`). The detector is not clocked, so patterns whose period divides the ring's (1010, 1100) assert it like any data, within 3.3 ns (same run; `python3 benches/signoff/sigdet.py --corner C`, transistors), but its amplifier's pole makes 1010 need about 1.6 times the amplitude of 1100, which leaves a high-threshold die short of a 1010 from silence at ss with the passives at 0.8 (`doc/design_review.rst`, row 27). sd drives the logic's synchroniser through 1 fF of route, and the logic enables the PD only while sig_det is high.
 
 ## Logic
 
@@ -83,6 +83,6 @@ The logic goes through the kit's stock OpenROAD flow on asap7 LVT (`flow/flow.sh
 
 ## Link model
 
-The model in `model/` runs the lane bit by bit around the Verilated `cdr_logic`, from event to event (ring phases, sampler decisions, clk1g and reference edges). Its stages follow the signal path, and `model/README.md` gives the equation of each. Every parameter comes from the transistor blocks at the same corner (`benches/link.py`, which writes `model.params`): the pulse response of channel, pads, termination and CTLE with the samplers as load, the low-frequency gain and the coupling capacitors' time constant, eight seeded sampler offsets, the samplers' noise, regeneration time constant and delay, the ring's f(band, vctrl) from a p = n start with the lane's loads, the V/I's currents against vctrl with their signs, the filter and the PD's delay. Two are stated rather than measured: the ring's random jitter (0.25 ps rms a period, from a phase-noise figure of merit of -155 dBc/Hz at the ring's 1.56 mW) and the TX's random jitter (0.5 ps rms). The signal detector's threshold and delays come from its own bench.
+The model in `model/` runs the lane bit by bit around the Verilated `cdr_logic`, from event to event (ring phases, sampler decisions, clk1g and reference edges). Its stages follow the signal path, and `model/README.md` gives the equation of each. Every parameter comes from the transistor blocks at the same corner (`benches/signoff/link.py`, which writes `model.params`): the pulse response of channel, pads, termination and CTLE with the samplers as load, the low-frequency gain and the coupling capacitors' time constant, eight seeded sampler offsets, the samplers' noise, regeneration time constant and delay, the ring's f(band, vctrl) from a p = n start with the lane's loads, the V/I's currents against vctrl with their signs, the filter and the PD's delay. Two are stated rather than measured: the ring's random jitter (0.25 ps rms a period, from a phase-noise figure of merit of -155 dBc/Hz at the ring's 1.56 mW) and the TX's random jitter (0.5 ps rms). The signal detector's threshold and delays come from its own bench.
 
 The transistor lane starts from the band and the integrator's voltage (vcap, with vctrl equal to it) that the logic left at lock on the model at the same corner, holds pd_en low for 1.5 ns while the ring starts, and compares its sampling margin with the model's replay of the same bits, ppm and start with offsets, noise and random jitter off.

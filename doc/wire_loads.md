@@ -4,7 +4,7 @@ Nothing analog is drawn on ASAP7, so every local net carries an estimated 0.15 f
 
 ## Runs
 
-The lane figures, and the ring and phase-spacing figures marked (CI), come from the CI run of `.ci/run` on a clean clone of 80f9225, whose sign-off run holds the lane at every corner with wire_scale 1 and, for the stretch row lane_prbs_wire2x, with wire_scale 2. Every other figure comes from `make wire-loads` (`benches/sweeps.py wires`), which runs each sign-off bench alone at one corner and one wire scale with `signoff sim signoff/cdr.toml BENCH --corner C --at wire_scale=S`, and `python3 benches/sweep_report.py wires` makes the table from what each bench printed in `build/wire_loads/`. The phase spacing at tt and ff with wire_scale 2 ran on the ring of the energy change (6b2202f); the CTLE, signal detector, sampler and offset figures ran before it, on the same cells, since the ring is in none of those benches. The model's rows (relock, cold lock, jitter tolerance) take their parameters from the same characterisation and are not repeated here.
+The lane figures, and the ring and phase-spacing figures marked (CI), come from the CI run of `.ci/run` on a clean clone of 80f9225, whose sign-off run holds the lane at every corner with wire_scale 1 and, for the stretch row lane_prbs_wire2x, with wire_scale 2. Every other figure comes from `make wire-loads` (`benches/sweeps/sweeps.py wires`), which runs each sign-off bench alone at one corner and one wire scale with `signoff sim signoff/cdr.toml BENCH --corner C --at wire_scale=S`, and `python3 benches/sweeps/sweep_report.py wires` makes the table from what each bench printed in `build/wire_loads/`. The phase spacing at tt and ff with wire_scale 2 ran on the ring of the energy change (6b2202f); the CTLE, signal detector, sampler and offset figures ran before it, on the same cells, since the ring is in none of those benches. The model's rows (relock, cold lock, jitter tolerance) take their parameters from the same characterisation and are not repeated here.
 
 ## Results
 

@@ -1,6 +1,6 @@
 # Lane: the sampling margin follows the time grid
 
-We wanted every solver setting of the lane to leave its figures alone: no errors, the same bits compared, the margin within 1 mV and the energy within 1 %. Driving the transmitter's legs from B sources with the same PWL corners took the breakpoints out and cut the CPU by 2.5 times, but the margin moved by more than 1 mV. These are whole runs at tt from band 3 and vcap 0.3811 V (`benches/lane.py --start 3 0.3811`, transistors, pd_en released at 1.5 ns).
+We wanted every solver setting of the lane to leave its figures alone: no errors, the same bits compared, the margin within 1 mV and the energy within 1 %. Driving the transmitter's legs from B sources with the same PWL corners took the breakpoints out and cut the CPU by 2.5 times, but the margin moved by more than 1 mV. These are whole runs at tt from band 3 and vcap 0.3811 V (`benches/signoff/lane.py --start 3 0.3811`, transistors, pd_en released at 1.5 ns).
 
 | Run | Errors | Bits | Energy (pJ/bit) | Margin (mV) | Final vctrl (V) |
 |---|---|---|---|---|---|

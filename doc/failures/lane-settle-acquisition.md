@@ -1,6 +1,6 @@
 # Lane: compared words that began before the loop had acquired
 
-We wanted to compare the lane's words sooner after pd_en and so shorten the run. We ran the lane at tt, ss and ff from the model's start codes (band 3 at 0.3811 V, band 4 at 0.326 V, band 3 at 0.305 V; `benches/lane.py --start`, transistors, six settle words as before) and measured the sixteen compared words after every settle that the runs held (`--windows`). A second run at each corner started 0.2 mV higher, or at 0.38087 V at tt, the model's lock with `model/tt.params`, and ran three words longer; a third at tt ran to 35 ns.
+We wanted to compare the lane's words sooner after pd_en and so shorten the run. We ran the lane at tt, ss and ff from the model's start codes (band 3 at 0.3811 V, band 4 at 0.326 V, band 3 at 0.305 V; `benches/signoff/lane.py --start`, transistors, six settle words as before) and measured the sixteen compared words after every settle that the runs held (`--windows`). A second run at each corner started 0.2 mV higher, or at 0.38087 V at tt, the model's lock with `model/tt.params`, and ran three words longer; a third at tt ran to 35 ns.
 
 | Settle words | tt, 0.3811 V | tt, 0.38087 V | ss, 0.326 V | ss, 0.3262 V | ff, 0.305 V | ff, 0.3052 V |
 |---|---|---|---|---|---|---|

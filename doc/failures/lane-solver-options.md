@@ -1,6 +1,6 @@
 # Lane: solver options that saved nothing
 
-We looked for CPU to save in the lane outside its simulated time, on the first 3 ns at ss and ff (`benches/lane.py --slice` decks edited by hand, transistors, from band 4 at 0.326 V and band 3 at 0.305 V).
+We looked for CPU to save in the lane outside its simulated time, on the first 3 ns at ss and ff (`benches/signoff/lane.py --slice` decks edited by hand, transistors, from band 4 at 0.326 V and band 3 at 0.305 V).
 
 ngspice's `rusage all` showed where the time goes. Every step sat at the 1 ps limit with none rejected, each step took 3.1 Newton iterations at ss and 3.6 at ff, and loading the devices took 90 % of the run, about 17 ms an iteration for the 1320 BSIM-CMG devices. The matrix factor and solve took under 5 %.
 

@@ -1,6 +1,6 @@
 # Lane: time steps above 1 ps
 
-With the transmitter's breakpoints gone, every step of the lane at tt sat at the 1 ps limit of its `.tran`, so the truncation error would have allowed longer ones. We tried raising the limit on the first 3 ns of the lane at tt (`benches/lane.py --slice`, decks edited by hand, transistors).
+With the transmitter's breakpoints gone, every step of the lane at tt sat at the 1 ps limit of its `.tran`, so the truncation error would have allowed longer ones. We tried raising the limit on the first 3 ns of the lane at tt (`benches/signoff/lane.py --slice`, decks edited by hand, transistors).
 
 | Limit and method | Result |
 |---|---|

@@ -6,4 +6,4 @@ The ring, sixteen buffers and eight samplers make about 330 BSIM-CMG devices. At
 
 We now start every run from a travelling wave (ph0, ph5, ph6 and ph7 high, the others low), which is a state of the running ring, where p = n is the latch that the skip inverters must break. The ring then runs at its final period from its first cycle. With seed 1 at tt, the spacing errors from 0.2 ns on matched those from 1.4 ns on within 0.003 ps, so a spacing run averages two cycles from 0.2 ns on and ends near 0.9 ns. The start from p = n stays ring_bands' check.
 
-The band search runs the ring and buffers without the samplers, which moved the period by 0.003 % at tt. With twelve seeds a corner took 200 to 291 CPU seconds on today's ring (`python3 benches/clock_phases.py --corner tt`, `ss` and `ff`).
+The band search runs the ring and buffers without the samplers, which moved the period by 0.003 % at tt. With twelve seeds a corner took 200 to 291 CPU seconds on today's ring (`python3 benches/signoff/clock_phases.py --corner tt`, `ss` and `ff`).

@@ -17,8 +17,8 @@ The lane's loop brings every ring to 4 GHz, so the bench now retunes each seed b
 | ss | 3.44 ps | 3.27 ps |
 | ff | 4.51 ps | 3.63 ps |
 
-Both columns come from `python3 benches/clock_phases.py --corner CORNER` on today's ring, the first with the bench before the retune.
+Both columns come from `python3 benches/signoff/clock_phases.py --corner CORNER` on today's ring, the first with the bench before the retune.
 
 ## A retune that lands in another band
 
-With the ring at three quarters of its first width and its bias legs halved (energy budget), seed 4 at ff was retuned from 3.58 GHz at the nominal setting to band 4, where it ran at 3.37 GHz, 16 % slow, and its spacing run ended before its cycles did. Each band switches in mirrors of its own, with their own mismatch, so a seed's frequency ratio at the nominal band does not carry over to every other band. The bench now runs each seed once more at its chosen band and vctrl without the samplers, and moves vctrl along the band (the scaled band line first, then the secant through the seed's own runs) until the seed is within 0.5 % of the nominal ring, at most twice. At ff the twelve seeds then ran within 3.976 to 4.010 GHz with the samplers, ten of them after a step of vctrl and two of those after a second (`python3 benches/clock_phases.py --corner ff`).
+With the ring at three quarters of its first width and its bias legs halved (energy budget), seed 4 at ff was retuned from 3.58 GHz at the nominal setting to band 4, where it ran at 3.37 GHz, 16 % slow, and its spacing run ended before its cycles did. Each band switches in mirrors of its own, with their own mismatch, so a seed's frequency ratio at the nominal band does not carry over to every other band. The bench now runs each seed once more at its chosen band and vctrl without the samplers, and moves vctrl along the band (the scaled band line first, then the secant through the seed's own runs) until the seed is within 0.5 % of the nominal ring, at most twice. At ff the twelve seeds then ran within 3.976 to 4.010 GHz with the samplers, ten of them after a step of vctrl and two of those after a second (`python3 benches/signoff/clock_phases.py --corner ff`).

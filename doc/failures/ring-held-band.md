@@ -22,7 +22,7 @@ We did not widen the control range instead, because the temperature coefficient 
 
 ## Results
 
-`python3 benches/ring_bands.py --corner tt` (then `ss` and `ff`), transistors, before and after the fix. held_drift_pct is the signed change of the band that moves most, from -40 °C to 105 °C at vdd/2. The runs before the fix do not print it, so we took it with `ring.drift_pct` from the held tables that they wrote.
+`python3 benches/signoff/ring_bands.py --corner tt` (then `ss` and `ff`), transistors, before and after the fix. held_drift_pct is the signed change of the band that moves most, from -40 °C to 105 °C at vdd/2. The runs before the fix do not print it, so we took it with `ring.drift_pct` from the held tables that they wrote.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@ The sequencer entered LOCKED once the PRBS7 checker had seen 64 clean words, and
 
 Lock now reads only the loop. While the PD runs, the frequency counter times the ring against the reference on short monitor windows: TRACK enters LOCKED on a 32-tick window within 2 half counts, and LOCKED goes back to the FLL on a 64-tick window more than 2 half counts off. Repeated words end LOCKED, a clock pattern's at once and any other after 16 words, which keeps a stuck data path failing and a host's clock pattern in TRACK with the FLL holding the ring. The checker stays a test feature, and the control register's checker_lock bit makes it a criterion again for a bench that sends PRBS7. The model counts errors against the bits the TX sent, aligned by correlation, so a lock time means the same on every pattern. On the same run the lane now stays locked through the switch, and 1 ms of PRBS31 at +200 and -200 ppm after lock keeps 0 bit errors in 16.0 million bits each, with no drop of the lock flag (the model bench at tt in the CI run on 26ec910, model).
 
-The monitor first sent a far LOCKED back to TRACK. With the ring pushed 0.5 % off and deaf to vctrl (`--ring-push`), LOCKED fell after 0.40 µs and came back (logic bench, design run on the model before 7c75ab4): on a 32-tick window 0.5 % is 2.6 half counts, which can read near. LOCKED that reads far now goes to the FLL, so a ring that was found far is measured again on a 128-tick window before TRACK, and the pushed lane ends in FAIL once the FLL sees vctrl at a rail (logic bench case lost_phase, `python3 benches/logic.py` on d4fc29e, model).
+The monitor first sent a far LOCKED back to TRACK. With the ring pushed 0.5 % off and deaf to vctrl (`--ring-push`), LOCKED fell after 0.40 µs and came back (logic bench, design run on the model before 7c75ab4): on a 32-tick window 0.5 % is 2.6 half counts, which can read near. LOCKED that reads far now goes to the FLL, so a ring that was found far is measured again on a 128-tick window before TRACK, and the pushed lane ends in FAIL once the FLL sees vctrl at a rail (logic bench case lost_phase, `python3 benches/signoff/logic.py` on d4fc29e, model).
 
 A review of the monitor found three more faults, now fixed (`doc/design_review.rst`, rows 37 to 39). A window measured in LOCKED could end just after repeated words had sent the lane to TRACK, and its verdict put the lane back in LOCKED for 64 ns (4 of 121 hold starts on an Icarus bench); a verdict now counts only for a window that the present state asked for, and `benches/logic/repeat_tb.sv` sweeps the hold's start across a window. A ring pushed 0.3 % off held LOCKED for good, because far needed more than 3 half counts, and with 1010 after lock 353 bits arrived in error while lock was still set, because LOCKED waited 64 repeated words. Far is now more than 2 half counts, and a clock pattern ends LOCKED at once.
 

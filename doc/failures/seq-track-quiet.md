@@ -1,6 +1,6 @@
 # Sequencer: a host's clock pattern used up the TRACK attempts
 
-The logic bench's case pattern_change locks on PRBS7 and then has the host send 1010 and then 1100 before PRBS7 again. sig_det stayed high throughout, as the detector is not clocked. But the PRBS7 checker flags every word of those patterns, so after eight errored words LOCKED fell to TRACK, and two equal successive words raise quiet, which holds pd_en low. A TRACK attempt aged while sig_det was high, so with 1010 from 8 µs, 1100 from 13 µs and PRBS7 from 20 µs the sequencer went TRACK, FLL, TRACK, FLL, TRACK and FAIL at 18.58 µs, and stayed in FAIL with cal_fail set once PRBS7 came back (`python3 benches/logic.py`, on the model at tt).
+The logic bench's case pattern_change locks on PRBS7 and then has the host send 1010 and then 1100 before PRBS7 again. sig_det stayed high throughout, as the detector is not clocked. But the PRBS7 checker flags every word of those patterns, so after eight errored words LOCKED fell to TRACK, and two equal successive words raise quiet, which holds pd_en low. A TRACK attempt aged while sig_det was high, so with 1010 from 8 µs, 1100 from 13 µs and PRBS7 from 20 µs the sequencer went TRACK, FLL, TRACK, FLL, TRACK and FAIL at 18.58 µs, and stayed in FAIL with cal_fail set once PRBS7 came back (`python3 benches/signoff/logic.py`, on the model at tt).
 
 A TRACK attempt now ages only while sig_det is high and the words are not quiet. With that the lane leaves LOCKED for TRACK at 8.06 µs, stays in TRACK through both patterns and locks again 0.14 µs after PRBS7 resumes. The case checks that sig_det has one edge, that the logic never enters IDLE or FAIL, and that it locks within 2 µs of PRBS7.
 
