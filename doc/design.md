@@ -23,7 +23,7 @@ The lane takes 16 Gb/s NRZ from the pads and gives a 16-bit word at 1 GHz, which
 
 An up decision sources 4 µA into vctrl and a down decision sinks it. Through the 1 kΩ resistor each unit moves vctrl by 4 µA × 1 kΩ = 4 mV while it flows, which at the ring's 2.25 GHz/V at tt (ring_bands, transistors) is a proportional step of about 9 MHz, 0.2 % a decision. The 3.2 pF integrates the same current. The PD has no clock, so for part of each ring cycle a slice sees inputs from two cycles. On random data the up and down parts of that window cancel when data and edge samplers resolve equally fast.
 
-The lane bench holds the FLL pumps off and vctrl_rst low, and starts from the logic's codes on the model (below).
+The lane bench holds the FLL pumps off and vctrl_rst low, and starts from the logic's codes on the model (below). The proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at tt, ss and ff at the lock point, and R·C / T_ring is 12.8, 18.4 and 8.2 (lane bench in the release run on e424174, parameters from transistors).
 
 ## Temperature
 
@@ -42,6 +42,10 @@ The smaller devices carry more mismatch. Phase spacing over the twelve seeds gre
 After a static idle the module's coupling capacitors hold the level that the host left, and the data resume shifted by up to about 0.2 V at the pads. The CTLE takes that shift out ahead of its input pair: each pad drives its gate through 0.5 pF, with 80 kΩ to a 0.65 vdd divider, a high-pass of 41 ns at tt (60 ns at ss and 26 ns at ff) with no DC residue. A shift that reached the pair would turn one side nearly off (`doc/failures/ctle-offset-output-side.md`). The ctle_offset bench holds the recovery from a 200 mV shift to 200 ns and the wander that PRBS7's own low-frequency content causes to 20 mV, and the link model carries the high-pass as offset_tau and offset_gain behind the coupling capacitors.
 
 The signal detector sits on the CTLE output beside the samplers. Each input is AC-coupled (4 fF into 1 MΩ, 5.3 ns) onto an NMOS pair at 0.2 µA a fin with 1.5 kΩ of degeneration and 25 kΩ loads, a gain near 3.3 with a pole near 5 GHz, and two source followers onto a held node take the larger of its outputs, so vsig follows the peak amplitude. A replica of the amplifier, with its resistors scaled to 64/24 of the current, and of the followers is driven by a DC difference of 29 mV that a resistor divider takes from vdd, and a comparator decides whether vsig is above the replica's vrep. A peak rectifier reads an amplifier's offset as amplitude, which is why the amplifiers' tails are resistors. The replica's offset goes into the threshold at about twice, and mismatch on its pair alone gave 5.4 mV of the 9.3 mV spread at tt (design runs alone on the cell before, transistors), so the pair has 128 fins at half the signal pair's density, with its tail resistor raised to hold the current; the comparator's pair has 512 fins. The comparator's first stage has a mirror load whose output trips an inverter far from balance, so a second stage compares that output with a copy of the diode side and trips where they meet. The replica's follower runs at 0.73 of the signal side's density, a term of nUt ln 1.375 that grows with temperature, sized so that the nominal threshold at tt reads the same at -40 and 105 °C (66.0 and 65.6 mV on the mismatch bench's ramp, `python3 benches/signoff/sigdet_mismatch.py --nominal --corner tt --temp T` on 1d56164, transistors). The threshold is 64.5, 60.5 and 69.5 mV at tt, ss and ff, mostly from the supply, and a PMOS switch shorts 11.8 kΩ of the divider while sd is high, 11 to 17 mV of hysteresis (sigdet bench in the CI run on 1d56164, transistors). Over the specification's mismatch the threshold is 65.1 ± 7.9, 60.1 ± 8.7 and 69.3 ± 8.0 mV (one sigma; sigdet_mismatch, same run), and over four crossed corners mean - 3 sigma stays at 33.0 mV or more (`doc/corners.md`). The detector is not clocked, so patterns whose period divides the ring's (1010, 1100) assert it like any data, within 3.3 ns (same run; `python3 benches/signoff/sigdet.py --corner C`, transistors), but its amplifier's pole makes 1010 need about 1.6 times the amplitude of 1100, which leaves a high-threshold die short of a 1010 from silence at ss with the passives at 0.8 (`doc/design_review.rst`, row 27). sd drives the logic's synchroniser through 1 fF of route, and the logic enables the PD only while sig_det is high.
+
+Over the specification's mismatch (delvtrand of 15 mV/sqrt(nfin) on every device, 20 seeds, one slow 1100 ramp a die with the path's noise) no die asserts while silent or fails to assert or release at any of the three corners (sigdet_mismatch in the release run on e424174). Its ramp reads about 3 mV above the sigdet bench's bisection on the nominal cell. The die with the highest threshold asserts on a ramped 8 GHz sine at 131.8, 127.2 and 131.2 mV at tt, ss and ff, against 198, 187 and 171 mV of 1010 at the detector's input through the channel. A review had found the window short at a crossed corner (mean - 3 sigma 28.3 mV at ss with -40 °C), and with the wider replica and comparator pairs it is 33.0 mV there. Still open are the threshold's supply term, the power at ff with 105 °C, and a high-threshold die at ss with the passives at 0.8 that needs 113 mV of 1010 where the channel brings 100 mV (`doc/design_review.rst`, rows 23, 27 and 28).
+
+Each die of the sampler offset bench starts from a 2 ns ramp of every supply from zero, with the clock held low for 0.5 ns more. The detector's mismatch dies still start from a `.nodeset` of the nominal cell's silent state, and the phase-spacing dies from `.ic` on the ring's phases, which `signoff/pending` lists.
 
 ## Logic
 
@@ -81,8 +85,22 @@ Repeated words end LOCKED too: a clock pattern's (1010 or 1100, repeating every 
 
 The logic goes through the kit's stock OpenROAD flow on asap7 LVT (`flow/flow.sh`, run by `make flow` and by sign-off's flow bench). Synthesis is at the slow corner, and timing repair and the report at the slow and the fast corner, each corner on its own in the report. clk1g is constrained at 455 ps, a quarter of the ring's 8.8 GHz limit, because band search and band override run the logic from whatever band the ring is in, and ref_clk at 8000 ps, with a 5 % derate. The two clocks are asynchronous, and every crossing goes through a synchroniser or the status handshake. The registers of cdr_freq, cdr_pump, cdr_seq and cdr_prbs7 change only on a step, which a Yosys SAT proof in `make rtl-check` shows for every register bit of theirs (709), so the SDC gives the paths that start and end at them two cycles. Every other path keeps one: from the counter, the gearbox, the register crossings and the step itself into them, and from them to the counter and the outputs. The flow leaves out the platform's map of adders onto full-adder cells, whose 13-bit chains took 600 ps at the slow corner, and bounds each timing repair to 300 iterations, so that a wrong clock still ends. The flow's own `make lvs` fails as installed, so it isn't run. The energy figure takes the typical Liberty with clk1g at 1 GHz and des_data toggling half the cycles, and the other inputs quiet, so a counter that runs on its own counts as quiet and the figure reads somewhat low.
 
+## Lock on the model
+
+The model counts errors against the bits that the TX sent, aligned by correlation, and takes lock as the first time after which no delivered bit differs from the one sent, with the lock flag set, for the rest of a run of at least 10 µs. The figures below are from the release run on e424174 (model bench, tt, ss and ff).
+
+Cold lock takes 4.76, 4.75 and 4.82 µs at tt, ss and ff on PRBS7 and on PRBS31, over the plan's 3.2 to 4.2 µs but within the 5 µs stretch row, because the FLL takes three windows at every corner and the lock monitor's first window takes 0.14 µs more than the 64 clean checker words it replaced. Whether the FLL takes two or three windows turns on a 0.1 % change of the ring table (`doc/failures/fll-window-ring-table.md`). Over 1 ms of PRBS31 after lock, at +200 and at -200 ppm, the lane keeps its lock flag and delivers 16 million bits a run with none in error at every corner.
+
+Relock is the worst over idles of 10 ns, 20 ns, 50 ns, 200 ns, 1 µs, 10 µs and 50 µs, with the TX at its common mode and held at one level: 0.446 µs at each corner with PRBS7 resuming, and 0.354, 0.446 and 0.446 µs with PRBS31. An idle shorter than the detector's release (6.7 to 12.6 ns over the corners) can leave lock up. With PRBS7 the worst is the 1 µs idle at the common mode at every corner: the idle's entry kicks the ring (6 counts at tt), and the FLL's first window in the idle ends just before the data resume, so the FLL pumps the ring back before TRACK. After a held idle the module's coupling capacitors hold the whole level, and the CTLE's input high-pass takes it out ahead of the input pair.
+
+The monitor sees frequency, not phase. A ring that has lost its control within 0.2 % of the data, or a V/I of the wrong sign that locks with the data samplers on the edges, can hold LOCKED with bits in error, and low-frequency jitter that moves the ring 0.2 % drops lock (`doc/design_review.rst`, rows 38 and 40).
+
+The logic bench closes the logic's loops around the model on `model/tt.params`. Beside the cold lock and relock it runs idles of 10 ns, 100 ns and 1 µs of both kinds, PRBS15 and PRBS31 from the start and from 8 µs in LOCKED at both ppm ends, a ring pushed 0.5 % off either way (which leaves LOCKED 0.40 µs later), the checker_lock bit, the idle cases with the detector's threshold at its mean - 3 sigma and mean + 3 sigma at tt (41.4 and 88.7 mV from `make model-params`), 1010 and then 1100 after lock, a 6 µs 1100 after lock during which the FLL holds the ring, a data path stuck at ffff, 0000 and 0f0f, which ends in FAIL, and the FLL's pump arithmetic against its equations on 2000 input sets. One miss is listed and doesn't fail the bench: in clock_pattern_fll (seed 141) no PD burst moved the ring more than 0.62 counts during the 6 µs of 1100, so the FLL had nothing to pump and that run doesn't show it holding the ring. Seeds 142 to 146 of the same run pumped once or twice.
+
 ## Link model
 
 The model in `model/` runs the lane bit by bit around the Verilated `cdr_logic`, from event to event (ring phases, sampler decisions, clk1g and reference edges). Its stages follow the signal path, and `model/README.md` gives the equation of each. Every parameter comes from the transistor blocks at the same corner (`benches/signoff/link.py`, which writes `model.params`): the pulse response of channel, pads, termination and CTLE with the samplers as load, the low-frequency gain and the coupling capacitors' time constant, eight seeded sampler offsets, the samplers' noise, regeneration time constant and delay, the ring's f(band, vctrl) from a p = n start with the lane's loads, the V/I's currents against vctrl with their signs, the filter and the PD's delay. Two are stated rather than measured: the ring's random jitter (0.25 ps rms a period, from a phase-noise figure of merit of -155 dBc/Hz at the ring's 1.56 mW) and the TX's random jitter (0.5 ps rms). The signal detector's threshold and delays come from its own bench.
 
 The transistor lane starts from the band and the integrator's voltage (vcap, with vctrl equal to it) that the logic left at lock on the model at the same corner, holds pd_en low for 1.5 ns while the ring starts, and compares its sampling margin with the model's replay of the same bits, ppm and start with offsets, noise and random jitter off.
+
+The lane compares the 16 words that follow the first eight after pd_en. The loop starts from the right frequency but an arbitrary phase, and eight words were the fewest after which the margin held within the spread of the later windows at tt, ss and ff (`doc/failures/lane-settle-acquisition.md`). In the release run on e424174 the smallest sampling margin was 168.4, 153.4 and 136.2 mV at tt, ss and ff on transistors, against 164.2, 151.8 and 146.4 mV in the model's replay. Because the phase at pd_en is no smooth function of the start codes, round-off in those codes can move the margin by a few mV (`doc/failures/lane-margin-round-off.md`).
