@@ -148,7 +148,7 @@ The registers of the band search, the FLL, the lock monitor, the sequencer and t
 
 ## Plots
 
-`make plots` makes every plot below from the design as it stands. The wire-load plot reads the report of a whole sign-off run and stops when any input that the report lists has changed since.
+`make plots` makes every plot below from the design as it stands. The wire-load plot reads the report of a whole sign-off run and stops when any input that the report lists has changed since. The plots in the tree are those of `make plots` on c530c73, after the release run on e424174, whose report the wire-load plot read. That run took 8.5 minutes with the ss and ff parameter files made, and with them up to date it takes under three.
 
 | Plot | What it shows |
 |---|---|
