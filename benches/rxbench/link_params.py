@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,7 +11,11 @@ import numpy as np
 from . import offset_measure, ring, sampler_measure, spice, tx
 from .waveform import MeasureError, checked, crossings
 
-# Bench scripts beside rxbench whose decks we run as they are.
+# Bench scripts beside rxbench whose decks we run as they are. Our callers put benches/signoff on the
+# path; the loop blocks' bench is a design bench, so we add its folder here.
+DESIGN = Path(__file__).resolve().parents[1] / "design"
+if str(DESIGN) not in sys.path:
+    sys.path.append(str(DESIGN))
 import ctle_eye
 import ctle_offset
 import loop_blocks
