@@ -140,3 +140,36 @@ def test_stage_log_without_time_fails(tmp_path):
     (measure.logs(work) / "3_3_place_gp.log").write_text("Running 3_3_place_gp\n[ERROR GPL-0301] divergence\n")
     with pytest.raises(FlowMeasureError, match="3_3_place_gp"):
         measure.stage_times(work)
+
+
+# as clock_check.tcl prints them, after the violators' report
+CLOCK_CHECK = """\
+regs.status[8]$_DFFE_PN1P_/CLK (low)   32.96    4.00  -28.96 (VIOLATED)
+slow clock_pin_violations = 1930
+slow setup_slack_ps = -4738.31
+slow hold_slack_ps = 43.2063
+"""
+
+
+def test_clock_check(tmp_path):
+    (tmp_path / "clock_check.log").write_text(CLOCK_CHECK)
+    violations, slacks = measure.clock_check(tmp_path)
+    assert violations == 1930
+    assert slacks == {"setup": pytest.approx(-4738.31), "hold": pytest.approx(43.2063)}
+
+
+@pytest.mark.parametrize("broken, match", [
+    (CLOCK_CHECK.replace("= 1930", "= 2.5"), "not a violation count"),
+    (CLOCK_CHECK.replace("slow setup_slack_ps = -4738.31\n", ""), "no setup_slack_ps"),
+    (CLOCK_CHECK.replace("-4738.31", "1e30"), "no constrained path"),
+    ("", "no slow section"),
+])
+def test_garbled_clock_check_fails(tmp_path, broken, match):
+    (tmp_path / "clock_check.log").write_text(broken)
+    with pytest.raises(FlowMeasureError, match=match):
+        measure.clock_check(tmp_path)
+
+
+def test_missing_clock_check_fails(tmp_path):
+    with pytest.raises(FlowMeasureError, match="no clock check"):
+        measure.clock_check(tmp_path)

@@ -178,6 +178,22 @@ def bench_figures(route, final, report):
     return found
 
 
+def clock_check(work):
+    """Clock-pin violations and the slow corner's slacks in ps of the synthesised logic, from clock_check.log."""
+    path = Path(work) / "clock_check.log"
+    if not path.is_file():
+        raise FlowMeasureError(f"no clock check {path}")
+    found = read_report(path.read_text())
+    violations = need(found, "slow", "clock_pin_violations")
+    if violations != int(violations) or violations < 0:
+        raise FlowMeasureError(f"{path.name}: {violations} is not a violation count")
+    slacks = {check: need(found, "slow", f"{check}_slack_ps") for check in ("setup", "hold")}
+    for check, value in slacks.items():
+        if abs(value) >= NO_PATH_PS:
+            raise FlowMeasureError(f"{path.name}: slow {check}: no constrained path")
+    return int(violations), slacks
+
+
 def figures(work):
     """The bench's figures from a finished run in work."""
     final = final_metrics(work)

@@ -22,8 +22,12 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
+# flow.sh stops after synthesis when the clocks can't be met by any register
+STOPPED = 3
+
+
 def run_flow(folder):
-    """Run flow.sh in folder; return its wall and CPU seconds, or raise."""
+    """Run flow.sh in folder; return its wall and CPU seconds and whether it stopped after synthesis, or raise."""
     log = folder / "flow.log"
     started, before = clock.time(), children_cpu()
     # Sign-off sets OMP_NUM_THREADS to 1 for its simulators, and nproc obeys it, so the flow would
@@ -38,10 +42,10 @@ def run_flow(folder):
         result = subprocess.run([str(FLOW), str(folder)], cwd=ROOT, env=environment,
                                 stdout=stream, stderr=subprocess.STDOUT)
     wall, cpu = clock.time() - started, children_cpu() - before
-    if result.returncode != 0:
+    if result.returncode not in (0, STOPPED):
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
         raise FlowMeasureError(f"flow/flow.sh exited with {result.returncode} (log {log}):\n{tail}")
-    return wall, cpu
+    return wall, cpu, result.returncode == STOPPED
 
 
 def flow_folder():
@@ -50,17 +54,36 @@ def flow_folder():
     return Path(own).resolve() if own else (ROOT / "build" / "flow").resolve()
 
 
+def report_stop(violations, synthesised, wall, cpu):
+    """The figures of a flow that stopped after synthesis: the rows it never reached get none."""
+    if not violations:
+        raise FlowMeasureError("flow/flow.sh stopped after synthesis with no clock-pin violation")
+    print(f"clock_pin_violations = {violations}")
+    print(f"setup_slack_slow_ns = {synthesised['setup'] / 1000:.4f}")
+    print(f"hold_slack_slow_ns = {synthesised['hold'] / 1000:.4f}")
+    print(f"wall_s = {wall:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
+    print(f"flow: stopped after synthesis with {violations} clock-pin violations at the slow corner; the slow "
+          "slacks are the synthesised logic's with ideal clocks, and nothing was placed, routed or timed after",
+          file=sys.stderr)
+    return 0
+
+
 def main():
     folder = flow_folder()
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        wall, cpu = run_flow(folder)
+        wall, cpu, stopped = run_flow(folder)
+        violations, synthesised = measure.clock_check(folder)
+        if stopped:
+            return report_stop(violations, synthesised, wall, cpu)
         found = measure.figures(folder)
         stages = measure.stage_times(folder)
     except FlowMeasureError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
+    print(f"clock_pin_violations = {violations}")
     print(f"route_violations = {found['route_violations']}")
     for corner in measure.SLACK_CORNERS:
         for check in ("setup", "hold"):
