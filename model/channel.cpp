@@ -32,14 +32,17 @@ Channel::Channel(const Params& params)
     // A transition is the step step(t) = sum over m >= 0 of pulse(t - m ui), so that bits
     // without jitter give exactly the sum over bits of level * pulse(t - t_bit).
     const std::vector<double>& pulse = params.pulse;
-    step_.resize(pulse.size());
+    std::vector<double> step(pulse.size());
     double per_ui = ui_ / pulse_dt_;
     for (size_t i = 0; i < pulse.size(); ++i) {
         double sum = 0;
         for (int m = 0; i - m * per_ui >= 0; ++m)
             sum += sample(pulse, i - m * per_ui);
-        step_[i] = sum;
+        step[i] = sum;
     }
+    step_.resize(step.size());
+    for (size_t i = 0; i < step.size(); ++i)
+        step_[i] = {step[i], i + 1 < step.size() ? step[i + 1] - step[i] : 0};
     settle_ = pulse_start_ + (pulse.size() - 1) * pulse_dt_;
 
     // Past the pulse, the step holds its mean over the last UI.
@@ -47,7 +50,7 @@ Channel::Channel(const Params& params)
     size_t first = pulse.size() > last_ui ? pulse.size() - last_ui : 0;
     double sum = 0;
     for (size_t i = first; i < pulse.size(); ++i)
-        sum += step_[i];
+        sum += step[i];
     step_final_ = sum / (pulse.size() - first);
 
     size_t peak = std::max_element(pulse.begin(), pulse.end()) - pulse.begin();
@@ -64,7 +67,16 @@ void Channel::send(const Bit& bit)
         correction_ = offset_gain_ * low + (correction_ - offset_gain_ * low) * offset_decay_;
         baseline_ = previous + (baseline_ - previous) * decay_;
     }
-    bits_.push_back({bit, baseline_, correction_});
+
+    // output() sums the transitions alone, each with its change from the bit before
+    double before = size() ? bits_.back().bit.level : forgotten_level_;
+    if (size() && bit.edge < bits_.back().bit.edge)
+        edges_rise_ = false;
+    size_t transitions = transitions_forgotten_ + transitions_.size();
+    bits_.push_back({bit, baseline_, correction_, transitions});
+    double change = bit.level - before;
+    if (change != 0)
+        transitions_.push_back({bit.edge, change});
 }
 
 // Queries come nearly in time order, so the search walks from the last answer.
@@ -79,24 +91,44 @@ size_t Channel::first_after(double t) const
     return i;
 }
 
+// The first bit still settling at t: the walk back from `started` over the bits whose edge is
+// after t. While the edges rise, that is the first edge after t, found from the last answer.
+size_t Channel::first_settling(double t, size_t started) const
+{
+    if (!edges_rise_) {
+        size_t i = started;
+        while (i > 0 && held(i - 1).bit.edge > t)
+            --i;
+        return i;
+    }
+    size_t i = std::min(settling_hint_, size());
+    while (i > 0 && held(i - 1).bit.edge > t)
+        --i;
+    while (i < size() && held(i).bit.edge <= t)
+        ++i;
+    settling_hint_ = i;
+    return std::min(i, started);
+}
+
+const Channel::Transition* Channel::transitions_from(size_t i) const
+{
+    size_t count = i < size() ? held(i).transitions_before : transitions_forgotten_ + transitions_.size();
+    return transitions_.data() + (count - transitions_forgotten_);
+}
+
 double Channel::output(double t) const
 {
     if (!size())
         return 0;
     size_t started = first_after(t - pulse_start_);
-    size_t settled = started;
+    size_t settled = first_settling(t - settle_, started);
     const Sent* bits = &bits_[head_];
-    while (settled > 0 && bits[settled - 1].bit.edge > t - settle_)
-        --settled;
 
     double previous = settled > 0 ? bits[settled - 1].bit.level : forgotten_level_;
     double sum = previous * step_final_;
-    for (size_t i = settled; i < started; ++i) {
-        double change = bits[i].bit.level - previous;
-        if (change != 0)
-            sum += change * step(t - bits[i].bit.edge);
-        previous = bits[i].bit.level;
-    }
+    const Transition* last = transitions_from(started);
+    for (const Transition* transition = transitions_from(settled); transition < last; ++transition)
+        sum += transition->change * step(t - transition->edge);
 
     // The coupling capacitors' charge and the loop's correction as the bits now arriving left the TX
     const Sent& arriving = started > 0 ? bits[started - 1] : bits[0];
@@ -124,8 +156,13 @@ void Channel::forget_before(double t)
         ++head_;
         if (hint_ > 0)
             --hint_;
+        if (settling_hint_ > 0)
+            --settling_hint_;
     }
     if (head_ > 4096) {
+        size_t transitions = bits_[head_].transitions_before - transitions_forgotten_;
+        transitions_.erase(transitions_.begin(), transitions_.begin() + transitions);
+        transitions_forgotten_ += transitions;
         bits_.erase(bits_.begin(), bits_.begin() + head_);
         head_ = 0;
     }

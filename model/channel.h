@@ -27,8 +27,10 @@ public:
             return 0;
         if (position >= last_)
             return step_final_;
-        size_t i = static_cast<size_t>(position);
-        return step_[i] + (position - i) * (step_[i + 1] - step_[i]);
+        // a signed index converts to and from double in one instruction each
+        long i = static_cast<long>(position);
+        const StepSample& sample = step_[i];
+        return sample.value + (position - i) * sample.rise;
     }
     double step_final() const { return step_final_; }
 
@@ -42,9 +44,25 @@ private:
         Bit bit;
         double baseline;
         double correction;
+        // transitions sent before this bit, counted from the first bit
+        size_t transitions_before;
+    };
+
+    // step(t) at one pulse sample, and its rise to the next
+    struct StepSample {
+        double value;
+        double rise;
+    };
+
+    // a bit whose level differs from the one before it
+    struct Transition {
+        double edge;
+        double change;
     };
 
     size_t first_after(double t) const;
+    size_t first_settling(double t, size_t started) const;
+    const Transition* transitions_from(size_t i) const;
 
     // bits still held, oldest first
     size_t size() const { return bits_.size() - head_; }
@@ -59,7 +77,7 @@ private:
     double decay_;
     double offset_gain_;
     double offset_decay_;
-    std::vector<double> step_;
+    std::vector<StepSample> step_;
     double step_final_ = 0;
     double settle_ = 0;
     double cursor_ = 0;
@@ -67,6 +85,10 @@ private:
     std::vector<Sent> bits_;
     size_t head_ = 0;
     mutable size_t hint_ = 0;
+    mutable size_t settling_hint_ = 0;
+    bool edges_rise_ = true;
+    std::vector<Transition> transitions_;
+    size_t transitions_forgotten_ = 0;
     double baseline_ = 0;
     double correction_ = 0;
     double forgotten_level_ = 0;

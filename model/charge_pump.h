@@ -24,15 +24,11 @@ public:
         Table::Point at = leak_.point(vctrl);
         double sum = leak_.at(at);
         for (int k = 0; k < 4; ++k) {
-            if (pd.up[k])
-                sum += up_[k].at(at);
-            if (pd.dn[k])
-                sum += dn_[k].at(at);
+            sum += chosen(pd.up >> k & 1, up_[k].at(at));
+            sum += chosen(pd.dn >> k & 1, dn_[k].at(at));
         }
-        if (fll_up)
-            sum += fll_up_.at(at);
-        if (fll_dn)
-            sum += fll_dn_.at(at);
+        sum += chosen(fll_up, fll_up_.at(at));
+        sum += chosen(fll_dn, fll_dn_.at(at));
         return sum;
     }
 
@@ -46,6 +42,14 @@ public:
     }
 
 private:
+    // The PD's outputs follow the data, so a branch on them is often mispredicted. We add -0.0
+    // for a unit that is off instead, which leaves any sum exactly as it was.
+    static double chosen(unsigned on, double current)
+    {
+        const double choices[2] = {-0.0, current};
+        return choices[on];
+    }
+
     std::array<Table, 4> up_;
     std::array<Table, 4> dn_;
     Table fll_up_;

@@ -157,10 +157,9 @@ void Link::run(double t_end)
         else if (!changes_.empty() && changes_.top().time <= t_) {
             Change change = changes_.top();
             changes_.pop();
-            if (change.sampler % 2 == 0)
-                pd_view_.d[change.sampler / 2] = change.value;
-            else
-                pd_view_.e[change.sampler / 2] = change.value;
+            unsigned& latched = change.sampler % 2 == 0 ? pd_view_.d : pd_view_.e;
+            unsigned slice = 1u << change.sampler / 2;
+            latched = change.value ? latched | slice : latched & ~slice;
         }
     }
 }

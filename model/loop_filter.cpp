@@ -9,6 +9,14 @@ namespace {
 void phi_psi(double lambda, double t, double* grow, double* phi, double* psi)
 {
     double z = lambda * t;
+
+    // The free filter's slow mode has lambda exactly 0, where the series below gives these.
+    if (z == 0) {
+        *grow = 1;
+        *phi = t;
+        *psi = t * t * 0.5;
+        return;
+    }
     if (std::fabs(z) < 1e-2) {
         double e = z * (1 + z / 2 + z * z / 6 + z * z * z / 24 + z * z * z * z / 120);
         *grow = 1 + e;
@@ -59,45 +67,53 @@ void LoopFilter::set(double vctrl, double vcap)
     x_[1] = vcap;
 }
 
-void LoopFilter::solve(double dt, double current, bool park, double state[2], double integral[2]) const
+void LoopFilter::solve(double dt, double current, bool park, double state[2], double* integral) const
 {
     const Modes& modes = park ? parked_ : free_;
     double u[2] = {current / ripple_, park ? park_rate_ * park_level_ : 0};
-    for (int r = 0; r < 2; ++r) {
-        state[r] = 0;
-        integral[r] = 0;
-    }
+    double vctrl = 0;
+    double vcap = 0;
+    double sum = 0;
     for (int i = 0; i < 2; ++i) {
         double grow, phi, psi;
         phi_psi(modes.lambda[i], dt, &grow, &phi, &psi);
-        for (int r = 0; r < 2; ++r) {
-            const double* row = modes.projector[i][r];
-            double px = row[0] * x_[0] + row[1] * x_[1];
-            double pu = row[0] * u[0] + row[1] * u[1];
-            state[r] += grow * px + phi * pu;
-            integral[r] += phi * px + psi * pu;
+        const double* row = modes.projector[i][0];
+        double px = row[0] * x_[0] + row[1] * x_[1];
+        double pu = row[0] * u[0] + row[1] * u[1];
+        sum += phi * px + psi * pu;
+        if (state) {
+            vctrl += grow * px + phi * pu;
+            row = modes.projector[i][1];
+            px = row[0] * x_[0] + row[1] * x_[1];
+            pu = row[0] * u[0] + row[1] * u[1];
+            vcap += grow * px + phi * pu;
         }
     }
+    if (state) {
+        state[0] = vctrl;
+        state[1] = vcap;
+    }
+    *integral = sum;
 }
 
 double LoopFilter::advance(double dt, double current, bool park)
 {
     if (dt <= 0)
         return x_[0];
-    double state[2], integral[2];
-    solve(dt, current, park, state, integral);
+    double state[2], integral;
+    solve(dt, current, park, state, &integral);
 
     // the nodes can't leave the rails
     x_[0] = std::clamp(state[0], 0.0, vdd_);
     x_[1] = std::clamp(state[1], 0.0, vdd_);
-    return std::clamp(integral[0] / dt, 0.0, vdd_);
+    return std::clamp(integral / dt, 0.0, vdd_);
 }
 
 double LoopFilter::mean_vctrl(double dt, double current, bool park) const
 {
     if (dt <= 0)
         return x_[0];
-    double state[2], integral[2];
-    solve(dt, current, park, state, integral);
-    return std::clamp(integral[0] / dt, 0.0, vdd_);
+    double integral;
+    solve(dt, current, park, nullptr, &integral);
+    return std::clamp(integral / dt, 0.0, vdd_);
 }

@@ -25,8 +25,9 @@ private:
         double projector[2][2][2];
     };
 
-    // x(t) = sum_i P_i (exp(l_i t) x0 + phi(l_i, t) u), and its integral with phi, psi.
-    void solve(double dt, double current, bool park, double state[2], double integral[2]) const;
+    // x(t) = sum_i P_i (exp(l_i t) x0 + phi(l_i, t) u), and vctrl's integral with phi, psi.
+    // Without state, only the integral.
+    void solve(double dt, double current, bool park, double state[2], double* integral) const;
 
     double r_;
     double c_;

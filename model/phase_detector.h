@@ -1,17 +1,17 @@
 // Stage 5: transition-gated Alexander phase detector, unclocked
 #pragma once
 
-#include <array>
-
+// Bit k of each mask is slice k. Masks rather than arrays of bool keep the PD free of branches
+// on the data, which a branch predictor would often get wrong.
 struct PhaseDetectorInputs {
-    std::array<bool, 4> d{};
-    std::array<bool, 4> e{};
+    unsigned d = 0;
+    unsigned e = 0;
     bool enable = false;
 };
 
 struct PhaseDetectorOutputs {
-    std::array<bool, 4> up{};
-    std::array<bool, 4> dn{};
+    unsigned up = 0;
+    unsigned dn = 0;
 };
 
 // Each slice follows its latched inputs as they stand; slice 3 takes d0, which
@@ -21,11 +21,9 @@ inline PhaseDetectorOutputs phase_detector(const PhaseDetectorInputs& in)
     PhaseDetectorOutputs out;
     if (!in.enable)
         return out;
-    for (int k = 0; k < 4; ++k) {
-        bool next = in.d[(k + 1) % 4];
-        bool transition = in.d[k] != next;
-        out.up[k] = transition && (in.d[k] != in.e[k]);
-        out.dn[k] = transition && (in.e[k] != next);
-    }
+    unsigned next = (in.d >> 1 | in.d << 3) & 15;
+    unsigned transition = in.d ^ next;
+    out.up = transition & (in.d ^ in.e);
+    out.dn = transition & (in.e ^ next);
     return out;
 }

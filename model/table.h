@@ -1,7 +1,7 @@
 // Piecewise-linear table against a rising axis
 #pragma once
 
-#include <algorithm>
+#include <cstddef>
 #include <vector>
 
 class Table {
@@ -16,8 +16,7 @@ public:
             return y_.front();
         if (v >= x_.back())
             return y_.back();
-        auto upper = std::upper_bound(x_.begin(), x_.end(), v);
-        size_t i = static_cast<size_t>(upper - x_.begin()) - 1;
+        size_t i = segment(v);
         double share = (v - x_[i]) / (x_[i + 1] - x_[i]);
         return y_[i] + share * (y_[i + 1] - y_[i]);
     }
@@ -34,13 +33,27 @@ public:
             return {0, 0};
         if (v >= x_.back())
             return {x_.size() - 2, 1};
-        size_t i = static_cast<size_t>(std::upper_bound(x_.begin(), x_.end(), v) - x_.begin()) - 1;
+        size_t i = segment(v);
         return {i, (v - x_[i]) / (x_[i + 1] - x_[i])};
     }
 
     double at(Point p) const { return y_[p.index] + p.share * (y_[p.index + 1] - y_[p.index]); }
 
 private:
+    // The last x at or below v, for v inside the axis. vctrl moves little from one query to the
+    // next, so the walk starts from the last answer.
+    size_t segment(double v) const
+    {
+        size_t i = hint_;
+        while (i > 0 && x_[i] > v)
+            --i;
+        while (x_[i + 1] <= v)
+            ++i;
+        hint_ = i;
+        return i;
+    }
+
+    mutable size_t hint_ = 0;
     std::vector<double> x_;
     std::vector<double> y_;
 };
