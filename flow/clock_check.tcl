@@ -2,13 +2,8 @@
 
 set results $::env(FLOW_RESULTS)
 
-suppress_msg 1212
-foreach library $::env(FLOW_LIBERTY) {
-  read_liberty $library
-}
-read_verilog $results/1_2_yosys.v
-link_design cdr_logic
-read_sdc $results/1_synth.sdc
+source [file join [file dirname [info script]] read_design.tcl]
+read_design $results/1_2_yosys.v $results/1_synth.sdc
 
 proc figure { name value } {
   puts [format "slow %s = %.6g" $name $value]

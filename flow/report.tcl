@@ -4,14 +4,8 @@
 set corner $::env(FLOW_CORNER)
 set results $::env(FLOW_RESULTS)
 
-suppress_msg 1212
-foreach library $::env(FLOW_LIBERTY) {
-  read_liberty $library
-}
-read_verilog $results/6_final.v
-link_design cdr_logic
-read_spef $results/6_final.spef
-read_sdc $results/6_final.sdc
+source [file join [file dirname [info script]] read_design.tcl]
+read_design $results/6_final.v $results/6_final.sdc $results/6_final.spef
 
 proc figure { name value } {
   puts [format "%s %s = %.6g" $::corner $name $value]

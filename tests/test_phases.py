@@ -288,8 +288,9 @@ def test_retune_moves_vctrl_until_the_seed_runs_at_the_reference(monkeypatch):
         return 0.9 * (3.6e9 + (vctrl - 0.25) * 0.8e9 / 0.23) + 0.01e9 * (vctrl - 0.3) ** 2 / 0.01
 
     monkeypatch.setattr(clock_phases, "frequency_at", seed_frequency)
-    vctrl = clock_phases.retune(None, None, None, lines, 3, 0.3, 3.9e9, 0.7, 4)
-    assert seed_frequency(None, None, None, 3, vctrl, 0.7) == pytest.approx(3.9e9, rel=clock_phases.TOLERANCE)
+    vctrl, hertz = clock_phases.retune(None, None, None, lines, 3, 0.3, 3.9e9, 0.7, 4)
+    assert seed_frequency(None, None, None, 3, vctrl, 0.7) == hertz
+    assert hertz == pytest.approx(3.9e9, rel=clock_phases.TOLERANCE)
     assert runs[0] == "seed4_retune0" and len(runs) <= clock_phases.REFINEMENTS + 2
 
 

@@ -31,8 +31,11 @@ EDGE = 20e-12
 # the ring runs at its final period from its first cycle (doc/failures/phases-run-time.md).
 START = 0.2e-9
 CYCLES = 2
-# A retuned seed lands within about 10 % of TARGET, so runs are long enough for one 15 % slow.
+# The nominal run's first vctrl comes from the probe lines, so its run is long enough for a ring
+# 15 % slow. A retuned seed runs within TOLERANCE of the nominal ring without the samplers, which
+# move its period by about 0.003 %, so its run is long enough for a ring 2 % slower than it ran there.
 SLOWEST = 1.15
+RETUNED_SLOWEST = 1.02
 
 # band and vctrl search
 FIRST_BAND = 3
@@ -207,15 +210,16 @@ def choose(folder, header, netlist, vdd):
 
 # Spacing runs
 
-def stop_time(period):
+def stop_time(period, slowest=SLOWEST):
     """ph0 starts high, so its first rising edge comes about a period in, after START."""
-    return off_grid((CYCLES + 1.1) * SLOWEST * period)
+    return off_grid((CYCLES + 1.1) * slowest * period)
 
 
-def run_phases(folder, header, netlist, band, vctrl, vdd, period, seed=None):
-    """Spacing errors (s) and period (s) at the sampler clock pins for one run."""
+def run_phases(folder, header, netlist, band, vctrl, vdd, period, seed=None, slowest=SLOWEST):
+    """Spacing errors (s) and period (s) at the sampler clock pins for one run, which is long enough
+    for a ring slowest times period."""
     name = "nominal" if seed is None else f"seed{seed}"
-    stop = stop_time(period)
+    stop = stop_time(period, slowest)
     time, waves = simulate(folder, header, netlist, name, band, run_lines(netlist, vctrl, seed), stop)
     return measure.spacing_errors(measure.rising_edges(time, waves, vdd / 2), START, CYCLES)
 
@@ -235,7 +239,8 @@ def nominal(folder, header, netlist, band, points, vctrl, vdd):
 
 
 def retune(folder, header, netlist, lines, band, vctrl, reference, vdd, seed):
-    """vctrl moved along the seed's band until it runs within TOLERANCE of reference without samplers.
+    """vctrl moved along the seed's band until it runs within TOLERANCE of reference without samplers,
+    and the seed's frequency there.
 
     The seed's mismatch can differ from band to band, since each band switches in mirrors of its
     own, so the frequency that the nominal band gave does not always carry over to the chosen one.
@@ -245,7 +250,7 @@ def retune(folder, header, netlist, lines, band, vctrl, reference, vdd, seed):
     for attempt in range(REFINEMENTS + 1):
         hertz = frequency_at(folder, header, netlist, band, vctrl, vdd, seed, f"seed{seed}_retune{attempt}")
         if abs(hertz / reference - 1) <= TOLERANCE:
-            return vctrl
+            return vctrl, hertz
         if attempt < REFINEMENTS:
             # band line's slope scaled to the seed first, then the secant through the seed's own runs
             if previous is None or previous[0] == vctrl:
@@ -311,9 +316,9 @@ def main():
     def one(seed):
         hertz = frequency_at(folder, header, netlist, band, vctrl, vdd, seed)
         seed_band, seed_vctrl = settings_for(lines, TARGET * reference / hertz, vdd)
-        seed_vctrl = retune(folder, header, netlist, lines, seed_band, seed_vctrl, reference, vdd, seed)
-        seed_errors, seed_period = run_phases(folder, header, netlist, seed_band, seed_vctrl, vdd, 1 / TARGET,
-                                              seed)
+        seed_vctrl, tuned = retune(folder, header, netlist, lines, seed_band, seed_vctrl, reference, vdd, seed)
+        seed_errors, seed_period = run_phases(folder, header, netlist, seed_band, seed_vctrl, vdd, 1 / tuned,
+                                              seed, RETUNED_SLOWEST)
         return hertz, seed_band, seed_vctrl, seed_errors, seed_period
 
     seeds = range(FIRST_SEED, FIRST_SEED + args.seeds)

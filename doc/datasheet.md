@@ -134,7 +134,7 @@ The BER estimates and the jitter tolerance assume 0.5 ps rms of random jitter at
 
 ## Logic
 
-The logic goes through the kit's stock OpenROAD flow on asap7 LVT (`flow/flow.sh`). clk1g is constrained at 455 ps, a quarter of the ring's 8.8 GHz limit, because band search and band override run the logic from whatever band the ring is in, and ref_clk at 8000 ps, each with a 5 % derate. The report times the routed netlist with its parasitics at the slow and the fast corner.
+The logic goes through the kit's stock OpenROAD flow on asap7 LVT (`flow/flow.sh`). clk1g is constrained at 455 ps, a quarter of the ring's 8.8 GHz limit, because band search and band override run the logic from whatever band the ring is in, and ref_clk at 8000 ps, each with a 5 % derate. The report times the routed netlist with its parasitics at the slow and the fast corner. The flow stops after synthesis when any register's clock pin can't take the clocks at the slow corner.
 
 | Figure | Value |
 |---|---|

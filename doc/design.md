@@ -83,7 +83,7 @@ Lock reads only the loop, never the payload, because the host's traffic is scram
 
 Repeated words end LOCKED too: a clock pattern's (1010 or 1100, repeating every 4 bits) at once, and any other after 16 words, as a stuck data path gives. Scrambled data repeat a word about once in 65536 and clear quiet four words later, so a locked loop never gets near either. With the checker_lock bit set, TRACK also waits for 64 error-free words from the PRBS7 checker, and in LOCKED each errored or edgeless word adds 16 to a score that each clean word takes 1 off, so at 128 the lane goes back to TRACK, as a bench that sends PRBS7 may want. A TRACK attempt lasts 256 ticks (2 µs) and ages only while sig_det has been steadily high, except while the words repeat with edges every 4 bits, as a host's clock pattern (1010 or 1100) gives at any sampling phase, so such a pattern can't use up the attempts while a data path stuck at any other word still fails, and the third failed attempt ends in FAIL. While the words repeat in TRACK the FLL runs in the PD's place, and the PD comes back a step after it stops, so a long clock pattern leaves the ring on the reference. A repeated word never counts toward the checker's 64 clean words, since the checker passes all zeros. sig_det falling in TRACK or LOCKED sends the sequencer to IDLE, where the FLL keeps the ring on the reference and a rail is no failure. It goes back to TRACK once sig_det has been high for 64 cycles and the ring is known to be within the PD's pull-in: from lock before the idle, an FLL window in range, or a pump on the measured gain for an error of 24 counts or less. At idle entry the samplers' offsets pump vctrl until pd_en drops, which can kick the ring 20 counts at ff, and the PD pulls a ring in from that on the model. Where it doesn't, TRACK's first window reads far and sends the lane to the FLL, and a short window, an FLL window with its pump and another short window come to about 1.6 µs. An FLL window out of range in the idle makes the ring unknown again. So after an idle that kept the band, TRACK doesn't wait out an FLL window that began with the idle (`doc/failures/seq-idle-fll-window.md`). Clearing and setting the enable bit leaves FAIL.
 
-The logic goes through the kit's stock OpenROAD flow on asap7 LVT (`flow/flow.sh`, run by `make flow` and by sign-off's flow bench). Synthesis is at the slow corner, and timing repair and the report at the slow and the fast corner, each corner on its own in the report. clk1g is constrained at 455 ps, a quarter of the ring's 8.8 GHz limit, because band search and band override run the logic from whatever band the ring is in, and ref_clk at 8000 ps, with a 5 % derate. The two clocks are asynchronous, and every crossing goes through a synchroniser or the status handshake. The registers of cdr_freq, cdr_pump, cdr_seq and cdr_prbs7 change only on a step, which a Yosys SAT proof in `make rtl-check` shows for every register bit of theirs (709), so the SDC gives the paths that start and end at them two cycles. Every other path keeps one: from the counter, the gearbox, the register crossings and the step itself into them, and from them to the counter and the outputs. The flow leaves out the platform's map of adders onto full-adder cells, whose 13-bit chains took 600 ps at the slow corner, and bounds each timing repair to 300 iterations, so that a wrong clock still ends. The flow's own `make lvs` fails as installed, so it isn't run. The energy figure takes the typical Liberty with clk1g at 1 GHz and des_data toggling half the cycles, and the other inputs quiet, so a counter that runs on its own counts as quiet and the figure reads somewhat low.
+The logic goes through the kit's stock OpenROAD flow on asap7 LVT (`flow/flow.sh`, run by `make flow` and by sign-off's flow bench). Synthesis is at the slow corner, and timing repair and the report at the slow and the fast corner, each corner on its own in the report. After synthesis, `flow/clock_check.tcl` runs OpenSTA's minimum period and pulse width checks on every register's clock pin at the slow corner, and the flow stops there on any violation, since a period typed in the wrong unit would otherwise leave timing repair working on an impossible clock for half an hour. clk1g is constrained at 455 ps, a quarter of the ring's 8.8 GHz limit, because band search and band override run the logic from whatever band the ring is in, and ref_clk at 8000 ps, with a 5 % derate. The two clocks are asynchronous, and every crossing goes through a synchroniser or the status handshake. The registers of cdr_freq, cdr_pump, cdr_seq and cdr_prbs7 change only on a step, which a Yosys SAT proof in `make rtl-check` shows for every register bit of theirs (709), so the SDC gives the paths that start and end at them two cycles. Every other path keeps one: from the counter, the gearbox, the register crossings and the step itself into them, and from them to the counter and the outputs. The flow leaves out the platform's map of adders onto full-adder cells, whose 13-bit chains took 600 ps at the slow corner, and bounds each timing repair to 300 iterations, so that a wrong clock still ends. The flow's own `make lvs` fails as installed, so it isn't run. The energy figure takes the typical Liberty with clk1g at 1 GHz and des_data toggling half the cycles, and the other inputs quiet, so a counter that runs on its own counts as quiet and the figure reads somewhat low.
 
 ## Lock on the model
 
