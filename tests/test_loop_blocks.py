@@ -213,3 +213,29 @@ def test_park_keeps_any_other_failure(tmp_path, monkeypatch):
     paths = {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
     with pytest.raises(loop_blocks.spice.SimError):
         loop_blocks.park(paths, tmp_path, 0.1, 250e-9, "park")
+
+
+# V/I sweep
+
+def test_sweep_steps_from_even_points():
+    assert lb.sweep_steps([0.1, 0.2, 0.3, 0.4]) == pytest.approx((0.1, 0.4, 0.1))
+
+
+@pytest.mark.parametrize("points", [[0.1], [0.1, 0.2, 0.4], [0.3, 0.2, 0.1]])
+def test_sweep_steps_refuse_uneven_or_falling_points(points):
+    with pytest.raises(lb.MeasureError):
+        lb.sweep_steps(points)
+
+
+def test_sweep_levels_match_the_points():
+    lb.sweep_levels("level 0 0.1\nrow idle 0 1e-6 2e-6\nlevel 1 0.2\n", [0.1, 0.2])
+
+
+@pytest.mark.parametrize("text, match", [
+    ("level 0 0.1\n", "ran 1 points"),
+    ("level 0 0.1\nlevel 1 0.25\n", "sweep point 1"),
+    ("level 0 0.1\nlevel 1\n", "garbled level"),
+])
+def test_sweep_levels_refuse_a_short_or_shifted_sweep(text, match):
+    with pytest.raises(lb.MeasureError, match=match):
+        lb.sweep_levels(text, [0.1, 0.2])

@@ -1,4 +1,4 @@
-* V/I currents into a held vctrl, idle and with each input high alone, behind the bias part
+* V/I currents into a held vctrl over a sweep, idle and with each input high alone, behind the bias part
 Vdd_vi vdd_vi 0 {vdd}
 Vctrl vctrl 0 {vdd/2}
 Vup0 up0 0 0
@@ -13,21 +13,27 @@ Vfll_up fll_up 0 0
 Vfll_dn fll_dn 0 0
 Xvi up0 up1 up2 up3 dn0 dn1 dn2 dn3 fll_up fll_dn vctrl nbias pbias vdd_vi 0 cdr_vi
 
+* A sweep starts each point from the one before; separate operating points took ten times the CPU.
 .control
+save v(vctrl) i(Vctrl) i(Vdd_vi)
+dc Vctrl {$start} {$stop} {$step}
 let point = 0
-foreach value $points
-  alter Vctrl dc = $value
-  op
-  echo "row idle $&point $&i(Vctrl) $&i(Vdd_vi)"
+while point < length(v(vctrl))
+  let level = v(vctrl)[point]
+  let into = i(Vctrl)[point]
+  let drawn = i(Vdd_vi)[point]
+  echo "level $&point $&level"
+  echo "row idle $&point $&into $&drawn"
   let point = point + 1
 end
 foreach input up0 up1 up2 up3 dn0 dn1 dn2 dn3 fll_up fll_dn
   alter V{$input} dc = $supply
+  dc Vctrl {$start} {$stop} {$step}
   let point = 0
-  foreach value $points
-    alter Vctrl dc = $value
-    op
-    echo "row $input $&point $&i(Vctrl) $&i(Vdd_vi)"
+  while point < length(v(vctrl))
+    let into = i(Vctrl)[point]
+    let drawn = i(Vdd_vi)[point]
+    echo "row $input $&point $&into $&drawn"
     let point = point + 1
   end
   alter V{$input} dc = 0

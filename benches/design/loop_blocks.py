@@ -268,10 +268,40 @@ def run_pd(paths, folder, vdd, bias):
     }
 
 
+def sweep_steps(points):
+    """Start, stop and step of a DC sweep through evenly spaced points."""
+    points = [float(point) for point in points]
+    if len(points) < 2:
+        raise MeasureError("a sweep needs two points or more")
+    step = (points[-1] - points[0]) / (len(points) - 1)
+    if not step > 0 or any(abs(point - (points[0] + n * step)) > 1e-9 for n, point in enumerate(points)):
+        raise MeasureError(f"the sweep points {points} are not evenly spaced and rising")
+    return points[0], points[-1], step
+
+
+def sweep_levels(text, points):
+    """Check the `level <point> <volts>` lines of a sweep's log against the points asked for."""
+    levels = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["level"]:
+            if len(words) != 3:
+                raise MeasureError(f"garbled level: {line}")
+            levels[int(words[1])] = float(words[2])
+    if sorted(levels) != list(range(len(points))):
+        raise MeasureError(f"the sweep ran {len(levels)} points, {len(points)} asked for")
+    for n, point in enumerate(points):
+        if abs(levels[n] - point) > 1e-6:
+            raise MeasureError(f"sweep point {n} at {levels[n]} V, {point} V asked for")
+
+
 def vi_dc(paths, folder, bias, points, vdd):
     """Rows of the V/I DC deck at each vctrl point: idle, then each input high alone."""
+    start, stop, step = sweep_steps(points)
     text = run("loop_blocks_vi_dc.sp", paths, folder, "vi_dc", parts=[bias],
-               variables={"points": points_list(points), "supply": vdd})
+               variables={"start": f'"{start!r}"', "stop": f'"{stop!r}"', "step": f'"{step!r}"',
+                          "supply": vdd})
+    sweep_levels(text, points)
     return parse_rows(text, 2)
 
 
