@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -248,6 +249,11 @@ def main():
         run_model(path, folder)
     elif args.command == "lane":
         run_lane(path, folder, corner)
+
+    # every ngspice and model run of the bench, with our own
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
     return 0
 
 

@@ -771,9 +771,9 @@ CASES = [
 # the same case still counts, and so does a listed miss that no longer happens.
 LISTED_MISSES = {
     "clock_pattern_fll": ("no FLL pump in the pattern",
-                          "with seed 141 no PD burst moved the ring more than 0.62 counts in the 6 us of 1100 on "
-                          "the logic of ff5d2d9, so the FLL had nothing to pump back; "
-                          "seeds 142 to 146 of the same run pumped once or twice"),
+                          "with seed 141 no PD burst moved the ring far enough in the 6 us of 1100 for the FLL "
+                          "to pump it back (largest_count_error above); seeds 142 to 146 of a run on the logic "
+                          "of ff5d2d9 pumped once or twice"),
 }
 
 

@@ -95,7 +95,7 @@ Relock is the worst over idles of 10 ns, 20 ns, 50 ns, 200 ns, 1 µs, 10 µs and
 
 The monitor sees frequency, not phase. A ring that has lost its control within 0.2 % of the data, or a V/I of the wrong sign that locks with the data samplers on the edges, can hold LOCKED with bits in error, and low-frequency jitter that moves the ring 0.2 % drops lock (`doc/design_review.rst`, rows 38 and 40).
 
-The logic bench closes the logic's loops around the model on `model/tt.params`. Beside the cold lock and relock it runs idles of 10 ns, 100 ns and 1 µs of both kinds, PRBS15 and PRBS31 from the start and from 8 µs in LOCKED at both ppm ends, a ring pushed 0.5 % off either way (which leaves LOCKED 0.40 µs later), the checker_lock bit, the idle cases with the detector's threshold at its mean - 3 sigma and mean + 3 sigma at tt (41.4 and 88.7 mV from `make model-params`), 1010 and then 1100 after lock, a 6 µs 1100 after lock during which the FLL holds the ring, a data path stuck at ffff, 0000 and 0f0f, which ends in FAIL, and the FLL's pump arithmetic against its equations on 2000 input sets. One miss is listed and doesn't fail the bench: in clock_pattern_fll (seed 141) no PD burst moved the ring more than 0.62 counts during the 6 µs of 1100, so the FLL had nothing to pump and that run doesn't show it holding the ring. Seeds 142 to 146 of the same run pumped once or twice.
+The logic bench closes the logic's loops around the model on `model/tt.params`. Beside the cold lock and relock it runs idles of 10 ns, 100 ns and 1 µs of both kinds, PRBS15 and PRBS31 from the start and from 8 µs in LOCKED at both ppm ends, a ring pushed 0.5 % off either way (which leaves LOCKED 0.40 µs later), the checker_lock bit, the idle cases with the detector's threshold at its mean - 3 sigma and mean + 3 sigma at tt (41.4 and 88.7 mV from `make model-params`), 1010 and then 1100 after lock, a 6 µs 1100 after lock during which the FLL holds the ring, a data path stuck at ffff, 0000 and 0f0f, which ends in FAIL, and the FLL's pump arithmetic against its equations on 2000 input sets. One miss is listed and doesn't fail the bench: in clock_pattern_fll (seed 141) no PD burst moved the ring more than 0.79 counts during the 6 µs of 1100 (0.62 before the V/I table came from a DC sweep), so the FLL had nothing to pump and that run doesn't show it holding the ring. Seeds 142 to 146 of the same run pumped once or twice.
 
 ## Link model
 
