@@ -538,6 +538,11 @@ print("tran_end = 1e-9")
 """
 
 
+def forward_vi(corner):
+    """A V/I table whose units all pump their own way."""
+    return {key: ([1e-6] if "_up" in key else [-1e-6]) for key in lp.VI_KEYS}
+
+
 def test_characterise_runs_the_parts_side_by_side(tmp_path, monkeypatch):
     import link
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
@@ -585,8 +590,12 @@ def test_characterise_runs_the_parts_side_by_side(tmp_path, monkeypatch):
             return {key: 1.0}
         return run
 
+    def vi(corner):
+        spend(corner, "vi")
+        return forward_vi(corner)
+
     for name, run in (("run_pulse", pulse), ("run_offsets", offsets), ("run_sampler", sampler),
-                      ("run_ring", ring_part), ("run_pd", pd), ("run_vi", single("vi_leak", "vi")),
+                      ("run_ring", ring_part), ("run_pd", pd), ("run_vi", vi),
                       ("run_filter", single("filter_r", "filter")), ("run_sigdet", single("sigdet_assert", "sigdet"))):
         monkeypatch.setattr(lp, name, run)
 
@@ -611,11 +620,32 @@ def test_characterise_passes_a_part_failure_on(tmp_path, monkeypatch):
     def gives(corner, *args):
         return {}
 
-    for name in ("run_offsets", "run_sampler", "run_ring", "run_pd", "run_vi", "run_filter", "run_sigdet"):
+    for name in ("run_offsets", "run_sampler", "run_ring", "run_pd", "run_filter", "run_sigdet"):
         monkeypatch.setattr(lp, name, gives)
+    monkeypatch.setattr(lp, "run_vi", forward_vi)
     monkeypatch.setattr(lp, "run_pulse", fails)
     with pytest.raises(MeasureError, match="the part failed"):
         link.characterise(tmp_path / "run", "tt")
+
+
+def test_characterise_stops_on_a_vi_that_pumps_the_wrong_way(tmp_path, monkeypatch):
+    import link
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+
+    def swapped(corner):
+        return {key: ([-1e-6] if "_up" in key else [1e-6]) if "fll" not in key else forward_vi(corner)[key]
+                for key in lp.VI_KEYS}
+
+    def never(corner, *args):
+        raise AssertionError("a part ran after the V/I")
+
+    for name in ("run_pulse", "run_offsets", "run_sampler", "run_ring", "run_pd", "run_filter", "run_sigdet"):
+        monkeypatch.setattr(lp, name, never)
+    monkeypatch.setattr(lp, "run_vi", swapped)
+    with pytest.raises(link.WrongWayError) as raised:
+        link.characterise(tmp_path / "run", "tt")
+    assert raised.value.units == ["up0", "up1", "up2", "up3", "dn0", "dn1", "dn2", "dn3"]
 
 
 # held samplers
@@ -673,3 +703,11 @@ def test_pulse_runs_take_the_measured_load_in_both_decks(tmp_path, monkeypatch):
     with pytest.raises(MeasureError):
         lp.run_pulse(corner, held=False)
     assert decks and all(lp.ctle_eye.SAMPLERS in deck and "sampler_farads" not in deck for deck in decks)
+
+
+def test_wrong_way_units_name_a_unit_that_pumps_against_its_input():
+    values = {key: ([1e-6] * 3 if "_up" in key else [-1e-6] * 3) for key in lp.VI_KEYS}
+    assert lp.wrong_way_units(values) == []
+    values["vi_dn2"] = [-1e-6, 0.0, -1e-6]
+    values["vi_fll_up"] = [-2e-6] * 3
+    assert lp.wrong_way_units(values) == ["dn2", "fll_up"]

@@ -722,6 +722,20 @@ def run_vi(corner):
     return {"vi_vctrl": points, **vi_table(rows, len(points))}
 
 
+def wrong_way_units(values):
+    """The V/I units whose current into vctrl points against their input at any vctrl point.
+
+    An up unit must push current into vctrl and a down unit draw it out; one that doesn't turns
+    the loop's feedback around.
+    """
+    wrong = []
+    for key in VI_KEYS:
+        sign = 1 if "_up" in key else -1
+        if any(not sign * current > 0 for current in values[key]):
+            wrong.append(key[len("vi_"):])
+    return wrong
+
+
 def run_filter(corner):
     folder = corner.place("filter")
     time, vctrl = loop_blocks.filter_step(corner.paths, folder, FILTER_STEP_STOP)

@@ -49,6 +49,14 @@ class ModelError(RuntimeError):
     pass
 
 
+class WrongWayError(RuntimeError):
+    """V/I units that pump against their input, so that no lock can come."""
+
+    def __init__(self, units):
+        super().__init__(f"the V/I units {', '.join(units)} pump vctrl against their inputs")
+        self.units = units
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -78,6 +86,14 @@ def characterise(folder, corner_name):
             return {**pulse, **offsets.result(), **timing}, common_mode, window
 
     started = time.monotonic()
+
+    # The V/I goes first, in a few CPU seconds: a unit that pumps the wrong way turns the loop's
+    # feedback around, and then no lock can come and nothing else is worth characterising.
+    values.update(part("vi", link_params.run_vi))
+    wrong = link_params.wrong_way_units(values)
+    if wrong:
+        raise WrongWayError(wrong)
+
     # spice hands out its runs roughly in the order asked, so the pulse runs that offsets and sampler wait
     # for go first and the longest parts next
     with ThreadPoolExecutor(max_workers=6) as pool:
@@ -85,7 +101,7 @@ def characterise(folder, corner_name):
         ring = pool.submit(part, "ring", link_params.run_ring)
         sigdet = pool.submit(part, "sigdet", link_params.run_sigdet)
         others = [pool.submit(part, name, run) for name, run in (
-            ("pd", link_params.run_pd), ("vi", link_params.run_vi), ("filter", link_params.run_filter))]
+            ("pd", link_params.run_pd), ("filter", link_params.run_filter))]
         found, common_mode, window = front.result()
         ring_values, table = ring.result()
         values.update(found)
@@ -238,7 +254,14 @@ def main():
 
     if args.command != "params":
         build_model()
-    values, table, spent = characterise(folder, corner)
+    try:
+        values, table, spent = characterise(folder, corner)
+    except WrongWayError as error:
+        figure("vi_wrong_way_units", len(error.units))
+        print(f"link: {error}, so the loop can't lock; we stop before the other blocks and the model",
+              file=sys.stderr)
+        return 0 if args.command != "params" else 1
+    figure("vi_wrong_way_units", 0)
     if args.command == "params":
         values.update(detector_spread(folder, corner))
     path.parent.mkdir(parents=True, exist_ok=True)
