@@ -39,12 +39,16 @@ test: unit model signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Sign-off runs more benches at once than there are cores, so that the lanes at wire_scale 2 start with
-# the rest rather than behind them; signoff/cdr.toml runs every bench but the lane at nice 10.
+# Sign-off starts more benches than there are cores, so that the lanes at wire_scale 2 start with the
+# rest rather than behind them, and signoff/cdr.toml runs every bench but the lane at nice 10. Their
+# ngspice and model runs share one slot a core (SIM_SLOTS, benches/rxbench/spice.py), since a run
+# took a quarter more CPU with twice as many runs as cores.
 SIGNOFF_JOBS ?= 16
+CORES := $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 signoff: pending
-	$(SIGNOFF) run signoff/cdr.toml -j $(SIGNOFF_JOBS)
+	slots=$$(mktemp -d) && SIM_SLOTS=$$slots:$(CORES) $(SIGNOFF) run signoff/cdr.toml -j $(SIGNOFF_JOBS); \
+	status=$$?; rm -rf "$$slots"; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -2,6 +2,7 @@ import argparse
 import os
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -236,3 +237,49 @@ def test_deck_call_includes_the_parts_in_order_ahead_of_the_deck(tmp_path):
     assert includes[2:] == [str(made), str(spice.DECKS / "ctle_eye_front.sp"), str(spice.DECKS / "ctle_eye.sp")]
     assert lines.index(".param stop=1e-09") < lines.index(f".include {made}")
     assert made == tmp_path.resolve() / "run_link.sp" and made.read_text() == "* link\n"
+
+
+# slots shared between benches
+
+def test_no_slots_without_the_variable(monkeypatch):
+    monkeypatch.delenv(spice.SLOTS, raising=False)
+    assert spice.slot_count() is None
+    with spice.slot():
+        pass
+
+
+@pytest.mark.parametrize("given", ["8", "/tmp/slots:", "/tmp/slots:0", "/tmp/slots:two"])
+def test_a_garbled_slot_variable_fails(monkeypatch, given):
+    monkeypatch.setenv(spice.SLOTS, given)
+    with pytest.raises(ValueError, match="FOLDER:COUNT"):
+        spice.slot_count()
+
+
+def test_a_run_waits_for_a_free_slot(monkeypatch, tmp_path):
+    monkeypatch.setenv(spice.SLOTS, f"{tmp_path}:1")
+    order = []
+    first_in = threading.Event()
+    release = threading.Event()
+
+    def first():
+        with spice.slot():
+            order.append("first in")
+            first_in.set()
+            release.wait(10)
+            order.append("first out")
+
+    def second():
+        first_in.wait(10)
+        with spice.slot():
+            order.append("second in")
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    first_in.wait(10)
+    time.sleep(0.3)
+    assert order == ["first in"]
+    release.set()
+    for thread in threads:
+        thread.join(10)
+    assert order == ["first in", "first out", "second in"]

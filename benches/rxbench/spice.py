@@ -1,5 +1,7 @@
 """Corner headers, run folders and ngspice runs."""
 
+import contextlib
+import fcntl
 import os
 import re
 import resource
@@ -156,6 +158,53 @@ _runs = threading.BoundedSemaphore(RUNS_AT_ONCE)
 # CPU seconds of each run folder's ngspice runs
 _spent = {}
 _spent_lock = threading.Lock()
+
+
+# With more ngspice runs than cores, a ring deck took a quarter more CPU a run (16 at once on the
+# eight cores against 8), and sign-off keeps some 40 going. `make signoff` therefore names a folder
+# of slots in SIM_SLOTS, one a core, and every run and model run of every bench holds one.
+SLOTS = "SIM_SLOTS"
+SLOT_POLL = 0.05
+
+
+def slot_count():
+    """How many runs of all the benches may go at once, from $SIM_SLOTS ("folder:count"), or None."""
+    given = os.environ.get(SLOTS)
+    if not given:
+        return None
+    folder, _, count = given.rpartition(":")
+    if not folder or not count.isdigit() or int(count) < 1:
+        raise ValueError(f"{SLOTS} is '{given}', not FOLDER:COUNT")
+    return Path(folder), int(count)
+
+
+@contextlib.contextmanager
+def slot():
+    """One of the shared slots for a run, held until it ends; nothing when $SIM_SLOTS is unset."""
+    shared = slot_count()
+    if shared is None:
+        yield
+        return
+    folder, count = shared
+    folder.mkdir(parents=True, exist_ok=True)
+    held = None
+    while held is None:
+        for index in range(count):
+            stream = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                stream.close()
+                continue
+            held = stream
+            break
+        else:
+            time.sleep(SLOT_POLL)
+    try:
+        yield
+    finally:
+        fcntl.flock(held, fcntl.LOCK_UN)
+        held.close()
 
 
 def limit_runs(count):
@@ -344,7 +393,7 @@ def run(deck, folder, name="run", end_time=None, timeout=None, stops=False, prog
     path.write_text(deck)
     log = folder / f"{name}.log"
     label = name if progress is True else progress or None
-    with _runs, open(log, "wb") as out:
+    with _runs, slot(), open(log, "wb") as out:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT)
         copier = _LogCopier(process.stdout, out, Progress(label, end_time))

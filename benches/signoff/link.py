@@ -162,7 +162,8 @@ def model_figures(parameters, folder, run, *options, tag=None):
         raise ModelError(f"{MODEL} is missing; `make model` builds it")
     log = folder / f"model_{tag or run}.log"
     command = [str(MODEL), run, "--params", str(parameters), *[str(option) for option in options]]
-    result = subprocess.run(command, capture_output=True, text=True)
+    with spice.slot():
+        result = subprocess.run(command, capture_output=True, text=True)
     log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"the model's {tag or run} run exited {result.returncode}, see {log}")

@@ -99,7 +99,7 @@ The logic bench closes the logic's loops around the model on `model/tt.params`. 
 
 ## Link model
 
-The model in `model/` runs the lane bit by bit around the Verilated `cdr_logic`, from event to event (ring phases, sampler decisions, clk1g and reference edges). Its stages follow the signal path, and `model/README.md` gives the equation of each. Every parameter comes from the transistor blocks at the same corner (`benches/signoff/link.py`, which writes `model.params`): the pulse response of channel, pads, termination and CTLE with the samplers as load, the low-frequency gain and the coupling capacitors' time constant, eight seeded sampler offsets, the samplers' noise, regeneration time constant and delay, the ring's f(band, vctrl) from a p = n start with the lane's loads, the V/I's currents against vctrl with their signs, the filter and the PD's delay. Two are stated rather than measured: the ring's random jitter (0.25 ps rms a period, from a phase-noise figure of merit of -155 dBc/Hz at the ring's 1.56 mW) and the TX's random jitter (0.5 ps rms). The signal detector's threshold and delays come from its own bench.
+The model in `model/` runs the lane bit by bit around the Verilated `cdr_logic`, from event to event (ring phases, sampler decisions, clk1g and reference edges). Its stages follow the signal path, and `model/README.md` gives the equation of each. Every parameter comes from the transistor blocks at the same corner (`benches/signoff/link.py`, which writes `model.params`): the pulse response of channel, pads, termination and CTLE with the samplers as load, the low-frequency gain and the coupling capacitors' time constant, eight seeded sampler offsets, the samplers' noise, regeneration time constant and delay, the ring's f(band, vctrl) from a p = n start with the lane's loads, the V/I's currents against vctrl with their signs, the filter and the PD's delay. Two are stated rather than measured: the ring's random jitter (0.25 ps rms a period, from a phase-noise figure of merit of -155 dBc/Hz at the ring's 1.56 mW) and the TX's random jitter (0.5 ps rms). The signal detector's threshold and delays come from its own bench. The V/I goes first, one DC sweep of vctrl for each input pattern: a unit whose current points against its input turns the loop's feedback around, so the bench then prints the count (the project's row vi_direction) and stops before the other blocks and the model.
 
 The transistor lane starts from the band and the integrator's voltage (vcap, with vctrl equal to it) that the logic left at lock on the model at the same corner, holds pd_en low for 1.5 ns while the ring starts, and compares its sampling margin with the model's replay of the same bits, ppm and start with offsets, noise and random jitter off.
 
