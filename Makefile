@@ -42,7 +42,7 @@ unit:
 # Sign-off starts more benches than there are cores, so that the lanes at wire_scale 2 start with the
 # rest rather than behind them, and signoff/cdr.toml runs every bench but the lane at nice 10. Their
 # ngspice and model runs share one slot a core (SIM_SLOTS, benches/rxbench/spice.py), since a run
-# took a quarter more CPU with twice as many runs as cores.
+# took a fifth more CPU with twice as many runs as cores.
 SIGNOFF_JOBS ?= 16
 CORES := $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 

@@ -23,3 +23,10 @@ def test_a_stopped_flow_prints_the_slow_slacks_alone(capsys):
 def test_a_stop_without_violations_fails():
     with pytest.raises(flow.FlowMeasureError, match="no clock-pin violation"):
         flow.report_stop(0, {"setup": 10.0, "hold": 10.0}, 29, 22)
+
+
+def test_the_flow_takes_every_core_alone_and_two_beside_the_benches(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIM_SLOTS", raising=False)
+    assert flow.threads() == len(flow.os.sched_getaffinity(0))
+    monkeypatch.setenv("SIM_SLOTS", f"{tmp_path}:8")
+    assert flow.threads() == flow.SHARED_THREADS

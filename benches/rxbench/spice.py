@@ -160,7 +160,7 @@ _spent = {}
 _spent_lock = threading.Lock()
 
 
-# With more ngspice runs than cores, a ring deck took a quarter more CPU a run (16 at once on the
+# With more ngspice runs than cores, a ring deck took a fifth more CPU a run (16 at once on the
 # eight cores against 8), and sign-off keeps some 40 going. `make signoff` therefore names a folder
 # of slots in SIM_SLOTS, one a core, and every run and model run of every bench holds one.
 SLOTS = "SIM_SLOTS"

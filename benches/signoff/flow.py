@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Flow bench: the logic through the kit's stock OpenROAD flow, with its route, slack and power."""
 
+import contextlib
 import os
 import resource
 import subprocess
@@ -11,6 +12,7 @@ from pathlib import Path
 BENCHES = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(BENCHES), str(BENCHES / "signoff")]
 from rxbench import flow_measure as measure
+from rxbench import spice
 from rxbench.flow_measure import FlowMeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,6 +27,17 @@ def children_cpu():
 # flow.sh stops after synthesis when the clocks can't be met by any register
 STOPPED = 3
 
+# Under sign-off the flow routes on this many threads and holds as many of the benches' shared
+# slots, so that its routing threads don't crowd the ngspice runs off the cores.
+SHARED_THREADS = 2
+
+
+def threads():
+    """Threads for the flow: SHARED_THREADS beside sign-off's other runs, else every core we may use."""
+    if spice.slot_count() is not None:
+        return SHARED_THREADS
+    return len(os.sched_getaffinity(0))
+
 
 def run_flow(folder):
     """Run flow.sh in folder; return its wall and CPU seconds and whether it stopped after synthesis, or raise."""
@@ -33,12 +46,15 @@ def run_flow(folder):
     # Sign-off sets OMP_NUM_THREADS to 1 for its simulators, and nproc obeys it, so the flow would
     # route on one thread; we give it the cores we may run on.
     environment = {name: value for name, value in os.environ.items() if name != "OMP_NUM_THREADS"}
-    environment.setdefault("NUM_CORES", str(len(os.sched_getaffinity(0))))
+    environment.setdefault("NUM_CORES", str(threads()))
 
     # Placement's threads spun on the cores while they waited beside sign-off's other runs: global
     # placement burned 664 CPU s in 8.4 minutes where it takes 23 s alone, so waiting threads sleep.
     environment["OMP_WAIT_POLICY"] = "PASSIVE"
-    with open(log, "w") as stream:
+    shared = spice.slot_count()
+    with contextlib.ExitStack() as held, open(log, "w") as stream:
+        for _ in range(min(int(environment["NUM_CORES"]), shared[1]) if shared else 0):
+            held.enter_context(spice.slot())
         result = subprocess.run([str(FLOW), str(folder)], cwd=ROOT, env=environment,
                                 stdout=stream, stderr=subprocess.STDOUT)
     wall, cpu = clock.time() - started, children_cpu() - before

@@ -4,7 +4,6 @@
 import argparse
 import json
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -275,9 +274,7 @@ def main():
         run_lane(path, folder, corner)
 
     # every ngspice and model run of the bench, with our own
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+    figure("cpu_s", spice.cpu_seconds())
     return 0
 
 

@@ -56,7 +56,7 @@ The data rate is 16 Gb/s and may sit up to 200 ppm off the reference. The bench 
 
 ## Performance
 
-Every figure below comes from the release run of the sign-off command, `signoff run signoff/cdr.toml --release`, on e424174 (SIGNOFF PASS), which runs each bench at tt, ss and ff with fixed seeds. A figure marked transistors comes from ngspice on the kit's BSIM-CMG devices, a figure marked model from the C++ link model with parameters that the same bench characterised on transistors at that corner, and a figure marked flow from the routed logic. The ×2 column gives the same figure with every local wire load doubled, at tt, ss and ff unless a corner is named, from the doubled-wire rows of the same run and, for margin_agreement and energy_budget, from its lanes at wire_scale 2.
+Every figure below comes from a whole run of the sign-off command, `signoff run signoff/cdr.toml` as `.ci/run` calls it, on RUN_HASH (SIGNOFF PASS), which runs each bench at tt, ss and ff with fixed seeds. The release run on e424174 gave the same figures, apart from the model's and the lane's, which moved when the V/I table came from a DC sweep (`doc/failures/vi-dc-sweep.md`). A figure marked transistors comes from ngspice on the kit's BSIM-CMG devices, a figure marked model from the C++ link model with parameters that the same bench characterised on transistors at that corner, and a figure marked flow from the routed logic. The ×2 column gives the same figure with every local wire load doubled, at tt, ss and ff unless a corner is named, from the doubled-wire rows of the same run and, for margin_agreement and energy_budget, from its lanes at wire_scale 2.
 
 | Row | Limit | tt | ss | ff | ×2 | From |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Every figure below comes from the release run of the sign-off command, `signoff 
 | lane_prbs_tt, lane_prbs | 0 errors | 0 | 0 | 0 | 0, 0, 0 | transistors, PRBS7 +200 ppm through pads and channel |
 | lane_bits_tt, lane_bits | at least 254 bits | 256 | 256 | 256 | 256, 256, 256 | transistors |
 | energy_tt | at most 1.2 pJ/bit | 0.164 | | | 0.166 | transistors, analog lane |
-| margin_agreement | at most 20 % | 2.51 % | 1.08 % | 7.51 % | 1.12, 1.32, 10.9 % | model against transistors |
+| margin_agreement | at most 20 % | 2.82 % | 0.90 % | 8.09 % | 0.35, 1.89, 8.32 % | model against transistors |
 | ctle_eye_ss | at least 80 mV | | 345.3 mV | | 346.8 mV | transistors, 127 bits |
 | sampler_resolve_ss | at most 60 ps | | 44.9 ps | | 50.3 ps | transistors, 20 mV input |
 | sampler_offset | at most 20 mV | 15.7 mV | 17.2 mV | 14.7 mV | | transistors, 30 dies each from a supply ramp |
@@ -75,8 +75,8 @@ Every figure below comes from the release run of the sign-off command, `signoff 
 | relock | at most 2 µs | 0.446 µs | 0.446 µs | 0.446 µs | | model |
 | cold_lock | at most 20 µs | 4.76 µs | 4.75 µs | 4.82 µs | | model |
 | cold_lock_stretch (stretch) | at most 5 µs | 4.76 µs | 4.75 µs | 4.82 µs | | model |
-| jtol_stretch (stretch) | at least 0.3 UIpp | 10.9 UIpp | 7.85 UIpp | 16.0 UIpp | | model estimate at 10 MHz |
-| ber_estimate (stretch) | log10 at most -12 | -270.8 | -123.1 | -759.6 | | model estimate |
+| jtol_stretch (stretch) | at least 0.3 UIpp | 10.65 UIpp | 7.9 UIpp | 16.0 UIpp | | model estimate at 10 MHz |
+| ber_estimate (stretch) | log10 at most -12 | -270.7 | -121.8 | -757.8 | | model estimate |
 | logic_bench | 0 failures | 0 | | | | logic on the model, 23 cases |
 | logic_reset | 0 unknown outputs | 0 | | | | Icarus |
 | flow_violations | 0 | 0 | | | | flow |
@@ -98,16 +98,17 @@ Every figure below comes from the release run of the sign-off command, `signoff 
 | cold_lock_prbs31 | at most 20 µs | 4.76 µs | 4.75 µs | 4.82 µs | | model |
 | hold_prbs31_errors, _drops, _fails | 0 | 0 | 0 | 0 | | model, 1 ms at +200 and -200 ppm |
 | hold_prbs31_bits | at least 3.1e7 | 3.2e7 | 3.2e7 | 3.2e7 | | model |
-| relock_prbs31 | at most 2 µs | 0.354 µs | 0.446 µs | 0.446 µs | | model |
+| relock_prbs31 | at most 2 µs | 0.354 µs | 0.446 µs | 0.614 µs | | model |
+| vi_direction | 0 units | 0 | 0 | 0 | | transistors, V/I units that pump against their input |
 
 The first rows down to logic_energy are the specification's, and the rest are the project's own. The transistor lane starts from the band and vcap that the logic found on the model at the same corner, enables the PD 1.5 ns in, and compares 16 words after the first eight.
 
 | Lane figure | tt | ss | ff | tt ×2 | ss ×2 | ff ×2 |
 |---|---|---|---|---|---|---|
-| start band, vcap | 3, 0.381 V | 4, 0.327 V | 3, 0.304 V | 3, 0.381 V | 4, 0.329 V | 3, 0.305 V |
-| sampling margin, transistors | 168.4 mV | 153.4 mV | 136.2 mV | 165.9 mV | 149.7 mV | 132.0 mV |
-| sampling margin, model replay | 164.2 mV | 151.8 mV | 146.4 mV | 164.0 mV | 151.7 mV | 146.4 mV |
-| noisy margin, model | 154.7 mV | 141.1 mV | 135.6 mV | 155.0 mV | 141.4 mV | 138.2 mV |
+| start band, vcap | 3, 0.381 V | 4, 0.327 V | 3, 0.304 V | 3, 0.382 V | 4, 0.328 V | 3, 0.305 V |
+| sampling margin, transistors | 168.5 mV | 150.4 mV | 135.4 mV | 164.4 mV | 148.8 mV | 135.1 mV |
+| sampling margin, model replay | 163.7 mV | 151.7 mV | 146.3 mV | 163.8 mV | 151.6 mV | 146.3 mV |
+| noisy margin, model (model bench, wire_scale 1 only) | 155.1 mV | 140.2 mV | 135.8 mV | | | |
 | energy | 0.164 pJ/bit | 0.121 pJ/bit | 0.228 pJ/bit | 0.166 pJ/bit | 0.123 pJ/bit | 0.231 pJ/bit |
 | sig_det rises | 2.55 ns | 2.58 ns | 2.36 ns | 2.65 ns | 2.70 ns | 2.45 ns |
 
@@ -122,12 +123,12 @@ The logic trains the lane on its own. After reset it waits for the bias, searche
 | Cold lock, PRBS7 and PRBS31, +200 ppm | 4.76 µs | 4.75 µs | 4.82 µs | model |
 | Band and vcap at lock | 3, 0.381 V | 4, 0.327 V | 3, 0.304 V | model |
 | Relock, worst over idles of 10 ns to 50 µs, PRBS7 (worst idle) | 0.446 µs (1 µs) | 0.446 µs (1 µs) | 0.446 µs (1 µs) | model |
-| Relock, the same with PRBS31 resuming | 0.354 µs | 0.446 µs | 0.446 µs | model |
-| Jitter tolerance at 10 MHz, BER 1e-12 | 10.9 UIpp | 7.85 UIpp | 16.0 UIpp (search ceiling) | model estimate |
-| BER estimate, log10 | -270.8 | -123.1 | -759.6 | model estimate |
-| Noisy sampling margin | 154.7 mV | 141.1 mV | 135.6 mV | model |
+| Relock, the same with PRBS31 resuming | 0.354 µs | 0.446 µs | 0.614 µs | model |
+| Jitter tolerance at 10 MHz, BER 1e-12 | 10.65 UIpp | 7.9 UIpp | 16.0 UIpp (search ceiling) | model estimate |
+| BER estimate, log10 | -270.7 | -121.8 | -757.8 | model estimate |
+| Noisy sampling margin | 155.1 mV | 140.2 mV | 135.8 mV | model |
 | Kvco in the lock band | 2.43 GHz/V | 1.97 GHz/V | 2.97 GHz/V | transistors |
-| Proportional step Kvco · I_unit · R | 10.05 MHz | 9.49 MHz | 10.29 MHz | transistors |
+| Proportional step Kvco · I_unit · R | 10.05 MHz | 9.46 MHz | 10.29 MHz | transistors |
 | Stability factor R·C / T_ring | 12.8 | 18.4 | 8.2 | transistors |
 
 The BER estimates and the jitter tolerance assume 0.5 ps rms of random jitter at the transmitter, 0.25 ps rms a period in the ring, and the samplers' input-referred noise from `.noise` (1.53, 2.06 and 1.32 mV rms at tt, ss and ff). The model decides without the transmitter's jitter and the samplers' noise, and takes a Gaussian tail of both at each data sample, so a BER is an estimate and not a count. Jitter tolerance is the largest sinusoidal jitter whose estimate stays at or below 1e-12. The model's search stops at 16 UIpp, so the ff figure is a floor. The curve from 1 to 400 MHz is in the plots below, searched up to 128 UIpp on the parameters that `make plots` characterises. Below about 6 MHz the tolerance is bounded by the lock monitor, since jitter that moves the ring 0.2 % reads as a frequency error and drops lock. The transistor lane is noiseless and compares 256 bits a corner, which proves no low error rate.
