@@ -79,16 +79,21 @@ void Channel::send(const Bit& bit)
         transitions_.push_back({bit.edge, change});
 }
 
-// Queries come nearly in time order, so the search walks from the last answer.
-size_t Channel::first_after(double t) const
+// Queries come nearly in time order, so a search walks from its last answer.
+size_t Channel::walk(size_t& hint, double t) const
 {
-    size_t i = std::min(hint_, size());
+    size_t i = std::min(hint, size());
     while (i > 0 && held(i - 1).bit.edge > t)
         --i;
     while (i < size() && held(i).bit.edge <= t)
         ++i;
-    hint_ = i;
+    hint = i;
     return i;
+}
+
+size_t Channel::first_after(double t) const
+{
+    return walk(hint_, t);
 }
 
 // The first bit still settling at t: the walk back from `started` over the bits whose edge is
@@ -101,13 +106,7 @@ size_t Channel::first_settling(double t, size_t started) const
             --i;
         return i;
     }
-    size_t i = std::min(settling_hint_, size());
-    while (i > 0 && held(i - 1).bit.edge > t)
-        --i;
-    while (i < size() && held(i).bit.edge <= t)
-        ++i;
-    settling_hint_ = i;
-    return std::min(i, started);
+    return std::min(walk(settling_hint_, t), started);
 }
 
 const Channel::Transition* Channel::transitions_from(size_t i) const

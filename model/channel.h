@@ -60,6 +60,7 @@ private:
         double change;
     };
 
+    size_t walk(size_t& hint, double t) const;
     size_t first_after(double t) const;
     size_t first_settling(double t, size_t started) const;
     const Transition* transitions_from(size_t i) const;
