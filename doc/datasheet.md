@@ -56,7 +56,7 @@ The data rate is 16 Gb/s and may sit up to 200 ppm off the reference. The bench 
 
 ## Performance
 
-Every figure below comes from a whole run of the sign-off command, `signoff run signoff/cdr.toml` as `.ci/run` calls it, on RUN_HASH (SIGNOFF PASS), which runs each bench at tt, ss and ff with fixed seeds. The release run on e424174 gave the same figures, apart from the model's and the lane's, which moved when the V/I table came from a DC sweep (`doc/failures/vi-dc-sweep.md`). A figure marked transistors comes from ngspice on the kit's BSIM-CMG devices, a figure marked model from the C++ link model with parameters that the same bench characterised on transistors at that corner, and a figure marked flow from the routed logic. The ×2 column gives the same figure with every local wire load doubled, at tt, ss and ff unless a corner is named, from the doubled-wire rows of the same run and, for margin_agreement and energy_budget, from its lanes at wire_scale 2.
+Every figure below comes from a whole run of the sign-off command, `signoff run signoff/cdr.toml` as `.ci/run` calls it, on ad6c31a (SIGNOFF PASS), which runs each bench at tt, ss and ff with fixed seeds. The release run on e424174 gave the same figures, apart from the model's and the lane's, which moved when the V/I table came from a DC sweep (`doc/failures/vi-dc-sweep.md`). A figure marked transistors comes from ngspice on the kit's BSIM-CMG devices, a figure marked model from the C++ link model with parameters that the same bench characterised on transistors at that corner, and a figure marked flow from the routed logic. The ×2 column gives the same figure with every local wire load doubled, at tt, ss and ff unless a corner is named, from the doubled-wire rows of the same run and, for margin_agreement and energy_budget, from its lanes at wire_scale 2.
 
 | Row | Limit | tt | ss | ff | ×2 | From |
 |---|---|---|---|---|---|---|

@@ -23,7 +23,7 @@ The lane takes 16 Gb/s NRZ from the pads and gives a 16-bit word at 1 GHz, which
 
 An up decision sources 4 µA into vctrl and a down decision sinks it. Through the 1 kΩ resistor each unit moves vctrl by 4 µA × 1 kΩ = 4 mV while it flows, which at the ring's 2.25 GHz/V at tt (ring_bands, transistors) is a proportional step of about 9 MHz, 0.2 % a decision. The 3.2 pF integrates the same current. The PD has no clock, so for part of each ring cycle a slice sees inputs from two cycles. On random data the up and down parts of that window cancel when data and edge samplers resolve equally fast.
 
-The lane bench holds the FLL pumps off and vctrl_rst low, and starts from the logic's codes on the model (below). The proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at tt, ss and ff at the lock point, and R·C / T_ring is 12.8, 18.4 and 8.2 (link benches in the CI run on RUN_HASH, parameters from transistors).
+The lane bench holds the FLL pumps off and vctrl_rst low, and starts from the logic's codes on the model (below). The proportional step Kvco · I_unit · R is 10.05, 9.46 and 10.29 MHz at tt, ss and ff at the lock point, and R·C / T_ring is 12.8, 18.4 and 8.2 (link benches in the CI run on ad6c31a, parameters from transistors).
 
 ## Temperature
 
@@ -87,7 +87,7 @@ The logic goes through the kit's stock OpenROAD flow on asap7 LVT (`flow/flow.sh
 
 ## Lock on the model
 
-The model counts errors against the bits that the TX sent, aligned by correlation, and takes lock as the first time after which no delivered bit differs from the one sent, with the lock flag set, for the rest of a run of at least 10 µs. The figures below are from the CI run on RUN_HASH (model bench, tt, ss and ff).
+The model counts errors against the bits that the TX sent, aligned by correlation, and takes lock as the first time after which no delivered bit differs from the one sent, with the lock flag set, for the rest of a run of at least 10 µs. The figures below are from the CI run on ad6c31a (model bench, tt, ss and ff).
 
 Cold lock takes 4.76, 4.75 and 4.82 µs at tt, ss and ff on PRBS7 and on PRBS31, over the plan's 3.2 to 4.2 µs but within the 5 µs stretch row, because the FLL takes three windows at every corner and the lock monitor's first window takes 0.14 µs more than the 64 clean checker words it replaced. Whether the FLL takes two or three windows turns on a 0.1 % change of the ring table (`doc/failures/fll-window-ring-table.md`). Over 1 ms of PRBS31 after lock, at +200 and at -200 ppm, the lane keeps its lock flag and delivers 16 million bits a run with none in error at every corner.
 
@@ -103,4 +103,4 @@ The model in `model/` runs the lane bit by bit around the Verilated `cdr_logic`,
 
 The transistor lane starts from the band and the integrator's voltage (vcap, with vctrl equal to it) that the logic left at lock on the model at the same corner, holds pd_en low for 1.5 ns while the ring starts, and compares its sampling margin with the model's replay of the same bits, ppm and start with offsets, noise and random jitter off.
 
-The lane compares the 16 words that follow the first eight after pd_en. The loop starts from the right frequency but an arbitrary phase, and eight words were the fewest after which the margin held within the spread of the later windows at tt, ss and ff (`doc/failures/lane-settle-acquisition.md`). In the CI run on RUN_HASH the smallest sampling margin was 168.5, 150.4 and 135.4 mV at tt, ss and ff on transistors, against 163.7, 151.7 and 146.3 mV in the model's replay. The release run on e424174 gave 168.4, 153.4 and 136.2 mV before the V/I table came from a DC sweep, which moved the start codes by up to 0.15 mV (`doc/failures/vi-dc-sweep.md`). Because the phase at pd_en is no smooth function of the start codes, round-off in those codes can move the margin by a few mV (`doc/failures/lane-margin-round-off.md`).
+The lane compares the 16 words that follow the first eight after pd_en. The loop starts from the right frequency but an arbitrary phase, and eight words were the fewest after which the margin held within the spread of the later windows at tt, ss and ff (`doc/failures/lane-settle-acquisition.md`). In the CI run on ad6c31a the smallest sampling margin was 168.5, 150.4 and 135.4 mV at tt, ss and ff on transistors, against 163.7, 151.7 and 146.3 mV in the model's replay. The release run on e424174 gave 168.4, 153.4 and 136.2 mV before the V/I table came from a DC sweep, which moved the start codes by up to 0.15 mV (`doc/failures/vi-dc-sweep.md`). Because the phase at pd_en is no smooth function of the start codes, round-off in those codes can move the margin by a few mV (`doc/failures/lane-margin-round-off.md`).

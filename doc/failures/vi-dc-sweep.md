@@ -4,7 +4,7 @@ The link characterisation's V/I part finds 77 operating points (idle, and each o
 
 It moves the table within the solver's tolerances. At tt the up currents at 0.65 V went from 2.66560 to 2.66623 µA (0.024 %), a few others moved in the sixth digit, and the idle currents, 0.2 to 130 pA of leakage below the solver's current tolerance, moved by up to 20 %, one of them changing sign. Newton stops anywhere within its tolerances, and from another start it stops at another point.
 
-We first kept the separate operating points so that the model's parameters stayed the same to their printed digits. To bring CI within its CPU budget we now take the sweep. Its start, stop and step go to ngspice as strings, because a number in a control variable keeps six digits, and the bench checks the swept levels against the points asked for. The model's and the lane's figures moved as follows between the CI run on 4b983b1, which gave the release run's figures, and the CI run on RUN_HASH. Cold lock, the PRBS7 relock and the PRBS31 holds stayed as they were, and so did every other row.
+We first kept the separate operating points so that the model's parameters stayed the same to their printed digits. To bring CI within its CPU budget we now take the sweep. Its start, stop and step go to ngspice as strings, because a number in a control variable keeps six digits, and the bench checks the swept levels against the points asked for. The model's and the lane's figures moved as follows between the CI run on 4b983b1, which gave the release run's figures, and the CI run on ad6c31a. Cold lock, the PRBS7 relock and the PRBS31 holds stayed as they were, and so did every other row.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
